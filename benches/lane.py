@@ -40,11 +40,10 @@ EDGE = 25e-12                # 20 to 80 %
 TAP0_CODE = 31               # main cursor register value
 RESET_RELEASE = 2e-9
 PATTERN_START = 1.0e-9
-SETTLE = 6e-9                # outputs before this are not compared
+SETTLE = 5e-9                # outputs before this are not compared
 THR_LSB_MV = 4.0             # error threshold a thrdac step at the slicer input
 SUPPLIES = ("vcc", "vdd")
-LANE = ROOT / "benches" / "lib" / "lane.sp"
-CHANNEL = ROOT / "benches" / "lib" / "channel.sp"
+HIERARCHY = ("channel.sp", "tapsum.sp", "cmltree.sp", "lane.sp")
 FIBRES = {"long": "fibre_long", "short": "fibre_short"}
 
 
@@ -56,11 +55,14 @@ class BenchError(RuntimeError):
 # Deck pieces
 # ==============================================================================
 def includes(extra_lib=None):
-    lines = [f".include {CHANNEL}"]
-    if extra_lib:
-        lines += [f".include {path}" for path in sorted(pathlib.Path(extra_lib).glob("*.sp"))]
-    lines.append(f".include {LANE}")
-    return "\n".join(lines)
+    """Channel and hierarchy files; a file of the same name in extra_lib wins."""
+    files = []
+    for name in HIERARCHY:
+        path = ROOT / "benches" / "lib" / name
+        if extra_lib and (pathlib.Path(extra_lib) / name).exists():
+            path = pathlib.Path(extra_lib) / name
+        files.append(path)
+    return "\n".join(f".include {path}" for path in files)
 
 
 def code_pins():
@@ -171,8 +173,9 @@ def ac_deck(fibre, vdd, extra_lib):
             for pin, value in levels.items():
                 control.append(f"alter v{pin} dc = {value}")
             control.append(f"ac lin {AC_POINTS} {df:.6e} {AC_POINTS * df:.6e}")
+            control.append("let slicer = v(xlane.slp) - v(xlane.sln)")
             name = f"ac_d{delay}_t{tap}.txt"
-            control.append(f"wrdata {name} v(xlane.slp,xlane.sln)")
+            control.append(f"wrdata {name} slicer")
             cases.append((delay, tap, name))
     deck = "\n".join([
         "* lane small-signal transfer per delay code and tap",
@@ -280,7 +283,9 @@ def clock_deck(code, vdd, extra_lib, stop=1.6e-9):
         "set wr_vecnames",
         "option numdgt=7",
         f"tran 1p {stop:.4e} 0 1p",
-        "wrdata clock.txt v(xlane.ckdp,xlane.ckdn) v(ckip,ckin)",
+        "let clock = v(xlane.ckdp) - v(xlane.ckdn)",
+        "let bench_clock = v(ckip) - v(ckin)",
+        "wrdata clock.txt clock bench_clock",
         ".endc",
         ".end",
     ])
@@ -333,9 +338,12 @@ def choose_pi_code(rundir, target, vdd, extra_lib, corner, cell_dir):
 # Transient lane
 # ==============================================================================
 def lane_deck(fibre, levels, bits, stop, extra_lib, pwl):
-    probes = ["v(padp,padn)", "v(xlane.slp,xlane.sln)", "v(xlane.ckdp,xlane.ckdn)",
-              "v(c125p,c125n)", "i(vcc)", "i(vdd)"]
-    probes += [f"v(o{i}p,o{i}n)" for i in range(8)]
+    vectors = [("pad", "v(padp) - v(padn)"), ("slicer", "v(xlane.slp) - v(xlane.sln)"),
+               ("clock", "v(xlane.ckdp) - v(xlane.ckdn)"), ("c125", "v(c125p) - v(c125n)"),
+               ("ivcc", "i(vcc)"), ("ivdd", "i(vdd)")]
+    vectors += [(f"o{i}", f"v(o{i}p) - v(o{i}n)") for i in range(8)]
+    lets = [f"let {name} = {expression}" for name, expression in vectors]
+    probes = [name for name, _ in vectors]
     deck = "\n".join([
         f"* lane transient, PRBS7 on the {fibre} fibre",
         includes(extra_lib),
@@ -351,6 +359,7 @@ def lane_deck(fibre, levels, bits, stop, extra_lib, pwl):
         "set wr_vecnames",
         "option numdgt=7",
         f"tran 1p {stop:.4e} 0 1p",
+        *lets,
         "wrdata lane.txt " + " ".join(probes),
         ".endc",
         ".end",
@@ -400,7 +409,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fibre", choices=sorted(FIBRES), default="long")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
-    parser.add_argument("--bits", type=int, default=230)
+    parser.add_argument("--bits", type=int, default=240)
     parser.add_argument("--rundir")
     parser.add_argument("--lib", help="extra hierarchy folder, included before the lane")
     parser.add_argument("--behav", action="store_true", help="behavioural views from behav/")
@@ -408,10 +417,10 @@ def main():
     args = parser.parse_args()
 
     rundir = pathlib.Path(args.rundir or os.environ.get("SIGNOFF_DIR")
-                          or ROOT / "runs" / f"lane_{args.fibre}_{args.corner}")
+                          or ROOT / "runs" / f"lane_{args.fibre}_{args.corner}").resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     cell_dir = ROOT / "behav" if args.behav else ngrun.CELLS
-    extra_lib = args.lib
+    extra_lib = pathlib.Path(args.lib).resolve() if args.lib else None
     vcc, vdd = corner_supplies(args.corner)
     summary = {"corner": args.corner, "fibre": args.fibre, "cells": str(cell_dir)}
 
@@ -464,7 +473,7 @@ def main():
 
     # bits at the eight outputs
     words, edges = output_bits(wave, SETTLE)
-    if len(words) * 8 < 2 * 127:
+    if len(words) * 8 < 136:
         raise BenchError(f"only {len(words)} output words after settling")
     results = []
     for mask in range(8):

@@ -63,13 +63,28 @@ def cell_files(cell_dir=CELLS):
     return sorted(pathlib.Path(cell_dir).glob("*.sp"))
 
 
+def absolute_includes(text, folder):
+    """Resolve relative .include and .lib paths against the deck's folder."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".inc", ".lib"):
+            target = words[1].strip("'\"")
+            if not pathlib.Path(target).is_absolute():
+                words[1] = str((pathlib.Path(folder) / target).resolve())
+                line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def write_run(deck, rundir, corner="typ", cell_dir=CELLS, temp=None):
     """Write rundir/run.sp and return its path."""
     rundir = pathlib.Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     env_header = os.environ.get("SIGNOFF_HEADER")
     env_netlist = os.environ.get("SIGNOFF_NETLIST")
-    deck_text = pathlib.Path(deck).read_text()
+    deck_text = absolute_includes(pathlib.Path(deck).read_text(),
+                                  pathlib.Path(deck).resolve().parent)
     title, _, body = deck_text.partition("\n")
     parts = [title]
     if env_header and env_netlist:

@@ -1,0 +1,53 @@
+# ==============================================================================
+# Makefile: lane runs, tests and sign-off of viotap
+# ==============================================================================
+PYTHON  ?= python3
+CORNER  ?= typ
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all lane lane-short lane-behav op test signoff pending check clean
+
+all: check
+
+# ==============================================================================
+# Lane
+# ==============================================================================
+lane:
+	$(PYTHON) benches/lane.py --fibre long --corner $(CORNER) \
+	    --rundir runs/lane_long_$(CORNER) --plot doc/plots/eye_long_$(CORNER).png
+
+lane-short:
+	$(PYTHON) benches/lane.py --fibre short --corner $(CORNER) \
+	    --rundir runs/lane_short_$(CORNER) --plot doc/plots/eye_short_$(CORNER).png
+
+lane-behav:
+	$(PYTHON) benches/lane.py --fibre long --corner typ --behav \
+	    --rundir runs/lane_behav --plot runs/lane_behav/eye.png
+
+op:
+	$(PYTHON) benches/op.py --corner $(CORNER) --rundir runs/op_$(CORNER)
+
+# ==============================================================================
+# Tests and sign-off
+# ==============================================================================
+test:
+	$(PYTHON) -m pytest tests -q
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending: open items =="
+	@cat signoff/pending
+
+check: test
+	@mkdir -p build
+	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build runs

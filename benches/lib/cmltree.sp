@@ -1,0 +1,48 @@
+* ==============================================================================
+* cmltree.sp: dividers, 1:8 demultiplexer tree and error window
+* ==============================================================================
+
+.subckt cmltree dp dn ckp ckn rst
++ o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n
++ c125p c125n wp wn
++ iref0 iref1 iref2 iref3 iref4 iref5 iref6 iref7 iref8
++ iref9 iref10 iref11 iref12 iref13 iref14 iref15 iref16 iref17
++ vcasc vcc vdd vss
+
+* ------------------------------------------------------------------------------
+* Dividers
+* ------------------------------------------------------------------------------
+* While rst is high every divider holds qp high and qbp low. The third divider
+* takes its clock inverted, so its clock is high during reset like the second
+* one's and both slaves are held in their hold phase.
+xdiv1 ckp   ckn   rst d1p  d1n  d1bp d1bn iref0 vcasc vcc vdd vss div2
+xdiv2 d1p   d1n   rst d2p  d2n  d2bp d2bn iref1 vcasc vcc vdd vss div2
+xdiv3 d2bn  d2bp  rst c125p c125n d3bp d3bn iref2 vcasc vcc vdd vss div2
+
+* ------------------------------------------------------------------------------
+* Demultiplexer tree
+* ------------------------------------------------------------------------------
+xdm1  dp    dn    d1p  d1n  s0p  s0n  s1p  s1n  iref3  vcasc vcc vdd vss demux12
+xdm2a s0p   s0n   d2bp d2bn s00p s00n s01p s01n iref4  vcasc vcc vdd vss demux12
+xdm2b s1p   s1n   d2bp d2bn s10p s10n s11p s11n iref5  vcasc vcc vdd vss demux12
+xdm3a s00p  s00n  c125p c125n o0p  o0n  o4p  o4n  iref6  vcasc vcc vdd vss demux12
+xdm3b s01p  s01n  c125p c125n o2p  o2n  o6p  o6n  iref7  vcasc vcc vdd vss demux12
+xdm3c s10p  s10n  c125p c125n o1p  o1n  o5p  o5n  iref8  vcasc vcc vdd vss demux12
+xdm3d s11p  s11n  c125p c125n o3p  o3n  o7p  o7n  iref9  vcasc vcc vdd vss demux12
+
+* ------------------------------------------------------------------------------
+* Output clock and error window
+* ------------------------------------------------------------------------------
+xwin  d1p   d1n   d2bn d2bp d3bp d3bn wp   wn   iref10 vcasc vcc vdd vss window
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+xcwd1p d1p  vss cparasitic c=15f
+xcwd1n d1n  vss cparasitic c=15f
+xcwd2p d2bp vss cparasitic c=20f
+xcwd2n d2bn vss cparasitic c=20f
+xcwd3p c125p vss cparasitic c=30f
+xcwd3n c125n vss cparasitic c=30f
+
+.ends cmltree

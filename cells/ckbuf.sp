@@ -1,0 +1,31 @@
+* ==============================================================================
+* ckbuf.sp: CML clock buffer for the 10 GHz loads
+* ==============================================================================
+.subckt ckbuf inp inn outp outn iref vcasc vcc vdd vss
+
+* ------------------------------------------------------------------------------
+* Switching pair and loads
+* ------------------------------------------------------------------------------
+* 66 ohm loads give 265 mV per side from the 4 mA tail, which restores the
+* clock level after the interpolator's filtered output
+XRLP     vcc    outp   vss    rppd w=4u l=0.75u
+XRLN     vcc    outn   vss    rppd w=4u l=0.75u
+XCWP     outp   vss           cparasitic c=10f
+XCWN     outn   vss           cparasitic c=10f
+
+* 4 mA pair, 2 mA per emitter when fully switched
+XQ1      outn   inp    tail   vss    npn13G2 Nx=2
+XQ2      outp   inn    tail   vss    npn13G2 Nx=2
+
+* ------------------------------------------------------------------------------
+* Tail
+* ------------------------------------------------------------------------------
+* The tail node sits near 1.45 V, above what the NMOS may see, so an
+* npn13G2 cascode at vcasc is placed under the pair. Nx=8 keeps it near
+* 0.5 mA per emitter, where vcasc leaves the NMOS about 0.25 V.
+XQC      tail   vcasc  mid    vss    npn13G2 Nx=8
+XMD      nbias  nbias  vss    vss    sg13_lv_nmos w=10u  l=0.5u ng=2
+XMT      mid    nbias  vss    vss    sg13_lv_nmos w=800u l=0.5u ng=160
+XCB      nbias  vss           cap_cmim w=10u l=10u
+
+.ends ckbuf

@@ -1,0 +1,139 @@
+.. =============================================================================
+.. design_review.rst: faults found in the plan, their fixes and coverage
+.. =============================================================================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed before design work by working concrete cases through it
+(headroom, range, start-up, the logic's sequences, the run time of the longest
+bench). Each finding below changed the plan. The last column names the test or
+run that covers the finding, or the part that will carry it where that part is
+not built yet (see signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - blocks the lane
+     - The logic resets the dividers that make its own 156.25 MHz clock, so
+       its clock stops with reset asserted and reset is never released.
+     - The dividers are reset only by the chip reset pin. The logic's reset is
+       released by a two-flop synchroniser once its clock runs.
+     - lane_long prints ``c125_toggles`` and fails when the 1.25 GHz clock does
+       not toggle after the pin is released. The logic case with reset
+       asserted mid-run comes with the logic.
+   * - DR2
+     - blocks the lane
+     - The error-strobe window comes from ripple dividers 10 to 50 ps after the
+       clock edge, inside the clock's high half, so the gated clock gives a
+       runt or a second pulse.
+     - The window passes a latch transparent while the clock is low before the
+       AND, as in a clock-gating cell.
+     - bench ``strobe`` (one strobe per 8 UI, no runt, phase against the data
+       slicer) at slow and fast.
+   * - DR3
+     - blocks the lane run
+     - The operating point is taken with the source at its first bit, so the
+       coupling capacitors store 200 mV and the pad sits at the threshold.
+     - The source holds zero differential EMF at the operating point and the
+       pattern starts after it.
+     - lane_long fails when the pad differential at t = 0 is more than 1 mV;
+       tests/test_channel.py checks the source alone.
+   * - DR4
+     - costs a limit
+     - The Mueller-Muller detector locks where h(-1) = h(1), 0.3 UI early on
+       the long fibre after equalisation.
+     - Acquisition starts from preset taps per channel slot, with a per-slot
+       vote offset for a pre-cursor target.
+     - The logic case on the long fibre, with the logic (pending).
+   * - DR5
+     - costs a limit
+     - Uncascoded input pairs of the sections and slicer preamps see about
+       2 Vbe, beyond the 1.6 V of npn13G2.
+     - Cascoded input pairs, 250 mV per side on latches that drive latches.
+     - op rows soa_hbt_vce and soa_hbt_vbc at both temperatures.
+   * - DR6
+     - costs a limit
+     - No functional row ran at 2.375 V and -10 C, where tails have the least
+       headroom.
+     - The cold corner, and a row on the saturation margin of every sg13_lv
+       current source.
+     - op row headroom_tail; every functional row at the cold corner.
+   * - DR7
+     - costs a limit outside the operating point
+     - With vcc up and vdd at 0 V a bare NMOS tail sees 1.5 V or more.
+     - vdd comes up before vcc, stated in the datasheet; a power-up bench
+       reports the largest sg13_lv terminal voltage.
+     - The power-up bench, a recorded make target (pending).
+   * - DR8
+     - minor
+     - The margin of a delay code was the lowest passing threshold, which is
+       code 0 for every delay code.
+     - The margin is the highest threshold that every d(k) = 1 sample exceeds.
+     - The logic case with two unequal eyes in both orders (pending).
+   * - DR9
+     - minor
+     - The eye-width budget had no margin and charged interpolator errors to a
+       row that a fixed code never sees.
+     - Eye width budgeted at 0.75 UI from the pulse response; INL, dither and
+       jitter go to the timing-margin estimate.
+     - lane_long eye rows; the model's margin row (pending).
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan against the specification gave the cases below.
+Each is answered by a fix in the design, a rule for a part not yet built, or a
+row that stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 40 30
+
+   * - Case
+     - Failing case
+     - Answer
+     - Covered by
+   * - R2.1
+     - Each CMOS 1:2 cell has its own divider with no reset, so 27 dividers
+       start in either state and scramble the word and the error pairing.
+     - Rule for the CMOS demultiplexer: one divider per CMOS stage, reset from
+       the chip reset pin, clocks all nine streams of that stage.
+     - The CMOS bench with several streams and opposite initial divider
+       states, with that bench (pending).
+   * - R2.2
+     - The margin search freezes the CDR for 9.8 us, over which 100 ppm moves
+       the phase by 9.8 UI, so every code's margin reads near zero.
+     - Rule for the logic: the search stops only the phase-detector votes,
+       the integral path keeps turning the interpolator, and the threshold is
+       restored with a short re-lock between steps.
+     - The logic case that the known best code is chosen at +-100 ppm, with
+       the logic (pending).
+   * - R2.3
+     - A binary interpolator code with skewed bits can jump 180 degrees at a
+       quadrant change and add or drop a 10 GHz edge.
+     - The interpolator takes two sign bits and sixteen unit selects. A step
+       moves one unit, and at a quadrant boundary the sign that changes
+       belongs to the axis left with at most one unit.
+     - bench ``pi_steps`` (edge count across every quadrant boundary in both
+       directions, worst skew order); the registered drive comes with the
+       logic.
+   * - R2.4
+     - The extracted rows can pass on the schematic, with no DRC or LVS of
+       the tap summer.
+     - The extracted rows stay open until the tap summer is drawn, has its own
+       configuration of kind analog, and the lane and boost benches simulate
+       its extracted netlist.
+     - signoff/pending rows for the extracted rows and layout-tapsum.
+   * - R2.5
+     - Taking the bias block's enable low leaves bare NMOS tails with 1.5 V
+       or more while vcc is up.
+     - The bias block has no enable; it runs whenever vdd is present.
+     - cells/bias.sp has no enable pin; the op bench reads the bias as built.

@@ -1,0 +1,362 @@
+# ==============================================================================
+# test_measure.py: known-answer tests of the measurement code
+# ==============================================================================
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from viotap import measure  # noqa: E402
+from viotap.prbs import prbs7  # noqa: E402
+
+UI = 100e-12
+TAU = 50e-12
+
+# ==============================================================================
+# group_delay
+# ==============================================================================
+
+
+def allpass(freq, tau=TAU):
+    s = 2j * np.pi * freq
+    return (1 - s * tau) / (1 + s * tau)
+
+
+def allpass_delay(freq, tau=TAU):
+    omega = 2 * np.pi * freq
+    return 2 * tau / (1 + (omega * tau) ** 2)
+
+
+def test_group_delay_of_allpass_on_grid():
+    freq = np.linspace(10e6, 10e9, 1000)
+    f0 = freq[99]
+    expected = allpass_delay(f0)
+    assert measure.group_delay(freq, allpass(freq), f0) == pytest.approx(expected, rel=1e-4)
+
+
+def test_group_delay_between_grid_points():
+    freq = np.linspace(100e6, 10e9, 100)
+    f0 = 2.345e9
+    expected = allpass_delay(f0)
+    assert measure.group_delay(freq, allpass(freq), f0) == pytest.approx(expected, rel=5e-3)
+
+
+def test_group_delay_sign_of_inverse_allpass():
+    freq = np.linspace(10e6, 10e9, 1000)
+    inverse = 1 / allpass(freq)
+    f0 = freq[99]
+    assert measure.group_delay(freq, inverse, f0) == pytest.approx(-allpass_delay(f0), rel=1e-4)
+
+
+def test_group_delay_unwraps_long_delay():
+    freq = np.linspace(0, 10e9, 1001)
+    delay = 1e-9
+    h = 0.5 * np.exp(-2j * np.pi * freq * delay)
+    assert measure.group_delay(freq, h, 7.777e9) == pytest.approx(delay, rel=1e-9)
+
+
+def test_group_delay_tells_low_pass_from_allpass():
+    freq = np.linspace(10e6, 10e9, 1000)
+    s = 2j * np.pi * freq
+    low_pass = 1 / (1 + s * TAU)
+    f0 = freq[99]
+    expected = TAU / (1 + (2 * np.pi * f0 * TAU) ** 2)
+    assert measure.group_delay(freq, low_pass, f0) == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("freq, h, f0", [
+    (None, np.ones(5), 1.0),
+    (np.array([]), np.array([]), 1.0),
+    (np.array([1.0, 3.0, 2.0, 4.0]), np.ones(4), 2.5),
+    (np.array([1.0, 2.0, 2.0, 4.0]), np.ones(4), 2.5),
+    (np.array([1.0, 2.0]), np.ones(2), 1.5),
+    (np.array([1.0, 2.0, 3.0]), np.array([1.0, np.nan, 1.0]), 2.0),
+    (np.array([1.0, np.nan, 3.0]), np.ones(3), 2.0),
+    (np.array([1.0, 2.0, 3.0]), np.ones(3), 3.5),
+    (np.array([1.0, 2.0, 3.0]), np.ones(3), 0.5),
+    (np.array([1.0, 2.0, 3.0]), np.ones(3), np.nan),
+    (np.array([1.0, 2.0, 3.0]), np.ones(4), 2.0),
+])
+def test_group_delay_rejects_bad_input(freq, h, f0):
+    with pytest.raises(ValueError):
+        measure.group_delay(freq, h, f0)
+
+# ==============================================================================
+# align and compare
+# ==============================================================================
+
+# The two halves differ in their last bit only, so offsets 0 and 8 are
+# both close matches with unequal error counts.
+HALVES = np.array([1, 1, 0, 0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1])
+
+
+@pytest.mark.parametrize("start", [0, 8])
+def test_align_picks_fewer_errors_in_both_orders(start):
+    received = np.roll(HALVES, -start)
+    assert measure.align(HALVES, received) == (start, 0)
+
+
+def test_align_counts_errors_at_offset():
+    sent = prbs7(127)
+    received = np.roll(sent, -40)[:100].copy()
+    received[[5, 50, 99]] ^= 1
+    assert measure.align(sent, received) == (40, 3)
+
+
+def test_align_wraps_past_the_period():
+    sent = prbs7(127)
+    received = prbs7(127 + 300)[100:400]
+    assert measure.align(sent, received) == (100, 0)
+
+
+def test_compare_ignores_settling_bits():
+    sent = prbs7(127)
+    received = prbs7(127 + 300)[40:340].copy()
+    received[[0, 3, 19]] ^= 1
+    received[[25, 200, 299]] ^= 1
+    result = measure.compare(sent, received, settle=20)
+    assert result == {"errors": 3, "bits_checked": 280, "offset": 40}
+
+
+def test_compare_finds_period_in_longer_pattern():
+    sent = prbs7(300)
+    received = prbs7(500)[200:400]
+    result = measure.compare(sent, received)
+    assert result == {"errors": 0, "bits_checked": 200, "offset": 200 % 127}
+
+
+def test_compare_counts_inverted_stream():
+    sent = prbs7(127)
+    received = 1 - prbs7(200)
+    result = measure.compare(sent, received)
+    assert result["errors"] > 60
+
+
+@pytest.mark.parametrize("received, settle", [
+    (None, 0),
+    (np.array([], dtype=int), 0),
+    (np.zeros(13, dtype=int), 0),
+    (prbs7(30), 17),
+    (np.where(prbs7(40) == 1, 1, -1), 0),
+    (np.append(prbs7(40), 2), 0),
+    (np.append(prbs7(40).astype(float), np.nan), 0),
+])
+def test_compare_rejects_bad_received(received, settle):
+    with pytest.raises(ValueError):
+        measure.compare(prbs7(127), received, settle=settle)
+
+
+def test_compare_rejects_empty_pattern():
+    with pytest.raises(ValueError):
+        measure.compare(np.array([], dtype=int), prbs7(40))
+
+# ==============================================================================
+# eye
+# ==============================================================================
+
+
+def synthetic(shape, bits, t_first=0.5e-9, samples_per_ui=400):
+    """v(t) = shape(phase, bit, previous bit) in every UI, sampled finely."""
+    count = bits.size
+    t = t_first + np.arange(count * samples_per_ui + 1) * UI / samples_per_ui
+    index = np.minimum(((t - t_first) / UI + 1e-9).astype(int), count - 1)
+    phase = t - t_first - index * UI
+    sign = 2.0 * bits[index] - 1
+    previous = 2.0 * bits[np.maximum(index - 1, 0)] - 1
+    return t, shape(phase, sign, previous)
+
+
+def expected_heights(height_of_phase, points=64):
+    phases = np.arange(points) * UI / points
+    return phases, height_of_phase(phases)
+
+
+def run_width(heights, best):
+    if heights[best] <= 0:
+        return 0
+    points = heights.size
+    if np.all(heights > 0):
+        return 1.0
+    width = 1
+    for step in (1, -1):
+        index = (best + step) % points
+        while heights[index] > 0:
+            width += 1
+            index = (index + step) % points
+    return width / points
+
+
+def test_eye_of_skewed_eye():
+    bits = prbs7(200)
+
+    def shape(phase, sign, previous):
+        return sign * 0.2 * np.sin(np.pi * phase / UI) + previous * 0.1 * (1 - phase / UI)
+
+    t, v = synthetic(shape, bits)
+    phases, heights = expected_heights(
+        lambda phase: 0.4 * np.sin(np.pi * phase / UI) - 0.2 * (1 - phase / UI))
+    result = measure.eye(t, v, UI, 0.5e-9, bits)
+    best = int(np.argmax(heights))
+    assert phases[best] > UI / 2
+    assert result["heights"] == pytest.approx(heights, abs=2e-3)
+    assert result["height"] == pytest.approx(heights[best], abs=2e-3)
+    assert result["phase"] == pytest.approx(phases[best])
+    assert result["width_ui"] == pytest.approx(run_width(heights, best))
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.2), (0.2, 0.3)])
+def test_eye_picks_larger_of_two_openings(first, second):
+    bits = prbs7(200)
+
+    def opening(phase):
+        return np.where(phase < UI / 2, first, second) * np.abs(np.sin(2 * np.pi * phase / UI))
+
+    def shape(phase, sign, previous):
+        return sign * opening(phase) + previous * 0.1
+
+    t, v = synthetic(shape, bits)
+    result = measure.eye(t, v, UI, 0.5e-9, bits)
+    larger_first = first > second
+    assert result["height"] == pytest.approx(2 * (max(first, second) - 0.1), abs=2e-3)
+    assert result["phase"] == pytest.approx(UI / 4 if larger_first else 3 * UI / 4)
+    width = 0.5 - np.arcsin(0.1 / max(first, second)) / np.pi
+    assert result["width_ui"] == pytest.approx(width, abs=1.5 / 64)
+
+
+def test_eye_width_wraps_around_the_ui():
+    bits = prbs7(200)
+
+    def shape(phase, sign, previous):
+        return sign * 0.2 * np.cos(np.pi * (phase - 0.9 * UI) / UI) ** 2 + previous * 0.1
+
+    t, v = synthetic(shape, bits)
+    result = measure.eye(t, v, UI, 0.5e-9, bits)
+    assert result["phase"] == pytest.approx(0.9 * UI, abs=UI / 64)
+    assert result["height"] == pytest.approx(0.2, abs=2e-3)
+    assert result["width_ui"] == pytest.approx(0.5, abs=1.5 / 64)
+
+
+def test_eye_reports_closed_eye():
+    bits = prbs7(200)
+
+    def shape(phase, sign, previous):
+        return sign * 0.1 + previous * 0.15
+
+    t, v = synthetic(shape, bits)
+    result = measure.eye(t, v, UI, 0.5e-9, bits)
+    assert result["height"] == pytest.approx(-0.1, abs=1e-6)
+    assert result["width_ui"] == 0
+
+
+def test_eye_swapped_labels_close_the_eye():
+    bits = prbs7(200)
+
+    def shape(phase, sign, previous):
+        return sign * 0.2 * np.sin(np.pi * phase / UI)
+
+    t, v = synthetic(shape, bits)
+    assert measure.eye(t, v, UI, 0.5e-9, bits)["height"] == pytest.approx(0.4, abs=1e-3)
+    swapped = measure.eye(t, v, UI, 0.5e-9, 1 - bits)
+    assert swapped["heights"][32] == pytest.approx(-0.4, abs=1e-3)
+    assert swapped["width_ui"] == 0
+
+
+def eye_inputs():
+    bits = prbs7(40)
+    t, v = synthetic(lambda phase, sign, previous: sign * 0.1 + 0 * phase, bits)
+    return t, v, bits
+
+
+@pytest.mark.parametrize("change", [
+    "unsorted", "nan", "short", "one_label", "missing_t", "empty_bits", "bad_label",
+])
+def test_eye_rejects_bad_input(change):
+    t, v, bits = eye_inputs()
+    t_first = 0.5e-9
+    if change == "unsorted":
+        t = t.copy()
+        t[[10, 11]] = t[[11, 10]]
+    elif change == "nan":
+        v = v.copy()
+        v[100] = np.nan
+    elif change == "short":
+        t_first = t[-1] - 15 * UI
+    elif change == "one_label":
+        bits = np.ones_like(bits)
+    elif change == "missing_t":
+        t = None
+    elif change == "empty_bits":
+        bits = np.array([], dtype=int)
+    elif change == "bad_label":
+        bits = bits * 2
+    with pytest.raises(ValueError):
+        measure.eye(t, v, UI, t_first, bits)
+
+# ==============================================================================
+# find_first
+# ==============================================================================
+
+
+def nrz(bits, t_first, ramp=40e-12, step=1e-12, length=None):
+    """NRZ of +-0.1 V with linear edges centred on the UI boundaries."""
+    length = length or t_first + (bits.size + 2) * UI
+    t = np.arange(0, length, step)
+    levels = 0.2 * bits - 0.1
+    v = np.full_like(t, levels[0])
+    for index in range(1, bits.size):
+        boundary = t_first + index * UI
+        change = levels[index] - levels[index - 1]
+        v += change * np.clip((t - boundary + ramp / 2) / ramp, 0, 1)
+    v += levels[0] * np.clip((t - t_first + ramp / 2) / ramp, 0, 1) - levels[0]
+    return t, v
+
+
+@pytest.mark.parametrize("search", [(0.9e-9, 1.4e-9), (1.2e-9, 1.6e-9)])
+def test_find_first_locates_pattern(search):
+    bits = prbs7(150)
+    t_first = 1.2734e-9
+    t, v = nrz(bits, t_first)
+    found = measure.find_first(t, v, UI, bits, search)
+    assert found == pytest.approx(t_first, abs=UI / 64)
+
+
+def test_find_first_follows_inverted_labels():
+    bits = prbs7(150)
+    t_first = 1.2734e-9
+    t, v = nrz(bits, t_first)
+    assert measure.find_first(t, -v, UI, 1 - bits, (0.9e-9, 1.6e-9)) == pytest.approx(
+        t_first, abs=UI / 64)
+    assert abs(measure.find_first(t, -v, UI, bits, (0.9e-9, 1.6e-9)) - t_first) > UI / 4
+
+
+def test_find_first_then_eye_opens_at_mid_ui():
+    bits = prbs7(150)
+    t_first = 1.2734e-9
+    t, v = nrz(bits, t_first)
+    found = measure.find_first(t, v, UI, bits, (1.0e-9, 1.5e-9))
+    result = measure.eye(t, v, UI, found, bits)
+    assert result["height"] == pytest.approx(0.2, abs=1e-3)
+    assert result["width_ui"] > 0.5
+
+
+@pytest.mark.parametrize("change", ["reversed", "missing", "nan", "one_value", "outside"])
+def test_find_first_rejects_bad_input(change):
+    bits = prbs7(150)
+    t, v = nrz(bits, 1.2734e-9)
+    search = (1.0e-9, 1.5e-9)
+    if change == "reversed":
+        search = (1.5e-9, 1.0e-9)
+    elif change == "missing":
+        search = None
+    elif change == "nan":
+        v = v.copy()
+        v[5] = np.nan
+    elif change == "one_value":
+        bits = np.zeros_like(bits)
+    elif change == "outside":
+        search = (t[-1] + 1e-9, t[-1] + 2e-9)
+    with pytest.raises(ValueError):
+        measure.find_first(t, v, UI, bits, search)

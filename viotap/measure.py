@@ -1,0 +1,222 @@
+# ==============================================================================
+# measure.py: group delay, bit comparison and eye measurements
+# ==============================================================================
+import numpy as np
+
+PRBS7_MEMORY = 7
+MIN_CHECKED = 2 * PRBS7_MEMORY
+MIN_EYE_UIS = 16
+MIN_PERIOD_OVERLAP = 16
+FIND_STEPS_PER_UI = 64
+FIND_SAMPLES_PER_UI = 16
+
+# ==============================================================================
+# Input checks
+# ==============================================================================
+
+
+def _vector(values, name, dtype=float):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    array = np.asarray(values, dtype=dtype)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if np.issubdtype(array.dtype, np.inexact) and not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or inf")
+    return array
+
+
+def _bits(values, name):
+    array = _vector(values, name)
+    if not np.all((array == 0) | (array == 1)):
+        raise ValueError(f"{name} must hold only 0 and 1")
+    return array.astype(np.uint8)
+
+
+def _time_grid(t, v):
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("t must be strictly ascending")
+    return t, v
+
+# ==============================================================================
+# Group delay
+# ==============================================================================
+
+
+def group_delay(freq, h, f0):
+    """-d(phase)/d(omega) at f0 in seconds, from the unwrapped phase.
+
+    Central differences are taken at every grid point and interpolated
+    linearly to f0. The grid must be fine enough that the phase moves less
+    than pi between points.
+    """
+    freq = _vector(freq, "freq")
+    h = _vector(h, "h", dtype=complex)
+    if freq.size != h.size:
+        raise ValueError("freq and h differ in length")
+    if freq.size < 3:
+        raise ValueError("need at least 3 frequency points")
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("freq must be strictly ascending")
+    if f0 is None or not np.isfinite(f0) or not freq[0] <= f0 <= freq[-1]:
+        raise ValueError("f0 lies outside the frequency grid")
+    if np.any(h == 0):
+        raise ValueError("h is zero at a grid point, so its phase is undefined")
+
+    omega = 2 * np.pi * freq
+    phase = np.unwrap(np.angle(h))
+    delay = np.empty_like(omega)
+    delay[1:-1] = -(phase[2:] - phase[:-2]) / (omega[2:] - omega[:-2])
+    delay[0] = -(phase[1] - phase[0]) / (omega[1] - omega[0])
+    delay[-1] = -(phase[-1] - phase[-2]) / (omega[-1] - omega[-2])
+    return float(np.interp(f0, freq, delay))
+
+# ==============================================================================
+# Bit comparison
+# ==============================================================================
+
+
+def _period(sent):
+    """Shortest period of sent that repeats over at least 16 bits, or its length."""
+    size = sent.size
+    for period in range(1, size):
+        overlap = size - period
+        if overlap < min(period, MIN_PERIOD_OVERLAP):
+            break
+        if np.array_equal(sent[period:], sent[:overlap]):
+            return period
+    return size
+
+
+def align(sent, received):
+    """Cyclic offset of received in the periodic sent pattern, and its errors.
+
+    received[k] is compared with sent[(offset + k) % period]. Ties go to the
+    smallest offset.
+    """
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    period = _period(sent)
+    pattern = sent[:period]
+    index = np.arange(received.size)
+    best_offset, best_errors = 0, None
+    for offset in range(period):
+        errors = int(np.count_nonzero(pattern[(offset + index) % period] != received))
+        if best_errors is None or errors < best_errors:
+            best_offset, best_errors = offset, errors
+    return best_offset, best_errors
+
+
+def compare(sent, received, settle=0):
+    """Errors after the first settle bits; offset refers to received[0]."""
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    if settle < 0:
+        raise ValueError("settle must not be negative")
+    checked = received[settle:]
+    if checked.size < MIN_CHECKED:
+        raise ValueError(f"fewer than {MIN_CHECKED} bits left to check")
+    offset, errors = align(sent, checked)
+    period = _period(sent)
+    return {
+        "errors": errors,
+        "bits_checked": int(checked.size),
+        "offset": int((offset - settle) % period),
+    }
+
+# ==============================================================================
+# Eye
+# ==============================================================================
+
+
+def _labelled(t, ui, t_first, bits):
+    """Indices of the labelled UIs that lie wholly inside the record."""
+    starts = t_first + np.arange(bits.size) * ui
+    inside = (starts >= t[0]) & (starts + ui <= t[-1])
+    return np.nonzero(inside)[0]
+
+
+def eye(t, v, ui, t_first, bits, points=64):
+    """Inner eye height and width of v, labelled by bits from t_first on."""
+    t, v = _time_grid(t, v)
+    bits = _bits(bits, "bits")
+    if not ui > 0 or points < 1:
+        raise ValueError("ui and points must be positive")
+    used = _labelled(t, ui, t_first, bits)
+    if used.size < MIN_EYE_UIS:
+        raise ValueError(f"fewer than {MIN_EYE_UIS} labelled UIs in the record")
+    labels = bits[used]
+    if np.all(labels == labels[0]):
+        raise ValueError("labels hold only one value")
+
+    phases = np.arange(points) * ui / points
+    times = t_first + used[None, :] * ui + phases[:, None]
+    samples = np.interp(times, t, v)
+    ones = samples[:, labels == 1]
+    zeros = samples[:, labels == 0]
+    heights = ones.min(axis=1) - zeros.max(axis=1)
+
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        width = 0
+    elif np.all(heights > 0):
+        width = points
+    else:
+        width = 1
+        for step in (1, -1):
+            index = (best + step) % points
+            while heights[index] > 0:
+                width += 1
+                index = (index + step) % points
+    return {
+        "height": float(heights[best]),
+        "phase": float(phases[best]),
+        "width_ui": width / points,
+        "heights": heights,
+    }
+
+
+def find_first(t, v, ui, bits, search):
+    """t_first in [search[0], search[1]] that best correlates v with bits.
+
+    The correlation averages v over each UI against +-1 for its bit, so the
+    result places UI boundaries at the waveform's own transitions. Candidates
+    are spaced ui/64 apart.
+    """
+    t, v = _time_grid(t, v)
+    bits = _bits(bits, "bits")
+    if not ui > 0:
+        raise ValueError("ui must be positive")
+    if search is None or len(search) != 2:
+        raise ValueError("search must be a pair of times")
+    low, high = float(search[0]), float(search[1])
+    if not np.isfinite(low) or not np.isfinite(high) or low > high:
+        raise ValueError("search must be an ascending pair of finite times")
+    if np.all(bits == bits[0]):
+        raise ValueError("bits hold only one value")
+
+    signs = 2.0 * bits - 1.0
+    offsets = (np.arange(FIND_SAMPLES_PER_UI) + 0.5) * ui / FIND_SAMPLES_PER_UI
+    steps = int(np.floor((high - low) / (ui / FIND_STEPS_PER_UI) + 1e-9))
+    candidates = low + np.arange(steps + 1) * ui / FIND_STEPS_PER_UI
+
+    best_time, best_score = None, -np.inf
+    for candidate in candidates:
+        used = _labelled(t, ui, candidate, bits)
+        if used.size < MIN_EYE_UIS:
+            continue
+        times = candidate + used[:, None] * ui + offsets[None, :]
+        means = np.interp(times, t, v).mean(axis=1)
+        centred = means - means.mean()
+        score = float(np.dot(signs[used], centred)) / used.size
+        if score > best_score:
+            best_time, best_score = float(candidate), score
+    if best_time is None:
+        raise ValueError(f"fewer than {MIN_EYE_UIS} labelled UIs at every candidate")
+    return best_time
