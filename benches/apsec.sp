@@ -17,7 +17,7 @@ VDD     vdd    0      {vdd}
 IREFDUT vdd    irefdut  50u
 IREFLD  vdd    irefld   50u
 
-* vcasc is one Vbe plus 0.25 V, so it follows the corner like the bias block
+* vcasc is one Vbe plus 0.25 V, so it follows Vbe over the corners
 ICASC   vcc    vcasc    1m
 RCASC   vcasc  ncasc    250
 XQCASC  ncasc  ncasc    0      0    npn13G2 Nx=1
@@ -81,12 +81,11 @@ CWIREN  outn   0      10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit
 
 op
 let ivcc_ma = -i(vccdut) * 1000
-print ivcc_ma
-print v(outp) v(outn) v(inp) v(xdut.lpp) v(xdut.fp) v(xdut.ocp) v(xdut.cbase)
+let out_cm_v = (v(outp) + v(outn)) / 2
+print ivcc_ma out_cm_v
 
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code

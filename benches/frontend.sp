@@ -9,7 +9,7 @@ frontend testbench: rx_term and inbuf from the source to the equaliser load
 * Supplies and bias
 * ------------------------------------------------------------------------------
 * The bias block supplies iref and vcasc so that both track the corner. Its
-* spare outputs share one diode load. VMEASCC and VMEASDD read the supply
+* unused outputs share one diode load per kind. VMEASCC and VMEASDD read the supply
 * currents of rx_term and inbuf alone.
 
 VVCC    vcc   0    {vcc}
@@ -20,47 +20,10 @@ VMEASDD vdd   vddf 0
 VMEASIR iref_in iref 0
 
 XBIAS
-+ iref_in spare1 spare2 spare3 spare4 spare5 spare6 spare7 spare8 spare9 spare10 spare11 spare12 spare13 spare14 spare15 spare16 spare17 spare18 spare19 spare20 spare21 spare22 spare23 spare24 spare25 spare26 spare27 spare28 spare29 spare30 spare31 spare32 spare33 spare34 spare35
-+ irefs0 irefs1 irefs2 irefs3 vcasc vcc vdd vss bias
-XMSPARE spare1 spare1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=80
-XMSPARES irefs0 irefs0 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=10
-VSPARE1 irefs1 irefs0 0
-VSPARE2 irefs2 irefs0 0
-VSPARE3 irefs3 irefs0 0
-VSPARE4   spare2 spare1 0
-VSPARE5   spare3 spare1 0
-VSPARE6   spare4 spare1 0
-VSPARE7   spare5 spare1 0
-VSPARE8   spare6 spare1 0
-VSPARE9   spare7 spare1 0
-VSPARE10  spare8 spare1 0
-VSPARE11  spare9 spare1 0
-VSPARE12  spare10 spare1 0
-VSPARE13  spare11 spare1 0
-VSPARE14  spare12 spare1 0
-VSPARE15  spare13 spare1 0
-VSPARE16  spare14 spare1 0
-VSPARE17  spare15 spare1 0
-VSPARE18  spare16 spare1 0
-VSPARE19  spare17 spare1 0
-VSPARE20  spare18 spare1 0
-VSPARE21  spare19 spare1 0
-VSPARE22  spare20 spare1 0
-VSPARE23  spare21 spare1 0
-VSPARE24  spare22 spare1 0
-VSPARE25  spare23 spare1 0
-VSPARE26  spare24 spare1 0
-VSPARE27  spare25 spare1 0
-VSPARE28  spare26 spare1 0
-VSPARE29  spare27 spare1 0
-VSPARE30  spare28 spare1 0
-VSPARE31  spare29 spare1 0
-VSPARE32  spare30 spare1 0
-VSPARE33  spare31 spare1 0
-VSPARE34  spare32 spare1 0
-VSPARE35  spare33 spare1 0
-VSPARE36  spare34 spare1 0
-VSPARE37  spare35 spare1 0
++ iref_in spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare spare
++ spares spares spares spares vcasc vcc vdd vss bias
+XMSPARE  spare  spare  vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=70
+XMSPARES spares spares vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8
 
 * ------------------------------------------------------------------------------
 * Source
@@ -129,6 +92,10 @@ let bw_level = gain_1mhz / sqrt(2)
 set bw_level = $&bw_level
 meas ac bw_hz when gain_mag=$bw_level fall=1
 let bw_ghz = bw_hz / 1e9
+meas ac gain_1g find gain_mag at=1e9
+meas ac gain_5g find gain_mag at=5e9
+meas ac gain_10g find gain_mag at=10e9
+meas ac gain_peak max gain_mag
 let idiff = ((v(tonep) - v(srcp)) - (v(tonen) - v(srcn))) / 100
 let zdiff = (v(padp) - v(padn)) / idiff
 let gamma = mag((zdiff - 100) / (zdiff + 100))

@@ -371,6 +371,9 @@ def read_lane(path):
     data = np.loadtxt(path, skiprows=1)
     if data.ndim != 2 or data.shape[1] != 15 or not np.all(np.isfinite(data)):
         raise BenchError(f"unreadable transient output {path}")
+    # ngspice repeats a time point at breakpoints; keep the last of each
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
     names = ["t", "pad", "slicer", "clock", "c125", "ivcc", "ivdd"] + [f"o{i}" for i in range(8)]
     return {name: data[:, column] for column, name in enumerate(names)}
 
@@ -443,7 +446,7 @@ def main():
     bits = prbs.prbs7(args.bits)
     pwl = rundir / "emf.pwl"
     first = prbs.write_pwl(pwl, bits, ui=UI, amplitude=EMF, edge=EDGE, t_start=PATTERN_START)
-    target = first + sample_time + UI / 2 - (EDGE / 0.6) / 2
+    target = first + sample_time - (EDGE / 0.6) / 2
 
     pi_code, phases, per_code = choose_pi_code(rundir, target, vdd, extra_lib, args.corner,
                                                 cell_dir)

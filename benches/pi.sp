@@ -20,11 +20,16 @@ XQVC     vcbase vcbase 0      0      npn13G2 Nx=1
 * Quadrature clocks
 * ------------------------------------------------------------------------------
 * 10 GHz trapezoids with 25 ps edges, 250 mV per side around vcc - 0.15 V,
-* each behind 50 ohm. Q lags I by 25 ps.
-Vip      ipx    0      PULSE({vcc-0.275} {vcc-0.025} 0   25p 25p 25p 100p)
-Vin      inx    0      PULSE({vcc-0.025} {vcc-0.275} 0   25p 25p 25p 100p)
-Vqp      qpx    0      PULSE({vcc-0.275} {vcc-0.025} 25p 25p 25p 25p 100p)
-Vqn      qnx    0      PULSE({vcc-0.025} {vcc-0.275} 25p 25p 25p 25p 100p)
+* each behind 50 ohm. Q lags I by 25 ps. The swing ramps up over the first
+* 100 ps so that the operating point has every pair balanced. Started from one
+* clock phase instead, self-heating leaves a Vbe offset that decays over many
+* nanoseconds and skews alternate output edges by about 1.5 ps.
+Viwave   iwave  0      PULSE(-1 1 0   25p 25p 25p 100p)
+Vqwave   qwave  0      PULSE(-1 1 25p 25p 25p 25p 100p)
+Bip      ipx    0      V = {vcc - 0.15} + 0.125 * v(iwave) * min(time / 100p, 1)
+Bin      inx    0      V = {vcc - 0.15} - 0.125 * v(iwave) * min(time / 100p, 1)
+Bqp      qpx    0      V = {vcc - 0.15} + 0.125 * v(qwave) * min(time / 100p, 1)
+Bqn      qnx    0      V = {vcc - 0.15} - 0.125 * v(qwave) * min(time / 100p, 1)
 Rip      ipx    ip     50
 Rin      inx    in     50
 Rqp      qpx    qp     50
@@ -90,9 +95,8 @@ XCLN     clkn   0             cparasitic c=40f
 * ------------------------------------------------------------------------------
 * Code sweep
 * ------------------------------------------------------------------------------
-* One transient a code, each from its own operating point. The phase is the
-* first rising output crossing after the I clock's rising crossing past 300 ps,
-* which leaves the 25 ps output pole more than ten time constants to settle.
+* One transient a code, each from its own operating point. Crossings are taken
+* in the third clock period, where the output has settled to within 0.1 ps.
 .control
 set num_threads=1
 op
@@ -106,12 +110,12 @@ let code = 0
 while code lt 64
   let quadrant = floor(code / 16)
   let step = code - 16 * quadrant
-  let si = (quadrant eq 1) + (quadrant eq 2)
-  let sq = (quadrant ge 2)
+  let sign_i = (quadrant eq 1) + (quadrant eq 2)
+  let sign_q = (quadrant ge 2)
   let even = (quadrant eq 0) + (quadrant eq 2)
-  let level = si * high
+  let level = sign_i * high
   alter vsi dc = $&level
-  let level = sq * high
+  let level = sign_q * high
   alter vsq dc = $&level
 
   let abits = 0
@@ -124,17 +128,17 @@ while code lt 64
     let i = i + 1
   end
 
-  tran 0.5p 460p 0 0.5p
-  let vdi = v(ip) - v(in)
+  tran 0.5p 300p 0 1p
+  let vdi = v(ipx) - v(inx)
   let vdo = v(clkp) - v(clkn)
   let vdp = v(ckp) - v(ckn)
   let tref = -1
   let tout = -1
   let tpi = -1
-  meas tran tref when vdi=0 rise=1 from=300p
-  meas tran tout when vdo=0 rise=1 from=$&tref
-  meas tran tpi when vdp=0 rise=1 from=$&tref
-  echo $&code $&si $&sq $&abits $&tref $&tout $&tpi >> pi_phases.txt
+  meas tran tref when vdi=0 rise=1 from=200p
+  meas tran tout when vdo=0 rise=1 from=200p
+  meas tran tpi when vdp=0 rise=1 from=200p
+  echo $&code $&sign_i $&sign_q $&abits $&tref $&tout $&tpi >> pi_phases.txt
   destroy all
   let code = code + 1
 end

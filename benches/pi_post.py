@@ -89,8 +89,127 @@ def linearity(phases):
     return codes_per_ui, inl, dnl
 
 
+# ==============================================================================
+# Quadrant steps
+# ==============================================================================
+BOUNDARIES = [(15, 16), (16, 15), (31, 32), (32, 31),
+              (47, 48), (48, 47), (63, 0), (0, 63)]
+ORDERS = ("sign_first", "unit_first")
+SKEW_PS = 50.0
+EDGE_PS = 25.0
+FIRST_STEP_PS = 600.0
+STEP_SPACING_PS = 1600.0
+SETUP_PS = 600.0
+WINDOW_PS = 1000.0
+I_CROSSING_PS = 12.5
+
+
+def step_events():
+    """Return (time_ps, old_code, new_code, order) for every step of the bench."""
+    events = []
+    for index, (boundary, order) in enumerate(
+            (boundary, order) for boundary in BOUNDARIES for order in ORDERS):
+        events.append((FIRST_STEP_PS + index * STEP_SPACING_PS, *boundary, order))
+    return events
+
+
+def line_levels(code):
+    si, sq, a = code_lines(code)
+    return {"si": si, "sq": sq, **{f"a{i}": bit for i, bit in enumerate(a)}}
+
+
+def step_pwl():
+    """Return the PWL sources of pi_steps.sp, one per control line."""
+    events = step_events()
+    state = line_levels(events[0][1])
+    points = {line: [(0.0, level)] for line, level in state.items()}
+
+    def move(line, time, level):
+        if level != state[line]:
+            points[line].append((time, state[line]))
+            points[line].append((time + EDGE_PS, level))
+            state[line] = level
+
+    for time, old, new, order in events:
+        for line, level in line_levels(old).items():
+            move(line, time - SETUP_PS, level)
+        sign_time = time - SKEW_PS if order == "sign_first" else time + SKEW_PS
+        for line, level in line_levels(new).items():
+            move(line, sign_time if line in ("si", "sq") else time, level)
+
+    sources = []
+    for line, pairs in points.items():
+        values = " ".join(f"{time:g}p {'{vdd}' if level else '0'}" for time, level in pairs)
+        sources.append(f"{'V' + line:<9}{line + 'x':<7}0      PWL({values})")
+    return sources
+
+
+def read_edges(path):
+    """Return the rising output crossings in ps."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != ["edge", "time"]:
+            raise ValueError(f"{path}: unexpected header {header}")
+        edges = [float(line.split()[1]) * 1e12 for line in handle if line.strip()]
+    if len(edges) < 10:
+        raise ValueError(f"{path}: only {len(edges)} output edges")
+    return edges
+
+
+def step_report(edges):
+    """Return extra and missing edges and the largest phase jump, by step."""
+    extra = missing = 0
+    jumps = []
+    for time, old, new, order in step_events():
+        settled = [edge for edge in edges if time - SETUP_PS + 200.0 <= edge < time - 150.0]
+        if not settled:
+            raise ValueError(f"no settled edge before the step {old}->{new}")
+
+        # window edges sit half a period away from any expected edge
+        start = settled[-1] + UI_PS / 2
+        inside = [edge for edge in edges if start <= edge < start + WINDOW_PS]
+        expected = round(WINDOW_PS / UI_PS)
+        extra += max(0, len(inside) - expected)
+        missing += max(0, expected - len(inside))
+
+        around = [settled[-1]] + inside
+        phases = [(edge - I_CROSSING_PS) % UI_PS for edge in around]
+        largest = 0.0
+        for before, after in zip(phases, phases[1:]):
+            change = (after - before + UI_PS / 2) % UI_PS - UI_PS / 2
+            largest = max(largest, abs(change))
+        jumps.append((old, new, order, largest))
+    return extra, missing, jumps
+
+
+def main_steps(folder):
+    try:
+        edges = read_edges(folder / "pi_edges.txt")
+        extra, missing, jumps = step_report(edges)
+    except (OSError, ValueError, IndexError) as error:
+        print(f"pi_post: {error}", file=sys.stderr)
+        return 1
+
+    for old, new, order, largest in jumps:
+        print(f"step {old:2d} -> {new:2d} {order:<10} largest jump {largest:.3f} ps")
+    print(f"extra_edges = {extra}")
+    print(f"missing_edges = {missing}")
+    print(f"max_jump_ps = {max(jump[3] for jump in jumps):.3f}")
+    return 0
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    mode = sys.argv[1] if len(sys.argv) > 1 else "codes"
+    if mode == "pwl":
+        print("\n".join(step_pwl()))
+        return 0
+    if mode == "steps":
+        return main_steps(folder)
+    if mode != "codes":
+        print(f"pi_post: unknown mode {mode}", file=sys.stderr)
+        return 2
+
     path = folder / "pi_phases.txt"
     try:
         phases = read_phases(path)

@@ -7,8 +7,8 @@ slicer input offset, slow triangle ramp at 10 GHz clock
 * Stimulus
 * ------------------------------------------------------------------------------
 .param vcm   = {vcc-1.1}
-.param span  = 12m
-.param tramp = 12n
+.param span  = 10m
+.param tramp = 10n
 .param thold = 1n
 
 VCC    vcc   0     {vcc}
@@ -21,11 +21,15 @@ ICAS   vcc   dcas  100u
 XQCAS  dcas  dcas  vss   vss npn13G2 Nx=1
 VCAS   vcasc dcas  0.25
 
-* Triangle of +-span, half on each side, behind 50 ohm
+* Up, down and up again through +-span behind 50 ohm. The first up crossing
+* is skipped, so both crossings that are read follow the same time in the
+* other state and the self-heating of the latch cancels in their mean.
 VRP    srp   0     PWL(0 {vcm-span/2} {thold} {vcm-span/2} {thold+tramp} {vcm+span/2}
-+                      {2*thold+tramp} {vcm+span/2} {2*thold+2*tramp} {vcm-span/2})
++                      {2*thold+tramp} {vcm+span/2} {2*thold+2*tramp} {vcm-span/2}
++                      {3*thold+2*tramp} {vcm-span/2} {3*thold+3*tramp} {vcm+span/2})
 VRN    srn   0     PWL(0 {vcm+span/2} {thold} {vcm+span/2} {thold+tramp} {vcm-span/2}
-+                      {2*thold+tramp} {vcm-span/2} {2*thold+2*tramp} {vcm+span/2})
++                      {2*thold+tramp} {vcm-span/2} {2*thold+2*tramp} {vcm+span/2}
++                      {3*thold+2*tramp} {vcm+span/2} {3*thold+3*tramp} {vcm-span/2})
 RSP    srp   inp   50
 RSN    srn   inn   50
 
@@ -52,36 +56,32 @@ ILT    lt    vss   1m
 * ------------------------------------------------------------------------------
 * Offset
 * ------------------------------------------------------------------------------
-* The output flips at the offset on the way up and on the way down. The mean
-* of the two input readings cancels the latency, and their difference is the
-* hysteresis plus twice the ramp moved in one latency.
+* The mean of the down and the second up crossing cancels the latency and the
+* hysteresis, and their difference is the hysteresis plus the ramp moved in
+* two latencies. An offset beyond the span reads 99 mV.
 .control
 set num_threads=1
-tran 1p 26n
+tran 1p 33n
 let vq = v(qp)-v(qn)
 let vd = v(inp)-v(inn)
-let tup = -1
 let tdown = -1
-meas tran tup when vq=0 rise=1 from=0.5n
-meas tran tdown when vq=0 fall=1 from=13n
-if tup > 0
-  if tdown > 0
-    meas tran vup find vd at=tup
+let tup = -1
+meas tran tdown when vq=0 fall=1 from=11.5n
+meas tran tup when vq=0 rise=1 from=22.5n
+let offset = 99
+let spread = 99
+if tdown > 0
+  if tup > 0
     meas tran vdown find vd at=tdown
+    meas tran vup find vd at=tup
     let offset = 1e3*(vup+vdown)/2
     let spread = 1e3*(vup-vdown)
-  else
-    let offset = 99
-    let spread = 99
   end
-else
-  let offset = 99
-  let spread = 99
 end
 let offset_mv = abs(offset)
 let offset_signed_mv = offset
-let spread_mv = spread
-print offset_mv offset_signed_mv spread_mv
+let hysteresis_mv = spread
+print offset_mv offset_signed_mv hysteresis_mv
 .endc
 
 .end

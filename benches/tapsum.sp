@@ -172,6 +172,7 @@ let ivcc_ma = -1000*i(vcc)
 let ivdd_ma = -1000*i(vdd)
 let iref_ma = -1000*i(vddb)
 print out_cm_v sum_cm_v out_offset_mv ivcc_ma ivdd_ma iref_ma
+rusage time
 
 * ------------------------------------------------------------------------------
 * Gain of tap 0 at +31
@@ -202,6 +203,7 @@ let vo = v(outp) - v(outn)
 let gain_tap1 = (vo[2] - vo[0])/0.02
 let fs_ratio = gain_tap1/$gain0
 print gain_tap1 fs_ratio
+rusage time
 
 * ------------------------------------------------------------------------------
 * Weight of tap 1 over codes -31 to +31
@@ -240,7 +242,7 @@ repeat 63
   let level2 = bit2*$vhigh
   let level3 = bit3*$vhigh
   let level4 = bit4*$vhigh
-  let level5 = (code < 0)*$vhigh
+  let level5 = floor((31 - code)/32)*$vhigh
   alter vb10 dc = $&level0
   alter vb11 dc = $&level1
   alter vb12 dc = $&level2
@@ -268,6 +270,7 @@ end
 let inl_lsb = $inlmax
 let dnl_lsb = $dnlmax
 print inl_lsb dnl_lsb
+rusage time
 
 * ------------------------------------------------------------------------------
 * Frequency response, tap 0 at +31
@@ -306,6 +309,7 @@ end
 let bw_ghz = bw/1e9
 let peaking_db = 20*log10(peak/response[0])
 print bw_ghz peaking_db
+rusage time
 
 * ------------------------------------------------------------------------------
 * Step response, 200 mV then 400 mV steps on tap 0
@@ -323,5 +327,6 @@ let overshoot_down = (down - downmin)/(up - down)
 let overshoot_pct = 100*max(overshoot_up, overshoot_down)
 let settle_mv = 1000*abs(rest - start)
 print overshoot_pct settle_mv
+rusage time
 .endc
 .end

@@ -25,7 +25,7 @@ XMTCORE2 pgate y     vss vss sg13_lv_nmos w=4u l=1u ng=1      ; holds y near 0.5
 XMPCORE1 pgate pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=5  ; same unit as the outputs
 XMPCORE2 x     pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=5  ; feeds XRCORE
 XMPCORE3 y     pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=5  ; load of XMTCORE1
-XCCORE   y     vss             cap_cmim     w=36u l=36u         ; 2 pF dominant pole, the loop rings without it
+XCCORE   y     vss             cap_cmim     w=36u l=36u         ; 2 pF dominant pole, the loop oscillates without it
 
 * Start-up
 * The core has a zero-current state. While x is low, start pulls pgate down

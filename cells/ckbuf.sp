@@ -24,8 +24,8 @@ XQ2      outp   inn    tail   vss    npn13G2 Nx=2
 * npn13G2 cascode at vcasc is placed under the pair. Nx=8 keeps it near
 * 0.5 mA per emitter, where vcasc leaves the NMOS about 0.25 V.
 XQC      tail   vcasc  mid    vss    npn13G2 Nx=8
-XMD      nbias  nbias  vss    vss    sg13_lv_nmos w=10u  l=0.5u ng=2
-XMT      mid    nbias  vss    vss    sg13_lv_nmos w=800u l=0.5u ng=160
-XCB      nbias  vss           cap_cmim w=10u l=10u
+XMD      iref   iref   vss    vss    sg13_lv_nmos w=10u l=0.5u ng=2
+XMT      mid    iref   vss    vss    sg13_lv_nmos w=800u l=0.5u ng=160
+XCB      iref   vss           cap_cmim w=10u l=10u
 
 .ends ckbuf

@@ -37,9 +37,9 @@ XCWQN    eqn    vss           cparasitic c=10f
 * Bias and sign lines
 * ------------------------------------------------------------------------------
 * diode for the 50 uA reference, unit sources mirror it ten times
-XMD      nbias  nbias  vss    vss    sg13_lv_nmos w=10u l=0.5u ng=2
-* holds nbias while units switch
-XCB      nbias  vss           cap_cmim w=20u l=20u
+XMD      iref   iref   vss    vss    sg13_lv_nmos w=10u l=0.5u ng=2
+* holds iref while units switch
+XCB      iref   vss           cap_cmim w=20u l=20u
 
 * minimum inverters, they only drive decode gates
 XMSIP    sib    si     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
@@ -57,7 +57,7 @@ XMSQN    sqb    sq     vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 * minimum size because a switch base draws about 1 uA.
 
 * unit 0
-XMT0     u0     nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT0     u0     iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA0P    ab0    a0     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA0N    ab0    a0     vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP0A   mip0   a0     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -82,7 +82,7 @@ XQSQP0   eqp    gqp0   u0     vss    npn13G2 Nx=1
 XQSQN0   eqn    gqn0   u0     vss    npn13G2 Nx=1
 
 * unit 1
-XMT1     u1     nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT1     u1     iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA1P    ab1    a1     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA1N    ab1    a1     vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP1A   mip1   a1     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -107,7 +107,7 @@ XQSQP1   eqp    gqp1   u1     vss    npn13G2 Nx=1
 XQSQN1   eqn    gqn1   u1     vss    npn13G2 Nx=1
 
 * unit 2
-XMT2     u2     nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT2     u2     iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA2P    ab2    a2     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA2N    ab2    a2     vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP2A   mip2   a2     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -132,7 +132,7 @@ XQSQP2   eqp    gqp2   u2     vss    npn13G2 Nx=1
 XQSQN2   eqn    gqn2   u2     vss    npn13G2 Nx=1
 
 * unit 3
-XMT3     u3     nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT3     u3     iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA3P    ab3    a3     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA3N    ab3    a3     vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP3A   mip3   a3     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -157,7 +157,7 @@ XQSQP3   eqp    gqp3   u3     vss    npn13G2 Nx=1
 XQSQN3   eqn    gqn3   u3     vss    npn13G2 Nx=1
 
 * unit 4
-XMT4     u4     nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT4     u4     iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA4P    ab4    a4     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA4N    ab4    a4     vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP4A   mip4   a4     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -182,7 +182,7 @@ XQSQP4   eqp    gqp4   u4     vss    npn13G2 Nx=1
 XQSQN4   eqn    gqn4   u4     vss    npn13G2 Nx=1
 
 * unit 5
-XMT5     u5     nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT5     u5     iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA5P    ab5    a5     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA5N    ab5    a5     vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP5A   mip5   a5     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -207,7 +207,7 @@ XQSQP5   eqp    gqp5   u5     vss    npn13G2 Nx=1
 XQSQN5   eqn    gqn5   u5     vss    npn13G2 Nx=1
 
 * unit 6
-XMT6     u6     nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT6     u6     iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA6P    ab6    a6     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA6N    ab6    a6     vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP6A   mip6   a6     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -232,7 +232,7 @@ XQSQP6   eqp    gqp6   u6     vss    npn13G2 Nx=1
 XQSQN6   eqn    gqn6   u6     vss    npn13G2 Nx=1
 
 * unit 7
-XMT7     u7     nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT7     u7     iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA7P    ab7    a7     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA7N    ab7    a7     vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP7A   mip7   a7     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -257,7 +257,7 @@ XQSQP7   eqp    gqp7   u7     vss    npn13G2 Nx=1
 XQSQN7   eqn    gqn7   u7     vss    npn13G2 Nx=1
 
 * unit 8
-XMT8     u8     nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT8     u8     iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA8P    ab8    a8     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA8N    ab8    a8     vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP8A   mip8   a8     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -282,7 +282,7 @@ XQSQP8   eqp    gqp8   u8     vss    npn13G2 Nx=1
 XQSQN8   eqn    gqn8   u8     vss    npn13G2 Nx=1
 
 * unit 9
-XMT9     u9     nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT9     u9     iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA9P    ab9    a9     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA9N    ab9    a9     vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP9A   mip9   a9     vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -307,7 +307,7 @@ XQSQP9   eqp    gqp9   u9     vss    npn13G2 Nx=1
 XQSQN9   eqn    gqn9   u9     vss    npn13G2 Nx=1
 
 * unit 10
-XMT10    u10    nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT10    u10    iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA10P   ab10   a10    vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA10N   ab10   a10    vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP10A  mip10  a10    vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -332,7 +332,7 @@ XQSQP10  eqp    gqp10  u10    vss    npn13G2 Nx=1
 XQSQN10  eqn    gqn10  u10    vss    npn13G2 Nx=1
 
 * unit 11
-XMT11    u11    nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT11    u11    iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA11P   ab11   a11    vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA11N   ab11   a11    vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP11A  mip11  a11    vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -357,7 +357,7 @@ XQSQP11  eqp    gqp11  u11    vss    npn13G2 Nx=1
 XQSQN11  eqn    gqn11  u11    vss    npn13G2 Nx=1
 
 * unit 12
-XMT12    u12    nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT12    u12    iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA12P   ab12   a12    vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA12N   ab12   a12    vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP12A  mip12  a12    vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -382,7 +382,7 @@ XQSQP12  eqp    gqp12  u12    vss    npn13G2 Nx=1
 XQSQN12  eqn    gqn12  u12    vss    npn13G2 Nx=1
 
 * unit 13
-XMT13    u13    nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT13    u13    iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA13P   ab13   a13    vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA13N   ab13   a13    vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP13A  mip13  a13    vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -407,7 +407,7 @@ XQSQP13  eqp    gqp13  u13    vss    npn13G2 Nx=1
 XQSQN13  eqn    gqn13  u13    vss    npn13G2 Nx=1
 
 * unit 14
-XMT14    u14    nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT14    u14    iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA14P   ab14   a14    vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA14N   ab14   a14    vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP14A  mip14  a14    vdd    vdd    sg13_lv_pmos w=2u   l=0.13u
@@ -432,7 +432,7 @@ XQSQP14  eqp    gqp14  u14    vss    npn13G2 Nx=1
 XQSQN14  eqn    gqn14  u14    vss    npn13G2 Nx=1
 
 * unit 15
-XMT15    u15    nbias  vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
+XMT15    u15    iref   vss    vss    sg13_lv_nmos w=100u l=0.5u ng=20
 XMA15P   ab15   a15    vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 XMA15N   ab15   a15    vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 XMIP15A  mip15  a15    vdd    vdd    sg13_lv_pmos w=2u   l=0.13u

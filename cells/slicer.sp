@@ -10,21 +10,21 @@
 * Every tail mirrors a 25 uA unit (w=8u l=1u) and m sets the current. The long
 * channel holds the ratio within a few percent over the spread of tail drains.
 XMTREF iref   iref   vss    vss    sg13_lv_nmos w=8u l=1u m=2   $ 50 uA reference diode
-XCREF  iref   vss    cap_cmim w=10u l=10u                        $ quiets the mirror gate
+XCREF  iref   vss    cap_cmim w=10u  l=10u                      $ quiets the mirror gate
 
 * Divider taps at 0.94 vcc (tied-on enable) and 0.88 vcc (preamp cascode)
 XRB1   vcc    nb1    vss    rppd   w=1u l=11.4u                 $ 3 kohm
 XRB2   nb1    nb2    vss    rppd   w=1u l=11.4u                 $ 3 kohm
 XRB3   nb2    vss    vss    rppd   w=1u l=171u                  $ 44 kohm, 50 uA string
-XCB1   nb1    vcc    cap_cmim w=10u l=10u                        $ holds the taps to vcc
-XCB2   nb2    vcc    cap_cmim w=10u l=10u
+XCB1   nb1    vcc    cap_cmim w=10u  l=10u                      $ holds the taps to vcc
+XCB2   nb2    vcc    cap_cmim w=10u  l=10u
 
 * ------------------------------------------------------------------------------
 * Preamp
 * ------------------------------------------------------------------------------
 * The offset is set by emitter-area mismatch, which averages only over
-* separate devices, so each side is eight single-emitter devices.
-XQIP1  ca     inp    et     vss    npn13G2 Nx=1                 $ 0.125 mA each
+* separate devices, so each side is sixteen single-emitter devices.
+XQIP1  ca     inp    et     vss    npn13G2 Nx=1                 $ 0.15 mA each
 XQIP2  ca     inp    et     vss    npn13G2 Nx=1
 XQIP3  ca     inp    et     vss    npn13G2 Nx=1
 XQIP4  ca     inp    et     vss    npn13G2 Nx=1
@@ -32,6 +32,14 @@ XQIP5  ca     inp    et     vss    npn13G2 Nx=1
 XQIP6  ca     inp    et     vss    npn13G2 Nx=1
 XQIP7  ca     inp    et     vss    npn13G2 Nx=1
 XQIP8  ca     inp    et     vss    npn13G2 Nx=1
+XQIP9  ca     inp    et     vss    npn13G2 Nx=1
+XQIP10 ca     inp    et     vss    npn13G2 Nx=1
+XQIP11 ca     inp    et     vss    npn13G2 Nx=1
+XQIP12 ca     inp    et     vss    npn13G2 Nx=1
+XQIP13 ca     inp    et     vss    npn13G2 Nx=1
+XQIP14 ca     inp    et     vss    npn13G2 Nx=1
+XQIP15 ca     inp    et     vss    npn13G2 Nx=1
+XQIP16 ca     inp    et     vss    npn13G2 Nx=1
 XQIN1  cb     inn    et     vss    npn13G2 Nx=1
 XQIN2  cb     inn    et     vss    npn13G2 Nx=1
 XQIN3  cb     inn    et     vss    npn13G2 Nx=1
@@ -40,14 +48,22 @@ XQIN5  cb     inn    et     vss    npn13G2 Nx=1
 XQIN6  cb     inn    et     vss    npn13G2 Nx=1
 XQIN7  cb     inn    et     vss    npn13G2 Nx=1
 XQIN8  cb     inn    et     vss    npn13G2 Nx=1
-XMTP   et     iref   vss    vss    sg13_lv_nmos w=8u l=1u m=80  $ 2 mA tail
+XQIN9  cb     inn    et     vss    npn13G2 Nx=1
+XQIN10 cb     inn    et     vss    npn13G2 Nx=1
+XQIN11 cb     inn    et     vss    npn13G2 Nx=1
+XQIN12 cb     inn    et     vss    npn13G2 Nx=1
+XQIN13 cb     inn    et     vss    npn13G2 Nx=1
+XQIN14 cb     inn    et     vss    npn13G2 Nx=1
+XQIN15 cb     inn    et     vss    npn13G2 Nx=1
+XQIN16 cb     inn    et     vss    npn13G2 Nx=1
+XMTP   et     iref   vss    vss    sg13_lv_nmos w=8u l=1u m=96  $ 2.4 mA tail
 
 * Cascode at about vcc - 0.3 V, so the input pair never sees 1.8 V Vce (DR5)
-XQCP   pren   nb2    ca     vss    npn13G2 Nx=2                 $ 2 mA when switched
+XQCP   pren   nb2    ca     vss    npn13G2 Nx=2                 $ 2.4 mA when switched
 XQCN   prep   nb2    cb     vss    npn13G2 Nx=2
 
 XRPC   vcc    pc     vss    rppd   w=10u l=0.7u                 $ 25 ohm, lowers latch Vbc
-XRPP   pc     prep   vss    rppd   w=4u l=2.06u                 $ 150 ohm, 300 mV swing
+XRPP   pc     prep   vss    rppd   w=4u l=2.06u                 $ 150 ohm, 360 mV swing
 XRPN   pc     pren   vss    rppd   w=4u l=2.06u
 XCWPP  prep   vss    cparasitic c=5f
 XCWPN  pren   vss    cparasitic c=5f
@@ -103,10 +119,15 @@ XCWGN  gfn    vss    cparasitic c=5f
 * ------------------------------------------------------------------------------
 * Master latch, samples on the rising gated clock
 * ------------------------------------------------------------------------------
-XQMT1  mln    prep   etm    vss    npn13G2 Nx=1
-XQMT2  mlp    pren   etm    vss    npn13G2 Nx=1
-XQMH1  mln    mlp    ehm    vss    npn13G2 Nx=2
-XQMH2  mlp    mln    ehm    vss    npn13G2 Nx=2
+* Pairs of single-emitter devices halve the offset of the latch.
+XQMT1A mln    prep   etm    vss    npn13G2 Nx=1
+XQMT1B mln    prep   etm    vss    npn13G2 Nx=1
+XQMT2A mlp    pren   etm    vss    npn13G2 Nx=1
+XQMT2B mlp    pren   etm    vss    npn13G2 Nx=1
+XQMH1A mln    mlp    ehm    vss    npn13G2 Nx=1
+XQMH1B mln    mlp    ehm    vss    npn13G2 Nx=1
+XQMH2A mlp    mln    ehm    vss    npn13G2 Nx=1
+XQMH2B mlp    mln    ehm    vss    npn13G2 Nx=1
 XQMC1  etm    gfn    tm     vss    npn13G2 Nx=2
 XQMC2  ehm    gfp    tm     vss    npn13G2 Nx=2
 XMTM   tm     iref   vss    vss    sg13_lv_nmos w=8u l=1u m=48  $ 1.2 mA

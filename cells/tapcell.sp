@@ -20,8 +20,8 @@ XRE    ed1   ed2   vss       rppd w=1u l=3.27u                   $ 910 ohm keeps
 
 * Diode loads. The log compression of the data current here is undone by the
 * quad, so the tap output follows dI/I of the data pair exactly.
-XQL1   vcc   vcc   d1   vss  npn13G2 Nx=1                       $ same density as the quad
-XQL2   vcc   vcc   d2   vss  npn13G2 Nx=1
+XQL1   vcc   vcc   d1   vss  npn13G2 Nx=2                       $ low emitter resistance, see the quad
+XQL2   vcc   vcc   d2   vss  npn13G2 Nx=2
 
 * ------------------------------------------------------------------------------
 * Quad steered by the DAC currents
@@ -29,10 +29,10 @@ XQL2   vcc   vcc   d2   vss  npn13G2 Nx=1
 * The DAC currents are the tails of the two quad halves rather than the diode
 * currents. With the diodes on the DAC side the data collectors would sit at
 * vcc - 2 Vbe, about 0.5 V below the data bases, so the roles are swapped.
-XQA1   in    d1    ctlp vss  npn13G2 Nx=1                       $ up to 1.24 mA per half
-XQA2   ip    d2    ctlp vss  npn13G2 Nx=1
-XQB1   ip    d1    ctln vss  npn13G2 Nx=1
-XQB2   in    d2    ctln vss  npn13G2 Nx=1
+XQA1   in    d1    ctlp vss  npn13G2 Nx=2                       $ up to 1.24 mA per half
+XQA2   ip    d2    ctlp vss  npn13G2 Nx=2
+XQB1   ip    d1    ctln vss  npn13G2 Nx=2
+XQB2   in    d2    ctln vss  npn13G2 Nx=2
 
 * Estimated wire loads
 XCW1   d1    vss  cparasitic c=3f

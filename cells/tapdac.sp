@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Reference and sign
 * ------------------------------------------------------------------------------
-XMREF      iref    iref    vss  vss  sg13_lv_nmos w=2u l=0.5u m=5   $ five 10 uA units
+XMREF      iref    iref    vss  vss  sg13_lv_nmos w=2u l=1u m=10   $ ten 5 uA units
 XMPS       sgnb    sgn     vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 XMNS       sgnb    sgn     vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
@@ -18,9 +18,9 @@ XMNS       sgnb    sgn     vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 * set bit sends both to the output chosen by sgn, so the sum never changes and
 * no sign switch is stacked under the ctl nodes, which sit at 0.58 V at cold.
 
-* bit 0, 10 uA per half
-XMT0A     src_a0  iref    vss  vss  sg13_lv_nmos w=2u l=0.5u m=1
-XMT0B     src_b0  iref    vss  vss  sg13_lv_nmos w=2u l=0.5u m=1
+* bit 0, 15 uA per half
+XMT0A     src_a0  iref    vss  vss  sg13_lv_nmos w=2u l=1u m=3
+XMT0B     src_b0  iref    vss  vss  sg13_lv_nmos w=2u l=1u m=3
 XMS0AP    ctlp    keep_a0  src_a0  vss  sg13_lv_nmos w=1u l=0.13u m=1   $ triode, 20 mV drop per unit
 XMS0AN    ctln    move_a0  src_a0  vss  sg13_lv_nmos w=1u l=0.13u m=1
 XMS0BN    ctln    keep_b0  src_b0  vss  sg13_lv_nmos w=1u l=0.13u m=1
@@ -38,9 +38,9 @@ XMN0B2    stack_b0  sgnb  vss  vss  sg13_lv_nmos w=1u l=0.13u
 XMP0B3    move_b0  keep_b0  vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 XMN0B3    move_b0  keep_b0  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
-* bit 1, 20 uA per half
-XMT1A     src_a1  iref    vss  vss  sg13_lv_nmos w=2u l=0.5u m=2
-XMT1B     src_b1  iref    vss  vss  sg13_lv_nmos w=2u l=0.5u m=2
+* bit 1, 30 uA per half
+XMT1A     src_a1  iref    vss  vss  sg13_lv_nmos w=2u l=1u m=6
+XMT1B     src_b1  iref    vss  vss  sg13_lv_nmos w=2u l=1u m=6
 XMS1AP    ctlp    keep_a1  src_a1  vss  sg13_lv_nmos w=1u l=0.13u m=2   $ triode, 20 mV drop per unit
 XMS1AN    ctln    move_a1  src_a1  vss  sg13_lv_nmos w=1u l=0.13u m=2
 XMS1BN    ctln    keep_b1  src_b1  vss  sg13_lv_nmos w=1u l=0.13u m=2
@@ -58,9 +58,9 @@ XMN1B2    stack_b1  sgnb  vss  vss  sg13_lv_nmos w=1u l=0.13u
 XMP1B3    move_b1  keep_b1  vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 XMN1B3    move_b1  keep_b1  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
-* bit 2, 40 uA per half
-XMT2A     src_a2  iref    vss  vss  sg13_lv_nmos w=2u l=0.5u m=4
-XMT2B     src_b2  iref    vss  vss  sg13_lv_nmos w=2u l=0.5u m=4
+* bit 2, 60 uA per half
+XMT2A     src_a2  iref    vss  vss  sg13_lv_nmos w=2u l=1u m=12
+XMT2B     src_b2  iref    vss  vss  sg13_lv_nmos w=2u l=1u m=12
 XMS2AP    ctlp    keep_a2  src_a2  vss  sg13_lv_nmos w=1u l=0.13u m=4   $ triode, 20 mV drop per unit
 XMS2AN    ctln    move_a2  src_a2  vss  sg13_lv_nmos w=1u l=0.13u m=4
 XMS2BN    ctln    keep_b2  src_b2  vss  sg13_lv_nmos w=1u l=0.13u m=4
@@ -78,9 +78,9 @@ XMN2B2    stack_b2  sgnb  vss  vss  sg13_lv_nmos w=1u l=0.13u
 XMP2B3    move_b2  keep_b2  vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 XMN2B3    move_b2  keep_b2  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
-* bit 3, 80 uA per half
-XMT3A     src_a3  iref    vss  vss  sg13_lv_nmos w=2u l=0.5u m=8
-XMT3B     src_b3  iref    vss  vss  sg13_lv_nmos w=2u l=0.5u m=8
+* bit 3, 120 uA per half
+XMT3A     src_a3  iref    vss  vss  sg13_lv_nmos w=2u l=1u m=24
+XMT3B     src_b3  iref    vss  vss  sg13_lv_nmos w=2u l=1u m=24
 XMS3AP    ctlp    keep_a3  src_a3  vss  sg13_lv_nmos w=1u l=0.13u m=8   $ triode, 20 mV drop per unit
 XMS3AN    ctln    move_a3  src_a3  vss  sg13_lv_nmos w=1u l=0.13u m=8
 XMS3BN    ctln    keep_b3  src_b3  vss  sg13_lv_nmos w=1u l=0.13u m=8
@@ -98,9 +98,9 @@ XMN3B2    stack_b3  sgnb  vss  vss  sg13_lv_nmos w=1u l=0.13u
 XMP3B3    move_b3  keep_b3  vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 XMN3B3    move_b3  keep_b3  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
-* bit 4, 160 uA per half
-XMT4A     src_a4  iref    vss  vss  sg13_lv_nmos w=2u l=0.5u m=16
-XMT4B     src_b4  iref    vss  vss  sg13_lv_nmos w=2u l=0.5u m=16
+* bit 4, 240 uA per half
+XMT4A     src_a4  iref    vss  vss  sg13_lv_nmos w=2u l=1u m=48
+XMT4B     src_b4  iref    vss  vss  sg13_lv_nmos w=2u l=1u m=48
 XMS4AP    ctlp    keep_a4  src_a4  vss  sg13_lv_nmos w=1u l=0.13u m=16   $ triode, 20 mV drop per unit
 XMS4AN    ctln    move_a4  src_a4  vss  sg13_lv_nmos w=1u l=0.13u m=16
 XMS4BN    ctln    keep_b4  src_b4  vss  sg13_lv_nmos w=1u l=0.13u m=16

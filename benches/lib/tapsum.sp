@@ -21,8 +21,8 @@ XTAP4  d4p d4n sump sumn c4p c4n iref4 vcasc vcc vdd vss tapcell
 XTIA   sump sumn outp outn ireft vcasc vcc vdd vss tia
 
 * Estimated wire loads, summing bus across the five taps
-XCWSP  sump vss cparasitic c=40f
-XCWSN  sumn vss cparasitic c=40f
+XCWSP  sump vss cparasitic c=30f
+XCWSN  sumn vss cparasitic c=30f
 XCWOP  outp vss cparasitic c=5f
 XCWON  outn vss cparasitic c=5f
 
