@@ -38,9 +38,11 @@ AC_POINTS = 640              # .ac lines up to 50 GHz
 EMF = 0.4                    # differential EMF, Vppd
 EDGE = 25e-12                # 20 to 80 %
 TAP0_CODE = 31               # main cursor register value
-RESET_RELEASE = 2e-9
-PATTERN_START = 1.0e-9
-SETTLE = 5e-9                # outputs before this are not compared
+RAMP = 1e-9                  # supplies, codes and clock levels rise from 0 V
+RESET_RELEASE = 3e-9
+PATTERN_START = 4e-9
+SETTLE = 8e-9                # outputs before this are not compared
+VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
 THR_LSB_MV = 4.0             # error threshold a thrdac step at the slicer input
 SUPPLIES = ("vcc", "vdd")
 HIERARCHY = ("channel.sp", "tapsum.sp", "cmltree.sp", "lane.sp")
@@ -74,11 +76,13 @@ def code_pins():
     return pins
 
 
-def code_sources(levels):
+def code_sources(levels, ramp=False):
     """CMOS code pins driven through 1 kohm from bench sources."""
     lines = []
     for pin in code_pins():
-        lines.append(f"v{pin} {pin}_src 0 {levels.get(pin, 0.0)}")
+        level = levels.get(pin, 0.0)
+        value = f"PWL(0 0 {RAMP:.3e} {level})" if ramp else f"{level}"
+        lines.append(f"v{pin} {pin}_src 0 {value}")
         lines.append(f"r{pin} {pin}_src {pin} 1k")
     return "\n".join(lines)
 
@@ -90,30 +94,45 @@ def lane_instance():
             f"+ {outs} errp errn c125p c125n vcc vdd 0 lane")
 
 
-def supplies():
-    return "vcc vcc 0 {vcc}\nvdd vdd 0 {vdd}"
+def supplies(ramp=False):
+    """Supplies, and more DC iterations: the error slicer's cold point needs them.
+
+    The whole lane has no operating point that ngspice finds with its supplies
+    up (gmin and source stepping fail with the slicers and the divider chain
+    in place), so transient runs start with every source at 0 V, where the
+    point is trivial, and ramp the supplies, clock levels and codes over RAMP.
+    """
+    if ramp:
+        return (f"vcc vcc 0 PWL(0 0 {RAMP:.3e} {{vcc}})\n"
+                f"vdd vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})\n.option itl1=1000")
+    return "vcc vcc 0 {vcc}\nvdd vdd 0 {vdd}\n.option itl1=1000"
 
 
-def clock_sources(stop):
-    """Bench I and Q clocks, 10 GHz, 250 mV a side, 25 ps edges, 50 ohm."""
+def clock_sources():
+    """Bench I and Q clocks, 10 GHz, 250 mV a side, 25 ps edges, 50 ohm.
+
+    The clock levels hang from vcc, so they rise with it at power-up. The
+    chip reset is held through power-up and released at RESET_RELEASE.
+    """
     rise = EDGE / 0.6
     width = UI / 2 - rise
     lines = []
     for name, delay in (("i", 0.0), ("q", UI / 4)):
-        for side, (low, high) in (("p", ("{vcc-0.275}", "{vcc-0.025}")),
-                                  ("n", ("{vcc-0.025}", "{vcc-0.275}"))):
-            lines.append(f"vck{name}{side} ck{name}{side}_src 0 PULSE({low} {high} {delay:.4e} "
-                         f"{rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})")
+        for side, (low, high) in (("p", (-0.275, -0.025)), ("n", (-0.025, -0.275))):
+            lines.append(f"vck{name}{side} ck{name}{side}_src vcc PULSE({low} {high} "
+                         f"{delay:.4e} {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})")
             lines.append(f"rck{name}{side} ck{name}{side}_src ck{name}{side} 50")
-    lines.append(f"vrst rst_src 0 PWL(0 {{vdd}} {RESET_RELEASE:.4e} {{vdd}} "
+    lines.append(f"vrst rst_src 0 PWL(0 0 {RAMP:.4e} {{vdd}} {RESET_RELEASE:.4e} {{vdd}} "
                  f"{RESET_RELEASE + 100e-12:.4e} 0)")
     lines.append("rrst rst_src rst 1k")
     return "\n".join(lines)
 
 
 def channel_chain(fibre):
+    """Source, fibre and trace; the source's common mode follows rx_term's tap."""
     return (f"xfibre emf emf_f {FIBRES[fibre]}\n"
-            "xtx emf_f srcp srcn tx_out\n"
+            f"ecm cm 0 vcc 0 {VTERM_RATIO}\n"
+            "xtx emf_f srcp srcn cm tx_out\n"
             "xtrace srcp srcn padp padn trace3cm")
 
 
@@ -157,6 +176,19 @@ def pi_levels(code, vdd):
     return levels
 
 
+def simulate(circuit, control, folder, name, corner, cell_dir):
+    """Run one deck; fail on a non-zero exit or any error line in its log."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([circuit, ".control", *control, ".endc", ".end"]))
+    if ngrun.run(deck, folder, corner, cell_dir=cell_dir, log=f"{name}.log") != 0:
+        raise BenchError(f"the {name} run failed, see {folder}/{name}.log")
+    log = (folder / f"{name}.log").read_text().splitlines()
+    if any(line.lstrip().lower().startswith("error") for line in log):
+        raise BenchError(f"the {name} run reported an error, see {folder}/{name}.log")
+
+
 # ==============================================================================
 # Small-signal pulse responses
 # ==============================================================================
@@ -173,34 +205,48 @@ def ac_deck(fibre, vdd, extra_lib):
             for pin, value in levels.items():
                 control.append(f"alter v{pin} dc = {value}")
             control.append(f"ac lin {AC_POINTS} {df:.6e} {AC_POINTS * df:.6e}")
-            control.append("let slicer = v(xlane.slp) - v(xlane.sln)")
+            control.append("let slicer = v(slp) - v(sln)")
             name = f"ac_d{delay}_t{tap}.txt"
             control.append(f"wrdata {name} slicer")
             cases.append((delay, tap, name))
-    deck = "\n".join([
-        "* lane small-signal transfer per delay code and tap",
+    circuit = "\n".join([
+        "* equaliser small-signal transfer per delay code and tap",
         includes(extra_lib),
         supplies(),
         "vemf emf 0 dc 0 ac 1",
         channel_chain(fibre),
-        dc_clocks(),
-        code_sources(dict(pi_levels(0, vdd))),
-        lane_instance(),
-        ".control",
-        *control,
-        ".endc",
-        ".end",
+        code_sources({}),
+        equaliser_instance(),
     ])
-    return deck, cases
+    return circuit, control, cases
 
 
-def dc_clocks():
-    """Static clocks and released reset for the .ac operating point."""
+def equaliser_instance():
+    """Bias and equaliser alone, with the slicers' inputs as a fixed load.
+
+    The whole lane has no DC operating point that ngspice finds, while this
+    part has one, so the .ac runs use it. The slicer and error slicer present
+    about 30 fF a side (their preamp bases and wiring) to the TIA's followers.
+    """
+    irefs = " ".join(f"iref{i}" for i in range(36))
+    taps = " ".join(" ".join(f"w{tap}{bit}" for bit in range(5)) + f" s{tap}" for tap in range(5))
+    return "\n".join([
+        f"xbias {irefs}\n+ irefs0 irefs1 irefs2 irefs3 vcasc vcc vdd 0 bias",
+        f"xeq padp padn dly0 dly1 dly2 {taps}\n+ slp sln "
+        + " ".join(f"iref{i}" for i in range(12))
+        + "\n+ irefs0 irefs1 irefs2 irefs3 vcasc vcc vdd 0 equaliser",
+        "xslp slp 0 cparasitic c=30f",
+        "xsln sln 0 cparasitic c=30f",
+    ])
+
+
+def static_clocks():
+    """Clock levels held still and the reset asserted, for the operating point."""
     lines = []
     for name in ("i", "q"):
-        lines.append(f"vck{name}p ck{name}p 0 {{vcc-0.025}}")
-        lines.append(f"vck{name}n ck{name}n 0 {{vcc-0.275}}")
-    lines.append("vrst rst 0 0")
+        lines.append(f"vck{name}p ck{name}p vcc -0.025")
+        lines.append(f"vck{name}n ck{name}n vcc -0.275")
+    lines.append(f"vrst rst 0 PWL(0 0 {RAMP:.4e} {{vdd}})")
     return "\n".join(lines)
 
 
@@ -267,17 +313,18 @@ def fit_taps(pulses, span=(-2, 12)):
 # ==============================================================================
 # Clock phase
 # ==============================================================================
-def clock_deck(code, vdd, extra_lib, stop=1.6e-9):
-    deck = "\n".join([
+def clock_deck(code, vdd, extra_lib, stop=RESET_RELEASE + 1.2e-9):
+    circuit = "\n".join([
         f"* lane clock path at interpolator code {code}",
         includes(extra_lib),
-        supplies(),
+        supplies(ramp=True),
         "vemf emf 0 0",
         channel_chain("long"),
-        clock_sources(stop),
-        code_sources(pi_levels(code, vdd)),
+        clock_sources(),
+        code_sources(pi_levels(code, vdd), ramp=True),
         lane_instance(),
-        ".control",
+    ])
+    control = [
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -286,10 +333,8 @@ def clock_deck(code, vdd, extra_lib, stop=1.6e-9):
         "let clock = v(xlane.ckdp) - v(xlane.ckdn)",
         "let bench_clock = v(ckip) - v(ckin)",
         "wrdata clock.txt clock bench_clock",
-        ".endc",
-        ".end",
-    ])
-    return deck
+    ]
+    return circuit, control
 
 
 def rising_crossings(t, v, level=0.0):
@@ -307,9 +352,9 @@ def clock_phase(rundir, name):
     data = np.loadtxt(rundir / name, skiprows=1)
     t, clock = data[:, 0], data[:, 1]
     edges = rising_crossings(t, clock)
-    edges = edges[edges > 0.8e-9]
+    edges = edges[edges > RESET_RELEASE]
     if len(edges) < 4:
-        raise BenchError(f"{name}: the slicer clock has {len(edges)} rising edges after 0.8 ns")
+        raise BenchError(f"{name}: the slicer clock has {len(edges)} rising edges after reset")
     return float(np.mean(np.mod(edges, UI))), edges
 
 
@@ -318,12 +363,8 @@ def choose_pi_code(rundir, target, vdd, extra_lib, corner, cell_dir):
     phases = {}
     for code in (0, 16):
         folder = rundir / f"clock{code}"
-        deck = folder / "clock.sp"
-        folder.mkdir(parents=True, exist_ok=True)
-        deck.write_text(clock_deck(code, vdd, extra_lib))
-        status = ngrun.run(deck, folder, corner, cell_dir=cell_dir)
-        if status != 0:
-            raise BenchError(f"clock run at code {code} failed, see {folder}/run.log")
+        circuit, control = clock_deck(code, vdd, extra_lib)
+        simulate(circuit, control, folder, "clock", corner, cell_dir)
         phases[code], _ = clock_phase(folder, "clock.txt")
     step = np.mod(phases[16] - phases[0] + UI / 2, UI) - UI / 2
     if abs(step) < 0.1 * UI:
@@ -344,16 +385,17 @@ def lane_deck(fibre, levels, bits, stop, extra_lib, pwl):
     vectors += [(f"o{i}", f"v(o{i}p) - v(o{i}n)") for i in range(8)]
     lets = [f"let {name} = {expression}" for name, expression in vectors]
     probes = [name for name, _ in vectors]
-    deck = "\n".join([
+    circuit = "\n".join([
         f"* lane transient, PRBS7 on the {fibre} fibre",
         includes(extra_lib),
-        supplies(),
+        supplies(ramp=True),
         f".include {pwl}",
         channel_chain(fibre),
-        clock_sources(stop),
-        code_sources(levels),
+        clock_sources(),
+        code_sources(levels, ramp=True),
         lane_instance(),
-        ".control",
+    ])
+    control = [
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -361,10 +403,8 @@ def lane_deck(fibre, levels, bits, stop, extra_lib, pwl):
         f"tran 1p {stop:.4e} 0 1p",
         *lets,
         "wrdata lane.txt " + " ".join(probes),
-        ".endc",
-        ".end",
-    ])
-    return deck
+    ]
+    return circuit, control
 
 
 def read_lane(path):
@@ -428,10 +468,8 @@ def main():
     summary = {"corner": args.corner, "fibre": args.fibre, "cells": str(cell_dir)}
 
     # pulse responses and codes
-    deck, cases = ac_deck(args.fibre, vdd, extra_lib)
-    (rundir / "ac.sp").write_text(deck)
-    if ngrun.run(rundir / "ac.sp", rundir, args.corner, cell_dir=cell_dir, log="ac.log") != 0:
-        raise BenchError(f"the .ac run failed, see {rundir}/ac.log")
+    circuit, control, cases = ac_deck(args.fibre, vdd, extra_lib)
+    simulate(circuit, control, rundir, "ac", args.corner, cell_dir)
     t, responses = pulse_responses(rundir, cases)
     fits = {delay: fit_taps([responses[(delay, tap)] for tap in range(5)]) for delay in range(8)}
     delay = max(fits, key=lambda code: fits[code]["score"])
@@ -458,9 +496,8 @@ def main():
     levels.update(threshold_levels(threshold, vdd))
     levels.update(pi_levels(pi_code, vdd))
     stop = first + (args.bits + 4) * UI
-    (rundir / "lane.sp").write_text(lane_deck(args.fibre, levels, bits, stop, extra_lib, pwl))
-    if ngrun.run(rundir / "lane.sp", rundir, args.corner, cell_dir=cell_dir, log="lane.log") != 0:
-        raise BenchError(f"the lane transient failed, see {rundir}/lane.log")
+    circuit, control = lane_deck(args.fibre, levels, bits, stop, extra_lib, pwl)
+    simulate(circuit, control, rundir, "lane", args.corner, cell_dir)
     wave = read_lane(rundir / "lane.txt")
 
     # operating point of the source (DR3)

@@ -4,9 +4,12 @@
 # ==============================================================================
 """Operating point of the whole lane with every block on transistors.
 
-The first run lists the flattened devices, the second prints their bias.
-Prints hbt_vce_max_v, hbt_vbc_max_v, lv_vmax_v and tail_margin_v, each with
-the device that sets it in a comment line.
+The lane has no DC operating point that ngspice finds from zero, so the point
+is reached the way the chip reaches it: supplies ramp from 0 V with the clock
+levels held still and the chip reset asserted, and the bias of every device is
+read once the lane has settled. The first run lists the flattened devices, the
+second saves their bias. Prints hbt_vce_max_v, hbt_vbc_max_v, lv_vmax_v and
+tail_margin_v, each after a comment line naming the device that sets it.
 """
 import argparse
 import os
@@ -22,36 +25,32 @@ import lane  # noqa: E402
 import ngrun  # noqa: E402
 from viotap import oppoint  # noqa: E402
 
+SETTLED = 8e-9               # end of the power-up run, several lane time constants
 
-def op_deck(vdd, control):
+
+def op_circuit(vdd):
     levels = {}
     levels.update(lane.delay_levels(7, vdd))
     levels.update(lane.tap_levels([31, 0, 0, 0, 0], vdd))
     levels.update(lane.pi_levels(0, vdd))
     return "\n".join([
-        "* lane operating point",
+        "* lane operating point after power-up",
         lane.includes(None),
-        lane.supplies(),
+        lane.supplies(ramp=True),
         "vemf emf 0 0",
         lane.channel_chain("long"),
-        lane.dc_clocks(),
-        lane.code_sources(levels),
+        lane.static_clocks(),
+        lane.code_sources(levels, ramp=True),
         lane.lane_instance(),
-        ".control",
-        "set num_threads=1",
-        "op",
-        *control,
-        ".endc",
-        ".end",
     ])
 
 
-def run(deck_text, rundir, name, corner, temp):
+def run(circuit, control, rundir, name, corner, temp):
     deck = rundir / f"{name}.sp"
-    deck.write_text(deck_text)
+    deck.write_text("\n".join([circuit, ".control", "set num_threads=1", *control,
+                               ".endc", ".end"]))
     if ngrun.run(deck, rundir, corner, temp=temp, log=f"{name}.log") != 0:
         raise oppoint.OpError(f"the {name} run failed, see {rundir}/{name}.log")
-    return (rundir / f"{name}.log").read_text()
 
 
 def main():
@@ -61,14 +60,17 @@ def main():
     parser.add_argument("--rundir")
     args = parser.parse_args()
     rundir = pathlib.Path(args.rundir or os.environ.get("SIGNOFF_DIR")
-                          or ROOT / "runs" / f"op_{args.corner}")
+                          or ROOT / "runs" / f"op_{args.corner}").resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     vdd = float(ngrun.corners()[args.corner]["vdd"])
+    circuit = op_circuit(vdd)
 
-    run(op_deck(vdd, ["listing e > listing.txt"]), rundir, "list", args.corner, args.temp)
+    run(circuit, ["listing e > listing.txt", "quit"], rundir, "list", args.corner, args.temp)
     devices = oppoint.parse_listing((rundir / "listing.txt").read_text())
-    log = run(op_deck(vdd, oppoint.probe_lines(devices)), rundir, "bias", args.corner, args.temp)
-    values = oppoint.parse_prints(log)
+    control = ["save " + " ".join(vectors) for vectors in oppoint.save_lists(devices)]
+    control += ["set filetype=ascii", f"tran 100p {SETTLED:.3e} 0 5p", "write bias.raw"]
+    run(circuit, control, rundir, "bias", args.corner, args.temp)
+    values = oppoint.read_raw_last(rundir / "bias.raw")
     result = oppoint.figures(devices, values)
     for figure, (value, device) in result.items():
         print(f"* {figure} set by {device}")

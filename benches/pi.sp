@@ -106,6 +106,7 @@ let high = op1.high
 destroy all
 echo "code si sq abits tref tout tpi" > pi_phases.txt
 
+* the code table of code_lines() in pi_post.py, which checks every row
 let code = 0
 while code lt 64
   let quadrant = floor(code / 16)
@@ -128,7 +129,7 @@ while code lt 64
     let i = i + 1
   end
 
-  tran 0.5p 300p 0 1p
+  tran 0.5p 320p 0 1p
   let vdi = v(ipx) - v(inx)
   let vdo = v(clkp) - v(clkn)
   let vdp = v(ckp) - v(ckn)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# pi_post.py: interpolator linearity from the code sweep
+# pi_post.py: interpolator code table, linearity and step checks
 # ==============================================================================
 import math
 import os
@@ -23,7 +23,8 @@ def code_lines(code):
     The quadrant sets the signs, and the step count moves one unit at a time,
     counting up in quadrants 0 and 2 and down in quadrants 1 and 3. At every
     quadrant boundary the sign that changes belongs to the axis that carries at
-    most one unit, so skewed lines can never move the phase by more than a step.
+    most one unit, so skewed lines can move the phase at most one step past the
+    new code.
     """
     quadrant, step = divmod(code % CODES, UNITS)
     si = int(quadrant in (1, 2))
@@ -148,9 +149,13 @@ def read_edges(path):
     """Return the rising output crossings in ps."""
     with open(path) as handle:
         header = handle.readline().split()
-        if header != ["edge", "time"]:
+        if header != ["edge", "period", "phase"]:
             raise ValueError(f"{path}: unexpected header {header}")
-        edges = [float(line.split()[1]) * 1e12 for line in handle if line.strip()]
+        edges = []
+        for line in handle:
+            if line.strip():
+                _, period, phase = line.split()
+                edges.append(round(float(period)) * UI_PS + float(phase))
     if len(edges) < 10:
         raise ValueError(f"{path}: only {len(edges)} output edges")
     return edges

@@ -131,25 +131,29 @@ XCLN     clkn   0             cparasitic c=40f
 * ------------------------------------------------------------------------------
 * Quadrant steps
 * ------------------------------------------------------------------------------
-* Every rising output crossing goes to pi_edges.txt, and pi_post.py (steps)
-* counts them in a 1 ns window around each step.
+* Every rising output crossing goes to pi_edges.txt as a clock period and a
+* phase in ps, which keeps its resolution over the 26 ns run. pi_post.py
+* (steps) counts them in a 1 ns window around each step.
 .control
 set num_threads=1
 tran 0.5p 26.2n 0 1p
 let vdo = v(clkp) - v(clkn)
-echo "edge time" > pi_edges.txt
+
+* rising crossings counted first, so that no measure runs past the last one
+let last = length(vdo) - 1
+let before = last - 1
+let below = vdo lt 0
+let rising = (below[0,$&before] - below[1,$&last]) gt 0
+let count = mean(rising) * length(rising)
+
+echo "edge period phase" > pi_edges.txt
 let edge = 1
-let found = 1
-while found
-  let tedge = -1
+while edge le count
   meas tran tedge when vdo=0 rise=$&edge
-  if tedge gt 0
-    echo $&edge $&tedge >> pi_edges.txt
-    let edge = edge + 1
-  else
-    let found = 0
-  end
+  let period = floor(tedge / 100p)
+  let phase = (tedge - period * 100p) * 1e12
+  echo $&edge $&period $&phase >> pi_edges.txt
+  let edge = edge + 1
 end
-echo "edges = $&edge"
 .endc
 .end

@@ -26,27 +26,33 @@ def crossings(time, wave, level, rising):
 
 
 def pulses(time, wave):
-    """Split a gated clock into full strobes and runts."""
+    """Split a gated clock into full strobes, runts and the idle glitch.
+
+    A runt is an excursion through the mid level (0 V differential, where the
+    latch clock pairs switch) that misses the full level or the full width.
+    An excursion that stays below the mid level does not clock a latch and is
+    reported only as the idle glitch, in percent of the swing.
+    """
     low, high = np.percentile(wave, 1), np.percentile(wave, 99.5)
     swing = high - low
-    floor = low + 0.2 * swing
     middle = low + 0.5 * swing
-    starts = crossings(time, wave, floor, True)
-    ends = crossings(time, wave, floor, False)
+    starts = crossings(time, wave, middle, True)
+    ends = crossings(time, wave, middle, False)
     strobes, runts = [], []
+    idle = np.ones_like(wave, dtype=bool)
     for start in starts:
         later = ends[ends > start]
         end = later[0] if len(later) else time[-1]
         window = (time >= start) & (time <= end)
-        peak = wave[window].max() if window.any() else floor
-        rise = crossings(time[window], wave[window], middle, True)
-        fall = crossings(time[window], wave[window], middle, False)
-        width = (fall[-1] - rise[0]) if len(rise) and len(fall) else 0.0
-        if peak >= low + 0.8 * swing and width >= MIN_WIDTH and len(rise) == 1:
-            strobes.append(rise[0])
+        peak = wave[window].max() if window.any() else middle
+        if peak >= low + 0.8 * swing and end - start >= MIN_WIDTH:
+            strobes.append(start)
         else:
             runts.append(start)
-    return np.array(strobes), np.array(runts)
+        idle &= ~((time >= start - UI / 2) & (time <= end + UI / 2))
+    idle &= time > FRAME_START + FRAME
+    glitch = 100 * (wave[idle].max() - low) / swing if idle.any() else 0.0
+    return np.array(strobes), np.array(runts), glitch
 
 
 def preamp_delay(time, data, preamp):
@@ -55,7 +61,7 @@ def preamp_delay(time, data, preamp):
     for rising in (True, False):
         for edge in crossings(time, data, 0.0, rising)[1:]:
             out = crossings(time, preamp, 0.0, rising)
-            out = out[(out > edge) & (out < edge + UI)]
+            out = out[np.abs(out - edge) < UI / 2]
             if len(out):
                 delays.append(out[0] - edge)
     return float(np.mean(delays))
@@ -78,9 +84,12 @@ def main():
     frames = int((time[-1] - FRAME_START) // FRAME)
 
     counts, runt_total, phases, clock_phases, errors = [], 0, [], [], 0
+    error_delays, glitches = [], []
     for tag in ("e1", "e2"):
-        strobes, runts = pulses(time, column["g" + tag])
+        strobes, runts, glitch = pulses(time, column["g" + tag])
+        glitches.append(glitch)
         error_delay = preamp_delay(time, column["din"], column["p" + tag])
+        error_delays.append(error_delay)
         # frame 0 holds the start-up, so it is left out
         for frame in range(1, frames):
             start = FRAME_START + frame * FRAME
@@ -101,9 +110,11 @@ def main():
     print(f"strobes_per_8ui = {min(counts)}")
     print(f"strobes_per_8ui_max = {max(counts)}")
     print(f"runts = {runt_total}")
+    print(f"idle_glitch_pct = {max(glitches):.1f}")
     print(f"strobe_phase_ps = {worst * 1e12:.3f}")
     print(f"strobe_clock_phase_ps = {worst_clock * 1e12:.3f}")
     print(f"preamp_delay_data_ps = {data_delay * 1e12:.3f}")
+    print(f"preamp_delay_error_ps = {max(error_delays) * 1e12:.3f}")
     print(f"decisions_differing = {errors}")
 
 

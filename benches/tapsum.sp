@@ -2,143 +2,154 @@ tapsum testbench: five taps with DACs, one tap driven at a time
 * ==============================================================================
 * tapsum.sp: tap summer gain, weight linearity and TIA response
 * ==============================================================================
+* Sparse 1.3 rather than KLU, under which the HBT operating point can fail
 .option sparse
 .include lib/tapsum.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
-VCC    vcc    0  {vcc}
-VDD    vdd    0  {vdd}
-VCCB   vccb   0  {vcc}
-VDDB   vddb   0  {vdd}
+* vccb and vddb feed the bench sources only, so VCC and VDD read the block.
+VCC    vcc      0        {vcc}
+VDD    vdd      0        {vdd}
+VCCB   vccb     0        {vcc}
+VDDB   vddb     0        {vdd}
 
-* The tapcells all take 50 uA. Full scale is set by the DAC current, so the
-* DACs of taps 1 to 4 take the 30 uA references.
-IRC0   vddb   iref0   50u
-IRC1   vddb   iref1   50u
-IRC2   vddb   iref2   50u
-IRC3   vddb   iref3   50u
-IRC4   vddb   iref4   50u
-IRT    vddb   ireft   50u
-IRD0   vddb   irefd0  50u
-IRD1   vddb   irefd1  30u
-IRD2   vddb   irefd2  30u
-IRD3   vddb   irefd3  30u
-IRD4   vddb   irefd4  30u
+* Every tapcell takes 50 uA. The tap full scale follows the DAC current, so
+* the DACs of taps 1 to 4 take the 30 uA references.
+IRC0   vddb     iref0    50u
+IRC1   vddb     iref1    50u
+IRC2   vddb     iref2    50u
+IRC3   vddb     iref3    50u
+IRC4   vddb     iref4    50u
+IRT    vddb     ireft    50u
+IRD0   vddb     irefd0   50u
+IRD1   vddb     irefd1   30u
+IRD2   vddb     irefd2   30u
+IRD3   vddb     irefd3   30u
+IRD4   vddb     irefd4   30u
 
-* vcasc, one Vbe plus 0.25 V
-IVC    vccb   vbecas  0.5m
-XQVC   vbecas vbecas  0  0  npn13G2 Nx=1
-VVC    vcasc  vbecas  0.25
+* vcasc from a Vbe multiplier of 1.29 Vbe, as in the bias block
+RVF    vccb     vcasc    930
+XQVC   vcasc    vbecas   0 0 npn13G2 Nx=2
+RVU    vcasc    vbecas   2.5k
+RVL    vbecas   0        8.5k
 
 * ------------------------------------------------------------------------------
 * Equaliser-level data sources
 * ------------------------------------------------------------------------------
-* Common mode from a follower with its base at vcc - 0.25 V, as at an
-* all-pass section output, so the level tracks the corner.
-VBL    vccb   baselev  0.25
-XQLV   vccb   baselev  level  0  npn13G2 Nx=2
-ILV    level  0  2m
+* The common mode comes from a follower with its base at vcc - 0.25 V, as at
+* an all-pass section output, so the level tracks the corner.
+VBL    vccb     baselev  0.25
+XQLV   vccb     baselev  level 0 npn13G2 Nx=2
+ILV    level    0        2m
 
-VSTEP  vstep  0  dc 0 pwl(0 0 100p 0 125p 0.2 1.1n 0.2 1.125n -0.2 2.1n -0.2 2.125n 0)
-VD0    vd0   vstep  dc 0 ac 1
-EP0    x0p   level  vd0  0  0.5
-EN0    x0n   level  vd0  0  -0.5
-RSP0   x0p   d0p   50
-RSN0   x0n   d0n   50
-VD1    vd1   0  dc 0
-EP1    x1p   level  vd1  0  0.5
-EN1    x1n   level  vd1  0  -0.5
-RSP1   x1p   d1p   50
-RSN1   x1n   d1n   50
-VD2    vd2   0  dc 0
-EP2    x2p   level  vd2  0  0.5
-EN2    x2n   level  vd2  0  -0.5
-RSP2   x2p   d2p   50
-RSN2   x2n   d2n   50
-VD3    vd3   0  dc 0
-EP3    x3p   level  vd3  0  0.5
-EN3    x3n   level  vd3  0  -0.5
-RSP3   x3p   d3p   50
-RSN3   x3n   d3n   50
-VD4    vd4   0  dc 0
-EP4    x4p   level  vd4  0  0.5
-EN4    x4n   level  vd4  0  -0.5
-RSP4   x4p   d4p   50
-RSN4   x4n   d4n   50
+* Tap 0 also carries the step: 200 mV up, 400 mV down, back to zero.
+VSTEP  vstep    0        dc 0 pwl(0 0 100p 0 125p 0.2 1.1n 0.2 1.125n -0.2 2.1n -0.2 2.125n 0)
+
+VD0    vd0      vstep    dc 0 ac 1
+EP0    x0p      level    vd0 0 0.5
+EN0    x0n      level    vd0 0 -0.5
+RSP0   x0p      d0p      50
+RSN0   x0n      d0n      50
+
+VD1    vd1      0        dc 0
+EP1    x1p      level    vd1 0 0.5
+EN1    x1n      level    vd1 0 -0.5
+RSP1   x1p      d1p      50
+RSN1   x1n      d1n      50
+
+VD2    vd2      0        dc 0
+EP2    x2p      level    vd2 0 0.5
+EN2    x2n      level    vd2 0 -0.5
+RSP2   x2p      d2p      50
+RSN2   x2n      d2n      50
+
+VD3    vd3      0        dc 0
+EP3    x3p      level    vd3 0 0.5
+EN3    x3n      level    vd3 0 -0.5
+RSP3   x3p      d3p      50
+RSN3   x3n      d3n      50
+
+VD4    vd4      0        dc 0
+EP4    x4p      level    vd4 0 0.5
+EN4    x4n      level    vd4 0 -0.5
+RSP4   x4p      d4p      50
+RSN4   x4n      d4n      50
 
 * ------------------------------------------------------------------------------
 * Tap DACs, codes behind 1 kohm
 * ------------------------------------------------------------------------------
-VB00   b00s  0  dc 0
-RB00   b00s  b00  1k
-VB01   b01s  0  dc 0
-RB01   b01s  b01  1k
-VB02   b02s  0  dc 0
-RB02   b02s  b02  1k
-VB03   b03s  0  dc 0
-RB03   b03s  b03  1k
-VB04   b04s  0  dc 0
-RB04   b04s  b04  1k
-VB05   b05s  0  dc 0
-RB05   b05s  b05  1k
+* VB<tap><bit> drives w0 to w4, then sgn as bit 5.
+
+VB00   b00s     0        dc 0
+RB00   b00s     b00      1k
+VB01   b01s     0        dc 0
+RB01   b01s     b01      1k
+VB02   b02s     0        dc 0
+RB02   b02s     b02      1k
+VB03   b03s     0        dc 0
+RB03   b03s     b03      1k
+VB04   b04s     0        dc 0
+RB04   b04s     b04      1k
+VB05   b05s     0        dc 0
+RB05   b05s     b05      1k
 XDAC0  b00 b01 b02 b03 b04 b05 c0p c0n irefd0 vcasc vcc vdd 0 tapdac
 
-VB10   b10s  0  dc 0
-RB10   b10s  b10  1k
-VB11   b11s  0  dc 0
-RB11   b11s  b11  1k
-VB12   b12s  0  dc 0
-RB12   b12s  b12  1k
-VB13   b13s  0  dc 0
-RB13   b13s  b13  1k
-VB14   b14s  0  dc 0
-RB14   b14s  b14  1k
-VB15   b15s  0  dc 0
-RB15   b15s  b15  1k
+VB10   b10s     0        dc 0
+RB10   b10s     b10      1k
+VB11   b11s     0        dc 0
+RB11   b11s     b11      1k
+VB12   b12s     0        dc 0
+RB12   b12s     b12      1k
+VB13   b13s     0        dc 0
+RB13   b13s     b13      1k
+VB14   b14s     0        dc 0
+RB14   b14s     b14      1k
+VB15   b15s     0        dc 0
+RB15   b15s     b15      1k
 XDAC1  b10 b11 b12 b13 b14 b15 c1p c1n irefd1 vcasc vcc vdd 0 tapdac
 
-VB20   b20s  0  dc 0
-RB20   b20s  b20  1k
-VB21   b21s  0  dc 0
-RB21   b21s  b21  1k
-VB22   b22s  0  dc 0
-RB22   b22s  b22  1k
-VB23   b23s  0  dc 0
-RB23   b23s  b23  1k
-VB24   b24s  0  dc 0
-RB24   b24s  b24  1k
-VB25   b25s  0  dc 0
-RB25   b25s  b25  1k
+VB20   b20s     0        dc 0
+RB20   b20s     b20      1k
+VB21   b21s     0        dc 0
+RB21   b21s     b21      1k
+VB22   b22s     0        dc 0
+RB22   b22s     b22      1k
+VB23   b23s     0        dc 0
+RB23   b23s     b23      1k
+VB24   b24s     0        dc 0
+RB24   b24s     b24      1k
+VB25   b25s     0        dc 0
+RB25   b25s     b25      1k
 XDAC2  b20 b21 b22 b23 b24 b25 c2p c2n irefd2 vcasc vcc vdd 0 tapdac
 
-VB30   b30s  0  dc 0
-RB30   b30s  b30  1k
-VB31   b31s  0  dc 0
-RB31   b31s  b31  1k
-VB32   b32s  0  dc 0
-RB32   b32s  b32  1k
-VB33   b33s  0  dc 0
-RB33   b33s  b33  1k
-VB34   b34s  0  dc 0
-RB34   b34s  b34  1k
-VB35   b35s  0  dc 0
-RB35   b35s  b35  1k
+VB30   b30s     0        dc 0
+RB30   b30s     b30      1k
+VB31   b31s     0        dc 0
+RB31   b31s     b31      1k
+VB32   b32s     0        dc 0
+RB32   b32s     b32      1k
+VB33   b33s     0        dc 0
+RB33   b33s     b33      1k
+VB34   b34s     0        dc 0
+RB34   b34s     b34      1k
+VB35   b35s     0        dc 0
+RB35   b35s     b35      1k
 XDAC3  b30 b31 b32 b33 b34 b35 c3p c3n irefd3 vcasc vcc vdd 0 tapdac
 
-VB40   b40s  0  dc 0
-RB40   b40s  b40  1k
-VB41   b41s  0  dc 0
-RB41   b41s  b41  1k
-VB42   b42s  0  dc 0
-RB42   b42s  b42  1k
-VB43   b43s  0  dc 0
-RB43   b43s  b43  1k
-VB44   b44s  0  dc 0
-RB44   b44s  b44  1k
-VB45   b45s  0  dc 0
-RB45   b45s  b45  1k
+VB40   b40s     0        dc 0
+RB40   b40s     b40      1k
+VB41   b41s     0        dc 0
+RB41   b41s     b41      1k
+VB42   b42s     0        dc 0
+RB42   b42s     b42      1k
+VB43   b43s     0        dc 0
+RB43   b43s     b43      1k
+VB44   b44s     0        dc 0
+RB44   b44s     b44      1k
+VB45   b45s     0        dc 0
+RB45   b45s     b45      1k
 XDAC4  b40 b41 b42 b43 b44 b45 c4p c4n irefd4 vcasc vcc vdd 0 tapdac
 
 * ------------------------------------------------------------------------------
@@ -147,8 +158,8 @@ XDAC4  b40 b41 b42 b43 b44 b45 c4p c4n irefd4 vcasc vcc vdd 0 tapdac
 XSUM   d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n
 +      c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n outp outn
 +      iref0 iref1 iref2 iref3 iref4 ireft vcasc vcc vdd 0 tapsum
-CLP    outp   0  30f
-CLN    outn   0  30f
+CLP    outp     0        30f
+CLN    outn     0        30f
 
 .control
 set num_threads=1
@@ -171,8 +182,11 @@ let out_offset_mv = 1000*(v(outp) - v(outn))
 let ivcc_ma = -1000*i(vcc)
 let ivdd_ma = -1000*i(vdd)
 let iref_ma = -1000*i(vddb)
-print out_cm_v sum_cm_v out_offset_mv ivcc_ma ivdd_ma iref_ma
-rusage time
+let itia_ma = 1000*(@n.xsum.xtia.xmt1.nsg13_lv_nmos[ids] + @n.xsum.xtia.xmt2.nsg13_lv_nmos[ids] + @n.xsum.xtia.xmt3.nsg13_lv_nmos[ids] + @n.xsum.xtia.xmt4.nsg13_lv_nmos[ids])
+let idata_ma = 2000*(@n.xsum.xtap0.xmt1.nsg13_lv_nmos[ids] + @n.xsum.xtap1.xmt1.nsg13_lv_nmos[ids] + @n.xsum.xtap2.xmt1.nsg13_lv_nmos[ids] + @n.xsum.xtap3.xmt1.nsg13_lv_nmos[ids] + @n.xsum.xtap4.xmt1.nsg13_lv_nmos[ids])
+let idac_ma = ivcc_ma - itia_ma - idata_ma
+print out_cm_v sum_cm_v out_offset_mv
+print ivcc_ma ivdd_ma iref_ma itia_ma idata_ma idac_ma
 
 * ------------------------------------------------------------------------------
 * Gain of tap 0 at +31
@@ -203,13 +217,12 @@ let vo = v(outp) - v(outn)
 let gain_tap1 = (vo[2] - vo[0])/0.02
 let fs_ratio = gain_tap1/$gain0
 print gain_tap1 fs_ratio
-rusage time
 
 * ------------------------------------------------------------------------------
 * Weight of tap 1 over codes -31 to +31
 * ------------------------------------------------------------------------------
 * Weights are carried between analyses in shell variables, because every
-* analysis opens a new plot.
+* analysis opens a new plot. Old plots are destroyed to bound the memory.
 alter vb15 dc = $vhigh
 dc vd1 -0.05 0.05 0.1
 let vo = v(outp) - v(outn)
@@ -264,13 +277,13 @@ repeat 63
   end
   set previous = "$&weight"
   echo code $codev weight $&weight
+  destroy all
   let next = $codev + 1
   set codev = "$&next"
 end
 let inl_lsb = $inlmax
 let dnl_lsb = $dnlmax
 print inl_lsb dnl_lsb
-rusage time
 
 * ------------------------------------------------------------------------------
 * Frequency response, tap 0 at +31
@@ -288,10 +301,15 @@ alter vb03 dc = $vhigh
 alter vb04 dc = $vhigh
 ac dec 50 10meg 100g
 let response = mag(v(outp) - v(outn))
-let peak = response[0]
-let target = response[0]/sqrt(2)
+let gain_1ghz = response[100]
+
+* The reference is taken at 100 MHz, above the self-heating corner of the
+* npn13G2 model, which lifts the gain by a few percent below about 30 MHz.
+let reference = response[50]
+let peak = reference
+let target = reference/sqrt(2)
 let bw = 0
-let index = 1
+let index = 51
 while index < length(response)
   if response[index] > peak
     let peak = response[index]
@@ -307,9 +325,8 @@ while index < length(response)
   let index = index + 1
 end
 let bw_ghz = bw/1e9
-let peaking_db = 20*log10(peak/response[0])
-print bw_ghz peaking_db
-rusage time
+let peaking_db = 20*log10(peak/reference)
+print gain_1ghz bw_ghz peaking_db
 
 * ------------------------------------------------------------------------------
 * Step response, 200 mV then 400 mV steps on tap 0
@@ -327,6 +344,5 @@ let overshoot_down = (down - downmin)/(up - down)
 let overshoot_pct = 100*max(overshoot_up, overshoot_down)
 let settle_mv = 1000*abs(rest - start)
 print overshoot_pct settle_mv
-rusage time
 .endc
 .end

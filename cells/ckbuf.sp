@@ -6,8 +6,8 @@
 * ------------------------------------------------------------------------------
 * Switching pair and loads
 * ------------------------------------------------------------------------------
-* 66 ohm loads give 265 mV per side from the 4 mA tail, which restores the
-* clock level after the interpolator's filtered output
+* 66 ohm loads turn the 4 mA tail into about 270 mV per side, which restores
+* the clock level after the interpolator's filtered output.
 XRLP     vcc    outp   vss    rppd w=4u l=0.75u
 XRLN     vcc    outn   vss    rppd w=4u l=0.75u
 XCWP     outp   vss           cparasitic c=10f
@@ -24,8 +24,11 @@ XQ2      outp   inn    tail   vss    npn13G2 Nx=2
 * npn13G2 cascode at vcasc is placed under the pair. Nx=8 keeps it near
 * 0.5 mA per emitter, where vcasc leaves the NMOS about 0.25 V.
 XQC      tail   vcasc  mid    vss    npn13G2 Nx=8
+
+* 50 uA diode, tail mirrors it 80 times with a 0.16 V Vdsat
 XMD      iref   iref   vss    vss    sg13_lv_nmos w=10u l=0.5u ng=2
 XMT      mid    iref   vss    vss    sg13_lv_nmos w=800u l=0.5u ng=160
+* holds iref against tail coupling
 XCB      iref   vss           cap_cmim w=10u l=10u
 
 .ends ckbuf

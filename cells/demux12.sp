@@ -7,17 +7,17 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-XMTREF  iref  iref  vss   vss  sg13_lv_nmos w=8u l=1u m=2      $ 50 uA reference, 25 uA a unit
-XCREF   iref  vss              cap_cmim     w=10u l=10u       $ keeps clock kick off the gates
+XMTREF  iref  iref  vss   vss  sg13_lv_nmos w=8u l=1u m=2       $ 50 uA reference, 25 uA a unit
+XCREF   iref  vss              cap_cmim     w=10u l=10u         $ keeps clock kick off the gates
 
 * ------------------------------------------------------------------------------
 * Clock followers
 * ------------------------------------------------------------------------------
-XQFP    vcc   ckp   fp    vss  npn13G2      Nx=1              $ one Vbe down to the clock pairs
+XQFP    vcc   ckp   fp    vss  npn13G2      Nx=1                $ one Vbe down to the clock pairs
 XQFN    vcc   ckn   fn    vss  npn13G2      Nx=1
-XQDFP   fp    fp    sfp   vss  npn13G2      Nx=1              $ one Vbe more keeps the sink below 1 V
+XQDFP   fp    fp    sfp   vss  npn13G2      Nx=1                $ one Vbe more keeps the sink below 1 V
 XQDFN   fn    fn    sfn   vss  npn13G2      Nx=1
-XMTFP   sfp   iref  vss   vss  sg13_lv_nmos w=8u l=1u m=10     $ 0.25 mA, five clock pairs
+XMTFP   sfp   iref  vss   vss  sg13_lv_nmos w=8u l=1u m=10      $ 0.25 mA, five clock pairs
 XMTFN   sfn   iref  vss   vss  sg13_lv_nmos w=8u l=1u m=10
 XCWFP   fp    vss              cparasitic   c=8f
 XCWFN   fn    vss              cparasitic   c=8f
@@ -32,8 +32,8 @@ XQ1HP   a1n   a1p   e1h   vss  npn13G2      Nx=1
 XQ1HN   a1p   a1n   e1h   vss  npn13G2      Nx=1
 XQ1CT   e1t   fp    t1    vss  npn13G2      Nx=1
 XQ1CH   e1h   fn    t1    vss  npn13G2      Nx=1
-XMT1    t1    iref  vss   vss  sg13_lv_nmos w=8u l=1u m=16     $ 0.4 mA, 10 Gb/s in
-XR1P    vcc   a1p   vss        rppd         w=2u l=2.9u       $ 0.19 V per side at 0.46 mA
+XMT1    t1    iref  vss   vss  sg13_lv_nmos w=8u l=1u m=16      $ 0.4 mA, 10 Gb/s in
+XR1P    vcc   a1p   vss        rppd         w=2u l=2.9u         $ 0.19 V per side at 0.46 mA
 XR1N    vcc   a1n   vss        rppd         w=2u l=2.9u
 
 * Latch 2, transparent while ckp is low
@@ -43,7 +43,7 @@ XQ2HP   a2n   a2p   e2h   vss  npn13G2      Nx=1
 XQ2HN   a2p   a2n   e2h   vss  npn13G2      Nx=1
 XQ2CT   e2t   fn    t2    vss  npn13G2      Nx=1
 XQ2CH   e2h   fp    t2    vss  npn13G2      Nx=1
-XMT2    t2    iref  vss   vss  sg13_lv_nmos w=8u l=1u m=16     $ 0.4 mA
+XMT2    t2    iref  vss   vss  sg13_lv_nmos w=8u l=1u m=16      $ 0.4 mA
 XR2P    vcc   a2p   vss        rppd         w=2u l=2.9u
 XR2N    vcc   a2n   vss        rppd         w=2u l=2.9u
 
@@ -54,7 +54,7 @@ XQ3HP   q0n   q0p   e3h   vss  npn13G2      Nx=1
 XQ3HN   q0p   q0n   e3h   vss  npn13G2      Nx=1
 XQ3CT   e3t   fp    t3    vss  npn13G2      Nx=1
 XQ3CH   e3h   fn    t3    vss  npn13G2      Nx=1
-XMT3    t3    iref  vss   vss  sg13_lv_nmos w=8u l=1u m=16     $ 0.4 mA, drives two latches
+XMT3    t3    iref  vss   vss  sg13_lv_nmos w=8u l=1u m=16      $ 0.4 mA, drives two latches
 XR3P    vcc   q0p   vss        rppd         w=2u l=2.9u
 XR3N    vcc   q0n   vss        rppd         w=2u l=2.9u
 
@@ -68,7 +68,7 @@ XQ4HP   b1n   b1p   e4h   vss  npn13G2      Nx=1
 XQ4HN   b1p   b1n   e4h   vss  npn13G2      Nx=1
 XQ4CT   e4t   fn    t4    vss  npn13G2      Nx=1
 XQ4CH   e4h   fp    t4    vss  npn13G2      Nx=1
-XMT4    t4    iref  vss   vss  sg13_lv_nmos w=8u l=1u m=16     $ 0.4 mA, 10 Gb/s in
+XMT4    t4    iref  vss   vss  sg13_lv_nmos w=8u l=1u m=16      $ 0.4 mA, 10 Gb/s in
 XR4P    vcc   b1p   vss        rppd         w=2u l=2.9u
 XR4N    vcc   b1n   vss        rppd         w=2u l=2.9u
 
@@ -79,7 +79,7 @@ XQ5HP   q1n   q1p   e5h   vss  npn13G2      Nx=1
 XQ5HN   q1p   q1n   e5h   vss  npn13G2      Nx=1
 XQ5CT   e5t   fp    t5    vss  npn13G2      Nx=1
 XQ5CH   e5h   fn    t5    vss  npn13G2      Nx=1
-XMT5    t5    iref  vss   vss  sg13_lv_nmos w=8u l=1u m=16     $ 0.4 mA, drives two latches
+XMT5    t5    iref  vss   vss  sg13_lv_nmos w=8u l=1u m=16      $ 0.4 mA, drives two latches
 XR5P    vcc   q1p   vss        rppd         w=2u l=2.9u
 XR5N    vcc   q1n   vss        rppd         w=2u l=2.9u
 

@@ -7,37 +7,37 @@
 * ------------------------------------------------------------------------------
 * Data tail mirror
 * ------------------------------------------------------------------------------
-XMREF  iref  iref  vss  vss  sg13_lv_nmos w=5u  l=0.25u ng=1   $ 50 uA at Vgs near 0.4 V
-XMT1   ed1   iref  vss  vss  sg13_lv_nmos w=30u l=0.25u ng=6   $ 0.3 mA, 6x, Vdsat 0.15 V for the cold corner
-XMT2   ed2   iref  vss  vss  sg13_lv_nmos w=30u l=0.25u ng=6
+XMREF  iref  iref  vss   vss  sg13_lv_nmos w=5u  l=0.25u ng=1     $ 50 uA reference
+XMT1   ed1   iref  vss   vss  sg13_lv_nmos w=30u l=0.25u ng=6     $ 0.3 mA, Vdsat 0.15 V against 0.33 V at cold
+XMT2   ed2   iref  vss   vss  sg13_lv_nmos w=30u l=0.25u ng=6
 
 * ------------------------------------------------------------------------------
 * Degenerated data pair
 * ------------------------------------------------------------------------------
-XQD1   d1    inp   ed1  vss  npn13G2 Nx=1                       $ 0.6 mA, peak 1 mA at 400 mVppd
-XQD2   d2    inn   ed2  vss  npn13G2 Nx=1
-XRE    ed1   ed2   vss       rppd w=1u l=3.27u                   $ 910 ohm keeps dI/I near 0.6 at 200 mV
+XQD1   d1    inp   ed1   vss  npn13G2 Nx=1                         $ 0.3 mA, peak 0.5 mA
+XQD2   d2    inn   ed2   vss  npn13G2 Nx=1
+XRE    ed1   ed2   vss   rppd w=1u l=3.27u                         $ 910 ohm, dI/I near 0.6 at 400 mVppd
 
-* Diode loads. The log compression of the data current here is undone by the
-* quad, so the tap output follows dI/I of the data pair exactly.
-XQL1   vcc   vcc   d1   vss  npn13G2 Nx=2                       $ low emitter resistance, see the quad
-XQL2   vcc   vcc   d2   vss  npn13G2 Nx=2
+* Diode loads
+XQL1   vcc   vcc   d1    vss  npn13G2 Nx=2                         $ low series drop at 0.3 mA
+XQL2   vcc   vcc   d2    vss  npn13G2 Nx=2
 
 * ------------------------------------------------------------------------------
 * Quad steered by the DAC currents
 * ------------------------------------------------------------------------------
-* The DAC currents are the tails of the two quad halves rather than the diode
-* currents. With the diodes on the DAC side the data collectors would sit at
-* vcc - 2 Vbe, about 0.5 V below the data bases, so the roles are swapped.
-XQA1   in    d1    ctlp vss  npn13G2 Nx=2                       $ up to 1.24 mA per half
-XQA2   ip    d2    ctlp vss  npn13G2 Nx=2
-XQB1   ip    d1    ctln vss  npn13G2 Nx=2
-XQB2   in    d2    ctln vss  npn13G2 Nx=2
+* The DAC currents are the tails of the two quad halves and the data currents
+* feed the diodes, the reverse of the usual gain cell. With the diodes on the
+* DAC side the data collectors would sit at vcc - 2 Vbe, about 0.5 V below
+* the data bases.
+XQA1   in    d1    ctlp  vss  npn13G2 Nx=4                         $ Nx=4 keeps re x I small against 2 VT
+XQA2   ip    d2    ctlp  vss  npn13G2 Nx=4
+XQB1   ip    d1    ctln  vss  npn13G2 Nx=4
+XQB2   in    d2    ctln  vss  npn13G2 Nx=4
 
 * Estimated wire loads
-XCW1   d1    vss  cparasitic c=3f
-XCW2   d2    vss  cparasitic c=3f
-XCW3   ctlp  vss  cparasitic c=5f
-XCW4   ctln  vss  cparasitic c=5f
+XCW1   d1    vss   cparasitic c=3f
+XCW2   d2    vss   cparasitic c=3f
+XCW3   ctlp  vss   cparasitic c=5f
+XCW4   ctln  vss   cparasitic c=5f
 
 .ends tapcell

@@ -7,20 +7,20 @@
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
-* The unit is w=1u l=1u at 3.125 uA, the same current density as the 25 uA
-* tail unit of the slicers.
-XMTREF iref   iref   vss    vss    sg13_lv_nmos w=1u l=1u m=16  $ 50 uA reference diode
-XCREF  iref   vss    cap_cmim w=10u l=10u                        $ quiets the mirror gate
+* The unit is w=4u l=1u at 3.125 uA, at low density so that the sources keep
+* their saturation under the output cascodes.
+XMTREF iref   iref   vss    vss    sg13_lv_nmos w=4u l=1u m=16    $ 50 uA reference diode
+XCREF  iref   vss    cap_cmim w=10u  l=10u                        $ quiets the mirror gate
 
 * ------------------------------------------------------------------------------
 * Binary-weighted sources
 * ------------------------------------------------------------------------------
-XMT0   s0     iref   vss    vss    sg13_lv_nmos w=1u l=1u m=1   $ 3.125 uA
-XMT1   s1     iref   vss    vss    sg13_lv_nmos w=1u l=1u m=2
-XMT2   s2     iref   vss    vss    sg13_lv_nmos w=1u l=1u m=4
-XMT3   s3     iref   vss    vss    sg13_lv_nmos w=1u l=1u m=8
-XMT4   s4     iref   vss    vss    sg13_lv_nmos w=1u l=1u m=16
-XMT5   s5     iref   vss    vss    sg13_lv_nmos w=1u l=1u m=32  $ 100 uA
+XMT0   s0     iref   vss    vss    sg13_lv_nmos w=4u l=1u m=1     $ 3.125 uA
+XMT1   s1     iref   vss    vss    sg13_lv_nmos w=4u l=1u m=2
+XMT2   s2     iref   vss    vss    sg13_lv_nmos w=4u l=1u m=4
+XMT3   s3     iref   vss    vss    sg13_lv_nmos w=4u l=1u m=8
+XMT4   s4     iref   vss    vss    sg13_lv_nmos w=4u l=1u m=16
+XMT5   s5     iref   vss    vss    sg13_lv_nmos w=4u l=1u m=32    $ 100 uA
 
 * ------------------------------------------------------------------------------
 * Code inverters
@@ -61,9 +61,9 @@ XMSN5  dn     b5     s5     vss    sg13_lv_nmos w=4u l=0.13u
 * ------------------------------------------------------------------------------
 * thp and thn sit near 1.35 V at the error preamp, above the 1.32 V limit of
 * the switches.
-XQCP   thp    vcasc  dp     vss    npn13G2 Nx=1                 $ up to 197 uA
+XQCP   thp    vcasc  dp     vss    npn13G2 Nx=1                   $ up to 197 uA
 XQCN   thn    vcasc  dn     vss    npn13G2 Nx=1
-XCWP   thp    vss    cparasitic c=10f                           $ wire to errslicer
+XCWP   thp    vss    cparasitic c=10f                             $ wire to errslicer
 XCWN   thn    vss    cparasitic c=10f
 
 .ends thrdac

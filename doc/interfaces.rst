@@ -80,7 +80,7 @@ Levels are given at the typical corner. Every block is also checked at
      - a 50 uA current sourced from vdd by the bias block
      - into a diode-connected sg13_lv NMOS of the block
    * - irefs
-     - 30 uA, for the data tails of taps 1 to 4
+     - 30 uA, for the DACs of taps 1 to 4
      -
    * - vcasc
      - about 1.1 V, one Vbe plus 0.25 V
@@ -99,8 +99,9 @@ Levels are given at the typical corner. Every block is also checked at
   can exceed 1.0 V get an npn13G2 cascode with its base at vcasc.
 * No ideal source, switch, delay or controlled source stands inside a cell.
 * Tap weight is (I(ctlp) - I(ctln)) / (I(ctlp) + I(ctln)) of the tap cell's
-  data transconductance. Taps 1 to 4 run their data tails from irefs, so their
-  full scale is 0.6 of tap 0's.
+  data transconductance. The DAC currents are the tails of the tap cell's quad,
+  so the full scale follows the DAC's reference. Taps 1 to 4 run their DACs
+  from irefs, so their full scale is 0.6 of tap 0's.
 * The interpolator is driven by two sign bits (si for I, sq for Q, 1 is
   negative) and sixteen unit selects (a0 to a15, 1 steers a unit to Q). A code
   step moves one unit. At a quadrant boundary the sign of the axis that is

@@ -10,6 +10,20 @@
 + vcasc vcc vdd vss
 
 * ------------------------------------------------------------------------------
+* Bit order
+* ------------------------------------------------------------------------------
+* Eight consecutive serial bits leave together on o0 to o7, o0 the earliest.
+* The outputs change 30 ps after c125 rises and are read at its falling edge.
+* Counting clock rising edges from the one at which d1p first falls after the
+* release of rst (edge 0), the bit the slicer samples at edge 8m + 3 + k
+* leaves on ok. The window is high in the cycle before edge 8m + 4, so the
+* error sample is the bit of o1. The error sample stays on o1 without the
+* reset too, because the window and the tree decode the same divider states.
+*
+* iref11 to iref17 are spare. No divider output drives more than four clock
+* inputs, so no ckbuf is placed.
+
+* ------------------------------------------------------------------------------
 * Dividers
 * ------------------------------------------------------------------------------
 * While rst is high every divider holds qp high and qbp low. The third divider

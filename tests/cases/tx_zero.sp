@@ -5,7 +5,7 @@ tx_zero: bench source at the operating point and first bits
 .include lib/channel.sp
 .include emf.pwl
 
-Xsource   emf   padp  padn  tx_out
+Xsource   emf   padp  padn  0  tx_out
 Rtermp    padp  vterm       50
 Rtermn    padn  vterm       50
 Vterm     vterm 0           1.8

@@ -1,0 +1,259 @@
+.. =============================================================================
+.. tapsum.rst: tap cell, tap DAC and summing TIA design notes
+.. =============================================================================
+
+1. Design
+=========
+
+``tapcell`` is a Gilbert gain cell with the roles of its two inputs swapped.
+The data pair (npn13G2, Nx=1) has split tails of 0.3 mA and 910 ohm between
+the emitters, so dI/I reaches about 0.6 at 400 mVppd. Its collectors feed a
+pair of diode-connected npn13G2 (Nx=2) hanging from vcc, and the diode
+voltages drive the bases of the quad (Nx=4). The DAC currents ctlp and ctln
+are the tails of the two quad halves. The quad output is then
+(I(ctlp) - I(ctln)) times dI/I of the data pair, which is linear in the code
+and changes sign with it. The quad collectors are the current outputs ip and
+in. The data tail is not cascoded, because its node stays below 0.7 V at
+every corner.
+
+``tapdac`` sinks its currents from the quad emitters, which sit near
+vcc - 2 Vbe (0.70 V at cold, 1.07 V at fast). Every bit has two equal halves
+of sg13_lv NMOS units (5 uA, w=1u l=4u, ten units to the 50 uA reference).
+A clear bit sends one half to each output and a set bit sends both to the
+output chosen by sgn, through NMOS switches driven by static CMOS. The
+switched sum is 31 steps of 30 uA (0.93 mA at a 50 uA reference) whatever
+the code. Two more units stay on each output at all times, so the idle quad
+half never floats.
+No cascode is used, because the ctl nodes never exceed 1.1 V and a cascode
+at vcasc would saturate at cold.
+
+``tia`` takes the tap currents on 350 ohm loads to vcc, which set the summing
+nodes at vcc - 0.5 V. An npn13G2 pair (Nx=8, 3 mA a side) with 95 ohm loads
+and 650 ohm feedback resistors from its collectors to the summing nodes forms
+the shunt-feedback stage, and emitter followers (Nx=8, 0.85 mA) give the
+output at 1.39 V. The cross-coupled pair (90 uA) sits on the summing nodes,
+where the swing is small, and cancels about 60 % of the load conductance.
+Crossed 7.6 fF cap_cmim from each summing node to the opposite collector
+cancel the Miller load of the gain pair. Every tail node of the TIA sits
+above 1 V and is cascoded at vcasc.
+
+``benches/lib/tapsum.sp`` holds five tapcells and the TIA with 30 fF of
+estimated bus load on each summing node. The DACs stay outside it.
+
+2. Bias connections
+===================
+
+The tap full scale follows the DAC current, not the data tail, so the 30 uA
+references belong to the DACs of taps 1 to 4. The bench is wired as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Current
+   * - tapsum iref0 to iref4 (tapcell data tails)
+     - 50 uA
+   * - tapsum ireft (TIA)
+     - 50 uA
+   * - tapdac iref, tap 0
+     - 50 uA
+   * - tapdac iref, taps 1 to 4
+     - 30 uA
+
+3. Results
+==========
+
+Every figure below comes from ``benches/tapsum.sp`` run with
+``scripts/ngrun.py`` into ``runs/tapsum/<corner>/``. The slow corner was not
+run with this bench. The bench drives one tap at a time from an
+equaliser-level source behind 50 ohm and loads each output with 30 fF. Gains
+are differential, tap 0 at +31 and the other taps at 0. ``gain_tap0`` is the
+DC slope, which the self-heating of the npn13G2 model lifts by about 5 %
+over the gain at 1 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - cold
+     - fast (-10 C)
+   * - gain_tap0 (DC)
+     - 1.453
+     - 1.726
+     - 1.498
+   * - gain_1ghz
+     - 1.386
+     - 1.636
+     - 1.422
+   * - fs_ratio (target 0.6)
+     - 0.638
+     - 0.648
+     - 0.634
+   * - inl_lsb, tap 1
+     - 0.007
+     - 0.001
+     - 0.015
+   * - dnl_lsb, tap 1
+     - 0.0015
+     - 0.0006
+     - 0.0028
+   * - bw_ghz
+     - 9.38
+     - 8.02
+     - 13.28
+   * - peaking_db
+     - 0.02
+     - 0.02
+     - 0.03
+   * - overshoot_pct, 400 mV step
+     - 0.005
+     - 0.006
+     - 0.006
+   * - settle_mv after the steps
+     - 0.23
+     - 0.30
+     - 0.28
+   * - swing_mvppd at 400 mVppd in
+     - 538
+     - 627
+     - 550
+   * - compress_pct at 400 mVppd in
+     - 7.4
+     - 9.1
+     - 8.2
+   * - out_cm_v
+     - 1.385
+     - 1.210
+     - 1.495
+   * - sum_cm_v
+     - 2.004
+     - 1.856
+     - 2.157
+
+The vcc current at typ splits as below (same run). The 0.47 mA of reference
+current comes from the bias block and is not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Current
+   * - TIA tails
+     - 8.07 mA
+   * - five data tails
+     - 3.19 mA
+   * - five DACs through the quads
+     - 3.25 mA
+   * - total vcc
+     - 14.51 mA
+   * - vdd (static CMOS)
+     - below 0.1 uA
+
+Tap 0 draws 1.6 mA and taps 1 to 4 draw 1.2 mA each, inside the 2.5 mA of a
+tap. The TIA is 1 % over its 8 mA.
+
+The operating point with tap 0 at +31 was read with ``viotap.oppoint`` by
+``runs/tapsum/opcheck.py``, on the bench netlist with the bench's vcasc
+(1.29 Vbe, as in the bias block). The worst values are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Vce max
+     - forward Vbc max
+     - sg13_lv max
+     - tail margin
+   * - typ
+     - 1.10 V
+     - 0.02 V
+     - 1.20 V
+     - 0.110 V
+   * - typ, -10 C
+     - 1.16 V
+     - 0.08 V
+     - 1.20 V
+     - 0.129 V
+   * - typ, 100 C
+     - 1.12 V
+     - 0.02 V
+     - 1.20 V
+     - 0.071 V
+   * - cold
+     - 1.15 V
+     - 0.26 V
+     - 1.14 V
+     - 0.132 V
+   * - slow
+     - 1.07 V
+     - 0.08 V
+     - 1.14 V
+     - 0.076 V
+   * - fast
+     - 1.18 V
+     - 0.02 V
+     - 1.26 V
+     - 0.128 V
+
+The largest forward Vbc (0.26 V at cold) is on the cascode of the TIA gain
+pair, whose collector follows the summing node down while vcasc rises.
+
+4. Design failures
+==================
+
+The planned arrangement put the DAC currents into the diodes and the data
+pair under the quad. The diodes hold the quad bases at vcc - Vbe, so the
+quad emitters and the data collectors sit at vcc - 2 Vbe, about 0.9 V,
+against data bases at 1.4 V. The data pair would be forward biased by about
+0.5 V. The fix swaps the two inputs of the gain cell, as described above.
+
+With the swapped cell the full scale is set by the DAC sum over the data
+tail. A 30 uA data tail would raise the gain of taps 1 to 4 instead of
+lowering it (tap transconductance 3.86 mS against 2.87 mS, with 7.3 %
+compression at 400 mVppd against 3.9 %, tapcell and tapdac alone at typ).
+The 30 uA references therefore go to the DACs of taps 1 to 4.
+
+The first TIA placed the cross-coupled pair on the gain-stage collectors.
+It switched fully at a few tens of mV and the gain fell by 24 % at
+350 mVppd out. The pair now sits on the summing nodes.
+
+npn13G2 of Nx=1 has 28.5 ohm of emitter resistance, and its gm at 1 mA is
+half of Ic/VT. The TIA gain pair therefore uses Nx=8, and the followers and
+cascodes use several emitters.
+
+The first DAC used short mirror units near weak inversion. Drain-induced
+barrier lowering put the outputs 8 % above their ratio at 50 uA and more at
+30 uA, so the 30/50 full-scale ratio came out at 0.632. Units of w=1u l=4u
+hold it within 2 %.
+
+At code +31 the idle quad half carried no current, and its emitters rose to
+1.33 V at typ. The off switches of the DAC then saw more than 1.32 V from
+drain to gate. The two-unit keep-alive on each output holds the node near
+1.0 V.
+
+The summing nodes first carried about 250 fF, and the bandwidth was 5.6 GHz.
+Lower Rf with more DAC current, a gain pair with more current and emitters,
+and Miller neutralisation raised it above 9 GHz with the quad at Nx=4.
+
+5. Open items
+=============
+
+fs_ratio is 0.638 at typ against 0.6. The DAC gives 0.609 and the rest comes
+from the emitter resistance of the quad. A quad half at 0.93 mA loses more of
+its steering than one at 0.56 mA, because re x I is 6.6 mV against 2 VT.
+Nx=10 quad devices gave 0.620 (tapcell and tapdac alone at typ), but their
+collector capacitance was not tried on the summing nodes. Going from Nx=2 to
+Nx=4 alone had cut the bandwidth from about 11.7 to about 7.2 GHz at typ,
+before neutralisation.
+
+The gain rises by 19 % from typ to cold. The data tails fall by 16 % at cold
+(their drains sit at 0.35 V with l=0.25u), which raises dI/I, and the
+negative resistance gains with the lower VT. Longer tail devices add drain
+capacitance at the data emitters, which peaked the tap by 27 % at 10 GHz.
+
+Compression at the largest equaliser input (400 mVppd) is 7.4 % at typ, about
+half in the tap cell and half in the TIA.
+
+The rppd model prints vmax warnings during gmin stepping of some operating
+points. The converged node voltages are within the supplies.
