@@ -6,7 +6,7 @@ CORNER  ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all lane lane-short lane-behav op test signoff pending check clean
+.PHONY: all lane lane-short lane-behav op plots test signoff pending check clean
 
 all: check
 
@@ -28,6 +28,9 @@ lane-behav:
 op:
 	$(PYTHON) benches/op.py --corner $(CORNER) --rundir runs/op_$(CORNER)
 
+plots:
+	$(PYTHON) scripts/plot_channel.py
+
 # ==============================================================================
 # Tests and sign-off
 # ==============================================================================
@@ -35,7 +38,7 @@ test:
 	$(PYTHON) -m pytest tests -q
 
 signoff:
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
@@ -45,7 +48,6 @@ pending:
 	@cat signoff/pending
 
 check: test
-	@mkdir -p build
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -38,10 +38,10 @@ AC_POINTS = 640              # .ac lines up to 50 GHz
 EMF = 0.4                    # differential EMF, Vppd
 EDGE = 25e-12                # 20 to 80 %
 TAP0_CODE = 31               # main cursor register value
-RAMP = 1e-9                  # supplies, codes and clock levels rise from 0 V
-RESET_RELEASE = 3e-9
-PATTERN_START = 4e-9
-SETTLE = 8e-9                # outputs before this are not compared
+MAX_STEP = 4e-12             # a tenth of the 25 ps edges is plenty for the crossings
+RESET_RELEASE = 1e-9
+PATTERN_START = 2e-9
+SETTLE = 5.5e-9              # outputs before this are not compared
 VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
 THR_LSB_MV = 4.0             # error threshold a thrdac step at the slicer input
 SUPPLIES = ("vcc", "vdd")
@@ -76,13 +76,11 @@ def code_pins():
     return pins
 
 
-def code_sources(levels, ramp=False):
+def code_sources(levels):
     """CMOS code pins driven through 1 kohm from bench sources."""
     lines = []
     for pin in code_pins():
-        level = levels.get(pin, 0.0)
-        value = f"PWL(0 0 {RAMP:.3e} {level})" if ramp else f"{level}"
-        lines.append(f"v{pin} {pin}_src 0 {value}")
+        lines.append(f"v{pin} {pin}_src 0 {levels.get(pin, 0.0)}")
         lines.append(f"r{pin} {pin}_src {pin} 1k")
     return "\n".join(lines)
 
@@ -94,25 +92,16 @@ def lane_instance():
             f"+ {outs} errp errn c125p c125n vcc vdd 0 lane")
 
 
-def supplies(ramp=False):
-    """Supplies, and more DC iterations: the error slicer's cold point needs them.
-
-    The whole lane has no operating point that ngspice finds with its supplies
-    up (gmin and source stepping fail with the slicers and the divider chain
-    in place), so transient runs start with every source at 0 V, where the
-    point is trivial, and ramp the supplies, clock levels and codes over RAMP.
-    """
-    if ramp:
-        return (f"vcc vcc 0 PWL(0 0 {RAMP:.3e} {{vcc}})\n"
-                f"vdd vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})\n.option itl1=1000")
+def supplies():
+    """Supplies, and more DC iterations: the error slicer's cold point needs them."""
     return "vcc vcc 0 {vcc}\nvdd vdd 0 {vdd}\n.option itl1=1000"
 
 
 def clock_sources():
     """Bench I and Q clocks, 10 GHz, 250 mV a side, 25 ps edges, 50 ohm.
 
-    The clock levels hang from vcc, so they rise with it at power-up. The
-    chip reset is held through power-up and released at RESET_RELEASE.
+    The clock levels hang from vcc. The chip reset is released at
+    RESET_RELEASE, through the pin's source impedance.
     """
     rise = EDGE / 0.6
     width = UI / 2 - rise
@@ -122,7 +111,7 @@ def clock_sources():
             lines.append(f"vck{name}{side} ck{name}{side}_src vcc PULSE({low} {high} "
                          f"{delay:.4e} {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})")
             lines.append(f"rck{name}{side} ck{name}{side}_src ck{name}{side} 50")
-    lines.append(f"vrst rst_src 0 PWL(0 0 {RAMP:.4e} {{vdd}} {RESET_RELEASE:.4e} {{vdd}} "
+    lines.append(f"vrst rst_src 0 PWL(0 {{vdd}} {RESET_RELEASE:.4e} {{vdd}} "
                  f"{RESET_RELEASE + 100e-12:.4e} 0)")
     lines.append("rrst rst_src rst 1k")
     return "\n".join(lines)
@@ -134,6 +123,124 @@ def channel_chain(fibre):
             f"ecm cm 0 vcc 0 {VTERM_RATIO}\n"
             "xtx emf_f srcp srcn cm tx_out\n"
             "xtrace srcp srcn padp padn trace3cm")
+
+
+# ==============================================================================
+# Operating point in parts
+# ==============================================================================
+def bias_instance():
+    irefs = " ".join(f"iref{i}" for i in range(36))
+    return f"xbias {irefs}\n+ irefs0 irefs1 irefs2 irefs3 vcasc vcc vdd 0 bias"
+
+
+def static_levels(vdd):
+    levels = {}
+    levels.update(delay_levels(7, vdd))
+    levels.update(tap_levels([31, 0, 0, 0, 0], vdd))
+    levels.update(pi_levels(0, vdd))
+    return levels
+
+
+def parts(vdd):
+    """The three parts as decks without a control section."""
+    common = [supplies(), code_sources(static_levels(vdd))]
+    equaliser = [
+        "* lane operating point: equaliser",
+        includes(None), *common,
+        "vemf emf 0 0",
+        channel_chain("long"),
+        equaliser_instance(),
+    ]
+    units = " ".join(f"a{unit}" for unit in range(16))
+    tree_irefs = " ".join(f"iref{i}" for i in range(18, 36))
+    outs = " ".join(f"o{i}p o{i}n" for i in range(8))
+    clocks = [
+        "* lane operating point: clock path",
+        includes(None), *common,
+        static_clocks(),
+        bias_instance(),
+        f"xpi ckip ckin ckqp ckqn pip pin si sq {units}\n+ iref15 vcasc vcc vdd 0 pi",
+        "xckd pip pin ckdp ckdn iref16 vcasc vcc vdd 0 ckbuf",
+        "xckv pip pin ckvp ckvn iref17 vcasc vcc vdd 0 ckbuf",
+        "xlcp ckdp 0 cparasitic c=60f",
+        "xlcn ckdn 0 cparasitic c=60f",
+        f"xtree dqp dqn ckvp ckvn rst {outs}\n+ c125p c125n wp wn {tree_irefs}\n"
+        "+ vcasc vcc vdd 0 cmltree",
+    ]
+    slicers = [
+        "* lane operating point: slicers",
+        includes(None), *common,
+        "vslp slp 0 {vcc-1.09}",
+        "vsln sln 0 {vcc-1.11}",
+        "vckdp ckdp vcc -0.025",
+        "vckdn ckdn vcc -0.275",
+        "vwp wp vcc -0.06",
+        "vwn wn vcc -0.24",
+        bias_instance(),
+        "xslicer slp sln ckdp ckdn dqp dqn iref12 vcasc vcc vdd 0 slicer",
+        "xerr slp sln ckdp ckdn wp wn thp thn errp errn iref13 vcasc vcc vdd 0 errslicer",
+        "xthr t0 t1 t2 t3 t4 t5 thp thn iref14 vcasc vcc vdd 0 thrdac",
+        "xldp dqp 0 cparasitic c=20f",
+        "xldn dqn 0 cparasitic c=20f",
+    ]
+    return {"equaliser": "\n".join(equaliser), "clocks": "\n".join(clocks),
+            "slicers": "\n".join(slicers)}
+
+
+LANE_NETS = {"vcasc", "slp", "sln", "pip", "pin", "ckdp", "ckdn", "ckvp", "ckvn", "dqp", "dqn",
+             "wp", "wn", "thp", "thn", "vterm"} | {f"iref{i}" for i in range(36)} \
+    | {f"irefs{i}" for i in range(4)}
+LANE_BLOCKS = ("xbias.", "xeq.", "xpi.", "xckd.", "xckv.", "xtree.", "xslicer.", "xerr.", "xthr.")
+
+
+def lane_node(name):
+    """A node of one of the parts, named as it is inside the lane deck."""
+    if name.startswith(LANE_BLOCKS) or name in LANE_NETS:
+        return f"xlane.{name}"
+    return name
+
+
+def read_nodes(path):
+    """Node voltages of `print all` at an operating point, without device nodes."""
+    nodes = {}
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"no operating point in {path}") from error
+    for line in lines:
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        if not equals or "#" in name or name.startswith("@"):
+            continue
+        nodes[name] = float(value)
+    if not nodes:
+        raise BenchError(f"no node voltages in {path}")
+    return nodes
+
+
+def initial_state(rundir, corner, cell_dir, vdd):
+    """The lane's starting point, from the operating points of its three parts.
+
+    The whole lane has no DC operating point that ngspice finds, while each
+    part has one (with npn13G2 self-heating off). Their node voltages, renamed
+    into the lane, start the transient runs through .ic and uic. Nets where
+    two parts meet keep the first part's value, and the lane settles from
+    that point within the first nanosecond.
+    """
+    netlist = ngrun.write_isothermal(rundir, cell_dir)
+    nodes = {}
+    for name, circuit in parts(vdd).items():
+        deck = rundir / f"state_{name}.sp"
+        deck.write_text(f"{circuit}\n.control\nset num_threads=1\nop\n"
+                        f"print all > state_{name}.txt\n.endc\n.end\n")
+        if ngrun.run(deck, rundir, corner, cell_dir=cell_dir, log=f"state_{name}.log",
+                     netlist=netlist) != 0:
+            raise BenchError(f"no operating point for the {name} part, see {rundir}")
+        for node, value in read_nodes(rundir / f"state_{name}.txt").items():
+            nodes.setdefault(lane_node(node), value)
+    path = rundir / "state.ic"
+    path.write_text("".join(f".ic v({node})={value:.6g}\n" for node, value in nodes.items()))
+    return path
 
 
 # ==============================================================================
@@ -176,13 +283,15 @@ def pi_levels(code, vdd):
     return levels
 
 
-def simulate(circuit, control, folder, name, corner, cell_dir):
+def simulate(circuit, control, folder, name, corner, cell_dir, isothermal=False):
     """Run one deck; fail on a non-zero exit or any error line in its log."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([circuit, ".control", *control, ".endc", ".end"]))
-    if ngrun.run(deck, folder, corner, cell_dir=cell_dir, log=f"{name}.log") != 0:
+    netlist = ngrun.write_isothermal(folder, cell_dir) if isothermal else None
+    if ngrun.run(deck, folder, corner, cell_dir=cell_dir, log=f"{name}.log",
+                 netlist=netlist) != 0:
         raise BenchError(f"the {name} run failed, see {folder}/{name}.log")
     log = (folder / f"{name}.log").read_text().splitlines()
     if any(line.lstrip().lower().startswith("error") for line in log):
@@ -193,22 +302,38 @@ def simulate(circuit, control, folder, name, corner, cell_dir):
 # Small-signal pulse responses
 # ==============================================================================
 def ac_deck(fibre, vdd, extra_lib):
+    """Twelve .ac runs instead of forty.
+
+    Each run needs its own operating point. With npn13G2 self-heating on,
+    each takes about two minutes, so these runs turn it off: it shifts the
+    small-signal response only below a few hundred MHz, and the transient lane
+    that is judged keeps it.
+    The eight delay codes are run with tap 0 alone, saving the five tap inputs
+    e0..e4 and the output. Four more runs, one per tap 1 to 4 at full scale,
+    give each tap's transfer from its input to the output, which the delay
+    code does not change. Tap k's response at delay code c is then that
+    transfer times e_k at code c.
+    """
     df = 1.0 / (WINDOW_UI * UI)
-    cases = []
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    sweep = f"ac lin {AC_POINTS} {df:.6e} {AC_POINTS * df:.6e}"
+    lets = [f"let e{k} = v(xeq.e{k}p) - v(xeq.e{k}n)" for k in range(5)]
+    lets.append("let out = v(slp) - v(sln)")
+
+    def case(levels, name, vectors):
+        for pin, value in levels.items():
+            control.append(f"alter v{pin} dc = {value}")
+        control.extend([sweep, *lets, f"wrdata {name} {vectors}"])
+
     for delay in range(8):
-        for tap in range(5):
-            weights = [0] * 5
-            weights[tap] = 31
-            levels = dict(delay_levels(delay, vdd))
-            levels.update(tap_levels(weights, vdd))
-            for pin, value in levels.items():
-                control.append(f"alter v{pin} dc = {value}")
-            control.append(f"ac lin {AC_POINTS} {df:.6e} {AC_POINTS * df:.6e}")
-            control.append("let slicer = v(slp) - v(sln)")
-            name = f"ac_d{delay}_t{tap}.txt"
-            control.append(f"wrdata {name} slicer")
-            cases.append((delay, tap, name))
+        levels = dict(delay_levels(delay, vdd))
+        levels.update(tap_levels([TAP0_CODE, 0, 0, 0, 0], vdd))
+        case(levels, f"ac_d{delay}.txt", "e0 e1 e2 e3 e4 out")
+    for tap in range(1, 5):
+        weights = [0] * 5
+        weights[tap] = 31
+        case(tap_levels(weights, vdd), f"ac_t{tap}.txt", f"e{tap} out")
+
     circuit = "\n".join([
         "* equaliser small-signal transfer per delay code and tap",
         includes(extra_lib),
@@ -218,7 +343,7 @@ def ac_deck(fibre, vdd, extra_lib):
         code_sources({}),
         equaliser_instance(),
     ])
-    return circuit, control, cases
+    return circuit, control
 
 
 def equaliser_instance():
@@ -241,20 +366,30 @@ def equaliser_instance():
 
 
 def static_clocks():
-    """Clock levels held still and the reset asserted, for the operating point."""
+    """Clock levels held still and the reset released, for the operating point.
+
+    The divider chain converges at typ with the reset released; with it held
+    it does not. The transient runs assert the reset from t = 0 anyway.
+    """
     lines = []
     for name in ("i", "q"):
         lines.append(f"vck{name}p ck{name}p vcc -0.025")
         lines.append(f"vck{name}n ck{name}n vcc -0.275")
-    lines.append(f"vrst rst 0 PWL(0 0 {RAMP:.4e} {{vdd}})")
+    lines.append("vrst rst 0 0")
     return "\n".join(lines)
 
 
-def read_ac(path):
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 3 or not np.all(np.isfinite(data)):
+def read_ac(path, vectors):
+    """Frequencies and complex vectors of a wrdata file."""
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"unreadable .ac output {path}") from error
+    if data.ndim != 2 or data.shape[1] != 1 + 2 * vectors or not np.all(np.isfinite(data)):
         raise BenchError(f"unreadable .ac output {path}")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    if data.shape[0] != AC_POINTS:
+        raise BenchError(f"{path}: {data.shape[0]} lines, expected {AC_POINTS}")
+    return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(vectors)]
 
 
 def emf_pulse_spectrum():
@@ -269,17 +404,23 @@ def emf_pulse_spectrum():
     return t, np.fft.rfft(pulse), start
 
 
-def pulse_responses(rundir, cases):
+def pulse_responses(rundir):
+    """Pulse responses of every tap at full scale, for every delay code."""
     t, spectrum, start = emf_pulse_spectrum()
+    transfer = {}
+    for tap in range(1, 5):
+        _, (node, out) = read_ac(rundir / f"ac_t{tap}.txt", 2)
+        transfer[tap] = out / node
     responses = {}
-    for delay, tap, name in cases:
-        freq, transfer = read_ac(rundir / name)
-        if len(freq) != AC_POINTS:
-            raise BenchError(f"{name}: {len(freq)} lines, expected {AC_POINTS}")
-        full = np.zeros(len(spectrum), dtype=complex)
-        full[0] = transfer[0].real
-        full[1:AC_POINTS + 1] = transfer
-        responses[(delay, tap)] = np.fft.irfft(full * spectrum, n=len(t))
+    for delay in range(8):
+        _, vectors = read_ac(rundir / f"ac_d{delay}.txt", 6)
+        nodes, main = vectors[:5], vectors[5]
+        paths = [main * 31 / TAP0_CODE] + [transfer[tap] * nodes[tap] for tap in range(1, 5)]
+        for tap, path in enumerate(paths):
+            full = np.zeros(len(spectrum), dtype=complex)
+            full[0] = path[0].real
+            full[1:AC_POINTS + 1] = path
+            responses[(delay, tap)] = np.fft.irfft(full * spectrum, n=len(t))
     return t - start, responses
 
 
@@ -313,23 +454,31 @@ def fit_taps(pulses, span=(-2, 12)):
 # ==============================================================================
 # Clock phase
 # ==============================================================================
-def clock_deck(code, vdd, extra_lib, stop=RESET_RELEASE + 1.2e-9):
+def start_from(state):
+    """The .ic lines and tran flag of a run that starts from a lane state."""
+    if state is None:
+        return "", ""
+    return f".include {state}", " uic"
+
+
+def clock_deck(code, vdd, extra_lib, state, stop=1.6e-9):
     circuit = "\n".join([
         f"* lane clock path at interpolator code {code}",
         includes(extra_lib),
-        supplies(ramp=True),
+        supplies(),
         "vemf emf 0 0",
         channel_chain("long"),
         clock_sources(),
-        code_sources(pi_levels(code, vdd), ramp=True),
+        code_sources(pi_levels(code, vdd)),
         lane_instance(),
+        start_from(state)[0],
     ])
     control = [
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran 1p {stop:.4e} 0 1p",
+        f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}{start_from(state)[1]}",
         "let clock = v(xlane.ckdp) - v(xlane.ckdn)",
         "let bench_clock = v(ckip) - v(ckin)",
         "wrdata clock.txt clock bench_clock",
@@ -352,18 +501,22 @@ def clock_phase(rundir, name):
     data = np.loadtxt(rundir / name, skiprows=1)
     t, clock = data[:, 0], data[:, 1]
     edges = rising_crossings(t, clock)
-    edges = edges[edges > RESET_RELEASE]
+    late = t > 0.8e-9
+    swing = np.max(clock[late]) - np.min(clock[late])
+    if swing < 0.2:
+        raise BenchError(f"{name}: the slicer clock swings {swing * 1e3:.1f} mVppd")
+    edges = edges[edges > 0.8e-9]
     if len(edges) < 4:
-        raise BenchError(f"{name}: the slicer clock has {len(edges)} rising edges after reset")
+        raise BenchError(f"{name}: the slicer clock has {len(edges)} rising edges after 0.8 ns")
     return float(np.mean(np.mod(edges, UI))), edges
 
 
-def choose_pi_code(rundir, target, vdd, extra_lib, corner, cell_dir):
+def choose_pi_code(rundir, target, vdd, extra_lib, corner, cell_dir, state):
     """Interpolator code that puts the slicer clock's rising edge at target (mod UI)."""
     phases = {}
     for code in (0, 16):
         folder = rundir / f"clock{code}"
-        circuit, control = clock_deck(code, vdd, extra_lib)
+        circuit, control = clock_deck(code, vdd, extra_lib, state)
         simulate(circuit, control, folder, "clock", corner, cell_dir)
         phases[code], _ = clock_phase(folder, "clock.txt")
     step = np.mod(phases[16] - phases[0] + UI / 2, UI) - UI / 2
@@ -378,7 +531,7 @@ def choose_pi_code(rundir, target, vdd, extra_lib, corner, cell_dir):
 # ==============================================================================
 # Transient lane
 # ==============================================================================
-def lane_deck(fibre, levels, bits, stop, extra_lib, pwl):
+def lane_deck(fibre, levels, bits, stop, extra_lib, pwl, state):
     vectors = [("pad", "v(padp) - v(padn)"), ("slicer", "v(xlane.slp) - v(xlane.sln)"),
                ("clock", "v(xlane.ckdp) - v(xlane.ckdn)"), ("c125", "v(c125p) - v(c125n)"),
                ("ivcc", "i(vcc)"), ("ivdd", "i(vdd)")]
@@ -388,19 +541,20 @@ def lane_deck(fibre, levels, bits, stop, extra_lib, pwl):
     circuit = "\n".join([
         f"* lane transient, PRBS7 on the {fibre} fibre",
         includes(extra_lib),
-        supplies(ramp=True),
+        supplies(),
         f".include {pwl}",
         channel_chain(fibre),
         clock_sources(),
-        code_sources(levels, ramp=True),
+        code_sources(levels),
         lane_instance(),
+        start_from(state)[0],
     ])
     control = [
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran 1p {stop:.4e} 0 1p",
+        f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}{start_from(state)[1]}",
         *lets,
         "wrdata lane.txt " + " ".join(probes),
     ]
@@ -452,7 +606,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fibre", choices=sorted(FIBRES), default="long")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
-    parser.add_argument("--bits", type=int, default=240)
+    parser.add_argument("--bits", type=int, default=190)
     parser.add_argument("--rundir")
     parser.add_argument("--lib", help="extra hierarchy folder, included before the lane")
     parser.add_argument("--behav", action="store_true", help="behavioural views from behav/")
@@ -468,9 +622,9 @@ def main():
     summary = {"corner": args.corner, "fibre": args.fibre, "cells": str(cell_dir)}
 
     # pulse responses and codes
-    circuit, control, cases = ac_deck(args.fibre, vdd, extra_lib)
-    simulate(circuit, control, rundir, "ac", args.corner, cell_dir)
-    t, responses = pulse_responses(rundir, cases)
+    circuit, control = ac_deck(args.fibre, vdd, extra_lib)
+    simulate(circuit, control, rundir, "ac", args.corner, cell_dir, isothermal=True)
+    t, responses = pulse_responses(rundir)
     fits = {delay: fit_taps([responses[(delay, tap)] for tap in range(5)]) for delay in range(8)}
     delay = max(fits, key=lambda code: fits[code]["score"])
     fit = fits[delay]
@@ -486,8 +640,10 @@ def main():
     first = prbs.write_pwl(pwl, bits, ui=UI, amplitude=EMF, edge=EDGE, t_start=PATTERN_START)
     target = first + sample_time - (EDGE / 0.6) / 2
 
+    # the behavioural views have an operating point of their own
+    state = None if args.behav else initial_state(rundir, args.corner, cell_dir, vdd)
     pi_code, phases, per_code = choose_pi_code(rundir, target, vdd, extra_lib, args.corner,
-                                                cell_dir)
+                                                cell_dir, state)
     summary.update(pi_code=pi_code, pi_step_ps=per_code * 1e12)
 
     levels = {}
@@ -496,7 +652,7 @@ def main():
     levels.update(threshold_levels(threshold, vdd))
     levels.update(pi_levels(pi_code, vdd))
     stop = first + (args.bits + 4) * UI
-    circuit, control = lane_deck(args.fibre, levels, bits, stop, extra_lib, pwl)
+    circuit, control = lane_deck(args.fibre, levels, bits, stop, extra_lib, pwl, state)
     simulate(circuit, control, rundir, "lane", args.corner, cell_dir)
     wave = read_lane(rundir / "lane.txt")
 

@@ -2,13 +2,21 @@
 # ==============================================================================
 # op.py: operating-point SOA and tail headroom of the whole lane
 # ==============================================================================
-"""Operating point of the whole lane with every block on transistors.
+"""Operating point of every device of the lane, taken in three parts.
 
-The lane has no DC operating point that ngspice finds from zero, so the point
-is reached the way the chip reaches it: supplies ramp from 0 V with the clock
-levels held still and the chip reset asserted, and the bias of every device is
-read once the lane has settled. The first run lists the flattened devices, the
-second saves their bias. Prints hbt_vce_max_v, hbt_vbc_max_v, lv_vmax_v and
+ngspice finds no DC operating point for the whole lane at once (gmin and
+source stepping fail with the slicers and the divider chain together), and
+a transient power-up would have to last microseconds for the bias block to
+start. The lane is therefore solved as three parts, each with the bias block:
+the equaliser with the slicers' input load, the clock path (interpolator,
+clock buffers, dividers and demultiplexer tree) with the slicers' clock load
+and its data input open, and the slicers with their inputs held at the TIA's
+output common mode, 20 mV apart, since a balanced input leaves their
+latches with no operating point. Bench sources stand only where a part meets the next,
+at the levels of the interface table. The clocks are held still. npn13G2 self-heating is off in these runs, because
+the clock path has no operating point with it, and the tree's data input is
+left open because the clock path has none with that input driven either. The first run of each part lists its devices, the
+second prints their bias. Prints hbt_vce_max_v, hbt_vbc_max_v, lv_vmax_v and
 tail_margin_v, each after a comment line naming the device that sets it.
 """
 import argparse
@@ -25,32 +33,15 @@ import lane  # noqa: E402
 import ngrun  # noqa: E402
 from viotap import oppoint  # noqa: E402
 
-SETTLED = 8e-9               # end of the power-up run, several lane time constants
-
-
-def op_circuit(vdd):
-    levels = {}
-    levels.update(lane.delay_levels(7, vdd))
-    levels.update(lane.tap_levels([31, 0, 0, 0, 0], vdd))
-    levels.update(lane.pi_levels(0, vdd))
-    return "\n".join([
-        "* lane operating point after power-up",
-        lane.includes(None),
-        lane.supplies(ramp=True),
-        "vemf emf 0 0",
-        lane.channel_chain("long"),
-        lane.static_clocks(),
-        lane.code_sources(levels, ramp=True),
-        lane.lane_instance(),
-    ])
-
 
 def run(circuit, control, rundir, name, corner, temp):
     deck = rundir / f"{name}.sp"
     deck.write_text("\n".join([circuit, ".control", "set num_threads=1", *control,
                                ".endc", ".end"]))
-    if ngrun.run(deck, rundir, corner, temp=temp, log=f"{name}.log") != 0:
+    netlist = ngrun.write_isothermal(rundir)
+    if ngrun.run(deck, rundir, corner, temp=temp, log=f"{name}.log", netlist=netlist) != 0:
         raise oppoint.OpError(f"the {name} run failed, see {rundir}/{name}.log")
+    return (rundir / f"{name}.log").read_text()
 
 
 def main():
@@ -63,14 +54,18 @@ def main():
                           or ROOT / "runs" / f"op_{args.corner}").resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     vdd = float(ngrun.corners()[args.corner]["vdd"])
-    circuit = op_circuit(vdd)
 
-    run(circuit, ["listing e > listing.txt", "quit"], rundir, "list", args.corner, args.temp)
-    devices = oppoint.parse_listing((rundir / "listing.txt").read_text())
-    control = ["save " + " ".join(vectors) for vectors in oppoint.save_lists(devices)]
-    control += ["set filetype=ascii", f"tran 100p {SETTLED:.3e} 0 5p", "write bias.raw"]
-    run(circuit, control, rundir, "bias", args.corner, args.temp)
-    values = oppoint.read_raw_last(rundir / "bias.raw")
+    devices = []
+    values = {}
+    for name, circuit in lane.parts(vdd).items():
+        run(circuit, ["listing e > listing.txt", "quit"], rundir, f"{name}_list", args.corner,
+            args.temp)
+        found = oppoint.parse_listing((rundir / "listing.txt").read_text())
+        log = run(circuit, ["op", *oppoint.probe_lines(found)], rundir, f"{name}_bias",
+                  args.corner, args.temp)
+        values.update(oppoint.parse_prints(log))
+        devices.extend(item for item in found
+                       if name == "equaliser" or ".xbias." not in item[0])
     result = oppoint.figures(devices, values)
     for figure, (value, device) in result.items():
         print(f"* {figure} set by {device}")

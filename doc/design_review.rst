@@ -26,9 +26,11 @@ not built yet (see signoff/pending).
        its clock stops with reset asserted and reset is never released.
      - The dividers are reset only by the chip reset pin. The logic's reset is
        released by a two-flop synchroniser once its clock runs.
-     - lane_long prints ``c125_toggles`` and fails when the 1.25 GHz clock does
-       not toggle after the pin is released. The logic case with reset
-       asserted mid-run comes with the logic.
+     - benches/divider.sp counts 1.25 GHz edges after the pin is released and
+       checks that runs from two initial states end in one phase (typ and
+       cold). lane_long fails when the 1.25 GHz clock does not toggle after
+       release, once the transistor lane runs (pending). The logic case with
+       reset asserted mid-run comes with the logic.
    * - DR2
      - blocks the lane
      - The error-strobe window comes from ripple dividers 10 to 50 ps after the
@@ -36,16 +38,17 @@ not built yet (see signoff/pending).
        runt or a second pulse.
      - The window passes a latch transparent while the clock is low before the
        AND, as in a clock-gating cell.
-     - bench ``strobe`` (one strobe per 8 UI, no runt, phase against the data
-       slicer) at slow and fast.
+     - bench ``strobe`` and its project rows strobe_once, strobe_once_max,
+       strobe_runts and strobe_phase, at all four corners.
    * - DR3
      - blocks the lane run
      - The operating point is taken with the source at its first bit, so the
        coupling capacitors store 200 mV and the pad sits at the threshold.
      - The source holds zero differential EMF at the operating point and the
        pattern starts after it.
-     - lane_long fails when the pad differential at t = 0 is more than 1 mV;
-       tests/test_channel.py checks the source alone.
+     - tests/test_channel.py checks the source alone. lane_long fails when the
+       pad differential at t = 0 is more than 1 mV, once the transistor lane
+       runs (pending).
    * - DR4
      - costs a limit
      - The Mueller-Muller detector locks where h(-1) = h(1), 0.3 UI early on
@@ -58,14 +61,16 @@ not built yet (see signoff/pending).
      - Uncascoded input pairs of the sections and slicer preamps see about
        2 Vbe, beyond the 1.6 V of npn13G2.
      - Cascoded input pairs, 250 mV per side on latches that drive latches.
-     - op rows soa_hbt_vce and soa_hbt_vbc at both temperatures.
+     - op rows soa_hbt_vce and soa_hbt_vbc at both temperatures (pending: the
+       op bench finds no point for the slicers' part yet).
    * - DR6
      - costs a limit
      - No functional row ran at 2.375 V and -10 C, where tails have the least
        headroom.
      - The cold corner, and a row on the saturation margin of every sg13_lv
        current source.
-     - op row headroom_tail; every functional row at the cold corner.
+     - op row headroom_tail (pending, as above); every functional row at the
+       cold corner.
    * - DR7
      - costs a limit outside the operating point
      - With vcc up and vdd at 0 V a bare NMOS tail sees 1.5 V or more.
@@ -122,7 +127,8 @@ row that stays open.
      - The interpolator takes two sign bits and sixteen unit selects. A step
        moves one unit, and at a quadrant boundary the sign that changes
        belongs to the axis left with at most one unit.
-     - bench ``pi_steps`` (edge count across every quadrant boundary in both
+     - bench ``pi_steps`` and its project rows pi_step_extra and
+       pi_step_missing (edge count across every quadrant boundary in both
        directions, worst skew order); the registered drive comes with the
        logic.
    * - R2.4

@@ -14,6 +14,7 @@ import pathlib
 import shutil
 import subprocess
 import sys
+import re
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -77,8 +78,21 @@ def absolute_includes(text, folder):
     return "\n".join(lines)
 
 
-def write_run(deck, rundir, corner="typ", cell_dir=CELLS, temp=None):
-    """Write rundir/run.sp and return its path."""
+def write_isothermal(rundir, cell_dir=CELLS):
+    """A copy of the cells with npn13G2 self-heating off; returns its path."""
+    env_netlist = os.environ.get("SIGNOFF_NETLIST")
+    if os.environ.get("SIGNOFF_HEADER") and env_netlist:
+        text = pathlib.Path(env_netlist).read_text()
+    else:
+        text = "\n".join(path.read_text() for path in cell_files(cell_dir))
+    text = re.sub(r"(\bnpn13G2\b[^\n]*)", r"\1 selft=0", text, flags=re.IGNORECASE)
+    path = pathlib.Path(rundir).resolve() / "cells_isothermal.sp"
+    path.write_text(text)
+    return path
+
+
+def write_run(deck, rundir, corner="typ", cell_dir=CELLS, temp=None, netlist=None):
+    """Write rundir/run.sp and return its path; netlist replaces the cells."""
     rundir = pathlib.Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     env_header = os.environ.get("SIGNOFF_HEADER")
@@ -89,10 +103,13 @@ def write_run(deck, rundir, corner="typ", cell_dir=CELLS, temp=None):
     parts = [title]
     if env_header and env_netlist:
         parts.append(f".include {env_header}")
-        parts.append(f".include {env_netlist}")
+        parts.append(f".include {netlist or env_netlist}")
     else:
         parts.append(header(corner, temp).rstrip())
-        parts.extend(f".include {path}" for path in cell_files(cell_dir))
+        if netlist:
+            parts.append(f".include {netlist}")
+        else:
+            parts.extend(f".include {path}" for path in cell_files(cell_dir))
     parts.append(body)
     run = rundir / "run.sp"
     run.write_text("\n".join(parts))
@@ -101,9 +118,9 @@ def write_run(deck, rundir, corner="typ", cell_dir=CELLS, temp=None):
     return run
 
 
-def run(deck, rundir, corner="typ", cell_dir=CELLS, temp=None, log="run.log"):
+def run(deck, rundir, corner="typ", cell_dir=CELLS, temp=None, log="run.log", netlist=None):
     """Run a deck, return ngspice's exit code; the log lands in rundir."""
-    path = write_run(deck, rundir, corner, cell_dir, temp)
+    path = write_run(deck, rundir, corner, cell_dir, temp, netlist)
     env = dict(os.environ, PDK="ihp-sg13g2")
     env.setdefault("PDK_ROOT", "/opt/pdk")
     with open(pathlib.Path(rundir) / log, "w") as out:

@@ -1,14 +1,13 @@
 # ==============================================================================
 # oppoint.py: safe-operating-area figures from an ngspice operating point
 # ==============================================================================
-"""Read device names from `listing e` and their bias from ngspice's output.
+"""Read device names from `listing e` and their bias from `print @dev[...]`.
 
 npn13G2 devices report vbe and vbc of the intrinsic VBIC transistor; sg13_lv
 devices report vds, vgs, vsb and vdss (the PSP saturation voltage). A current
 source is an sg13_lv device whose leaf instance name starts with xmt.
 """
 import math
-import pathlib
 import re
 
 HBT_PARAMS = ("vbe", "vbc")
@@ -45,38 +44,6 @@ def probe_lines(devices):
         params = HBT_PARAMS if kind == "hbt" else MOS_PARAMS
         lines.extend(f"print @{name}[{param}]" for param in params)
     return lines
-
-
-def save_lists(devices, per_line=40):
-    """`save` arguments for every bias parameter, a few dozen a line."""
-    vectors = []
-    for name, kind in devices:
-        params = HBT_PARAMS if kind == "hbt" else MOS_PARAMS
-        vectors.extend(f"@{name}[{param}]" for param in params)
-    return [vectors[start:start + per_line] for start in range(0, len(vectors), per_line)]
-
-
-def read_raw_last(path):
-    """Device parameters at the last point of an ASCII raw file."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise OpError(f"no raw file {path}") from error
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
-        start = next(i for i, line in enumerate(lines) if line.startswith("Variables:"))
-        values_at = next(i for i, line in enumerate(lines) if line.startswith("Values:"))
-    except (StopIteration, ValueError) as error:
-        raise OpError(f"unreadable raw file {path}") from error
-    names = [line.split()[1] for line in lines[start + 1:start + 1 + count]]
-    numbers = " ".join(lines[values_at + 1:]).split()
-    points = len(numbers) // (count + 1)
-    if points == 0 or len(numbers) != points * (count + 1):
-        raise OpError(f"raw file {path} holds {len(numbers)} numbers for {count} variables")
-    last = numbers[(points - 1) * (count + 1) + 1:points * (count + 1)]
-    text = "\n".join(f"{name} = {value}" for name, value in zip(names, last)
-                     if name.startswith("@"))
-    return parse_prints(text)
 
 
 def parse_prints(text):

@@ -1,0 +1,111 @@
+# ==============================================================================
+# test_lane.py: lane bench measurements and code tables
+# ==============================================================================
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+
+
+def test_crossings_of_a_known_sine():
+    t = np.linspace(0, 1e-9, 20001)
+    v = np.sin(2 * np.pi * 5e9 * t - 0.3)
+    rising = lane.rising_crossings(t, v)
+    falling = lane.falling_crossings(t, v)
+    assert len(rising) == 5 and len(falling) == 5
+    assert rising[0] == pytest.approx(0.3 / (2 * np.pi * 5e9), abs=0.1e-12)
+    assert falling[0] == pytest.approx(rising[0] + 100e-12, abs=0.1e-12)
+    assert np.allclose(np.diff(rising), 200e-12, atol=0.1e-12)
+
+
+def test_crossings_swap_with_sign():
+    t = np.linspace(0, 1e-9, 2001)
+    v = np.sin(2 * np.pi * 5e9 * t - 0.3)
+    assert np.allclose(lane.rising_crossings(t, -v), lane.falling_crossings(t, v))
+
+
+def test_serialise_masks_reorder_lanes():
+    words = np.array([[0, 1, 2, 3, 4, 5, 6, 7], [8, 9, 10, 11, 12, 13, 14, 15]])
+    assert lane.serialise(words, 0).tolist() == list(range(16))
+    assert lane.serialise(words, 1).tolist()[:4] == [1, 0, 3, 2]
+    assert lane.serialise(words, 4).tolist()[:8] == [4, 5, 6, 7, 0, 1, 2, 3]
+
+
+def test_energy_of_a_known_supply():
+    t = np.linspace(0, 10e-9, 1001)
+    wave = {"t": t, "ivcc": np.full_like(t, -0.1), "ivdd": np.full_like(t, -0.01)}
+    energy, power = lane.energy_pj_per_bit(wave, 0, 10e-9, 2.5, 1.2)
+    assert power == pytest.approx(0.262)
+    assert energy == pytest.approx(26.2)
+
+
+def test_energy_counts_only_the_window():
+    t = np.linspace(0, 10e-9, 1001)
+    ivcc = np.where(t < 5e-9, -1.0, -0.1)
+    wave = {"t": t, "ivcc": ivcc, "ivdd": np.zeros_like(t)}
+    energy, _ = lane.energy_pj_per_bit(wave, 6e-9, 10e-9, 2.5, 1.2)
+    assert energy == pytest.approx(25.0)
+
+
+def test_interpolator_code_steps_move_one_unit():
+    previous = lane.pi_controls(63)
+    for code in range(64):
+        current = lane.pi_controls(code)
+        units = sum(a != b for a, b in zip(previous[2], current[2]))
+        signs = (previous[0] != current[0]) + (previous[1] != current[1])
+        assert units == 1, code
+        assert signs <= 1, code
+        if signs:
+            changed_q = previous[1] != current[1]
+            carried = sum(current[2]) if changed_q else 16 - sum(current[2])
+            assert carried <= 1, code
+        previous = current
+
+
+def test_interpolator_quadrant_signs():
+    assert lane.pi_controls(0)[:2] == (False, False)
+    assert lane.pi_controls(16)[:2] == (True, False)
+    assert lane.pi_controls(32)[:2] == (True, True)
+    assert lane.pi_controls(48)[:2] == (False, True)
+    assert sum(lane.pi_controls(16)[2]) == 16
+    assert sum(lane.pi_controls(32)[2]) == 0
+
+
+def test_tap_levels_sign_and_magnitude():
+    levels = lane.tap_levels([31, -5, 0, 16, -31], 1.2)
+    assert [levels[f"w0{b}"] for b in range(5)] == [1.2] * 5 and levels["s0"] == 0.0
+    assert [levels[f"w1{b}"] for b in range(5)] == [1.2, 0.0, 1.2, 0.0, 0.0]
+    assert levels["s1"] == 1.2
+    assert levels["w34"] == 1.2 and levels["w30"] == 0.0
+
+
+def test_fit_cancels_known_postcursor():
+    t = np.arange(2048)
+    main = np.zeros(2048)
+    main[640] = 1.0
+    main[704] = 0.3
+    echo = np.zeros(2048)
+    echo[704] = 0.6
+    pulses = [main, echo, np.zeros(2048), np.zeros(2048), np.zeros(2048)]
+    pulses[2][768] = 0.6
+    pulses[3][832] = 0.6
+    pulses[4][896] = 0.6
+    fit = lane.fit_taps(pulses)
+    assert fit["index"] == 640
+    assert fit["codes"][1] == -16
+    assert fit["codes"][2:] == [0, 0, 0]
+
+
+def test_read_ac_rejects_garbled_files(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("frequency out out\n1e9 nan 0\n")
+    with pytest.raises(lane.BenchError):
+        lane.read_ac(path, 1)
+    with pytest.raises(lane.BenchError):
+        lane.read_ac(tmp_path / "missing.txt", 1)

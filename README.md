@@ -26,11 +26,22 @@ same ports are in `behav/` (never listed for sign-off).
 
 ## 2. Results
 
-The table below is filled from the runs named beside each figure. Figures
-marked schematic come from transistor-level simulation of the schematics with
-estimated wire loads. No figure comes from an extracted layout yet.
+The rows below come from `signoff run signoff/viotap.toml` in the run of
+`.ci/run` named in the last column. Every figure is from transistor-level
+simulation of the schematics with estimated wire loads (schematic); none is
+from an extracted layout or from the model yet.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Kind | Run |
+| --- | --- | --- | --- | --- |
+RESULT_ROWS
+
+The transistor lane has not run yet: ngspice finds no operating point for the
+slicers' part of the lane (the error slicer with the bias block), so the
+lane, the SOA rows and the energy row stay open (`doc/notes/lane.rst`). The
+same lane on the behavioural views of `behav/` carries PRBS7 through the long
+fibre with 0 errors in 160 bits checked, with codes fitted by the same script
+(`make lane-behav`); those views are a development aid and give no datasheet
+figure.
 
 Open items, unmet rows and parts not yet built are listed in
 `signoff/pending`, which CI prints.
