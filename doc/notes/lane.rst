@@ -36,10 +36,14 @@ cause.
        error slicer with the bias block is the piece that fails. With ideal
        50 uA references in place of the bias block it converges.
 
-The next step is the error slicer's DC point with the bias block, then the
-divider tree's point with its data input driven. benches/lane.py and
-benches/op.py already take the three-part route, so both stop with a plain
-error at the slicers' part until it converges.
+A last run found a way through for the slicers' part: solved first with ideal
+50 uA references, then with the bias block from .nodeset values taken from
+that solution and from the bias nodes of the equaliser part, it converged in
+4 s at typ (isothermal, runs/bisect/ns2 of that session, not committed). The
+next step is to build that into the three-part route, then try the whole lane
+from the union of the parts' points. benches/lane.py and benches/op.py take
+the three-part route without it, so both stop with a plain error at the
+slicers' part.
 
 2. Small-signal runs for the codes
 ==================================
