@@ -174,21 +174,6 @@ def expected_heights(height_of_phase, points=64):
     return phases, height_of_phase(phases)
 
 
-def run_width(heights, best):
-    if heights[best] <= 0:
-        return 0
-    points = heights.size
-    if np.all(heights > 0):
-        return 1.0
-    width = 1
-    for step in (1, -1):
-        index = (best + step) % points
-        while heights[index] > 0:
-            width += 1
-            index = (index + step) % points
-    return width / points
-
-
 def test_eye_of_skewed_eye():
     bits = prbs7(200)
 
@@ -204,7 +189,8 @@ def test_eye_of_skewed_eye():
     assert result["heights"] == pytest.approx(heights, abs=2e-3)
     assert result["height"] == pytest.approx(heights[best], abs=2e-3)
     assert result["phase"] == pytest.approx(phases[best])
-    assert result["width_ui"] == pytest.approx(run_width(heights, best))
+    # the expected heights rise and fall once, so the open phases are one run
+    assert result["width_ui"] == pytest.approx(np.count_nonzero(heights > 0) / heights.size)
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.2), (0.2, 0.3)])

@@ -71,7 +71,7 @@ is taken at 1 GHz, the DC gain at 1 MHz.
 The shortest code has the highest gain at 5 GHz in every corner, because
 the compensation pole of section 3.2 slightly overcorrects it.
 
-The operating point was checked with runs/apsec/opdeck.sp (the bench circuit
+The operating point was checked with a scratch deck (runs/apsec/opdeck.sp, not committed) (the bench circuit
 at its operating point) at the same four corners. The limits that the
 operating-point bench applies are compared below.
 

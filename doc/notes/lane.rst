@@ -36,10 +36,20 @@ cause.
        error slicer with the bias block is the piece that fails. With ideal
        50 uA references in place of the bias block it converges.
 
+The sign-off run of commit 04c5bde took the three-part route at every corner.
+The slicers' part had no point at typ. The clock path had none at slow. At
+fast and cold all three parts converged, and the first transient from their
+joined point stopped at its initial time point in a slicer's npn13G2
+(self-heating on, uic start). The op bench, on the same route, found a point
+at 4 of its 8 corner and temperature runs. Where it ran, its largest Vce and
+Vbc sit in the first demultiplexer, whose data input the clock part leaves
+open, so those figures are not yet the lane's; a tap DAC switch sees 1.333 V
+at fast and 100 C, above the 1.32 V limit.
+
 A last run found a way through for the slicers' part: solved first with ideal
 50 uA references, then with the bias block from .nodeset values taken from
 that solution and from the bias nodes of the equaliser part, it converged in
-4 s at typ (isothermal, runs/bisect/ns2 of that session, not committed). The
+4 s at typ (isothermal, a scratch run that is not committed). The
 next step is to build that into the three-part route, then try the whole lane
 from the union of the parts' points. benches/lane.py and benches/op.py take
 the three-part route without it, so both stop with a plain error at the

@@ -22,6 +22,11 @@ so the threshold is about 2 x code x 3.125 uA x 630 ohm (4 mV a code) and is
 zero at code 0. The threshold LSB has not been measured yet. 30 fF cap_cmim
 on the error-preamp outputs matches its delay to the data preamp's.
 
+The gate, latch pair and bias sections of cells/slicer.sp and
+cells/errslicer.sp were first written out by a scratch script so that they
+start identical; the script is not kept, the two cells are edited by hand,
+and those sections must be kept alike.
+
 Latches and the AND swing 180 mV a side, not the 250 mV of the interface,
 because the collector resistance of a single-emitter device adds up to 0.06 V
 to the inner forward Vbc. Followers sink into rppd resistors. Tails are
@@ -32,7 +37,7 @@ sg13_lv mirrors of a 25 uA unit, and tails with drains near 0.75 V run about
 ==========
 
 Every figure below was made with scripts/ngrun.py in runs/slicer/. The offset
-under mismatch comes from runs/slicer/mc.py, which swaps the kit's corner
+under mismatch comes from a scratch script (runs/slicer/mc.py, not committed), which swaps the kit's corner
 libraries for their mismatch versions at typ with ``.option seed`` 1 to 12,
 as the mismatch row does.
 
@@ -96,7 +101,7 @@ slicer. A runt is a gated-clock excursion through 0 V differential that misses
 the full level or a 30 ps width. The strobe bench was not run at cold.
 
 The operating point was taken at each corner's own temperature with static
-clock and input (runs/slicer/op_slicer.sp, op_err_f.sp, read by opcheck.py).
+clock and input (scratch decks in runs/slicer/, not committed).
 Supply currents are from vcc, with 50 uA of iref from vdd in each block.
 
 .. list-table::

@@ -154,7 +154,7 @@ Tap 0 draws 1.6 mA and taps 1 to 4 draw 1.2 mA each, inside the 2.5 mA of a
 tap. The TIA is 1 % over its 8 mA.
 
 The operating point with tap 0 at +31 was read with ``viotap.oppoint`` by
-``runs/tapsum/opcheck.py``, on the bench netlist with the bench's vcasc
+a scratch script (``runs/tapsum/opcheck.py``, not committed), on the bench netlist with the bench's vcasc
 (1.29 Vbe, as in the bias block). The worst values are listed below.
 
 .. list-table::

@@ -33,10 +33,19 @@ from an extracted layout or from the model yet.
 
 | Row | Figure | Limit | Kind | Run |
 | --- | --- | --- | --- | --- |
-RESULT_ROWS
+| delay_short | section group delay at 1 GHz, shortest code, worst corner: 65.8 ps (slow); 40.5 to 65.8 ps over 4 corners | at most 70 ps | schematic | `.ci/run`, commit 04c5bde |
+| delay_long | section group delay at 1 GHz, longest code, worst corner: 149.2 ps (fast); 149.2 to 176.9 ps over 4 corners | at least 140 ps | schematic | `.ci/run`, commit 04c5bde |
+| pi_codes | interpolator codes in one UI: 64 at every corner | at least 64 | schematic | `.ci/run`, commit 04c5bde |
+| pi_inl | interpolator INL: 2.29 ps (fast); 1.07 to 2.29 ps over 4 corners | within 5 ps | schematic | `.ci/run`, commit 04c5bde |
+| pi_inl_mismatch | interpolator INL, 5 mismatch samples: 2.68 ps (sample 4) | within 5 ps | schematic | `.ci/run`, commit 04c5bde |
+| slicer_offset | data-slicer offset, 10 mismatch samples: 1.59 mV (sample 10) | within 5 mV | schematic | `.ci/run`, commit 04c5bde |
+| strobe_once, strobe_once_max | error-slicer strobes per 8 UI, window 10 to 50 ps late: exactly 1 at every corner | 1 | schematic | `.ci/run`, commit 04c5bde |
+| strobe_runts | gated-clock runts: 0 at every corner | 0 | schematic | `.ci/run`, commit 04c5bde |
+| strobe_phase | error-slicer sampling instant against the data slicer's: -0.59 to 2.49 ps over 4 corners | within 5 ps | schematic | `.ci/run`, commit 04c5bde |
+| pi_step_extra, pi_step_missing | 10 GHz edges gained or lost over every quadrant boundary: 0 at every corner | 0 | schematic | `.ci/run`, commit 04c5bde |
 
 The transistor lane has not run yet: ngspice finds no operating point for the
-slicers' part of the lane (the error slicer with the bias block), so the
+whole lane, nor at every corner for the three parts it is split into, so the
 lane, the SOA rows and the energy row stay open (`doc/notes/lane.rst`). The
 same lane on the behavioural views of `behav/` carries PRBS7 through the long
 fibre with 0 errors in 160 bits checked, with codes fitted by the same script
@@ -55,11 +64,13 @@ packages named by the specification are served, so none was replaced.
 
 | Command | What it does |
 | --- | --- |
-| `make lane` | the typical-corner lane on transistors, long fibre: codes, PRBS7 transient, figures, and the eye at the slicer input in `doc/plots/eye_long_typ.png` |
+| `make lane` | the typical-corner lane on transistors, long fibre: codes, PRBS7 transient, figures, and the eye at the slicer input in `doc/plots/eye_long_typ.png` (it stops at the lane's operating point for now, section 2) |
 | `make check` | the tests, then `signoff run` on each configuration in `signoff/`, then the open items; this is what `.ci/run` calls |
 
 Other targets: `make lane-behav` (the same lane on behavioural views),
-`make op CORNER=cold` (operating-point SOA), `make lane CORNER=slow`.
+`make op CORNER=cold` (operating-point SOA), `make lane CORNER=slow`,
+`make plots` (the channel plot `doc/plots/channel.png`, model of the bench
+channels).
 
 ## 4. Sign-off
 
