@@ -44,7 +44,6 @@ PATTERN_START = 2e-9
 SETTLE = 5.5e-9              # outputs before this are not compared
 VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
 THR_LSB_MV = 4.0             # error threshold a thrdac step at the slicer input
-SUPPLIES = ("vcc", "vdd")
 HIERARCHY = ("channel.sp", "tapsum.sp", "cmltree.sp", "lane.sp")
 FIBRES = {"long": "fibre_long", "short": "fibre_short"}
 
@@ -531,7 +530,7 @@ def choose_pi_code(rundir, target, vdd, extra_lib, corner, cell_dir, state):
 # ==============================================================================
 # Transient lane
 # ==============================================================================
-def lane_deck(fibre, levels, bits, stop, extra_lib, pwl, state):
+def lane_deck(fibre, levels, stop, extra_lib, pwl, state):
     vectors = [("pad", "v(padp) - v(padn)"), ("slicer", "v(xlane.slp) - v(xlane.sln)"),
                ("clock", "v(xlane.ckdp) - v(xlane.ckdn)"), ("c125", "v(c125p) - v(c125n)"),
                ("ivcc", "i(vcc)"), ("ivdd", "i(vdd)")]
@@ -652,7 +651,7 @@ def main():
     levels.update(threshold_levels(threshold, vdd))
     levels.update(pi_levels(pi_code, vdd))
     stop = first + (args.bits + 4) * UI
-    circuit, control = lane_deck(args.fibre, levels, bits, stop, extra_lib, pwl, state)
+    circuit, control = lane_deck(args.fibre, levels, stop, extra_lib, pwl, state)
     simulate(circuit, control, rundir, "lane", args.corner, cell_dir)
     wave = read_lane(rundir / "lane.txt")
 
