@@ -50,8 +50,12 @@ A last run found a way through for the slicers' part: solved first with ideal
 50 uA references, then with the bias block from .nodeset values taken from
 that solution and from the bias nodes of the equaliser part, it converged in
 4 s at typ (isothermal, a scratch run that is not committed). The
-next step is to build that into the three-part route, then try the whole lane
-from the union of the parts' points. benches/lane.py and benches/op.py take
+whole lane, given the union of the three parts' points (the slicers' part
+found that way) as .nodeset, had still not converged after 20 minutes at typ,
+with and without self-heating, so the nodeset alone does not close the lane.
+The next step is to build the slicers' fix into the three-part route and to
+start the transient from the joined point with self-heating off, since the
+one failure seen at its first time point was in a self-heating npn13G2. benches/lane.py and benches/op.py take
 the three-part route without it, so both stop with a plain error at the
 slicers' part.
 
