@@ -352,10 +352,9 @@ def equaliser_instance():
     part has one, so the .ac runs use it. The slicer and error slicer present
     about 30 fF a side (their preamp bases and wiring) to the TIA's followers.
     """
-    irefs = " ".join(f"iref{i}" for i in range(36))
     taps = " ".join(" ".join(f"w{tap}{bit}" for bit in range(5)) + f" s{tap}" for tap in range(5))
     return "\n".join([
-        f"xbias {irefs}\n+ irefs0 irefs1 irefs2 irefs3 vcasc vcc vdd 0 bias",
+        bias_instance(),
         f"xeq padp padn dly0 dly1 dly2 {taps}\n+ slp sln "
         + " ".join(f"iref{i}" for i in range(12))
         + "\n+ irefs0 irefs1 irefs2 irefs3 vcasc vcc vdd 0 equaliser",

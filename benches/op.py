@@ -34,11 +34,10 @@ import ngrun  # noqa: E402
 from viotap import oppoint  # noqa: E402
 
 
-def run(circuit, control, rundir, name, corner, temp):
+def run(circuit, control, rundir, name, corner, temp, netlist):
     deck = rundir / f"{name}.sp"
     deck.write_text("\n".join([circuit, ".control", "set num_threads=1", *control,
                                ".endc", ".end"]))
-    netlist = ngrun.write_isothermal(rundir)
     if ngrun.run(deck, rundir, corner, temp=temp, log=f"{name}.log", netlist=netlist) != 0:
         raise oppoint.OpError(f"the {name} run failed, see {rundir}/{name}.log")
     return (rundir / f"{name}.log").read_text()
@@ -55,14 +54,15 @@ def main():
     rundir.mkdir(parents=True, exist_ok=True)
     vdd = float(ngrun.corners()[args.corner]["vdd"])
 
+    netlist = ngrun.write_isothermal(rundir)
     devices = []
     values = {}
     for name, circuit in lane.parts(vdd).items():
         run(circuit, ["listing e > listing.txt", "quit"], rundir, f"{name}_list", args.corner,
-            args.temp)
+            args.temp, netlist)
         found = oppoint.parse_listing((rundir / "listing.txt").read_text())
         log = run(circuit, ["op", *oppoint.probe_lines(found)], rundir, f"{name}_bias",
-                  args.corner, args.temp)
+                  args.corner, args.temp, netlist)
         values.update(oppoint.parse_prints(log))
         devices.extend(item for item in found
                        if name == "equaliser" or ".xbias." not in item[0])
