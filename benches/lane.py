@@ -5,13 +5,17 @@
 """Run the receive lane at one corner and print its figures.
 
 The codes come from the lane itself at the run's corner. An .ac run of the
-whole lane gives the small-signal transfer from the source EMF to the TIA
+equaliser gives the small-signal transfer from the source EMF to the TIA
 output for every delay code and every tap at full scale. Pulse responses
 follow by inverse FFT, a least-squares fit on them sets taps 1 to 4 for each
 delay code, and the code with the largest peak-distortion eye is kept. A short
-transient of the clock path at two interpolator codes places the slicer's
-clock on the fitted sampling phase. The transient lane then carries PRBS7 and
-the bits at the eight 1.25 Gb/s outputs are compared with those sent.
+transient of the whole lane, with the interpolator at two codes in turn,
+places the slicer's clock on the fitted sampling phase. The transient lane
+then carries PRBS7 and the bits at the eight 1.25 Gb/s outputs are compared
+with those sent, in the bit order that cmltree.sp is designed for.
+
+Both transients start from ngspice's transient operating point (optran), see
+start_lines().
 """
 import argparse
 import json
@@ -39,9 +43,15 @@ EMF = 0.4                    # differential EMF, Vppd
 EDGE = 25e-12                # 20 to 80 %
 TAP0_CODE = 31               # main cursor register value
 MAX_STEP = 4e-12             # a tenth of the 25 ps edges is plenty for the crossings
-RESET_RELEASE = 1e-9
-PATTERN_START = 2e-9
-SETTLE = 5.5e-9              # outputs before this are not compared
+PRINT_STEP = 2e-12
+CLOCK_START = 1e-9           # bench clocks rest at one phase until here
+RESET_RELEASE = 2e-9         # chip reset held through the operating point
+PATTERN_START = 5e-9
+SETTLE = 8e-9                # outputs before this are not compared
+OPTRAN = "optran 0 0 0 0.2n 300n 0"
+BIAS_DRIFT = 1e-3            # largest bias move over the first ns after the start
+CODE_SWITCH = 3e-9           # the clock run moves the interpolator here
+EYE_SKIP = 2e-9              # pattern start to the first UI in the eye
 VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
 THR_LSB_MV = 4.0             # error threshold a thrdac step at the slicer input
 HIERARCHY = ("channel.sp", "tapsum.sp", "cmltree.sp", "lane.sp")
@@ -75,11 +85,21 @@ def code_pins():
     return pins
 
 
-def code_sources(levels):
-    """CMOS code pins driven through 1 kohm from bench sources."""
+def code_sources(levels, later=None, at=None):
+    """CMOS code pins driven through 1 kohm from bench sources.
+
+    A pin whose level in later differs is switched there at time at, with a
+    50 ps edge.
+    """
+    later = later or {}
     lines = []
     for pin in code_pins():
-        lines.append(f"v{pin} {pin}_src 0 {levels.get(pin, 0.0)}")
+        value = levels.get(pin, 0.0)
+        if pin in later and later[pin] != value:
+            source = f"PWL(0 {value} {at:.4e} {value} {at + 50e-12:.4e} {later[pin]})"
+        else:
+            source = f"{value}"
+        lines.append(f"v{pin} {pin}_src 0 {source}")
         lines.append(f"r{pin} {pin}_src {pin} 1k")
     return "\n".join(lines)
 
@@ -99,8 +119,9 @@ def supplies():
 def clock_sources():
     """Bench I and Q clocks, 10 GHz, 250 mV a side, 25 ps edges, 50 ohm.
 
-    The clock levels hang from vcc. The chip reset is released at
-    RESET_RELEASE, through the pin's source impedance.
+    The clock levels hang from vcc. Each clock rests at its low phase until
+    CLOCK_START, so the operating point sees still clocks, and the chip reset
+    is held until RESET_RELEASE, through the pin's source impedance.
     """
     rise = EDGE / 0.6
     width = UI / 2 - rise
@@ -108,7 +129,8 @@ def clock_sources():
     for name, delay in (("i", 0.0), ("q", UI / 4)):
         for side, (low, high) in (("p", (-0.275, -0.025)), ("n", (-0.025, -0.275))):
             lines.append(f"vck{name}{side} ck{name}{side}_src vcc PULSE({low} {high} "
-                         f"{delay:.4e} {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})")
+                         f"{CLOCK_START + delay:.4e} {rise:.4e} {rise:.4e} {width:.4e} "
+                         f"{UI:.4e})")
             lines.append(f"rck{name}{side} ck{name}{side}_src ck{name}{side} 50")
     lines.append(f"vrst rst_src 0 PWL(0 {{vdd}} {RESET_RELEASE:.4e} {{vdd}} "
                  f"{RESET_RELEASE + 100e-12:.4e} 0)")
@@ -122,124 +144,6 @@ def channel_chain(fibre):
             f"ecm cm 0 vcc 0 {VTERM_RATIO}\n"
             "xtx emf_f srcp srcn cm tx_out\n"
             "xtrace srcp srcn padp padn trace3cm")
-
-
-# ==============================================================================
-# Operating point in parts
-# ==============================================================================
-def bias_instance():
-    irefs = " ".join(f"iref{i}" for i in range(36))
-    return f"xbias {irefs}\n+ irefs0 irefs1 irefs2 irefs3 vcasc vcc vdd 0 bias"
-
-
-def static_levels(vdd):
-    levels = {}
-    levels.update(delay_levels(7, vdd))
-    levels.update(tap_levels([31, 0, 0, 0, 0], vdd))
-    levels.update(pi_levels(0, vdd))
-    return levels
-
-
-def parts(vdd):
-    """The three parts as decks without a control section."""
-    common = [supplies(), code_sources(static_levels(vdd))]
-    equaliser = [
-        "* lane operating point: equaliser",
-        includes(None), *common,
-        "vemf emf 0 0",
-        channel_chain("long"),
-        equaliser_instance(),
-    ]
-    units = " ".join(f"a{unit}" for unit in range(16))
-    tree_irefs = " ".join(f"iref{i}" for i in range(18, 36))
-    outs = " ".join(f"o{i}p o{i}n" for i in range(8))
-    clocks = [
-        "* lane operating point: clock path",
-        includes(None), *common,
-        static_clocks(),
-        bias_instance(),
-        f"xpi ckip ckin ckqp ckqn pip pin si sq {units}\n+ iref15 vcasc vcc vdd 0 pi",
-        "xckd pip pin ckdp ckdn iref16 vcasc vcc vdd 0 ckbuf",
-        "xckv pip pin ckvp ckvn iref17 vcasc vcc vdd 0 ckbuf",
-        "xlcp ckdp 0 cparasitic c=60f",
-        "xlcn ckdn 0 cparasitic c=60f",
-        f"xtree dqp dqn ckvp ckvn rst {outs}\n+ c125p c125n wp wn {tree_irefs}\n"
-        "+ vcasc vcc vdd 0 cmltree",
-    ]
-    slicers = [
-        "* lane operating point: slicers",
-        includes(None), *common,
-        "vslp slp 0 {vcc-1.09}",
-        "vsln sln 0 {vcc-1.11}",
-        "vckdp ckdp vcc -0.025",
-        "vckdn ckdn vcc -0.275",
-        "vwp wp vcc -0.06",
-        "vwn wn vcc -0.24",
-        bias_instance(),
-        "xslicer slp sln ckdp ckdn dqp dqn iref12 vcasc vcc vdd 0 slicer",
-        "xerr slp sln ckdp ckdn wp wn thp thn errp errn iref13 vcasc vcc vdd 0 errslicer",
-        "xthr t0 t1 t2 t3 t4 t5 thp thn iref14 vcasc vcc vdd 0 thrdac",
-        "xldp dqp 0 cparasitic c=20f",
-        "xldn dqn 0 cparasitic c=20f",
-    ]
-    return {"equaliser": "\n".join(equaliser), "clocks": "\n".join(clocks),
-            "slicers": "\n".join(slicers)}
-
-
-LANE_NETS = {"vcasc", "slp", "sln", "pip", "pin", "ckdp", "ckdn", "ckvp", "ckvn", "dqp", "dqn",
-             "wp", "wn", "thp", "thn", "vterm"} | {f"iref{i}" for i in range(36)} \
-    | {f"irefs{i}" for i in range(4)}
-LANE_BLOCKS = ("xbias.", "xeq.", "xpi.", "xckd.", "xckv.", "xtree.", "xslicer.", "xerr.", "xthr.")
-
-
-def lane_node(name):
-    """A node of one of the parts, named as it is inside the lane deck."""
-    if name.startswith(LANE_BLOCKS) or name in LANE_NETS:
-        return f"xlane.{name}"
-    return name
-
-
-def read_nodes(path):
-    """Node voltages of `print all` at an operating point, without device nodes."""
-    nodes = {}
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"no operating point in {path}") from error
-    for line in lines:
-        name, equals, value = line.partition(" = ")
-        name = name.strip()
-        if not equals or "#" in name or name.startswith("@"):
-            continue
-        nodes[name] = float(value)
-    if not nodes:
-        raise BenchError(f"no node voltages in {path}")
-    return nodes
-
-
-def initial_state(rundir, corner, cell_dir, vdd):
-    """The lane's starting point, from the operating points of its three parts.
-
-    The whole lane has no DC operating point that ngspice finds, while each
-    part has one (with npn13G2 self-heating off). Their node voltages, renamed
-    into the lane, start the transient runs through .ic and uic. Nets where
-    two parts meet keep the first part's value, and the lane settles from
-    that point within the first nanosecond.
-    """
-    netlist = ngrun.write_isothermal(rundir, cell_dir)
-    nodes = {}
-    for name, circuit in parts(vdd).items():
-        deck = rundir / f"state_{name}.sp"
-        deck.write_text(f"{circuit}\n.control\nset num_threads=1\nop\n"
-                        f"print all > state_{name}.txt\n.endc\n.end\n")
-        if ngrun.run(deck, rundir, corner, cell_dir=cell_dir, log=f"state_{name}.log",
-                     netlist=netlist) != 0:
-            raise BenchError(f"no operating point for the {name} part, see {rundir}")
-        for node, value in read_nodes(rundir / f"state_{name}.txt").items():
-            nodes.setdefault(lane_node(node), value)
-    path = rundir / "state.ic"
-    path.write_text("".join(f".ic v({node})={value:.6g}\n" for node, value in nodes.items()))
-    return path
 
 
 # ==============================================================================
@@ -363,18 +267,9 @@ def equaliser_instance():
     ])
 
 
-def static_clocks():
-    """Clock levels held still and the reset released, for the operating point.
-
-    The divider chain converges at typ with the reset released; with it held
-    it does not. The transient runs assert the reset from t = 0 anyway.
-    """
-    lines = []
-    for name in ("i", "q"):
-        lines.append(f"vck{name}p ck{name}p vcc -0.025")
-        lines.append(f"vck{name}n ck{name}n vcc -0.275")
-    lines.append("vrst rst 0 0")
-    return "\n".join(lines)
+def bias_instance():
+    irefs = " ".join(f"iref{i}" for i in range(36))
+    return f"xbias {irefs}\n+ irefs0 irefs1 irefs2 irefs3 vcasc vcc vdd 0 bias"
 
 
 def read_ac(path, vectors):
@@ -452,35 +347,77 @@ def fit_taps(pulses, span=(-2, 12)):
 # ==============================================================================
 # Clock phase
 # ==============================================================================
-def start_from(state):
-    """The .ic lines and tran flag of a run that starts from a lane state."""
-    if state is None:
-        return "", ""
-    return f".include {state}", " uic"
+def start_lines():
+    """Deck option and control lines of the transient operating point.
+
+    ngspice finds no DC operating point for the whole lane, and a power-up
+    from uic stops its step in the npn13G2 card at the first latch decisions.
+    The operating point is therefore the end of a 300 ns transient of the
+    same deck from 0 V, with every internal device node, at 0.2 ns steps and
+    with the sources at their t = 0 values (still clocks, reset held, zero
+    EMF). Gear integration carries it and the transient that follows.
+    """
+    return ".option method=gear", OPTRAN
 
 
-def clock_deck(code, vdd, extra_lib, state, stop=1.6e-9):
+BIAS_NODES = ["vcasc"] + [f"iref{i}" for i in range(36)] + [f"irefs{i}" for i in range(4)]
+
+
+def bias_vectors():
+    return " ".join(f"v(xlane.{node})" for node in BIAS_NODES)
+
+
+def check_bias_settled(path, start=0.0, span=1e-9):
+    """Fail when a bias output moves more than BIAS_DRIFT over the first span.
+
+    The transient operating point keeps whatever state its 300 ns reached, so
+    a bias block still starting would show here as a drift.
+    """
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"unreadable bias record {path}") from error
+    if data.shape[1] != 1 + len(BIAS_NODES) or not np.all(np.isfinite(data)):
+        raise BenchError(f"unreadable bias record {path}")
+    keep = (data[:, 0] >= start) & (data[:, 0] <= start + span)
+    if np.count_nonzero(keep) < 2 or data[keep, 0][-1] < start + 0.9 * span:
+        raise BenchError(f"{path}: the record does not cover the first {span * 1e9:.1f} ns")
+    window = data[keep, 1:]
+    drift = np.max(np.abs(window - window[0]), axis=0)
+    worst = int(np.argmax(drift))
+    if drift[worst] > BIAS_DRIFT:
+        raise BenchError(f"operating point not settled: {BIAS_NODES[worst]} moves "
+                         f"{drift[worst] * 1e3:.2f} mV over the first {span * 1e9:.1f} ns")
+    return float(drift[worst]), BIAS_NODES[worst]
+
+
+def clock_deck(vdd, extra_lib, stop, behav=False):
+    """The whole lane at rest, its interpolator at code 0 and then at 16."""
+    option, optran = ("", "") if behav else start_lines()
     circuit = "\n".join([
-        f"* lane clock path at interpolator code {code}",
+        "* lane clock path at interpolator codes 0 and 16",
         includes(extra_lib),
         supplies(),
+        option,
         "vemf emf 0 0",
         channel_chain("long"),
         clock_sources(),
-        code_sources(pi_levels(code, vdd)),
+        code_sources(pi_levels(0, vdd), pi_levels(16, vdd), CODE_SWITCH),
         lane_instance(),
-        start_from(state)[0],
     ])
     control = [
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}{start_from(state)[1]}",
+        optran,
+        f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
         "let clock = v(xlane.ckdp) - v(xlane.ckdn)",
         "let bench_clock = v(ckip) - v(ckin)",
         "wrdata clock.txt clock bench_clock",
     ]
+    if not behav:
+        control.append(f"wrdata bias.txt {bias_vectors()}")
     return circuit, control
 
 
@@ -495,74 +432,106 @@ def falling_crossings(t, v, level=0.0):
     return rising_crossings(t, -v, -level)
 
 
-def clock_phase(rundir, name):
-    data = np.loadtxt(rundir / name, skiprows=1)
+def clock_phase(path, window):
+    """Mean rising-edge phase (mod UI) of the slicer clock inside window."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"unreadable clock record {path}") from error
+    if data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise BenchError(f"unreadable clock record {path}")
     t, clock = data[:, 0], data[:, 1]
-    edges = rising_crossings(t, clock)
-    late = t > 0.8e-9
-    swing = np.max(clock[late]) - np.min(clock[late])
+    inside = (t >= window[0]) & (t <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"{path}: no samples between {window[0]:.3g} and {window[1]:.3g} s")
+    swing = np.max(clock[inside]) - np.min(clock[inside])
     if swing < 0.2:
-        raise BenchError(f"{name}: the slicer clock swings {swing * 1e3:.1f} mVppd")
-    edges = edges[edges > 0.8e-9]
+        raise BenchError(f"{path}: the slicer clock swings {swing * 1e3:.1f} mVppd")
+    edges = rising_crossings(t, clock)
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
     if len(edges) < 4:
-        raise BenchError(f"{name}: the slicer clock has {len(edges)} rising edges after 0.8 ns")
-    return float(np.mean(np.mod(edges, UI))), edges
+        raise BenchError(f"{path}: the slicer clock has {len(edges)} rising edges in its window")
+    # circular mean, so that edges either side of a UI boundary average properly
+    angle = np.angle(np.mean(np.exp(2j * np.pi * edges / UI)))
+    return float(np.mod(angle / (2 * np.pi) * UI, UI))
 
 
-def choose_pi_code(rundir, target, vdd, extra_lib, corner, cell_dir, state):
-    """Interpolator code that puts the slicer clock's rising edge at target (mod UI)."""
-    phases = {}
-    for code in (0, 16):
-        folder = rundir / f"clock{code}"
-        circuit, control = clock_deck(code, vdd, extra_lib, state)
-        simulate(circuit, control, folder, "clock", corner, cell_dir)
-        phases[code], _ = clock_phase(folder, "clock.txt")
+def choose_pi_code(phases, target):
+    """Interpolator code that puts the slicer clock's rising edge at target (mod UI).
+
+    phases holds the measured edge phase at codes 0 and 16; the codes are
+    spaced evenly between them and on round the UI.
+    """
     step = np.mod(phases[16] - phases[0] + UI / 2, UI) - UI / 2
     if abs(step) < 0.1 * UI:
         raise BenchError(f"interpolator moved {step * 1e12:.1f} ps over 16 codes")
     per_code = step / 16
     offset = np.mod(target - phases[0] + UI / 2, UI) - UI / 2
     code = int(np.round(offset / per_code)) % 64
-    return code, phases, per_code
+    return code, per_code
+
+
+def measure_clock(rundir, vdd, extra_lib, corner, cell_dir, behav=False):
+    """Slicer clock phase at codes 0 and 16 from one run of the whole lane."""
+    stop = CODE_SWITCH + 1.6e-9
+    circuit, control = clock_deck(vdd, extra_lib, stop, behav)
+    folder = rundir / "clock"
+    simulate(circuit, control, folder, "clock", corner, cell_dir)
+    drift = None if behav else check_bias_settled(folder / "bias.txt")
+    phases = {0: clock_phase(folder / "clock.txt", (CLOCK_START + 1e-9, CODE_SWITCH)),
+              16: clock_phase(folder / "clock.txt", (CODE_SWITCH + 0.6e-9, stop))}
+    return phases, drift
 
 
 # ==============================================================================
 # Transient lane
 # ==============================================================================
-def lane_deck(fibre, levels, stop, extra_lib, pwl, state):
+def lane_deck(fibre, levels, stop, extra_lib, pwl, behav=False):
     vectors = [("pad", "v(padp) - v(padn)"), ("slicer", "v(xlane.slp) - v(xlane.sln)"),
                ("clock", "v(xlane.ckdp) - v(xlane.ckdn)"), ("c125", "v(c125p) - v(c125n)"),
                ("ivcc", "i(vcc)"), ("ivdd", "i(vdd)")]
     vectors += [(f"o{i}", f"v(o{i}p) - v(o{i}n)") for i in range(8)]
     lets = [f"let {name} = {expression}" for name, expression in vectors]
     probes = [name for name, _ in vectors]
+    # the behavioural views have a DC operating point of their own
+    option, optran = ("", "") if behav else start_lines()
     circuit = "\n".join([
         f"* lane transient, PRBS7 on the {fibre} fibre",
         includes(extra_lib),
         supplies(),
+        option,
         f".include {pwl}",
         channel_chain(fibre),
         clock_sources(),
         code_sources(levels),
         lane_instance(),
-        start_from(state)[0],
     ])
     control = [
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}{start_from(state)[1]}",
+        optran,
+        f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
         *lets,
         "wrdata lane.txt " + " ".join(probes),
     ]
+    if not behav:
+        control.append(f"wrdata bias.txt {bias_vectors()}")
     return circuit, control
 
 
-def read_lane(path):
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 15 or not np.all(np.isfinite(data)):
+def read_lane(path, stop):
+    """Lane record; fails when it stops short of stop."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"unreadable transient output {path}") from error
+    if data.shape[1] != 15 or not np.all(np.isfinite(data)):
         raise BenchError(f"unreadable transient output {path}")
+    if data[-1, 0] < stop - PRINT_STEP:
+        raise BenchError(f"the lane transient stopped at {data[-1, 0] * 1e9:.3f} ns, "
+                         f"before its last bit at {stop * 1e9:.3f} ns")
     # ngspice repeats a time point at breakpoints; keep the last of each
     keep = np.append(np.diff(data[:, 0]) > 0, True)
     data = data[keep]
@@ -638,11 +607,13 @@ def main():
     first = prbs.write_pwl(pwl, bits, ui=UI, amplitude=EMF, edge=EDGE, t_start=PATTERN_START)
     target = first + sample_time - (EDGE / 0.6) / 2
 
-    # the behavioural views have an operating point of their own
-    state = None if args.behav else initial_state(rundir, args.corner, cell_dir, vdd)
-    pi_code, phases, per_code = choose_pi_code(rundir, target, vdd, extra_lib, args.corner,
-                                                cell_dir, state)
-    summary.update(pi_code=pi_code, pi_step_ps=per_code * 1e12)
+    # slicer clock on the fitted phase
+    phases, drift = measure_clock(rundir, vdd, extra_lib, args.corner, cell_dir, args.behav)
+    if drift:
+        summary.update(clock_run_bias_drift_mv=drift[0] * 1e3, clock_run_bias_node=drift[1])
+    pi_code, per_code = choose_pi_code(phases, target)
+    summary.update(pi_code=pi_code, pi_step_ps=per_code * 1e12,
+                   pi_phase0_ps=phases[0] * 1e12, pi_phase16_ps=phases[16] * 1e12)
 
     levels = {}
     levels.update(delay_levels(delay, vdd))
@@ -650,9 +621,12 @@ def main():
     levels.update(threshold_levels(threshold, vdd))
     levels.update(pi_levels(pi_code, vdd))
     stop = first + (args.bits + 4) * UI
-    circuit, control = lane_deck(args.fibre, levels, stop, extra_lib, pwl, state)
+    circuit, control = lane_deck(args.fibre, levels, stop, extra_lib, pwl, args.behav)
     simulate(circuit, control, rundir, "lane", args.corner, cell_dir)
-    wave = read_lane(rundir / "lane.txt")
+    wave = read_lane(rundir / "lane.txt", stop)
+    if not args.behav:
+        drift = check_bias_settled(rundir / "bias.txt")
+        summary.update(lane_bias_drift_mv=drift[0] * 1e3, lane_bias_node=drift[1])
 
     # operating point of the source (DR3)
     pad0 = float(wave["pad"][0])
@@ -669,22 +643,23 @@ def main():
     words, edges = output_bits(wave, SETTLE)
     if len(words) * 8 < 136:
         raise BenchError(f"only {len(words)} output words after settling")
-    results = []
-    for mask in range(8):
-        stream = serialise(words, mask)
-        results.append((measure.compare(bits, stream), mask))
-    compared, mask = min(results, key=lambda item: item[0]["errors"])
+    compared = measure.compare(bits, serialise(words, 0))
+    others = {mask: measure.compare(bits, serialise(words, mask))["errors"]
+              for mask in range(1, 8)}
+    summary.update(errors_other_orders=others)
 
-    # eye at the slicer input
+    # eye at the slicer input, once the pattern fills the equaliser
     t_first = measure.find_first(wave["t"], wave["slicer"], UI, bits,
                                  (first, first + 2e-9))
-    eye = measure.eye(wave["t"], wave["slicer"], UI, t_first, bits)
+    late = wave["t"] >= first + EYE_SKIP
+    eye = measure.eye(wave["t"][late], wave["slicer"][late], UI, t_first, bits)
     energy, power = energy_pj_per_bit(wave, SETTLE, wave["t"][-1], vcc, vdd)
     clock_edges = rising_crossings(wave["t"], wave["clock"])
     clock_edges = clock_edges[clock_edges > SETTLE]
     sampling = float(np.mean(np.mod(clock_edges - t_first, UI)))
 
-    summary.update(pad0_mv=pad0 * 1e3, c125_toggles=toggles, word_mask=mask,
+    summary.update(pad0_mv=pad0 * 1e3, c125_toggles=toggles, errors=compared["errors"],
+                   bits_checked=compared["bits_checked"],
                    sampling_phase_ui=sampling / UI, eye_phase_ui=eye["phase"] / UI,
                    power_mw=power * 1e3)
     (rundir / "summary.json").write_text(json.dumps(summary, indent=2, default=float))

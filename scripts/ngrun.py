@@ -85,7 +85,9 @@ def write_isothermal(rundir, cell_dir=CELLS):
         text = pathlib.Path(env_netlist).read_text()
     else:
         text = "\n".join(path.read_text() for path in cell_files(cell_dir))
-    text = re.sub(r"(\bnpn13G2\b[^\n]*)", r"\1 selft=0", text, flags=re.IGNORECASE)
+    # before any inline comment, or the parameter is commented out with it
+    text = re.sub(r"(\bnpn13G2\b[^\n;$]*?)(\s*(?:[;$][^\n]*)?)$", r"\1 selft=0\2", text,
+                  flags=re.IGNORECASE | re.MULTILINE)
     path = pathlib.Path(rundir).resolve() / "cells_isothermal.sp"
     path.write_text(text)
     return path

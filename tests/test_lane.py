@@ -109,3 +109,119 @@ def test_read_ac_rejects_garbled_files(tmp_path):
         lane.read_ac(path, 1)
     with pytest.raises(lane.BenchError):
         lane.read_ac(tmp_path / "missing.txt", 1)
+
+
+# ==============================================================================
+# Interpolator code choice
+# ==============================================================================
+def test_pi_code_lands_on_target():
+    phases = {0: 10e-12, 16: 35e-12}
+    code, per_code = lane.choose_pi_code(phases, 10e-12 + 20 * 25e-12 / 16)
+    assert per_code == pytest.approx(25e-12 / 16)
+    assert code == 20
+
+
+def test_pi_code_wraps_below_code_zero():
+    phases = {0: 10e-12, 16: 35e-12}
+    code, _ = lane.choose_pi_code(phases, 10e-12 - 5 * 25e-12 / 16 + 3 * lane.UI)
+    assert code == 59
+
+
+def test_pi_code_follows_a_falling_phase():
+    phases = {0: 35e-12, 16: 10e-12}
+    code, per_code = lane.choose_pi_code(phases, 35e-12 - 2 * 25e-12 / 16)
+    assert per_code < 0
+    assert code == 2
+
+
+def test_pi_code_refuses_a_stuck_interpolator():
+    with pytest.raises(lane.BenchError):
+        lane.choose_pi_code({0: 10e-12, 16: 12e-12}, 40e-12)
+
+
+# ==============================================================================
+# Clock phase and bias records
+# ==============================================================================
+def write_clock(path, phase, swing=0.5, stop=3e-9):
+    t = np.arange(0, stop, 0.5e-12)
+    clock = swing / 2 * np.sin(2 * np.pi * (t - phase) / lane.UI)
+    bench = np.zeros_like(t)
+    np.savetxt(path, np.column_stack([t, clock, bench]), header="time clock bench_clock",
+               comments="")
+
+
+def test_clock_phase_of_a_known_clock(tmp_path):
+    path = tmp_path / "clock.txt"
+    write_clock(path, 30e-12)
+    assert lane.clock_phase(path, (1e-9, 3e-9)) == pytest.approx(30e-12, abs=0.05e-12)
+    write_clock(path, 70e-12)
+    assert lane.clock_phase(path, (1e-9, 3e-9)) == pytest.approx(70e-12, abs=0.05e-12)
+
+
+def test_clock_phase_averages_across_the_ui_boundary(tmp_path):
+    path = tmp_path / "clock.txt"
+    write_clock(path, 99.5e-12)
+    phase = lane.clock_phase(path, (1e-9, 3e-9))
+    assert min(phase, lane.UI - phase) < 1e-12
+
+
+def test_clock_phase_refuses_bad_records(tmp_path):
+    path = tmp_path / "clock.txt"
+    write_clock(path, 30e-12, swing=0.1)
+    with pytest.raises(lane.BenchError):
+        lane.clock_phase(path, (1e-9, 3e-9))
+    write_clock(path, 30e-12)
+    with pytest.raises(lane.BenchError):
+        lane.clock_phase(path, (4e-9, 5e-9))
+    path.write_text("time clock bench_clock\n1e-9 nan 0\n2e-9 0 0\n")
+    with pytest.raises(lane.BenchError):
+        lane.clock_phase(path, (1e-9, 3e-9))
+    with pytest.raises(lane.BenchError):
+        lane.clock_phase(tmp_path / "missing.txt", (1e-9, 3e-9))
+
+
+def write_bias(path, drift, node=3, stop=2e-9):
+    t = np.linspace(0, stop, 401)
+    columns = np.ones((t.size, len(lane.BIAS_NODES))) * 0.8
+    columns[:, node] += drift * t / stop * 2
+    np.savetxt(path, np.column_stack([t, columns]), header="time " + " ".join(lane.BIAS_NODES),
+               comments="")
+
+
+def test_bias_check_passes_a_settled_point(tmp_path):
+    path = tmp_path / "bias.txt"
+    write_bias(path, 0.4e-3)
+    drift, node = lane.check_bias_settled(path)
+    assert drift == pytest.approx(0.4e-3, rel=0.01)
+    assert node == lane.BIAS_NODES[3]
+
+
+def test_bias_check_names_the_drifting_node(tmp_path):
+    path = tmp_path / "bias.txt"
+    write_bias(path, 2e-3, node=5)
+    with pytest.raises(lane.BenchError, match=lane.BIAS_NODES[5]):
+        lane.check_bias_settled(path)
+    write_bias(path, -2e-3, node=0)
+    with pytest.raises(lane.BenchError, match="vcasc"):
+        lane.check_bias_settled(path)
+
+
+def test_bias_check_refuses_bad_records(tmp_path):
+    path = tmp_path / "bias.txt"
+    write_bias(path, 0.0, stop=0.5e-9)
+    with pytest.raises(lane.BenchError):
+        lane.check_bias_settled(path)
+    path.write_text("time vcasc\n0 1.1\n1e-9 1.1\n")
+    with pytest.raises(lane.BenchError):
+        lane.check_bias_settled(path)
+    with pytest.raises(lane.BenchError):
+        lane.check_bias_settled(tmp_path / "missing.txt")
+
+
+def test_lane_record_that_stops_short_fails(tmp_path):
+    path = tmp_path / "lane.txt"
+    t = np.linspace(0, 10e-9, 101)
+    np.savetxt(path, np.column_stack([t] + [np.zeros_like(t)] * 14), header="t", comments="")
+    assert lane.read_lane(path, 10e-9)["t"][-1] == pytest.approx(10e-9)
+    with pytest.raises(lane.BenchError, match="stopped"):
+        lane.read_lane(path, 12e-9)
