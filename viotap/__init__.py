@@ -1,3 +1,3 @@
 # ==============================================================================
-# __init__.py: viotap channel, stimulus and measurement package
+# __init__.py: viotap channels, measurements and slice model
 # ==============================================================================

@@ -1,0 +1,357 @@
+.. =============================================================================
+.. model.rst: bit-by-bit model of the analog slice
+.. =============================================================================
+
+1. Design
+=========
+
+The model (``viotap/model.py``, with the eyes and the tap fit in
+``viotap/eye.py``) stands in for the analog slice when the logic is verified
+and when training is timed. Every block is a fitted transfer function, every
+tap path is tabulated as a pulse response, and the slicers decide on the sum
+of those responses over the bits sent. Every number comes from one
+``Parameters`` set. ``nominal_parameters(corner)`` fills it from the block
+figures measured so far, and fits from block runs at each corner are to fill
+the same fields.
+
+1.1 Channel and blocks
+----------------------
+
+A +1 symbol of the source is a trapezoid of height E/2 (E = 400 mVppd EMF),
+one UI wide at its 50% points, with linear 25 ps (20 to 80%) edges. Its
+spectrum is the following.
+
+::
+
+   S(f) = (E/2) T sinc(f T) sinc(f tr) exp(-j pi f T),  tr = edge / 0.6
+
+with the 50% point of the rise at t = 0. The fibre F(f) and the 3 cm trace
+S21(f) are those of ``viotap/channel.py``. The source and the trace are both
+50 ohm, so the wave reflected at the pad is absorbed at the source and the pad
+voltage is exactly as below.
+
+::
+
+   Vpad(f) = S(f) F(f) S21(f) ZL / (ZL + Rs),  ZL = Rt / (1 + s Rt Cpad)
+
+The signal at the input of tap k, at delay code c, is then as follows.
+
+::
+
+   Xk,c(f) = Vpad(f) Ain P(f; inbuf poles) Hc(f)^k P(f; TIA poles)
+
+   Hc(s) = Gc (1 - s tau_c) / (1 + s tau_c) / (1 + s / wp_c)
+
+where P is a product of real poles. The poles of the tap summer are applied
+here, ahead of the tap, so that each path stays a pulse response that can be
+tabulated (section 1.2).
+
+1.2 Pulse tables and decisions
+------------------------------
+
+Each Xk,c is brought to the time domain by an inverse FFT over 256 UI at 64
+points a UI, with a pre-roll of 2 UI for the source edge. The table keeps the
+UIs that carry all but 1e-4 of the peak, summed UI by UI from each end. That
+leaves 82 to 101 UI, most of it the slow tail of the trace's skin and
+dielectric branches.
+
+The slicer input at decision n is as follows.
+
+::
+
+   y(n) = Atia sum_k gk Vs,k tanh( xk(n) / Vs,k )
+
+   xk(n) = sum_i b(i) pk,c(tn - i T),  b = +-1
+
+   tn = T [ n (1 + ppm 1e-6) + phi0 ] + tclk + phi_pi(code)
+
+where gk is the tap's gain at its code, Vs,k its compression voltage, phi0
+the start phase, tclk the clock-path delay and phi_pi the interpolator's phase
+at its code. Samples between table points are interpolated linearly. The data
+slicer decides y(n) > vos. The error slicer decides, on UI 8m + 1 of each
+cycle, y at tn + tskew against code x LSB + vos,err.
+
+The compression belongs to the tap's data pair, ahead of the summer's poles.
+Applying it after them, as above, keeps the tables linear. On the long fibre
+the tap inputs reach 112 mV (tap 0) to 184 mV (tap 4 at code 7) against
+Vs = 405 mV, where the compression is 2.5 to 6.3%. The swapped order changes
+only how the summer's poles act on that small part of the signal.
+
+PRBS7 repeats every 127 bits. A slice therefore sums each xk once for every
+bit position of the period and every table point of the UI (8 codes, 5 taps,
+65 points, 127 positions), in about 0.1 s. A decision then costs one lookup
+and one tanh per tap in use, whatever the length of the tables.
+
+1.3 Timing
+----------
+
+The sampling instant is referred to the bench clock, as the design review
+requires (DR10). ``clock_delay`` is the delay from a bench-clock edge to the
+slicer clock at interpolator phase 0, and ``pi_phase`` holds the phase of
+each of the 64 codes. A positive ppm is a slower local clock, so the sampling
+instant moves later against the data by ppm x 1e-6 UI every UI (1 UI in
+10,000 UI at 100 ppm), and a bit is skipped each time it crosses a UI. The
+source has sent PRBS7 since long before bit 0, so the first decisions carry
+bits of the period before it.
+
+2. Interface
+============
+
+The logic's testbench uses the names below. Codes outside their range, a
+wrong number of taps, an unknown fibre and any non-finite, missing or
+misshapen parameter raise ``ValueError``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+   * - ``Controls(delay_code, taps, threshold, pi_code)``
+     - delay code 0 to 7, five tap codes -31 to 31 (tap 0 the main cursor),
+       threshold code 0 to 63, interpolator code 0 to 63 (+1 is 1/64 UI later)
+   * - ``Slice(parameters, fibre, ppm=0.0, seed=1, start_phase_ui=0.0)``
+     - fibre ``short``, ``long`` or ``deep``; seed is the PRBS7 register
+       state (1 to 127)
+   * - ``Slice.cycle(controls)``
+     - one 156.25 MHz cycle: a 64-bit data word (bit j is UI j, bit 0 the
+       earliest) and an 8-bit error word (bit m is UI 8m + 1)
+   * - ``Slice.transmitted()``
+     - PRBS7 bits from bit 0 to the newest bit that has reached a sampling
+       instant
+   * - ``Slice.samples``
+     - the 64 slicer inputs of the last cycle (V)
+   * - ``Slice.from_table(table, ...)``
+     - a slice on a prepared ``PulseTable``, for channels other than the three
+       fibres
+   * - ``pi_code_for(parameters, time, start_phase_ui)``
+     - the code whose sampling instant is nearest a time after a symbol's
+       rise, modulo a UI
+   * - ``eye.fit_taps(table, delay_code)``, ``eye.best_fit(table)``
+     - least-squares taps 1 to 4 at one code, and the fits of every code with
+       the largest eye first
+   * - ``eye.peak_distortion(pulse)``
+     - worst-case eye of a slicer-input pulse
+   * - ``eye.timing_margin(table, controls, noise_rms, jitter_rms=1e-12)``
+     - timing-margin estimate at 1e-12
+   * - ``Parameters.to_json()``, ``Parameters.from_json(text)``
+     - a parameter set as JSON text, so that a fit made in one process reaches
+       the testbench in another; a missing or unknown field raises
+
+3. Parameters
+=============
+
+The table below gives each parameter, its first-cut value at typical and the
+figure it comes from. The block notes give the figures of the other corners,
+and a corner missing a figure takes the typical one (slow for the tap summer
+and the slicer offset, cold for the strobe phase).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Source
+   * - ``emf_vppd``, ``source_ohm``, ``edge``
+     - 0.4 V, 50 ohm, 25 ps
+     - bench source, the architecture, section 2
+   * - ``termination_ohm``, ``pad_capacitance``
+     - 50 ohm, 200 fF
+     - rx_term (``doc/notes/frontend.rst``)
+   * - ``inbuf_gain``, ``inbuf_poles``
+     - 1.125, 44.5 GHz
+     - inbuf, pad to output, frontend bench
+   * - ``section_gain``
+     - 1.041 every code
+     - apsec bench, DC gain
+   * - ``section_tau``
+     - 18.6, 32.1, 45.8, 59.7, 73.9, 87.8, 102.0, 113.8 ps
+     - apsec bench, group delay at 1 GHz (section 5.3)
+   * - ``section_pole``
+     - 10.97 GHz every code
+     - the same fit
+   * - ``tap_gain``
+     - 1.453 x code/31 (tap 0), 0.638 of that (taps 1 to 4)
+     - tap summer bench, DC gain and full-scale ratio
+   * - ``tap_saturation``
+     - 405 mV
+     - tap summer bench, 7.4% compression at 400 mVppd
+   * - ``tia_gain``, ``tia_poles``
+     - 1, 9.38 GHz
+     - tap summer bench bandwidth (the gain is in the taps)
+   * - ``data_offset``
+     - 0.19 mV
+     - slicer bench, nominal offset
+   * - ``error_offset``
+     - 0
+     - not measured
+   * - ``threshold_lsb``
+     - 4 mV
+     - thrdac design value (``doc/notes/slicer.rst``), not measured
+   * - ``error_skew``
+     - 2.3 ps
+     - strobe bench, error-slicer sampling against the data slicer's
+   * - ``pi_phase``
+     - code x UI/64
+     - ideal, INL 0
+   * - ``clock_delay``
+     - 65 ps
+     - middle of the 50 to 80 ps clock path of the design review, DR10
+
+The block fits are to replace the fields as follows: the section fields by a
+fit of G, tau and wp to each code's .ac response, the tap table by the tap
+summer's gain at every code, the interpolator table by its stepped transient
+and the clock-path delay by the lane (DR10), and the threshold LSB and offsets
+by the slicer benches.
+
+4. Tap fit and eyes
+===================
+
+``fit_taps`` holds tap 0 at +31 and tries every sampling instant one UI either
+side of the main peak. At each it solves taps 1 to 4 by least squares for zero
+ISI at every other UI of the table, rounds each to the code whose gain in the
+table is nearest, and scores the result by its peak-distortion eye (twice
+the cursor less the summed ISI magnitudes). The fit takes about 0.1 s for all
+eight codes.
+
+``timing_margin`` forms the small-signal slicer-input pulse at the given
+codes. At each of 513 instants over two UI (256 a UI) it builds the density of
+the ISI from independent, equally likely bits, adds Gaussian noise, and takes
+the error rate against the data slicer's offset. Random jitter enters as a
+Gaussian average of that rate over the sampling instant. The eye width is the
+span around the lowest rate where the rate is at most 1e-12, with its ends
+placed on log10 of the rate. The margin is that width less 2 (INL + 5 ps of
+CDR dither), with the INL taken from ``pi_phase`` as the pi bench defines it.
+The rate and the margin are estimates. PRBS7 has only 127 patterns, so
+independent bits overstate the worst ISI.
+
+5. Results
+==========
+
+5.1 Nominal parameters
+----------------------
+
+The table below gives the fits and eyes of the nominal parameters, from
+``best_fit`` and ``timing_margin`` at 1 ps rms jitter, and the errors of a
+100-cycle ``Slice`` run at the fitted codes (6336 bits checked after the
+first 64). These are model figures from block figures, not from block fits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, fibre
+     - Code, taps
+     - Cursor
+     - Peak-distortion eye
+     - Errors
+     - Margin at 1, 2, 4 mV rms
+   * - typ, short
+     - 1, (31, 8, -27, 20, -7)
+     - 135.0 mV
+     - 241 mVppd, 0.83 UI
+     - 0
+     - 0.59, 0.58, 0.53 UI
+   * - typ, long
+     - 7, (31, -31, 21, -12, 5)
+     - 92.8 mV
+     - 124 mVppd, 0.80 UI
+     - 0
+     - 0.59, 0.57, 0.49 UI
+   * - typ, deep
+     - 0, (31, -31, 31, -31, 7)
+     - 33.2 mV
+     - -65 mVppd
+     - not run
+     - closed
+   * - cold, long
+     - 5, (31, -31, 19, -9, 3)
+     - 102.6 mV
+     - 145 mVppd, 0.83 UI
+     - 0
+     - 0.60, 0.58, 0.51 UI
+   * - slow, long
+     - 5, (31, -31, 25, -16, 7)
+     - 85.2 mV
+     - 102 mVppd, 0.84 UI
+     - 0
+     - 0.63, 0.59, 0.48 UI
+   * - fast, long
+     - 3, (31, -7, -31, 30, -10)
+     - 93.5 mV
+     - 141 mVppd, 0.73 UI
+     - 0
+     - 0.51, 0.49, 0.40 UI
+
+The deep channel stays closed at every corner (best eye -63 to -70 mVppd).
+At typical on the long fibre the model picks the code and taps that the
+lane's .ac fit of the transistor equaliser picks (code 7, taps 31, -31, 21,
+-12, 5, in ``doc/notes/lane.rst``), with a cursor of 92.8 mV against 85 mV
+and an eye of 124 mVppd against 118 mVppd. No .noise run exists yet, so the
+noise is an argument of the estimate, and the margins above are given at
+three values.
+
+5.2 Speed
+---------
+
+On one core (``taskset -c 0``), 80,000 cycles on the long fibre at 100 ppm
+took 1.43 CPU s with the controls changed every cycle (56,000 cycles a
+second) and 1.58 CPU s with fixed controls (51,000 cycles a second). A slice
+is built in 0.12 s. The kernels are compiled on first use and kept in
+numba's cache, which takes about 0.3 s to load.
+
+5.3 Known differences
+---------------------
+
+The apsec form cannot reach the longest measured delays alone. A first-order
+all-pass has at most 1/(2 pi f) = 159 ps of group delay at 1 GHz, and code 7
+measures 165 ps at typical and 177 ps at slow. tau is therefore fitted as a
+line in the code (the bank is binary weighted) together with one pole shared
+by every code, and then solved again for each code so that every measured
+delay is repeated exactly. Before that step the line leaves residuals of
+0.7 ps at most over the four corners. The pole it needs (10.97 GHz at typical) gives 0.91 G at 5 GHz,
+while the bench measures 0.96 to 1.08 G over the codes, so the model loses
+about 5% a section at 5 GHz on the longest codes. A fit to the .ac response
+will weigh gain and phase together.
+
+The tap gains use the DC slope of the tap summer (1.453), which npn13G2
+self-heating lifts about 5% over its gain at 1 GHz (1.386). This accounts for
+part of the higher cursor against the lane's .ac fit, which runs without
+self-heating.
+
+The slicer hysteresis (2.2 mV), the board's AC coupling (10 us) and the TIA's
+own compression are left out.
+
+6. Design failures
+==================
+
+6.1 Pulse wrapped round the FFT record
+--------------------------------------
+
+The first tables were non-zero at both ends of the record. The pre-roll phase
+factor had the sign of an advance, so the 2 UI pre-roll moved the pulse's
+start before the record's first point. The factor is now exp(-j 2 pi f t0).
+
+6.2 Tables too long for a direct sum
+------------------------------------
+
+With the tables cut where every path falls below 1e-5 of its peak, the
+trace's slow tail kept about 87 UI on the long fibre. A direct sum would then
+cost about 900 multiply-adds a decision for five taps with interpolation. The cut was changed to the 1e-4 share of the
+summed ends described in section 1.2, and the per-decision sum was replaced by
+the lookup over the PRBS7 period, so the cost of a decision no longer depends
+on the table length.
+
+6.3 Longest codes beyond a first-order all-pass
+-----------------------------------------------
+
+Solving tau from the 1 GHz group delay alone found no solution for the
+longest codes, as described in section 5.3. The shared pole was added to the
+fit.
+
+6.4 Test expectations
+---------------------
+
+The threshold test first expected the ideal cursor of 163.5 mV, and failed
+because the tap's compression brings it to 159.4 mV. The test now expects
+that figure, which places the 4 mV LSB between codes 39 and 40. The INL test
+first added 2 ps to one code, which is more than a step (1.56 ps), so the
+table was no longer monotonic and was refused. It now adds 1 ps.

@@ -1,0 +1,453 @@
+# ==============================================================================
+# test_model.py: known-answer tests of the bit-by-bit model
+# ==============================================================================
+import dataclasses
+import json
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from viotap import channel, eye, measure, model, prbs  # noqa: E402
+
+UI = 100e-12
+PAD = 0.1                        # +1 symbol at a matched pad, V
+INBUF = 1.125
+TAP0 = 1.453                     # tap summer gain, tap 0 at +31
+RATIO = 0.638                    # taps 1 to 4 against tap 0
+SECTION = 1.041
+Q_2E12 = 6.937                   # Q(x) = 2e-12
+
+# ==============================================================================
+# Fixtures
+# ==============================================================================
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return model.nominal_parameters("typ")
+
+
+@pytest.fixture(scope="module")
+def ideal(nominal):
+    """Blocks without poles or pad capacitance."""
+    return dataclasses.replace(nominal, inbuf_poles=(), tia_poles=(), pad_capacitance=0.0,
+                               section_pole=np.full(8, np.inf), data_offset=0.0,
+                               error_offset=0.0, error_skew=0.0)
+
+
+@pytest.fixture(scope="module")
+def ideal_table(ideal):
+    return model.tabulate(ideal, None, trace=False)
+
+
+@pytest.fixture(scope="module")
+def long_table(nominal):
+    return model.tabulate(nominal, "long")
+
+
+def controls(delay=0, taps=(31, 0, 0, 0, 0), threshold=0, pi_code=0):
+    return model.Controls(delay, tuple(taps), threshold, pi_code)
+
+
+def run(slice_, settings, cycles):
+    """Data bits, error bits (one row of 8 a cycle) and slicer inputs."""
+    data, errors, samples = [], [], []
+    for _ in range(cycles):
+        word, error = slice_.cycle(settings)
+        data.append(model.unpack(word))
+        errors.append(model.unpack(error, 8))
+        samples.append(slice_.samples.copy())
+    return np.concatenate(data), np.array(errors), np.concatenate(samples)
+
+
+def centred(parameters, start_phase_ui=0.0):
+    """pi code that samples an ideal pulse in the middle of its UI."""
+    return model.pi_code_for(parameters, UI / 2, start_phase_ui)
+
+# ==============================================================================
+# Pulse responses
+# ==============================================================================
+
+
+def test_lossless_pulse_is_one_ui_at_full_scale(ideal_table):
+    t = ideal_table.times()
+    for code in (0, 7):
+        pulse = ideal_table.full_scale(code, 0)
+        assert pulse.max() == pytest.approx(PAD * INBUF * TAP0, rel=2e-3)
+        assert channel.pulse_spread(t, pulse, 0.5) == pytest.approx(UI, abs=UI / 64)
+        centre = int(np.argmax(pulse))
+        assert abs(pulse[centre + 64]) < 0.01 * pulse.max()
+        assert abs(pulse[centre - 64]) < 0.01 * pulse.max()
+
+
+@pytest.mark.parametrize("code", [0, 3, 7])
+def test_tap_delay_is_k_section_delays(nominal, ideal, code):
+    """Area grows by G per section, centroid moves by 2 tau + 1/wp per section."""
+    parameters = dataclasses.replace(ideal, section_pole=nominal.section_pole)
+    t, responses = model.pulse_responses(parameters, None, trace=False)
+    tau = parameters.section_tau[code]
+    lag = 1 / (2 * np.pi * parameters.section_pole[code])
+    areas = responses[code].sum(axis=1)
+    centroids = (responses[code] * t).sum(axis=1) / areas
+    for tap in range(1, 5):
+        assert areas[tap] / areas[0] == pytest.approx(SECTION ** tap, rel=1e-3)
+        shift = centroids[tap] - centroids[0]
+        assert shift == pytest.approx(tap * (2 * tau + lag), abs=0.2e-12)
+
+
+def delay_at_1ghz(tau, lag):
+    omega = 2 * np.pi * 1e9
+    return 2 * tau / (1 + (omega * tau) ** 2) + lag / (1 + (omega * lag) ** 2)
+
+
+def test_sections_repeat_measured_delays(nominal):
+    delays = np.array([51, 76, 99, 119, 136, 149, 159, 165]) * 1e-12
+    freq = np.linspace(0.9e9, 1.1e9, 201)
+    for code in range(8):
+        h = model.section_response(nominal, code, freq)
+        assert measure.group_delay(freq, h, 1e9) == pytest.approx(delays[code], abs=0.6e-12)
+        assert abs(h[100]) == pytest.approx(SECTION, rel=0.1)
+    assert np.all(np.diff(nominal.section_tau) > 0)
+
+
+def test_section_fit_of_a_known_section():
+    taus = 20e-12 + 15e-12 * np.arange(8)
+    lag = 12e-12
+    fitted, pole = model.fit_sections(delay_at_1ghz(taus, lag))
+    assert 1 / pole == pytest.approx(lag, rel=1e-3)
+    assert fitted == pytest.approx(taus, rel=1e-3)
+
+
+# ==============================================================================
+# Slice
+# ==============================================================================
+
+
+def longest_run_ends(pattern, value):
+    """Positions of the last bit of each run of seven equal bits."""
+    return [i for i in range(len(pattern))
+            if all(pattern[(i - back) % len(pattern)] == value for back in range(7))]
+
+
+@pytest.mark.parametrize("tap, code, expected_gain", [
+    (0, 31, TAP0),
+    (0, -13, -TAP0 * 13 / 31),
+    (2, 20, TAP0 * RATIO * 20 / 31 * SECTION ** 2),
+    (4, -31, -TAP0 * RATIO * SECTION ** 4),
+])
+def test_single_tap_gain(ideal, ideal_table, tap, code, expected_gain):
+    """Pad-to-slicer gain of one tap at the end of the run of seven ones.
+
+    By then every path has settled to its DC gain. The tap's data pair
+    compresses the level at its input, G^k times the buffer output.
+    """
+    taps = [0] * 5
+    taps[tap] = code
+    pi_code = centred(ideal)
+    slice_ = model.Slice.from_table(ideal_table)
+    _, _, samples = run(slice_, controls(0, taps, 0, pi_code), 4)
+    index = np.arange(samples.size)
+    bits = np.floor(slice_.sampling_time_ui(index, pi_code)).astype(int) % 127
+    picked = samples[np.isin(bits, longest_run_ends(slice_.pattern, 1))]
+    assert picked.size > 0
+
+    level = PAD * INBUF * SECTION ** tap
+    saturation = ideal.tap_saturation[tap]
+    compressed = saturation * np.tanh(level / saturation) / level
+    assert picked == pytest.approx(expected_gain * PAD * INBUF * compressed, rel=2e-3)
+
+
+def test_tap_compression_is_seven_percent_at_400_mvppd(nominal):
+    saturation = nominal.tap_saturation[0]
+    assert saturation * np.tanh(0.2 / saturation) / 0.2 == pytest.approx(1 - 0.074, abs=1e-4)
+
+
+def test_error_slicer_on_ui_8m_plus_1(ideal, ideal_table):
+    pi_code = centred(ideal)
+    slice_ = model.Slice.from_table(ideal_table)
+    data, errors, _ = run(slice_, controls(0, (31, 0, 0, 0, 0), 0, pi_code), 40)
+    data = data.reshape(-1, 8, 8)
+    assert np.array_equal(errors, data[:, :, 1])
+    assert not np.array_equal(errors, data[:, :, 0])
+    assert not np.array_equal(errors, data[:, :, 2])
+
+
+def test_threshold_lsb_is_4_mv(ideal, ideal_table):
+    """Cursor 159.4 mV: code 39 (156 mV) passes every one, code 40 (160 mV) none."""
+    pi_code = centred(ideal)
+    cursor = ideal.tap_saturation[0] * TAP0 * np.tanh(PAD * INBUF / ideal.tap_saturation[0])
+    assert 156e-3 < cursor < 160e-3
+    below = model.Slice.from_table(ideal_table)
+    data, errors, _ = run(below, controls(0, (31, 0, 0, 0, 0), 39, pi_code), 20)
+    assert np.array_equal(errors, data.reshape(-1, 8, 8)[:, :, 1])
+    above = model.Slice.from_table(ideal_table)
+    _, errors, _ = run(above, controls(0, (31, 0, 0, 0, 0), 40, pi_code), 20)
+    assert not errors.any()
+
+
+def test_decisions_follow_the_pattern(ideal, ideal_table):
+    pi_code = centred(ideal)
+    slice_ = model.Slice.from_table(ideal_table, seed=5)
+    data, _, _ = run(slice_, controls(3, (31, 0, 0, 0, 0), 0, pi_code), 8)
+    sent = slice_.transmitted()
+    assert np.array_equal(sent[:127], prbs.prbs7(127, 5))
+    assert sent.size == int(np.floor(slice_.sampling_time_ui(8 * 64 - 1, pi_code))) + 1
+    index = np.arange(data.size)
+    bits = np.floor(slice_.sampling_time_ui(index, pi_code)).astype(int) % 127
+    assert np.array_equal(data, slice_.pattern[bits])
+
+
+@pytest.mark.parametrize("ppm, slip", [(100.0, 1), (-100.0, -1), (0.0, 0)])
+def test_ppm_moves_the_phase(ideal, ideal_table, ppm, slip):
+    pi_code = centred(ideal)
+    slice_ = model.Slice.from_table(ideal_table, ppm=ppm)
+    moved = slice_.sampling_time_ui(10_000, pi_code) - slice_.sampling_time_ui(0, pi_code)
+    assert moved - 10_000 == pytest.approx(slip, abs=1e-9)
+
+    data, _, _ = run(slice_, controls(0, (31, 0, 0, 0, 0), 0, pi_code), 170)
+    pattern = slice_.pattern
+    early, _ = measure.align(pattern, data[:640])
+    late, errors = measure.align(pattern, data[10_240:10_880])
+    assert errors == 0
+    assert (late - early - 10_240) % 127 == slip % 127
+
+
+def test_swapped_tap_signs_invert_the_data(nominal, long_table):
+    fit = eye.best_fit(long_table)[0]
+    settings = controls(fit.delay_code, fit.taps, 20, model.pi_code_for(nominal, fit.time))
+    swapped = dataclasses.replace(nominal, tap_gain=-nominal.tap_gain)
+    good = model.Slice(nominal, "long")
+    bad = model.Slice(swapped, "long")
+    good_bits, _, _ = run(good, settings, 30)
+    bad_bits, _, _ = run(bad, settings, 30)
+    assert np.array_equal(bad_bits, 1 - good_bits)
+    result = measure.compare(bad.transmitted(), bad_bits, settle=64)
+    assert result["errors"] > result["bits_checked"] // 4
+
+# ==============================================================================
+# Channels
+# ==============================================================================
+
+
+def test_long_fibre_error_free_at_fitted_codes(nominal, long_table):
+    fit = eye.best_fit(long_table)[0]
+    assert fit.height > 60e-3
+    settings = controls(fit.delay_code, fit.taps, 20, model.pi_code_for(nominal, fit.time))
+    slice_ = model.Slice(nominal, "long")
+    data, _, _ = run(slice_, settings, 60)
+    result = measure.compare(slice_.transmitted(), data, settle=64)
+    assert result["bits_checked"] > 3000
+    assert result["errors"] == 0
+
+
+def test_deep_channel_stays_closed(nominal):
+    fits = eye.best_fit(model.tabulate(nominal, "deep"))
+    assert fits[0].height < 0
+    assert all(fit.height <= fits[0].height for fit in fits)
+
+
+def test_short_fibre_opens_at_every_code(nominal):
+    fits = eye.best_fit(model.tabulate(nominal, "short"))
+    assert min(fit.height for fit in fits) > 0
+
+
+def synthetic_table(parameters, spacing_by_code, echo=0.3):
+    """Triangle pulses of half-width UI/2 with an echo one UI late.
+
+    Tap k's pulse is the channel pulse delayed by k times its code's spacing
+    (in UI), so a spacing of one UI makes the taps a baud-spaced FIR.
+    """
+    points = model.POINTS
+    length = 40 * points + 1
+    t = np.arange(length) / points - 2.0
+
+    def triangle(centre):
+        return np.clip(1 - 2 * np.abs(t - centre), 0, None)
+
+    values = np.zeros((8, 5, length))
+    for code, spacing in enumerate(spacing_by_code):
+        for tap in range(5):
+            start = 2.0 + tap * spacing
+            values[code, tap] = PAD * (triangle(start) + echo * triangle(start + 1.0))
+    return model.PulseTable(parameters, "synthetic", values, -2 * points)
+
+
+def test_tap_fit_of_a_known_channel(nominal):
+    table = synthetic_table(nominal, [1.0] * 8)
+    fit = eye.fit_taps(table, 0)
+    # truncated inverse of 1 + 0.3 z^-1: -0.3, 0.09, -0.027, 0.008 of tap 0
+    assert fit.taps == (31, -15, 4, -1, 0)
+    assert fit.time == pytest.approx(2.0 * UI, abs=UI / 64)
+
+
+@pytest.mark.parametrize("good", [3, 5])
+def test_best_code_wins_in_either_order(nominal, good):
+    spacing = [0.5] * 8
+    spacing[good] = 1.0
+    fits = eye.best_fit(synthetic_table(nominal, spacing))
+    assert fits[0].delay_code == good
+    assert fits[0].height > fits[1].height
+
+# ==============================================================================
+# Eyes
+# ==============================================================================
+
+
+def triangle_pulse(amplitude=0.1):
+    """Peak amplitude at t = 0, zero one UI either side, on 12 UI of table points."""
+    t = np.arange(12 * model.POINTS) / model.POINTS - 4.0
+    return np.clip(1 - np.abs(t), 0, None) * amplitude
+
+
+def test_peak_distortion_of_a_triangle():
+    result = eye.peak_distortion(triangle_pulse())
+    assert result.height == pytest.approx(0.2, rel=1e-6)
+    assert result.index == 4 * model.POINTS
+    assert result.width_ui == pytest.approx(1.0, abs=2 / model.POINTS)
+
+
+def test_statistical_eye_with_noise():
+    noise = 4e-3
+    result = eye.statistical_eye(triangle_pulse(), UI, noise, 0.0)
+    assert result.width_ui == pytest.approx(1 - Q_2E12 * noise / 0.1, abs=0.01)
+
+
+def test_statistical_eye_with_jitter():
+    jitter = 1e-12
+    result = eye.statistical_eye(triangle_pulse(), UI, 0.0, jitter)
+    assert result.width_ui == pytest.approx(1 - 2 * Q_2E12 * jitter / UI, abs=0.01)
+
+
+def test_timing_margin_subtracts_inl_and_dither(nominal, long_table):
+    fit = eye.best_fit(long_table)[0]
+    settings = controls(fit.delay_code, fit.taps, 0, 0)
+    result = eye.timing_margin(long_table, settings, 1.5e-3)
+    assert 0.3 < result.width_ui < 1.0
+    assert result.margin_ui == pytest.approx(result.width_ui - 2 * 5e-12 / UI, abs=1e-9)
+    worse = eye.timing_margin(long_table, settings, 6e-3)
+    assert worse.width_ui < result.width_ui
+
+
+def test_pi_inl_of_a_bumped_table(nominal):
+    phase = np.arange(64) * UI / 64
+    phase[10] += 1e-12
+    bumped = dataclasses.replace(nominal, pi_phase=phase)
+    assert bumped.pi_inl() == pytest.approx(1e-12 * (1 - 1 / 64), rel=1e-6)
+    assert nominal.pi_inl() == pytest.approx(0.0, abs=1e-18)
+
+# ==============================================================================
+# Garbled inputs
+# ==============================================================================
+
+
+@pytest.mark.parametrize("change", [
+    {"section_tau": np.full(8, np.nan)},
+    {"section_tau": np.ones(7) * 1e-11},
+    {"tap_gain": np.zeros((5, 62))},
+    {"tap_gain": np.full((5, 63), np.inf)},
+    {"tap_saturation": np.zeros(5)},
+    {"inbuf_gain": float("nan")},
+    {"inbuf_poles": (float("inf"),)},
+    {"tia_poles": (-1e9,)},
+    {"pi_phase": np.arange(64)[::-1] * 1e-12},
+    {"pi_phase": np.arange(64) * 2e-12},
+    {"threshold_lsb": 0.0},
+    {"edge": 70e-12},
+    {"corner": ""},
+])
+def test_garbled_parameters_raise(nominal, change):
+    with pytest.raises(ValueError):
+        dataclasses.replace(nominal, **change)
+
+
+def test_parameters_survive_json(nominal):
+    text = dataclasses.replace(nominal, section_pole=np.full(8, np.inf)).to_json()
+    back = model.Parameters.from_json(text)
+    assert np.array_equal(back.tap_gain, nominal.tap_gain)
+    assert np.all(np.isinf(back.section_pole))
+    assert back.inbuf_poles == nominal.inbuf_poles
+    assert back.to_json() == text
+
+
+@pytest.mark.parametrize("edit", [
+    lambda fields: fields.pop("tap_gain"),
+    lambda fields: fields.update(spare=1.0),
+    lambda fields: fields.update(inbuf_poles=5.0),
+    lambda fields: fields.update(section_tau="slow"),
+    lambda fields: fields.update(clock_delay=None),
+    lambda fields: fields.update(data_offset=float("nan")),
+])
+def test_garbled_json_raises(nominal, edit):
+    fields = json.loads(nominal.to_json())
+    edit(fields)
+    with pytest.raises(ValueError):
+        model.Parameters.from_json(json.dumps(fields))
+
+
+def test_unreadable_json_raises():
+    for text in ("", "{", "[1, 2]", None):
+        with pytest.raises(ValueError):
+            model.Parameters.from_json(text)
+
+
+def test_changed_parameters_are_checked_again(nominal):
+    parameters = dataclasses.replace(nominal)
+    parameters.section_gain[2] = np.nan
+    with pytest.raises(ValueError):
+        model.Slice(parameters, "long")
+
+
+def test_unknown_corner_and_fibre_raise(nominal):
+    with pytest.raises(ValueError):
+        model.nominal_parameters("hot")
+    for fibre in ("medium", "", None, "LONG"):
+        with pytest.raises(ValueError):
+            model.Slice(nominal, fibre)
+
+
+@pytest.mark.parametrize("settings", [
+    model.Controls(8, (31, 0, 0, 0, 0), 0, 0),
+    model.Controls(0, (31, 0, 0, 0), 0, 0),
+    model.Controls(0, (32, 0, 0, 0, 0), 0, 0),
+    model.Controls(0, (31, 0, 0, 0, -32), 0, 0),
+    model.Controls(0, (31, 0, 0, 0, 0), 64, 0),
+    model.Controls(0, (31, 0, 0, 0, 0), 0, 64),
+    model.Controls(0, (31, 0, 0, 0, 0), -1, 0),
+    model.Controls(0, (31, 0, 0.5, 0, 0), 0, 0),
+    model.Controls(0, None, 0, 0),
+])
+def test_garbled_controls_raise(ideal_table, settings):
+    slice_ = model.Slice.from_table(ideal_table)
+    with pytest.raises(ValueError):
+        slice_.cycle(settings)
+
+
+@pytest.mark.parametrize("arguments", [
+    {"ppm": float("nan")}, {"ppm": 2e4}, {"seed": 0}, {"seed": 128},
+    {"start_phase_ui": float("inf")},
+])
+def test_garbled_slice_arguments_raise(ideal_table, arguments):
+    with pytest.raises(ValueError):
+        model.Slice.from_table(ideal_table, **arguments)
+
+
+def test_garbled_eye_inputs_raise(long_table):
+    pulse = triangle_pulse()
+    with pytest.raises(ValueError):
+        eye.statistical_eye(pulse, UI, -1e-3, 0.0)
+    with pytest.raises(ValueError):
+        eye.statistical_eye(pulse, UI, float("nan"), 0.0)
+    broken = pulse.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        eye.peak_distortion(broken)
+    with pytest.raises(ValueError):
+        eye.peak_distortion(None)
+    with pytest.raises(ValueError):
+        eye.timing_margin(long_table, controls(), 1e-3, jitter_rms=-1e-12)
+    with pytest.raises(ValueError):
+        eye.fit_taps(long_table, 9)
