@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# logic.py: training logic in Icarus around the model
+# ==============================================================================
+"""Run the cocotb cases of tests/logic and print the logic's figures.
+
+A case that does not run counts as failed, and a figure that no case
+reported prints at a failing value.
+"""
+import argparse
+import json
+import os
+import pathlib
+import sys
+import xml.etree.ElementTree as ElementTree
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+CASES         = 9
+OUTPUT_BITS   = 92          # every output bit of viotap_logic
+TRAINING_RUNS = ("long_plus", "long_minus", "short", "deep", "reset")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# Results
+# ==============================================================================
+def parse_results(path):
+    """Names of the cases run and of those that failed, from a JUnit file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"no results file {path}")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise BenchError(f"unreadable results file {path}: {error}") from error
+    run, failed = [], []
+    for case in tree.iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise BenchError(f"a case without a name in {path}")
+        run.append(name)
+        if case.find("failure") is not None or case.find("error") is not None:
+            failed.append(name)
+    if not run:
+        raise BenchError(f"no cases in {path}")
+    return run, failed
+
+
+def read_figures(path):
+    """Figures the cases recorded, last value of each name."""
+    figures = {}
+    path = pathlib.Path(path)
+    if not path.is_file():
+        return figures
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            entry = json.loads(line)
+            figures[str(entry["name"])] = float(entry["value"])
+        except (ValueError, KeyError, TypeError) as error:
+            raise BenchError(f"{path}:{number}: garbled figure line") from error
+    return figures
+
+
+def summary(run, failed, figures, expected=CASES):
+    """The printed figures; missing cases and figures count against the logic."""
+    lines = [f"failures = {len(failed) + max(0, expected - len(run))}",
+             f"cases = {len(run)}",
+             f"reset_unknown = {int(figures.get('reset_unknown', OUTPUT_BITS))}",
+             f"deep_timeout = {int(figures.get('deep_timeout', 0))}"]
+    for name in TRAINING_RUNS:
+        key = f"train_{name}_us"
+        if key in figures:
+            lines.append(f"{key} = {figures[key]:.1f}")
+    for key in sorted(figures):
+        if key.endswith("_phase_ui") or key.startswith("relock"):
+            lines.append(f"{key} = {figures[key]:g}")
+    return lines
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rundir", default=os.environ.get("SIGNOFF_DIR", "runs/logic"))
+    parser.add_argument("cases", nargs="*", help="run these cases only")
+    args = parser.parse_args()
+
+    folder = pathlib.Path(args.rundir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    figures_path = folder / "figures.jsonl"
+    figures_path.unlink(missing_ok=True)
+    (folder / "results.xml").unlink(missing_ok=True)
+
+    try:
+        import runner
+        results = runner.run(folder, args.cases or None, figures_path)
+        run, failed = parse_results(results)
+        figures = read_figures(figures_path)
+    except Exception as error:
+        print(f"logic bench did not run: {error}", file=sys.stderr)
+        print(f"failures = {CASES}")
+        print("cases = 0")
+        print(f"reset_unknown = {OUTPUT_BITS}")
+        print("deep_timeout = 0")
+        return 1
+
+    expected = len(args.cases) if args.cases else CASES
+    for name in failed:
+        print(f"failed: {name}", file=sys.stderr)
+    for line in summary(run, failed, figures, expected):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+# ==============================================================================
+# runner.py: builds tb_logic in Icarus and runs the cocotb cases
+# ==============================================================================
+import os
+import pathlib
+
+from cocotb_tools.runner import get_runner
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+TOP = "tb_logic"
+MODULE = "logic_cases"
+
+
+def sources():
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not files:
+        raise FileNotFoundError("no SystemVerilog sources in rtl/")
+    return files + [HERE / "tb_logic.sv"]
+
+
+def run(folder, cases=None, figures=None):
+    """Build into folder and run the cases; return the results file."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = pathlib.Path(figures) if figures else folder / "figures.jsonl"
+    runner = get_runner("icarus")
+    runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "build",
+                 timescale=("1ps", "1ps"), always=True,
+                 log_file=folder / "build.log")
+    path = os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")])
+    return runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder / "build",
+                       test_dir=folder, testcase=cases, seed=1,
+                       results_xml=str(folder / "results.xml"),
+                       extra_env={"PYTHONPATH": path, "LOGIC_FIGURES": str(figures)},
+                       log_file=folder / "sim.log")
+
+
+if __name__ == "__main__":
+    import argparse
+    parser = argparse.ArgumentParser(description="Run the logic cases in Icarus.")
+    parser.add_argument("folder")
+    parser.add_argument("cases", nargs="*")
+    args = parser.parse_args()
+    print(run(args.folder, args.cases or None))
