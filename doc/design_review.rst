@@ -29,8 +29,9 @@ not built yet (see signoff/pending).
      - benches/divider.sp counts 1.25 GHz edges after the pin is released and
        checks that runs from two initial states end in one phase (typ and
        cold). lane_long fails when the 1.25 GHz clock does not toggle after
-       release, once the transistor lane runs (pending). The logic case with
-       reset asserted mid-run comes with the logic.
+       the chip reset is released (27 rising edges after release at typ and
+       slow). The logic case reset_mid_run asserts the reset mid-run, sees
+       the word clock stop and trains again after release.
    * - DR2
      - blocks the lane
      - The error-strobe window comes from ripple dividers 10 to 50 ps after the
@@ -47,15 +48,16 @@ not built yet (see signoff/pending).
      - The source holds zero differential EMF at the operating point and the
        pattern starts after it.
      - tests/test_channel.py checks the source alone. lane_long fails when the
-       pad differential at t = 0 is more than 1 mV, once the transistor lane
-       runs (pending).
+       pad differential at t = 0 is more than 1 mV (below 1 uV at typ and
+       slow).
    * - DR4
      - costs a limit
      - The Mueller-Muller detector locks where h(-1) = h(1), 0.3 UI early on
        the long fibre after equalisation.
      - Acquisition starts from preset taps per channel slot, with a per-slot
        vote offset for a pre-cursor target.
-     - The logic case on the long fibre, with the logic (pending).
+     - The logic cases long_fibre_plus_100ppm and long_fibre_minus_100ppm
+       check the lock phase against the model's best-eye phase.
    * - DR5
      - costs a limit
      - Uncascoded input pairs of the sections and slicer preamps see about
@@ -82,7 +84,7 @@ not built yet (see signoff/pending).
      - The margin of a delay code was the lowest passing threshold, which is
        code 0 for every delay code.
      - The margin is the highest threshold that every d(k) = 1 sample exceeds.
-     - The logic case with two unequal eyes in both orders (pending).
+     - The logic cases two_eyes_larger_first and two_eyes_larger_last.
    * - DR9
      - minor
      - The eye-width budget had no margin and charged interpolator errors to a
@@ -119,8 +121,8 @@ row that stays open.
      - Rule for the logic: the search stops only the phase-detector votes,
        the integral path keeps turning the interpolator, and the threshold is
        restored with a short re-lock between steps.
-     - The logic case that the known best code is chosen at +-100 ppm, with
-       the logic (pending).
+     - The logic cases long_fibre_plus_100ppm and long_fibre_minus_100ppm,
+       which check that the chosen delay code is one of the model's best.
    * - R2.3
      - A binary interpolator code with skewed bits can jump 180 degrees at a
        quadrant change and add or drop a 10 GHz edge.
@@ -129,15 +131,19 @@ row that stays open.
        belongs to the axis left with at most one unit.
      - bench ``pi_steps`` and its project rows pi_step_extra and
        pi_step_missing (edge count across every quadrant boundary in both
-       directions, worst skew order); the registered drive comes with the
-       logic.
+       directions, worst skew order). The logic drives the lines from
+       registers (rtl/mm_cdr.sv), and every trained logic case fails if a
+       cycle moves more than one of them.
    * - R2.4
      - The extracted rows can pass on the schematic, with no DRC or LVS of
        the tap summer.
      - The extracted rows stay open until the tap summer is drawn, has its own
        configuration of kind analog, and the lane and boost benches simulate
-       its extracted netlist.
-     - signoff/pending rows for the extracted rows and layout-tapsum.
+       its extracted netlist. The configuration of kind models judges these
+       rows on the schematic, so where they are met there, the extracted
+       condition is held open by the item layout-tapsum, which names them.
+     - signoff/pending item layout-tapsum; the README marks every lane
+       figure as schematic.
    * - R2.5
      - Taking the bias block's enable low leaves bare NMOS tails with 1.5 V
        or more while vcc is up.

@@ -2,14 +2,62 @@
 .. lane.rst: failures met closing the lane
 .. =============================================================================
 
-1. No operating point for the whole lane (open)
-===============================================
+1. Lane start from the transient operating point
+================================================
 
-The transistor lane has not run yet. Every block meets its own bench, and the
-behavioural lane carries PRBS7 with 0 errors, but ngspice finds no DC
-operating point for the whole lane: Newton, gmin stepping and source stepping
-fail, and the transient op had not finished after ten minutes. The attempts
-below were run at the typical corner and are kept here because each found a
+The transistor lane runs from ngspice's transient operating point. The deck
+carries ``.option method=gear``, and its control section gives
+``optran 0 0 0 0.2n 300n 0`` before the analysis: no plain Newton iteration,
+no gmin or source stepping, but a 300 ns transient of the same deck from 0 V
+at 0.2 ns steps, whose end, every internal device node included, is kept as
+the operating point. The transient that follows starts from that point without
+uic. The operating point sees the sources at their t = 0 values, so the bench
+holds the chip reset high until 2 ns and both 10 GHz clocks rest at one phase
+until 1 ns, and the source holds zero EMF until the pattern starts at 5 ns.
+The kit's npn13G2 card is used as it is, with self-heating on.
+
+The operating point comes from one continuous transient of the same deck,
+with every internal device node in its state, while the clocks are still and
+the reset is held. The starts that failed (section 2) all began from a joined
+or partial state, or switched the clocks during the power-up. The same start
+with the default trapezoidal method lost its operating point at the fast
+corner, so Gear integration is used.
+
+The transient operating point keeps whatever its 300 ns reached, so
+benches/lane.py checks that it has settled. It fails when vcasc or any of the
+40 bias outputs moves more than 1 mV over the first nanosecond of either
+transient, before the clocks start. It also fails when a transient stops short
+of its last bit, when the pad differential at t = 0 is more than 1 mV, and
+when the 1.25 GHz clock does not toggle after the reset is released.
+
+The table below gives the first run of this start under ``signoff sim`` at
+the typical corner (commit c460974), on the long fibre with the codes of the
+lane's own fit (section 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Result
+     - Wall time
+   * - twelve .ac runs of the equaliser, isothermal
+     - delay code 7, taps (31, -30, 20, -11, 4), threshold code 22, fitted
+       eye 123 mVppd
+     - 9.5 min
+   * - clock run, interpolator at code 0 then 16
+     - 1.48 ps a code, code 15 chosen; largest bias drift 0.012 mV (irefs0)
+     - 2.5 min
+   * - lane transient, 190 bits of PRBS7, 24.4 ns
+     - 0 errors in 168 bits in the designed bit order (42 to 62 in every
+       other order), eye 123 mVppd and 0.875 UI at the slicer input,
+       258 mW (25.8 pJ/bit) for the lane; largest bias drift 0.012 mV
+     - 10.7 min
+
+2. Earlier starts that failed
+=============================
+
+Before this start the lane never ran. The attempts below were run on copies
+of the lane as it stood before this start, and are kept because each found a
 cause.
 
 .. list-table::
@@ -17,75 +65,64 @@ cause.
 
    * - Attempt
      - Result
-   * - Whole lane, supplies up
-     - no point after gmin and source stepping; transient op not finished in
-       ten minutes, with and without npn13G2 self-heating
-   * - Self-heating off for a first guess, then the real point from
-       .nodeset
-     - the guess itself does not converge for the whole lane
-   * - Every source ramped from 0 V in a transient
-     - runs, but the bias block needs about 1 us to start (1 uA start-up
-       pull-up, 6 pF of output gates), so after 3 ns no tail carries current
-   * - vdd up at t = 0, vcc ramped
-     - the interpolator's unit switches, their bases at vdd with vcc near 0 V,
-       stop the first time step
-   * - The lane in three parts (equaliser, clock path, slicers), each with
-       the bias block, their points joined as .ic for a uic start
-     - equaliser and clock path converge (the clock path only with its data
-       input open and self-heating off); the slicers' part does not, and the
-       error slicer with the bias block is the piece that fails. With ideal
-       50 uA references in place of the bias block it converges.
+   * - Whole-lane DC operating point, self-heating on or off
+     - gmin and source stepping fail; the transient op at its default settings
+       had not finished after 15 minutes
+   * - The lane in three parts (equaliser, clock path, slicers), each solved
+       with the bias block, joined as .ic for a uic start
+     - the parts converge only at some corners, and the first transient from
+       the joined point stops at its initial time point in a slicer's
+       npn13G2; nodes inside the devices are not in the joined state
+   * - Power-up from 0 V with uic, supplies ramped, clocks still, reset held
+     - passes the power-up in some runs, then collapses with "timestep too
+       small" at the first clock edges or the first latch decisions, in the
+       window or a demultiplexer latch, with "The temperature limiting
+       function received NaN" in the log
+   * - The same start as above with the default trapezoidal method
+     - worked at typ, slow and cold, but its operating point failed at fast in
+       the window and in the bias block's shunt device
 
-The sign-off run of commit 04c5bde took the three-part route at every corner.
-The slicers' part had no point at typ. The clock path had none at slow. At
-fast and cold all three parts converged, and the first transient from their
-joined point stopped at its initial time point in a slicer's npn13G2
-(self-heating on, uic start). The op bench, on the same route, found a point
-at 4 of its 8 corner and temperature runs. Where it ran, its largest Vce and
-Vbc sit in the first demultiplexer, whose data input the clock part leaves
-open, so those figures are not yet the lane's; a tap DAC switch sees 1.333 V
-at fast and 100 C, above the 1.32 V limit.
+The collapses of the uic starts come from the card's quasi-saturation terms
+at the first current ramp, most likely a NaN in a Newton iterate. The start of
+section 1 never takes such an iterate from a joined or partial state.
 
-A last run found a way through for the slicers' part: solved first with ideal
-50 uA references, then with the bias block from .nodeset values taken from
-that solution and from the bias nodes of the equaliser part, it converged in
-4 s at typ (isothermal, a scratch run that is not committed). The
-whole lane, given the union of the three parts' points (the slicers' part
-found that way) as .nodeset, had still not converged after 20 minutes at typ,
-with and without self-heating, so the nodeset alone does not close the lane.
-The next step is to build the slicers' fix into the three-part route and to
-start the transient from the joined point with self-heating off, since the
-one failure seen at its first time point was in a self-heating npn13G2. benches/lane.py and benches/op.py take
-the three-part route without it, so both stop with a plain error at the
-slicers' part.
-
-2. Small-signal runs for the codes
+3. Small-signal runs for the codes
 ==================================
 
 The code calculation first ran forty .ac analyses, one per delay code and tap.
-Each needed its own operating point, about two minutes with self-heating on,
-so the calculation alone took over an hour. It now runs twelve: the eight
-delay codes with tap 0 alone, saving the five tap inputs, and one run for each
-of taps 1 to 4, which gives that tap's transfer from its input to the output.
-These runs use the equaliser with the bias block (the part that converges)
-and turn self-heating off, which changes the small-signal response only below
-a few hundred MHz. At typical the fit gives delay code 7 and taps
-(31, -31, 21, -12, 5), for a peak-distortion eye of 118 mVppd from a cursor
-of 85 mV (the .ac step of benches/lane.py, long fibre, typical corner).
+Each needed its own operating point, so the calculation alone took over an
+hour. It now runs twelve: the eight delay codes with tap 0 alone, saving the
+five tap inputs, and one run for each of taps 1 to 4, which gives that tap's
+transfer from its input to the output. These runs use the equaliser with the
+bias block (which has a DC operating point) and turn self-heating off, which
+changes the small-signal response only below a few hundred MHz.
 
-3. Transient time step
+The isothermal copy of the cells first placed ``selft=0`` after the inline
+comment of a device line, so the comment swallowed it and those devices kept
+self-heating in local runs, while signoff's netlist (comments stripped) had
+none. scripts/ngrun.py now places the parameter before the comment, and a test
+holds this.
+
+4. Transient time step
 ======================
 
 A 1 ps limit on the time step made the lane run at about 4 ps of simulated
 time a second. The limit is now 4 ps, a tenth of an edge. The lane holds
 1723 devices, 475 of them in the five tap DACs and 317 in the interpolator.
 
-4. Sampling phase off by half a UI
-==================================
+5. Sampling phase
+=================
 
 The first behavioural lane placed the slicer clock 0.32 UI from the eye
 centre, with 0 errors because the behavioural eye was wide. The target phase
 had half a UI added twice, once in the pulse response's time origin and once
 in the interpolator target. The target is now the fitted sampling instant
-from the 50% point of the first bit, and the behavioural lane samples within
-0.03 UI of its eye centre.
+from the 50% point of the first bit.
+
+The interpolator code comes from one clock run of the whole lane, in which
+the code pins step from code 0 to code 16 at 3 ns. The mean phase of the
+slicer clock's rising edges (a circular mean, so that edges either side of a
+UI boundary average properly) is read at each code, and the code for the
+target phase is interpolated between them. At typ the slicer clock lands
+0.41 UI after the fitted first-bit boundary, against an eye centre at
+0.47 UI.
