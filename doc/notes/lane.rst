@@ -53,6 +53,54 @@ lane's own fit (section 2).
        258 mW (25.8 pJ/bit) for the lane; largest bias drift 0.012 mV
      - 10.7 min
 
+The same start was then run at the other three corners under
+``signoff sim`` (commit c460974), each with its own fitted codes. The table
+below gives those runs. Every figure is schematic, with the tap summer not yet
+drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes (delay, taps, threshold, interpolator)
+     - Errors, bits
+     - Eye at the slicer input
+     - Lane power
+     - Bias drift
+     - Wall time
+   * - typ
+     - 7, (31, -30, 20, -11, 4), 22, 15
+     - 0 in 168
+     - 123 mVppd, 0.875 UI
+     - 258 mW
+     - 0.012 mV
+     - 23 min
+   * - slow
+     - 5, (31, -31, 23, -14, 6), 19, 28
+     - 0 in 168
+     - 95.5 mVppd, 0.891 UI
+     - 230 mW
+     - 0.087 mV
+     - 23 min
+   * - fast
+     - 7, (31, -31, 16, -6, 1), 21, 10
+     - 0 in 168
+     - 122 mVppd, 0.906 UI
+     - 290 mW
+     - 0.003 mV
+     - 17 min
+   * - cold
+     - 5, (31, -31, 20, -10, 3), 25, 14
+     - 0 in 168
+     - 144 mVppd, 0.844 UI
+     - 229 mW
+     - 0.006 mV
+     - 22 min
+
+At every corner each of the seven other bit orders gives 38 or more errors,
+so the tree delivers the designed order. Two or three of these runs shared the
+machine at a time with other work, so the wall times are only a guide.
+
 2. Earlier starts that failed
 =============================
 

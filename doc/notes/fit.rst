@@ -1,0 +1,391 @@
+.. =============================================================================
+.. fit.rst: model parameters from block runs
+.. =============================================================================
+
+1. Design
+=========
+
+``viotap/fit.py`` fills the model's ``Parameters`` at one corner from five
+ngspice runs of the project's cells, made through ``scripts/ngrun.py``. Under
+a sign-off command bench the runs take ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, otherwise the corner header of the limits file and the
+cells of ``cells/``. Every run writes into its own folder of the run folder,
+and nothing is kept from one fit to the next.
+
+::
+
+   python3 -m viotap.fit --corner typ --out DIR \
+       [--compare delay,t0,t1,t2,t3,t4,threshold,pi --lane-eye-mv H]
+
+The command writes ``DIR/parameters.json`` (``Parameters.to_json``) and
+``DIR/figures.json`` (every figure below, the per-code details and the CPU
+time of each run), and prints ``name = value`` lines. With ``--compare`` it
+also measures the model's eye at the given codes and, with the lane's eye
+height, prints ``model_error_pct``. Any run that fails, stops short or leaves
+an output that cannot be read raises, and the command exits with 1.
+
+The runs are listed below with the CPU time each took at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Fits
+     - CPU at typ
+   * - ``ac``
+     - bias, equaliser, slicer, error slicer and thrdac, bench source
+       without fibre; 12 .ac analyses, isothermal
+     - termination, inbuf, section G, tau and pole per code, tap gains, TIA
+       poles
+     - 104 s
+   * - ``slicer``
+     - slicer, error slicer and thrdac on one input, 10 GHz clock, 45 ns
+       transient
+     - data-slicer offset, error offset and LSB, sampling instants, error skew
+     - 68 s
+   * - ``pi``
+     - pi, both ckbufs, the slicers' clock inputs and the first div2, 26.6 ns
+       stepped transient
+     - ``pi_phase``
+     - 222 s
+   * - ``clock``
+     - the whole lane, ``clock_deck()`` of ``benches/lane.py``
+     - clock-path delay at code 0, for ``clock_delay``
+     - 134 s
+   * - ``noise``
+     - as ``ac``, at the codes the fitted model picks on the long fibre
+     - rms noise at the slicer input
+     - 5 s
+
+The fit takes 533 CPU s (8.9 min) at typ on one thread.
+
+2. Runs
+=======
+
+2.1 Equaliser transfer
+----------------------
+
+The equaliser runs with the bias block as in the lane, and its TIA drives the
+real ``slicer`` and ``errslicer`` inputs (with ``thrdac`` at code 0). Their
+clocks rest at the high phase and the error strobe is off, both behind 50 ohm.
+The source EMF drives the pad through ``tx_out`` alone, since the model
+applies the fibre and the trace itself. As in the lane bench, the eight delay
+codes run with tap 0 alone at +31 and save the pad, the five tap inputs and
+the output, and four more runs give each of taps 1 to 4 alone at +31. The
+grid is the lane's, 640 lines of 78.125 MHz.
+
+Each block is fitted to its own measured ratio: the pad over the EMF
+(termination and pad capacitance), tap 0's input over the pad (inbuf gain and
+three poles), tap k's input over tap 0's for k = 1 to 4 (one section per
+code, raised to the k-th power, fitted to all four paths at once), and each
+tap's output over its input (the signed gain at +31 and four TIA poles shared
+by the five taps). Every fit minimises the complex error up to 20 GHz
+weighted by the spectrum of one NRZ symbol with 25 ps edges, which by
+Parseval is a least-squares fit of the pulse response. Gains are held at the
+lowest line, so that long runs of one bit keep their level. Tap gains are
+taken as linear in the code through the +31 gain. A tap whose transfer is
+inverted keeps its sign, so a swapped tap reaches the model.
+
+2.2 Slicers
+-----------
+
+One transient drives both slicers and the error preamp from one source. An
+alternating pattern of 100.8 ps bits (200 mVppd) first slides its edges past
+the 10 GHz clock by 0.8 ps a clock. The sampling instant is the delay after
+the clock pins' rising crossing at which the sign of the input predicts the
+decisions, taken as the middle of the span where the mispredictions stay
+within 3 of their fewest. Ramps then follow: up, down and up through
++-6 mV at threshold code 0 for the data slicer (the mean of the last two
+crossings cancels latency and hysteresis), and up and down through
+code x (0.8 to 3.5 mV) +- 20 mV at codes 0, 16 and 32 for the error slicer.
+Each threshold is the input midway between the two decisions around the
+change. The LSB is the slope of a line through the error preamp's zero
+crossings at the three codes, each the mean of the up and down ramp after a
+one-UI average of the preamp output. ``error_offset`` is the error slicer's
+decision threshold at code 0.
+
+2.3 Interpolator
+----------------
+
+One transient steps the interpolator from code 0 to 63 and back to 0, one
+unit a step, 400 ps a code. The bench I and Q clocks swing up from zero over
+the first 100 ps, so that the operating point has every pair balanced. The
+two slicer-clock edges in the last 200 ps of each code are averaged on the
+circle against the bench I clock, and the phases are unwrapped along the
+steps. The run fails unless the phase turns one UI over the 64 codes and rises
+at every code but the return to 0.
+
+2.4 Clock path
+--------------
+
+The lane bench's own clock run (``measure_clock()`` of ``benches/lane.py``)
+runs the whole lane from the transient operating point of ``start_lines()``
+and gives the slicer clock's phase at codes 0 and 16 modulo a UI. The bench
+clocks rest at their low phase until 1 ns, so the slicer clock's first rising
+edge after the first bench edge sets the whole UIs of the delay. The model's
+``clock_delay`` is this delay at code 0 plus the slicer's sampling instant
+after its clock pins (section 2.2), so it runs from the bench clock's 50%
+point at the source to the instant at which the slicer input is sampled.
+
+2.5 Noise
+---------
+
+The ``noise`` run integrates the output noise density at the slicer input
+from 1 MHz to 100 GHz (20 points a decade) at the delay code and taps that
+``eye.best_fit`` picks on the fitted model for the long fibre. The bench
+source's 50 ohm is the only source noise, and the fibre models, which hold
+controlled sources, are left out. ``Parameters`` has no noise field, so the
+figure goes to ``figures.json`` for ``eye.timing_margin``.
+
+3. Fitted blocks and measured tables
+====================================
+
+The model's blocks are fitted, not replaced by pulse tables of the measured
+transfers. ``Parameters`` is the model's one interface, and its JSON is how a
+fit reaches the logic testbench, while tables need the transfers beside it.
+The fitted form is also close enough. ``measured_table()`` builds a
+``PulseTable`` straight from the transfers, and the table below compares the
+model's eye (measured as the lane measures its own) on both, at the taps that
+``eye.fit_taps`` finds on the measured table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay code
+     - Long fibre, fitted / measured (mVppd)
+     - Short fibre, fitted / measured (mVppd)
+   * - 0
+     - 61.6 / 56.3 (+9.4%)
+     - 171.8 / 182.2 (-5.7%)
+   * - 1
+     - 93.2 / 94.0 (-0.9%)
+     - 229.1 / 232.2 (-1.3%)
+   * - 2
+     - 117.2 / 114.6 (+2.3%)
+     - 225.6 / 228.7 (-1.3%)
+   * - 3
+     - 101.3 / 102.1 (-0.7%)
+     - 205.6 / 207.8 (-1.1%)
+   * - 4
+     - 100.0 / 101.3 (-1.3%)
+     - 210.7 / 213.1 (-1.1%)
+   * - 5
+     - 110.5 / 111.7 (-1.1%)
+     - 210.9 / 213.3 (-1.1%)
+   * - 6
+     - 121.7 / 122.4 (-0.6%)
+     - 209.1 / 212.0 (-1.4%)
+   * - 7
+     - 128.1 / 128.6 (-0.3%)
+     - 209.4 / 212.8 (-1.6%)
+
+Codes 1 to 7 agree within 2.3%. Code 0 does not, because its measured
+section peaks to 1.09 times its DC gain near 9 GHz, which a first-order
+all-pass with a pole cannot follow (section 5). Code 0 has the smallest eye
+on the long fibre and is not the best code on either fibre, so the fitted
+form is kept.
+
+4. Results at typ
+=================
+
+The figures below come from ``python3 -m viotap.fit --corner typ --out
+/work/runs/h_fit/typ --compare 7,31,-30,20,-11,4,22,15 --lane-eye-mv 123.16``.
+They are schematic figures of the cells, isothermal for the .ac and noise
+runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Fitted
+     - Nominal
+   * - ``termination_ohm``, ``pad_capacitance``
+     - 51.08 ohm, 204.5 fF
+     - 50 ohm, 200 fF
+   * - ``inbuf_gain``, ``inbuf_poles``
+     - 1.105, three poles at 103.3 GHz
+     - 1.125, 44.5 GHz
+   * - ``section_gain``
+     - 1.060 every code
+     - 1.041
+   * - ``section_tau``
+     - 22.7, 34.4, 47.2, 60.1, 74.4, 87.8, 101.7, 115.3 ps
+     - 18.6 to 113.8 ps
+   * - ``section_pole``
+     - 20.75, 14.72, 12.70, 11.97, 11.76, 11.64, 11.60, 11.58 GHz
+     - 10.97 GHz
+   * - section group delay at 1 GHz
+     - 52.1, 76.6, 99.3, 118.5, 135.6, 148.2, 158.1, 164.9 ps
+     - 51, 76, 99, 119, 136, 149, 159, 165 ps
+   * - ``tap_gain`` at +31
+     - 1.384 (tap 0), 0.907 to 0.908 (taps 1 to 4, ratio 0.655)
+     - 1.453, ratio 0.638
+   * - ``tia_poles``
+     - 9.49 GHz and three at 44.4 GHz
+     - 9.38 GHz
+   * - ``data_offset``
+     - 0.006 mV (hysteresis 1.28 mV)
+     - 0.19 mV
+   * - ``error_offset``
+     - -1.98 mV (hysteresis 10.9 mV)
+     - 0
+   * - ``threshold_lsb``
+     - 1.810 mV a code (line error 0.018 mV)
+     - 4 mV
+   * - ``error_skew``
+     - -1.6 ps
+     - 2.3 ps
+   * - ``pi_phase``
+     - INL 1.64 ps, 24.91 ps at code 16, steps 0.91 to 2.44 ps
+     - ideal
+   * - ``clock_delay``
+     - 22.46 ps (24.01 ps to the slicer clock pins, sampling 1.55 ps before
+       their crossing)
+     - 65 ps
+   * - ``tap_saturation``
+     - 405 mV, not fitted (section 5)
+     - 405 mV
+
+The error thresholds at codes 0, 16 and 32 are -1.93, 27.01 and 55.99 mV
+from the preamp and -1.98, 27.33 and 55.90 mV from the decisions. The noise
+run at code 7 and taps (31, -30, 20, -11, 4) gives 4.41 mV rms at the slicer
+input, 3.88 mV of it below 10 GHz, with a density of about 35 nV/sqrt(Hz) up
+to 1 GHz that peaks at 45 nV/sqrt(Hz) near 3 GHz. With it and 1 ps rms
+jitter, ``eye.timing_margin`` at those codes gives a 0.544 UI statistical eye
+and a 0.411 UI margin (an estimate).
+
+The interpolator bench places the slicer clock 22.24 ps after the bench clock
+at code 0 and moves it 24.91 ps by code 16, while the lane's clock run gives
+24.01 ps and 23.72 ps. The lane reads its phases within 3.6 ns of the clocks'
+start, when the interpolator pairs' self-heating has not settled, and its
+references come from the bias block.
+
+4.1 Agreement with the lane
+---------------------------
+
+The transistor lane at typ (lane_long, long fibre, delay code 7, taps (31,
+-30, 20, -11, 4), threshold 22, interpolator code 15) checked 168 bits with 0
+errors and measured a 123.16 mVppd, 0.875 UI eye at the slicer input. The
+models at the same codes give the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fitted model
+     - Nominal model
+     - Lane
+   * - eye height, best phase
+     - 127.49 mVppd (+3.5%)
+     - 133.08 mVppd (+8.1%)
+     - 123.16 mVppd
+   * - eye width
+     - 0.859 UI
+     - 0.875 UI
+     - 0.875 UI
+   * - eye at the sampling instant of code 15
+     - 125.0 mVppd
+     - -8.6 mVppd (closed)
+     - not measured
+   * - sampling instant of code 15 from the eye's best phase
+     - -0.039 UI
+     - +0.478 UI
+     - -0.054 UI at the clock pins, about -0.069 UI at the sampling instant
+
+The fitted model agrees with the lane's eye height to 3.5%, inside the 20% of
+the specification. Its sampling instant at the lane's code falls about
+0.03 UI from where the lane samples. The nominal model's 65 ps clock delay puts
+code 15 almost half a UI from the eye, which is the failure that the design
+review's DR10 describes. The fitted model's own tap fit on the long fibre
+picks the lane's code and taps, delay code 7 and (31, -30, 20, -11, 4), with a
+118.2 mVppd peak-distortion eye.
+
+5. Known differences
+====================
+
+The measured section is an all-pass with 12 to 15 ps of group delay left at
+15 to 25 GHz (codes 3 to 7) and a mild roll-off (0.71 of its DC gain at
+20 GHz at code 7). The model's one pole must carry both, so its rms error grows from
+3.6 to 8.2% over the four paths at codes 3 to 7, and to 30% at code 0, whose
+measured section peaks. The fourth section, which drives only tap 4, has 3%
+more gain than the other three, and the model gives every section one gain.
+
+Tap compression is not in these runs, so ``tap_saturation`` keeps the tap
+summer bench's figure of the corner. The tap DAC's linearity is not measured,
+and the gains at codes other than +31 are linear in the code.
+
+The error slicer strobed at every UI shows 10.9 mV of hysteresis, against
+1.3 mV for the data slicer. Its master latch then tracks only in the 50 ps
+low half of each clock, so it keeps the last decision. The mean of an up and
+a down crossing is used throughout, and the model has no hysteresis. In the
+lane the error slicer strobes one UI in eight, and its latch tracks for
+750 ps before each strobe.
+
+The measured threshold LSB is 1.81 mV a code, against the 4 mV of the
+thrdac design value and of the lane bench's threshold code. The error slicer's
+range is therefore 112 mV at code 63, and the lane's threshold code 22 sets
+about 38 mV, not the 88 mV its bench intended.
+
+The slicer clock's alternate edges are split by up to 2.6 ps at codes 36 to
+48 in the interpolator run, most likely by the divider's kickback through the
+second clock buffer. The two edges read at each code are one of each, so
+their mean is kept. Its sampling instants are resolved to about 1 ps, and
+``error_skew`` is -1.6 ps here against 2.3 ps from the strobe bench, which
+takes the gated-clock phase at the master pairs less each preamp's delay.
+
+6. Design failures
+==================
+
+The failures met while building the fit are listed with their cause and fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - interpolator run stops at its operating point with "The temperature
+       limiting function received NaN", every bias node NaN
+     - the bias block with self-heating beside the interpolator, the clock
+       buffers and a divider has no operating point by plain iteration
+     - the slicer and interpolator runs take their 50 uA references and
+       vcasc from bench elements, as the block benches do; the .ac and noise
+       runs keep the bias block
+   * - error preamp threshold 36.1 mV on the down ramp and 17.5 mV on the up
+       ramp at code 16
+     - about 10 mV of clock kickback on the preamp output, so the first zero
+       crossing lands on a ripple peak
+     - the preamp output is averaged over one UI before its crossing is taken
+   * - error slicer never changes on the +-6 mV ramps at code 0
+     - 10.9 mV of hysteresis around a -2 mV threshold
+     - every error code has its own up and down ramp with 20 mV of margin
+   * - first fit of the error threshold gave no crossing between 30 and
+       100 mV at code 16 (a DC sweep)
+     - the threshold LSB is 1.8 mV, not the 4 mV assumed for the window
+     - code ramps span 0.8 to 3.5 mV a code, 20 mV beyond either end
+   * - interpolator run refused for a 2.61 ps spread of the edges at one code
+     - alternate slicer-clock edges split by the divider's kickback, not
+       unsettled edges (the two edges read agree within 0.4 ps at every code
+       outside 36 to 48)
+     - the limit is 5 ps, and the two edges read are one of each
+   * - sampling instant moved 1 to 2 ps between runs of the same circuit
+     - a PRBS slides its edges past the clock with gaps of up to 7 UI, and a
+       single slow decision left two separate spans of fewest misses
+     - an alternating pattern (one edge every 0.8 ps of slide), and the
+       middle of the span within 3 misses of the fewest
+   * - section gain of code 0 fitted at 1.10 against 1.06 at DC
+     - a free gain lets the fit trade the DC level for the peaking of code 0
+     - the section gain is held at the geometric mean of the k-th roots of
+       the four paths at the lowest line
+   * - ``python3 -m viotap.fit`` found no package
+     - started outside the repository
+     - run from the repository root, as the sign-off command benches do
+
+6.1 Test expectations
+---------------------
+
+The flat-step noise test first expected the trapezoid's last half-interval
+with the wrong sign. The synthetic interpolator record first switched its
+phase in one sample, and a switch that fell next to a crossing made an extra
+edge. Its phase now ramps over 50 ps, as the code lines do.
