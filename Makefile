@@ -6,7 +6,7 @@ CORNER  ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all lane lane-short lane-behav op plots test signoff pending check clean
+.PHONY: all lane lane-short lane-behav op fit logic plots test signoff pending check clean
 
 all: check
 
@@ -27,6 +27,15 @@ lane-behav:
 
 op:
 	$(PYTHON) benches/op.py --corner $(CORNER) --rundir runs/op_$(CORNER)
+
+fit:
+	$(PYTHON) -m viotap.fit --corner $(CORNER) --out runs/fit_$(CORNER)
+
+# ==============================================================================
+# Logic
+# ==============================================================================
+logic:
+	$(PYTHON) benches/logic.py --rundir runs/logic
 
 plots:
 	$(PYTHON) scripts/plot_channel.py
