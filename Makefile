@@ -6,7 +6,7 @@ CORNER  ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all lane lane-short lane-behav op fit logic plots test signoff pending check clean
+.PHONY: all lane lane-short lane-behav op powerup fit logic plots test signoff pending check clean
 
 all: check
 
@@ -27,6 +27,9 @@ lane-behav:
 
 op:
 	$(PYTHON) benches/op.py --corner $(CORNER) --rundir runs/op_$(CORNER)
+
+powerup:
+	$(PYTHON) benches/powerup.py --corner $(CORNER) --rundir runs/powerup_$(CORNER)
 
 fit:
 	$(PYTHON) -m viotap.fit --corner $(CORNER) --out runs/fit_$(CORNER)

@@ -1,28 +1,21 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# op.py: operating-point SOA and tail headroom of the whole lane
+# op.py: SOA and tail headroom at the lane's operating point
 # ==============================================================================
-"""Operating point of every device of the lane, taken in three parts.
+"""Operating point of the whole lane at rest, as the lane transient starts.
 
-ngspice finds no DC operating point for the whole lane at once (gmin and
-source stepping fail with the slicers and the divider chain together), and
-a transient power-up would have to last microseconds for the bias block to
-start. The lane is therefore solved as three parts, each with the bias block:
-the equaliser with the slicers' input load, the clock path (interpolator,
-clock buffers, dividers and demultiplexer tree) with the slicers' clock load
-and its data input open, and the slicers with their inputs held at the TIA's
-output common mode, 20 mV apart, since a balanced input leaves their
-latches with no operating point. Bench sources stand only where a part meets the next,
-at the levels of the interface table. The clocks are held still. npn13G2 self-heating is off in these runs, because
-the clock path has no operating point with it, and the tree's data input is
-left open because the clock path has none with that input driven either. The first run of each part lists its devices, the
-second prints their bias. Prints hbt_vce_max_v, hbt_vbc_max_v, lv_vmax_v and
-tail_margin_v, each after a comment line naming the device that sets it.
+Prints hbt_vce_max_v, hbt_vbc_max_v, lv_vmax_v and tail_margin_v, each after
+a comment naming the device that sets it, and lists every device beyond a
+limit of the op rows.
 """
 import argparse
 import os
 import pathlib
+import re
+import resource
 import sys
+import time
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -33,16 +26,109 @@ import lane  # noqa: E402
 import ngrun  # noqa: E402
 from viotap import oppoint  # noqa: E402
 
+# ==============================================================================
+# Codes and start
+# ==============================================================================
+DELAY_CODE     = 7
+TAP_CODES      = (31, 0, 0, 0, 0)
+THRESHOLD_CODE = 0
+PI_CODE        = 0
+START_STEPS    = (0.15e-9, 0.25e-9, 0.1e-9, 0.2e-9)   # largest step of each attempt
+START_STOP     = 500e-9                               # irefs0..3 need about 400 ns at 100 C
+SETTLE_SPAN    = 50e-9                                # bias holds within lane.BIAS_DRIFT over this
 
-def run(circuit, control, rundir, name, corner, temp, netlist):
+
+def rest_levels(vdd):
+    levels = {}
+    levels.update(lane.delay_levels(DELAY_CODE, vdd))
+    levels.update(lane.tap_levels(TAP_CODES, vdd))
+    levels.update(lane.threshold_levels(THRESHOLD_CODE, vdd))
+    levels.update(lane.pi_levels(PI_CODE, vdd))
+    return levels
+
+
+def held_at_start(text):
+    """Source lines with each PULSE or PWL replaced by its value at t = 0."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^(\S+\s+\S+\s+\S+\s+)(PULSE|PWL)\(\s*(\S+)\s+(\S+)", line,
+                         flags=re.IGNORECASE)
+        if match:
+            head, kind, first, second = match.groups()
+            line = head + (first if kind.upper() == "PULSE" else second)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def circuit(vdd):
+    """The lane transient's deck with zero EMF, no pattern and still sources."""
+    option, _ = lane.start_lines()
+    return "\n".join([
+        "* lane operating point at rest",
+        lane.includes(),
+        lane.supplies(),
+        option,
+        "vemf emf 0 0",
+        lane.channel_chain("long"),
+        held_at_start(lane.clock_sources()),
+        lane.code_sources(rest_levels(vdd)),
+        lane.lane_instance(),
+    ])
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+def simulate(text, control, rundir, name, corner, temp):
     deck = rundir / f"{name}.sp"
-    deck.write_text("\n".join([circuit, ".control", "set num_threads=1", *control,
+    deck.write_text("\n".join([text, ".control", "set num_threads=1", *control,
                                ".endc", ".end"]))
-    if ngrun.run(deck, rundir, corner, temp=temp, log=f"{name}.log", netlist=netlist) != 0:
-        raise oppoint.OpError(f"the {name} run failed, see {rundir}/{name}.log")
-    return (rundir / f"{name}.log").read_text()
+    code = ngrun.run(deck, rundir, corner, temp=temp, log=f"{name}.log")
+    log = (rundir / f"{name}.log").read_text()
+    trouble = [line.strip() for line in log.splitlines()
+               if "too small" in line.lower() or line.lstrip().lower().startswith("error")]
+    if code != 0 or trouble:
+        reason = trouble[0] if trouble else f"exit code {code}"
+        raise oppoint.OpError(f"the {name} run failed ({reason}), see {rundir}/{name}.log")
+    return log
 
 
+def hierarchy_text(deck_text):
+    """The deck, the hierarchy files and the cells, for naming a device's cell."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    files = [ROOT / "benches" / "lib" / name for name in lane.HIERARCHY]
+    files += [pathlib.Path(netlist)] if netlist else ngrun.cell_files()
+    return "\n".join([deck_text] + [path.read_text() for path in files])
+
+
+def op_limits():
+    """Bounds of the op rows, keyed by figure."""
+    with open(ngrun.LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    limits = {}
+    for spec in table.get("spec", []):
+        bench, _, figure = spec["figure"].partition(".")
+        if bench == "op":
+            limits[figure] = {key: spec[key] for key in ("min", "max") if key in spec}
+    if set(limits) != set(oppoint.COLUMNS):
+        raise oppoint.OpError(f"the limits file has op rows {sorted(limits)}, "
+                              f"expected {sorted(oppoint.COLUMNS)}")
+    return limits
+
+
+def write_table(path, rows, table):
+    lines = [f"{'device':<48} {'cell':<10} {'vce':>8} {'vbc':>8} {'vmax':>8} {'margin':>8}"]
+    for row in rows:
+        cells = [f"{row[key]:8.4f}" if row[key] is not None else f"{'-':>8}"
+                 for key in ("vce", "vbc", "vmax", "margin")]
+        lines.append(f"{row['name']:<48} {oppoint.cell_of(row['name'], table):<10} "
+                     + " ".join(cells))
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
@@ -53,24 +139,62 @@ def main():
                           or ROOT / "runs" / f"op_{args.corner}").resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     vdd = float(ngrun.corners()[args.corner]["vdd"])
+    limits = op_limits()
+    text = circuit(vdd)
 
-    netlist = ngrun.write_isothermal(rundir)
-    devices = []
-    values = {}
-    for name, circuit in lane.parts(vdd).items():
-        run(circuit, ["listing e > listing.txt", "quit"], rundir, f"{name}_list", args.corner,
-            args.temp, netlist)
-        found = oppoint.parse_listing((rundir / "listing.txt").read_text())
-        log = run(circuit, ["op", *oppoint.probe_lines(found)], rundir, f"{name}_bias",
-                  args.corner, args.temp, netlist)
-        values.update(oppoint.parse_prints(log))
-        devices.extend(item for item in found
-                       if name == "equaliser" or ".xbias." not in item[0])
+    # device list from a run that stops before any analysis
+    simulate(text, ["listing e > listing.txt", "quit"], rundir, "op_list",
+             args.corner, args.temp)
+    devices = oppoint.parse_listing((rundir / "listing.txt").read_text())
+
+    # The start is a transient from 0 V with every source held at its t = 0
+    # value, read at its end. The npn13G2 card stops it at random with a NaN
+    # as the bias turns on, and a different largest step moves past that
+    # point, so a fixed list of steps is tried in turn.
+    failures = []
+    for attempt, step in enumerate(START_STEPS, 1):
+        control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                   f"tran {step:.3e} {START_STOP:.4e} 0 {step:.3e} uic",
+                   f"wrdata bias.txt {lane.bias_vectors()}",
+                   *oppoint.probe_lines(devices)]
+        wall = time.monotonic()
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        try:
+            log = simulate(text, control, rundir, f"op_bias{attempt}", args.corner, args.temp)
+        except oppoint.OpError as error:
+            failures.append(f"step {step * 1e9:.2f} ns: {error}")
+            continue
+        wall = time.monotonic() - wall
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
+        break
+    else:
+        raise oppoint.OpError("no start reached the operating point; " + "; ".join(failures))
+    try:
+        drift, node = lane.check_bias_settled(rundir / "bias.txt",
+                                              START_STOP - SETTLE_SPAN, SETTLE_SPAN)
+    except lane.BenchError as error:
+        raise oppoint.OpError(str(error)) from error
+
+    values = oppoint.parse_prints(log)
+    rows = oppoint.bias_table(devices, values)
     result = oppoint.figures(devices, values)
+    table = oppoint.instance_cells(hierarchy_text(text))
+    write_table(rundir / "op_devices.txt", rows, table)
+    found = oppoint.misses(rows, limits)
+
+    for failure in failures:
+        print(f"* start failed, {failure.replace('=', ' ')}")
+    print(f"* start: {START_STOP * 1e9:.0f} ns from 0 V, step {step * 1e9:.2f} ns, "
+          f"attempt {attempt} of {len(START_STEPS)}")
+    print(f"* operating point run: {wall:.0f} s, {cpu:.0f} s of CPU")
+    print(f"* bias drift over the last {SETTLE_SPAN * 1e9:.0f} ns: {drift * 1e3:.3f} mV ({node})")
     for figure, (value, device) in result.items():
-        print(f"* {figure} set by {device}")
+        print(f"* {figure} set by {device} ({oppoint.cell_of(device, table)})")
         print(f"{figure} = {value:.4f}")
-    print(f"devices = {len(devices)}")
+    print(f"* {len(devices)} devices, {len(found)} beyond a limit")
+    for figure, device, value, excess in found:
+        print(f"* miss {figure}: {device} ({oppoint.cell_of(device, table)}) "
+              f"at {value:.4f}, {excess:.4f} beyond")
 
 
 if __name__ == "__main__":

@@ -63,22 +63,26 @@ not built yet (see signoff/pending).
      - Uncascoded input pairs of the sections and slicer preamps see about
        2 Vbe, beyond the 1.6 V of npn13G2.
      - Cascoded input pairs, 250 mV per side on latches that drive latches.
-     - op rows soa_hbt_vce and soa_hbt_vbc at both temperatures (pending: the
-       op bench finds no point for the slicers' part yet).
+     - op rows soa_hbt_vce (met, 1.49 V at most) and soa_hbt_vbc at both
+       temperatures, on the whole lane's rest point. soa_hbt_vbc is missed in
+       the interpolator and clock buffers (signoff/pending); the latch swing
+       is an open item (latch-swing).
    * - DR6
      - costs a limit
      - No functional row ran at 2.375 V and -10 C, where tails have the least
        headroom.
      - The cold corner, and a row on the saturation margin of every sg13_lv
        current source.
-     - op row headroom_tail (pending, as above); every functional row at the
-       cold corner.
+     - op row headroom_tail (met, 15.6 mV at least, apsec follower tails at
+       100 C); every functional row at the cold corner, the lane included.
    * - DR7
      - costs a limit outside the operating point
      - With vcc up and vdd at 0 V a bare NMOS tail sees 1.5 V or more.
      - vdd comes up before vcc, stated in the datasheet; a power-up bench
        reports the largest sg13_lv terminal voltage.
-     - The power-up bench, a recorded make target (pending).
+     - The power-up bench (``make powerup``), recorded in doc/notes/op.rst:
+       vcc first with vdd at 0 V puts up to 1.574 V across sg13_lv devices,
+       vdd first at most 1.26 V.
    * - DR8
      - minor
      - The margin of a delay code was the lowest passing threshold, which is

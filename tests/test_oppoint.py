@@ -82,3 +82,68 @@ def test_no_current_source_fails():
     devices = [item for item in devices if "xmt" not in item[0]]
     with pytest.raises(oppoint.OpError):
         oppoint.figures(devices, values)
+
+
+def test_misses_lists_each_device_beyond_a_limit():
+    devices, values = load()
+    rows = oppoint.bias_table(devices, values)
+    limits = {"hbt_vce_max_v": {"max": 1.3}, "hbt_vbc_max_v": {"max": 0.05},
+              "lv_vmax_v": {"max": 0.7}, "tail_margin_v": {"min": 0.2}}
+    found = oppoint.misses(rows, limits)
+    assert [(figure, name.split(".")[-2]) for figure, name, _, _ in found] == [
+        ("hbt_vbc_max_v", "xq2"),
+        ("hbt_vce_max_v", "xq1"),
+        ("lv_vmax_v", "xm3"),
+        ("tail_margin_v", "xmt1"),
+    ]
+    excess = {figure: value for figure, _, _, value in found}
+    assert excess["hbt_vce_max_v"] == pytest.approx(0.05)
+    assert excess["hbt_vbc_max_v"] == pytest.approx(0.05)
+    assert excess["lv_vmax_v"] == pytest.approx(0.4)
+    assert excess["tail_margin_v"] == pytest.approx(0.05)
+
+
+def test_misses_are_worst_first_in_either_order():
+    devices, values = load()
+    limits = {"hbt_vce_max_v": {"max": 0.5}}
+    forward = oppoint.misses(oppoint.bias_table(devices, values), limits)
+    backward = oppoint.misses(oppoint.bias_table(devices[::-1], values), limits)
+    assert forward == backward
+    assert [name.split(".")[-2] for _, name, _, _ in forward] == ["xq1", "xq2"]
+
+
+def test_nothing_beyond_loose_limits():
+    devices, values = load()
+    limits = {"hbt_vce_max_v": {"max": 1.6}, "tail_margin_v": {"min": 0.0}}
+    assert oppoint.misses(oppoint.bias_table(devices, values), limits) == []
+
+
+def test_cell_of_a_device():
+    table = oppoint.instance_cells((CASES / "op_hierarchy.sp").read_text())
+    assert oppoint.cell_of("n.xlane.xap1.xmt1.nsg13_lv_nmos", table) == "apsec"
+    assert oppoint.cell_of("n.xlane.xdac0.xm3.nsg13_lv_pmos", table) == "tapdac"
+    assert oppoint.cell_of("q.xlane.xap1.xq2.qnpn13g2", table) == "apsec"
+    assert table["lane"]["xap1"] == "apsec"
+
+
+def test_device_outside_the_hierarchy_fails():
+    table = oppoint.instance_cells((CASES / "op_hierarchy.sp").read_text())
+    with pytest.raises(oppoint.OpError):
+        oppoint.cell_of("n.xother.xm1.nsg13_lv_nmos", table)
+
+
+def test_sources_held_at_their_start():
+    import sys
+    sys.path.insert(0, str(CASES.parents[1] / "benches"))
+    import lane
+    import op
+    text = lane.clock_sources()
+    held = op.held_at_start(text)
+    assert "PULSE" not in held and "PWL" not in held
+    lines = dict(line.split(" ", 1) for line in held.splitlines())
+    assert lines["vckip"] == "ckip_src vcc -0.275"
+    assert lines["vckin"] == "ckin_src vcc -0.025"
+    assert lines["vrst"] == "rst_src 0 {vdd}"
+    assert lines["rckip"] == "ckip_src ckip 50"
+    assert len(held.splitlines()) == len(text.splitlines())
+    assert op.held_at_start("v1 a 0 pwl(1n 0.3 2n 0.9)") == "v1 a 0 0.3"

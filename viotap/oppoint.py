@@ -12,19 +12,30 @@ import re
 
 HBT_PARAMS = ("vbe", "vbc")
 MOS_PARAMS = ("vds", "vgs", "vsb", "vdss")
-_DEVICE = re.compile(r"^\s*(?:\d+\s*:\s*)?([qn]\.\S+)\s+(.*)$")
+DEVICE_LINE = re.compile(r"^\s*(?:\d+\s*:\s*)?([qn]\.\S+)\s+(.*)$")
 _PRINT = re.compile(r"^\s*@([qn]\.[^\[\s]+)\[(\w+)\]\s*=\s*(\S+)\s*$")
+
+# figure and the column of bias_table() it is taken from
+COLUMNS = {
+    "hbt_vce_max_v": "vce",
+    "hbt_vbc_max_v": "vbc",
+    "lv_vmax_v":     "vmax",
+    "tail_margin_v": "margin",
+}
 
 
 class OpError(ValueError):
     pass
 
 
+# ==============================================================================
+# Listing and prints
+# ==============================================================================
 def parse_listing(text):
     """Devices of an expanded listing: a list of (name, kind), kind hbt or lv."""
     devices = []
     for line in text.splitlines():
-        match = _DEVICE.match(line)
+        match = DEVICE_LINE.match(line)
         if not match:
             continue
         name, rest = match.groups()
@@ -70,35 +81,121 @@ def is_current_source(name):
     return len(parts) >= 2 and parts[-2].startswith("xmt")
 
 
-def figures(devices, values):
-    """The four operating-point figures, with the device that sets each."""
-    vce = []
-    vbc = []
-    lv = []
-    margin = []
+# ==============================================================================
+# Figures
+# ==============================================================================
+def bias_table(devices, values):
+    """One row a device: Vce and forward Vbc, or the largest terminal pair and
+    the saturation margin of a current source (None elsewhere)."""
+    rows = []
     for name, kind in devices:
         params = HBT_PARAMS if kind == "hbt" else MOS_PARAMS
         bias = values.get(name)
         if bias is None or any(param not in bias for param in params):
             raise OpError(f"no operating point for {name}")
+        row = {"name": name, "kind": kind, "vce": None, "vbc": None,
+               "vmax": None, "margin": None}
         if kind == "hbt":
-            vce.append((bias["vbe"] - bias["vbc"], name))
-            vbc.append((max(bias["vbc"], 0.0), name))
+            row["vce"] = bias["vbe"] - bias["vbc"]
+            row["vbc"] = max(bias["vbc"], 0.0)
         else:
             vds, vgs, vsb = bias["vds"], bias["vgs"], bias["vsb"]
             pairs = (vds, vgs, vsb, vgs - vds, vds + vsb, vgs + vsb)
-            lv.append((max(abs(v) for v in pairs), name))
+            row["vmax"] = max(abs(v) for v in pairs)
             if is_current_source(name):
-                margin.append((abs(vds) - abs(bias["vdss"]), name))
-    if not vce:
-        raise OpError("no npn13G2 device in the operating point")
-    if not lv:
-        raise OpError("no sg13_lv device in the operating point")
-    if not margin:
-        raise OpError("no current source (xmt...) in the operating point")
-    return {
-        "hbt_vce_max_v": max(vce),
-        "hbt_vbc_max_v": max(vbc),
-        "lv_vmax_v": max(lv),
-        "tail_margin_v": min(margin),
-    }
+                row["margin"] = abs(vds) - abs(bias["vdss"])
+        rows.append(row)
+    return rows
+
+
+def figures(devices, values):
+    """The four operating-point figures, with the device that sets each."""
+    rows = bias_table(devices, values)
+    result = {}
+    for figure, column in COLUMNS.items():
+        found = [(row[column], row["name"]) for row in rows if row[column] is not None]
+        if not found:
+            kind = {"vce": "npn13G2", "vbc": "npn13G2", "vmax": "sg13_lv",
+                    "margin": "current source (xmt...)"}[column]
+            raise OpError(f"no {kind} device in the operating point")
+        result[figure] = min(found) if column == "margin" else max(found)
+    return result
+
+
+def misses(rows, limits):
+    """Every device beyond a limit: (figure, name, value, excess), worst first.
+
+    limits maps a figure to {"max": x} or {"min": y}. The excess is positive.
+    """
+    found = []
+    for figure, bounds in limits.items():
+        column = COLUMNS[figure]
+        for row in rows:
+            value = row[column]
+            if value is None:
+                continue
+            if "max" in bounds and value > bounds["max"]:
+                found.append((figure, row["name"], value, value - bounds["max"]))
+            if "min" in bounds and value < bounds["min"]:
+                found.append((figure, row["name"], value, bounds["min"] - value))
+    return sorted(found, key=lambda item: (item[0], -item[3], item[1]))
+
+
+# ==============================================================================
+# Cell of a device
+# ==============================================================================
+def _logical_lines(text):
+    line = ""
+    for raw in text.splitlines():
+        stripped = re.split(r";|\s\$(?:\s|$)", raw, maxsplit=1)[0].rstrip()
+        if stripped.lstrip().startswith("+"):
+            line += " " + stripped.lstrip()[1:]
+            continue
+        if line:
+            yield line
+        line = stripped
+    if line:
+        yield line
+
+
+def instance_cells(text):
+    """Subcircuit of each instance, per enclosing subcircuit.
+
+    Returns {subckt: {instance: subckt of the instance}}, lower case. The top
+    level of a deck is under the key "".
+    """
+    table = {"": {}}
+    current = ""
+    for line in _logical_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            table.setdefault(current, {})
+        elif keyword == ".ends":
+            current = ""
+        elif keyword.startswith("x"):
+            names = [word for word in words[1:] if "=" not in word]
+            if names:
+                table[current][keyword] = names[-1].lower()
+    return table
+
+
+def cell_of(name, table):
+    """Innermost subcircuit of the project that holds a device.
+
+    "n.xlane.xeq.xap1.xmt1.nsg13_lv_nmos" gives "apsec" when apsec is in the
+    table. Instances of kit subcircuits (npn13G2, sg13_lv_nmos) end the walk.
+    """
+    parts = name.lower().split(".")[1:-1]
+    scope = ""
+    for part in parts:
+        child = table.get(scope, {}).get(part)
+        if child is None or child not in table:
+            break
+        scope = child
+    if not scope:
+        raise OpError(f"no subcircuit of the project holds {name}")
+    return scope
