@@ -7,10 +7,10 @@
 
 The transistor lane runs from ngspice's transient operating point. The deck
 carries ``.option method=gear``, and its control section gives
-``optran 0 0 0 0.2n 300n 0`` before the analysis: no plain Newton iteration,
-no gmin or source stepping, but a 300 ns transient of the same deck from 0 V
-at 0.2 ns steps, whose end, every internal device node included, is kept as
-the operating point. The transient that follows starts from that point without
+``optran 0 0 0 0.2n 300n 0`` before the analysis: no gmin or source
+stepping, but a 300 ns transient of the same deck from 0 V at 0.2 ns steps,
+whose end, every internal device node included, is kept as the operating
+point. The transient that follows starts from that point without
 uic. The operating point sees the sources at their t = 0 values, so the bench
 holds the chip reset high until 2 ns and both 10 GHz clocks rest at one phase
 until 1 ns, and the source holds zero EMF until the pattern starts at 5 ns.
@@ -22,6 +22,12 @@ the reset is held. The starts that failed (section 2) all began from a joined
 or partial state, or switched the clocks during the power-up. The same start
 with the default trapezoidal method lost its operating point at the fast
 corner, so Gear integration is used.
+
+Whether the npn13G2 card lets such a transient through depends on its exact
+step sequence. The op bench met this: the same start failed for the lane's
+operating point at typ at -10 C and at 100 C, so that bench takes its own
+start (doc/notes/op.rst). The step settings of benches/lane.py are part of
+the start, and a change to them needs a new run at all four corners.
 
 The transient operating point keeps whatever its 300 ns reached, so
 benches/lane.py checks that it has settled. It fails when vcasc or any of the
