@@ -586,7 +586,8 @@ def main():
     cell_dir = ROOT / "behav" if args.behav else ngrun.CELLS
     extra_lib = pathlib.Path(args.lib).resolve() if args.lib else None
     vcc, vdd = corner_supplies(args.corner)
-    summary = {"corner": args.corner, "fibre": args.fibre, "cells": str(cell_dir)}
+    summary = {"corner": args.corner, "fibre": args.fibre, "cells": str(cell_dir),
+               "behav": args.behav}
 
     # pulse responses and codes
     circuit, control = ac_deck(args.fibre, vdd, extra_lib)
@@ -693,7 +694,8 @@ def plot_eye(wave, t_first, path, summary, eye):
         axis.plot(phase[segment] * 1e12, v[segment] * 1e3, color="tab:blue", lw=0.5, alpha=0.4)
     axis.set_xlabel("time in two UI (ps)")
     axis.set_ylabel("slicer input (mV differential)")
-    axis.set_title(f"{summary['fibre']} fibre, {summary['corner']}: "
+    kind = "behavioural views" if summary.get("behav") else "schematic"
+    axis.set_title(f"{summary['fibre']} fibre, {summary['corner']}, {kind}: "
                    f"{eye['height'] * 1e3:.0f} mV, {eye['width_ui']:.2f} UI")
     fig.tight_layout()
     fig.savefig(path, dpi=90)
