@@ -117,8 +117,8 @@ row that stays open.
        start in either state and scramble the word and the error pairing.
      - Rule for the CMOS demultiplexer: one divider per CMOS stage, reset from
        the chip reset pin, clocks all nine streams of that stage.
-     - The CMOS bench with several streams and opposite initial divider
-       states, with that bench (pending).
+     - bench ``demux_cmos`` and its row demux_cmos: nine streams through
+       both stages, started from all four divider states at every corner.
    * - R2.2
      - The margin search freezes the CDR for 9.8 us, over which 100 ppm moves
        the phase by 9.8 UI, so every code's margin reads near zero.

@@ -45,6 +45,12 @@ end in ``iref vcasc vcc vdd vss``.
      - dp dn ckp ckn q0p q0n q1p q1n iref vcasc vcc vdd vss
    * - bias
      - iref0 ... iref35 irefs0 ... irefs3 vcasc vcc vdd vss
+   * - cml2cmos
+     - inp inn out vcc vdd vss (biased from vdd by its own rppd reference)
+   * - cmos12
+     - d ck rst q0 q1 ckout vdd vss (the stage's divider and its first slice)
+   * - cmos12_slice
+     - d ck ckd q0 q1 vdd vss (each further stream on the same divider)
 
 2. Levels
 =========
