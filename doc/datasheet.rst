@@ -74,10 +74,64 @@ block bench named in the last column, as run with ``scripts/ngrun.py``.
      - 1.5 mA (2.1 mA from vdd)
      - 49.4 uA outputs (spread -3.4% to +2.4% over corners), vcasc 1.11 V
      - benches/bias.sp
+   * - cml2cmos and cmos12 (CMOS demultiplexer, 10 converters, two 1:2
+       stages)
+     - 1.8 mA (4.0 mW from vdd)
+     - 0 errors in 576 bits from all four divider states, latency 6.3 ns to
+       the 312.5 MHz read edge, 8.45 mW
+     - benches/demux_cmos.sp
 
-3. Sign-off rows
+3. Lane
+=======
+
+The whole lane on transistors carries PRBS7 from the bench source through
+the long fibre, the 3 cm trace and the pads to the eight 1.25 Gb/s outputs.
+The table below gives the lane at the four corners, each with codes from the
+lane bench's own least-squares fit at that corner. All figures are
+schematic, from ``signoff sim`` runs of bench lane_long at commit c460974
+(doc/notes/lane.rst lists the codes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Eye at the slicer input
+     - Lane power
+   * - typ
+     - 0 in 168 bits
+     - 123 mVppd, 0.875 UI
+     - 258 mW, 25.8 pJ/bit
+   * - slow
+     - 0 in 168 bits
+     - 95.5 mVppd, 0.891 UI
+     - 230 mW, 23.0 pJ/bit
+   * - fast
+     - 0 in 168 bits
+     - 122 mVppd, 0.906 UI
+     - 290 mW, 29.0 pJ/bit
+   * - cold
+     - 0 in 168 bits
+     - 144 mVppd, 0.844 UI
+     - 229 mW, 22.9 pJ/bit
+
+The lane's rest point keeps every npn13G2 within 1.49 V of Vce and every
+sg13_lv current source in saturation (at least 15.6 mV of margin) at both
+ends of the junction range. Forward Vbc reaches 0.50 V in the interpolator
+and clock buffers with the clocks still, and a tap DAC switch sees 1.335 V at
+fast and 100 C; both are open items (op bench, doc/notes/op.rst).
+
+4. Training logic
+=================
+
+The logic in ``rtl/`` trains the slice at 156.25 MHz (doc/logic.rst). Its
+cocotb bench closes the loops around the model with nominal parameters
+(model figures). The long fibre locks in 334 us at +100 and -100 ppm, the
+short fibre in 334 us, and the too-deep channel ends in a reported time-out
+(``make logic``).
+
+5. Sign-off rows
 ================
 
 The rows of the specification and their state are in the README's results
-table and in ``signoff/pending``. The transistor lane does not run yet
-(``doc/notes/lane.rst``), so the lane, eye, energy and SOA rows are open.
+table and in ``signoff/pending``.
