@@ -33,8 +33,9 @@ DELAY_CODE     = 7
 TAP_CODES      = (31, 0, 0, 0, 0)
 THRESHOLD_CODE = 0
 PI_CODE        = 0
-START_STEPS    = (0.15e-9, 0.25e-9, 0.1e-9, 0.2e-9)   # largest step of each attempt
-START_STOP     = 500e-9                               # irefs0..3 need about 400 ns at 100 C
+START_STEP     = 0.15e-9                              # largest step of the start
+RAMP           = 50e-9                                # each supply, vdd first
+START_STOP     = 700e-9                               # irefs0..3 need about 400 ns at 100 C
 SETTLE_SPAN    = 50e-9                                # bias holds within lane.BIAS_DRIFT over this
 
 
@@ -60,13 +61,25 @@ def held_at_start(text):
     return "\n".join(lines)
 
 
+def ramped_supplies():
+    """vdd, then vcc, each ramped from 0 V, in the order the datasheet requires.
+
+    A start with both supplies already up at t = 0 stopped at its first time
+    point in an npn13G2 at some temperatures, whatever step was tried.
+    """
+    fixed = lane.supplies().splitlines()
+    ramps = [f"vvdd_ramp vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})",
+             f"vvcc_ramp vcc 0 PWL(0 0 {RAMP:.3e} 0 {2 * RAMP:.3e} {{vcc}})"]
+    return "\n".join(ramps + [line for line in fixed if not line.split()[0] in ("vcc", "vdd")])
+
+
 def circuit(vdd):
     """The lane transient's deck with zero EMF, no pattern and still sources."""
     option, _ = lane.start_lines()
     return "\n".join([
         "* lane operating point at rest",
         lane.includes(),
-        lane.supplies(),
+        ramped_supplies(),
         option,
         "vemf emf 0 0",
         lane.channel_chain("long"),
@@ -147,28 +160,20 @@ def main():
              args.corner, args.temp)
     devices = oppoint.parse_listing((rundir / "listing.txt").read_text())
 
-    # The start is a transient from 0 V with every source held at its t = 0
-    # value, read at its end. The npn13G2 card stops it at random with a NaN
-    # as the bias turns on, and a different largest step moves past that
-    # point, so a fixed list of steps is tried in turn.
-    failures = []
-    for attempt, step in enumerate(START_STEPS, 1):
-        control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                   f"tran {step:.3e} {START_STOP:.4e} 0 {step:.3e} uic",
-                   f"wrdata bias.txt {lane.bias_vectors()}",
-                   *oppoint.probe_lines(devices)]
-        wall = time.monotonic()
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        try:
-            log = simulate(text, control, rundir, f"op_bias{attempt}", args.corner, args.temp)
-        except oppoint.OpError as error:
-            failures.append(f"step {step * 1e9:.2f} ns: {error}")
-            continue
-        wall = time.monotonic() - wall
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
-        break
-    else:
-        raise oppoint.OpError("no start reached the operating point; " + "; ".join(failures))
+    # The start is a transient from 0 V, supplies ramped and every other
+    # source held at its t = 0 value, read at its end. The npn13G2 card can
+    # stop such a transient with a NaN as the bias turns on, depending on the
+    # exact step sequence; this step and ramp complete at every corner and
+    # both temperatures (doc/notes/op.rst).
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+               f"tran {START_STEP:.3e} {START_STOP:.4e} 0 {START_STEP:.3e} uic",
+               f"wrdata bias.txt {lane.bias_vectors()}",
+               *oppoint.probe_lines(devices)]
+    wall = time.monotonic()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log = simulate(text, control, rundir, "op_bias", args.corner, args.temp)
+    wall = time.monotonic() - wall
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
     try:
         drift, node = lane.check_bias_settled(rundir / "bias.txt",
                                               START_STOP - SETTLE_SPAN, SETTLE_SPAN)
@@ -182,10 +187,8 @@ def main():
     write_table(rundir / "op_devices.txt", rows, table)
     found = oppoint.misses(rows, limits)
 
-    for failure in failures:
-        print(f"* start failed, {failure.replace('=', ' ')}")
-    print(f"* start: {START_STOP * 1e9:.0f} ns from 0 V, step {step * 1e9:.2f} ns, "
-          f"attempt {attempt} of {len(START_STEPS)}")
+    print(f"* start: {START_STOP * 1e9:.0f} ns from 0 V, supplies ramped in "
+          f"{RAMP * 1e9:.0f} ns each, step {START_STEP * 1e9:.2f} ns")
     print(f"* operating point run: {wall:.0f} s, {cpu:.0f} s of CPU")
     print(f"* bias drift over the last {SETTLE_SPAN * 1e9:.0f} ns: {drift * 1e3:.3f} mV ({node})")
     for figure, (value, device) in result.items():

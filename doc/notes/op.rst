@@ -14,8 +14,9 @@ npn13G2 card with self-heating on. Every bench source is held at its value at
 t = 0, so the clocks rest at one phase and the chip reset is held.
 
 A first run lists the devices (``listing e``) and stops. The second run is a
-transient of 500 ns from 0 V (``uic``), and the bias of every device is read at
-its end. The run fails unless every bias output (vcasc, iref0 to iref35,
+transient of 700 ns from 0 V (``uic``) in which vdd and then vcc ramp up in
+50 ns each, and the bias of every device is read at its end. The run fails
+unless every bias output (vcasc, iref0 to iref35,
 irefs0 to irefs3) stays within 1 mV over the last 50 ns. The bench prints the
 four figures below, each after a comment naming the device and cell that set
 it, then every device beyond a limit of the op rows. The bias of each device
@@ -41,7 +42,7 @@ is written to ``op_devices.txt`` in the run folder.
      - at least 0 V
 
 The lane holds 1723 devices: 626 npn13G2, 1097 sg13_lv, and 248 of the latter
-are current sources. One operating point takes 104 to 172 s of CPU, and the
+are current sources. One operating point takes 160 to 201 s of CPU, and the
 listing run about 3 s.
 
 2. Start
@@ -52,10 +53,14 @@ its transient operating point (``optran``) completes on this deck at -10 and
 100 C (section 6). The npn13G2 card can also stop the transient, with
 "timestep too small" in the window's XQWB2 or the bias block's XQSHUNT, at
 the initial time point or about when the bias turns on. Whether a run meets
-such a point depends on the exact step sequence, so the bench tries four
-largest steps in turn (0.15, 0.25, 0.10 and 0.20 ns) and keeps the first that
-completes. It prints the steps that failed. Each attempt is deterministic, so
-a run repeats exactly.
+such a point depends on the exact step sequence. With both supplies up at
+t = 0, no single largest step completed at all six distinct corner and
+temperature runs, and a bench that retries other steps prints the failed
+ngspice runs, which voids its figures under signoff. The supplies are
+therefore ramped, vdd first as the datasheet requires, 50 ns each, with a
+largest step of 0.15 ns. That one start completes at every corner and both
+temperatures. Each run is deterministic, so it repeats exactly, and a run
+that stops fails the bench.
 
 The bench no longer splits the lane. The three-part route solved the
 equaliser, the clock path and the slicers apart, each with the bias block and
@@ -68,9 +73,11 @@ every corner and temperature, so its own nodes set every figure.
 ==========
 
 The table below gives the figures of each run, made with
-``python3 benches/op.py --corner C --temp T``. The slow and cold corners differ
-only in temperature, so at a given temperature they give the same figures. At typ -10 C the run
-under ``signoff sim`` printed the same four figures.
+``python3 benches/op.py --corner C --temp T`` and the start of section 2 with
+both supplies up at t = 0 (the start step names its largest step). The slow
+and cold corners differ only in temperature, so at a given temperature they
+give the same figures. The ramped start of section 2 gives the same figures
+to within 3 mV (lv_vmax_v 1.2600 V at fast -10 C, 1.2000 V at typ -10 C).
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +286,8 @@ The failures met on the way are listed below with their cause and fix.
        times with them written ``2.0e-10 3.0000e-07``
      - the collapse depends on the exact step sequence, which moves with a
        change of one rounding step in the step or stop time
-     - a fixed list of four largest steps, tried in turn
+     - a fixed list of four largest steps, tried in turn (later replaced,
+       see the last row)
    * - the same at typ 100 C stops at the initial time point in XQSHUNT with
        0.2 ns steps and passes with 0.15 ns; at fast 100 C 0.15 and 0.25 ns
        fail and 0.10 ns passes; ``.option ramptime=100n`` passes at -10 C and
@@ -299,3 +307,15 @@ The failures met on the way are listed below with their cause and fix.
      - ramps of 1 us, where ``start`` dips only to -0.11 V while vdd is still
        low and the largest pair is vdd; with 20 ns ramps the bias took 230 ns
        (vdd first) and 270 ns (vcc first) to settle
+   * - signoff voided the run at fast 100 C: the bench printed the failed
+       first attempt (0.15 ns) with ngspice's "Timestep too small" before the
+       third attempt (0.10 ns) completed
+     - a bench that retries prints failed ngspice runs, and signoff takes any
+       such line as a worthless run
+     - one start with the supplies ramped, vdd then vcc, 50 ns each, at
+       0.15 ns, which completes at all six distinct runs. Tried with it: both
+       supplies up at t = 0 and 0.10 ns (completes at 100 C, stops at the
+       first time point at -10 C); 100 ns ramps with 0.15 ns (stops at fast
+       -10 C in XQWB2 during the vcc ramp) or 0.20 ns (stops at fast 100 C);
+       100 ns ramps with 0.10 ns and 200 ns ramps with 0.15 ns completed at
+       fast -10 C and were not run further
