@@ -186,6 +186,11 @@ def pi_levels(code, vdd):
     return levels
 
 
+def control_prelude():
+    """One thread, and wrdata files with one time column and named columns."""
+    return ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+
+
 def simulate(circuit, control, folder, name, corner, cell_dir, isothermal=False):
     """Run one deck; fail on a non-zero exit or any error line in its log."""
     folder = pathlib.Path(folder)
@@ -218,7 +223,7 @@ def ac_deck(fibre, vdd, extra_lib):
     transfer times e_k at code c.
     """
     df = 1.0 / (WINDOW_UI * UI)
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    control = control_prelude()
     sweep = f"ac lin {AC_POINTS} {df:.6e} {AC_POINTS * df:.6e}"
     lets = [f"let e{k} = v(xeq.e{k}p) - v(xeq.e{k}n)" for k in range(5)]
     lets.append("let out = v(slp) - v(sln)")
@@ -406,10 +411,7 @@ def clock_deck(vdd, extra_lib, stop, behav=False):
         lane_instance(),
     ])
     control = [
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
+        *control_prelude(),
         optran,
         f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
         "let clock = v(xlane.ckdp) - v(xlane.ckdn)",
@@ -507,10 +509,7 @@ def lane_deck(fibre, levels, stop, extra_lib, pwl, behav=False):
         lane_instance(),
     ])
     control = [
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
+        *control_prelude(),
         optran,
         f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
         *lets,

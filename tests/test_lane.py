@@ -86,7 +86,6 @@ def test_tap_levels_sign_and_magnitude():
 
 
 def test_fit_cancels_known_postcursor():
-    t = np.arange(2048)
     main = np.zeros(2048)
     main[640] = 1.0
     main[704] = 0.3
