@@ -18,6 +18,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from viotap.measure import crossings  # noqa: E402
+
 LANES = 9                    # o0 to o7 and the error stream
 SLOTS = 4                    # c125 cycles in a 312.5 MHz word
 RUNS = 4                     # one a divider phase
@@ -65,17 +69,6 @@ def read_run(path):
 # ==============================================================================
 # Waveforms
 # ==============================================================================
-
-
-def crossings(time, wave, level, rising):
-    """Interpolated instants at which wave crosses level in one direction."""
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def sent_cycles(run):

@@ -424,14 +424,11 @@ def clock_deck(vdd, extra_lib, stop, behav=False):
 
 
 def rising_crossings(t, v, level=0.0):
-    above = v > level
-    edges = np.nonzero(~above[:-1] & above[1:])[0]
-    return np.array([t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-                     for i in edges])
+    return measure.crossings(t, v, level, rising=True)
 
 
 def falling_crossings(t, v, level=0.0):
-    return rising_crossings(t, -v, -level)
+    return measure.crossings(t, v, level, rising=False)
 
 
 def clock_phase(path, window):

@@ -8,21 +8,15 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from viotap.measure import crossings  # noqa: E402
+
 UI = 100e-12
 FRAME = 8 * UI
 FIRST_EDGE = 12.5e-12
 FRAME_START = FIRST_EDGE + 1.5 * UI
 MIN_WIDTH = 0.3 * UI
-
-
-def crossings(time, wave, level, rising):
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def pulses(time, wave):

@@ -346,3 +346,34 @@ def test_find_first_rejects_bad_input(change):
         search = (t[-1] + 1e-9, t[-1] + 2e-9)
     with pytest.raises(ValueError):
         measure.find_first(t, v, UI, bits, search)
+
+
+# ==============================================================================
+# Crossings
+# ==============================================================================
+
+
+def test_crossings_of_a_known_sine():
+    t = np.linspace(0, 1e-9, 20001)
+    v = np.sin(2 * np.pi * 5e9 * t - 0.3)
+    rising = measure.crossings(t, v, 0.0, rising=True)
+    falling = measure.crossings(t, v, 0.0, rising=False)
+    assert len(rising) == 5 and len(falling) == 5
+    assert rising[0] == pytest.approx(0.3 / (2 * np.pi * 5e9), abs=0.1e-12)
+    assert falling[0] == pytest.approx(rising[0] + 100e-12, abs=0.1e-12)
+    assert np.allclose(measure.crossings(t, -v, 0.0, rising=True), falling)
+
+
+def test_crossings_at_a_level_off_zero():
+    t = np.linspace(0, 1e-9, 10001)
+    v = t / 1e-9
+    assert measure.crossings(t, v, 0.25)[0] == pytest.approx(0.25e-9, abs=1e-15)
+    assert measure.crossings(t, v, 0.75)[0] == pytest.approx(0.75e-9, abs=1e-15)
+    assert measure.crossings(t, v, 0.25, rising=False).size == 0
+
+
+def test_crossings_refuse_unequal_records():
+    with pytest.raises(ValueError):
+        measure.crossings(np.arange(5.0), np.arange(4.0))
+    with pytest.raises(ValueError):
+        measure.crossings(np.zeros((2, 2)), np.zeros((2, 2)))

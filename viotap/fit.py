@@ -522,13 +522,7 @@ def model_eye(table, controls):
 
 def crossings(t, v, rising=True, level=0.0):
     """Times where v crosses level in one direction, by linear interpolation."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float) - level
-    if not rising:
-        v = -v
-    above = v > 0
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return measure.crossings(t, v, level, rising)
 
 
 def decisions(t, clock, output, ui=UI):

@@ -45,6 +45,25 @@ def _time_grid(t, v):
     return t, v
 
 # ==============================================================================
+# Crossings
+# ==============================================================================
+
+
+def crossings(time, wave, level=0.0, rising=True):
+    """Instants at which wave crosses level in one direction, interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or wave.shape != time.shape:
+        raise ValueError("time and wave must be one-dimensional and of one length")
+    above = wave > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+# ==============================================================================
 # Group delay
 # ==============================================================================
 
