@@ -6,7 +6,7 @@ CORNER  ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all lane lane-short lane-behav op powerup fit logic plots test signoff pending check clean
+.PHONY: all lane lane-short lane-behav model op powerup fit logic plots test signoff pending check clean
 
 all: check
 
@@ -21,9 +21,14 @@ lane-short:
 	$(PYTHON) benches/lane.py --fibre short --corner $(CORNER) \
 	    --rundir runs/lane_short_$(CORNER) --plot doc/plots/eye_short_$(CORNER).png
 
+# The behavioural views have no model fit of their own, so they run at given
+# codes: delay,t0,t1,t2,t3,t4,threshold,pi.
 lane-behav:
-	$(PYTHON) benches/lane.py --fibre long --corner typ --behav \
+	$(PYTHON) benches/lane.py --fibre long --corner typ --behav --codes $(CODES) \
 	    --rundir runs/lane_behav --plot runs/lane_behav/eye.png
+
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER) --rundir runs/model_$(CORNER)
 
 op:
 	$(PYTHON) benches/op.py --corner $(CORNER) --rundir runs/op_$(CORNER)
@@ -49,11 +54,14 @@ plots:
 test:
 	$(PYTHON) -m pytest tests -q
 
+# The shell's own and its children's CPU times close the run, and the tally
+# splits them by bench (doc/notes/cpu.rst).
 signoff:
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || status=1; \
-	done; exit $$status
+	    $(PYTHON) scripts/cpu_tally.py build/signoff/$$(basename $$config .toml) || status=1; \
+	done; echo "CPU time, shell then children (user system):"; times; exit $$status
 
 pending:
 	@echo "== signoff/pending: open items =="

@@ -4,23 +4,24 @@
 # ==============================================================================
 """Run the receive lane at one corner and print its figures.
 
-The codes come from the lane itself at the run's corner. An .ac run of the
-equaliser gives the small-signal transfer from the source EMF to the TIA
-output for every delay code and every tap at full scale. Pulse responses
-follow by inverse FFT, a least-squares fit on them sets taps 1 to 4 for each
-delay code, and the code with the largest peak-distortion eye is kept. A short
-transient of the whole lane, with the interpolator at two codes in turn,
-places the slicer's clock on the fitted sampling phase. The transient lane
-then carries PRBS7 and the bits at the eight 1.25 Gb/s outputs are compared
-with those sent, in the bit order that cmltree.sp is designed for.
+The codes come from the logic trained on the model at the run's corner. The
+model is fitted to block runs made here (viotap/fit.py), the RTL trains on it
+in Icarus with no frequency offset, and its settled delay code, taps,
+threshold and interpolator code drive the transistor lane. The lane carries
+PRBS7 from the source through the fibre, and the bits at the eight 1.25 Gb/s
+outputs are compared with those sent, in the bit order that cmltree.sp is
+designed for. The CMOS demultiplexer deck runs once from one divider state
+for its latency and power, and the model's eye at the same codes is compared
+with the lane's.
 
-Both transients start from ngspice's transient operating point (optran), see
+The transient starts from ngspice's transient operating point (optran), see
 start_lines().
 """
 import argparse
 import json
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -30,18 +31,15 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import ngrun  # noqa: E402
-from viotap import measure, prbs  # noqa: E402
+import training  # noqa: E402
+from viotap import fit, measure, model, prbs  # noqa: E402
 
 # ==============================================================================
 # Bench constants
 # ==============================================================================
 UI = 100e-12
-POINTS = 64                  # samples a UI in pulse responses
-WINDOW_UI = 128              # pulse-response record, sets the .ac grid
-AC_POINTS = 640              # .ac lines up to 50 GHz
 EMF = 0.4                    # differential EMF, Vppd
 EDGE = 25e-12                # 20 to 80 %
-TAP0_CODE = 31               # main cursor register value
 MAX_STEP = 4e-12             # a tenth of the 25 ps edges is plenty for the crossings
 PRINT_STEP = 2e-12
 CLOCK_START = 1e-9           # bench clocks rest at one phase until here
@@ -50,10 +48,11 @@ PATTERN_START = 5e-9
 SETTLE = 8e-9                # outputs before this are not compared
 OPTRAN = "optran 0 0 0 0.2n 300n 0"
 BIAS_DRIFT = 1e-3            # largest bias move over the first ns after the start
-CODE_SWITCH = 3e-9           # the clock run moves the interpolator here
 EYE_SKIP = 2e-9              # pattern start to the first UI in the eye
 VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
-THR_LSB_MV = 4.0             # error threshold a thrdac step at the slicer input
+PHASE_LIMIT = 0.1            # model sampling instant against the lane's eye centre, UI
+CMOS_DECK = ROOT / "benches" / "demux_cmos.sp"
+CMOS_PHASES = "foreach phase 0 1 2 3"
 HIERARCHY = ("channel.sp", "tapsum.sp", "cmltree.sp", "lane.sp")
 FIBRES = {"long": "fibre_long", "short": "fibre_short"}
 
@@ -207,150 +206,15 @@ def simulate(circuit, control, folder, name, corner, cell_dir, isothermal=False)
 
 
 # ==============================================================================
-# Small-signal pulse responses
+# Bias
 # ==============================================================================
-def ac_deck(fibre, vdd, extra_lib):
-    """Twelve .ac runs instead of forty.
-
-    Each run needs its own operating point. With npn13G2 self-heating on,
-    each takes about two minutes, so these runs turn it off: it shifts the
-    small-signal response only below a few hundred MHz, and the transient lane
-    that is judged keeps it.
-    The eight delay codes are run with tap 0 alone, saving the five tap inputs
-    e0..e4 and the output. Four more runs, one per tap 1 to 4 at full scale,
-    give each tap's transfer from its input to the output, which the delay
-    code does not change. Tap k's response at delay code c is then that
-    transfer times e_k at code c.
-    """
-    df = 1.0 / (WINDOW_UI * UI)
-    control = control_prelude()
-    sweep = f"ac lin {AC_POINTS} {df:.6e} {AC_POINTS * df:.6e}"
-    lets = [f"let e{k} = v(xeq.e{k}p) - v(xeq.e{k}n)" for k in range(5)]
-    lets.append("let out = v(slp) - v(sln)")
-
-    def case(levels, name, vectors):
-        for pin, value in levels.items():
-            control.append(f"alter v{pin} dc = {value}")
-        control.extend([sweep, *lets, f"wrdata {name} {vectors}"])
-
-    for delay in range(8):
-        levels = dict(delay_levels(delay, vdd))
-        levels.update(tap_levels([TAP0_CODE, 0, 0, 0, 0], vdd))
-        case(levels, f"ac_d{delay}.txt", "e0 e1 e2 e3 e4 out")
-    for tap in range(1, 5):
-        weights = [0] * 5
-        weights[tap] = 31
-        case(tap_levels(weights, vdd), f"ac_t{tap}.txt", f"e{tap} out")
-
-    circuit = "\n".join([
-        "* equaliser small-signal transfer per delay code and tap",
-        includes(extra_lib),
-        supplies(),
-        "vemf emf 0 dc 0 ac 1",
-        channel_chain(fibre),
-        code_sources({}),
-        equaliser_instance(),
-    ])
-    return circuit, control
-
-
-def equaliser_instance():
-    """Bias and equaliser alone, with the slicers' inputs as a fixed load.
-
-    The whole lane has no DC operating point that ngspice finds, while this
-    part has one, so the .ac runs use it. The slicer and error slicer present
-    about 30 fF a side (their preamp bases and wiring) to the TIA's followers.
-    """
-    taps = " ".join(" ".join(f"w{tap}{bit}" for bit in range(5)) + f" s{tap}" for tap in range(5))
-    return "\n".join([
-        bias_instance(),
-        f"xeq padp padn dly0 dly1 dly2 {taps}\n+ slp sln "
-        + " ".join(f"iref{i}" for i in range(12))
-        + "\n+ irefs0 irefs1 irefs2 irefs3 vcasc vcc vdd 0 equaliser",
-        "xslp slp 0 cparasitic c=30f",
-        "xsln sln 0 cparasitic c=30f",
-    ])
-
-
 def bias_instance():
     irefs = " ".join(f"iref{i}" for i in range(36))
     return f"xbias {irefs}\n+ irefs0 irefs1 irefs2 irefs3 vcasc vcc vdd 0 bias"
 
 
-def read_ac(path, vectors):
-    """Frequencies and complex vectors of a wrdata file."""
-    try:
-        data = np.loadtxt(path, skiprows=1)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"unreadable .ac output {path}") from error
-    if data.ndim != 2 or data.shape[1] != 1 + 2 * vectors or not np.all(np.isfinite(data)):
-        raise BenchError(f"unreadable .ac output {path}")
-    if data.shape[0] != AC_POINTS:
-        raise BenchError(f"{path}: {data.shape[0]} lines, expected {AC_POINTS}")
-    return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(vectors)]
-
-
-def emf_pulse_spectrum():
-    """Spectrum of one +1 symbol of the source: EMF/2 high for one UI."""
-    count = WINDOW_UI * POINTS
-    t = np.arange(count) * UI / POINTS
-    rise = EDGE / 0.6
-    start = 4 * UI
-    up = np.clip((t - start) / rise, 0, 1)
-    down = np.clip((t - start - UI) / rise, 0, 1)
-    pulse = EMF / 2 * (up - down)
-    return t, np.fft.rfft(pulse), start
-
-
-def pulse_responses(rundir):
-    """Pulse responses of every tap at full scale, for every delay code."""
-    t, spectrum, start = emf_pulse_spectrum()
-    transfer = {}
-    for tap in range(1, 5):
-        _, (node, out) = read_ac(rundir / f"ac_t{tap}.txt", 2)
-        transfer[tap] = out / node
-    responses = {}
-    for delay in range(8):
-        _, vectors = read_ac(rundir / f"ac_d{delay}.txt", 6)
-        nodes, main = vectors[:5], vectors[5]
-        paths = [main * 31 / TAP0_CODE] + [transfer[tap] * nodes[tap] for tap in range(1, 5)]
-        for tap, path in enumerate(paths):
-            full = np.zeros(len(spectrum), dtype=complex)
-            full[0] = path[0].real
-            full[1:AC_POINTS + 1] = path
-            responses[(delay, tap)] = np.fft.irfft(full * spectrum, n=len(t))
-    return t - start, responses
-
-
-def fit_taps(pulses, span=(-2, 12)):
-    """Least-squares taps 1..4 and the sampling phase for one delay code.
-
-    pulses[k] is tap k's pulse response at full scale (code 31). Tap 0 stays
-    at its register value. Each candidate phase is scored by the worst-case
-    (peak-distortion) eye after the codes are rounded.
-    """
-    main = pulses[0] * TAP0_CODE / 31
-    best = None
-    peak = int(np.argmax(main))
-    for index in range(max(0, peak - 2 * POINTS), min(len(main), peak + 2 * POINTS)):
-        rows = [index + n * POINTS for n in range(span[0], span[1] + 1) if n != 0]
-        rows = [row for row in rows if 0 <= row < len(main)]
-        matrix = np.array([[pulses[k][row] for k in range(1, 5)] for row in rows])
-        target = -np.array([main[row] for row in rows])
-        weights, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-        codes = np.clip(np.round(weights * 31), -31, 31).astype(int)
-        combined = main + sum(codes[k - 1] / 31 * pulses[k] for k in range(1, 5))
-        cursor = combined[index]
-        isi = sum(abs(combined[row]) for row in rows)
-        score = cursor - isi
-        if best is None or score > best["score"]:
-            best = {"score": score, "index": index, "codes": [TAP0_CODE] + codes.tolist(),
-                    "cursor": cursor}
-    return best
-
-
 # ==============================================================================
-# Clock phase
+# Start
 # ==============================================================================
 def start_lines():
     """Deck option and control lines of the transient operating point.
@@ -396,90 +260,12 @@ def check_bias_settled(path, start=0.0, span=1e-9):
     return float(drift[worst]), BIAS_NODES[worst]
 
 
-def clock_deck(vdd, extra_lib, stop, behav=False):
-    """The whole lane at rest, its interpolator at code 0 and then at 16."""
-    option, optran = ("", "") if behav else start_lines()
-    circuit = "\n".join([
-        "* lane clock path at interpolator codes 0 and 16",
-        includes(extra_lib),
-        supplies(),
-        option,
-        "vemf emf 0 0",
-        channel_chain("long"),
-        clock_sources(),
-        code_sources(pi_levels(0, vdd), pi_levels(16, vdd), CODE_SWITCH),
-        lane_instance(),
-    ])
-    control = [
-        *control_prelude(),
-        optran,
-        f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
-        "let clock = v(xlane.ckdp) - v(xlane.ckdn)",
-        "let bench_clock = v(ckip) - v(ckin)",
-        "wrdata clock.txt clock bench_clock",
-    ]
-    if not behav:
-        control.append(f"wrdata bias.txt {bias_vectors()}")
-    return circuit, control
-
-
 def rising_crossings(t, v, level=0.0):
     return measure.crossings(t, v, level, rising=True)
 
 
 def falling_crossings(t, v, level=0.0):
     return measure.crossings(t, v, level, rising=False)
-
-
-def clock_phase(path, window):
-    """Mean rising-edge phase (mod UI) of the slicer clock inside window."""
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"unreadable clock record {path}") from error
-    if data.shape[1] != 3 or not np.all(np.isfinite(data)):
-        raise BenchError(f"unreadable clock record {path}")
-    t, clock = data[:, 0], data[:, 1]
-    inside = (t >= window[0]) & (t <= window[1])
-    if np.count_nonzero(inside) < 2:
-        raise BenchError(f"{path}: no samples between {window[0]:.3g} and {window[1]:.3g} s")
-    swing = np.max(clock[inside]) - np.min(clock[inside])
-    if swing < 0.2:
-        raise BenchError(f"{path}: the slicer clock swings {swing * 1e3:.1f} mVppd")
-    edges = rising_crossings(t, clock)
-    edges = edges[(edges >= window[0]) & (edges <= window[1])]
-    if len(edges) < 4:
-        raise BenchError(f"{path}: the slicer clock has {len(edges)} rising edges in its window")
-    # circular mean, so that edges either side of a UI boundary average properly
-    angle = np.angle(np.mean(np.exp(2j * np.pi * edges / UI)))
-    return float(np.mod(angle / (2 * np.pi) * UI, UI))
-
-
-def choose_pi_code(phases, target):
-    """Interpolator code that puts the slicer clock's rising edge at target (mod UI).
-
-    phases holds the measured edge phase at codes 0 and 16; the codes are
-    spaced evenly between them and on round the UI.
-    """
-    step = np.mod(phases[16] - phases[0] + UI / 2, UI) - UI / 2
-    if abs(step) < 0.1 * UI:
-        raise BenchError(f"interpolator moved {step * 1e12:.1f} ps over 16 codes")
-    per_code = step / 16
-    offset = np.mod(target - phases[0] + UI / 2, UI) - UI / 2
-    code = int(np.round(offset / per_code)) % 64
-    return code, per_code
-
-
-def measure_clock(rundir, vdd, extra_lib, corner, cell_dir, behav=False):
-    """Slicer clock phase at codes 0 and 16 from one run of the whole lane."""
-    stop = CODE_SWITCH + 1.6e-9
-    circuit, control = clock_deck(vdd, extra_lib, stop, behav)
-    folder = rundir / "clock"
-    simulate(circuit, control, folder, "clock", corner, cell_dir)
-    drift = None if behav else check_bias_settled(folder / "bias.txt")
-    phases = {0: clock_phase(folder / "clock.txt", (CLOCK_START + 1e-9, CODE_SWITCH)),
-              16: clock_phase(folder / "clock.txt", (CODE_SWITCH + 0.6e-9, stop))}
-    return phases, drift
 
 
 # ==============================================================================
@@ -490,6 +276,8 @@ def lane_deck(fibre, levels, stop, extra_lib, pwl, behav=False):
                ("clock", "v(xlane.ckdp) - v(xlane.ckdn)"), ("c125", "v(c125p) - v(c125n)"),
                ("ivcc", "i(vcc)"), ("ivdd", "i(vdd)")]
     vectors += [(f"o{i}", f"v(o{i}p) - v(o{i}n)") for i in range(8)]
+    vectors += [("dq", "v(xlane.dqp) - v(xlane.dqn)"),
+                ("d1", "v(xlane.xtree.d1p) - v(xlane.xtree.d1n)")]
     lets = [f"let {name} = {expression}" for name, expression in vectors]
     probes = [name for name, _ in vectors]
     # the behavioural views have a DC operating point of their own
@@ -517,13 +305,17 @@ def lane_deck(fibre, levels, stop, extra_lib, pwl, behav=False):
     return circuit, control
 
 
+LANE_COLUMNS = (["t", "pad", "slicer", "clock", "c125", "ivcc", "ivdd"]
+                + [f"o{i}" for i in range(8)] + ["dq", "d1"])
+
+
 def read_lane(path, stop):
     """Lane record; fails when it stops short of stop."""
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"unreadable transient output {path}") from error
-    if data.shape[1] != 15 or not np.all(np.isfinite(data)):
+    if data.shape[1] != len(LANE_COLUMNS) or not np.all(np.isfinite(data)):
         raise BenchError(f"unreadable transient output {path}")
     if data[-1, 0] < stop - PRINT_STEP:
         raise BenchError(f"the lane transient stopped at {data[-1, 0] * 1e9:.3f} ns, "
@@ -531,8 +323,7 @@ def read_lane(path, stop):
     # ngspice repeats a time point at breakpoints; keep the last of each
     keep = np.append(np.diff(data[:, 0]) > 0, True)
     data = data[keep]
-    names = ["t", "pad", "slicer", "clock", "c125", "ivcc", "ivdd"] + [f"o{i}" for i in range(8)]
-    return {name: data[:, column] for column, name in enumerate(names)}
+    return {name: data[:, column] for column, name in enumerate(LANE_COLUMNS)}
 
 
 def output_bits(wave, start):
@@ -565,6 +356,68 @@ def corner_supplies(corner):
     return float(table["params"]["vcc"]), float(table["vdd"])
 
 
+def parse_codes(text):
+    """Controls from 'delay,t0,t1,t2,t3,t4,threshold,pi'."""
+    try:
+        values = [int(value) for value in text.split(",")]
+        if len(values) != 8:
+            raise ValueError
+        controls = model.Controls(values[0], tuple(values[1:6]), values[6], values[7])
+        model.check_controls(controls)
+    except ValueError as error:
+        raise BenchError(f"codes must be eight integers within range: {text!r}") from error
+    return controls
+
+
+def code_levels(controls, vdd):
+    levels = {}
+    levels.update(delay_levels(controls.delay_code, vdd))
+    levels.update(tap_levels(controls.taps, vdd))
+    levels.update(threshold_levels(controls.threshold, vdd))
+    levels.update(pi_levels(controls.pi_code, vdd))
+    return levels
+
+
+def trained_codes(rundir, corner, fibre):
+    """Fit the model here, train the logic on it at 0 ppm, return its codes."""
+    block_fit = fit.fit_blocks(rundir / "fit", corner)
+    results, recorded = training.train(rundir / "train", block_fit.parameters,
+                                       [{"fibre": fibre, "ppm": 0.0, "seed": 1}], latency=True)
+    controls = training.trained_controls(results[0])
+    return controls, block_fit, results[0], float(recorded["rtl_latency_ns"])
+
+
+# ==============================================================================
+# CMOS demultiplexer
+# ==============================================================================
+def cmos_run(rundir, corner):
+    """The CMOS demultiplexer deck from one divider state: latency (s) and power (W)."""
+    import demux_cmos_post
+    text = CMOS_DECK.read_text()
+    if text.count(CMOS_PHASES) != 1:
+        raise BenchError(f"{CMOS_DECK.name} no longer holds '{CMOS_PHASES}'")
+    folder = rundir / "cmos"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "demux_cmos.sp"
+    deck.write_text(text.replace(CMOS_PHASES, "foreach phase 0"))
+    if ngrun.run(deck, folder, corner, log="cmos.log") != 0:
+        raise BenchError(f"the CMOS demultiplexer run failed, see {folder}/cmos.log")
+    result = demux_cmos_post.check_run(demux_cmos_post.read_run(folder / "demux_cmos_0.txt"))
+    if result["errors"]:
+        raise BenchError(f"{result['errors']} errors through the CMOS demultiplexer")
+    return result["latency"], result["power_vdd"] + result["power_vcc"]
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+def cpu_seconds():
+    """CPU seconds of this bench and every simulator it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fibre", choices=sorted(FIBRES), default="long")
@@ -573,6 +426,8 @@ def main():
     parser.add_argument("--rundir")
     parser.add_argument("--lib", help="extra hierarchy folder, included before the lane")
     parser.add_argument("--behav", action="store_true", help="behavioural views from behav/")
+    parser.add_argument("--codes", help="run at these codes, delay,t0,t1,t2,t3,t4,threshold,pi, "
+                                        "without the model, the logic or the CMOS run")
     parser.add_argument("--plot", help="write the eye at the slicer input to this PNG")
     args = parser.parse_args()
 
@@ -585,40 +440,25 @@ def main():
     summary = {"corner": args.corner, "fibre": args.fibre, "cells": str(cell_dir),
                "behav": args.behav}
 
-    # pulse responses and codes
-    circuit, control = ac_deck(args.fibre, vdd, extra_lib)
-    simulate(circuit, control, rundir, "ac", args.corner, cell_dir, isothermal=True)
-    t, responses = pulse_responses(rundir)
-    fits = {delay: fit_taps([responses[(delay, tap)] for tap in range(5)]) for delay in range(8)}
-    delay = max(fits, key=lambda code: fits[code]["score"])
-    fit = fits[delay]
-    sample_time = t[fit["index"]]
-    threshold = int(np.clip(np.round(fit["cursor"] * 1e3 / THR_LSB_MV), 0, 63))
-    summary.update(delay_code=delay, taps=fit["codes"], threshold_code=threshold,
-                   fit_eye_mv=fit["score"] * 2e3, fit_cursor_mv=fit["cursor"] * 1e3,
-                   fit_scores_mv={code: fits[code]["score"] * 2e3 for code in fits})
+    # codes
+    if args.codes:
+        controls, block_fit = parse_codes(args.codes), None
+    elif args.behav:
+        raise BenchError("the behavioural lane needs --codes")
+    else:
+        controls, block_fit, result, rtl_latency = trained_codes(rundir, args.corner, args.fibre)
+        summary.update(train_us=result["train_us"], pi_codes_after_lock=sorted(
+            set(result["pi_codes"])), rtl_latency_ns=rtl_latency)
+    summary.update(delay_code=controls.delay_code, taps=list(controls.taps),
+                   threshold_code=controls.threshold, pi_code=controls.pi_code)
 
-    # pattern
+    # lane transient
     bits = prbs.prbs7(args.bits)
     pwl = rundir / "emf.pwl"
     first = prbs.write_pwl(pwl, bits, ui=UI, amplitude=EMF, edge=EDGE, t_start=PATTERN_START)
-    target = first + sample_time - (EDGE / 0.6) / 2
-
-    # slicer clock on the fitted phase
-    phases, drift = measure_clock(rundir, vdd, extra_lib, args.corner, cell_dir, args.behav)
-    if drift:
-        summary.update(clock_run_bias_drift_mv=drift[0] * 1e3, clock_run_bias_node=drift[1])
-    pi_code, per_code = choose_pi_code(phases, target)
-    summary.update(pi_code=pi_code, pi_step_ps=per_code * 1e12,
-                   pi_phase0_ps=phases[0] * 1e12, pi_phase16_ps=phases[16] * 1e12)
-
-    levels = {}
-    levels.update(delay_levels(delay, vdd))
-    levels.update(tap_levels(fit["codes"], vdd))
-    levels.update(threshold_levels(threshold, vdd))
-    levels.update(pi_levels(pi_code, vdd))
     stop = first + (args.bits + 4) * UI
-    circuit, control = lane_deck(args.fibre, levels, stop, extra_lib, pwl, args.behav)
+    circuit, control = lane_deck(args.fibre, code_levels(controls, vdd), stop, extra_lib, pwl,
+                                 args.behav)
     simulate(circuit, control, rundir, "lane", args.corner, cell_dir)
     wave = read_lane(rundir / "lane.txt", stop)
     if not args.behav:
@@ -636,8 +476,8 @@ def main():
     if toggles == 0:
         raise BenchError("the 1.25 GHz clock does not toggle after the reset is released")
 
-    # bits at the eight outputs
-    words, edges = output_bits(wave, SETTLE)
+    # bits at the eight outputs, in the designed order only
+    words, samples = output_bits(wave, SETTLE)
     if len(words) * 8 < 136:
         raise BenchError(f"only {len(words)} output words after settling")
     compared = measure.compare(bits, serialise(words, 0))
@@ -645,34 +485,88 @@ def main():
               for mask in range(1, 8)}
     summary.update(errors_other_orders=others)
 
+    # first demultiplexer hold race (R3.3): the slicer's output must change
+    # after xdm1's clock has moved
+    settled = wave["t"] > SETTLE
+    slicer_cq, _ = measure.clock_to_output(wave["t"][settled], wave["clock"][settled],
+                                           [wave["dq"][settled]])
+    divider_cq, _ = measure.clock_to_output(wave["t"][settled], wave["clock"][settled],
+                                            [wave["d1"][settled]])
+    hold_margin = slicer_cq - divider_cq
+    summary.update(slicer_cq_ps=slicer_cq * 1e12, divider_cq_ps=divider_cq * 1e12,
+                   hold_margin_ps=hold_margin * 1e12)
+
     # eye at the slicer input, once the pattern fills the equaliser
-    t_first = measure.find_first(wave["t"], wave["slicer"], UI, bits,
-                                 (first, first + 2e-9))
+    t_first = measure.find_first(wave["t"], wave["slicer"], UI, bits, (first, first + 2e-9))
     late = wave["t"] >= first + EYE_SKIP
     eye = measure.eye(wave["t"][late], wave["slicer"][late], UI, t_first, bits)
     energy, power = energy_pj_per_bit(wave, SETTLE, wave["t"][-1], vcc, vdd)
     clock_edges = rising_crossings(wave["t"], wave["clock"])
     clock_edges = clock_edges[clock_edges > SETTLE]
-    sampling = float(np.mean(np.mod(clock_edges - t_first, UI)))
-
+    sampling = fit.circular_mean(clock_edges - t_first, UI)
     summary.update(pad0_mv=pad0 * 1e3, c125_toggles=toggles, errors=compared["errors"],
-                   bits_checked=compared["bits_checked"],
-                   sampling_phase_ui=sampling / UI, eye_phase_ui=eye["phase"] / UI,
-                   power_mw=power * 1e3)
-    (rundir / "summary.json").write_text(json.dumps(summary, indent=2, default=float))
+                   bits_checked=compared["bits_checked"], sampling_phase_ui=sampling / UI,
+                   eye_centre_ui=eye["centre"] / UI, eye_height_mv=eye["height"] * 1e3,
+                   eye_width_ui=eye["width_ui"], lane_power_mw=power * 1e3)
 
+    # pad to CML outputs
+    pad_first = measure.find_first(wave["t"], wave["pad"], UI, bits, (first, first + 2e-9))
+    launches, output_delay = measure.launch_times(
+        wave["t"], wave["c125"], [wave[f"o{i}"] for i in range(8)], samples)
+    lane_latency = measure.bit_latency(pad_first, launches, compared["offset"], 8, UI,
+                                       prbs.PRBS7_PERIOD)
+    summary.update(lane_latency_ns=lane_latency * 1e9, output_delay_ps=output_delay * 1e12)
+
+    lines = [f"errors = {compared['errors']}",
+             f"hold_margin_ps = {hold_margin * 1e12:.2f}",
+             f"bits_checked = {compared['bits_checked']}",
+             f"eye_height_mv = {eye['height'] * 1e3:.2f}",
+             f"eye_width_ui = {eye['width_ui']:.3f}"]
+
+    if block_fit is not None:
+        # CMOS demultiplexer and RTL
+        cmos_latency, cmos_power = cmos_run(rundir, args.corner)
+        latency = lane_latency + cmos_latency + rtl_latency * 1e-9
+        energy = (power + cmos_power) / 10e9 * 1e12
+        summary.update(cmos_latency_ns=cmos_latency * 1e9, cmos_power_mw=cmos_power * 1e3,
+                       latency_ns=latency * 1e9, energy_pj_per_bit=energy)
+
+        # model at the same codes
+        agreement = fit.agreement(block_fit.parameters, controls, args.fibre)
+        error_pct = (agreement.eye_height - eye["height"]) / eye["height"] * 100
+        bench_edge = CLOCK_START + EDGE / 0.6 / 2
+        phase_error = float(fit.wrap(bench_edge + agreement.sampling_phase
+                                     - (t_first + eye["centre"])) / UI)
+        summary.update(model_eye_height_mv=agreement.eye_height * 1e3,
+                       model_error_signed_pct=error_pct, model_phase_error_ui=phase_error)
+        lines += [f"latency_ns = {latency * 1e9:.3f}",
+                  f"energy_pj_per_bit = {energy:.2f}",
+                  f"model_error_pct = {abs(error_pct):.2f}",
+                  f"model_eye_height_mv = {agreement.eye_height * 1e3:.2f}",
+                  f"model_phase_error_ui = {phase_error:+.3f}",
+                  f"lane_latency_ns = {lane_latency * 1e9:.3f}",
+                  f"cmos_latency_ns = {cmos_latency * 1e9:.3f}",
+                  f"rtl_latency_ns = {rtl_latency:.3f}"]
+    else:
+        summary.update(energy_pj_per_bit=energy)
+        lines += [f"lane_energy_pj_per_bit = {energy:.2f}"]
+    lines += [f"c125_toggles = {toggles}", f"pad_t0_mv = {pad0 * 1e3:.3f}",
+              f"delay_code = {controls.delay_code}", f"pi_code = {controls.pi_code}",
+              f"threshold_code = {controls.threshold}"]
+    (rundir / "summary.json").write_text(json.dumps(summary, indent=2, default=float))
     if args.plot:
         plot_eye(wave, t_first, args.plot, summary, eye)
+    print("\n".join(lines))
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
-    print(f"errors = {compared['errors']}")
-    print(f"bits_checked = {compared['bits_checked']}")
-    print(f"eye_height_mv = {eye['height'] * 1e3:.2f}")
-    print(f"eye_width_ui = {eye['width_ui']:.3f}")
-    print(f"energy_pj_per_bit = {energy:.2f}")
-    print(f"c125_toggles = {toggles}")
-    print(f"pad_t0_mv = {pad0 * 1e3:.3f}")
-    print(f"delay_code = {delay}")
-    print(f"pi_code = {pi_code}")
+    if min(others.values()) < compared["errors"]:
+        order = min(others, key=others.get)
+        raise BenchError(f"the outputs carry the bits in another order (lane mask {order}: "
+                         f"{others[order]} errors, designed order {compared['errors']})")
+
+    if block_fit is not None and abs(phase_error) > PHASE_LIMIT:
+        raise BenchError(f"the model samples {phase_error:+.3f} UI from the lane's eye centre, "
+                         f"beyond {PHASE_LIMIT} UI")
 
 
 def plot_eye(wave, t_first, path, summary, eye):
@@ -700,6 +594,6 @@ def plot_eye(wave, t_first, path, summary, eye):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, OSError) as error:
+    except (BenchError, fit.FitError, training.TrainingError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -394,21 +394,6 @@ def test_interpolator_run_of_a_known_table(tmp_path):
     assert found.code0_delay == pytest.approx(30e-12, abs=0.02e-12)
 
 
-@pytest.mark.parametrize("delay", [24e-12, 124e-12])
-def test_clock_delay_counts_whole_periods(delay):
-    t = np.arange(0, 3e-9, 0.5e-12)
-    bench = 1.0208e-9
-    clock = np.where(t < bench + delay - UI / 4, -1.0,
-                     np.sin(2 * np.pi * (t - bench - delay) / UI))
-    phase = np.mod(bench + delay, UI)
-    assert fit.clock_delay(t, clock, bench, phase) == pytest.approx(delay, abs=0.5e-12)
-
-
-def test_clock_delay_needs_an_edge():
-    t = np.arange(0, 3e-9, 1e-12)
-    with pytest.raises(fit.FitError):
-        fit.clock_delay(t, -np.ones_like(t), 1e-9, 0.0)
-
 # ==============================================================================
 # Noise, eye and codes
 # ==============================================================================

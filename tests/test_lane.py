@@ -85,100 +85,28 @@ def test_tap_levels_sign_and_magnitude():
     assert levels["w34"] == 1.2 and levels["w30"] == 0.0
 
 
-def test_fit_cancels_known_postcursor():
-    main = np.zeros(2048)
-    main[640] = 1.0
-    main[704] = 0.3
-    echo = np.zeros(2048)
-    echo[704] = 0.6
-    pulses = [main, echo, np.zeros(2048), np.zeros(2048), np.zeros(2048)]
-    pulses[2][768] = 0.6
-    pulses[3][832] = 0.6
-    pulses[4][896] = 0.6
-    fit = lane.fit_taps(pulses)
-    assert fit["index"] == 640
-    assert fit["codes"][1] == -16
-    assert fit["codes"][2:] == [0, 0, 0]
+def test_codes_parse_and_refuse_bad_text():
+    controls = lane.parse_codes("3,31,-12,4,0,0,20,45")
+    assert controls.delay_code == 3 and controls.taps == (31, -12, 4, 0, 0)
+    assert (controls.threshold, controls.pi_code) == (20, 45)
+    for text in ("3,31,-12,4,0,0,20", "3,31,-40,4,0,0,20,45", "a,b", "3,31,-12,4,0,0,20,64"):
+        with pytest.raises(lane.BenchError):
+            lane.parse_codes(text)
 
 
-def test_read_ac_rejects_garbled_files(tmp_path):
-    path = tmp_path / "ac.txt"
-    path.write_text("frequency out out\n1e9 nan 0\n")
-    with pytest.raises(lane.BenchError):
-        lane.read_ac(path, 1)
-    with pytest.raises(lane.BenchError):
-        lane.read_ac(tmp_path / "missing.txt", 1)
+def test_code_levels_carry_every_control():
+    controls = lane.parse_codes("5,31,-1,0,0,2,33,17")
+    levels = lane.code_levels(controls, 1.2)
+    assert [levels[f"dly{bit}"] for bit in range(3)] == [1.2, 0.0, 1.2]
+    assert levels["s1"] == 1.2 and levels["w10"] == 1.2 and levels["w11"] == 0.0
+    assert [levels[f"t{bit}"] for bit in range(6)] == [1.2, 0, 0, 0, 0, 1.2]
+    assert levels["si"] == 1.2 and levels["sq"] == 0.0 and levels["a0"] == 0.0
+    assert set(lane.code_pins()) <= set(levels)
 
 
 # ==============================================================================
-# Interpolator code choice
+# Bias records
 # ==============================================================================
-def test_pi_code_lands_on_target():
-    phases = {0: 10e-12, 16: 35e-12}
-    code, per_code = lane.choose_pi_code(phases, 10e-12 + 20 * 25e-12 / 16)
-    assert per_code == pytest.approx(25e-12 / 16)
-    assert code == 20
-
-
-def test_pi_code_wraps_below_code_zero():
-    phases = {0: 10e-12, 16: 35e-12}
-    code, _ = lane.choose_pi_code(phases, 10e-12 - 5 * 25e-12 / 16 + 3 * lane.UI)
-    assert code == 59
-
-
-def test_pi_code_follows_a_falling_phase():
-    phases = {0: 35e-12, 16: 10e-12}
-    code, per_code = lane.choose_pi_code(phases, 35e-12 - 2 * 25e-12 / 16)
-    assert per_code < 0
-    assert code == 2
-
-
-def test_pi_code_refuses_a_stuck_interpolator():
-    with pytest.raises(lane.BenchError):
-        lane.choose_pi_code({0: 10e-12, 16: 12e-12}, 40e-12)
-
-
-# ==============================================================================
-# Clock phase and bias records
-# ==============================================================================
-def write_clock(path, phase, swing=0.5, stop=3e-9):
-    t = np.arange(0, stop, 0.5e-12)
-    clock = swing / 2 * np.sin(2 * np.pi * (t - phase) / lane.UI)
-    bench = np.zeros_like(t)
-    np.savetxt(path, np.column_stack([t, clock, bench]), header="time clock bench_clock",
-               comments="")
-
-
-def test_clock_phase_of_a_known_clock(tmp_path):
-    path = tmp_path / "clock.txt"
-    write_clock(path, 30e-12)
-    assert lane.clock_phase(path, (1e-9, 3e-9)) == pytest.approx(30e-12, abs=0.05e-12)
-    write_clock(path, 70e-12)
-    assert lane.clock_phase(path, (1e-9, 3e-9)) == pytest.approx(70e-12, abs=0.05e-12)
-
-
-def test_clock_phase_averages_across_the_ui_boundary(tmp_path):
-    path = tmp_path / "clock.txt"
-    write_clock(path, 99.5e-12)
-    phase = lane.clock_phase(path, (1e-9, 3e-9))
-    assert min(phase, lane.UI - phase) < 1e-12
-
-
-def test_clock_phase_refuses_bad_records(tmp_path):
-    path = tmp_path / "clock.txt"
-    write_clock(path, 30e-12, swing=0.1)
-    with pytest.raises(lane.BenchError):
-        lane.clock_phase(path, (1e-9, 3e-9))
-    write_clock(path, 30e-12)
-    with pytest.raises(lane.BenchError):
-        lane.clock_phase(path, (4e-9, 5e-9))
-    path.write_text("time clock bench_clock\n1e-9 nan 0\n2e-9 0 0\n")
-    with pytest.raises(lane.BenchError):
-        lane.clock_phase(path, (1e-9, 3e-9))
-    with pytest.raises(lane.BenchError):
-        lane.clock_phase(tmp_path / "missing.txt", (1e-9, 3e-9))
-
-
 def write_bias(path, drift, node=3, stop=2e-9):
     t = np.linspace(0, stop, 401)
     columns = np.ones((t.size, len(lane.BIAS_NODES))) * 0.8
@@ -220,7 +148,13 @@ def test_bias_check_refuses_bad_records(tmp_path):
 def test_lane_record_that_stops_short_fails(tmp_path):
     path = tmp_path / "lane.txt"
     t = np.linspace(0, 10e-9, 101)
-    np.savetxt(path, np.column_stack([t] + [np.zeros_like(t)] * 14), header="t", comments="")
+    columns = len(lane.LANE_COLUMNS) - 1
+    np.savetxt(path, np.column_stack([t] + [np.zeros_like(t)] * columns), header="t",
+               comments="")
     assert lane.read_lane(path, 10e-9)["t"][-1] == pytest.approx(10e-9)
     with pytest.raises(lane.BenchError, match="stopped"):
         lane.read_lane(path, 12e-9)
+    np.savetxt(path, np.column_stack([t] + [np.zeros_like(t)] * (columns - 1)), header="t",
+               comments="")
+    with pytest.raises(lane.BenchError, match="unreadable"):
+        lane.read_lane(path, 10e-9)

@@ -377,3 +377,125 @@ def test_crossings_refuse_unequal_records():
         measure.crossings(np.arange(5.0), np.arange(4.0))
     with pytest.raises(ValueError):
         measure.crossings(np.zeros((2, 2)), np.zeros((2, 2)))
+
+
+# ==============================================================================
+# eye centre
+# ==============================================================================
+
+
+@pytest.mark.parametrize("early, late", [(0.1, 0.6), (0.3, 0.9)])
+def test_eye_centre_is_the_middle_of_a_lopsided_opening(early, late):
+    """A flat-topped eye open from early to late UI, with its peak near the early end."""
+    bits = prbs7(200)
+
+    def shape(phase, sign, previous):
+        x = phase / UI
+        inside = (x > early) & (x < late)
+        peak = 0.02 * np.exp(-((x - early - 0.05) / 0.02) ** 2)
+        return sign * np.where(inside, 0.2 + peak, 0.05) + previous * 0.1
+
+    t, v = synthetic(shape, bits)
+    result = measure.eye(t, v, UI, 0.5e-9, bits)
+    assert result["phase"] == pytest.approx((early + 0.05) * UI, abs=UI / 64)
+    assert result["centre"] == pytest.approx((early + late) / 2 * UI, abs=1.5 * UI / 64)
+
+
+def test_eye_centre_wraps_around_the_ui():
+    bits = prbs7(200)
+
+    def shape(phase, sign, previous):
+        return sign * 0.2 * np.cos(np.pi * (phase - 0.95 * UI) / UI) ** 2 + previous * 0.1
+
+    t, v = synthetic(shape, bits)
+    centre = measure.eye(t, v, UI, 0.5e-9, bits)["centre"]
+    assert min(abs(centre - 0.95 * UI), abs(centre - 0.95 * UI + UI)) < 1.5 * UI / 64
+
+# ==============================================================================
+# latency
+# ==============================================================================
+C125 = 800e-12
+
+
+def clocked_outputs(delay, words, start=1e-9, step=1e-12):
+    """A 1.25 GHz clock, and eight outputs that take word k delay after rising edge k."""
+    count = len(words)
+    t = np.arange(0, start + (count + 2) * C125, step)
+    clock = np.sin(2 * np.pi * (t - start) / C125)
+    outputs = []
+    for lane in range(8):
+        wave = np.full(t.size, -0.25)
+        for k, word in enumerate(words):
+            wave[t >= start + k * C125 + delay] = 0.25 if word[lane] else -0.25
+        outputs.append(wave)
+    samples = start + np.arange(count) * C125 + C125 / 2
+    return t, clock, outputs, samples
+
+
+@pytest.mark.parametrize("delay", [40e-12, 160e-12])
+def test_launch_times_add_the_output_delay(delay):
+    words = np.array([[(k * 7 + lane * 3) % 5 > 1 for lane in range(8)] for k in range(12)])
+    t, clock, outputs, samples = clocked_outputs(delay, words)
+    launches, found = measure.launch_times(t, clock, outputs, samples)
+    assert found == pytest.approx(delay, abs=2e-12)
+    assert launches == pytest.approx(1e-9 + np.arange(12) * C125 + delay, abs=2e-12)
+
+
+def test_launch_times_refuse_bad_input():
+    words = np.array([[lane % 2 for lane in range(8)], [1 - lane % 2 for lane in range(8)]] * 3)
+    t, clock, outputs, samples = clocked_outputs(50e-12, words)
+    with pytest.raises(ValueError):
+        measure.launch_times(t, clock, [np.full(t.size, -0.25)] * 8, samples)
+    with pytest.raises(ValueError):
+        measure.launch_times(t, np.full(t.size, -1.0), outputs, samples)
+    with pytest.raises(ValueError):
+        measure.launch_times(t, clock, outputs, [0.1e-9])
+    with pytest.raises(ValueError):
+        measure.launch_times(t, clock, outputs, None)
+
+
+def test_bit_latency_of_a_known_pipeline():
+    """Bits at the pad from 5 ns on; word k (bits 8k + offset ...) appears at a known time."""
+    first, offset, period = 5e-9, 3, 127
+    # word k carries sent bits 8k + 3 .. 8k + 10, whose earliest starts at first + (8k + 3) UI
+    launches = first + (8 * np.arange(10) + 3) * UI + 2.5e-9
+    assert measure.bit_latency(first, launches, offset, 8, UI, period) == \
+        pytest.approx(2.5e-9, abs=1e-15)
+    # a late word sets the figure
+    launches[4] += 0.4e-9
+    assert measure.bit_latency(first, launches, offset, 8, UI, period) == \
+        pytest.approx(2.9e-9, abs=1e-15)
+
+
+def test_bit_latency_wraps_past_the_pattern_period():
+    first, period = 5e-9, 127
+    launches = first + (8 * np.arange(20) + 120) * UI + 1.5e-9
+    # sent bits wrap past 127 after word 0; the latency stays 1.5 ns
+    assert measure.bit_latency(first, launches, 120, 8, UI, period) == \
+        pytest.approx(1.5e-9, abs=1e-15)
+
+
+def test_bit_latency_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.bit_latency(0.0, [], 0, 8, UI, 127)
+    with pytest.raises(ValueError):
+        measure.bit_latency(0.0, [1e-9], 0, 0, UI, 127)
+    with pytest.raises(ValueError):
+        measure.bit_latency(0.0, [np.nan], 0, 8, UI, 127)
+
+
+@pytest.mark.parametrize("first, second", [(25e-12, 31e-12), (31e-12, 25e-12)])
+def test_clock_to_output_of_two_outputs(first, second):
+    """Two outputs following a 10 GHz clock: the median sits between them only when both count."""
+    t = np.arange(0, 3e-9, 0.25e-12)
+    clock = np.sin(2 * np.pi * t / UI)
+    bits = prbs7(30)
+    waves = []
+    for delay in (first, second):
+        index = np.clip(((t - delay) / UI).astype(int), 0, bits.size - 1)
+        waves.append(np.where(t < delay, -0.2, 0.4 * bits[index] - 0.2))
+    alone, _ = measure.clock_to_output(t, clock, waves[:1])
+    assert alone == pytest.approx(first, abs=0.5e-12)
+    later, _ = measure.clock_to_output(t, clock, waves[1:])
+    assert later == pytest.approx(second, abs=0.5e-12)
+    assert later - alone == pytest.approx(second - first, abs=0.5e-12)

@@ -44,7 +44,7 @@ class FitError(RuntimeError):
 
 
 def _lane():
-    """The lane bench module, for its deck pieces and clock run."""
+    """The lane bench module, for its deck pieces."""
     benches = str(ROOT / "benches")
     if benches not in sys.path:
         sys.path.insert(0, benches)
@@ -971,50 +971,6 @@ def analyse_pi(folder):
     return fit
 
 # ==============================================================================
-# Clock path of the lane
-# ==============================================================================
-
-
-@dataclasses.dataclass
-class ClockFit:
-    delay: float               # bench clock to the slicer clock pins at code 0
-    step16: float              # phase moved from code 0 to code 16
-    bias_drift: float
-
-
-def measure_clock_path(folder, vdd, corner):
-    """The lane bench's clock run (the whole lane at codes 0 and 16) and its delay.
-
-    The run gives the slicer clock's phase modulo a UI. Its first rising edge
-    after the bench clocks start answers the first bench edge, since both
-    clocks rest at their low phase until then, so that edge sets the whole
-    UIs of the delay.
-    """
-    lane = _lane()
-    folder = pathlib.Path(folder)
-    try:
-        phases, drift = lane.measure_clock(folder, vdd, None, corner, lane.ngrun.CELLS)
-    except (lane.BenchError, OSError) as error:
-        raise FitError(str(error)) from error
-    data = read_columns(folder / "clock" / "clock.txt", 3)
-    bench_edge = lane.CLOCK_START + model.SOURCE_EDGE / 0.6 / 2
-    delay = clock_delay(data[:, 0], data[:, 1], bench_edge, phases[0])
-    return ClockFit(delay=delay, step16=float(np.mod(phases[16] - phases[0], UI)),
-                    bias_drift=float(drift[0]))
-
-
-def clock_delay(t, clock, bench_edge, phase, period=UI):
-    """Delay of a clock whose settled rising edges sit at phase (mod period),
-    counted in whole periods from its first rising edge after bench_edge."""
-    edges = crossings(t, clock)
-    edges = edges[edges > bench_edge]
-    if edges.size == 0:
-        raise FitError("the slicer clock never rises after the bench clocks start")
-    settled = float(np.mod(phase - bench_edge, period))
-    first = edges[0] - bench_edge
-    return settled + period * round((first - settled) / period)
-
-# ==============================================================================
 # Noise
 # ==============================================================================
 
@@ -1056,7 +1012,7 @@ def analyse_noise(folder):
 # ==============================================================================
 
 
-def assemble(corner, equaliser, slicers, phases, clock):
+def assemble(corner, equaliser, slicers, phases):
     """The corner's Parameters from the fits.
 
     Tap compression is not in any of these runs, so tap_saturation keeps the
@@ -1085,7 +1041,7 @@ def assemble(corner, equaliser, slicers, phases, clock):
             threshold_lsb=slicers.threshold_lsb,
             error_skew=slicers.error_skew,
             pi_phase=phases.pi_phase,
-            clock_delay=clock.delay + slicers.data_instant,
+            clock_delay=phases.code0_delay + slicers.data_instant,
         )
     except ValueError as error:
         raise FitError(f"the fitted parameters are not valid: {error}") from error
@@ -1127,8 +1083,21 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def fit_corner(folder, corner):
-    """Every block run at one corner in folder: the Parameters, the printed figures and details."""
+@dataclasses.dataclass
+class BlockFit:
+    folder: pathlib.Path
+    corner: str
+    vdd: float
+    parameters: model.Parameters
+    transfers: Transfers
+    equaliser: EqualiserFit
+    slicers: SlicerFit
+    phases: PhaseFit
+    cpu: dict
+
+
+def fit_blocks(folder, corner):
+    """The equaliser, slicer and interpolator runs at one corner, and the Parameters."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     lane = _lane()
@@ -1147,29 +1116,29 @@ def fit_corner(folder, corner):
     transfers = read_transfers(folder / "ac")
     equaliser = fit_equaliser(transfers)
 
-    # slicers, interpolator and clock path
+    # slicers and interpolator; the interpolator run also gives the clock path
     plan = slicer_plan()
     run("slicer", slicer_deck(vdd, plan))
     slicers = analyse_slicer(folder / "slicer", plan)
     run("pi", pi_deck(vdd))
     phases = analyse_pi(folder / "pi")
+    parameters = assemble(corner, equaliser, slicers, phases)
+    return BlockFit(folder, corner, vdd, parameters, transfers, equaliser, slicers, phases, cpu)
+
+
+def measure_noise(block_fit, controls):
+    """rms noise at the slicer input at the controls' codes (V)."""
     start = children_cpu()
-    clock = measure_clock_path(folder, vdd, corner)
-    cpu["clock"] = children_cpu() - start
-    parameters = assemble(corner, equaliser, slicers, phases, clock)
+    simulate(*noise_deck(block_fit.vdd, controls), block_fit.folder / "noise", "noise",
+             block_fit.corner, isothermal=True)
+    block_fit.cpu["noise"] = children_cpu() - start
+    return analyse_noise(block_fit.folder / "noise")
 
-    # noise at the codes the model picks on the long fibre
-    table = model.tabulate(parameters, "long")
-    best = eye.best_fit(table)[0]
-    codes = model.Controls(best.delay_code, best.taps, 0, 0)
-    run("noise", noise_deck(vdd, codes), isothermal=True)
-    noise = analyse_noise(folder / "noise")
 
-    # fitted blocks against the measured transfers themselves
-    measured = measured_table(parameters, transfers, "long")
-    fitted_eye = model_eye(table, codes)[0]["height"]
-    measured_eye = model_eye(measured, codes)[0]["height"]
-
+def block_figures(block_fit):
+    """Printed figures and details of the block fits alone."""
+    parameters, equaliser = block_fit.parameters, block_fit.equaliser
+    slicers, phases = block_fit.slicers, block_fit.phases
     gains = equaliser.tap_full_scale
     delays = model.section_delay(parameters.section_tau, 2 * np.pi * parameters.section_pole)
     figures = {
@@ -1197,18 +1166,9 @@ def fit_corner(folder, corner):
         "pi_step16_ps": float(phases.pi_phase[16] * 1e12),
         "pi_edge_spread_ps": phases.spread * 1e12,
         "pi_code0_delay_ps": phases.code0_delay * 1e12,
-        "lane_clock_delay_ps": clock.delay * 1e12,
-        "lane_step16_ps": clock.step16 * 1e12,
         "clock_delay_ps": parameters.clock_delay * 1e12,
-        "noise_rms_mv": noise * 1e3,
-        "noise_delay_code": best.delay_code,
-        "fit_eye_mv": fitted_eye * 1e3,
-        "measured_transfer_eye_mv": measured_eye * 1e3,
-        "fit_table_error_pct": (fitted_eye - measured_eye) / measured_eye * 100,
-        "fit_cpu_s": sum(cpu.values()),
     }
     details = {
-        "noise_taps": list(best.taps),
         "section_delay_ps": (delays * 1e12).tolist(),
         "section_errors": equaliser.errors["sections"],
         "tap_errors": equaliser.errors["taps"],
@@ -1221,9 +1181,38 @@ def fit_corner(folder, corner):
                                    for code, value in slicers.decision_thresholds.items()},
         "instant_misses": list(slicers.misses),
         "pi_wrap_step_ps": phases.wrap_step * 1e12,
-        "clock_bias_drift_mv": clock.bias_drift * 1e3,
-        "cpu_s": cpu,
     }
+    return figures, details
+
+
+def fit_corner(folder, corner):
+    """Every block run at one corner in folder: the Parameters, the printed figures and details.
+
+    The noise run and the eye comparison take the codes that the model picks
+    on the long fibre.
+    """
+    block_fit = fit_blocks(folder, corner)
+    parameters = block_fit.parameters
+    table = model.tabulate(parameters, "long")
+    best = eye.best_fit(table)[0]
+    codes = model.Controls(best.delay_code, best.taps, 0, 0)
+    noise = measure_noise(block_fit, codes)
+
+    # fitted blocks against the measured transfers themselves
+    measured = measured_table(parameters, block_fit.transfers, "long")
+    fitted_eye = model_eye(table, codes)[0]["height"]
+    measured_eye = model_eye(measured, codes)[0]["height"]
+
+    figures, details = block_figures(block_fit)
+    figures.update({
+        "noise_rms_mv": noise * 1e3,
+        "noise_delay_code": best.delay_code,
+        "fit_eye_mv": fitted_eye * 1e3,
+        "measured_transfer_eye_mv": measured_eye * 1e3,
+        "fit_table_error_pct": (fitted_eye - measured_eye) / measured_eye * 100,
+        "fit_cpu_s": sum(block_fit.cpu.values()),
+    })
+    details.update(noise_taps=list(best.taps), cpu_s=block_fit.cpu)
     return parameters, figures, details
 
 

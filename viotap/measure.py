@@ -182,6 +182,7 @@ def eye(t, v, ui, t_first, bits, points=64):
     heights = ones.min(axis=1) - zeros.max(axis=1)
 
     best = int(np.argmax(heights))
+    reach = {1: 0, -1: 0}
     if heights[best] <= 0:
         width = 0
     elif np.all(heights > 0):
@@ -192,10 +193,13 @@ def eye(t, v, ui, t_first, bits, points=64):
             index = (best + step) % points
             while heights[index] > 0:
                 width += 1
+                reach[step] += 1
                 index = (index + step) % points
+    centre = np.mod(phases[best] + (reach[1] - reach[-1]) / 2 * ui / points, ui)
     return {
         "height": float(heights[best]),
         "phase": float(phases[best]),
+        "centre": float(centre),
         "width_ui": width / points,
         "heights": heights,
     }
@@ -239,3 +243,58 @@ def find_first(t, v, ui, bits, search):
     if best_time is None:
         raise ValueError(f"fewer than {MIN_EYE_UIS} labelled UIs at every candidate")
     return best_time
+
+# ==============================================================================
+# Latency
+# ==============================================================================
+
+
+def clock_to_output(t, clock, outputs):
+    """Median time of the outputs' crossings after the clock's last rising crossing.
+
+    Returns the delay and the clock's rising crossings.
+    """
+    t = _vector(t, "t")
+    rising = crossings(t, _vector(clock, "clock"))
+    if rising.size < 2:
+        raise ValueError("the clock has fewer than two rising crossings")
+    found = []
+    for wave in outputs:
+        wave = _vector(wave, "output")
+        found += [crossings(t, wave, rising=True), crossings(t, wave, rising=False)]
+    edges = np.concatenate(found) if found else np.array([])
+    edges = edges[edges > rising[0]]
+    if edges.size == 0:
+        raise ValueError("no output changes after the first clock edge")
+    return float(np.median(edges - rising[np.searchsorted(rising, edges) - 1])), rising
+
+
+def launch_times(t, clock, outputs, samples):
+    """Times at which the words read at samples appeared on the outputs.
+
+    Each word is launched by the clock's last rising crossing before its
+    sample, and reaches the outputs one clock-to-output delay later. Returns
+    the times and that delay.
+    """
+    delay, rising = clock_to_output(t, clock, outputs)
+    samples = _vector(samples, "samples")
+    index = np.searchsorted(rising, samples) - 1
+    if np.any(index < 0):
+        raise ValueError("a word is read before the clock's first rising crossing")
+    return rising[index] + delay, delay
+
+
+def bit_latency(first, launches, offset, lanes, ui, period):
+    """Longest time from a bit's start at the input to its word at the outputs.
+
+    Bit j of word k is received bit m = lanes k + j, which is sent bit
+    (m + offset) modulo period; the input carries sent bit s from
+    first + s ui on, once every period. Each wait is taken in [0, period ui).
+    """
+    launches = _vector(launches, "launches")
+    if lanes < 1 or period < 1 or not ui > 0:
+        raise ValueError("lanes, period and ui must be positive")
+    received = np.arange(launches.size * lanes)
+    sent = (received + offset) % period
+    wait = np.repeat(launches, lanes) - (first + sent * ui)
+    return float(np.max(np.mod(wait, period * ui)))

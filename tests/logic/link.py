@@ -150,8 +150,9 @@ class Link:
     its start phase instead.
     """
 
-    def __init__(self, fibre, ppm, seed=1, threshold_bias=None, corner="typ"):
-        self.parameters = nominal_parameters(corner)
+    def __init__(self, fibre, ppm, seed=1, threshold_bias=None, corner="typ",
+                 parameters=None):
+        self.parameters = nominal_parameters(corner) if parameters is None else parameters
         self.ppm = ppm
         self.threshold_bias = tuple(threshold_bias) if threshold_bias else (0,) * 8
         if len(self.threshold_bias) != 8 or any(b < 0 for b in self.threshold_bias):

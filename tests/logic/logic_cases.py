@@ -2,7 +2,7 @@
 # logic_cases.py: cocotb cases of the training logic around the model
 # ==============================================================================
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import link
@@ -374,3 +374,44 @@ async def mode_change_recalls_slot(dut):
         "the relocked codes differ from the stored slot"
     failures = await check_locked_link(bench, "relock_long")
     assert not failures, "; ".join(failures)
+
+
+@cocotb.test()
+async def word_latency(dut):
+    """From the 312.5 MHz edge that takes a half word to the 64-bit word register.
+
+    The earlier half waits in rx_demux for the word clock; the later half
+    goes straight into the word register, so the earlier half sets the
+    latency.
+    """
+    dut.chip_rst.value = 1
+    await Timer(RESET_NS, unit="ns")
+    dut.chip_rst.value = 0
+    words = dut.dut.u_demux.data
+    marker = 0x5A5A_C3C3_0F0F_A5A5
+    for _ in range(8):
+        await RisingEdge(dut.word_clock)
+        dut.word_data.value = 0
+    await RisingEdge(dut.word_clock)
+    dut.word_data.value = marker
+    await RisingEdge(dut.word_clock)
+    dut.word_data.value = 0
+
+    taken = {}
+    for _ in range(16):
+        await RisingEdge(dut.clk312)
+        await ReadOnly()
+        edge = now_ns()
+        half = int(dut.din.value)
+        if half == marker & 0xFFFF_FFFF and "earlier" not in taken:
+            taken["earlier"] = edge
+        if half == marker >> 32 and "later" not in taken:
+            taken["later"] = edge
+        if words.value.is_resolvable and int(words.value) == marker:
+            taken["word"] = edge
+            break
+    dut._log.info(f"word latency: halves taken at {taken}")
+    assert set(taken) == {"earlier", "later", "word"}, f"marker not followed through: {taken}"
+    latency = max(taken["word"] - taken["earlier"], taken["word"] - taken["later"])
+    link.record("rtl_latency_ns", round(latency, 3))
+    assert 0 < latency < 4 * 6.4, f"word latency {latency} ns"

@@ -19,7 +19,7 @@ def sources():
     return files + [HERE / "tb_logic.sv"]
 
 
-def run(folder, cases=None, figures=None):
+def run(folder, cases=None, figures=None, module=MODULE, environment=None):
     """Build into folder and run the cases; return the results file."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -29,10 +29,11 @@ def run(folder, cases=None, figures=None):
                  timescale=("1ps", "1ps"), always=True,
                  log_file=folder / "build.log")
     path = os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")])
-    return runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder / "build",
+    extra = {"PYTHONPATH": path, "LOGIC_FIGURES": str(figures), **(environment or {})}
+    return runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "build",
                        test_dir=folder, testcase=cases, seed=1,
                        results_xml=str(folder / "results.xml"),
-                       extra_env={"PYTHONPATH": path, "LOGIC_FIGURES": str(figures)},
+                       extra_env=extra,
                        log_file=folder / "sim.log")
 
 

@@ -1,0 +1,130 @@
+# ==============================================================================
+# training.py: the logic trained on the fitted model, for benches
+# ==============================================================================
+import collections
+import json
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import logic  # noqa: E402
+from viotap import model  # noqa: E402
+
+MODULE      = "bench_cases"
+PI_CODES    = model.PI_CODES
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+def train(folder, parameters, runs, latency=False):
+    """Train the RTL on the model once per run, in one Icarus simulation.
+
+    runs is a list of {"fibre", "ppm", "seed"}. Returns the result of each
+    run and the figures that the cases recorded (rtl_latency_ns with latency).
+    """
+    import runner
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    setting = folder / "parameters.json"
+    setting.write_text(parameters.to_json())
+    result = folder / "training.json"
+    figures = folder / "figures.jsonl"
+    for path in (result, figures, folder / "results.xml"):
+        path.unlink(missing_ok=True)
+    cases = ["train"] + (["word_latency"] if latency else [])
+    environment = {"TRAIN_PARAMETERS": str(setting), "TRAIN_RUNS": json.dumps(runs),
+                   "TRAIN_RESULT": str(result)}
+    try:
+        xml = runner.run(folder, cases, figures, module=MODULE, environment=environment)
+        ran, failed = logic.parse_results(xml)
+        recorded = logic.read_figures(figures)
+    except logic.BenchError as error:
+        raise TrainingError(str(error)) from error
+    missing = sorted(set(cases) - set(ran))
+    if missing or failed:
+        raise TrainingError(f"training cases missing {missing}, failed {failed} "
+                            f"(see {folder / 'sim.log'})")
+    results = read_results(result, len(runs))
+    if latency and "rtl_latency_ns" not in recorded:
+        raise TrainingError("the word latency case recorded no latency")
+    return results, recorded
+
+
+def read_results(path, count):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TrainingError(f"no training results in {path}")
+    try:
+        results = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise TrainingError(f"unreadable training results {path}") from error
+    if not isinstance(results, list) or len(results) != count:
+        raise TrainingError(f"{path} holds {len(results) if isinstance(results, list) else 0} "
+                            f"runs, expected {count}")
+    return results
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+def training_us(result):
+    """Reset to lock (us); a run that never locked, or locked falsely, gives its length.
+
+    A lock after which the decisions still break the PRBS7 recurrence is not
+    a trained link.
+    """
+    for key in ("locked", "run_ns"):
+        if key not in result:
+            raise TrainingError(f"training result without {key}")
+    run_us = float(result["run_ns"]) / 1e3
+    if not run_us > 0:
+        raise TrainingError("training run of no length")
+    if not result["locked"]:
+        return run_us
+    if "errors" not in result or "lock_ns" not in result or result["lock_ns"] is None:
+        raise TrainingError("a locked run without its lock time or error count")
+    if int(result["errors"]) or int(result.get("wide_moves", 0)):
+        return run_us
+    lock_us = float(result["lock_ns"]) / 1e3
+    if not 0 <= lock_us <= run_us:
+        raise TrainingError(f"lock at {lock_us} us outside a {run_us} us run")
+    return lock_us
+
+
+def settled_code(codes):
+    """Interpolator code held most often after lock, counted on the circle.
+
+    Codes are weighed with their neighbours, so a dither of one step either
+    side picks its middle.
+    """
+    if not codes:
+        raise TrainingError("no interpolator codes after lock")
+    counts = collections.Counter(int(code) % PI_CODES for code in codes)
+    score = {code: counts[code] * 2 + counts[(code - 1) % PI_CODES]
+             + counts[(code + 1) % PI_CODES] for code in counts}
+    return max(sorted(score), key=lambda code: score[code])
+
+
+def trained_controls(result):
+    """Codes of a locked run as model Controls."""
+    if not result.get("locked"):
+        raise TrainingError(f"the logic did not lock on the {result.get('fibre')} fibre "
+                            f"in {float(result.get('run_ns', 0)) / 1e3:.1f} us")
+    if int(result.get("errors", 1)):
+        raise TrainingError(f"{result['errors']} decision errors after lock")
+    try:
+        controls = model.Controls(int(result["delay_code"]),
+                                  tuple(int(tap) for tap in result["taps"]),
+                                  int(result["threshold"]), settled_code(result["pi_codes"]))
+        model.check_controls(controls)
+    except (KeyError, TypeError, ValueError) as error:
+        raise TrainingError(f"malformed trained codes: {error}") from error
+    return controls
