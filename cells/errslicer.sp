@@ -25,8 +25,9 @@ XCB2   nb2    vcc    cap_cmim w=10u  l=10u
 * Preamp
 * ------------------------------------------------------------------------------
 * Split tails with 470 ohm between the emitters keep the pair linear to the
-* largest threshold. The threshold is (I(thp) + 63 Iu - I(thn)) times about 630
-* ohm, so the fixed 63 Iu sink on thp brings code 0 to zero threshold.
+* largest threshold. The threshold is (I(thp) - I(thn)) times half of
+* 2 re + 470 ohm, about 290 ohm. thrdac's own fixed sink on thp cancels its
+* clear bits on thn, so the threshold is zero at code 0.
 XQEP1  thn    inp    ep     vss    npn13G2 Nx=1                   $ 0.25 mA each
 XQEP2  thn    inp    ep     vss    npn13G2 Nx=1
 XQEN1  thp    inn    en     vss    npn13G2 Nx=1
@@ -34,10 +35,6 @@ XQEN2  thp    inn    en     vss    npn13G2 Nx=1
 XRE    ep     en     vss    rppd   w=2u l=3.39u                   $ 470 ohm degeneration
 XMTEP  ep     iref   vss    vss    sg13_lv_nmos w=4u l=0.5u m=18  $ 0.5 mA a side
 XMTEN  en     iref   vss    vss    sg13_lv_nmos w=4u l=0.5u m=18
-
-* Fixed 63 Iu (200 uA) that cancels thn at code 0
-XQF    thp    vcasc  sf     vss    npn13G2 Nx=1                   $ thp sits near 1.35 V
-XMTF   sf     iref   vss    vss    sg13_lv_nmos w=4u l=0.5u m=8   $ drain near the reference's
 
 * Cascode at about vcc - 0.3 V, so the input pair never sees 1.8 V Vce (DR5).
 * thp and thn are the cascode emitters, where thrdac pulls its currents.

@@ -13,6 +13,20 @@ XMTREF iref   iref   vss    vss    sg13_lv_nmos w=4u l=1u m=16    $ 50 uA refere
 XCREF  iref   vss    cap_cmim w=10u  l=10u                        $ quiets the mirror gate
 
 * ------------------------------------------------------------------------------
+* Fixed sink and keep-alive units
+* ------------------------------------------------------------------------------
+* The 63-unit sink on dp cancels the clear bits on dn, so code 0 gives zero
+* threshold. It is the bits' own unit on this reference, and it sits behind an
+* always-on switch of the bits' density, so its drain follows theirs over
+* corners. One unit on each side keeps dp and dn biased at every code.
+XMTF   sf     iref   vss    vss    sg13_lv_nmos w=4u l=1u m=63    $ 197 uA, cancels 63 clear units
+XMSF   dp     vdd    sf     vss    sg13_lv_nmos w=8u l=0.13u      $ bit 5 switch scaled to 63 units
+XMTKP  skp    iref   vss    vss    sg13_lv_nmos w=4u l=1u m=1     $ 3.125 uA keep-alive
+XMSKP  dp     vdd    skp    vss    sg13_lv_nmos w=0.5u l=0.13u
+XMTKN  skn    iref   vss    vss    sg13_lv_nmos w=4u l=1u m=1
+XMSKN  dn     vdd    skn    vss    sg13_lv_nmos w=0.5u l=0.13u
+
+* ------------------------------------------------------------------------------
 * Binary-weighted sources
 * ------------------------------------------------------------------------------
 XMT0   s0     iref   vss    vss    sg13_lv_nmos w=4u l=1u m=1     $ 3.125 uA
@@ -61,8 +75,8 @@ XMSN5  dn     b5     s5     vss    sg13_lv_nmos w=4u l=0.13u
 * ------------------------------------------------------------------------------
 * thp and thn sit near 1.35 V at the error preamp, above the 1.32 V limit of
 * the switches.
-XQCP   thp    vcasc  dp     vss    npn13G2 Nx=1                   $ up to 197 uA
-XQCN   thn    vcasc  dn     vss    npn13G2 Nx=1
+XQCP   thp    vcasc  dp     vss    npn13G2 Nx=1                   $ 200 uA to 400 uA
+XQCN   thn    vcasc  dn     vss    npn13G2 Nx=1                   $ 3 uA to 200 uA
 XCWP   thp    vss    cparasitic c=10f                             $ wire to errslicer
 XCWN   thn    vss    cparasitic c=10f
 

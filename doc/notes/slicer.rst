@@ -197,3 +197,141 @@ The failures met while designing are listed with their cause and fix.
   master latch and the rest self-heating.
 * The op limits were checked at each corner's own temperature only, not at
   both -10 C and 100 C for every corner.
+
+5. Threshold DAC and threshold at code 0
+========================================
+
+The 63-unit fixed sink that cancels the clear bits at code 0 is placed in
+thrdac, not in errslicer. It is 63 of thrdac's own units (w=4u l=1u,
+3.125 uA) on thrdac's reference, and it feeds dp through an always-on switch
+of the bit switches' density (w=8u, as bit 5's w=4u for 32 units), so its
+drain follows the bit sources' drains at every corner. One further unit on
+each side (keep-alive) keeps dp biased at code 0 and dn at code 63. At code
+c, thp carries 64 + c units and thn 64 - c units, so the threshold is
+2 c units times half of 2 re + 470 ohm (about 290 ohm), 1.8 mV a code at typ,
+and both cascodes carry 200 uA at code 0. This supersedes the description of
+the fixed sink and the 4 mV step in section 1. The errslicer and thrdac total
+current is unchanged apart from the 6 uA of keep-alive, but 200 uA of it has
+moved from errslicer to thrdac.
+
+The threshold bench (benches/errslicer.sp, then benches/errslicer_post.py)
+uses the bias block, a 10 GHz clock and a held-on enable through 50 ohm. At
+code 0 and then at code 32 the input ramps up, down and up over 40 mV in 8 ns
+ramps. Each of the down and second up levels is the mean of the input at the
+deciding clock and the clock before, so it is read to within 0.25 mV (half of
+the 0.5 mV ramp step a clock). The threshold is the mean of the two levels and
+the LSB is the code-32 threshold less the code-0 threshold, over 32. It takes
+about 50 CPU seconds a corner. The bench gives the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+   * - threshold0_mv
+     - 0.50
+     - 0.50
+     - 0.50
+     - 0.75
+   * - threshold32_mv
+     - 57.7
+     - 64.7
+     - 52.5
+     - 59.0
+   * - lsb_mv
+     - 1.79
+     - 2.01
+     - 1.62
+     - 1.82
+   * - threshold0_lsb (at most 1)
+     - 0.28
+     - 0.25
+     - 0.31
+     - 0.41
+   * - hysteresis0_mv
+     - 10.6
+     - 11.6
+     - 9.6
+     - 11.1
+
+With the former cells (fixed sink in errslicer, mirrored from its 25 uA tail
+unit on its own reference) the same bench read -2.0 mV (1.09 LSB) at typ,
+-2.5 mV (1.21 LSB) at slow and -0.5 mV (0.26 LSB) at cold.
+
+A DC sweep of all 64 codes with thp and thn held at 1.35 V and vcasc from the
+bias block (scratch deck, not committed) gives the following for thrdac
+alone, in LSB of I(thp) - I(thn).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+   * - LSB, uA
+     - 6.08
+     - 5.97
+     - 6.26
+     - 5.70
+   * - I(thp) - I(thn) at code 0, LSB
+     - 0.09
+     - 0.13
+     - 0.06
+     - 0.18
+   * - smallest and largest step, LSB
+     - 0.94, 1.05
+     - 0.92, 1.09
+     - 0.95, 1.04
+     - 0.91, 1.13
+   * - largest INL, LSB
+     - 0.19
+     - 0.23
+     - 0.16
+     - 0.22
+
+At typ the source drains sit at 0.275 V to 0.29 V against the reference
+diode's 0.28 V, and the fixed sink runs at 3.12 uA a unit, as bit 5 does. A
+vcasc made as in the strobe bench (a diode plus 0.25 V) sits 60 mV to 130 mV
+lower and brings the LSB about 9 % down. At slow with the bias block's vcasc
+(1.05 V), the smallest saturation margin among thrdac's sources is 83 mV at
+code 63, where dp carries 127 units, and 107 mV at code 0.
+
+5.1 Hysteresis of the error slicer
+----------------------------------
+
+Strobed at every clock, the error slicer shows 10.6 mV of hysteresis at typ
+in this bench, against 2.2 mV for the data slicer in its own bench. The error
+preamp's DC gain is 0.84 (degenerated pair into 250 ohm), against about 7 for
+the data preamp (1.2 mA a side into 150 ohm), so the master latch's memory at
+its input is referred to the slicer input almost unattenuated. With npn13G2
+self-heating off the figure is 9.1 mV, and without the 30 fF delay-matching
+capacitors it is 9.6 mV. The threshold is read as the mean of the down and up
+levels, so the hysteresis does not move it. It stays an open item.
+
+5.2 Design failures
+-------------------
+
+The failures met in this work are listed with their cause and fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - dp of thrdac without a DC path at code 0, dn at code 63
+     - every unit steered to the other side
+     - one keep-alive unit on each side
+   * - threshold -2.0 mV (1.09 LSB) at code 0 at typ, -2.5 mV at slow
+     - fixed sink on errslicer's reference and tail unit, at another drain
+       voltage than the thrdac bits
+     - 63 thrdac units on thrdac's reference behind a scaled always-on switch
+   * - the last code-0 ramp read as longer than the code span
+     - ramps were found by slope sign, and the code step moves the input the
+       same way
+     - ramps found as runs of one slope
