@@ -389,13 +389,10 @@ async def word_latency(dut):
     dut.chip_rst.value = 0
     words = dut.dut.u_demux.data
     marker = 0x5A5A_C3C3_0F0F_A5A5
+    dut.word_data.value = 0
     for _ in range(8):
         await RisingEdge(dut.word_clock)
-        dut.word_data.value = 0
-    await RisingEdge(dut.word_clock)
     dut.word_data.value = marker
-    await RisingEdge(dut.word_clock)
-    dut.word_data.value = 0
 
     taken = {}
     for _ in range(16):
