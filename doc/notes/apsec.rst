@@ -165,3 +165,118 @@ The input attenuator loads the driver with 4 kohm differential.
 The longest code at typ is 165 ps. It was kept below the 175 ps aim so that
 the shortest code at slow stays 4 ps inside its limit. The fast corner still
 reaches 149 ps.
+
+5. Two-tap boost
+================
+
+The boost of the equaliser is measured by benches/boost.sp and
+benches/boost_post.py. The deck holds the bias block, the source with its
+50 ohm and 100 nF per side, and the whole equaliser (rx_term, inbuf, the four
+sections, the five tap cells with their DACs and the summing TIA). The TIA
+drives the data slicer and the error slicer with its threshold DAC, with the
+slicer clock at its high phase and the strobe off, as in the model fit's .ac
+runs. Tap 0 is at +31, tap 1 at -31 (sign bit set, so the delayed copy is
+subtracted) and taps 2 to 4 at 0, all through 1 kohm from 0 V or vdd. The
+boost is 20 log10 of the differential TIA output over the differential pad
+voltage at 5 GHz, against the same ratio at 1 MHz, as the architecture
+defines it (section 3).
+
+The delay code is 3. It is the shortest code whose section delay at slow,
+where the row is judged, reaches 140 ps (141.7 ps on the apsec bench), and it
+is also the code nearest 140 ps there. The deck reads the code back from the
+dly pins and the post script measures the first section's delay between the
+inputs of taps 0 and 1, so a run shows the code and its delay.
+
+The results at slow and typ are listed below (schematic, self-heating on,
+run with scripts/ngrun.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, code 3
+     - typ, code 3
+     - typ, code 5
+   * - boost_db (limit 8 at slow)
+     - 10.16
+     - 13.96
+     - 14.20
+   * - gain_dc, pad to TIA output at 1 MHz
+     - 0.469
+     - 0.414
+     - 0.414
+   * - gain_5g
+     - 1.510
+     - 2.065
+     - 2.122
+   * - section_gd_ps, tap 1 input over tap 0 input
+     - 142.0
+     - 118.6
+     - 148.5
+   * - section_gain_dc
+     - 0.880
+     - 1.032
+     - 1.032
+   * - section_gain_5g
+     - 0.904
+     - 1.001
+     - 0.998
+
+Code 5 is the code at or above 140 ps at typ and is listed for comparison
+only. The deck runs code 3 at every corner.
+
+The low-frequency reference sits inside the npn13G2 self-heating region. At
+slow the gain is 0.469 at 1 MHz and 0.519 at 100 MHz, so the boost against
+100 MHz would be 9.28 dB. Both figures meet the limit. The boost is larger at
+typ because the section gain there is 1.03, which deepens the cancellation at
+low frequency.
+
+Inside the equaliser at slow, the first section's gain is 0.880 at 1 MHz and
+0.888 at 100 MHz, against 0.903 on the apsec bench. Both are below the 0.9
+that the eye budget assumes for the boost, while the boost itself still meets
+its limit. signoff sim of the bench at slow prints the same figures.
+
+6. Delay-bank fault
+===================
+
+tests/faults/apsec_bit.patch is a deliberate test bug in cells/apsec.sp. The
+bit 2 capacitors (120 fF a side) are wired to the dly2 control line instead of
+to their switches. The control line is common to both sides, so the
+differential signal sees the two capacitors in series between the low-pass
+nodes at every code, and bit 2 no longer switches. Codes 0 to 3 then repeat
+codes 4 to 7.
+
+The group delay of the section with and without the patch is listed below
+(apsec bench, schematic, in a copy of the tree).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - cold
+     - slow
+     - fast
+   * - gd_min_ps, clean (limit 70)
+     - 51.0
+     - 57.0
+     - 65.8
+     - 40.5
+   * - gd_min_ps, patched
+     - 136.3
+     - 149.2
+     - 157.7
+     - 115.5
+   * - gd_max_ps, clean (limit 140)
+     - 165.4
+     - 172.6
+     - 176.9
+     - 149.2
+   * - gd_max_ps, patched
+     - 165.5
+     - 173.0
+     - 176.9
+     - 149.4
+
+The patch fails the delay_short row at every corner and leaves delay_long
+met.
