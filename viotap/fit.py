@@ -834,7 +834,7 @@ PI_CODES        = model.PI_CODES
 PI_START        = 0.6e-9
 PI_HOLD         = 400e-12
 PI_READ         = 200e-12               # edges read at the end of each hold
-PI_STEP         = 2e-12
+PI_STEP         = 4e-12                 # as the lane; 0.1 ps from 2 ps steps at typ
 PI_SETTLED      = 5e-12                 # largest spread of the edges read at one code
 
 
