@@ -467,3 +467,64 @@ def test_vernier_plan_slides_one_ui():
     assert [code for _, code in plan.codes] == list(fit.THRESHOLD_CODES)
     inside = [time for time, _ in plan.points if plan.vernier[0] <= time <= plan.vernier[1]]
     assert len(inside) >= 2 * (fit.SLICER_VERNIER_BITS - 10)
+
+
+# ==============================================================================
+# Transient starts
+# ==============================================================================
+class FakeLane:
+    """Stands in for benches/lane.py: fails the starts it is told to fail."""
+
+    class BenchError(RuntimeError):
+        pass
+
+    class ngrun:
+        CELLS = None
+
+    def __init__(self, failing, message="Error: Transient op failed, timestep too small"):
+        self.failing = failing
+        self.message = message
+        self.tried = []
+
+    def simulate(self, circuit, control, folder, name, corner, cells, isothermal):
+        start = next((line for line in control if line.startswith("optran")), None)
+        self.tried.append(start)
+        log = pathlib.Path(folder) / f"{name}.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        if start in self.failing:
+            log.write_text(self.message)
+            raise self.BenchError(f"the {name} run failed")
+        log.write_text("done")
+
+
+def test_a_failed_start_is_followed_by_the_next(tmp_path, monkeypatch):
+    lane = FakeLane(failing={fit.FIT_STARTS[0]})
+    monkeypatch.setattr(fit, "_lane", lambda: lane)
+    used = fit.simulate("x", ["set num_threads=1", fit.FIT_STARTS[0], "tran 1p 1n"],
+                        tmp_path, "pi", "typ")
+    assert used == fit.FIT_STARTS[1]
+    assert lane.tried == list(fit.FIT_STARTS[:2])
+
+
+def test_every_start_failing_fails_the_fit(tmp_path, monkeypatch):
+    lane = FakeLane(failing=set(fit.FIT_STARTS))
+    monkeypatch.setattr(fit, "_lane", lambda: lane)
+    with pytest.raises(fit.FitError, match="no operating point"):
+        fit.simulate("x", [fit.FIT_STARTS[0]], tmp_path, "pi", "typ")
+    assert lane.tried == list(fit.FIT_STARTS)
+
+
+def test_another_failure_is_not_retried(tmp_path, monkeypatch):
+    lane = FakeLane(failing={fit.FIT_STARTS[0]}, message="Error: no such vector clock")
+    monkeypatch.setattr(fit, "_lane", lambda: lane)
+    with pytest.raises(fit.FitError):
+        fit.simulate("x", [fit.FIT_STARTS[0]], tmp_path, "pi", "typ")
+    assert lane.tried == [fit.FIT_STARTS[0]]
+
+
+def test_a_deck_without_a_start_runs_once(tmp_path, monkeypatch):
+    lane = FakeLane(failing={None})
+    monkeypatch.setattr(fit, "_lane", lambda: lane)
+    with pytest.raises(fit.FitError):
+        fit.simulate("x", ["ac lin 10 1 10"], tmp_path, "ac", "typ")
+    assert lane.tried == [None]

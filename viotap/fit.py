@@ -33,6 +33,10 @@ AC_LINES        = 640
 AC_STEP         = 1 / (128 * UI)              # 78.125 MHz
 FIT_BAND        = 20e9                        # transfers are fitted up to here
 
+# transient operating points, tried in turn
+FIT_STARTS      = ("optran 0 0 0 0.2n 300n 0", "optran 0 0 0 0.1n 300n 0",
+                   "optran 0 0 0 0.15n 300n 0")
+
 # noise
 NOISE_START     = 1e6
 NOISE_STOP      = 100e9
@@ -52,12 +56,27 @@ def _lane():
 
 
 def simulate(circuit, control, folder, name, corner, isothermal=False):
-    """One ngspice run in its own folder; any failure raises FitError."""
+    """One ngspice run in its own folder; any failure raises FitError.
+
+    A deck whose control holds FIT_STARTS[0] that fails because its
+    transient operating point stopped at the first time point is run again
+    with the next start of FIT_STARTS. Returns the start that ran.
+    """
     lane = _lane()
-    try:
-        lane.simulate(circuit, control, folder, name, corner, lane.ngrun.CELLS, isothermal)
-    except (lane.BenchError, OSError) as error:
-        raise FitError(str(error)) from error
+    starts = FIT_STARTS if FIT_STARTS[0] in control else (None,)
+    failed = []
+    for start in starts:
+        lines = [start if line == FIT_STARTS[0] else line for line in control]
+        try:
+            lane.simulate(circuit, lines, folder, name, corner, lane.ngrun.CELLS, isothermal)
+            return start
+        except (lane.BenchError, OSError) as error:
+            log = pathlib.Path(folder) / f"{name}.log"
+            text = log.read_text(errors="replace") if log.is_file() else ""
+            if start is None or "Transient op failed" not in text:
+                raise FitError(str(error)) from error
+            failed.append(start)
+    raise FitError(f"the {name} run found no operating point with {', '.join(failed)}")
 
 
 def read_columns(path, columns, rows=None):
@@ -115,17 +134,22 @@ def equaliser_circuit(title):
     ])
 
 
-def bench_bias(names):
-    """50 uA references and vcasc from bench elements, as the block benches make them.
+def transient_start():
+    """Bias block and a transient operating point for the transient decks.
 
-    The transient decks take their operating point by plain iteration, which
-    the bias block with self-heating does not always reach beside the clock
-    cells.
+    The bias block with self-heating reaches no DC operating point beside the
+    clock cells, so these decks start as the lane does (start_lines() of
+    benches/lane.py) from the end of a 300 ns transient from 0 V, with the
+    real bias block. Whether the npn13G2 card lets that transient through
+    depends on its step sequence: at the lane's 0.2 ns steps it stopped at its
+    first time point in the slow corner's interpolator and slicer decks, and at
+    0.1 ns in the fast corner's interpolator deck, so simulate() tries the
+    starts of FIT_STARTS in turn. Returns the deck lines and the control line
+    that goes before the transient.
     """
-    lines = [f"i{name} vdd {name} 50u" for name in names]
-    return "\n".join(lines + ["ivcasc vcc vcasc 0.5m",
-                               "xrvcasc vcasc vcbase 0 rppd w=1u l=1.65u",
-                               "xqvcasc vcbase vcbase 0 0 npn13G2 Nx=1"])
+    lane = _lane()
+    option, _ = lane.start_lines()
+    return "\n".join([lane.bias_instance(), option]), FIT_STARTS[0]
 
 
 def _alter(levels):
@@ -712,12 +736,13 @@ def _code_pwl(schedule, bit, vdd, edge=50e-12):
 def slicer_deck(vdd, plan=None):
     lane = _lane()
     plan = plan or slicer_plan()
+    start, optran = transient_start()
     rise = model.SOURCE_EDGE / 0.6
     width = UI / 2 - rise
     lines = [
         "* slicer offsets, error threshold and sampling instants",
         lane.supplies(),
-        bench_bias(["iref12", "iref13", "iref14"]),
+        start,
         "vcm cm 0 {vcc-1.1}",
         f"vinp inp_src cm {_pwl(plan.points, 0.5)}",
         f"vinn inn_src cm {_pwl(plan.points, -0.5)}",
@@ -744,6 +769,7 @@ def slicer_deck(vdd, plan=None):
         lines.append(f"rt{bit} t{bit}_src t{bit} 1k")
     control = [
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        optran,
         f"tran {SLICER_STEP:.1e} {plan.stop:.4e} 0 {SLICER_STEP:.1e}",
         "let vin = v(inp) - v(inn)",
         "let clock = v(ckp) - v(ckn)",
@@ -844,13 +870,14 @@ def pi_switch_time(step):
 
 def pi_deck(vdd):
     lane = _lane()
+    start, optran = transient_start()
     rise = model.SOURCE_EDGE / 0.6
     width = UI / 2 - rise
     stop = pi_switch_time(PI_CODES + 1)
     lines = [
         "* interpolator phase at every code, one stepped transient",
         lane.supplies(),
-        bench_bias([f"iref{i}" for i in range(12, 19)]),
+        start,
         f"viwave iwave 0 PULSE(-1 1 0 {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
         f"vqwave qwave 0 PULSE(-1 1 {UI / 4:.4e} {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
         "bip ckip_src 0 V = {vcc - 0.15} + 0.125 * v(iwave) * min(time / 100p, 1)",
@@ -899,6 +926,7 @@ def pi_deck(vdd):
     ]
     control = [
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        optran,
         f"tran {PI_STEP:.1e} {stop:.4e} 0 {PI_STEP:.1e}",
         "let clock = v(ckdp) - v(ckdn)",
         "wrdata pi.txt clock",
@@ -1094,6 +1122,7 @@ class BlockFit:
     slicers: SlicerFit
     phases: PhaseFit
     cpu: dict
+    starts: dict
 
 
 def fit_blocks(folder, corner):
@@ -1106,9 +1135,11 @@ def fit_blocks(folder, corner):
     _, vdd = lane.corner_supplies(corner)
     cpu = {}
 
+    starts = {}
+
     def run(name, deck, isothermal=False):
         start = children_cpu()
-        simulate(*deck, folder / name, name, corner, isothermal)
+        starts[name] = simulate(*deck, folder / name, name, corner, isothermal)
         cpu[name] = children_cpu() - start
 
     # equaliser
@@ -1123,7 +1154,8 @@ def fit_blocks(folder, corner):
     run("pi", pi_deck(vdd))
     phases = analyse_pi(folder / "pi")
     parameters = assemble(corner, equaliser, slicers, phases)
-    return BlockFit(folder, corner, vdd, parameters, transfers, equaliser, slicers, phases, cpu)
+    return BlockFit(folder, corner, vdd, parameters, transfers, equaliser, slicers, phases, cpu,
+                    {name: start for name, start in starts.items() if start})
 
 
 def measure_noise(block_fit, controls):
@@ -1181,6 +1213,7 @@ def block_figures(block_fit):
                                    for code, value in slicers.decision_thresholds.items()},
         "instant_misses": list(slicers.misses),
         "pi_wrap_step_ps": phases.wrap_step * 1e12,
+        "starts": block_fit.starts,
     }
     return figures, details
 

@@ -46,19 +46,20 @@ The runs are listed below with the CPU time each took at typ.
      - 68 s
    * - ``pi``
      - pi, both ckbufs, the slicers' clock inputs and the first div2, 26.6 ns
-       stepped transient
-     - ``pi_phase``
-     - 222 s
-   * - ``clock``
-     - the whole lane, ``clock_deck()`` of ``benches/lane.py``
-     - clock-path delay at code 0, for ``clock_delay``
-     - 134 s
+       stepped transient at 4 ps steps
+     - ``pi_phase`` and the clock-path delay at code 0
+     - 158 s
    * - ``noise``
-     - as ``ac``, at the codes the fitted model picks on the long fibre
+     - as ``ac``, at the codes the fitted model picks on the long fibre (at
+       the trained codes in the bench ``model``)
      - rms noise at the slicer input
      - 5 s
 
-The fit takes 533 CPU s (8.9 min) at typ on one thread.
+The fit took 533 CPU s (8.9 min) at typ on one thread with the whole lane's
+clock run and 2 ps interpolator steps. Without the clock run (section 2.4)
+it took 424 CPU s in the bench ``model`` at typ, and the 4 ps steps take
+about 55 s more off it: 4 ps steps moved no code's phase by more than 0.1 ps
+against 2 ps steps at typ.
 
 2. Runs
 =======
@@ -119,14 +120,21 @@ at every code but the return to 0.
 2.4 Clock path
 --------------
 
-The lane bench's own clock run (``measure_clock()`` of ``benches/lane.py``)
-runs the whole lane from the transient operating point of ``start_lines()``
-and gives the slicer clock's phase at codes 0 and 16 modulo a UI. The bench
-clocks rest at their low phase until 1 ns, so the slicer clock's first rising
-edge after the first bench edge sets the whole UIs of the delay. The model's
-``clock_delay`` is this delay at code 0 plus the slicer's sampling instant
-after its clock pins (section 2.2), so it runs from the bench clock's 50%
-point at the source to the instant at which the slicer input is sampled.
+The interpolator run drives the slicer clock pins through the same chain as
+the lane (bench I and Q clocks behind 50 ohm, pi, ckbuf, the slicers' and the
+first divider's clock inputs), so its phase at code 0 is the lane's
+clock-path delay, modulo a UI. The model's ``clock_delay`` is that delay plus
+the slicer's sampling instant after its clock pins (section 2.2), so it runs
+from the bench clock's 50% point at the source to the instant at which the
+slicer input is sampled. Whole UIs of the delay only renumber the decisions,
+which neither the logic nor the eye sees.
+
+The whole lane's own clock run was dropped: it read the phase 1 to 2 ns after
+the clocks started, before the interpolator pairs' self-heating settled, and
+gave 24.0 ps against the interpolator run's 22.2 ps at typ. The lane bench
+now checks the fitted delay against the lane itself: it fails when the
+model's sampling instant at the trained codes lies more than 0.1 UI from the
+centre of the lane's measured eye.
 
 2.5 Noise
 ---------
