@@ -277,7 +277,7 @@ def lane_deck(fibre, levels, stop, extra_lib, pwl, behav=False):
                ("ivcc", "i(vcc)"), ("ivdd", "i(vdd)")]
     vectors += [(f"o{i}", f"v(o{i}p) - v(o{i}n)") for i in range(8)]
     vectors += [("dq", "v(xlane.dqp) - v(xlane.dqn)"),
-                ("d1", "v(xlane.xtree.d1p) - v(xlane.xtree.d1n)")]
+                ("demux_clock", "v(xlane.xtree.d1bp) - v(xlane.xtree.d1bn)")]
     lets = [f"let {name} = {expression}" for name, expression in vectors]
     probes = [name for name, _ in vectors]
     # the behavioural views have a DC operating point of their own
@@ -306,7 +306,7 @@ def lane_deck(fibre, levels, stop, extra_lib, pwl, behav=False):
 
 
 LANE_COLUMNS = (["t", "pad", "slicer", "clock", "c125", "ivcc", "ivdd"]
-                + [f"o{i}" for i in range(8)] + ["dq", "d1"])
+                + [f"o{i}" for i in range(8)] + ["dq", "demux_clock"])
 
 
 def read_lane(path, stop):
@@ -485,16 +485,16 @@ def main():
               for mask in range(1, 8)}
     summary.update(errors_other_orders=others)
 
-    # first demultiplexer hold race (R3.3): the slicer's output must change
-    # after xdm1's clock has moved
+    # first demultiplexer race (R3.3): where xdm1's clock edge falls in the
+    # slicer output's bit
     settled = wave["t"] > SETTLE
     slicer_cq, _ = measure.clock_to_output(wave["t"][settled], wave["clock"][settled],
                                            [wave["dq"][settled]])
-    divider_cq, _ = measure.clock_to_output(wave["t"][settled], wave["clock"][settled],
-                                            [wave["d1"][settled]])
-    hold_margin = slicer_cq - divider_cq
-    summary.update(slicer_cq_ps=slicer_cq * 1e12, divider_cq_ps=divider_cq * 1e12,
-                   hold_margin_ps=hold_margin * 1e12)
+    demux_cq, _ = measure.clock_to_output(wave["t"][settled], wave["clock"][settled],
+                                          [wave["demux_clock"][settled]])
+    setup, hold = measure.sampling_margins(slicer_cq, demux_cq, UI)
+    summary.update(slicer_cq_ps=slicer_cq * 1e12, demux_clock_ps=demux_cq * 1e12,
+                   setup_margin_ps=setup * 1e12, hold_margin_ps=hold * 1e12)
 
     # eye at the slicer input, once the pattern fills the equaliser
     t_first = measure.find_first(wave["t"], wave["slicer"], UI, bits, (first, first + 2e-9))
@@ -518,7 +518,8 @@ def main():
     summary.update(lane_latency_ns=lane_latency * 1e9, output_delay_ps=output_delay * 1e12)
 
     lines = [f"errors = {compared['errors']}",
-             f"hold_margin_ps = {hold_margin * 1e12:.2f}",
+             f"setup_margin_ps = {setup * 1e12:.2f}",
+             f"hold_margin_ps = {hold * 1e12:.2f}",
              f"bits_checked = {compared['bits_checked']}",
              f"eye_height_mv = {eye['height'] * 1e3:.2f}",
              f"eye_width_ui = {eye['width_ui']:.3f}"]

@@ -153,3 +153,72 @@ row that stays open.
        or more while vcc is up.
      - The bias block has no enable; it runs whenever vdd is present.
      - cells/bias.sp has no enable pin; the op bench reads the bias as built.
+
+3. Repairs after the first landing
+==================================
+
+The first landed lane did not start, and a review of it found the cases
+below. Each has a fix and a test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 40 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3.1
+     - ngspice finds no operating point for the whole lane, and a power-up
+       from uic stops its step at the first latch decisions.
+     - The lane starts from a transient operating point (Gear,
+       ``optran 0 0 0 0.2n 300n 0``, no uic) with the chip reset held and the
+       bench clocks still (doc/notes/lane.rst, section 1). The model fit's
+       transient decks take the same start on the real bias block, trying
+       0.2, 0.1 and 0.15 ns steps in turn (doc/notes/fit.rst, section 2.4).
+     - lane_long fails when a bias output moves more than 1 mV over the first
+       ns, when the transient stops short, when the pad is more than 1 mV off
+       at t = 0 or when c125 does not toggle; tests in tests/test_lane.py and
+       tests/test_fit.py. The power-up bench is ``make powerup``
+       (doc/notes/op.rst).
+   * - R3.2
+     - Block benches ran on ideal 50 uA references and an ideal vcasc, so
+       every block passed while the lane did not start.
+     - The model fit's decks, the errslicer, boost, apsec, pi and tapsum
+       benches take the bias block. The slicer and strobe benches are being
+       moved to it (signoff/pending lists what is left).
+     - the benches named; the bench model at every corner.
+   * - R3.3
+     - The first demux12 sampled the slicer output 1.7 ps after it changed at
+       typ (lane_long), a race against the slicer's clock-to-output.
+     - xdm1 takes the first divider's slave output, half a UI after the
+       master's, and samples the slicer output about half a UI into its bit.
+     - lane_long prints the setup and hold of xdm1's edge in the slicer
+       output's bit and fails when the bits leave in any order but the
+       designed one.
+   * - R3.4
+     - The tap summer bench and the lane's .ac loaded the TIA with 30 fF a
+       side instead of the slicer and error-slicer inputs.
+     - The lane's .ac is gone: the codes come from the model, whose fit loads
+       the TIA with the real slicer, error slicer and thrdac. The tap summer
+       bench takes the same load.
+     - benches/tapsum.sp; the bench model and lane_long.
+   * - R3.5
+     - thrdac's cascode emitter dp had no DC path at code 0 (dn at code 63).
+     - One keep-alive unit on each output.
+     - benches/errslicer.sp at four corners (doc/notes/slicer.rst,
+       section 5).
+   * - R3.6
+     - The error slicer's fixed sink sat on another reference and another
+       drain voltage than the thrdac bits, for a threshold of -1.99 mV
+       (1.09 LSB) at code 0 at typ.
+     - The fixed sink moved into thrdac on the bits' reference and switch
+       density.
+     - project row errslicer_threshold0 (at most 1 LSB, every corner): 0.25
+       to 0.41 LSB.
+   * - R3.7
+     - The op bench read parts with open inputs.
+     - The op bench reads the whole lane's rest point from a ramped power-up
+       at every corner and both temperatures.
+     - op rows soa_hbt_vce, headroom_tail (met), soa_hbt_vbc and soa_lv
+       (open, with the lane's figures in signoff/pending).

@@ -499,3 +499,21 @@ def test_clock_to_output_of_two_outputs(first, second):
     later, _ = measure.clock_to_output(t, clock, waves[1:])
     assert later == pytest.approx(second, abs=0.5e-12)
     assert later - alone == pytest.approx(second - first, abs=0.5e-12)
+
+
+def test_sampling_margins_of_a_late_and_an_early_edge():
+    # edge 52 ps after the data change: 52 ps setup, 48 ps hold
+    assert measure.sampling_margins(26e-12, 78e-12, UI) == pytest.approx((52e-12, 48e-12))
+    # edge 1.7 ps after the change: the race of a clock taken too early
+    assert measure.sampling_margins(26.3e-12, 28e-12, UI) == pytest.approx((1.7e-12, 98.3e-12))
+    # edge just before the change: the bit before is held for 2 ps only
+    assert measure.sampling_margins(28e-12, 26e-12, UI) == pytest.approx((98e-12, 2e-12))
+
+
+def test_sampling_margins_refuse_bad_input():
+    with pytest.raises(ValueError):
+        measure.sampling_margins(None, 1e-12, UI)
+    with pytest.raises(ValueError):
+        measure.sampling_margins(1e-12, np.nan, UI)
+    with pytest.raises(ValueError):
+        measure.sampling_margins(1e-12, 2e-12, 0)

@@ -269,6 +269,23 @@ def clock_to_output(t, clock, outputs):
     return float(np.median(edges - rising[np.searchsorted(rising, edges) - 1])), rising
 
 
+def sampling_margins(data_delay, clock_delay, ui):
+    """Setup and hold of a latch edge inside the bit it samples.
+
+    Data changes data_delay and the latch's clock clock_delay after each
+    common clock edge (both modulo ui). The latch holds the bit present at
+    its edge: setup runs from that bit's start to the edge, hold from the
+    edge to the next change.
+    """
+    if not ui > 0:
+        raise ValueError("ui must be positive")
+    for name, value in (("data_delay", data_delay), ("clock_delay", clock_delay)):
+        if value is None or not np.isfinite(value):
+            raise ValueError(f"{name} must be a finite time")
+    setup = float(np.mod(clock_delay - data_delay, ui))
+    return setup, ui - setup
+
+
 def launch_times(t, clock, outputs, samples):
     """Times at which the words read at samples appeared on the outputs.
 

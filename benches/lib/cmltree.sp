@@ -36,7 +36,11 @@ xdiv3 d2bn  d2bp  rst c125p c125n d3bp d3bn iref2 vcasc vcc vdd vss div2
 * ------------------------------------------------------------------------------
 * Demultiplexer tree
 * ------------------------------------------------------------------------------
-xdm1  dp    dn    d1p  d1n  s0p  s0n  s1p  s1n  iref3  vcasc vcc vdd vss demux12
+* xdm1 takes the first divider's slave output, which moves half a UI after the
+* master's. On the master it sampled the slicer output 1.7 ps after that output
+* changed at typ, a race against the slicer's clock-to-output; on the slave it
+* samples the same bit about half a UI into it.
+xdm1  dp    dn    d1bp d1bn s0p  s0n  s1p  s1n  iref3  vcasc vcc vdd vss demux12
 xdm2a s0p   s0n   d2bp d2bn s00p s00n s01p s01n iref4  vcasc vcc vdd vss demux12
 xdm2b s1p   s1n   d2bp d2bn s10p s10n s11p s11n iref5  vcasc vcc vdd vss demux12
 xdm3a s00p  s00n  c125p c125n o0p  o0n  o4p  o4n  iref6  vcasc vcc vdd vss demux12
@@ -54,6 +58,8 @@ xwin  d1p   d1n   d2bn d2bp d3bp d3bn wp   wn   iref10 vcasc vcc vdd vss window
 * ------------------------------------------------------------------------------
 xcwd1p d1p  vss cparasitic c=15f
 xcwd1n d1n  vss cparasitic c=15f
+xcwd1bp d1bp vss cparasitic c=10f
+xcwd1bn d1bn vss cparasitic c=10f
 xcwd2p d2bp vss cparasitic c=20f
 xcwd2n d2bn vss cparasitic c=20f
 xcwd3p c125p vss cparasitic c=30f
