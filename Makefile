@@ -22,7 +22,10 @@ lane-short:
 	    --rundir runs/lane_short_$(CORNER) --plot doc/plots/eye_short_$(CORNER).png
 
 # The behavioural views have no model fit of their own, so they run at given
-# codes: delay,t0,t1,t2,t3,t4,threshold,pi.
+# codes: delay,t0,t1,t2,t3,t4,threshold,pi. The default is what the logic
+# trained on the model at typ (lane_long at typ).
+CODES ?= 7,31,-31,21,-15,6,47,16
+
 lane-behav:
 	$(PYTHON) benches/lane.py --fibre long --corner typ --behav --codes $(CODES) \
 	    --rundir runs/lane_behav --plot runs/lane_behav/eye.png
