@@ -51,6 +51,8 @@ BIAS_DRIFT = 1e-3            # largest bias move over the first ns after the sta
 EYE_SKIP = 2e-9              # pattern start to the first UI in the eye
 VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
 PHASE_LIMIT = 0.1            # model sampling instant against the lane's eye centre, UI
+ERROR_LANE = 1               # the output whose bit the error slicer samples
+PAIRING_MARGIN = 3           # data 0s under error 1s that the next-best lane must exceed
 CMOS_DECK = ROOT / "benches" / "demux_cmos.sp"
 CMOS_PHASES = "foreach phase 0 1 2 3"
 HIERARCHY = ("channel.sp", "tapsum.sp", "cmltree.sp", "lane.sp")
@@ -277,7 +279,8 @@ def lane_deck(fibre, levels, stop, extra_lib, pwl, behav=False):
                ("ivcc", "i(vcc)"), ("ivdd", "i(vdd)")]
     vectors += [(f"o{i}", f"v(o{i}p) - v(o{i}n)") for i in range(8)]
     vectors += [("dq", "v(xlane.dqp) - v(xlane.dqn)"),
-                ("demux_clock", "v(xlane.xtree.d1bp) - v(xlane.xtree.d1bn)")]
+                ("demux_clock", "v(xlane.xtree.d1bn) - v(xlane.xtree.d1bp)"),
+                ("err", "v(errp) - v(errn)")]
     lets = [f"let {name} = {expression}" for name, expression in vectors]
     probes = [name for name, _ in vectors]
     # the behavioural views have a DC operating point of their own
@@ -306,7 +309,7 @@ def lane_deck(fibre, levels, stop, extra_lib, pwl, behav=False):
 
 
 LANE_COLUMNS = (["t", "pad", "slicer", "clock", "c125", "ivcc", "ivdd"]
-                + [f"o{i}" for i in range(8)] + ["dq", "demux_clock"])
+                + [f"o{i}" for i in range(8)] + ["dq", "demux_clock", "err"])
 
 
 def read_lane(path, stop):
@@ -326,13 +329,14 @@ def read_lane(path, stop):
     return {name: data[:, column] for column, name in enumerate(LANE_COLUMNS)}
 
 
-def output_bits(wave, start):
-    """Sample the eight outputs at the 1.25 GHz clock's falling edges."""
+def output_bits(wave, start, lanes=None):
+    """Sample the outputs (o0 to o7 by default) at the 1.25 GHz clock's falling edges."""
+    lanes = lanes or [f"o{i}" for i in range(8)]
     edges = falling_crossings(wave["t"], wave["c125"])
     edges = edges[edges > start]
     words = []
     for edge in edges:
-        words.append([int(np.interp(edge, wave["t"], wave[f"o{i}"]) > 0) for i in range(8)])
+        words.append([int(np.interp(edge, wave["t"], wave[lane]) > 0) for lane in lanes])
     return np.array(words, dtype=np.uint8), edges
 
 
@@ -496,6 +500,13 @@ def main():
     summary.update(slicer_cq_ps=slicer_cq * 1e12, demux_clock_ps=demux_cq * 1e12,
                    setup_margin_ps=setup * 1e12, hold_margin_ps=hold * 1e12)
 
+    # the UI of each 8-UI frame that the error slicer samples
+    errors, _ = output_bits(wave, SETTLE, ["err"])
+    (error_lane, error_offset), stray, next_stray, error_ones = measure.error_pairing(
+        errors[:, 0], words)
+    summary.update(error_lane=error_lane, error_word_offset=error_offset,
+                   error_pairing_counts=[stray, next_stray, error_ones])
+
     # eye at the slicer input, once the pattern fills the equaliser
     t_first = measure.find_first(wave["t"], wave["slicer"], UI, bits, (first, first + 2e-9))
     late = wave["t"] >= first + EYE_SKIP
@@ -520,6 +531,7 @@ def main():
     lines = [f"errors = {compared['errors']}",
              f"setup_margin_ps = {setup * 1e12:.2f}",
              f"hold_margin_ps = {hold * 1e12:.2f}",
+             f"error_lane = {error_lane}",
              f"bits_checked = {compared['bits_checked']}",
              f"eye_height_mv = {eye['height'] * 1e3:.2f}",
              f"eye_width_ui = {eye['width_ui']:.3f}"]
@@ -560,6 +572,10 @@ def main():
     print("\n".join(lines))
     print(f"cpu_s = {cpu_seconds():.0f}")
 
+    if error_lane != ERROR_LANE or stray or next_stray <= PAIRING_MARGIN:
+        raise BenchError(f"the error slicer samples lane {error_lane} (word offset "
+                         f"{error_offset}, {stray} data 0s under its 1s, next lane "
+                         f"{next_stray}), not lane {ERROR_LANE}")
     if min(others.values()) < compared["errors"]:
         order = min(others, key=others.get)
         raise BenchError(f"the outputs carry the bits in another order (lane mask {order}: "

@@ -517,3 +517,39 @@ def test_sampling_margins_refuse_bad_input():
         measure.sampling_margins(1e-12, np.nan, UI)
     with pytest.raises(ValueError):
         measure.sampling_margins(1e-12, 2e-12, 0)
+
+
+# ==============================================================================
+# error pairing
+# ==============================================================================
+
+
+def paired_stream(lane, offset, count=60, seed=3):
+    """Words of PRBS7 and error decisions that fire on about half the ones of one lane."""
+    bits = prbs7(8 * count + 16, seed)
+    words = bits[:8 * count].reshape(count, 8)
+    rng = np.random.default_rng(seed)
+    errors = np.zeros(count, dtype=int)
+    for w in range(count):
+        source = w + offset
+        if 0 <= source < count and words[source, lane] and rng.random() < 0.6:
+            errors[w] = 1
+    return errors, words
+
+
+@pytest.mark.parametrize("lane, offset", [(1, 0), (6, 0), (1, 1), (3, -1)])
+def test_error_pairing_finds_the_lane(lane, offset):
+    errors, words = paired_stream(lane, offset)
+    (found_lane, found_offset), best, second, ones = measure.error_pairing(errors, words)
+    assert (found_lane, found_offset) == (lane, offset)
+    assert best == 0 and second > 3 and ones > 10
+
+
+def test_error_pairing_refuses_bad_input():
+    errors, words = paired_stream(1, 0)
+    with pytest.raises(ValueError):
+        measure.error_pairing(np.zeros_like(errors), words)
+    with pytest.raises(ValueError):
+        measure.error_pairing(errors, words[:-1])
+    with pytest.raises(ValueError):
+        measure.error_pairing(errors * 2, words)

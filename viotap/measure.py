@@ -315,3 +315,37 @@ def bit_latency(first, launches, offset, lanes, ui, period):
     sent = (received + offset) % period
     wait = np.repeat(launches, lanes) - (first + sent * ui)
     return float(np.max(np.mod(wait, period * ui)))
+
+
+# ==============================================================================
+# Error-slicer pairing
+# ==============================================================================
+
+
+def error_pairing(errors, words, offsets=(-1, 0, 1)):
+    """Which output lane the error slicer samples, from the bits themselves.
+
+    errors[w] is the error decision read with data word words[w]. An error
+    slicer above a positive threshold decides 1 only on a data 1, so the lane
+    that it samples is the one with no 0 where the error decision is 1.
+    Candidates are every lane of the words offsets away. Returns the best
+    (lane, offset), its count of such 0s, the next best count and the number
+    of error decisions at 1.
+    """
+    errors = _bits(errors, "errors")
+    words = np.asarray(words)
+    if words.ndim != 2 or words.shape[0] != errors.size or words.shape[1] < 2:
+        raise ValueError("words must hold one row of lanes per error decision")
+    _bits(words.ravel(), "words")
+    ones = np.nonzero(errors)[0]
+    if ones.size < MIN_CHECKED:
+        raise ValueError(f"only {ones.size} error decisions at 1")
+    counts = {}
+    for offset in offsets:
+        rows = ones + offset
+        inside = (rows >= 0) & (rows < words.shape[0])
+        for lane in range(words.shape[1]):
+            counts[(lane, offset)] = int(np.count_nonzero(words[rows[inside], lane] == 0))
+    ranked = sorted(counts, key=lambda key: (counts[key], abs(key[1]), key[0]))
+    best, second = ranked[0], ranked[1]
+    return best, counts[best], counts[second], int(ones.size)

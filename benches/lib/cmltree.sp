@@ -36,11 +36,12 @@ xdiv3 d2bn  d2bp  rst c125p c125n d3bp d3bn iref2 vcasc vcc vdd vss div2
 * ------------------------------------------------------------------------------
 * Demultiplexer tree
 * ------------------------------------------------------------------------------
-* xdm1 takes the first divider's slave output, which moves half a UI after the
-* master's. On the master it sampled the slicer output 1.7 ps after that output
-* changed at typ, a race against the slicer's clock-to-output; on the slave it
-* samples the same bit about half a UI into it.
-xdm1  dp    dn    d1bp d1bn s0p  s0n  s1p  s1n  iref3  vcasc vcc vdd vss demux12
+* xdm1 takes the first divider's slave output inverted, whose edges fall half a
+* UI before the master's. On the master it sampled the slicer output 1.7 ps
+* after that output changed at typ, a race against the slicer's
+* clock-to-output; on the inverted slave it samples the bit before, about half
+* a UI into it, which is the bit the tree's order and the window assume.
+xdm1  dp    dn    d1bn d1bp s0p  s0n  s1p  s1n  iref3  vcasc vcc vdd vss demux12
 xdm2a s0p   s0n   d2bp d2bn s00p s00n s01p s01n iref4  vcasc vcc vdd vss demux12
 xdm2b s1p   s1n   d2bp d2bn s10p s10n s11p s11n iref5  vcasc vcc vdd vss demux12
 xdm3a s00p  s00n  c125p c125n o0p  o0n  o4p  o4n  iref6  vcasc vcc vdd vss demux12
