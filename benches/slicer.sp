@@ -3,24 +3,36 @@ slicer input offset, slow triangle ramp at 10 GHz clock
 * slicer.sp: data-slicer input offset from an up and down ramp
 * ==============================================================================
 
-* ------------------------------------------------------------------------------
-* Stimulus
-* ------------------------------------------------------------------------------
 .param vcm   = {vcc-1.1}
 .param span  = 10m
 .param tramp = 10n
 .param thold = 1n
 
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
 VCC    vcc   0     {vcc}
 VDD    vdd   0     {vdd}
 VSS    vss   0     0
-IREF   vdd   iref  50u
 
-* vcasc as the bias block makes it, one Vbe plus 0.25 V
-ICAS   vcc   dcas  100u
-XQCAS  dcas  dcas  vss   vss npn13G2 Nx=1
-VCAS   vcasc dcas  0.25
+* iref12 feeds the slicer, iref18 the first divider and iref21 the first
+* demux12, as in the lane. The unused outputs share one diode load per kind.
+XBIAS
++ spare spare spare spare spare spare spare spare spare spare spare spare iref  spare spare spare
++ spare spare idiv  spare spare idmx  spare spare spare spare spare spare spare spare spare spare
++ spare spare spare spare spares spares spares spares vcasc vcc vdd vss bias
+XMSPARE  spare  spare  vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=70
+XMSPARES spares spares vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8
 
+* Bias levels at typ as a starting guess. Without it the operating point of
+* some mismatch draws fails on a NaN in the npn13G2 self-heating, and a
+* transient operating point from 0 V fails on others.
+.nodeset v(xbias.y)=0.508 v(xbias.x)=0.451 v(xbias.pgate)=0.610 v(xbias.gate)=0.610
++        v(xbias.start)=0.004 v(xbias.base)=0.857 v(vcasc)=1.114
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
 * Up, down and up again through +-span behind 50 ohm. The first up crossing
 * is skipped, so both crossings that are read follow the same time in the
 * other state and the self-heating of the latch cancels in their mean.
@@ -33,25 +45,34 @@ VRN    srn   0     PWL(0 {vcm+span/2} {thold} {vcm+span/2} {thold+tramp} {vcm-sp
 RSP    srp   inp   50
 RSN    srn   inn   50
 
-* 10 GHz clock at vcc - 0.15 V, 250 mV a side, 25 ps edges behind 50 ohm
+* 10 GHz clock at vcc - 0.15 V, 250 mV a side, 25 ps edges behind 50 ohm. The
+* divider takes its own copy, as the tree's clock buffer gives it in the lane.
 VCKP   sckp  0     PULSE({vcc-0.275} {vcc-0.025} 0 25p 25p 25p 100p)
 VCKN   sckn  0     PULSE({vcc-0.025} {vcc-0.275} 0 25p 25p 25p 100p)
 RCKP   sckp  ckp   50
 RCKN   sckn  ckn   50
+VCVP   scvp  0     PULSE({vcc-0.275} {vcc-0.025} 0 25p 25p 25p 100p)
+VCVN   scvn  0     PULSE({vcc-0.025} {vcc-0.275} 0 25p 25p 25p 100p)
+RCVP   scvp  ckvp  50
+RCVN   scvn  ckvn  50
+
+* Divider reset held through the operating point, released at 0.5 ns
+VRST   srst  0     PWL(0 {vdd} 0.5n {vdd} 0.6n 0)
+RRST   srst  rst   1k
 
 * ------------------------------------------------------------------------------
 * Slicer and its load
 * ------------------------------------------------------------------------------
 X1     inp   inn   ckp   ckn   qp    qn    iref  vcasc vcc   vdd   vss   slicer
 
-* One demux12 input: 20 fF a side and a 1 mA npn13G2 pair
-CLP    qp    vss   20f
-CLN    qn    vss   20f
-XQLP   lcp   qp    lt    vss npn13G2 Nx=1
-XQLN   lcn   qn    lt    vss npn13G2 Nx=1
-RLP    vcc   lcp   200
-RLN    vcc   lcn   200
-ILT    lt    vss   1m
+* First divider and demux12 of the tree, with the tree's wire loads. The
+* demux12 takes the divider's slave output inverted, as in the tree.
+XDIV   ckvp  ckvn  rst   d1p   d1n   d1bp  d1bn  idiv  vcasc vcc vdd vss div2
+XDM    qp    qn    d1bn  d1bp  s0p   s0n   s1p   s1n   idmx  vcasc vcc vdd vss demux12
+XCWDP  d1p   vss   cparasitic c=15f
+XCWDN  d1n   vss   cparasitic c=15f
+XCWDBP d1bp  vss   cparasitic c=10f
+XCWDBN d1bn  vss   cparasitic c=10f
 
 * ------------------------------------------------------------------------------
 * Offset

@@ -11,16 +11,22 @@ error-slicer strobe against the data slicer, one 10 GHz clock
 VCC    vcc   0     {vcc}
 VDD    vdd   0     {vdd}
 VSS    vss   0     0
-IREFD  vdd   irefd 50u
-IREFE1 vdd   irefe1 50u
-IREFE2 vdd   irefe2 50u
-IREFT1 vdd   ireft1 50u
-IREFT2 vdd   ireft2 50u
 
-* vcasc as the bias block makes it, one Vbe plus 0.25 V
-ICAS   vcc   dcas  100u
-XQCAS  dcas  dcas  vss   vss npn13G2 Nx=1
-VCAS   vcasc dcas  0.25
+* The data slicer, the first error slicer and its thrdac take iref12 to iref14,
+* as in the lane. The second pair takes iref29 and iref30, which the lane
+* leaves spare. The unused outputs share one diode load per kind.
+XBIAS
++ spare spare spare spare spare spare spare spare spare spare spare spare irefd irefe1 ireft1 spare
++ spare spare spare spare spare spare spare spare spare spare spare spare spare irefe2 ireft2 spare
++ spare spare spare spare spares spares spares spares vcasc vcc vdd vss bias
+XMSPARE  spare  spare  vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=70
+XMSPARES spares spares vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8
+
+* Bias levels at typ as a starting guess. Without it the operating point at
+* fast is found only by source stepping, after a NaN in the npn13G2
+* self-heating.
+.nodeset v(xbias.y)=0.508 v(xbias.x)=0.451 v(xbias.pgate)=0.610 v(xbias.gate)=0.610
++        v(xbias.start)=0.004 v(xbias.base)=0.857 v(vcasc)=1.114
 
 * ------------------------------------------------------------------------------
 * Clock, data and windows

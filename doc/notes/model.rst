@@ -183,10 +183,11 @@ and the slicer offset, cold for the strobe phase).
      - slicer bench, nominal offset
    * - ``error_offset``
      - 0
-     - not measured
+     - first-cut value; the fit measures 0.66 mV at typ
    * - ``threshold_lsb``
      - 4 mV
-     - thrdac design value (``doc/notes/slicer.rst``), not measured
+     - first-cut thrdac design value; the errslicer bench measures 1.79 mV at
+       typ (1.63 to 2.01 mV over the corners) and the fit 1.76 to 2.0 mV
    * - ``error_skew``
      - 2.3 ps
      - strobe bench, error-slicer sampling against the data slicer's
@@ -195,13 +196,16 @@ and the slicer offset, cold for the strobe phase).
      - ideal, INL 0
    * - ``clock_delay``
      - 65 ps
-     - middle of the 50 to 80 ps clock path of the design review, DR10
+     - middle of the 50 to 80 ps clock path of the design review, DR10; the
+       fit measures 16.9 to 22.9 ps over the corners
 
-The block fits are to replace the fields as follows: the section fields by a
-fit of G, tau and wp to each code's .ac response, the tap table by the tap
-summer's gain at every code, the interpolator table by its stepped transient
-and the clock-path delay by the lane (DR10), and the threshold LSB and offsets
-by the slicer benches.
+These first-cut parameters serve the logic bench alone. The benches model,
+lane_long and lane_short replace every field by a fit to block runs at their
+own corner (``viotap/fit.py``, doc/notes/fit.rst): the section fields by a fit
+of G, tau and wp to each code's .ac response, the tap gains and TIA poles by
+the equaliser's .ac into the real slicer load, the interpolator table and the
+clock-path delay by its stepped transient, and the threshold LSB and offsets
+by the slicer run.
 
 4. Tap fit and eyes
 ===================

@@ -17,10 +17,12 @@ The data-slicer preamp has sixteen single-emitter input devices a side. The
 kit models emitter-area mismatch per instance (10 % sigma whatever Nx is), so
 only separate devices average it. The error-slicer preamp has split tails with
 470 ohm between the emitters. thrdac pulls its currents from the cascode
-emitters (thp, thn), and a fixed 63-unit sink on thp cancels thn at code 0,
-so the threshold is about 2 x code x 3.125 uA x 630 ohm (4 mV a code) and is
-zero at code 0. The threshold LSB has not been measured yet. 30 fF cap_cmim
-on the error-preamp outputs matches its delay to the data preamp's.
+emitters (thp, thn). Its fixed sink of 63 units on thp cancels the 63 clear
+units on thn at code 0, and one keep-alive unit on each side keeps both nodes
+biased at every code. At code c the two sides differ by 2c units of 3.125 uA,
+which act through half of 2 re + 470 ohm (about 290 ohm), so the threshold is
+zero at code 0 and the LSB is 1.79 mV at typ (section 5). 30 fF cap_cmim on
+the error-preamp outputs matches its delay to the data preamp's.
 
 The gate, latch pair and bias sections of cells/slicer.sp and
 cells/errslicer.sp were first written out by a scratch script so that they
@@ -36,10 +38,12 @@ sg13_lv mirrors of a 25 uA unit, and tails with drains near 0.75 V run about
 2. Results
 ==========
 
-Every figure below was made with scripts/ngrun.py in runs/slicer/. The offset
-under mismatch comes from a scratch script (runs/slicer/mc.py, not committed), which swaps the kit's corner
-libraries for their mismatch versions at typ with ``.option seed`` 1 to 12,
-as the mismatch row does.
+Every figure below was made with scripts/ngrun.py, except the offset under
+mismatch, which comes from ``signoff sim signoff/viotap.toml slicer --corner
+typ`` (the kit's mismatch libraries at typ with ``.option seed`` 1 to 10).
+Both benches take their reference currents and vcasc from the bias block,
+and the slicer bench loads the data slicer with the first demux12 of the tree
+(section 6).
 
 The offset bench gives the following (benches/slicer.sp).
 
@@ -49,15 +53,43 @@ The offset bench gives the following (benches/slicer.sp).
    * - Figure
      - typ
      - cold
-     - typ, mismatch, seeds 1 to 12
+     - typ, mismatch, seeds 1 to 10
    * - offset_mv (limit 5)
-     - 0.19
      - 0.10
-     - 2.58 largest, 1.1 sigma (signed)
+     - 0.19
+     - 2.38 largest, 1.46 rms (signed)
    * - hysteresis_mv
+     - 2.34
      - 2.16
-     - 1.97
-     - 1.95 to 2.35
+     - 1.96 to 2.37
+
+The signed offsets of the ten mismatch samples are listed below, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - offset_signed_mv
+     - 1.68
+     - 1.19
+     - 2.38
+     - -2.18
+     - -0.89
+     - 0.00
+     - 1.56
+     - 0.88
+     - -1.48
+     - 0.59
 
 The strobe bench gives the following (benches/strobe.sp, then
 benches/strobe_post.py on the run folder). Ten 8-UI frames are counted, with
@@ -70,7 +102,9 @@ the window crossing 10 ps and 50 ps after the clock edge in two error slicers.
      - typ
      - slow
      - fast
+     - cold
    * - strobes_per_8ui, minimum and maximum (must be 1)
+     - 1, 1
      - 1, 1
      - 1, 1
      - 1, 1
@@ -78,19 +112,24 @@ the window crossing 10 ps and 50 ps after the clock edge in two error slicers.
      - 0
      - 0
      - 0
-   * - strobe_phase_ps (target within 5)
-     - 2.3
-     - -0.6
-     - 2.5
+     - 0
+   * - strobe_phase_ps (limit 5)
+     - 2.41
+     - -0.35
+     - 2.48
+     - 2.27
    * - strobe_clock_phase_ps
-     - -0.8
-     - -2.5
-     - -0.7
+     - -0.82
+     - -2.49
+     - -0.73
+     - -1.20
    * - idle_glitch_pct
-     - 37
-     - 41
-     - 40
+     - 37.3
+     - 41.3
+     - 40.2
+     - 40.9
    * - decisions_differing
+     - 0
      - 0
      - 0
      - 0
@@ -98,11 +137,15 @@ the window crossing 10 ps and 50 ps after the clock edge in two error slicers.
 strobe_phase_ps compares sampling instants referred to the input, so it is
 the gated-clock phase at the master clock pairs less the preamp delay of each
 slicer. A runt is a gated-clock excursion through 0 V differential that misses
-the full level or a 30 ps width. The strobe bench was not run at cold.
+the full level or a 30 ps width.
 
-The operating point was taken at each corner's own temperature with static
-clock and input (scratch decks in runs/slicer/, not committed).
-Supply currents are from vcc, with 50 uA of iref from vdd in each block.
+The operating point was taken at each corner's own temperature from a scratch
+deck (not committed) holding the bias block, the data slicer, the error slicer
+with its enable on and thrdac at code 0, with the input at its common mode and
+the clock static in each phase. The table gives the worse of the two phases.
+At slow the operating point with the clock low does not converge (NaN in the
+npn13G2 self-heating), so that phase was read 3 ns after a clock step from the
+clock-high operating point. Supply currents are from vcc.
 
 .. list-table::
    :header-rows: 1
@@ -113,33 +156,35 @@ Supply currents are from vcc, with 50 uA of iref from vdd in each block.
      - slow
      - fast
    * - slicer vcc current, mA (budget 9)
-     - 7.34
-     - 6.49
-     - 6.86
-     - 7.88
+     - 7.22
+     - 6.45
+     - 6.76
+     - 7.95
    * - errslicer and thrdac vcc current, mA (budgets 6 and 0.3)
-     - 6.05
-     - 5.35
-     - 5.76
-     - 6.57
+     - 6.04
+     - 5.39
+     - 5.56
+     - 6.65
    * - largest npn13G2 Vce, V
-     - 1.11
-     - 1.10
-     - 1.03
-     - 1.20
+     - 1.08
+     - 1.12
+     - 1.02
+     - 1.12
    * - largest forward Vbc, V
-     - 0.24
-     - 0.23
      - 0.28
-     - 0.20
+     - 0.28
+     - 0.29
+     - 0.27
    * - smallest tail Vds - Vdsat, V
-     - 0.068
-     - 0.087
-     - 0.031
-     - 0.086
+     - 0.140
+     - 0.139
+     - 0.095
+     - 0.165
 
-The thrdac share of the second row is its 197 uA of output current. The
-smallest margin is the fixed 63-unit sink of errslicer at slow.
+thrdac draws no vcc current of its own. Its 200 uA at code 0 flow through the
+error-slicer cascodes and are counted in the second row. The largest forward
+Vbc is in the data slicer's master clock pair (XQMC1) while the clock is low.
+The smallest margin is thrdac's bit-2 source (XMT2) at code 0.
 
 3. Design failures
 ==================
@@ -209,8 +254,7 @@ drain follows the bit sources' drains at every corner. One further unit on
 each side (keep-alive) keeps dp biased at code 0 and dn at code 63. At code
 c, thp carries 64 + c units and thn 64 - c units, so the threshold is
 2 c units times half of 2 re + 470 ohm (about 290 ohm), 1.8 mV a code at typ,
-and both cascodes carry 200 uA at code 0. This supersedes the description of
-the fixed sink and the 4 mV step in section 1. The errslicer and thrdac total
+and both cascodes carry 200 uA at code 0. The errslicer and thrdac total
 current is unchanged apart from the 6 uA of keep-alive, but 200 uA of it has
 moved from errslicer to thrdac.
 
@@ -296,10 +340,11 @@ alone, in LSB of I(thp) - I(thn).
 
 At typ the source drains sit at 0.275 V to 0.29 V against the reference
 diode's 0.28 V, and the fixed sink runs at 3.12 uA a unit, as bit 5 does. A
-vcasc made as in the strobe bench (a diode plus 0.25 V) sits 60 mV to 130 mV
-lower and brings the LSB about 9 % down. At slow with the bias block's vcasc
-(1.05 V), the smallest saturation margin among thrdac's sources is 83 mV at
-code 63, where dp carries 127 units, and 107 mV at code 0.
+vcasc made from a diode plus an ideal 0.25 V, as the strobe bench had before
+section 6, sits 60 mV to 130 mV lower and brings the LSB about 9 % down. At
+slow with the bias block's vcasc (1.05 V), the smallest saturation margin
+among thrdac's sources is 83 mV at code 63, where dp carries 127 units, and
+107 mV at code 0.
 
 5.1 Hysteresis of the error slicer
 ----------------------------------
@@ -335,3 +380,109 @@ The failures met in this work are listed with their cause and fix.
      - ramps were found by slope sign, and the code step moves the input the
        same way
      - ramps found as runs of one slope
+
+6. Bias block and demultiplexer load in the slicer benches
+==========================================================
+
+The slicer and strobe benches used to take ideal 50 uA references and a vcasc
+made from a diode on 100 uA plus an ideal 0.25 V, which sits 60 mV to 130 mV
+below the bias block's vcasc. The slicer bench also loaded the slicer with
+20 fF a side and an npn13G2 pair on an ideal 1 mA sink. Both benches now take
+their references and vcasc from one bias block at the outputs the lane uses,
+as listed below. Unused outputs share one diode load per kind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Bias output
+     - Bench
+   * - slicer
+     - iref12
+     - both
+   * - errslicer
+     - iref13
+     - strobe (first error slicer)
+   * - thrdac
+     - iref14
+     - strobe (first error slicer)
+   * - errslicer and thrdac, second pair
+     - iref29, iref30 (spare in the lane)
+     - strobe
+   * - div2, first divider
+     - iref18
+     - slicer
+   * - demux12, first stage
+     - iref21
+     - slicer
+
+In the slicer bench the data slicer drives the first demux12 of the tree,
+clocked from the slave output of a div2 (d1b) as in the tree, with the tree's
+wire loads (15 fF a side on d1, 10 fF on d1b). The divider takes its own copy
+of the 10 GHz clock behind 50 ohm, as the tree's clock buffer gives it in the
+lane, and its reset is held through the operating point and released at
+0.5 ns. A check run at typ saw d1b toggle at 5 GHz from 0.59 ns and the
+demux12 outputs swing 0.25 V a side. In the lane d1 also clocks the
+second divider and the window, which the bench leaves out. The slicer bench
+now takes about 115 CPU seconds a run at typ, against 35 before, because the
+divider and demux12 switch under the 1 ps step limit of the offset run. The
+strobe bench keeps its stand-in loads on the slicer outputs, because its
+figures are read on the gated clocks and the preamps. Both benches give the
+bias block's typ levels as ``.nodeset`` (section 6.1). In the strobe bench
+it changes no figure, and the operating point at fast no longer needs source
+stepping.
+
+The former strobe bench gave the figures below. Its strobe counts, runts and
+decisions were the same as now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+   * - strobe_phase_ps
+     - 2.38
+     - -0.48
+     - 2.52
+     - 2.28
+   * - strobe_clock_phase_ps
+     - -0.82
+     - -2.52
+     - -0.74
+     - -1.21
+   * - idle_glitch_pct
+     - 37.2
+     - 41.3
+     - 40.4
+     - 41.1
+
+The former slicer bench gave 0.19 mV of offset and 2.16 mV of hysteresis at
+typ, and 0.10 mV and 1.97 mV at cold. Under mismatch it gave 1.59 mV at most
+over seeds 1 to 10 (0.86 mV rms) and 1.96 mV to 2.34 mV of hysteresis. Its
+deck holds fewer devices, so a seed there draws other values than the same
+seed now. The rms of 1.46 mV now is 1.7 times the former, a variance ratio of
+2.9, which ten draws a side give by chance more often than one time in
+twenty (F test), so it is not taken as an effect of the new load.
+
+6.1 Design failures
+-------------------
+
+The failures met in this work are listed with their cause and fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - slicer_offset not measured, seed 2 reads 99 mV
+     - the operating point fails on a NaN in the npn13G2 self-heating, then
+       gmin and source stepping and ngspice's transient operating point fail
+     - ``.nodeset`` of the bias block's typ levels
+   * - seeds 5, 6 and 9 read 99 mV with a transient operating point from 0 V
+       (``optran 0 0 0 0.2n 300n 0``), seed 6 also with ``method=gear``
+     - the transient from 0 V stops with too small a time step
+     - the same nodeset, without optran
