@@ -47,6 +47,7 @@ RESET_RELEASE = 2e-9         # chip reset held through the operating point
 PATTERN_START = 5e-9
 SETTLE = 8e-9                # outputs before this are not compared
 OPTRAN = "optran 0 0 0 0.2n 300n 0"
+STARTS = (OPTRAN, "optran 0 0 0 0.1n 300n 0", "optran 0 0 0 0.15n 300n 0")
 BIAS_DRIFT = 1e-3            # largest bias move over the first ns after the start
 EYE_SKIP = 2e-9              # pattern start to the first UI in the eye
 VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
@@ -192,6 +193,31 @@ def control_prelude():
     return ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
 
 
+def simulate_started(circuit, control, folder, name, corner, cell_dir):
+    """simulate() with the starts of STARTS in turn.
+
+    Whether the npn13G2 card lets the transient operating point through
+    depends on its step sequence, so a run whose start stops at its first
+    time point is run again with the next step. Returns the start that ran.
+    """
+    if OPTRAN not in control:
+        simulate(circuit, control, folder, name, corner, cell_dir)
+        return None
+    failed = []
+    for start in STARTS:
+        lines = [start if line == OPTRAN else line for line in control]
+        try:
+            simulate(circuit, lines, folder, name, corner, cell_dir)
+            return start
+        except BenchError:
+            log = pathlib.Path(folder) / f"{name}.log"
+            text = log.read_text(errors="replace") if log.is_file() else ""
+            if "Transient op failed" not in text:
+                raise
+            failed.append(start)
+    raise BenchError(f"the {name} run found no operating point with {', '.join(failed)}")
+
+
 def simulate(circuit, control, folder, name, corner, cell_dir, isothermal=False):
     """Run one deck; fail on a non-zero exit or any error line in its log."""
     folder = pathlib.Path(folder)
@@ -226,7 +252,9 @@ def start_lines():
     The operating point is therefore the end of a 300 ns transient of the
     same deck from 0 V, with every internal device node, at 0.2 ns steps and
     with the sources at their t = 0 values (still clocks, reset held, zero
-    EMF). Gear integration carries it and the transient that follows.
+    EMF). Gear integration carries it and the transient that follows. Where
+    the card stops that transient at its first time point, simulate_started()
+    takes the next step of STARTS.
     """
     return ".option method=gear", OPTRAN
 
@@ -463,7 +491,8 @@ def main():
     stop = first + (args.bits + 4) * UI
     circuit, control = lane_deck(args.fibre, code_levels(controls, vdd), stop, extra_lib, pwl,
                                  args.behav)
-    simulate(circuit, control, rundir, "lane", args.corner, cell_dir)
+    start = simulate_started(circuit, control, rundir, "lane", args.corner, cell_dir)
+    summary.update(start=start)
     wave = read_lane(rundir / "lane.txt", stop)
     if not args.behav:
         drift = check_bias_settled(rundir / "bias.txt")
@@ -565,7 +594,8 @@ def main():
         lines += [f"lane_energy_pj_per_bit = {energy:.2f}"]
     lines += [f"c125_toggles = {toggles}", f"pad_t0_mv = {pad0 * 1e3:.3f}",
               f"delay_code = {controls.delay_code}", f"pi_code = {controls.pi_code}",
-              f"threshold_code = {controls.threshold}"]
+              f"threshold_code = {controls.threshold}",
+              f"start_step_ns = {float(start.split()[4].rstrip('n')) if start else 0:g}"]
     (rundir / "summary.json").write_text(json.dumps(summary, indent=2, default=float))
     if args.plot:
         plot_eye(wave, t_first, args.plot, summary, eye)

@@ -158,3 +158,50 @@ def test_lane_record_that_stops_short_fails(tmp_path):
                comments="")
     with pytest.raises(lane.BenchError, match="unreadable"):
         lane.read_lane(path, 10e-9)
+
+
+# ==============================================================================
+# Transient starts
+# ==============================================================================
+def fake_simulate(failing, tried, message="Error: Transient op failed, timestep too small"):
+    def run(circuit, control, folder, name, corner, cell_dir, isothermal=False):
+        start = next((line for line in control if line.startswith("optran")), None)
+        tried.append(start)
+        log = pathlib.Path(folder) / f"{name}.log"
+        if start in failing:
+            log.write_text(message)
+            raise lane.BenchError(f"the {name} run failed")
+        log.write_text("done")
+    return run
+
+
+def test_lane_start_moves_to_the_next_step(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(lane, "simulate", fake_simulate({lane.STARTS[0]}, tried))
+    used = lane.simulate_started("x", ["set num_threads=1", lane.OPTRAN, "tran 2p 1n"],
+                                 tmp_path, "lane", "typ", None)
+    assert used == lane.STARTS[1] and tried == list(lane.STARTS[:2])
+
+
+def test_lane_start_fails_when_every_step_fails(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(lane, "simulate", fake_simulate(set(lane.STARTS), tried))
+    with pytest.raises(lane.BenchError, match="no operating point"):
+        lane.simulate_started("x", [lane.OPTRAN], tmp_path, "lane", "typ", None)
+    assert tried == list(lane.STARTS)
+
+
+def test_lane_start_does_not_retry_other_failures(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(lane, "simulate",
+                        fake_simulate({lane.STARTS[0]}, tried, "Error: no such vector"))
+    with pytest.raises(lane.BenchError):
+        lane.simulate_started("x", [lane.OPTRAN], tmp_path, "lane", "typ", None)
+    assert tried == [lane.STARTS[0]]
+
+
+def test_behavioural_lane_runs_once_without_a_start(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(lane, "simulate", fake_simulate(set(), tried))
+    assert lane.simulate_started("x", ["tran 2p 1n"], tmp_path, "lane", "typ", None) is None
+    assert tried == [None]

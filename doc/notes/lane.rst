@@ -38,7 +38,7 @@ when the 1.25 GHz clock does not toggle after the reset is released.
 
 The table below gives the first run of this start under ``signoff sim`` at
 the typical corner (commit c460974), on the long fibre with the codes of the
-lane's own fit (section 2).
+lane's earlier least-squares fit (section 3).
 
 .. list-table::
    :header-rows: 1
@@ -140,22 +140,33 @@ The collapses of the uic starts come from the card's quasi-saturation terms
 at the first current ramp, most likely a NaN in a Newton iterate. The start of
 section 1 never takes such an iterate from a joined or partial state.
 
-3. Small-signal runs for the codes
-==================================
+3. Codes from the logic
+=======================
 
-The code calculation first ran forty .ac analyses, one per delay code and tap.
-Each needed its own operating point, so the calculation alone took over an
-hour. It now runs twelve: the eight delay codes with tap 0 alone, saving the
-five tap inputs, and one run for each of taps 1 to 4, which gives that tap's
-transfer from its input to the output. These runs use the equaliser with the
-bias block (which has a DC operating point) and turn self-heating off, which
-changes the small-signal response only below a few hundred MHz.
+The lane takes its codes from the logic trained on the model at its own
+corner. benches/lane.py first fits the model to block runs made in the same
+bench (``viotap.fit.fit_blocks``: the equaliser's .ac per delay code and tap
+into the real slicer load, the slicer run and the interpolator's stepped
+transient, doc/notes/fit.rst), then trains the RTL on the fitted model in
+Icarus with no frequency offset (``benches/training.py``, the cocotb case
+``train`` of tests/logic/bench_cases.py), and runs the transistor lane at the
+delay code, taps and threshold that the logic holds after lock and at the
+interpolator code that it holds most often over the 512 words after lock.
+Nothing is taken from another bench.
 
-The isothermal copy of the cells first placed ``selft=0`` after the inline
-comment of a device line, so the comment swallowed it and those devices kept
-self-heating in local runs, while signoff's netlist (comments stripped) had
-none. scripts/ngrun.py now places the parameter before the comment, and a test
-holds this.
+The lane's earlier codes came from a least-squares fit of its own twelve .ac
+runs, with the TIA loaded by 30 fF a side instead of the slicers, and the
+interpolator code from a whole-lane clock run read 1 to 2 ns after the clocks
+started. Both are gone. The error threshold was set from a 4 mV LSB, while the
+slicer run measures 1.79 mV a code at typ, so the threshold code 22 it chose
+gave about 40 mV instead of the fitted cursor; the logic now trains the
+threshold on the fitted LSB.
+
+The model's eye at the trained codes is compared with the lane's:
+``model_error_pct`` is the magnitude of the difference of the eye heights as a
+share of the lane's, and the model's sampling instant (its fitted clock-path
+delay and interpolator phase after the bench clock's edge) must lie within
+0.1 UI of the centre of the lane's measured eye, or the bench fails.
 
 4. Transient time step
 ======================
@@ -164,8 +175,34 @@ A 1 ps limit on the time step made the lane run at about 4 ps of simulated
 time a second. The limit is now 4 ps, a tenth of an edge. The lane holds
 1723 devices, 475 of them in the five tap DACs and 317 in the interpolator.
 
-5. Sampling phase
-=================
+5. First demultiplexer and the error lane
+=========================================
+
+With the codes from the logic the lane measures the slicer's clock-to-output
+into the first demux12 (xdm1) and the instant of xdm1's clock edge, both after
+the slicer clock's rising edge. On the first divider's master output xdm1
+sampled the slicer output 1.7 ps after it changed at typ (slicer 26.3 ps,
+divider 28.0 ps), so it took the bit the slicer had just decided, by a margin
+smaller than the spread of either delay over the corners.
+
+On the divider's slave output (which moves half a UI after the master) the
+lane ran with 0 errors and 47.9 ps of setup and 52.1 ps of hold at typ, but
+the cmltree bench then put the error sample on o0 instead of o1: the tree
+took the bit after the one its order and the error window assume. On the
+slave output inverted, xdm1's edges fall at the same instants and take the
+bit before, the window is on o1 (cmltree bench at typ: 0 errors in 168 bits,
+window on lane 1, 20 windows in 20 frames) and the margins stay near half a
+UI.
+
+lane_long now prints the setup and hold of xdm1's edge in the slicer output's
+bit, and reads the error slicer's output with the data words: the error
+slicer decides 1 only on a data 1, so the lane whose bits are never 0 under
+its 1s is the one it samples. The bench fails unless that lane is o1, with at
+least four 0s under its 1s on every other candidate lane. It also fails when
+any of the seven other bit orders gives fewer errors than the designed one.
+
+6. Sampling phase of the earlier lane
+=====================================
 
 The first behavioural lane placed the slicer clock 0.32 UI from the eye
 centre, with 0 errors because the behavioural eye was wide. The target phase
