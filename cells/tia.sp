@@ -9,8 +9,8 @@
 * ------------------------------------------------------------------------------
 XMREF  iref  iref  vss   vss  sg13_lv_nmos w=10u l=0.25u ng=2        $ 50 uA reference
 XMT1   t1    iref  vss   vss  sg13_lv_nmos w=10u l=0.25u ng=2 m=144  $ 6 mA gain pair
-XMT2   t2    iref  vss   vss  sg13_lv_nmos w=10u l=0.25u ng=2 m=20   $ 0.85 mA follower
-XMT3   t3    iref  vss   vss  sg13_lv_nmos w=10u l=0.25u ng=2 m=20
+XMT2   t2    iref  vss   vss  sg13_lv_nmos w=10u l=0.25u ng=2 m=28   $ 1.2 mA follower, slews both slicer inputs
+XMT3   t3    iref  vss   vss  sg13_lv_nmos w=10u l=0.25u ng=2 m=28
 XMT4   t4    iref  vss   vss  sg13_lv_nmos w=10u l=0.25u ng=2 m=2    $ 90 uA negative resistance
 
 * Cascodes, every tail node here sits above 1 V

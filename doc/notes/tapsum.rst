@@ -257,3 +257,80 @@ half in the tap cell and half in the TIA.
 
 The rppd model prints vmax warnings during gmin stepping of some operating
 points. The converged node voltages are within the supplies.
+
+6. Slicer load and output edges
+===============================
+
+The bench first loaded the TIA with 30 fF a side. In the lane the outputs
+drive the data slicer preamp (sixteen single-emitter devices a side) and the
+error slicer preamp, about 150 fF a side. At 0.85 mA the follower sinks
+slewed at about 5.7 mV/ps, so a falling output edge at 600 mVppd was
+slew-limited while the rising edge was not. ``benches/tapsum.sp`` now loads
+the TIA with one ``slicer``, one ``errslicer`` and ``thrdac`` at code 0,
+their clocks resting at the high phase and the strobe off behind 50 ohm, all
+biased from ``bias``. The fix raises both follower sinks from m=20 to m=28
+(0.85 to 1.2 mA). Smaller steps were tried at typ (m=24 gave 9.0 %
+asymmetry, against the 10 % target).
+
+The edge test drives taps 0 and 1 at +31 from one source with 25 ps edges
+(20 to 80 %), at levels set at the operating point for 600 mVppd out (the
+transient reaches about 583 mVppd). A balanced stage gives mirrored
+differential rise and fall, so the asymmetry is taken on the single-ended
+edges of each output, as ``|fall - rise| / min(fall, rise)`` for the worse
+side.
+
+With the bias block in the deck, DC sweeps find no first point (gmin and
+source stepping fail in the bias block's XQSHUNT). Every level is therefore
+its own operating point, taken from a 300 ns transient (``optran``) with
+gear. Each costs about 12 s, so the 63-code weight loop takes about an hour.
+
+The figures below are from typ, with the weight loop left out. Section 3
+still holds the figures of the 30 fF deck with bench references.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - m=20 (0.85 mA)
+     - m=28 (1.2 mA)
+   * - gain_tap0 (DC)
+     - 1.439
+     - 1.439
+   * - edge_swing_mvppd
+     - 583
+     - 584
+   * - rise_ps / fall_ps (differential)
+     - 33.8 / 33.2
+     - 32.9 / 32.2
+   * - outp rise / fall (ps)
+     - 33.6 / 36.7
+     - 32.9 / 34.6
+   * - outn rise / fall (ps)
+     - 31.9 / 35.6
+     - 31.3 / 33.6
+   * - edge_asymmetry_pct
+     - 11.8
+     - 7.4
+   * - itia_ma
+     - 8.05
+     - 8.72
+   * - out_cm_v
+     - 1.386
+     - 1.377
+
+At m=28 the follower cascode has 1.11 V Vce and -0.26 V Vbc, the follower
+1.12 V Vce and -0.32 V Vbc, and the sink drain sits at 0.26 V (0.28 V
+before).
+
+The slow corner has no operating point in this deck yet. The transient start
+ends in the bias block's zero-current state or stops with a step too small,
+so the slow, fast and cold columns are still to be run.
+
+The .ac of this deck is not valid after the transient start. With the same
+circuit it read 1.07 at 1 GHz in one run and 0.25 in another (bw_ghz 10.5
+and 22.7), against a DC slope of 1.44. The old deck (30 fF, bench
+references) gives 1.08 at 1 GHz once optran and gear are added, against
+1.386 with its plain operating point, so the error comes from the start and
+not from the load. The bandwidth is judged from the transient meanwhile: the
+differential 20 to 80 % edges at 600 mVppd fell from 33.8 to 32.9 ps, and
+the 400 mV step still shows 0.005 % overshoot.
