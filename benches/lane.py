@@ -21,7 +21,6 @@ import argparse
 import json
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -441,13 +440,6 @@ def cmos_run(rundir, corner):
 # ==============================================================================
 # Main
 # ==============================================================================
-def cpu_seconds():
-    """CPU seconds of this bench and every simulator it ran."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fibre", choices=sorted(FIBRES), default="long")
@@ -605,7 +597,7 @@ def main():
     if args.plot:
         plot_eye(wave, t_first, args.plot, summary, eye)
     print("\n".join(lines))
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {training.cpu_seconds():.0f}")
 
     if min(others.values()) < compared["errors"]:
         order = min(others, key=others.get)

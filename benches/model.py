@@ -10,7 +10,6 @@ import argparse
 import json
 import os
 import pathlib
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -43,13 +42,6 @@ def margin(block_fit, result):
                              "pi_inl_ps": found.inl * 1e12, "dither_ps": found.dither * 1e12,
                              "margin_codes": [controls.delay_code, *controls.taps,
                                               controls.threshold, controls.pi_code]}
-
-
-def cpu_seconds():
-    """CPU seconds of this bench and every simulator it ran."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -87,7 +79,7 @@ def main():
     for key in ("clock_delay_ps", "threshold_lsb_mv", "tap0_gain", "section_delay_long_ps"):
         print(f"{key} = {figures[key]:.4g}")
     print(f"fit_cpu_s = {sum(block_fit.cpu.values()):.0f}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {training.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 import collections
 import json
 import pathlib
+import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -75,6 +76,13 @@ def read_results(path, count):
 # ==============================================================================
 # Figures
 # ==============================================================================
+def cpu_seconds():
+    """CPU seconds of this bench and every simulator it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def training_us(result):
     """Reset to lock (us); a run that never locked, or locked falsely, gives its length.
 

@@ -184,25 +184,30 @@ below. Each has a fix and a test or run.
    * - R3.2
      - Block benches ran on ideal 50 uA references and an ideal vcasc, so
        every block passed while the lane did not start.
-     - The model fit's decks, the errslicer, boost, apsec, pi and tapsum
-       benches take the bias block. The slicer and strobe benches are being
-       moved to it (signoff/pending lists what is left).
-     - the benches named; the bench model at every corner.
+     - The model fit's decks and the errslicer, boost, apsec, pi, slicer,
+       strobe and tapsum benches take the bias block. The slicer drives the
+       tree's first demux12 instead of a stand-in.
+     - the benches named; the bench model at every corner; slicer_offset on
+       10 mismatch samples.
    * - R3.3
      - The first demux12 sampled the slicer output 1.7 ps after it changed at
        typ (lane_long), a race against the slicer's clock-to-output.
-     - xdm1 takes the first divider's slave output, half a UI after the
-       master's, and samples the slicer output about half a UI into its bit.
+     - xdm1 takes the first divider's slave output inverted, whose edges fall
+       half a UI from the master's, and samples the bit before the one just
+       decided about half a UI into it, as the tree's order and the error
+       window assume.
      - lane_long prints the setup and hold of xdm1's edge in the slicer
        output's bit and fails when the bits leave in any order but the
-       designed one.
+       designed one; the cmltree bench shows the error window on o1.
    * - R3.4
      - The tap summer bench and the lane's .ac loaded the TIA with 30 fF a
        side instead of the slicer and error-slicer inputs.
      - The lane's .ac is gone: the codes come from the model, whose fit loads
        the TIA with the real slicer, error slicer and thrdac. The tap summer
-       bench takes the same load.
-     - benches/tapsum.sp; the bench model and lane_long.
+       bench takes the same load, and the TIA's followers sink 1.2 mA instead
+       of 0.85 mA, for 7.4% between rise and fall at 600 mVppd at typ (11.8%
+       before).
+     - benches/tapsum.sp at typ; the other corners are open (tia-edges-slow).
    * - R3.5
      - thrdac's cascode emitter dp had no DC path at code 0 (dn at code 63).
      - One keep-alive unit on each output.

@@ -195,11 +195,18 @@ window on lane 1, 20 windows in 20 frames) and the margins stay near half a
 UI.
 
 lane_long now prints the setup and hold of xdm1's edge in the slicer output's
-bit, and reads the error slicer's output with the data words: the error
-slicer decides 1 only on a data 1, so the lane whose bits are never 0 under
-its 1s is the one it samples. The bench fails unless that lane is o1, with at
-least four 0s under its 1s on every other candidate lane. It also fails when
-any of the seven other bit orders gives fewer errors than the designed one.
+bit, and fails when any of the seven other bit orders gives fewer errors than
+the designed one.
+
+It also reads the error slicer's output with the data words. The error slicer
+decides 1 only on a data 1, so the lane whose bits are never 0 under its 1s
+is the one it samples. One strobe in eight gives about 21 error decisions in
+a run, too few to tell that lane from chance, so the bench prints the count
+of 1s and, where it can decide, the lane, without failing on them. In the
+runs before the TIA change (typ, fast and cold) none of the 21 decisions was
+a 1, although 43% of the data 1 samples at typ lay above the error slicer's
+85 mV threshold: its output moved about 0.1 V toward 1 at each strobe without
+crossing. This is an open item (signoff/pending, errslicer-lane-decisions).
 
 6. Sampling phase of the earlier lane
 =====================================

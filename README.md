@@ -83,15 +83,18 @@ packages named by the specification are served, so none was replaced.
 
 | Command | What it does |
 | --- | --- |
-| `make lane` | the typical-corner lane on transistors, long fibre: codes, PRBS7 transient, figures, and the eye at the slicer input in `doc/plots/eye_long_typ.png` (about 25 minutes) |
-| `make check` | the tests, then `signoff run` on each configuration in `signoff/`, then the open items; this is what `.ci/run` calls |
+| `make lane` | the typical-corner lane on transistors, long fibre: the model fitted to block runs, the logic trained on it, the PRBS7 transient at the trained codes, the CMOS demultiplexer run, figures, and the eye at the slicer input in `doc/plots/eye_long_typ.png` (about 20 CPU minutes) |
+| `make check` | the tests, then `signoff run` on each configuration in `signoff/` with its CPU tally, then the open items; this is what `.ci/run` calls |
 
-Other targets: `make lane-behav` (the same lane on behavioural views),
-`make lane CORNER=slow`, `make op CORNER=cold` (operating-point SOA),
+Other targets: `make model CORNER=slow` (the model's fit, training times on
+both fibres and the margin estimate), `make lane CORNER=slow`,
+`make lane-short`, `make lane-behav` (the lane on behavioural views at the
+codes in `CODES`), `make op CORNER=cold` (operating-point SOA),
 `make powerup CORNER=typ` (both supply orders), `make logic` (the logic's
 cocotb bench around the model), `make fit CORNER=typ` (the model's parameters
 from block runs) and `make plots` (the channel plot `doc/plots/channel.png`,
-model of the bench channels).
+model of the bench channels). `scripts/crossed.py` runs a block bench at the
+crossed corners of doc/notes/crossed_corners.rst, outside CI.
 
 ## 4. Sign-off
 
