@@ -50,7 +50,7 @@ STARTS = (OPTRAN, "optran 0 0 0 0.1n 300n 0", "optran 0 0 0 0.15n 300n 0")
 BIAS_DRIFT = 1e-3            # largest bias move over the first ns after the start
 EYE_SKIP = 2e-9              # pattern start to the first UI in the eye
 VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
-PHASE_LIMIT = 0.1            # model sampling instant against the lane's eye centre, UI
+PHASE_LIMIT = 0.1            # model sampling instant against the lane's best phase, UI
 CMOS_DECK = ROOT / "benches" / "demux_cmos.sp"
 CMOS_PHASES = "foreach phase 0 1 2 3"
 HIERARCHY = ("channel.sp", "tapsum.sp", "cmltree.sp", "lane.sp")
@@ -416,6 +416,23 @@ def trained_codes(rundir, corner, fibre):
     return controls, block_fit, results[0], float(recorded["rtl_latency_ns"])
 
 
+def model_phases(agreement, t_first, eye, clock_edges, data_instant):
+    """The model's sampling instant against the lane's, each wrapped to +-0.5 UI.
+
+    best: against the lane's best phase (largest inner eye height), the same
+    point as the model's own eye phase, which the bench holds within
+    PHASE_LIMIT. centre: against the middle of the lane's open span. clock:
+    against the lane's own sampling instant, its slicer clock's rising
+    crossings plus the slicer's fitted sampling instant after them.
+    """
+    bench_edge = CLOCK_START + EDGE / 0.6 / 2
+    model = bench_edge + agreement.sampling_phase
+    lane_sampling = fit.circular_mean(clock_edges, UI) + data_instant
+    return {name: float(fit.wrap(model - reference) / UI) for name, reference in
+            (("best", t_first + eye["phase"]), ("centre", t_first + eye["centre"]),
+             ("clock", lane_sampling))}
+
+
 # ==============================================================================
 # CMOS demultiplexer
 # ==============================================================================
@@ -573,16 +590,19 @@ def main():
         # model at the same codes
         agreement = fit.agreement(block_fit.parameters, controls, args.fibre)
         error_pct = (agreement.eye_height - eye["height"]) / eye["height"] * 100
-        bench_edge = CLOCK_START + EDGE / 0.6 / 2
-        phase_error = float(fit.wrap(bench_edge + agreement.sampling_phase
-                                     - (t_first + eye["centre"])) / UI)
+        phases = model_phases(agreement, t_first, eye, clock_edges,
+                              block_fit.slicers.data_instant)
+        phase_error = phases["best"]
         summary.update(model_eye_height_mv=agreement.eye_height * 1e3,
-                       model_error_signed_pct=error_pct, model_phase_error_ui=phase_error)
+                       model_error_signed_pct=error_pct,
+                       **{f"model_{name}_error_ui": value for name, value in phases.items()})
         lines += [f"latency_ns = {latency * 1e9:.3f}",
                   f"energy_pj_per_bit = {energy:.2f}",
                   f"model_error_pct = {abs(error_pct):.2f}",
                   f"model_eye_height_mv = {agreement.eye_height * 1e3:.2f}",
                   f"model_phase_error_ui = {phase_error:+.3f}",
+                  f"model_centre_error_ui = {phases['centre']:+.3f}",
+                  f"model_clock_error_ui = {phases['clock']:+.3f}",
                   f"lane_latency_ns = {lane_latency * 1e9:.3f}",
                   f"cmos_latency_ns = {cmos_latency * 1e9:.3f}",
                   f"rtl_latency_ns = {rtl_latency:.3f}"]
@@ -605,7 +625,7 @@ def main():
                          f"{others[order]} errors, designed order {compared['errors']})")
 
     if block_fit is not None and abs(phase_error) > PHASE_LIMIT:
-        raise BenchError(f"the model samples {phase_error:+.3f} UI from the lane's eye centre, "
+        raise BenchError(f"the model samples {phase_error:+.3f} UI from the lane's best phase, "
                          f"beyond {PHASE_LIMIT} UI")
 
 

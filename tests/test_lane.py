@@ -205,3 +205,25 @@ def test_behavioural_lane_runs_once_without_a_start(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "simulate", fake_simulate(set(), tried))
     assert lane.simulate_started("x", ["tran 2p 1n"], tmp_path, "lane", "typ", None) is None
     assert tried == [None]
+
+
+# ==============================================================================
+# Model phase against the lane
+# ==============================================================================
+class Found:
+    def __init__(self, sampling_phase):
+        self.sampling_phase = sampling_phase
+
+
+@pytest.mark.parametrize("shift", [-30e-12, 20e-12])
+def test_model_phases_against_a_known_lane(shift):
+    bench_edge = lane.CLOCK_START + lane.EDGE / 0.6 / 2
+    t_first = 5.0123e-9
+    eye = {"phase": 40e-12, "centre": 48e-12}
+    # the model samples shift after the lane's best phase
+    model = np.mod(t_first + eye["phase"] + shift - bench_edge, lane.UI)
+    clock_edges = t_first + eye["phase"] + shift + 2e-12 + np.arange(30) * lane.UI
+    phases = lane.model_phases(Found(model), t_first, eye, clock_edges, -2e-12)
+    assert phases["best"] == pytest.approx(shift / lane.UI, abs=1e-6)
+    assert phases["centre"] == pytest.approx((shift - 8e-12) / lane.UI, abs=1e-6)
+    assert phases["clock"] == pytest.approx(0.0, abs=1e-6)

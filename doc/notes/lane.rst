@@ -166,7 +166,20 @@ The model's eye at the trained codes is compared with the lane's:
 ``model_error_pct`` is the magnitude of the difference of the eye heights as a
 share of the lane's, and the model's sampling instant (its fitted clock-path
 delay and interpolator phase after the bench clock's edge) must lie within
-0.1 UI of the centre of the lane's measured eye, or the bench fails.
+0.1 UI of the lane's best phase, the phase of its largest inner eye height,
+or the bench fails. That is the point the model's own eye phase marks.
+
+The first form of this check took the middle of the lane's open span as the
+eye centre, and failed at fast (-0.103 UI) and on the short fibre at typ
+(-0.104 UI) in ``signoff sim`` runs at commit c989858. The lane's eye is
+lopsided: its inner height peaks 0.07 to 0.10 UI before the middle of its
+width at typ and fast, and the logic, trained for height, samples near the
+peak. Against the best phase the same runs give -0.041 UI (fast), +0.015 (typ),
++0.009 (slow), +0.012 (cold) and -0.002 (short fibre, typ), and the model's
+sampling instant lies within 0.005 UI of the lane's own (its slicer clock's
+rising crossings plus the fitted sampling instant) at every corner. The bench
+prints all three as ``model_phase_error_ui``, ``model_centre_error_ui`` and
+``model_clock_error_ui``.
 
 4. Transient time step
 ======================
