@@ -33,7 +33,7 @@ DELAY_CODE     = 7
 TAP_CODES      = (31, 0, 0, 0, 0)
 THRESHOLD_CODE = 0
 PI_CODE        = 0
-START_STEP     = 0.15e-9                              # largest step of the start
+START_STEPS    = (0.15e-9, 0.1e-9, 0.2e-9)            # largest step of the start, in turn
 RAMP           = 50e-9                                # each supply, vdd first
 START_STOP     = 700e-9                               # irefs0..3 need about 400 ns at 100 C
 SETTLE_SPAN    = 50e-9                                # bias holds within lane.BIAS_DRIFT over this
@@ -163,15 +163,22 @@ def main():
     # The start is a transient from 0 V, supplies ramped and every other
     # source held at its t = 0 value, read at its end. The npn13G2 card can
     # stop such a transient with a NaN as the bias turns on, depending on the
-    # exact step sequence; this step and ramp complete at every corner and
-    # both temperatures (doc/notes/op.rst).
-    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-               f"tran {START_STEP:.3e} {START_STOP:.4e} 0 {START_STEP:.3e} uic",
-               f"wrdata bias.txt {lane.bias_vectors()}",
-               *oppoint.probe_lines(devices)]
+    # exact step sequence, so three steps are tried in turn (doc/notes/op.rst).
+    # The first step that completes is kept; a start that stops on a time
+    # step too small is run again with the next one.
     wall = time.monotonic()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = simulate(text, control, rundir, "op_bias", args.corner, args.temp)
+    for step in START_STEPS:
+        control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                   f"tran {step:.3e} {START_STOP:.4e} 0 {step:.3e} uic",
+                   f"wrdata bias.txt {lane.bias_vectors()}",
+                   *oppoint.probe_lines(devices)]
+        try:
+            log = simulate(text, control, rundir, "op_bias", args.corner, args.temp)
+            break
+        except oppoint.OpError as error:
+            if "too small" not in str(error).lower() or step == START_STEPS[-1]:
+                raise
     wall = time.monotonic() - wall
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
     try:
@@ -188,7 +195,7 @@ def main():
     found = oppoint.misses(rows, limits)
 
     print(f"* start: {START_STOP * 1e9:.0f} ns from 0 V, supplies ramped in "
-          f"{RAMP * 1e9:.0f} ns each, step {START_STEP * 1e9:.2f} ns")
+          f"{RAMP * 1e9:.0f} ns each, step {step * 1e9:.2f} ns")
     print(f"* operating point run: {wall:.0f} s, {cpu:.0f} s of CPU")
     print(f"* bias drift over the last {SETTLE_SPAN * 1e9:.0f} ns: {drift * 1e3:.3f} mV ({node})")
     for figure, (value, device) in result.items():
