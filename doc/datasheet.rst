@@ -46,18 +46,20 @@ block bench named in the last column, as run with ``scripts/ngrun.py``.
      - group delay at 1 GHz 51 to 165 ps over 8 codes, DC gain 1.04
      - benches/apsec.sp
    * - tap summer (5 tapcell, 5 tapdac, tia)
-     - 14.5 mA
-     - gain 1.45 from tap 0 at +31, bandwidth 9.4 GHz, taps 1 to 4 at 0.638
-       of tap 0's full scale, INL 0.007 LSB
+     - 15.1 mA
+     - gain 1.44 from tap 0 at +31 into the slicer and error-slicer inputs,
+       taps 1 to 4 at 0.639 of tap 0's full scale, 20 to 80% edges at
+       600 mVppd of 32.9 and 32.2 ps (7.4% apart on each output)
      - benches/tapsum.sp
    * - slicer
-     - 7.3 mA
-     - offset 0.19 mV (nominal), hysteresis 2.2 mV
+     - 7.2 mA
+     - offset 0.10 mV (nominal), hysteresis 2.3 mV, into the first demux12
      - benches/slicer.sp
    * - errslicer and thrdac
      - 6.0 mA
-     - one strobe per 8 UI, sampling 2.3 ps from the data slicer's
-     - benches/strobe.sp
+     - one strobe per 8 UI, sampling 2.4 ps from the data slicer's; threshold
+       1.79 mV a code, 0.28 LSB at code 0
+     - benches/strobe.sp, benches/errslicer.sp
    * - pi
      - 7.9 mA
      - 64 codes per UI, INL 1.63 ps, DNL 0.77 ps
@@ -86,49 +88,110 @@ block bench named in the last column, as run with ``scripts/ngrun.py``.
 
 The whole lane on transistors carries PRBS7 from the bench source through
 the long fibre, the 3 cm trace and the pads to the eight 1.25 Gb/s outputs.
-The table below gives the lane at the four corners, each with codes from the
-lane bench's own least-squares fit at that corner. All figures are
-schematic, from ``signoff sim`` runs of bench lane_long at commit c460974
-(doc/notes/lane.rst lists the codes).
+Its codes come from the logic trained, with no frequency offset, on the model
+fitted to block runs at the same corner inside the same bench. The table below
+gives the lane at the four corners from the ``.ci/run`` run at commit 169bcc0
+(bench lane_long). The lane figures are schematic, the tap summer not yet
+drawn; the model's eye is a model figure.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Codes (delay, taps, threshold, interpolator)
      - Errors
      - Eye at the slicer input
-     - Lane power
+     - Model's eye
+     - Energy
+     - Latency
    * - typ
+     - 7, (31, -31, 21, -15, 6), 47, 15
      - 0 in 168 bits
-     - 123 mVppd, 0.875 UI
-     - 258 mW, 25.8 pJ/bit
+     - 122.5 mVppd, 0.875 UI
+     - 126.9 mVppd (3.6%)
+     - 26.82 pJ/bit
+     - 10.76 ns
    * - slow
+     - 5, (31, -31, 22, -15, 9), 34, 32
      - 0 in 168 bits
-     - 95.5 mVppd, 0.891 UI
-     - 230 mW, 23.0 pJ/bit
+     - 95.9 mVppd, 0.891 UI
+     - 89.1 mVppd (7.1%)
+     - 23.82 pJ/bit
+     - 11.27 ns
    * - fast
+     - 3, (31, -12, -22, 22, -8), 47, 17
      - 0 in 168 bits
-     - 122 mVppd, 0.906 UI
-     - 290 mW, 29.0 pJ/bit
+     - 117.7 mVppd, 0.859 UI
+     - 124.5 mVppd (5.7%)
+     - 30.28 pJ/bit
+     - 10.44 ns
    * - cold
+     - 6, (31, -27, 17, -12, 5), 55, 22
      - 0 in 168 bits
-     - 144 mVppd, 0.844 UI
-     - 229 mW, 22.9 pJ/bit
+     - 140.0 mVppd, 0.859 UI
+     - 141.3 mVppd (0.9%)
+     - 23.76 pJ/bit
+     - 11.19 ns
+
+The short fibre at typ (bench lane_short, same run) gives 0 errors in 168
+bits and a 199.6 mVppd, 0.875 UI eye, against the model's 204.5 mVppd. A run
+of 168 bits shows the lane working, not a low error rate; the rate at 1e-12
+is the model's estimate of section 4.
+
+The latency runs from the pad to the 64-bit word register: the lane from the
+pad to the CML outputs (1.22 to 1.29 ns), the CMOS demultiplexer deck from one
+divider state (6.02 to 6.78 ns) and the RTL from the 312.5 MHz read edge to
+the word register (3.2 ns, model). The energy is the lane's power with its
+clock buffers plus that CMOS run's power, at 10 Gb/s.
+
+The model samples within 0.041 UI of the lane's best phase at every corner,
+and within 0.005 UI of the lane's own sampling instant. The first demux12
+takes its bit at least 47.4 ps after the slicer output changes and 50.5 ps
+before it changes again.
 
 The lane's rest point keeps every npn13G2 within 1.49 V of Vce and every
-sg13_lv current source in saturation (at least 15.6 mV of margin) at both
+sg13_lv current source in saturation (at least 15.4 mV of margin) at both
 ends of the junction range. Forward Vbc reaches 0.50 V in the interpolator
 and clock buffers with the clocks still, and a tap DAC switch sees 1.335 V at
 fast and 100 C; both are open items (op bench, doc/notes/op.rst).
 
-4. Training logic
-=================
+4. Training and the model
+=========================
 
-The logic in ``rtl/`` trains the slice at 156.25 MHz (doc/logic.rst). Its
-cocotb bench closes the loops around the model with nominal parameters
-(model figures). The long fibre locks in 334 us at +100 and -100 ppm, the
-short fibre in 334 us, and the too-deep channel ends in a reported time-out
-(``make logic``).
+The logic in ``rtl/`` trains the slice at 156.25 MHz (doc/logic.rst). The
+bench model fits the model to block runs at each corner and trains the logic
+on it at 100 ppm; all figures below are model figures from the ``.ci/run``
+run at commit 169bcc0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Long fibre, reset to lock
+     - Short fibre, reset to lock
+     - Timing margin at 1e-12 (estimate)
+   * - typ
+     - 334.2 us
+     - 334.24 us
+     - 0.291 UI
+   * - slow
+     - 334.2 us
+     - 334.24 us
+     - 0.347 UI
+   * - fast
+     - 334.2 us
+     - 334.24 us
+     - 0.271 UI
+   * - cold
+     - 334.2 us
+     - 334.24 us
+     - 0.218 UI
+
+The margin is a statistical-eye estimate with the .noise run's rms noise and
+1 ps rms random jitter, less twice the interpolator's INL and a 5 ps dither
+budget; it is below the stretch target of 0.25 UI at cold. The logic bench
+(nominal parameters) locks the long fibre in 334 us at +100 and -100 ppm, the
+short fibre in 334 us, and ends the too-deep channel in a reported time-out.
 
 5. Sign-off rows
 ================

@@ -324,6 +324,26 @@ self-heating.
 The slicer hysteresis (2.2 mV), the board's AC coupling (10 us) and the TIA's
 own compression are left out.
 
+5.4 Bench model
+---------------
+
+``benches/model.py`` is the sign-off bench of the model's rows. At its corner
+it fits the model to block runs (``viotap.fit.fit_blocks``), trains the RTL on
+the fitted model in Icarus over the long and then the short fibre at 100 ppm
+(``benches/training.py``), runs the .noise deck at the long fibre's trained
+codes and estimates the timing margin (``eye.timing_margin``). It prints
+``train_long_us``, ``train_short_us`` and ``margin_ui``. A training run that
+never locks, or whose decisions break the PRBS7 recurrence after lock, prints
+the length it ran (600 us) instead of a lock time; tests/test_training.py
+holds this. With no trained codes the margin prints 0.
+
+The ``.ci/run`` run at commit 169bcc0 gives 334.2 us (long) and 334.24 us
+(short) at every corner, and margins of 0.291, 0.347, 0.271 and 0.218 UI at
+typ, slow, fast and cold. Under the tap-sign fault (tests/faults/tap_sign.patch)
+the fitted main cursor is negative, neither fibre locks and both print
+600 us (``benches/model.py`` at typ on a patched copy of the tree at commit
+dab31c7, before CI ran the fault).
+
 6. Design failures
 ==================
 
