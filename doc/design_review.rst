@@ -227,3 +227,60 @@ below. Each has a fix and a test or run.
        at every corner and both temperatures.
      - op rows soa_hbt_vce, headroom_tail (met), soa_hbt_vbc and soa_lv
        (open, with the lane's figures in signoff/pending).
+
+4. Later findings on the plan
+=============================
+
+The plan's review also gave the cases below, on the model, the faults, the
+CI time and the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 40 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR10
+     - The model's interpolator phase was relative to the interpolator's
+       input, while the clock path adds 50 to 80 ps, so codes from the model
+       would sample far from the lane's eye.
+     - The fit measures the clock path from the bench clocks to the slicer
+       clock pins in the interpolator's stepped transient and refers the
+       model's sampling instant to the bench clock. lane_long trains at 0 ppm
+       and fails when the model's instant lies more than 0.1 UI from the
+       lane's best phase.
+     - lane_long at four corners (CI at 169bcc0): -0.041 to +0.015 UI from
+       the best phase, within 0.005 UI of the lane's own sampling instant;
+       the middle of the lane's open span is printed too (-0.103 UI at fast,
+       doc/notes/lane.rst, section 3).
+   * - DR11
+     - A run ending in TIMEOUT would print the watchdog's 500 us and meet the
+       training row, so the tap-sign fault would not be caught.
+     - A run that never locks, or locks with decision errors, prints the
+       600 us it ran.
+     - tests/test_training.py; the fault tap_sign, caught on train_long in CI.
+   * - DR12
+     - A fault in tapcell.sp stops reaching the simulation once the tap
+       summer is extracted.
+     - The tap-sign fault swaps tapdac's sign inverter, which stays schematic
+       and feeds all five taps.
+     - tests/faults/tap_sign.patch.
+   * - DR13
+     - Each lane, model and fault job redoes its own block runs, so CI needs
+       far more CPU than planned.
+     - One stepped transient for the interpolator table, faults on the
+       shortest bench their row allows, a CPU tally of CI held within
+       200 CPU minutes.
+     - doc/notes/cpu.rst: 325 CPU minutes at 169bcc0, over the budget and
+       open (ci-cpu).
+   * - DR14
+     - An SDC at 156.25 MHz alone times rx_demux's 312.5 MHz capture at twice
+       its period, a clock on a divider's own output crashes the clock-tree
+       builder, and an unreset RTL divider stays X.
+     - The SDC declares the 312.5 MHz clock and the divided clock on a gate
+       after the divider register; that divider is reset from the chip reset
+       pin.
+     - The divider reset: the logic case reset_outputs_known (0 unknown
+       bits). The SDC and flow are not built (signoff/pending, flow).
