@@ -78,8 +78,8 @@ the unmet ones are marked.
 The lane takes its codes from the logic trained on the model at its own
 corner (`doc/notes/lane.rst`). The eyes at the slicer input are in
 `doc/plots/eye_long_typ.png` and `doc/plots/eye_long_slow.png` (schematic,
-from the `signoff sim` runs at commit c460974 that the lane note lists, with
-the earlier least-squares codes).
+drawn by `plot_eye()` of `benches/lane.py` from lane_long's records of the
+same CI run at typ and slow, the trained codes of the datasheet's section 3).
 
 Open items, unmet rows and parts not yet built are listed in
 `signoff/pending`, which CI prints. The run's CPU time is tallied in
