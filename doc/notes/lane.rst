@@ -215,11 +215,15 @@ It also reads the error slicer's output with the data words. The error slicer
 decides 1 only on a data 1, so the lane whose bits are never 0 under its 1s
 is the one it samples. One strobe in eight gives about 21 error decisions in
 a run, too few to tell that lane from chance, so the bench prints the count
-of 1s and, where it can decide, the lane, without failing on them. In the
-runs before the TIA change (typ, fast and cold) none of the 21 decisions was
-a 1, although 43% of the data 1 samples at typ lay above the error slicer's
-85 mV threshold: its output moved about 0.1 V toward 1 at each strobe without
-crossing. This is an open item (signoff/pending, errslicer-lane-decisions).
+of 1s and, where it can decide, the lane, without failing on them. In the CI
+run at commit 169bcc0 it decided 1 in 5 of 21 strobes at slow (threshold
+code 34, on strobed samples from 78 mV up) and 3 at cold, but in none at typ
+and fast (code 47), where it decided 0 on strobed samples of 98.1, 92.1 and
+90.5 mV at typ. Strobed at every clock on a slow ramp, the errslicer bench at
+code 47 and typ puts its threshold at 85.2 mV with 11.1 mV of hysteresis. The
+error preamp's DC gain of about 0.84 likely leaves the master latch carrying
+the previous UI's swing into the decision. This is an open item
+(signoff/pending, errslicer-lane-decisions).
 
 6. Sampling phase of the earlier lane
 =====================================
