@@ -123,6 +123,14 @@ The run takes 325 CPU minutes against the budget of 200, so on two cores it
 would take about 165 minutes, beyond CI's 120. The budget is missed and
 stays open (signoff/pending, ci-cpu).
 
+A second ``.ci/run`` on a clean clone at commit ede0865, whose changes
+against 169bcc0 are documents, plots and pending text only, took 394.6 CPU
+minutes and 66 minutes of wall time, with the same verdict and rows. Every
+bench took 20 to 30% more CPU than in the first run (lane_long 107.0 minutes
+against 84.2), while other single-threaded runs shared the machine, so the
+CPU time of a bench moves with the load beside it and the first run is the
+figure of a machine without other work.
+
 4. Where the time goes
 ======================
 
