@@ -29,6 +29,14 @@ operating point at typ at -10 C and at 100 C, so that bench takes its own
 start (doc/notes/op.rst). The step settings of benches/lane.py are part of
 the start, and a change to them needs a new run at all four corners.
 
+The lane met it too once the first demultiplexer moved to the divider's
+slave output: at slow the 0.2 ns start stopped at its first time point, with
+the temperature limiting function receiving NaN in an npn13G2 (``signoff sim``
+at commit 3516c87's parent). benches/lane.py now runs the lane again at 0.1 ns
+and then 0.15 ns steps when its start stops that way (``simulate_started()``),
+and prints the step that ran; in the CI run at commit 169bcc0 every corner ran
+at 0.2 ns.
+
 The transient operating point keeps whatever its 300 ns reached, so
 benches/lane.py checks that it has settled. It fails when vcasc or any of the
 40 bias outputs moves more than 1 mV over the first nanosecond of either
