@@ -59,8 +59,22 @@ def magnitude_at(freq, response, frequency):
     return float(np.interp(frequency, freq, np.abs(response)))
 
 
+def polarity(freq, response, frequency=REFERENCE_FREQUENCY):
+    """+1 where the response at frequency is in phase, -1 where it is inverted.
+
+    The phase must lie within 30 degrees of 0 or 180 degrees there; anything
+    between has no clear polarity and raises ValueError.
+    """
+    value = complex(np.interp(frequency, freq, response.real),
+                    np.interp(frequency, freq, response.imag))
+    if abs(value.real) < np.cos(np.radians(30)) * abs(value):
+        raise ValueError(f"the phase at {frequency:g} Hz is "
+                         f"{np.degrees(np.angle(value)):.1f} deg, neither 0 nor 180")
+    return 1 if value.real > 0 else -1
+
+
 def boost_figures(freq, vectors):
-    """Boost of the TIA output over the pad, and the first section's delay and gain."""
+    """Boost of the TIA output over the pad, its polarity, and the first section's delay and gain."""
     for name in VECTORS:
         if np.any(np.abs(vectors[name]) == 0):
             raise ValueError(f"{name} carries no signal at some frequency")
@@ -70,6 +84,7 @@ def boost_figures(freq, vectors):
     gain_5g = magnitude_at(freq, equaliser, BOOST_FREQUENCY)
     return {
         "boost_db":         20 * np.log10(gain_5g / gain_dc),
+        "polarity":         polarity(freq, equaliser),
         "gain_dc":          gain_dc,
         "gain_5g":          gain_5g,
         "section_gd_ps":    group_delay(freq, section, DELAY_FREQUENCY) * 1e12,
@@ -86,7 +101,7 @@ def main():
         print(f"boost_post: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
 
 

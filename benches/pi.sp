@@ -97,6 +97,8 @@ XCLN     clkn   0             cparasitic c=40f
 * ------------------------------------------------------------------------------
 * One transient a code, each from its own operating point. Crossings are taken
 * in the third clock period, where the output has settled to within 0.1 ps.
+* Steps of at most 2 ps move no crossing by more than 0.05 ps against 1 ps
+* steps at typ, in 30% less time (doc/notes/cpu.rst).
 .control
 set num_threads=1
 op
@@ -129,7 +131,7 @@ while code lt 64
     let i = i + 1
   end
 
-  tran 0.5p 320p 0 1p
+  tran 0.5p 320p 0 2p
   let vdi = v(ipx) - v(inx)
   let vdo = v(clkp) - v(clkn)
   let vdp = v(ckp) - v(ckn)

@@ -5,7 +5,7 @@ slicer input offset, slow triangle ramp at 10 GHz clock
 
 .param vcm   = {vcc-1.1}
 .param span  = 10m
-.param tramp = 10n
+.param tramp = 5n
 .param thold = 1n
 
 * ------------------------------------------------------------------------------
@@ -79,16 +79,19 @@ XCWDBN d1bn  vss   cparasitic c=10f
 * ------------------------------------------------------------------------------
 * The mean of the down and the second up crossing cancels the latency and the
 * hysteresis, and their difference is the hysteresis plus the ramp moved in
-* two latencies. An offset beyond the span reads 99 mV.
+* two latencies. An offset beyond the span reads 99 mV. The 5 ns ramps (2 mV a
+* ns) at steps of at most 2 ps read 0.1 mV more offset at typ than 10 ns ramps
+* at 1 ps, in 40% of the time (doc/notes/cpu.rst). The crossings are read
+* from thold + tramp + 0.5 ns and 2 thold + 2 tramp + 0.5 ns on.
 .control
 set num_threads=1
-tran 1p 33n
+tran 2p 18n
 let vq = v(qp)-v(qn)
 let vd = v(inp)-v(inn)
 let tdown = -1
 let tup = -1
-meas tran tdown when vq=0 fall=1 from=11.5n
-meas tran tup when vq=0 rise=1 from=22.5n
+meas tran tdown when vq=0 fall=1 from=6.5n
+meas tran tup when vq=0 rise=1 from=12.5n
 let offset = 99
 let spread = 99
 if tdown > 0

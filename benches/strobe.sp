@@ -93,11 +93,13 @@ ILE2   le2   vss   1m
 * Run
 * ------------------------------------------------------------------------------
 * Twelve 8-UI frames. strobe_post.py reads strobe.txt and prints the figures.
+* Steps of at most 2 ps move strobe_phase_ps by 0.002 ps against 1 ps steps at
+* typ, in two thirds of the time (doc/notes/cpu.rst).
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5p 9.6n 0 1p
+tran 0.5p 9.6n 0 2p
 let din = v(dp)-v(dn)
 let gd = v(xd.gfp)-v(xd.gfn)
 let ge1 = v(xe1.gfp)-v(xe1.gfn)

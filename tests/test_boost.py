@@ -83,6 +83,32 @@ def test_gains_are_output_over_pad():
         10 ** (expected_boost_db() / 20), rel=1e-3)
 
 
+def test_polarity_follows_the_sign_of_the_dc_gain():
+    freq = grid()
+    vectors = two_tap(freq)
+    assert post.boost_figures(freq, vectors)["polarity"] == 1
+    inverted = dict(vectors, out=-vectors["out"])
+    figures = post.boost_figures(freq, inverted)
+    assert figures["polarity"] == -1
+    # the inversion leaves the magnitude, and so the boost, as it was
+    assert figures["boost_db"] == pytest.approx(expected_boost_db(), abs=0.01)
+
+
+def test_polarity_is_read_at_the_lowest_frequency_not_at_5ghz():
+    freq = grid()
+    vectors = two_tap(freq)
+    # an output that turns through 180 degrees only above 1 GHz is still in phase at DC
+    turned = vectors["out"] * np.exp(-1j * np.pi * np.clip(freq / 2e9, 0, 1))
+    assert post.boost_figures(freq, dict(vectors, out=turned))["polarity"] == 1
+
+
+def test_quadrature_output_has_no_polarity():
+    freq = grid()
+    vectors = two_tap(freq)
+    with pytest.raises(ValueError, match="neither 0 nor 180"):
+        post.boost_figures(freq, dict(vectors, out=1j * vectors["out"]))
+
+
 def test_section_delay_and_gain():
     freq = grid()
     figures = post.boost_figures(freq, two_tap(freq))

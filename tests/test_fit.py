@@ -472,59 +472,57 @@ def test_vernier_plan_slides_one_ui():
 # ==============================================================================
 # Transient starts
 # ==============================================================================
-class FakeLane:
-    """Stands in for benches/lane.py: fails the starts it is told to fail."""
+def fake_lane_simulate(lane, failing, tried, message="Error: Transient op failed, timestep too small"):
+    """Stands in for lane.simulate(): fails the starts it is told to fail."""
 
-    class BenchError(RuntimeError):
-        pass
-
-    class ngrun:
-        CELLS = None
-
-    def __init__(self, failing, message="Error: Transient op failed, timestep too small"):
-        self.failing = failing
-        self.message = message
-        self.tried = []
-
-    def simulate(self, circuit, control, folder, name, corner, cells, isothermal):
+    def simulate(circuit, control, folder, name, corner, cells, isothermal=False):
         start = next((line for line in control if line.startswith("optran")), None)
-        self.tried.append(start)
+        tried.append((start, isothermal))
         log = pathlib.Path(folder) / f"{name}.log"
         log.parent.mkdir(parents=True, exist_ok=True)
-        if start in self.failing:
-            log.write_text(self.message)
-            raise self.BenchError(f"the {name} run failed")
+        if start in failing:
+            log.write_text(message)
+            raise lane.BenchError(f"the {name} run failed")
         log.write_text("done")
+    return simulate
 
 
 def test_a_failed_start_is_followed_by_the_next(tmp_path, monkeypatch):
-    lane = FakeLane(failing={fit.FIT_STARTS[0]})
-    monkeypatch.setattr(fit, "_lane", lambda: lane)
-    used = fit.simulate("x", ["set num_threads=1", fit.FIT_STARTS[0], "tran 1p 1n"],
+    lane, tried = fit._lane(), []
+    monkeypatch.setattr(lane, "simulate", fake_lane_simulate(lane, {lane.STARTS[0]}, tried))
+    used = fit.simulate("x", ["set num_threads=1", lane.OPTRAN, "tran 1p 1n"],
                         tmp_path, "pi", "typ")
-    assert used == fit.FIT_STARTS[1]
-    assert lane.tried == list(fit.FIT_STARTS[:2])
+    assert used == lane.STARTS[1]
+    assert tried == [(start, False) for start in lane.STARTS[:2]]
+
+
+def test_the_isothermal_netlist_is_kept_through_the_retries(tmp_path, monkeypatch):
+    lane, tried = fit._lane(), []
+    monkeypatch.setattr(lane, "simulate", fake_lane_simulate(lane, {lane.STARTS[0]}, tried))
+    fit.simulate("x", [lane.OPTRAN], tmp_path, "pi", "typ", isothermal=True)
+    assert tried == [(start, True) for start in lane.STARTS[:2]]
 
 
 def test_every_start_failing_fails_the_fit(tmp_path, monkeypatch):
-    lane = FakeLane(failing=set(fit.FIT_STARTS))
-    monkeypatch.setattr(fit, "_lane", lambda: lane)
+    lane, tried = fit._lane(), []
+    monkeypatch.setattr(lane, "simulate", fake_lane_simulate(lane, set(lane.STARTS), tried))
     with pytest.raises(fit.FitError, match="no operating point"):
-        fit.simulate("x", [fit.FIT_STARTS[0]], tmp_path, "pi", "typ")
-    assert lane.tried == list(fit.FIT_STARTS)
+        fit.simulate("x", [lane.OPTRAN], tmp_path, "pi", "typ")
+    assert [start for start, _ in tried] == list(lane.STARTS)
 
 
 def test_another_failure_is_not_retried(tmp_path, monkeypatch):
-    lane = FakeLane(failing={fit.FIT_STARTS[0]}, message="Error: no such vector clock")
-    monkeypatch.setattr(fit, "_lane", lambda: lane)
+    lane, tried = fit._lane(), []
+    monkeypatch.setattr(lane, "simulate", fake_lane_simulate(
+        lane, {lane.STARTS[0]}, tried, "Error: no such vector clock"))
     with pytest.raises(fit.FitError):
-        fit.simulate("x", [fit.FIT_STARTS[0]], tmp_path, "pi", "typ")
-    assert lane.tried == [fit.FIT_STARTS[0]]
+        fit.simulate("x", [lane.OPTRAN], tmp_path, "pi", "typ")
+    assert [start for start, _ in tried] == [lane.STARTS[0]]
 
 
 def test_a_deck_without_a_start_runs_once(tmp_path, monkeypatch):
-    lane = FakeLane(failing={None})
-    monkeypatch.setattr(fit, "_lane", lambda: lane)
+    lane, tried = fit._lane(), []
+    monkeypatch.setattr(lane, "simulate", fake_lane_simulate(lane, {None}, tried))
     with pytest.raises(fit.FitError):
-        fit.simulate("x", ["ac lin 10 1 10"], tmp_path, "ac", "typ")
-    assert lane.tried == [None]
+        fit.simulate("x", ["ac lin 10 1 10"], tmp_path, "ac", "typ", isothermal=True)
+    assert tried == [(None, True)]

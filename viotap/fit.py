@@ -33,10 +33,6 @@ AC_LINES        = 640
 AC_STEP         = 1 / (128 * UI)              # 78.125 MHz
 FIT_BAND        = 20e9                        # transfers are fitted up to here
 
-# transient operating points, tried in turn
-FIT_STARTS      = ("optran 0 0 0 0.2n 300n 0", "optran 0 0 0 0.1n 300n 0",
-                   "optran 0 0 0 0.15n 300n 0")
-
 # noise
 NOISE_START     = 1e6
 NOISE_STOP      = 100e9
@@ -58,25 +54,16 @@ def _lane():
 def simulate(circuit, control, folder, name, corner, isothermal=False):
     """One ngspice run in its own folder; any failure raises FitError.
 
-    A deck whose control holds FIT_STARTS[0] that fails because its
-    transient operating point stopped at the first time point is run again
-    with the next start of FIT_STARTS. Returns the start that ran.
+    The run goes through simulate_started() of benches/lane.py, which tries
+    the lane's transient starts in turn where the first stops at its first
+    time point. Returns the start that ran, or None for a deck without one.
     """
     lane = _lane()
-    starts = FIT_STARTS if FIT_STARTS[0] in control else (None,)
-    failed = []
-    for start in starts:
-        lines = [start if line == FIT_STARTS[0] else line for line in control]
-        try:
-            lane.simulate(circuit, lines, folder, name, corner, lane.ngrun.CELLS, isothermal)
-            return start
-        except (lane.BenchError, OSError) as error:
-            log = pathlib.Path(folder) / f"{name}.log"
-            text = log.read_text(errors="replace") if log.is_file() else ""
-            if start is None or "Transient op failed" not in text:
-                raise FitError(str(error)) from error
-            failed.append(start)
-    raise FitError(f"the {name} run found no operating point with {', '.join(failed)}")
+    try:
+        return lane.simulate_started(circuit, control, folder, name, corner,
+                                     lane.ngrun.CELLS, isothermal)
+    except (lane.BenchError, OSError) as error:
+        raise FitError(str(error)) from error
 
 
 def read_columns(path, columns, rows=None):
@@ -144,12 +131,12 @@ def transient_start():
     depends on its step sequence: at the lane's 0.2 ns steps it stopped at its
     first time point in the slow corner's interpolator and slicer decks, and at
     0.1 ns in the fast corner's interpolator deck, so simulate() tries the
-    starts of FIT_STARTS in turn. Returns the deck lines and the control line
+    lane's starts in turn. Returns the deck lines and the control line
     that goes before the transient.
     """
     lane = _lane()
     option, _ = lane.start_lines()
-    return "\n".join([lane.bias_instance(), option]), FIT_STARTS[0]
+    return "\n".join([lane.bias_instance(), option]), lane.OPTRAN
 
 
 def _alter(levels):

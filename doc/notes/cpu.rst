@@ -143,26 +143,112 @@ minutes each (five runs), and the CMOS demultiplexer deck that each lane run
 repeats from one divider state about 2. These estimates come from the
 benches' own ``cpu_s`` and ``fit_cpu_s`` lines in that run.
 
-Cuts measured or estimated so far, none taken yet:
+5. Attempts
+===========
+
+Three rounds of cuts were made against the budget. Each kept every row, corner,
+sample and fault of the specification, and each change below names what it
+moved.
+
+The first round is the plan's own (design review DR13): the interpolator's
+phase table from one stepped transient instead of 64 runs, each fault aimed at
+the shortest bench that its row allows, and the fit's interpolator run at
+4 ps steps (about 55 s a fit, with the phase moved by 0.1 ps at most at typ).
+The CI run at 169bcc0, tallied above, is this round: 325 CPU minutes.
+
+The second round shortened steps and runs where a single run at one corner
+showed the figure unmoved or moved to the pessimistic side. The times are
+CPU seconds of single ngspice runs at typ on this machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Change
-     - Saving
-     - Cost
-   * - interpolator run of the fit at 4 ps steps (taken, in this run)
-     - about 55 s a fit, 12 minutes a CI run
-     - phase moved 0.1 ps at most at typ
-   * - interpolator hold of 300 ps instead of 400 ps a code
-     - about 40 s a fit, 9 minutes
-     - phase moved up to 0.95 ps at typ
-   * - slicer ramps of 5 ns instead of 10 ns
-     - about 10 minutes
-     - 0.2 mV of offset resolution instead of 0.1 mV
-   * - pi and pi_steps at 2 ps steps instead of 1 ps
-     - about 15 minutes (estimate)
-     - not run
+     - Before, s
+     - After, s
+     - Figure moved
+   * - pi bench at steps of at most 2 ps instead of 1 ps
+     - 193
+     - 135
+     - crossings by 0.05 ps at most at typ, INL 2.288 to 2.272 ps at fast
+   * - slicer bench with 5 ns ramps at steps of 2 ps, instead of 10 ns ramps
+       at 1 ps
+     - 110
+     - 45
+     - offset 0.1 to 0.2 mV higher in three samples (1.68, 1.19, 2.38 mV to
+       1.78, 1.40, 2.57 mV)
+   * - strobe bench at steps of at most 2 ps
+     - 88
+     - 56
+     - strobe_phase_ps 2.410 to 2.412 at typ, -0.348 to -0.377 at slow
+   * - lane with 176 bits from 3.5 ns instead of 190 bits from 5 ns (144 bits
+       compared instead of 168, 127 needed)
+     - 
+     - 
+     - about 2.9 ns less transient, 12% of the lane run
+   * - lane's CMOS demultiplexer run stopped 12 ns after the release instead
+       of 18 ns (two words read instead of four; the bit compare of every
+       divider state stays in the demux_cmos bench)
+     - 134
+     - 92
+     - latency 6.319 ns unchanged, CMOS vdd power 4.01 to 3.82 mW at typ
+   * - lane_short without the CMOS demultiplexer run (the latency and energy
+       rows are the long fibre's)
+     - 134
+     - 0
+     - none
 
-Together these reach about 290 CPU minutes, still above 200, so meeting the
-budget needs a change in how the benches are split, not only in their steps.
+Estimated from these runs, the round saves about 30 CPU minutes of the 325.
+The CI run that takes it is tallied in section 3.
+
+The third round tried solver and step changes, each on a single run at typ.
+None is taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - KLU instead of Sparse 1.3
+     - 4% faster on the CMOS deck and 8% on the pi deck, no faster on the
+       lane's start or the .ac operating point, and the slicer bench stopped
+       at 15.65 ns on a time step too small
+   * - method=gear on the CMOS demultiplexer deck
+     - 159 s against 134 s for one divider state, with other runs on the
+       machine
+   * - pi_steps at steps of at most 2 ps
+     - stopped at 19.6 ns on a time step too small (vdd branch), the
+       npn13G2 collapse of the kit notes, section 5
+   * - the fit's slicer run at steps of 4 ps instead of 2 ps
+     - 26% faster, but the error slicer's threshold at code 0 moved by
+       0.66 mV and its hysteresis by 1.3 mV
+   * - the fit's twelve .ac runs started from the first run's operating
+       point (.nodeset lines from a separate operating-point run)
+     - 64 s against 102 s at typ with the transfers unchanged, but at slow
+       each .ac run took about 3.5 minutes in gmin stepping, against 12 s
+       without the nodesets
+   * - noopiter on the .ac operating points
+     - 19.9 s against 17.6 s for two operating points
+   * - a new project row, the polarity of the pad-to-TIA gain in the boost
+       bench, to catch the tap-sign fault in 1 minute instead of about
+       35
+     - the fault turns the polarity to -1 with the boost unchanged, but the
+       specification asks one circuit fault to move a row of the model
+       (design review DR11 names train_long), so the fault stays on
+       train_long; the polarity row stays as a check of its own
+
+6. Lower bound
+==============
+
+The required runs alone exceed the budget. Thirteen fits of about 5.5
+minutes each (72), five lane transients of about 8 (40), four CMOS runs in
+the lane (6), the demux_cmos bench's sixteen runs (36), op at eight corner and
+temperature pairs (25), pi and its samples (20), pi_steps (15), slicer (8),
+strobe and errslicer (9), logic and its fault (9), trainings (8) and the
+short benches (2) add up to about 250 CPU minutes. The thirteen fits follow
+from three rules: no bench takes another's results, the lane and the model
+rows are judged at four corners, and one circuit fault must move a row of the
+model, which reruns the model bench at four corners. Meeting 200 would need a
+fit shared between benches at a corner, or fewer runs in a bench of the
+specification, so the budget stays open in signoff/pending (ci-cpu) with the
+best figure, and CI runs on more than two cores.
