@@ -6,7 +6,7 @@ CORNER  ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all lane lane-short lane-behav model op powerup fit logic plots test signoff pending check clean
+.PHONY: all lane lane-short lane-behav model op powerup fit logic plots layout test signoff pending check clean
 
 all: check
 
@@ -52,6 +52,21 @@ plots:
 	$(PYTHON) scripts/plot_channel.py
 
 # ==============================================================================
+# Layout
+# ==============================================================================
+# The tap summer's GDS and a picture of it, built and never committed. The
+# script runs in a Python with the klayout module ($PYTHON_EXE), or else in
+# KLayout itself.
+ifdef PYTHON_EXE
+LAYOUT_RUN := $(PYTHON_EXE) layout/tapsum.py build/gds
+else
+LAYOUT_RUN := klayout -zz -r layout/tapsum.py -rd outdir=build/gds
+endif
+
+layout:
+	$(LAYOUT_RUN)
+
+# ==============================================================================
 # Tests and sign-off
 # ==============================================================================
 test:
@@ -59,7 +74,7 @@ test:
 
 # The shell's own and its children's CPU times close the run, and the tally
 # splits them by bench (doc/notes/cpu.rst).
-signoff:
+signoff: layout
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || status=1; \

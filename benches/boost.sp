@@ -6,7 +6,6 @@ boost testbench: two-tap equaliser boost from the pad to the TIA output
 .option sparse
 .option itl1=1000
 .include lib/channel.sp
-.include lib/tapsum.sp
 .include lib/cmltree.sp
 .include lib/lane.sp
 

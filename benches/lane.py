@@ -22,6 +22,7 @@ import json
 import os
 import pathlib
 import sys
+import tomllib
 
 import numpy as np
 
@@ -43,8 +44,8 @@ MAX_STEP = 4e-12             # a tenth of the 25 ps edges is plenty for the cros
 PRINT_STEP = 2e-12
 CLOCK_START = 1e-9           # bench clocks rest at one phase until here
 RESET_RELEASE = 2e-9         # chip reset held through the operating point
-PATTERN_START = 5e-9
-SETTLE = 8e-9                # outputs before this are not compared
+PATTERN_START = 3.5e-9       # 1.5 ns after the reset release
+SETTLE = 6.5e-9              # outputs before this are not compared
 OPTRAN = "optran 0 0 0 0.2n 300n 0"
 STARTS = (OPTRAN, "optran 0 0 0 0.1n 300n 0", "optran 0 0 0 0.15n 300n 0")
 BIAS_DRIFT = 1e-3            # largest bias move over the first ns after the start
@@ -53,7 +54,9 @@ VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
 PHASE_LIMIT = 0.1            # model sampling instant against the lane's best phase, UI
 CMOS_DECK = ROOT / "benches" / "demux_cmos.sp"
 CMOS_PHASES = "foreach phase 0 1 2 3"
-HIERARCHY = ("channel.sp", "tapsum.sp", "cmltree.sp", "lane.sp")
+CMOS_SPAN = "+ 18e-9"            # run length after the release in demux_cmos.sp
+LANE_CMOS_SPAN = "+ 12e-9"       # two words after the first, read at about 8 and 11 ns
+HIERARCHY = ("channel.sp", "cmltree.sp", "lane.sp")
 FIBRES = {"long": "fibre_long", "short": "fibre_short"}
 
 
@@ -62,11 +65,64 @@ class BenchError(RuntimeError):
 
 
 # ==============================================================================
+# Tap summer view
+# ==============================================================================
+def tapsum_view(netlist_text):
+    """'extracted' or 'schematic', from the tapsum subcircuit of a netlist.
+
+    The schematic instantiates its tap cells and TIA; the extraction is flat.
+    """
+    lines = netlist_text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "tapsum"]]
+    if len(starts) != 1:
+        raise BenchError(f"the netlist holds {len(starts)} tapsum subcircuits, not one")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        body.append(line.split())
+    if not any(words for words in body):
+        raise BenchError("the tapsum subcircuit is empty")
+    children = {words[-1].lower() for words in body
+                if words and words[0][0].lower() == "x" and "=" not in words[-1]}
+    if {"tapcell", "tia"} <= children:
+        return "schematic"
+    if children & {"tapcell", "tia"}:
+        raise BenchError("the tapsum subcircuit holds only part of its hierarchy")
+    return "extracted"
+
+
+def layout_in_configuration(config=ROOT / "signoff" / "viotap.toml"):
+    """True where the configuration draws the tap summer (a layout key for tapsum)."""
+    with open(config, "rb") as handle:
+        table = tomllib.load(handle)
+    return any(cell.get("name") == "tapsum" and cell.get("layout")
+               for cell in table.get("cell", []))
+
+
+def check_tapsum_view(netlist_path=None):
+    """The view simulated; under signoff, fails unless it is the extracted one."""
+    path = netlist_path or os.environ.get("SIGNOFF_NETLIST")
+    if path is None:
+        text = (ROOT / "cells" / "tapsum.sp").read_text()
+        return tapsum_view(text)
+    view = tapsum_view(pathlib.Path(path).read_text())
+    if view != "extracted" and layout_in_configuration():
+        raise BenchError(f"the tap summer is drawn, but the lane would simulate its {view}")
+    return view
+
+
+# ==============================================================================
 # Deck pieces
 # ==============================================================================
-def includes(extra_lib=None):
-    """Channel and hierarchy files; a file of the same name in extra_lib wins."""
-    files = []
+def includes(extra_lib=None, behav=False):
+    """Channel and hierarchy files; a file of the same name in extra_lib wins.
+
+    The behavioural views have no tap summer of their own, so the behavioural
+    lane takes the cell's hierarchy (cells/tapsum.sp) over their tap cells and
+    TIA.
+    """
+    files = [ROOT / "cells" / "tapsum.sp"] if behav else []
     for name in HIERARCHY:
         path = ROOT / "benches" / "lib" / name
         if extra_lib and (pathlib.Path(extra_lib) / name).exists():
@@ -190,7 +246,7 @@ def control_prelude():
     return ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
 
 
-def simulate_started(circuit, control, folder, name, corner, cell_dir):
+def simulate_started(circuit, control, folder, name, corner, cell_dir, isothermal=False):
     """simulate() with the starts of STARTS in turn.
 
     Whether the npn13G2 card lets the transient operating point through
@@ -198,13 +254,13 @@ def simulate_started(circuit, control, folder, name, corner, cell_dir):
     time point is run again with the next step. Returns the start that ran.
     """
     if OPTRAN not in control:
-        simulate(circuit, control, folder, name, corner, cell_dir)
+        simulate(circuit, control, folder, name, corner, cell_dir, isothermal)
         return None
     failed = []
     for start in STARTS:
         lines = [start if line == OPTRAN else line for line in control]
         try:
-            simulate(circuit, lines, folder, name, corner, cell_dir)
+            simulate(circuit, lines, folder, name, corner, cell_dir, isothermal)
             return start
         except BenchError:
             log = pathlib.Path(folder) / f"{name}.log"
@@ -312,7 +368,7 @@ def lane_deck(fibre, levels, stop, extra_lib, pwl, behav=False):
     option, optran = ("", "") if behav else start_lines()
     circuit = "\n".join([
         f"* lane transient, PRBS7 on the {fibre} fibre",
-        includes(extra_lib),
+        includes(extra_lib, behav),
         supplies(),
         option,
         f".include {pwl}",
@@ -437,15 +493,21 @@ def model_phases(agreement, t_first, eye, clock_edges, data_instant):
 # CMOS demultiplexer
 # ==============================================================================
 def cmos_run(rundir, corner):
-    """The CMOS demultiplexer deck from one divider state: latency (s) and power (W)."""
+    """The CMOS demultiplexer deck from one divider state: latency (s) and power (W).
+
+    The run stops 12 ns after the release, not 18 ns as in the demux_cmos
+    bench: two words after the first are enough for the latency and the mean
+    power, and the bit compare of every divider state is that bench's.
+    """
     import demux_cmos_post
     text = CMOS_DECK.read_text()
-    if text.count(CMOS_PHASES) != 1:
-        raise BenchError(f"{CMOS_DECK.name} no longer holds '{CMOS_PHASES}'")
+    for line in (CMOS_PHASES, CMOS_SPAN):
+        if text.count(line) != 1:
+            raise BenchError(f"{CMOS_DECK.name} no longer holds '{line}'")
     folder = rundir / "cmos"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "demux_cmos.sp"
-    deck.write_text(text.replace(CMOS_PHASES, "foreach phase 0"))
+    deck.write_text(text.replace(CMOS_PHASES, "foreach phase 0").replace(CMOS_SPAN, LANE_CMOS_SPAN))
     if ngrun.run(deck, folder, corner, log="cmos.log") != 0:
         raise BenchError(f"the CMOS demultiplexer run failed, see {folder}/cmos.log")
     result = demux_cmos_post.check_run(demux_cmos_post.read_run(folder / "demux_cmos_0.txt"))
@@ -461,7 +523,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fibre", choices=sorted(FIBRES), default="long")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
-    parser.add_argument("--bits", type=int, default=190)
+    parser.add_argument("--bits", type=int, default=176,
+                        help="PRBS7 bits sent; 176 leave 18 words (144 bits) compared")
     parser.add_argument("--rundir")
     parser.add_argument("--lib", help="extra hierarchy folder, included before the lane")
     parser.add_argument("--behav", action="store_true", help="behavioural views from behav/")
@@ -478,6 +541,12 @@ def main():
     vcc, vdd = corner_supplies(args.corner)
     summary = {"corner": args.corner, "fibre": args.fibre, "cells": str(cell_dir),
                "behav": args.behav}
+
+    # tap summer view
+    if not args.behav:
+        view = check_tapsum_view()
+        summary.update(tapsum_view=view)
+        print(f"* tap summer: {view}")
 
     # codes
     if args.codes:
@@ -579,14 +648,25 @@ def main():
              f"eye_height_mv = {eye['height'] * 1e3:.2f}",
              f"eye_width_ui = {eye['width_ui']:.3f}"]
 
-    if block_fit is not None:
-        # CMOS demultiplexer and RTL
+    if block_fit is not None and args.fibre == "long":
+        # CMOS demultiplexer and RTL, for the latency and energy rows, which
+        # are the long fibre's
         cmos_latency, cmos_power = cmos_run(rundir, args.corner)
         latency = lane_latency + cmos_latency + rtl_latency * 1e-9
         energy = (power + cmos_power) / 10e9 * 1e12
         summary.update(cmos_latency_ns=cmos_latency * 1e9, cmos_power_mw=cmos_power * 1e3,
                        latency_ns=latency * 1e9, energy_pj_per_bit=energy)
+        lines += [f"latency_ns = {latency * 1e9:.3f}",
+                  f"energy_pj_per_bit = {energy:.2f}",
+                  f"lane_latency_ns = {lane_latency * 1e9:.3f}",
+                  f"cmos_latency_ns = {cmos_latency * 1e9:.3f}",
+                  f"rtl_latency_ns = {rtl_latency:.3f}"]
+    else:
+        summary.update(lane_energy_pj_per_bit=energy, lane_latency_ns=lane_latency * 1e9)
+        lines += [f"lane_energy_pj_per_bit = {energy:.2f}",
+                  f"lane_latency_ns = {lane_latency * 1e9:.3f}"]
 
+    if block_fit is not None:
         # model at the same codes
         agreement = fit.agreement(block_fit.parameters, controls, args.fibre)
         error_pct = (agreement.eye_height - eye["height"]) / eye["height"] * 100
@@ -596,19 +676,11 @@ def main():
         summary.update(model_eye_height_mv=agreement.eye_height * 1e3,
                        model_error_signed_pct=error_pct,
                        **{f"model_{name}_error_ui": value for name, value in phases.items()})
-        lines += [f"latency_ns = {latency * 1e9:.3f}",
-                  f"energy_pj_per_bit = {energy:.2f}",
-                  f"model_error_pct = {abs(error_pct):.2f}",
+        lines += [f"model_error_pct = {abs(error_pct):.2f}",
                   f"model_eye_height_mv = {agreement.eye_height * 1e3:.2f}",
                   f"model_phase_error_ui = {phase_error:+.3f}",
                   f"model_centre_error_ui = {phases['centre']:+.3f}",
-                  f"model_clock_error_ui = {phases['clock']:+.3f}",
-                  f"lane_latency_ns = {lane_latency * 1e9:.3f}",
-                  f"cmos_latency_ns = {cmos_latency * 1e9:.3f}",
-                  f"rtl_latency_ns = {rtl_latency:.3f}"]
-    else:
-        summary.update(energy_pj_per_bit=energy)
-        lines += [f"lane_energy_pj_per_bit = {energy:.2f}"]
+                  f"model_clock_error_ui = {phases['clock']:+.3f}"]
     lines += [f"c125_toggles = {toggles}", f"pad_t0_mv = {pad0 * 1e3:.3f}",
               f"delay_code = {controls.delay_code}", f"pi_code = {controls.pi_code}",
               f"threshold_code = {controls.threshold}",

@@ -10,7 +10,6 @@ tapsum testbench: five taps with DACs, one tap driven at a time
 * that gmin or source stepping reaches. Every analysis takes its own from a
 * 300 ns transient instead (optran in the control section), with gear.
 .option method=gear
-.include lib/tapsum.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and bias

@@ -34,10 +34,4 @@ XQA2   ip    d2    ctlp  vss  npn13G2 Nx=4
 XQB1   ip    d1    ctln  vss  npn13G2 Nx=4
 XQB2   in    d2    ctln  vss  npn13G2 Nx=4
 
-* Estimated wire loads
-XCW1   d1    vss   cparasitic c=3f
-XCW2   d2    vss   cparasitic c=3f
-XCW3   ctlp  vss   cparasitic c=5f
-XCW4   ctln  vss   cparasitic c=5f
-
 .ends tapcell

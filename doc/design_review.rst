@@ -141,13 +141,16 @@ row that stays open.
    * - R2.4
      - The extracted rows can pass on the schematic, with no DRC or LVS of
        the tap summer.
-     - The extracted rows stay open until the tap summer is drawn, has its own
-       configuration of kind analog, and the lane and boost benches simulate
-       its extracted netlist. The configuration of kind models judges these
-       rows on the schematic, so where they are met there, the extracted
-       condition is held open by the item layout-tapsum, which names them.
-     - signoff/pending item layout-tapsum; the README marks every lane
-       figure as schematic.
+     - The tap summer is drawn (layout/tapsum.py) and signed off on its own
+       in signoff/tapsum.toml (DRC, LVS, capacitance extraction and its gain
+       row on the extracted netlist). In signoff/viotap.toml it is a listed
+       cell with its layout, so the lane, boost, model and op benches
+       simulate its extraction. The lane prints the view that it simulated
+       and fails where the configuration draws the tap summer and the
+       netlist holds its schematic.
+     - signoff/tapsum.toml with the fault layout_bus (a bus via on the wrong
+       line, caught by LVS); the tap summer view tests of tests/test_lane.py;
+       the line "tap summer: extracted" of every lane run.
    * - R2.5
      - Taking the bias block's enable low leaves bare NMOS tails with 1.5 V
        or more while vcc is up.

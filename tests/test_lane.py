@@ -227,3 +227,54 @@ def test_model_phases_against_a_known_lane(shift):
     assert phases["best"] == pytest.approx(shift / lane.UI, abs=1e-6)
     assert phases["centre"] == pytest.approx((shift - 8e-12) / lane.UI, abs=1e-6)
     assert phases["clock"] == pytest.approx(0.0, abs=1e-6)
+
+
+# ==============================================================================
+# Tap summer view
+# ==============================================================================
+SCHEMATIC_TAPSUM = """.subckt tapsum d0p d0n outp outn vss
+XTAP0 d0p d0n sump sumn c0p c0n iref0 vcasc vcc vdd vss tapcell
+XTIA sump sumn outp outn ireft vcasc vcc vdd vss tia
+.ends tapsum
+"""
+
+EXTRACTED_TAPSUM = """* tapsum, extracted by Magic
+.subckt tapsum d0p d0n outp outn vss
+X0 vss ireft xtia_t1 vss sg13_lv_nmos w=5u l=0.25u pre_layout=0
+XTAP0_XQD1 xtap0_d1 d0p xtap0_ed1 vss npn13g2 nx=1
+C0 sump vss 22.7f
+.ends
+"""
+
+
+def test_tapsum_view_tells_schematic_from_extraction():
+    assert lane.tapsum_view(SCHEMATIC_TAPSUM) == "schematic"
+    assert lane.tapsum_view(EXTRACTED_TAPSUM) == "extracted"
+    assert lane.tapsum_view((ROOT / "cells" / "tapsum.sp").read_text()) == "schematic"
+
+
+def test_tapsum_view_refuses_a_missing_doubled_or_partial_subcircuit():
+    with pytest.raises(lane.BenchError, match="0 tapsum"):
+        lane.tapsum_view(".subckt tia ip in\n.ends\n")
+    with pytest.raises(lane.BenchError, match="2 tapsum"):
+        lane.tapsum_view(SCHEMATIC_TAPSUM + EXTRACTED_TAPSUM)
+    partial = SCHEMATIC_TAPSUM.replace("XTIA sump sumn outp outn ireft vcasc vcc vdd vss tia\n", "")
+    with pytest.raises(lane.BenchError, match="part"):
+        lane.tapsum_view(partial)
+
+
+def test_a_drawn_tap_summer_must_be_simulated_extracted(tmp_path, monkeypatch):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC_TAPSUM)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED_TAPSUM)
+    monkeypatch.setattr(lane, "layout_in_configuration", lambda: True)
+    assert lane.check_tapsum_view(extracted) == "extracted"
+    with pytest.raises(lane.BenchError, match="drawn"):
+        lane.check_tapsum_view(schematic)
+    monkeypatch.setattr(lane, "layout_in_configuration", lambda: False)
+    assert lane.check_tapsum_view(schematic) == "schematic"
+
+
+def test_the_configuration_draws_the_tap_summer():
+    assert lane.layout_in_configuration()

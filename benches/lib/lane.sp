@@ -27,6 +27,19 @@ xdac2 w20 w21 w22 w23 w24 s2 c2p c2n irefs1 vcasc vcc vdd vss tapdac
 xdac3 w30 w31 w32 w33 w34 s3 c3p c3n irefs2 vcasc vcc vdd vss tapdac
 xdac4 w40 w41 w42 w43 w44 s4 c4p c4n irefs3 vcasc vcc vdd vss tapdac
 
+* Estimated wires from the DACs to the drawn tap summer, whose own wires come
+* from its extraction
+xcw0p c0p vss cparasitic c=5f
+xcw0n c0n vss cparasitic c=5f
+xcw1p c1p vss cparasitic c=5f
+xcw1n c1n vss cparasitic c=5f
+xcw2p c2p vss cparasitic c=5f
+xcw2n c2n vss cparasitic c=5f
+xcw3p c3p vss cparasitic c=5f
+xcw3n c3n vss cparasitic c=5f
+xcw4p c4p vss cparasitic c=5f
+xcw4n c4n vss cparasitic c=5f
+
 * tap summer
 xsum e0p e0n e1p e1n e2p e2n e3p e3n e4p e4n
 + c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n

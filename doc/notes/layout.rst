@@ -1,0 +1,282 @@
+.. =============================================================================
+.. layout.rst: tap summer layout design notes
+.. =============================================================================
+
+1. Design
+=========
+
+The tap summer (``cells/tapsum.sp``: five ``tapcell`` and one ``tia``,
+without their DACs) is drawn by ``layout/tapsum.py`` from the kit's PCells
+(npn13G2, rppd, cmim, nmos and ptap1 of library SG13_dev). Every wire and via
+is a box at a written coordinate. ``make layout`` runs the script in
+``$PYTHON_EXE`` (or in KLayout where that is not set) and writes
+``build/gds/tapsum.gds`` and a 600 by 440 pixel picture,
+``build/gds/tapsum.png``. ``make signoff`` builds it first. The GDS is built,
+never committed.
+
+The five taps stand in a row at a 32 um pitch, tap 0 on the left, in the
+order of the delay line. The summing bus runs
+along their tops and the TIA stands on the bus above tap 2. The block is
+160 um wide and 116.8 um tall. The layers are used as follows: Metal1 and
+Metal2 for the device pins (the npn13G2 PCell puts its emitters on Metal2),
+Metal3 for horizontal runs, Metal4 for vertical runs, Metal5 and TopMetal1
+for the Miller caps.
+
+Each tap is one cell placed five times. Its two halves mirror each other
+about the tap's centre line, every device of the data side 1 (XQD1, XQL1,
+XQA1, XQB1, XMT1) on the left and its partner on the right. The rows of a
+tap, from the bottom, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (y, um)
+     - Devices
+     - Wiring
+   * - 0 to 0.8
+     - ptap1 under the Metal1 vss rail
+     - rail continuous over all five taps
+   * - 1.4 to 8.1
+     - XMT1, XMREF, XMT2 (5 um fingers)
+     - gate bar below, source bar above, drains on Metal2
+   * - 12.5
+     - XQD1, XQD2, XRE between them
+     - emitters to the tail drains on Metal2
+   * - 20.9
+     - XQL1, XQL2
+     - collector and base to the Metal3 vcc rail at y = 25.2
+   * - 29.9
+     - XQA1, XQA2
+     - emitters joined on Metal3 (ctlp)
+   * - 38.9
+     - XQB1, XQB2
+     - emitters joined on Metal3 (ctln)
+   * - 44.0 and 46.4
+     - summing bus
+     - sumn and sump, Metal3 0.5 um wide, 1.9 um apart
+
+The TIA mirrors about the block's centre line, the p side (sump, cp, outp)
+on the left. Its rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (y, um)
+     - Devices
+   * - 51
+     - gain pair XQ1, XQ2 (Nx=8) with the cross-coupled pair XQ5, XQ6 between its halves
+   * - 59.5
+     - XRLP, XRFP, XRCP and XCNP on the left, their partners on the right, heads joined on Metal1
+   * - 67
+     - followers XQ3, XQ4 and the gain-pair cascode XQC1 in the centre
+   * - 77
+     - cascodes XQC2, XQC4, XQC3
+   * - 82 to 114.8
+     - four rows of tails between ptap1 rails: XMT2, XMT4, XMREF, XMT3, then XMT1
+
+The cross-coupled pair and the feedback and load resistors sit beside and
+directly above the gain pair, so each summing node reaches the gain-pair
+base, the cross-coupled collector, the load and the feedback resistor within
+about 16 um of the bus. The cascodes are flipped in y so that their collectors face the
+devices that feed them. vcc and vss reach the tap rails through Metal4
+straps at x = +-47.6 and +-48.4, between the taps.
+
+2. Device forms
+===============
+
+Every device is drawn with the schematic's size. The forms below differ from
+one PCell per schematic line, and LVS merges parallel devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Schematic
+     - Drawn
+   * - tapcell XMT1, XMT2
+     - w=30u ng=6
+     - one PCell each, 5 um fingers
+   * - tia XMT1
+     - w=10u ng=2 m=144
+     - nine PCells of w=160u ng=32 in three rows
+   * - tia XMT2, XMT3
+     - w=10u ng=2 m=28
+     - two PCells of w=140u ng=28 each
+   * - tia XMT4
+     - w=10u ng=2 m=2
+     - two PCells of w=10u ng=2, one each side of XMREF
+   * - tia XCNP, XCNN
+     - cap_cmim 2.25 um square
+     - the PCell with a 2.37 um TopMetal1 square over the whole plate
+
+The cmim PCell draws its TopMetal1 1.26 um wide at a 2.25 um side, under the
+1.64 um minimum (TM1.a). TopMetal1 over the whole plate, 0.06 um beyond it as
+the PCell itself draws from 2.40 um up, is clean and leaves the capacitor as
+it is, so ``cells/tia.sp`` keeps its 2.25 um caps. Each top plate leaves on
+TopMetal1 for a TopVia1 landing on the summing node of its side.
+
+Every sg13_lv row has a ptap1 within 2 um (LU.b). No device sits in NWell,
+so the block has no ntap1.
+
+3. Summing bus
+==============
+
+Every tap reaches the bus through the same two Metal4 risers a side (x = 9
+and 11 um from its centre), each run to the top of the bus whether it
+lands on sumn or sump, so both nodes see the same wiring from every tap. The
+TIA takes the bus at the centre of tap 2. Taps 1 and 3 therefore add 32 um of
+bus, and taps 0 and 4 add 64 um, which is well under 1 ps of delay. The bus
+lines were drawn 0.8 um wide and 0.8 um apart at first, which put 12.2 fF
+between sump and sumn (section 6).
+
+4. Ports
+========
+
+Every port is labelled in the top cell on the metal listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Metal
+     - Place
+   * - d0p to d4n, c0p to c4n, iref0 to iref4
+     - Metal4
+     - bottom edge, at -6.65, +6.65, -0.8, +0.8 and 0 um from each tap's centre
+   * - outp, outn
+     - Metal3
+     - y = 72, x = -30.5 and 30.5
+   * - ireft
+     - Metal4
+     - top edge, x = -2.36
+   * - vcasc
+     - Metal3
+     - y = 81, x = -20
+   * - vcc, vss
+     - Metal3 rail at y = 25.2, Metal1 rail at y = 0.4
+     - centre
+   * - vdd
+     - Metal3 pad
+     - y = 81, x = 20
+
+vdd has no device in the tap summer, so its port is a bare pad.
+
+5. Results
+==========
+
+The figures below come from ``make layout`` and then
+``signoff run signoff/tapsum.toml``, which ended SIGNOFF PASS. The row
+``tapsum_gain`` is the DC gain of ``benches/tapsum_gain.sp`` on the
+extracted netlist: tap 0 at +31 with ideal DAC currents (0.94 mA and 10 uA),
+taps 1 to 4 at code 0 (0.285 mA a side), driven from an equaliser-level
+source behind 50 ohm and loaded by both slicers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or figure
+     - Result
+   * - drc (kit deck and its extra rules, no density)
+     - no violation
+   * - lvs
+     - 83 devices and 32 ports match
+   * - tapsum.area_um2
+     - 18688
+   * - tapsum.wiring_fF (all nets, vss 625 fF of it)
+     - 774.24
+   * - tapsum_gain, typ / slow / fast (extracted, limit 1.2 to 1.8)
+     - 1.4576 / 1.3143 / 1.4744
+   * - tapsum_gain, typ, schematic (``signoff sim ... --schematic``)
+     - 1.4576
+
+The extracted wiring capacitance of the nodes that carry signal is listed
+below, per net (every capacitor on it) and to vss alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total, fF
+     - To vss, fF
+   * - sump, sumn
+     - 40.6, 40.2 (6.9 of it between them)
+     - 22.7, 21.7
+   * - tia cp, cn
+     - 9.3, 8.9
+     - 4.2, 4.2
+   * - outp, outn
+     - 6.3, 6.3
+     - 3.3, 3.3
+   * - tap d1, d2 (each tap)
+     - 6.0, 6.0
+     - 3.1, 3.1
+   * - c<k>p, c<k>n
+     - 7.9, 8.4
+     - 3.0, 3.4
+
+A scratch copy of ``benches/boost.sp`` with the extracted netlist in place of
+``benches/lib/tapsum.sp`` (run with ``scripts/ngrun.py``, not a sign-off
+figure) gave a boost of 14.07 dB at typ and 10.34 dB at slow, against
+14.03 dB and 10.30 dB with the schematic and its estimated bus loads.
+
+6. Design failures
+==================
+
+6.1 Wire loads inside tapcell
+-----------------------------
+
+LVS refused the schematic: "the schematic holds ideal elements, which can't
+be drawn" for XCW1 to XCW4 of every tap. ``cells/tapcell.sp`` carried its
+own estimated wire loads (3 fF on d1 and d2, 5 fF on ctlp and ctln), which
+the extraction now replaces, so they were removed. The boost bench at typ
+(``signoff sim signoff/viotap.toml boost --corner typ``) moved as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - With the loads
+     - Without
+   * - boost_db
+     - 14.017
+     - 14.029
+   * - gain_dc
+     - 0.4145
+     - 0.4145
+   * - gain_5g
+     - 2.0812
+     - 2.0841
+
+6.2 Gain-pair tail vias
+-----------------------
+
+The first DRC run found six M2.b violations: the Metal2 pads of the via
+stacks that take the gain-pair tail up to Metal4 lay 0.12 um from the drain
+strips of the XMT1 rows. The stacks were moved onto a drain strip (x = +-4.41).
+
+6.3 Gain-pair emitters open
+---------------------------
+
+The first LVS run found e1 in three pieces (the emitters of XQ1 and XQ2 and
+the collector of XQC1). The Metal3 bar that joins the two emitters had not
+been drawn. It runs at y = 51.45 and both Metal4 runs to XQC1 start from it.
+
+6.4 Coupling between sump and sumn
+----------------------------------
+
+With the bus lines 0.8 um wide and 0.8 um apart, sump and sumn coupled by
+12.2 fF, which a differential signal sees twice. Lines 0.5 um wide and
+1.9 um apart cut it to 6.9 fF, with 22 fF to vss on each.
+
+7. Open items
+=============
+
+The tap summer is not yet the lane's: ``signoff/viotap.toml`` still
+simulates the schematic through ``benches/lib/tapsum.sp``, and the rows that
+the specification asks for with the tap summer extracted are not run on this
+netlist. The layout fault is not built. ``scripts/ngrun.py`` includes every
+file of ``cells/``, and ngspice keeps the first definition of a subcircuit,
+so a deck run through it that also includes ``benches/lib/tapsum.sp`` now
+gets ``cells/tapsum.sp`` without the 30 fF and 5 fF estimated bus loads.
+Runs under signoff are not affected, because ``signoff/viotap.toml`` lists
+its cells.

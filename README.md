@@ -88,9 +88,9 @@ Open items, unmet rows and parts not yet built are listed in
 ## 3. Use
 
 A fresh machine needs Debian's `make`, the Python packages of
-`requirements.txt`, ngspice, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT` and the sign-off command `signoff`, which the project needs and
-does not ship. All
+`requirements.txt`, ngspice, Icarus Verilog, KLayout, Magic, Netgen, the IHP
+SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`, which the
+project needs and does not ship. All
 packages named by the specification are served, so none was replaced.
 
 | Command | What it does |
@@ -101,7 +101,9 @@ packages named by the specification are served, so none was replaced.
 Other targets: `make model CORNER=slow` (the model's fit, training times on
 both fibres and the margin estimate), `make lane CORNER=slow`,
 `make lane-short`, `make lane-behav` (the lane on behavioural views at the
-codes in `CODES`), `make op CORNER=cold` (operating-point SOA),
+codes in `CODES`), `make layout` (the tap summer's GDS and picture in
+`build/gds/`, which `make check` builds first), `make op CORNER=cold`
+(operating-point SOA),
 `make powerup CORNER=typ` (both supply orders), `make logic` (the logic's
 cocotb bench around the model), `make fit CORNER=typ` (the model's parameters
 from block runs) and `make plots` (the channel plot `doc/plots/channel.png`,
