@@ -215,7 +215,7 @@ below, per net (every capacitor on it) and to vss alone.
      - 3.0, 3.4
 
 A scratch copy of ``benches/boost.sp`` with the extracted netlist in place of
-``benches/lib/tapsum.sp`` (run with ``scripts/ngrun.py``, not a sign-off
+the schematic tap summer (run with ``scripts/ngrun.py``, not a sign-off
 figure) gave a boost of 14.07 dB at typ and 10.34 dB at slow, against
 14.03 dB and 10.30 dB with the schematic and its estimated bus loads.
 
@@ -268,15 +268,26 @@ With the bus lines 0.8 um wide and 0.8 um apart, sump and sumn coupled by
 12.2 fF, which a differential signal sees twice. Lines 0.5 um wide and
 1.9 um apart cut it to 6.9 fF, with 22 fF to vss on each.
 
-7. Open items
+7. In the lane
 =============
 
-The tap summer is not yet the lane's: ``signoff/viotap.toml`` still
-simulates the schematic through ``benches/lib/tapsum.sp``, and the rows that
-the specification asks for with the tap summer extracted are not run on this
-netlist. The layout fault is not built. ``scripts/ngrun.py`` includes every
-file of ``cells/``, and ngspice keeps the first definition of a subcircuit,
-so a deck run through it that also includes ``benches/lib/tapsum.sp`` now
-gets ``cells/tapsum.sp`` without the 30 fF and 5 fF estimated bus loads.
-Runs under signoff are not affected, because ``signoff/viotap.toml`` lists
-its cells.
+``signoff/viotap.toml`` lists ``tapsum`` as a cell with this layout, so the
+lane, boost, model and op benches simulate its extracted netlist. The tap
+cell's estimated wire loads left ``cells/tapcell.sp`` (section 6.1); the
+wires from the DACs to the tap cells' control inputs lie outside the drawn
+block and keep their 5 fF each in the equaliser of ``benches/lib/lane.sp``.
+Every lane run prints the tap summer view that it simulated and fails where
+the configuration draws the tap summer but the netlist holds its schematic.
+Runs outside signoff (``scripts/ngrun.py``) simulate the schematic of
+``cells/tapsum.sp``, which has no wire loads at all.
+
+Under ``signoff sim signoff/viotap.toml lane_long --corner typ`` on the code
+of commit 35a7472, with the extracted tap summer, the lane carried 144 bits
+with no error through a 122.0 mVppd, 0.859 UI eye. The schematic tap summer
+on the code before it gave 122.5 mVppd and 0.875 UI. The logic trained the
+same codes on both (delay 7, taps 31, -31, 22 or 21, -15, 6, interpolator
+15), apart from tap 2 and the threshold (48 against 47).
+
+The layout fault ``tests/faults/layout_bus.patch`` lands the right quad
+half's sump via on sumn in the tap cell. signoff/tapsum.toml's LVS catches
+it, with sump and sumn unmatched.

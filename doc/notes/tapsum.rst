@@ -37,8 +37,10 @@ Crossed 7.6 fF cap_cmim from each summing node to the opposite collector
 cancel the Miller load of the gain pair. Every tail node of the TIA sits
 above 1 V and is cascoded at vcasc.
 
-``benches/lib/tapsum.sp`` holds five tapcells and the TIA with 30 fF of
-estimated bus load on each summing node. The DACs stay outside it.
+``cells/tapsum.sp`` holds five tapcells and the TIA. The DACs stay outside
+it. The figures of this note were made with 30 fF of estimated bus load on
+each summing node, before the tap summer was drawn; its extracted bus
+carries about 40 fF a side (doc/notes/layout.rst).
 
 2. Bias connections
 ===================

@@ -20,9 +20,12 @@ demultiplexer tree to eight 1.25 Gb/s streams. The data path is npn13G2 CML at
 ```
 
 Every block is one hand-written SPICE subcircuit in `cells/`. Its ports and
-levels are in `doc/interfaces.rst`. The hierarchy above the blocks (tap
-summer, CML tree, lane) is in `benches/lib/`, and behavioural views with the
-same ports are in `behav/` (never listed for sign-off).
+levels are in `doc/interfaces.rst`. The tap summer (`cells/tapsum.sp`, five
+tap cells and the summing TIA) is drawn by `layout/tapsum.py` from the kit's
+PCells and simulated as its extracted netlist (`doc/notes/layout.rst`). The
+hierarchy above the blocks (CML tree, lane) is in `benches/lib/`, and
+behavioural views with the same ports are in `behav/` (never listed for
+sign-off).
 
 ## 2. Results
 
