@@ -5,9 +5,11 @@
 """Tally the runs of a sign-off build folder by bench and by fault.
 
 A command bench that prints `cpu_s = X` (its own and its children's CPU
-seconds) is counted at that figure. Every other run counts the span between
-the first and the last file written in its folder, which is its wall time
-and an upper bound on its CPU time for a single-threaded run.
+seconds) is counted at that figure. Every other run, and the DRC and each
+cell's LVS and extraction of a drawn block, counts the span between the first
+and the last file written in its folder, which is its wall time and an upper
+bound on its CPU time for a single-threaded run. A run folder, or a fault's,
+with neither simulations nor drawn checks fails the tally.
 """
 import argparse
 import collections
@@ -53,17 +55,37 @@ def bench_runs(spec):
             yield bench.name, run
 
 
+def drawn_runs(folder):
+    """(check, folder) of the drawn checks of a drawn block's run: DRC, and
+    LVS with its extraction for each cell."""
+    folder = pathlib.Path(folder)
+    if (folder / "drc").is_dir():
+        yield "drc", folder / "drc"
+    cells = folder / "cells"
+    if cells.is_dir():
+        for cell in sorted(path for path in cells.iterdir() if path.is_dir()):
+            yield f"lvs and extraction {cell.name}", cell
+
+
+def source_runs(folder):
+    """Every run of one sign-off run folder (the whole run, or a fault's)."""
+    runs = list(drawn_runs(folder))
+    if (pathlib.Path(folder) / "spec").is_dir() or not runs:
+        runs += list(bench_runs(pathlib.Path(folder) / "spec"))
+    return runs
+
+
 def tally(build):
     """Rows (source, bench, runs, minutes, measured) of a build folder."""
     build = pathlib.Path(build)
-    sources = [("spec", build / "spec")]
+    sources = [("spec", build)]
     faults = build / "faults"
     if faults.is_dir():
-        sources += [(f"fault {path.name}", path / "run" / "spec")
+        sources += [(f"fault {path.name}", path / "run")
                     for path in sorted(faults.iterdir()) if path.is_dir()]
     rows = collections.OrderedDict()
-    for source, spec in sources:
-        for bench, run in bench_runs(spec):
+    for source, folder in sources:
+        for bench, run in source_runs(folder):
             seconds, measured = run_seconds(run)
             key = (source, bench)
             count, total, all_measured = rows.get(key, (0, 0.0, True))

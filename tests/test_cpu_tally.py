@@ -37,6 +37,29 @@ def test_tally_adds_runs_and_prefers_a_printed_cpu_figure(tmp_path):
     assert "total" in cpu_tally.table(cpu_tally.tally(build))
 
 
+def test_drawn_checks_and_a_fault_caught_by_lvs_are_counted(tmp_path):
+    build = tmp_path / "tapsum"
+    write_run(build / "spec" / "gain" / "typ", 12)
+    write_run(build / "drc", 6)
+    write_run(build / "cells" / "tapsum", 3)
+    # a layout fault that LVS catches runs no simulation
+    write_run(build / "faults" / "layout_bus" / "run" / "cells" / "tapsum", 2)
+    rows = {(source, bench): (count, minutes)
+            for source, bench, count, minutes, _ in cpu_tally.tally(build)}
+    assert rows[("spec", "gain")] == (1, pytest.approx(0.2))
+    assert rows[("spec", "drc")] == (1, pytest.approx(0.1))
+    assert rows[("spec", "lvs and extraction tapsum")] == (1, pytest.approx(0.05))
+    assert rows[("fault layout_bus", "lvs and extraction tapsum")] == (1, pytest.approx(2 / 60))
+
+
+def test_a_fault_that_ran_nothing_fails(tmp_path):
+    build = tmp_path / "tapsum"
+    write_run(build / "spec" / "gain" / "typ", 12)
+    (build / "faults" / "layout_bus" / "run").mkdir(parents=True)
+    with pytest.raises(cpu_tally.TallyError, match="no spec folder"):
+        cpu_tally.tally(build)
+
+
 def test_tally_refuses_a_missing_or_empty_build(tmp_path):
     with pytest.raises(cpu_tally.TallyError):
         cpu_tally.tally(tmp_path / "missing")
