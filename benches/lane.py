@@ -48,6 +48,7 @@ PATTERN_START = 3.5e-9       # 1.5 ns after the reset release
 SETTLE = 6.5e-9              # outputs before this are not compared
 OPTRAN = "optran 0 0 0 0.2n 300n 0"
 STARTS = (OPTRAN, "optran 0 0 0 0.1n 300n 0", "optran 0 0 0 0.15n 300n 0")
+STEP_FACTORS = (1.0, 0.75, 0.625)    # of the largest transient step, after a collapse
 BIAS_DRIFT = 1e-3            # largest bias move over the first ns after the start
 EYE_SKIP = 2e-9              # pattern start to the first UI in the eye
 VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
@@ -246,28 +247,47 @@ def control_prelude():
     return ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
 
 
+def with_max_step(control, factor):
+    """The control lines with the largest step of their transient scaled by factor."""
+    lines = []
+    for line in control:
+        words = line.split()
+        if factor != 1 and len(words) == 5 and words[0] == "tran":
+            words[4] = f"{float(words[4]) * factor:.3e}"
+            line = " ".join(words)
+        lines.append(line)
+    return lines
+
+
 def simulate_started(circuit, control, folder, name, corner, cell_dir, isothermal=False):
-    """simulate() with the starts of STARTS in turn.
+    """simulate() with the starts of STARTS in turn, and smaller largest steps.
 
     Whether the npn13G2 card lets the transient operating point through
     depends on its step sequence, so a run whose start stops at its first
-    time point is run again with the next step. Returns the start that ran.
+    time point is run again with the next start. A transient that collapses
+    later on a time step too small (the same card's NaN, kit notes section 5)
+    is run again from the same start with its largest step scaled by the next
+    factor of STEP_FACTORS. Returns the start and the factor that ran.
     """
-    if OPTRAN not in control:
-        simulate(circuit, control, folder, name, corner, cell_dir, isothermal)
-        return None
+    has_tran = any(len(line.split()) == 5 and line.split()[0] == "tran" for line in control)
+    factors = STEP_FACTORS if has_tran else (1.0,)
+    starts = STARTS if OPTRAN in control else (None,)
     failed = []
-    for start in STARTS:
-        lines = [start if line == OPTRAN else line for line in control]
-        try:
-            simulate(circuit, lines, folder, name, corner, cell_dir, isothermal)
-            return start
-        except BenchError:
-            log = pathlib.Path(folder) / f"{name}.log"
-            text = log.read_text(errors="replace") if log.is_file() else ""
-            if "Transient op failed" not in text:
-                raise
-            failed.append(start)
+    for start in starts:
+        lines = [start if start and line == OPTRAN else line for line in control]
+        for factor in factors:
+            try:
+                simulate(circuit, with_max_step(lines, factor), folder, name, corner, cell_dir,
+                         isothermal)
+                return start, factor
+            except BenchError:
+                log = pathlib.Path(folder) / f"{name}.log"
+                text = log.read_text(errors="replace") if log.is_file() else ""
+                if start and "Transient op failed" in text:
+                    failed.append(start)
+                    break
+                if "Timestep too small" not in text or factor == factors[-1]:
+                    raise
     raise BenchError(f"the {name} run found no operating point with {', '.join(failed)}")
 
 
@@ -567,8 +587,8 @@ def main():
     stop = first + (args.bits + 4) * UI
     circuit, control = lane_deck(args.fibre, code_levels(controls, vdd), stop, extra_lib, pwl,
                                  args.behav)
-    start = simulate_started(circuit, control, rundir, "lane", args.corner, cell_dir)
-    summary.update(start=start)
+    start, factor = simulate_started(circuit, control, rundir, "lane", args.corner, cell_dir)
+    summary.update(start=start, max_step_ps=MAX_STEP * factor * 1e12)
     wave = read_lane(rundir / "lane.txt", stop)
     if not args.behav:
         drift = check_bias_settled(rundir / "bias.txt")
@@ -684,7 +704,8 @@ def main():
     lines += [f"c125_toggles = {toggles}", f"pad_t0_mv = {pad0 * 1e3:.3f}",
               f"delay_code = {controls.delay_code}", f"pi_code = {controls.pi_code}",
               f"threshold_code = {controls.threshold}",
-              f"start_step_ns = {float(start.split()[4].rstrip('n')) if start else 0:g}"]
+              f"start_step_ns = {float(start.split()[4].rstrip('n')) if start else 0:g}",
+              f"max_step_ps = {MAX_STEP * factor * 1e12:g}"]
     (rundir / "summary.json").write_text(json.dumps(summary, indent=2, default=float))
     if args.plot:
         plot_eye(wave, t_first, args.plot, summary, eye)

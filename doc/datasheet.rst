@@ -193,7 +193,38 @@ budget; it is below the stretch target of 0.25 UI at cold. The logic bench
 (nominal parameters) locks the long fibre in 334 us at +100 and -100 ppm, the
 short fibre in 334 us, and ends the too-deep channel in a reported time-out.
 
-5. Sign-off rows
+5. Tap summer layout
+====================
+
+The five tap cells and the summing TIA are drawn from the kit's PCells by
+``layout/tapsum.py`` (doc/notes/layout.rst): the taps in a row at a 32 um
+pitch under a two-line Metal3 summing bus, the TIA on the bus above the
+middle tap. The figures below are from ``signoff run signoff/tapsum.toml``
+in the ``.ci/run`` run at commit 2d752a4; the gain is an extracted figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or figure
+     - Result
+   * - DRC (the kit's KLayout deck)
+     - no violation
+   * - LVS
+     - 83 devices and 32 ports match
+   * - area
+     - 18688 um2 (160 x 116.8 um)
+   * - extracted wiring capacitance
+     - 774 fF in all; sump and sumn 40.6 and 40.2 fF
+   * - DC gain, tap 0 at +31 into both slicers (extracted)
+     - 1.458 (typ), 1.314 (slow), 1.474 (fast)
+
+.. image:: plots/tapsum_layout.png
+   :width: 600
+
+The picture is written by ``layout/tapsum.py`` with the GDS (``make
+layout``).
+
+6. Sign-off rows
 ================
 
 The rows of the specification and their state are in the README's results

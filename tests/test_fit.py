@@ -492,7 +492,7 @@ def test_a_failed_start_is_followed_by_the_next(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "simulate", fake_lane_simulate(lane, {lane.STARTS[0]}, tried))
     used = fit.simulate("x", ["set num_threads=1", lane.OPTRAN, "tran 1p 1n"],
                         tmp_path, "pi", "typ")
-    assert used == lane.STARTS[1]
+    assert used == (lane.STARTS[1], 1.0)
     assert tried == [(start, False) for start in lane.STARTS[:2]]
 
 

@@ -180,7 +180,7 @@ def test_lane_start_moves_to_the_next_step(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "simulate", fake_simulate({lane.STARTS[0]}, tried))
     used = lane.simulate_started("x", ["set num_threads=1", lane.OPTRAN, "tran 2p 1n"],
                                  tmp_path, "lane", "typ", None)
-    assert used == lane.STARTS[1] and tried == list(lane.STARTS[:2])
+    assert used == (lane.STARTS[1], 1.0) and tried == list(lane.STARTS[:2])
 
 
 def test_lane_start_fails_when_every_step_fails(tmp_path, monkeypatch):
@@ -203,8 +203,50 @@ def test_lane_start_does_not_retry_other_failures(tmp_path, monkeypatch):
 def test_behavioural_lane_runs_once_without_a_start(tmp_path, monkeypatch):
     tried = []
     monkeypatch.setattr(lane, "simulate", fake_simulate(set(), tried))
-    assert lane.simulate_started("x", ["tran 2p 1n"], tmp_path, "lane", "typ", None) is None
+    assert lane.simulate_started("x", ["tran 2p 1n"], tmp_path, "lane", "typ", None) == (None, 1.0)
     assert tried == [None]
+
+
+def fake_collapsing(collapsing_steps, tried):
+    """A transient that collapses at the largest steps it is told to, after its start."""
+    def run(circuit, control, folder, name, corner, cell_dir, isothermal=False):
+        tran = next(line for line in control if line.startswith("tran "))
+        step = float(tran.split()[4])
+        start = next((line for line in control if line.startswith("optran")), None)
+        tried.append((start, step))
+        log = pathlib.Path(folder) / f"{name}.log"
+        if any(abs(step - bad) < 1e-15 for bad in collapsing_steps):
+            log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1.4581e-08")
+            raise lane.BenchError(f"the {name} run failed")
+        log.write_text("done")
+    return run
+
+
+def test_a_collapsed_transient_reruns_with_a_smaller_largest_step(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(lane, "simulate", fake_collapsing({4e-12}, tried))
+    used = lane.simulate_started("x", [lane.OPTRAN, "tran 2.0e-12 2.1e-08 0 4.0e-12"],
+                                 tmp_path, "lane", "fast", None)
+    assert used == (lane.STARTS[0], 0.75)
+    assert tried == [(lane.STARTS[0], 4e-12), (lane.STARTS[0], pytest.approx(3e-12))]
+
+
+def test_a_transient_that_collapses_at_every_step_fails(tmp_path, monkeypatch):
+    tried = []
+    steps = {4e-12 * factor for factor in lane.STEP_FACTORS}
+    monkeypatch.setattr(lane, "simulate", fake_collapsing(steps, tried))
+    with pytest.raises(lane.BenchError):
+        lane.simulate_started("x", [lane.OPTRAN, "tran 2.0e-12 2.1e-08 0 4.0e-12"],
+                              tmp_path, "lane", "fast", None)
+    assert len(tried) == len(lane.STEP_FACTORS)
+    assert all(start == lane.STARTS[0] for start, _ in tried)
+
+
+def test_max_step_scaling_touches_only_the_transient_line():
+    lines = lane.with_max_step(["optran 0 0 0 0.2n 300n 0", "tran 2.0e-12 2.1e-08 0 4.0e-12",
+                                "wrdata lane.txt pad"], 0.75)
+    assert lines == ["optran 0 0 0 0.2n 300n 0", "tran 2.0e-12 2.1e-08 0 3.000e-12",
+                     "wrdata lane.txt pad"]
 
 
 # ==============================================================================

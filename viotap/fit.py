@@ -56,7 +56,8 @@ def simulate(circuit, control, folder, name, corner, isothermal=False):
 
     The run goes through simulate_started() of benches/lane.py, which tries
     the lane's transient starts in turn where the first stops at its first
-    time point. Returns the start that ran, or None for a deck without one.
+    time point, or later collapses on a time step too small. Returns the start
+    that ran (None for a deck without one) and the factor of its largest step.
     """
     lane = _lane()
     try:
@@ -1142,7 +1143,8 @@ def fit_blocks(folder, corner):
     phases = analyse_pi(folder / "pi")
     parameters = assemble(corner, equaliser, slicers, phases)
     return BlockFit(folder, corner, vdd, parameters, transfers, equaliser, slicers, phases, cpu,
-                    {name: start for name, start in starts.items() if start})
+                    {name: {"start": start, "step_factor": factor}
+                     for name, (start, factor) in starts.items() if start or factor != 1})
 
 
 def measure_noise(block_fit, controls):

@@ -165,7 +165,9 @@ vdd has no device in the tap summer, so its port is a bare pad.
 ==========
 
 The figures below come from ``make layout`` and then
-``signoff run signoff/tapsum.toml``, which ended SIGNOFF PASS. The row
+``signoff run signoff/tapsum.toml`` in the ``.ci/run`` run on a clean clone
+at commit 2d752a4, which ended SIGNOFF PASS for the tap summer (the
+schematic gain was run once with ``signoff sim`` before). The row
 ``tapsum_gain`` is the DC gain of ``benches/tapsum_gain.sp`` on the
 extracted netlist: tap 0 at +31 with ideal DAC currents (0.94 mA and 10 uA),
 taps 1 to 4 at code 0 (0.285 mA a side), driven from an equaliser-level
