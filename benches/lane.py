@@ -737,7 +737,12 @@ def plot_eye(wave, t_first, path, summary, eye):
         axis.plot(phase[segment] * 1e12, v[segment] * 1e3, color="tab:blue", lw=0.5, alpha=0.4)
     axis.set_xlabel("time in two UI (ps)")
     axis.set_ylabel("slicer input (mV differential)")
-    kind = "behavioural views" if summary.get("behav") else "schematic"
+    if summary.get("behav"):
+        kind = "behavioural views"
+    elif summary.get("tapsum_view") == "extracted":
+        kind = "tap summer extracted"
+    else:
+        kind = "schematic"
     axis.set_title(f"{summary['fibre']} fibre, {summary['corner']}, {kind}: "
                    f"{eye['height'] * 1e3:.0f} mV, {eye['width_ui']:.2f} UI")
     fig.tight_layout()

@@ -49,7 +49,8 @@ block bench named in the last column, as run with ``scripts/ngrun.py``.
      - 15.1 mA
      - gain 1.44 from tap 0 at +31 into the slicer and error-slicer inputs,
        taps 1 to 4 at 0.639 of tap 0's full scale, 20 to 80% edges at
-       600 mVppd of 32.9 and 32.2 ps (7.4% apart on each output)
+       600 mVppd of 32.9 and 32.2 ps (7.4% apart on each output); drawn and
+       extracted, section 5
      - benches/tapsum.sp
    * - slicer
      - 7.2 mA
@@ -90,9 +91,10 @@ The whole lane on transistors carries PRBS7 from the bench source through
 the long fibre, the 3 cm trace and the pads to the eight 1.25 Gb/s outputs.
 Its codes come from the logic trained, with no frequency offset, on the model
 fitted to block runs at the same corner inside the same bench. The table below
-gives the lane at the four corners from the ``.ci/run`` run at commit 169bcc0
-(bench lane_long). The lane figures are schematic, the tap summer not yet
-drawn; the model's eye is a model figure.
+gives the lane at the four corners from the ``.ci/run`` run at commit cef001c
+(bench lane_long). The lane figures are extracted figures: the tap summer is
+its extracted netlist and every other block its schematic with estimated
+wire loads. The model's eye is a model figure.
 
 .. list-table::
    :header-rows: 1
@@ -105,48 +107,56 @@ drawn; the model's eye is a model figure.
      - Energy
      - Latency
    * - typ
-     - 7, (31, -31, 21, -15, 6), 47, 15
-     - 0 in 168 bits
-     - 122.5 mVppd, 0.875 UI
-     - 126.9 mVppd (3.6%)
-     - 26.82 pJ/bit
+     - 7, (31, -31, 22, -15, 6), 48, 15
+     - 0 in 144 bits
+     - 122.0 mVppd, 0.859 UI
+     - 126.6 mVppd (3.7%)
+     - 26.80 pJ/bit
      - 10.76 ns
    * - slow
-     - 5, (31, -31, 22, -15, 9), 34, 32
-     - 0 in 168 bits
-     - 95.9 mVppd, 0.891 UI
-     - 89.1 mVppd (7.1%)
-     - 23.82 pJ/bit
+     - 5, (31, -31, 22, -16, 9), 34, 31
+     - 0 in 144 bits
+     - 97.6 mVppd, 0.906 UI
+     - 91.0 mVppd (6.8%)
+     - 23.80 pJ/bit
      - 11.27 ns
    * - fast
-     - 3, (31, -12, -22, 22, -8), 47, 17
-     - 0 in 168 bits
-     - 117.7 mVppd, 0.859 UI
-     - 124.5 mVppd (5.7%)
-     - 30.28 pJ/bit
+     - 3, (31, -12, -22, 22, -9), 47, 17
+     - 0 in 144 bits
+     - 116.7 mVppd, 0.828 UI
+     - 121.6 mVppd (4.2%)
+     - 30.26 pJ/bit
      - 10.44 ns
    * - cold
-     - 6, (31, -27, 17, -12, 5), 55, 22
-     - 0 in 168 bits
-     - 140.0 mVppd, 0.859 UI
-     - 141.3 mVppd (0.9%)
-     - 23.76 pJ/bit
+     - 6, (31, -28, 17, -11, 4), 55, 22
+     - 0 in 144 bits
+     - 148.0 mVppd, 0.844 UI
+     - 154.1 mVppd (4.2%)
+     - 23.74 pJ/bit
      - 11.19 ns
 
-The short fibre at typ (bench lane_short, same run) gives 0 errors in 168
-bits and a 199.6 mVppd, 0.875 UI eye, against the model's 204.5 mVppd. A run
-of 168 bits shows the lane working, not a low error rate; the rate at 1e-12
-is the model's estimate of section 4.
+At fast the transient collapsed once on a time step too small and ran again
+with a largest step of 3 ps (doc/notes/lane.rst, section 4). The short fibre
+at typ (bench lane_short, same run) gives 0 errors in 144 bits and a
+203.1 mVppd, 0.875 UI eye, against the model's 208.0 mVppd. A run of 144
+bits shows the lane working, not a low error rate; the rate at 1e-12 is the
+model's estimate of section 4.
+
+.. image:: plots/eye_long_slow.png
+   :width: 600
+
+The eye above is the slicer input at slow, drawn by ``plot_eye()`` of
+``benches/lane.py`` from lane_long's record of the same run (extracted).
 
 The latency runs from the pad to the 64-bit word register: the lane from the
-pad to the CML outputs (1.22 to 1.29 ns), the CMOS demultiplexer deck from one
+pad to the CML outputs (1.23 to 1.29 ns), the CMOS demultiplexer deck from one
 divider state (6.02 to 6.78 ns) and the RTL from the 312.5 MHz read edge to
 the word register (3.2 ns, model). The energy is the lane's power with its
 clock buffers plus that CMOS run's power, at 10 Gb/s.
 
 The model samples within 0.041 UI of the lane's best phase at every corner,
-and within 0.005 UI of the lane's own sampling instant. The first demux12
-takes its bit at least 47.4 ps after the slicer output changes and 50.5 ps
+and within 0.007 UI of the lane's own sampling instant. The first demux12
+takes its bit at least 47.3 ps after the slicer output changes and 50.6 ps
 before it changes again.
 
 The lane's rest point keeps every npn13G2 within 1.49 V of Vce and every
@@ -159,9 +169,9 @@ fast and 100 C; both are open items (op bench, doc/notes/op.rst).
 =========================
 
 The logic in ``rtl/`` trains the slice at 156.25 MHz (doc/logic.rst). The
-bench model fits the model to block runs at each corner and trains the logic
-on it at 100 ppm; all figures below are model figures from the ``.ci/run``
-run at commit 169bcc0.
+bench model fits the model to block runs at each corner (the tap summer
+extracted) and trains the logic on it at 100 ppm; all figures below are model
+figures from the ``.ci/run`` run at commit cef001c.
 
 .. list-table::
    :header-rows: 1
@@ -173,25 +183,27 @@ run at commit 169bcc0.
    * - typ
      - 334.2 us
      - 334.24 us
-     - 0.291 UI
+     - 0.319 UI
    * - slow
      - 334.2 us
      - 334.24 us
-     - 0.347 UI
+     - 0.351 UI
    * - fast
      - 334.2 us
      - 334.24 us
-     - 0.271 UI
+     - 0.272 UI
    * - cold
      - 334.2 us
      - 334.24 us
-     - 0.218 UI
+     - 0.272 UI
 
 The margin is a statistical-eye estimate with the .noise run's rms noise and
 1 ps rms random jitter, less twice the interpolator's INL and a 5 ps dither
-budget; it is below the stretch target of 0.25 UI at cold. The logic bench
-(nominal parameters) locks the long fibre in 334 us at +100 and -100 ppm, the
-short fibre in 334 us, and ends the too-deep channel in a reported time-out.
+budget; it meets the stretch target of 0.25 UI at every corner in this run
+(0.218 UI at cold in the run at 169bcc0, on the schematic tap summer). The
+logic bench (nominal parameters) locks the long fibre in 334 us at +100 and
+-100 ppm, the short fibre in 334 us, and ends the too-deep channel in a
+reported time-out.
 
 5. Tap summer layout
 ====================

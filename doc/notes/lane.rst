@@ -194,7 +194,22 @@ prints all three as ``model_phase_error_ui``, ``model_centre_error_ui`` and
 
 A 1 ps limit on the time step made the lane run at about 4 ps of simulated
 time a second. The limit is now 4 ps, a tenth of an edge. The lane holds
-1723 devices, 475 of them in the five tap DACs and 317 in the interpolator.
+1723 devices, 475 of them in the five tap DACs and 317 in the interpolator,
+on the schematic tap summer. The extracted tap summer adds its wiring
+capacitors and draws each finger of its current sources as its own device.
+
+The first ``.ci/run`` with the extracted tap summer (commit 2d752a4, stopped
+once the result was known) ran the lane at typ, slow and cold with no error,
+but at fast the transient stopped at 14.58 ns on a time step too small in
+the window's XQWB2, after a start that had completed. This is the npn13G2
+card's collapse of the kit notes, section 5, which depends on the exact step
+sequence; the same corner had passed on the schematic tap summer with the
+pattern 1.5 ns later. ``simulate_started()`` now reruns a transient that
+collapses after its start, from the same start, at 3/4 and then 5/8 of its
+largest step (3 ps and 2.5 ps for the lane), and the lane prints the step
+that ran (``max_step_ps``). A smaller largest step only tightens the
+integration, so a rerun moves no figure beyond the run-to-run change of the
+step sequence. The fit's transient decks take the same reruns.
 
 5. First demultiplexer and the error lane
 =========================================
