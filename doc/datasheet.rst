@@ -92,9 +92,10 @@ the long fibre, the 3 cm trace and the pads to the eight 1.25 Gb/s outputs.
 Its codes come from the logic trained, with no frequency offset, on the model
 fitted to block runs at the same corner inside the same bench. The table below
 gives the lane at the four corners from the ``.ci/run`` run at commit cef001c
-(bench lane_long). The lane figures are extracted figures: the tap summer is
-its extracted netlist and every other block its schematic with estimated
-wire loads. The model's eye is a model figure.
+(bench lane_long). The lane figures are schematic figures with the tap
+summer extracted: the tap summer is its extracted netlist and every other
+block its schematic with estimated wire loads. The model's eye is a model
+figure.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +147,8 @@ model's estimate of section 4.
    :width: 600
 
 The eye above is the slicer input at slow, drawn by ``plot_eye()`` of
-``benches/lane.py`` from lane_long's record of the same run (extracted).
+``benches/lane.py`` from lane_long's record of the same run (schematic, tap
+summer extracted).
 
 The latency runs from the pad to the 64-bit word register: the lane from the
 pad to the CML outputs (1.23 to 1.29 ns), the CMOS demultiplexer deck from one

@@ -276,8 +276,10 @@ CI time and the flow.
      - One stepped transient for the interpolator table, faults on the
        shortest bench their row allows, a CPU tally of CI held within
        200 CPU minutes.
-     - doc/notes/cpu.rst: 325 CPU minutes at 169bcc0, over the budget and
-       open (ci-cpu).
+     - doc/notes/cpu.rst: 325 CPU minutes at 169bcc0 and 397 at cef001c
+       with the tap summer extracted, after three rounds of cuts; a lower
+       bound of about 250 for the runs that the rules require. Open
+       (ci-cpu).
    * - DR14
      - An SDC at 156.25 MHz alone times rx_demux's 312.5 MHz capture at twice
        its period, a clock on a divider's own output crashes the clock-tree

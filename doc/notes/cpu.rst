@@ -131,6 +131,23 @@ against 84.2), while other single-threaded runs shared the machine, so the
 CPU time of a bench moves with the load beside it and the first run is the
 figure of a machine without other work.
 
+The ``.ci/run`` on a clean clone at commit cef001c is the first with the tap
+summer extracted and takes the second round of cuts (section 5). It took
+396.8 CPU minutes by the tally (380.9 of the shell's children by ``times``,
+the tally's wall-time spans being upper bounds) and 105 minutes of wall time,
+with one other single-threaded run on the machine. Against the run at 169bcc0 the lane
+benches grew from 84.2 to 121.3 minutes (four corners), the model bench from
+34.4 to 51.7 and the tap-sign fault from 36.4 to 65.0 (its cold fit spent
+about 2 minutes on each .ac operating point): the extracted tap
+summer holds 471 sg13_lv devices, one a finger of its current sources,
+against 20 lines with m in the schematic, and every fit and lane run
+simulates them. The lane at fast also ran its transient twice after a
+collapse (doc/notes/lane.rst, section 4). The shorter pi, slicer and strobe
+runs saved what section 5 estimates (pi 31.0 to 23.1 minutes, slicer 22.2 to
+8.6, strobe 5.8 to 3.9). Merging the parallel fingers of the extraction into
+devices with m, in a netlist of the project's own that signoff checks against
+the schematic and Magic's capacitance, is the next cut; it was not made.
+
 4. Where the time goes
 ======================
 
@@ -199,7 +216,8 @@ CPU seconds of single ngspice runs at typ on this machine.
      - none
 
 Estimated from these runs, the round saves about 30 CPU minutes of the 325.
-The CI run that takes it is tallied in section 3.
+The CI run that takes it, at cef001c, also has the tap summer extracted and
+took 381 to 397 CPU minutes (section 3).
 
 The third round tried solver and step changes, each on a single run at typ.
 None is taken.

@@ -42,31 +42,36 @@ in the same run: DRC clean, LVS matched (83 devices, 32 ports), 18688 um2,
 and its tap-0 gain on the extracted netlist 1.314 to 1.474 over typ, slow
 and fast, with the layout fault caught by LVS.
 
-RESULT_PARAGRAPH
+That run exited 0 in 105 minutes of wall time. signoff/viotap.toml ended
+SIGNOFF OPEN: 37 of its 45 row items passed, and the eight that failed
+(soa_hbt_vbc, soa_lv and the six flow rows) are on `signoff/pending`; all
+three of its faults were caught. The stretch row timing_margin is met at
+every corner in this run. The table below gives every row with its figure;
+the unmet ones are marked.
 
 | Row | Figure | Limit | Kind | Run |
 | --- | --- | --- | --- | --- |
-| prbs_long_typ, prbs_long_typ_bits | PRBS7 through the long fibre on transistors at typ, codes from the logic trained on the fitted model: 0 errors in 144 bits checked | 0 errors, at least 127 bits | extracted | `.ci/run`, commit cef001c |
-| prbs_long, prbs_long_bits | the same at typ, slow, fast and cold: 0 errors in 144 bits at every corner (at fast after one rerun at a 3 ps largest step) | 0 errors, at least 127 bits | extracted | `.ci/run`, commit cef001c |
-| prbs_short, prbs_short_bits | PRBS7 through the short fibre at typ: 0 errors in 144 bits | 0 errors, at least 127 bits | extracted | `.ci/run`, commit cef001c |
-| eye_height, eye_width | eye at the data-slicer input, long fibre, slow: 97.6 mVppd, 0.906 UI | at least 60 mVppd, 0.40 UI | extracted | `.ci/run`, commit cef001c |
-| latency | pad to 64-bit word: 11.27 ns (slow); 10.44 to 11.27 ns over 4 corners, of which the lane 1.23 to 1.29 ns, the CMOS demultiplexer 6.02 to 6.78 ns and the RTL 3.2 ns | at most 24 ns | extracted (RTL: model) | `.ci/run`, commit cef001c |
-| energy | lane with clock buffers plus the CMOS demultiplexer at typ: 26.80 pJ/bit | at most 60 pJ/bit | extracted | `.ci/run`, commit cef001c |
-| model_agreement | model eye height against the transistor lane at the same codes: 6.81% (slow); 3.71 to 6.81% over 4 corners | at most 20% | model and extracted | `.ci/run`, commit cef001c |
+| prbs_long_typ, prbs_long_typ_bits | PRBS7 through the long fibre on transistors at typ, codes from the logic trained on the fitted model: 0 errors in 144 bits checked | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit cef001c |
+| prbs_long, prbs_long_bits | the same at typ, slow, fast and cold: 0 errors in 144 bits at every corner (at fast after one rerun at a 3 ps largest step) | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit cef001c |
+| prbs_short, prbs_short_bits | PRBS7 through the short fibre at typ: 0 errors in 144 bits | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit cef001c |
+| eye_height, eye_width | eye at the data-slicer input, long fibre, slow: 97.6 mVppd, 0.906 UI | at least 60 mVppd, 0.40 UI | schematic, tap summer extracted | `.ci/run`, commit cef001c |
+| latency | pad to 64-bit word: 11.27 ns (slow); 10.44 to 11.27 ns over 4 corners, of which the lane 1.23 to 1.29 ns, the CMOS demultiplexer 6.02 to 6.78 ns and the RTL 3.2 ns | at most 24 ns | schematic, tap summer extracted (RTL: model) | `.ci/run`, commit cef001c |
+| energy | lane with clock buffers plus the CMOS demultiplexer at typ: 26.80 pJ/bit | at most 60 pJ/bit | schematic, tap summer extracted | `.ci/run`, commit cef001c |
+| model_agreement | model eye height against the transistor lane at the same codes: 6.81% (slow); 3.71 to 6.81% over 4 corners | at most 20% | model and schematic, tap summer extracted | `.ci/run`, commit cef001c |
 | train_long, train_short | reset to checker lock at 100 ppm on the model fitted at each corner: 334.2 us (long), 334.24 us (short) at every corner | at most 500 us | model | `.ci/run`, commit cef001c |
 | timing_margin (stretch) | statistical-eye margin at 1e-12 with the .noise figure and 1 ps rms jitter: 0.272 UI (cold); 0.272 to 0.351 UI over 4 corners | at least 0.25 UI | model | `.ci/run`, commit cef001c |
 | delay_short | section group delay at 1 GHz, shortest code: 65.8 ps (slow); 40.5 to 65.8 ps over 4 corners | at most 70 ps | schematic | `.ci/run`, commit cef001c |
 | delay_long | section group delay at 1 GHz, longest code: 149.2 ps (fast); 149.2 to 176.9 ps over 4 corners | at least 140 ps | schematic | `.ci/run`, commit cef001c |
-| boost | two-tap boost at 5 GHz over DC, 140 ps code, tap 1 at full scale, slow: 10.34 dB | at least 8 dB | extracted | `.ci/run`, commit cef001c |
+| boost | two-tap boost at 5 GHz over DC, 140 ps code, tap 1 at full scale, slow: 10.34 dB | at least 8 dB | schematic, tap summer extracted | `.ci/run`, commit cef001c |
 | pi_codes | interpolator codes in one UI: 64 at every corner | at least 64 | schematic | `.ci/run`, commit cef001c |
 | pi_inl | interpolator INL: 2.27 ps (fast); 1.07 to 2.27 ps over 4 corners | within 5 ps | schematic | `.ci/run`, commit cef001c |
 | pi_inl_mismatch | interpolator INL, 5 mismatch samples: 2.67 ps (sample 4) | within 5 ps | schematic | `.ci/run`, commit cef001c |
 | slicer_offset | data-slicer offset on the bias block, into the first demux12, 10 mismatch samples: 2.57 mV (sample 3) | within 5 mV | schematic | `.ci/run`, commit cef001c |
 | demux_cmos | bit errors through the two CMOS 1:2 stages: 0 in 576 bits at every corner, from all four divider states | 0 | schematic | `.ci/run`, commit cef001c |
-| soa_hbt_vce | largest npn13G2 Vce at the lane's rest point: 1.492 V (fast, 100 C); 1.331 to 1.492 V over 8 runs | at most 1.6 V | extracted | `.ci/run`, commit cef001c |
-| headroom_tail | smallest sg13_lv current-source margin: 15.4 mV (slow and cold, 100 C) | at least 0 V | extracted | `.ci/run`, commit cef001c |
-| soa_hbt_vbc (unmet) | largest forward Vbc: 0.496 V (slow, 100 C) in the interpolator; 0.466 to 0.496 V over 8 runs | at most 0.3 V | extracted | `.ci/run`, commit cef001c |
-| soa_lv (unmet) | largest sg13_lv terminal pair: 1.3346 V (fast, 100 C) in a tap DAC; at most 1.26 V elsewhere | at most 1.32 V | extracted | `.ci/run`, commit cef001c |
+| soa_hbt_vce | largest npn13G2 Vce at the lane's rest point: 1.492 V (fast, 100 C); 1.331 to 1.492 V over 8 runs | at most 1.6 V | schematic, tap summer extracted | `.ci/run`, commit cef001c |
+| headroom_tail | smallest sg13_lv current-source margin: 15.4 mV (slow and cold, 100 C) | at least 0 V | schematic, tap summer extracted | `.ci/run`, commit cef001c |
+| soa_hbt_vbc (unmet) | largest forward Vbc: 0.496 V (slow, 100 C) in the interpolator; 0.466 to 0.496 V over 8 runs | at most 0.3 V | schematic, tap summer extracted | `.ci/run`, commit cef001c |
+| soa_lv (unmet) | largest sg13_lv terminal pair: 1.3346 V (fast, 100 C) in a tap DAC; at most 1.26 V elsewhere | at most 1.32 V | schematic, tap summer extracted | `.ci/run`, commit cef001c |
 | logic_failures, logic_cases | cocotb cases of the logic around the model: 0 failed of 10 | 0 failed, at least 6 | model | `.ci/run`, commit cef001c |
 | logic_reset | output bits unknown after reset in Icarus: 0 | 0 | model | `.ci/run`, commit cef001c |
 | logic_timeout | the too-deep channel ends in a reported time-out: 1 | 1 | model | `.ci/run`, commit cef001c |
@@ -76,8 +81,8 @@ RESULT_PARAGRAPH
 | strobe_phase | error-slicer sampling instant against the data slicer's: -0.38 to 2.45 ps over 4 corners | within 5 ps | schematic | `.ci/run`, commit cef001c |
 | pi_step_extra, pi_step_missing | 10 GHz edges gained or lost over every quadrant boundary: 0 at every corner | 0 | schematic | `.ci/run`, commit cef001c |
 | errslicer_threshold0 | error-slicer threshold at code 0: 0.41 LSB (cold); 0.25 to 0.41 LSB over 4 corners | at most 1 LSB | schematic | `.ci/run`, commit cef001c |
-| demux_setup, demux_hold | first demux12's edge in the slicer output's bit, in the lane: at least 47.3 ps of setup and 50.6 ps of hold over 4 corners | at least 10 ps each | extracted | `.ci/run`, commit cef001c |
-| boost_polarity | sign of the pad-to-TIA gain at 1 MHz, tap 0 at +31 and tap 1 at -31: +1 at every corner | +1 | extracted | `.ci/run`, commit cef001c |
+| demux_setup, demux_hold | first demux12's edge in the slicer output's bit, in the lane: at least 47.3 ps of setup and 50.6 ps of hold over 4 corners | at least 10 ps each | schematic, tap summer extracted | `.ci/run`, commit cef001c |
+| boost_polarity | sign of the pad-to-TIA gain at 1 MHz, tap 0 at +31 and tap 1 at -31: +1 at every corner | +1 | schematic, tap summer extracted | `.ci/run`, commit cef001c |
 
 The lane takes its codes from the logic trained on the model at its own
 corner (`doc/notes/lane.rst`). The eyes at the slicer input are in
