@@ -13,18 +13,36 @@ module rx_demux (
 );
 
     // -------------------------------------------------------------------------
-    // Divide by two
+    // Divider reset
     // -------------------------------------------------------------------------
-    // The divider is reset from the chip reset pin only, so the word clock
-    // always runs once the pin is released. The clock leaves through a gate
-    // after the divider register, where the SDC declares it.
-    logic phase;
+    // Asserted at once by the chip reset pin and released on a clk312 edge,
+    // so the divider leaves reset a whole cycle before its next edge and the
+    // word clock starts without a runt.
+    logic [1:0] divider_chain;
+    logic       divider_rst;
 
     always_ff @(posedge clk312 or posedge chip_rst)
-        if (chip_rst) phase <= 1'b0;
-        else          phase <= ~phase;
+        if (chip_rst) divider_chain <= 2'b00;
+        else          divider_chain <= {divider_chain[0], 1'b1};
 
-    assign clk = phase & ~chip_rst;
+    assign divider_rst = ~divider_chain[1];
+
+    // -------------------------------------------------------------------------
+    // Divide by two
+    // -------------------------------------------------------------------------
+    // The divider register drives the word-clock buffer alone. Nothing else
+    // reads it, so no data cell sits ahead of the clock tree.
+    (* keep *) logic clock_phase;
+
+    always_ff @(posedge clk312 or posedge divider_rst)
+        if (divider_rst) clock_phase <= 1'b0;
+        else             clock_phase <= ~clock_phase;
+
+    // The SDC declares the 156.25 MHz word clock on u_word_clock/X.
+    sg13g2_buf_4 u_word_clock (
+        .A (clock_phase),
+        .X (clk)
+    );
 
     // -------------------------------------------------------------------------
     // Reset synchroniser
@@ -38,20 +56,29 @@ module rx_demux (
     assign rst = ~release_chain[1];
 
     // -------------------------------------------------------------------------
-    // Earlier half
+    // Half-word capture
     // -------------------------------------------------------------------------
-    // Taken on the 312.5 MHz edge where the word clock falls, half a word
-    // clock before the word register reads it.
-    logic [31:0] first_data;
-    logic [3:0]  first_err;
+    // The CMOS demultiplexer changes din and ein shortly after clk312 rises,
+    // so they are taken on the falling edge, in the design's only
+    // falling-edge flip-flops. Both halves shift in on every falling edge,
+    // which needs no capture enable: at a rising word-clock edge late_* holds
+    // the half read while the word clock was low and early_* the one before.
+    logic [31:0] early_data;
+    logic [3:0]  early_err;
+    logic [31:0] late_data;
+    logic [3:0]  late_err;
 
-    always_ff @(posedge clk312 or posedge chip_rst)
+    always_ff @(negedge clk312 or posedge chip_rst)
         if (chip_rst) begin
-            first_data <= '0;
-            first_err  <= '0;
-        end else if (phase) begin
-            first_data <= din;
-            first_err  <= ein;
+            early_data <= '0;
+            early_err  <= '0;
+            late_data  <= '0;
+            late_err   <= '0;
+        end else begin
+            early_data <= late_data;
+            early_err  <= late_err;
+            late_data  <= din;
+            late_err   <= ein;
         end
 
     // -------------------------------------------------------------------------
@@ -62,8 +89,8 @@ module rx_demux (
             data <= '0;
             err  <= '0;
         end else begin
-            data <= {din, first_data};
-            err  <= {ein, first_err};
+            data <= {late_data, early_data};
+            err  <= {late_err, early_err};
         end
 
 endmodule
