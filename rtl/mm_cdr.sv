@@ -39,82 +39,149 @@ module mm_cdr #(
     // differ; e(k) is +1 when the error slicer saw the input above threshold.
     // A positive sum means the samples are early. Each vote weighs 64, and
     // the offset added to every vote moves the lock point later.
-    logic signed [11:0] votes;
-    logic signed [11:0] bias;
+    //
+    // The sum of the eight offset votes is 64 (early - late) plus
+    // (early + late) times the offset, from the two counts.
+    function automatic logic [3:0] ones(input logic [7:0] byte_in);
+        logic [7:0] count;
+        count = byte_in - ((byte_in >> 1) & 8'h55);
+        count = (count & 8'h33) + ((count >> 2) & 8'h33);
+        count = (count + (count >> 4)) & 8'h0f;
+        return count[3:0];
+    endfunction
 
-    assign bias = offset_on ? 12'(vote_offset) : 12'sd0;
-
-    always_comb begin
-        votes = '0;
-        for (int m = 0; m < 8; m++) begin
-            if (data[8*m + 1] && (data[8*m] != data[8*m + 2])) begin
-                if (err[m] ? data[8*m] : data[8*m + 2])
-                    votes = votes + 12'sd64 + bias;
-                else
-                    votes = votes - 12'sd64 + bias;
-            end
-        end
-    end
-
+    logic [7:0]         voting;
+    logic [7:0]         early;
+    logic [3:0]         early_count;
+    logic [3:0]         late_count;
+    logic signed [11:0] difference;
+    logic signed [11:0] offsets;
+    logic signed [7:0]  bias;
     logic signed [11:0] detector;
 
+    always_comb
+        for (int m = 0; m < 8; m++) begin
+            voting[m] = data[8*m + 1] && (data[8*m] != data[8*m + 2]);
+            early[m]  = err[m] ? data[8*m] : data[8*m + 2];
+        end
+
+    assign early_count = ones(voting & early);
+    assign late_count  = ones(voting & ~early);
+    assign difference  = 12'(signed'({1'b0, early_count}) - signed'({1'b0, late_count}));
+    assign offsets     = 12'(signed'({1'b0, 4'(early_count + late_count)}) * bias);
+
     always_ff @(posedge clk or posedge rst)
-        if (rst)           detector <= '0;
-        else if (votes_on) detector <= votes;
-        else               detector <= '0;
+        if (rst) begin
+            bias     <= '0;
+            detector <= '0;
+        end else begin
+            bias     <= offset_on ? vote_offset : 8'sd0;
+            detector <= votes_on ? (difference <<< 6) + offsets : 12'sd0;
+        end
 
     // -------------------------------------------------------------------------
     // Loop filter
     // -------------------------------------------------------------------------
-    localparam logic signed [23:0] FREQUENCY_MAX = 24'(ONE_CODE - 1);
-    localparam logic signed [23:0] BACKLOG_MAX   = 24'(2 * ONE_CODE);
+    // The integral path and rate, the sum of frequency and proportional
+    // step, are registered from the detector, and the phase accumulator adds
+    // rate one cycle later. The adders are parallel-prefix and the limits
+    // are read from the whole codes above the fraction, to avoid ripple
+    // carries through the accumulator at the slow corner.
+    localparam logic signed [23:0] BACKLOG_MAX = 24'(2 * ONE_CODE);
 
-    logic signed [23:0] backlog;
+    function automatic logic [23:0] add(input logic [23:0] x, input logic [23:0] y);
+        logic [23:0] generate_bits;
+        logic [23:0] propagate;
+        generate_bits = x & y;
+        propagate     = x ^ y;
+        for (int span = 1; span < 24; span *= 2) begin
+            generate_bits = generate_bits | (propagate & (generate_bits << span));
+            propagate     = propagate & (propagate << span);
+        end
+        return x ^ y ^ (generate_bits << 1);
+    endfunction
+
+    // x >= one code, and x <= minus one code
+    function automatic logic above(input logic [23:0] x);
+        return !x[23] && |x[22:16];
+    endfunction
+
+    function automatic logic below(input logic [23:0] x);
+        return x[23] && !(&x[22:16] && |x[15:0]);
+    endfunction
+
     logic signed [23:0] integral_sum;
-    logic signed [23:0] proportional;
+    logic signed [23:0] rate;
+    logic signed [23:0] backlog;
     logic signed [23:0] phase_sum;
+    logic signed [17:0] kept;
 
-    assign integral_sum = 24'(frequency) + (24'(detector) <<< KI_SHIFT);
-    assign proportional = 24'(detector) <<< KP_SHIFT;
-    assign phase_sum    = backlog + 24'(frequency) + proportional;
+    assign integral_sum = add(24'(frequency), 24'(detector) <<< KI_SHIFT);
+
+    always_ff @(posedge clk or posedge rst)
+        if (rst) begin
+            frequency <= '0;
+            rate      <= '0;
+            kept      <= '0;
+        end else if (clear) begin
+            frequency <= '0;
+            rate      <= '0;
+        end else begin
+            if (capture) kept <= frequency;
+
+            if (restore)
+                frequency <= kept;
+            else if (above(integral_sum))
+                frequency <= 18'(ONE_CODE - 1);
+            else if (below(integral_sum))
+                frequency <= 18'(1 - ONE_CODE);
+            else
+                frequency <= 18'(integral_sum);
+
+            rate <= add(24'(frequency), 24'(detector) <<< KP_SHIFT);
+        end
+
+    // Accumulator adder
+    // The prefix levels are kept as nets, because synthesis otherwise folds
+    // them back into a ripple carry that cannot close at the slow corner.
+    (* keep *) logic [23:0] carry_generate  [6];
+    (* keep *) logic [23:0] carry_propagate [6];
+
+    assign carry_generate[0]  = backlog & rate;
+    assign carry_propagate[0] = backlog ^ rate;
+
+    for (genvar level = 0; level < 5; level++) begin : g_prefix
+        assign carry_generate[level + 1] = carry_generate[level]
+            | (carry_propagate[level] & (carry_generate[level] << (1 << level)));
+        assign carry_propagate[level + 1] = carry_propagate[level]
+            & (carry_propagate[level] << (1 << level));
+    end
+
+    assign phase_sum = carry_propagate[0] ^ (carry_generate[5] << 1);
 
     // -------------------------------------------------------------------------
     // Interpolator state
     // -------------------------------------------------------------------------
     // The code is 16 quadrant + step. Step 16 of one quadrant has the phase
     // of step 0 of the next and differs from it only in the sign of the
-    // empty axis, so every move changes exactly one control line.
-    logic [1:0] quadrant;
-    logic [4:0] step;
-    logic       up;
-    logic       down;
-    logic       flip;
-    logic [1:0] quadrant_next;
-    logic [4:0] step_next;
+    // empty axis, so every move changes exactly one control line. The drive
+    // one code up and one code down is decoded from the registers while the
+    // accumulator adds, and the sum only selects.
+    logic [1:0]  quadrant;
+    logic [4:0]  step;
+    logic        up;
+    logic        down;
+    logic        flip;
+    logic [1:0]  quadrant_up;
+    logic [4:0]  step_up;
+    logic [1:0]  quadrant_down;
+    logic [4:0]  step_down;
+    logic [17:0] drive_up;
+    logic [17:0] drive_down;
 
-    assign up   = phase_sum >=  24'(ONE_CODE);
-    assign down = phase_sum <= -24'(ONE_CODE);
+    assign up   = above(phase_sum);
+    assign down = below(phase_sum);
     assign flip = (up && step == 5'd16) || (down && step == 5'd0);
-
-    always_comb begin
-        quadrant_next = quadrant;
-        step_next     = step;
-        if (up) begin
-            if (step == 5'd16) begin
-                quadrant_next = quadrant + 2'd1;
-                step_next     = 5'd0;
-            end else begin
-                step_next = step + 5'd1;
-            end
-        end else if (down) begin
-            if (step == 5'd0) begin
-                quadrant_next = quadrant - 2'd1;
-                step_next     = 5'd16;
-            end else begin
-                step_next = step - 5'd1;
-            end
-        end
-    end
 
     function automatic logic [17:0] drive(input logic [1:0] q, input logic [4:0] k);
         logic [15:0] units;
@@ -123,46 +190,56 @@ module mm_cdr #(
         return {q == 2'd1 || q == 2'd2, q[1], units};
     endfunction
 
+    always_comb begin
+        quadrant_up   = (step == 5'd16) ? quadrant + 2'd1 : quadrant;
+        step_up       = (step == 5'd16) ? 5'd0 : step + 5'd1;
+        quadrant_down = (step == 5'd0) ? quadrant - 2'd1 : quadrant;
+        step_down     = (step == 5'd0) ? 5'd16 : step - 5'd1;
+    end
+
+    assign drive_up   = drive(quadrant_up, step_up);
+    assign drive_down = drive(quadrant_down, step_down);
+
     // -------------------------------------------------------------------------
     // Registers
     // -------------------------------------------------------------------------
+    // The move takes one code off the whole codes, and the limit of two
+    // codes is read from them too.
+    logic signed [7:0]  whole;
     logic signed [23:0] backlog_next;
-    logic signed [17:0] kept;
 
     always_comb begin
-        backlog_next = phase_sum;
-        if (up && !flip)   backlog_next = phase_sum - 24'(ONE_CODE);
-        if (down && !flip) backlog_next = phase_sum + 24'(ONE_CODE);
-        if (backlog_next >  BACKLOG_MAX) backlog_next =  BACKLOG_MAX;
-        if (backlog_next < -BACKLOG_MAX) backlog_next = -BACKLOG_MAX;
+        whole = phase_sum[23:16];
+        if (up && !flip)   whole = whole - 8'sd1;
+        if (down && !flip) whole = whole + 8'sd1;
+        if (whole > 8'sd2 || (whole == 8'sd2 && |phase_sum[15:0]))
+            backlog_next = BACKLOG_MAX;
+        else if (whole < -8'sd2)
+            backlog_next = -BACKLOG_MAX;
+        else
+            backlog_next = {whole, phase_sum[15:0]};
     end
 
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
-            frequency    <= '0;
-            backlog      <= '0;
-            quadrant     <= '0;
-            step         <= '0;
-            {si, sq, a}  <= drive(2'd0, 5'd0);
-            kept         <= '0;
+            backlog     <= '0;
+            quadrant    <= '0;
+            step        <= '0;
+            {si, sq, a} <= drive(2'd0, 5'd0);
         end else if (clear) begin
-            frequency <= '0;
-            backlog   <= '0;
-        end else begin
-            if (capture) kept <= frequency;
-
-            if (restore)
-                frequency <= kept;
-            else if (integral_sum > FREQUENCY_MAX)
-                frequency <= 18'(FREQUENCY_MAX);
-            else if (integral_sum < -FREQUENCY_MAX)
-                frequency <= 18'(-FREQUENCY_MAX);
-            else
-                frequency <= 18'(integral_sum);
+            backlog <= '0;
+        end else if (up) begin
             backlog     <= backlog_next;
-            quadrant    <= quadrant_next;
-            step        <= step_next;
-            {si, sq, a} <= drive(quadrant_next, step_next);
+            quadrant    <= quadrant_up;
+            step        <= step_up;
+            {si, sq, a} <= drive_up;
+        end else if (down) begin
+            backlog     <= backlog_next;
+            quadrant    <= quadrant_down;
+            step        <= step_down;
+            {si, sq, a} <= drive_down;
+        end else begin
+            backlog <= backlog_next;
         end
 
     assign code = 6'({quadrant, 4'b0000} + 6'(step));

@@ -18,26 +18,25 @@ module prbs7 #(
     // Recurrence b(n) = b(n - 6) xor b(n - 7)
     // -------------------------------------------------------------------------
     // history[k] is bit n - 7 + k before the word, so history[6] is the last
-    // bit received. Six new bits depend only on older ones, so the word is
-    // built six bits at a time.
+    // bit received. Each bit of the extension is the parity of a constant
+    // mask of the history, which keeps the xor depth at three instead of a
+    // chain through the whole word.
     function automatic logic [70:0] extend(input logic [6:0] history);
-        logic [76:0] bits;
-        bits      = '0;
-        bits[6:0] = history;
-        for (int chunk = 0; chunk < 11; chunk++)
-            bits[7 + 6*chunk +: 6] = bits[1 + 6*chunk +: 6] ^ bits[6*chunk +: 6];
-        return bits[70:0];
+        logic [6:0]  mask [71];
+        logic [70:0] bits;
+        for (int j = 0; j < 71; j++) begin
+            mask[j] = (j < 7) ? 7'(1 << j) : mask[j - 6] ^ mask[j - 7];
+            bits[j] = ^(history & mask[j]);
+        end
+        return bits;
     endfunction
 
-    function automatic logic [6:0] ones(input logic [63:0] word);
-        logic [63:0] count;
-        count = word - ((word >> 1) & 64'h5555_5555_5555_5555);
-        count = (count & 64'h3333_3333_3333_3333) + ((count >> 2) & 64'h3333_3333_3333_3333);
-        count = (count + (count >> 4)) & 64'h0f0f_0f0f_0f0f_0f0f;
-        count = count + (count >> 8);
-        count = count + (count >> 16);
-        count = count + (count >> 32);
-        return count[6:0];
+    function automatic logic [3:0] ones(input logic [7:0] byte_in);
+        logic [7:0] count;
+        count = byte_in - ((byte_in >> 1) & 8'h55);
+        count = (count & 8'h33) + ((count >> 2) & 8'h33);
+        count = (count + (count >> 4)) & 8'h0f;
+        return count[3:0];
     endfunction
 
     // -------------------------------------------------------------------------
@@ -67,26 +66,32 @@ module prbs7 #(
     // -------------------------------------------------------------------------
     // Lock and count
     // -------------------------------------------------------------------------
-    logic [4:0] good_run;
-    logic [6:0] wrong;
+    logic [4:0]  good_run;
+    logic [63:0] wrong;
+    logic [3:0]  byte_count [8];
+    logic [6:0]  word_count;
 
-    assign wrong = ones(data ^ pattern);
+    assign wrong = data ^ pattern;
 
+    // The wrong bits of a word are counted by byte, summed one cycle later
+    // and added to the count one cycle after that.
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
             tail        <= '0;
             state       <= 7'h7f;
             good_run    <= '0;
             synced      <= 1'b0;
+            word_count  <= '0;
             error_count <= '0;
+            for (int b = 0; b < 8; b++) byte_count[b] <= '0;
         end else begin
             tail <= data[63:57];
+            for (int b = 0; b < 8; b++) byte_count[b] <= '0;
 
             if (clear || !enable) begin
-                good_run    <= '0;
-                synced      <= 1'b0;
-                state       <= data[63:57];
-                if (clear) error_count <= '0;
+                good_run <= '0;
+                synced   <= 1'b0;
+                state    <= data[63:57];
             end else if (!synced) begin
                 state <= data[63:57];
                 if (!clean)
@@ -97,11 +102,20 @@ module prbs7 #(
                     good_run <= good_run + 5'd1;
             end else begin
                 state <= generated[70:64];
-                if (error_count > 16'hffff - 16'(wrong))
-                    error_count <= 16'hffff;
-                else
-                    error_count <= error_count + 16'(wrong);
+                for (int b = 0; b < 8; b++) byte_count[b] <= ones(wrong[8*b +: 8]);
             end
+
+            word_count <= clear ? 7'd0
+                                : 7'(byte_count[0]) + 7'(byte_count[1]) + 7'(byte_count[2])
+                                + 7'(byte_count[3]) + 7'(byte_count[4]) + 7'(byte_count[5])
+                                + 7'(byte_count[6]) + 7'(byte_count[7]);
+
+            if (clear)
+                error_count <= '0;
+            else if (error_count > 16'hffff - 16'(word_count))
+                error_count <= 16'hffff;
+            else
+                error_count <= error_count + 16'(word_count);
         end
 
 endmodule

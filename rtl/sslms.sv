@@ -212,6 +212,32 @@ module sslms #(
         return THR_WIDTH'(value);
     endfunction
 
+    // Gradient stage
+    // The gradients and their update controls are registered together, so
+    // each word still updates under the controls of its own cycle, one cycle
+    // later. A load drops the update of the word taken with it.
+    logic signed [4:0] tap_step [4];
+    logic signed [4:0] threshold_step;
+    logic              tap_pending;
+    logic              threshold_pending;
+    logic              fine_pending;
+
+    always_ff @(posedge clk or posedge rst)
+        if (rst) begin
+            tap_pending       <= 1'b0;
+            threshold_pending <= 1'b0;
+            fine_pending      <= 1'b0;
+            threshold_step    <= '0;
+            for (int k = 0; k < 4; k++) tap_step[k] <= '0;
+        end else begin
+            tap_pending       <= tap_update && !load;
+            threshold_pending <= threshold_update && !load;
+            fine_pending      <= fine;
+            threshold_step    <= threshold_gradient;
+            for (int k = 0; k < 4; k++) tap_step[k] <= tap_gradient[k];
+        end
+
+    // Accumulate
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
             tail          <= '0;
@@ -224,13 +250,13 @@ module sslms #(
                 for (int k = 0; k < 4; k++)
                     tap_sum[k] <= TAP_WIDTH'($signed(load_taps[6*k +: 6])) <<< TAP_FRACTION;
             end else begin
-                if (threshold_update)
+                if (threshold_pending)
                     threshold_sum <= clamp_threshold(THR_WIDE'(threshold_sum) +
-                        (THR_WIDE'(threshold_gradient) <<< (fine ? FINE_SHIFT : COARSE_SHIFT)));
+                        (THR_WIDE'(threshold_step) <<< (fine_pending ? FINE_SHIFT : COARSE_SHIFT)));
                 // Tap weights move against the correlation of error and data.
-                if (tap_update)
+                if (tap_pending)
                     for (int k = 0; k < 4; k++)
-                        tap_sum[k] <= clamp_tap(TAP_WIDE'(tap_sum[k]) - scaled(tap_gradient[k], fine));
+                        tap_sum[k] <= clamp_tap(TAP_WIDE'(tap_sum[k]) - scaled(tap_step[k], fine_pending));
             end
         end
 
