@@ -17,7 +17,7 @@ import xml.etree.ElementTree as ElementTree
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
-CASES         = 10
+CASES         = 12
 OUTPUT_BITS   = 92          # every output bit of viotap_logic
 TRAINING_RUNS = ("long_plus", "long_minus", "short", "deep", "reset")
 
@@ -79,7 +79,8 @@ def summary(run, failed, figures, expected=CASES):
         if key in figures:
             lines.append(f"{key} = {figures[key]:.1f}")
     for key in sorted(figures):
-        if key.endswith("_phase_ui") or key.startswith("relock") or key == "rtl_latency_ns":
+        if (key.endswith("_phase_ui") or key.startswith("relock")
+                or key in ("rtl_latency_ns", "loop_words")):
             lines.append(f"{key} = {figures[key]:g}")
     return lines
 

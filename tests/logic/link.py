@@ -120,6 +120,22 @@ def phase_error_ui(sample_ui, best_ui):
     return error - 1.0 if error >= 0.5 else error
 
 
+def loop_latency(codes, sent):
+    """Words from the word sent at index sent to the first word at a moved code.
+
+    codes[i] is the interpolator code under which word i was sampled. The
+    code must hold until the word is sent and move after it.
+    """
+    if not 0 <= sent < len(codes):
+        raise LinkError(f"word {sent} lies outside {len(codes)} codes")
+    if any(code != codes[sent] for code in codes[:sent]):
+        raise LinkError("the code moved before the word was sent")
+    for index in range(sent + 1, len(codes)):
+        if codes[index] != codes[sent]:
+            return index - sent
+    raise LinkError(f"the code did not move in {len(codes) - sent - 1} words")
+
+
 def best_codes(table, tolerance):
     """Delay codes whose fitted eye lies within tolerance (V) of the best."""
     fits = eye.best_fit(table)

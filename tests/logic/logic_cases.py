@@ -2,7 +2,8 @@
 # logic_cases.py: cocotb cases of the training logic around the model
 # ==============================================================================
 import cocotb
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+import numpy as np
+from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import link
@@ -19,6 +20,10 @@ BEST_TOLERANCE = 8e-3          # V of eye height, one margin step
 CONTROL        = 0x00
 STORED         = 0x0C          # short slot; the long slot is the next address
 HIDDEN         = 12            # threshold counts that hide an eye from the logic
+HALF_WORDS     = 256           # words of the clock-to-output case
+VOTE_WORD      = 32            # the word that carries eight early votes
+VOTES_EARLY    = (0x0303_0303_0303_0303, 0xFF)
+LOOP_WORDS_MAX = 6             # see cdr_loop_latency
 
 OUTPUTS = ("reg_rdata", "delay_code", "tap_sign", "tap_magnitude", "threshold", "si",
            "sq", "a", "locked", "timeout", "busy", "error_count")
@@ -378,10 +383,9 @@ async def mode_change_recalls_slot(dut):
 
 @cocotb.test()
 async def word_latency(dut):
-    """From the 312.5 MHz edge that takes a half word to the 64-bit word register.
+    """From the falling 312.5 MHz edge that takes a half word to the 64-bit word register.
 
-    The earlier half waits in rx_demux for the word clock; the later half
-    goes straight into the word register, so the earlier half sets the
+    The earlier half waits in rx_demux for the later one, so it sets the
     latency.
     """
     dut.chip_rst.value = 1
@@ -395,16 +399,17 @@ async def word_latency(dut):
     dut.word_data.value = marker
 
     taken = {}
-    for _ in range(16):
-        await RisingEdge(dut.clk312)
+    for _ in range(32):
+        await Edge(dut.clk312)
         await ReadOnly()
         edge = now_ns()
-        half = int(dut.din.value)
-        if half == marker & 0xFFFF_FFFF and "earlier" not in taken:
-            taken["earlier"] = edge
-        if half == marker >> 32 and "later" not in taken:
-            taken["later"] = edge
-        if words.value.is_resolvable and int(words.value) == marker:
+        if str(dut.clk312.value) == "0":
+            half = int(dut.din.value)
+            if half == marker & 0xFFFF_FFFF and "earlier" not in taken:
+                taken["earlier"] = edge
+            if half == marker >> 32 and "later" not in taken:
+                taken["later"] = edge
+        elif words.value.is_resolvable and int(words.value) == marker:
             taken["word"] = edge
             break
     dut._log.info(f"word latency: halves taken at {taken}")
@@ -412,3 +417,72 @@ async def word_latency(dut):
     latency = max(taken["word"] - taken["earlier"], taken["word"] - taken["later"])
     link.record("rtl_latency_ns", round(latency, 3))
     assert 0 < latency < 4 * 6.4, f"word latency {latency} ns"
+
+
+@cocotb.test()
+async def half_words_at_tco_max(dut):
+    """Every half word changes TCO_MAX after clk312 rises and must reach the word register.
+
+    Words and error bits are random (fixed seed). The testbench makes each
+    half unknown TCO_MAX before the next rising edge, so a capture on the
+    rising edge of clk312 fails here.
+    """
+    generator = np.random.default_rng(7)
+    dut.tco_late.value = 1
+    try:
+        dut.chip_rst.value = 1
+        await Timer(RESET_NS, unit="ns")
+        dut.chip_rst.value = 0
+        for _ in range(8):
+            await RisingEdge(dut.word_clock)
+        sent = []
+        wrong = 0
+        for _ in range(HALF_WORDS):
+            await RisingEdge(dut.word_clock)
+            word = int(generator.integers(0, 1 << 63)) << 1 | int(generator.integers(0, 2))
+            err = int(generator.integers(0, 256))
+            dut.word_data.value = word
+            dut.word_err.value = err
+            await ReadOnly()
+            data = dut.dut.u_demux.data.value
+            errors = dut.dut.u_demux.err.value
+            if sent:
+                if not (data.is_resolvable and errors.is_resolvable):
+                    wrong += 1
+                elif (int(data), int(errors)) != sent[-1]:
+                    wrong += 1
+            sent.append((word, err))
+    finally:
+        await Timer(1, unit="ns")
+        dut.tco_late.value = 0
+    dut._log.info(f"half words changing at TCO_MAX: {wrong} of {HALF_WORDS - 1} words wrong")
+    assert wrong == 0, f"{wrong} of {HALF_WORDS - 1} words taken wrong with every change at TCO_MAX"
+
+
+@cocotb.test()
+async def cdr_loop_latency(dut):
+    """Words from a word of eight early votes to the first word sampled at the moved code.
+
+    The loop is idle on all-zero words, which carry no vote. The lane adds
+    about one word of CML tree and CMOS demultiplexer latency (7.3 to 8.1 ns)
+    ahead of what the testbench models, and the plan allows 7 words from
+    sample to code, so the testbench's count may be at most LOOP_WORDS_MAX.
+    """
+    dut.chip_rst.value = 1
+    await Timer(RESET_NS, unit="ns")
+    dut.chip_rst.value = 0
+    codes = []
+    for index in range(2 * VOTE_WORD):
+        await RisingEdge(dut.word_clock)
+        value = dut.observe.value
+        if not value.is_resolvable:
+            raise link.LinkError(f"unknown bits in the observation word {value}")
+        seen = link.unpack(value.to_unsigned())
+        codes.append(link.drive_code(seen.si, seen.sq, seen.a))
+        data, err = VOTES_EARLY if index == VOTE_WORD else (0, 0)
+        dut.word_data.value = data
+        dut.word_err.value = err
+    latency = link.loop_latency(codes, VOTE_WORD)
+    link.record("loop_words", latency)
+    dut._log.info(f"loop latency: {latency} words, codes {codes[VOTE_WORD:VOTE_WORD + 8]}")
+    assert latency <= LOOP_WORDS_MAX, f"loop latency {latency} words"

@@ -10,6 +10,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 TOP = "tb_logic"
 MODULE = "logic_cases"
+CELL_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
 
 
 def sources():
@@ -19,13 +20,26 @@ def sources():
     return files + [HERE / "tb_logic.sv"]
 
 
+def cell_models():
+    """The kit's own Verilog of its standard cells, which the RTL instantiates."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise FileNotFoundError("PDK_ROOT is not set, so the kit's cell models cannot be read")
+    path = pathlib.Path(kit) / CELL_MODELS
+    if not path.is_file():
+        raise FileNotFoundError(f"no cell models at {path}")
+    return path
+
+
 def run(folder, cases=None, figures=None, module=MODULE, environment=None):
     """Build into folder and run the cases; return the results file."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     figures = pathlib.Path(figures) if figures else folder / "figures.jsonl"
     runner = get_runner("icarus")
+    # The cell file is a library: only the cells that the RTL names are read.
     runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "build",
+                 build_args=["-l", str(cell_models())],
                  timescale=("1ps", "1ps"), always=True,
                  log_file=folder / "build.log")
     path = os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")])

@@ -29,7 +29,9 @@ module tb_logic;
     logic [15:0] error_count;
 
     // 312.5 MHz from the CMOS demultiplexer
-    always #1600 clk312 = ~clk312;
+    localparam int PERIOD = 3200;       // ps
+
+    always #(PERIOD / 2) clk312 = ~clk312;
 
     viotap_logic dut (
         .clk312        (clk312),
@@ -56,17 +58,41 @@ module tb_logic;
     // -------------------------------------------------------------------------
     // Word to half words
     // -------------------------------------------------------------------------
-    // The bench writes one 64-bit word on each rising word-clock edge. Its
-    // earlier half is presented while the word clock is high, so rx_demux
-    // takes it on the falling edge; the later half follows. Both change on
-    // the falling 312.5 MHz edge, away from every capture edge.
-    logic word_clock;
+    // The bench writes one 64-bit word on each rising word-clock edge. Like
+    // the CMOS demultiplexer, the half words change a clock-to-output delay
+    // after clk312 rises: the earlier half after the edge that raises the
+    // word clock, the later half one cycle on. The delay is drawn from
+    // [TCO_MIN, TCO_MAX] with a fixed seed.
+    //
+    // With every half changing at TCO_MAX, only the falling edge keeps margin
+    // on both sides against skew between the logic's clock tree and the
+    // demultiplexer. While tco_late is set, each half is therefore driven at
+    // TCO_MAX and made unknown again TCO_MAX before the next rising edge, so
+    // a capture on the rising edge takes unknown bits.
+    //
+    // TCO_MIN and TCO_MAX are placeholders for the clock-to-output range
+    // that the demux_cmos bench measures, to be replaced by its figures.
+    localparam int TCO_MIN = 150;       // ps
+    localparam int TCO_MAX = 600;       // ps
+
+    logic   word_clock;
+    logic   tco_late = 1'b0;
+    integer tco_seed = 1;
+    integer tco;
 
     assign word_clock = dut.u_demux.clk;
 
-    always @(negedge clk312)
-        if (dut.u_demux.phase) {ein, din} <= {word_err[3:0], word_data[31:0]};
-        else                   {ein, din} <= {word_err[7:4], word_data[63:32]};
+    always @(posedge clk312) begin
+        tco = tco_late ? TCO_MAX
+                       : TCO_MIN + $unsigned($random(tco_seed)) % (TCO_MAX - TCO_MIN + 1);
+        #(tco);
+        if (word_clock) {ein, din} <= {word_err[3:0], word_data[31:0]};
+        else            {ein, din} <= {word_err[7:4], word_data[63:32]};
+        if (tco_late) begin
+            #(PERIOD - 2 * TCO_MAX);
+            {ein, din} <= 'x;
+        end
+    end
 
     // -------------------------------------------------------------------------
     // Observation word
