@@ -41,7 +41,9 @@ module mm_cdr #(
     // the offset added to every vote moves the lock point later.
     //
     // The sum of the eight offset votes is 64 (early - late) plus
-    // (early + late) times the offset, from the two counts.
+    // (early + late) times the offset, from the two counts, which are
+    // registered first. The vote count selects one multiple of the
+    // registered offset.
     function automatic logic [3:0] ones(input logic [7:0] byte_in);
         logic [7:0] count;
         count = byte_in - ((byte_in >> 1) & 8'h55);
@@ -54,9 +56,11 @@ module mm_cdr #(
     logic [7:0]         early;
     logic [3:0]         early_count;
     logic [3:0]         late_count;
+    logic [3:0]         vote_count;
     logic signed [11:0] difference;
     logic signed [11:0] offsets;
     logic signed [7:0]  bias;
+    logic signed [11:0] multiple [9];
     logic signed [11:0] detector;
 
     always_comb
@@ -65,10 +69,35 @@ module mm_cdr #(
             early[m]  = err[m] ? data[8*m] : data[8*m + 2];
         end
 
-    assign early_count = ones(voting & early);
-    assign late_count  = ones(voting & ~early);
-    assign difference  = 12'(signed'({1'b0, early_count}) - signed'({1'b0, late_count}));
-    assign offsets     = 12'(signed'({1'b0, 4'(early_count + late_count)}) * bias);
+    always_ff @(posedge clk or posedge rst)
+        if (rst) begin
+            early_count <= '0;
+            late_count  <= '0;
+            vote_count  <= '0;
+        end else if (votes_on) begin
+            early_count <= ones(voting & early);
+            late_count  <= ones(voting & ~early);
+            vote_count  <= ones(voting);
+        end else begin
+            early_count <= '0;
+            late_count  <= '0;
+            vote_count  <= '0;
+        end
+
+    assign difference = 12'(signed'({1'b0, early_count}) - signed'({1'b0, late_count}));
+    assign offsets    = multiple[vote_count];
+
+    always_comb begin
+        multiple[0] = '0;
+        multiple[1] = 12'(bias);
+        multiple[2] = 12'(bias) <<< 1;
+        multiple[3] = 12'(bias) + (12'(bias) <<< 1);
+        multiple[4] = 12'(bias) <<< 2;
+        multiple[5] = 12'(bias) + (12'(bias) <<< 2);
+        multiple[6] = multiple[3] <<< 1;
+        multiple[7] = (12'(bias) <<< 3) - 12'(bias);
+        multiple[8] = 12'(bias) <<< 3;
+    end
 
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
@@ -76,7 +105,7 @@ module mm_cdr #(
             detector <= '0;
         end else begin
             bias     <= offset_on ? vote_offset : 8'sd0;
-            detector <= votes_on ? (difference <<< 6) + offsets : 12'sd0;
+            detector <= (difference <<< 6) + offsets;
         end
 
     // -------------------------------------------------------------------------
@@ -84,22 +113,9 @@ module mm_cdr #(
     // -------------------------------------------------------------------------
     // The integral path and rate, the sum of frequency and proportional
     // step, are registered from the detector, and the phase accumulator adds
-    // rate one cycle later. The adders are parallel-prefix and the limits
-    // are read from the whole codes above the fraction, to avoid ripple
-    // carries through the accumulator at the slow corner.
+    // rate one cycle later. The limits are read from the whole codes above
+    // the fraction.
     localparam logic signed [23:0] BACKLOG_MAX = 24'(2 * ONE_CODE);
-
-    function automatic logic [23:0] add(input logic [23:0] x, input logic [23:0] y);
-        logic [23:0] generate_bits;
-        logic [23:0] propagate;
-        generate_bits = x & y;
-        propagate     = x ^ y;
-        for (int span = 1; span < 24; span *= 2) begin
-            generate_bits = generate_bits | (propagate & (generate_bits << span));
-            propagate     = propagate & (propagate << span);
-        end
-        return x ^ y ^ (generate_bits << 1);
-    endfunction
 
     // x >= one code, and x <= minus one code
     function automatic logic above(input logic [23:0] x);
@@ -116,7 +132,39 @@ module mm_cdr #(
     logic signed [23:0] phase_sum;
     logic signed [17:0] kept;
 
-    assign integral_sum = add(24'(frequency), 24'(detector) <<< KI_SHIFT);
+    // Adders: integral, rate and phase
+    // The prefix levels are kept as nets, because synthesis otherwise folds
+    // them back into ripple carries that cannot close at the slow corner.
+    logic [23:0] addend [3];
+    logic [23:0] augend [3];
+    logic [23:0] total  [3];
+
+    assign addend[0] = 24'(frequency);
+    assign augend[0] = 24'(detector) <<< KI_SHIFT;
+    assign addend[1] = 24'(frequency);
+    assign augend[1] = 24'(detector) <<< KP_SHIFT;
+    assign addend[2] = backlog;
+    assign augend[2] = rate;
+
+    for (genvar n = 0; n < 3; n++) begin : g_adder
+        (* keep *) logic [23:0] carry_generate  [6];
+        (* keep *) logic [23:0] carry_propagate [6];
+
+        assign carry_generate[0]  = addend[n] & augend[n];
+        assign carry_propagate[0] = addend[n] ^ augend[n];
+
+        for (genvar level = 0; level < 5; level++) begin : g_level
+            assign carry_generate[level + 1] = carry_generate[level]
+                | (carry_propagate[level] & (carry_generate[level] << (1 << level)));
+            assign carry_propagate[level + 1] = carry_propagate[level]
+                & (carry_propagate[level] << (1 << level));
+        end
+
+        assign total[n] = carry_propagate[0] ^ (carry_generate[5] << 1);
+    end
+
+    assign integral_sum = total[0];
+    assign phase_sum    = total[2];
 
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
@@ -138,26 +186,8 @@ module mm_cdr #(
             else
                 frequency <= 18'(integral_sum);
 
-            rate <= add(24'(frequency), 24'(detector) <<< KP_SHIFT);
+            rate <= total[1];
         end
-
-    // Accumulator adder
-    // The prefix levels are kept as nets, because synthesis otherwise folds
-    // them back into a ripple carry that cannot close at the slow corner.
-    (* keep *) logic [23:0] carry_generate  [6];
-    (* keep *) logic [23:0] carry_propagate [6];
-
-    assign carry_generate[0]  = backlog & rate;
-    assign carry_propagate[0] = backlog ^ rate;
-
-    for (genvar level = 0; level < 5; level++) begin : g_prefix
-        assign carry_generate[level + 1] = carry_generate[level]
-            | (carry_propagate[level] & (carry_generate[level] << (1 << level)));
-        assign carry_propagate[level + 1] = carry_propagate[level]
-            & (carry_propagate[level] << (1 << level));
-    end
-
-    assign phase_sum = carry_propagate[0] ^ (carry_generate[5] << 1);
 
     // -------------------------------------------------------------------------
     // Interpolator state
