@@ -120,6 +120,22 @@ def phase_error_ui(sample_ui, best_ui):
     return error - 1.0 if error >= 0.5 else error
 
 
+def word_latency_ns(taken):
+    """Longest wait of a half word, from the edge that took it to the word register.
+
+    taken holds the times (ns) of the edges that took the earlier and the
+    later half and of the word register edge.
+    """
+    try:
+        word = float(taken["word"])
+        halves = [float(taken["earlier"]), float(taken["later"])]
+    except (KeyError, TypeError, ValueError) as error:
+        raise LinkError(f"edge times {taken!r} are incomplete") from error
+    if not math.isfinite(word) or not all(math.isfinite(time) and time < word for time in halves):
+        raise LinkError(f"a half word is taken at or after its word register edge: {taken!r}")
+    return max(word - time for time in halves)
+
+
 def loop_latency(codes, sent):
     """Words from the word sent at index sent to the first word at a moved code.
 

@@ -414,7 +414,7 @@ async def word_latency(dut):
             break
     dut._log.info(f"word latency: halves taken at {taken}")
     assert set(taken) == {"earlier", "later", "word"}, f"marker not followed through: {taken}"
-    latency = max(taken["word"] - taken["earlier"], taken["word"] - taken["later"])
+    latency = link.word_latency_ns(taken)
     link.record("rtl_latency_ns", round(latency, 3))
     assert 0 < latency < 4 * 6.4, f"word latency {latency} ns"
 
@@ -463,10 +463,12 @@ async def half_words_at_tco_max(dut):
 async def cdr_loop_latency(dut):
     """Words from a word of eight early votes to the first word sampled at the moved code.
 
-    The loop is idle on all-zero words, which carry no vote. The lane adds
-    about one word of CML tree and CMOS demultiplexer latency (7.3 to 8.1 ns)
-    ahead of what the testbench models, and the plan allows 7 words from
-    sample to code, so the testbench's count may be at most LOOP_WORDS_MAX.
+    The loop is idle on all-zero words, which carry no vote. A count of L
+    means that the drive register moves L - 1 words after the voting word
+    starts. The lane adds 7.3 to 8.1 ns (about 1.2 words) of CML tree and
+    CMOS demultiplexer ahead of what the testbench models, and the plan
+    allows 5 to 7 word cycles from sample to code, so L may be at most
+    LOOP_WORDS_MAX.
     """
     dut.chip_rst.value = 1
     await Timer(RESET_NS, unit="ns")

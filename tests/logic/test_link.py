@@ -115,6 +115,38 @@ def test_phase_error_sign_and_wrap():
     assert link.phase_error_ui(3.98, 5.02) == pytest.approx(-0.04)
 
 
+def test_word_latency_takes_the_longer_wait_in_either_order():
+    assert link.word_latency_ns({"earlier": 96.0, "later": 99.2, "word": 100.8}) == \
+        pytest.approx(4.8)
+    assert link.word_latency_ns({"earlier": 99.2, "later": 96.0, "word": 100.8}) == \
+        pytest.approx(4.8)
+
+
+def test_word_latency_refuses_missing_or_late_edges():
+    with pytest.raises(link.LinkError):
+        link.word_latency_ns({"earlier": 96.0, "word": 100.8})
+    with pytest.raises(link.LinkError):
+        link.word_latency_ns({"earlier": 96.0, "later": "x", "word": 100.8})
+    with pytest.raises(link.LinkError):
+        link.word_latency_ns({"earlier": 96.0, "later": 100.8, "word": 100.8})
+
+
+def test_loop_latency_counts_words_to_the_first_moved_code():
+    codes = [5] * 10 + [6, 7, 7]
+    assert link.loop_latency(codes, 4) == 6
+    assert link.loop_latency([5, 5, 5, 4], 0) == 3
+    assert link.loop_latency([5, 5, 5, 5, 5, 5, 6], 1) == 5
+
+
+def test_loop_latency_refuses_early_moves_and_no_move():
+    with pytest.raises(link.LinkError):
+        link.loop_latency([5, 6, 6, 7], 2)
+    with pytest.raises(link.LinkError):
+        link.loop_latency([5, 5, 5, 5], 1)
+    with pytest.raises(link.LinkError):
+        link.loop_latency([5, 5], 2)
+
+
 def test_self_sync_check_counts_a_flipped_bit_three_times():
     bits = prbs.prbs7(64 * 8)
     words = [int("".join(str(b) for b in bits[64 * w:64 * w + 64][::-1]), 2) for w in range(8)]
