@@ -12,15 +12,41 @@ and 8 error bits. It drives the delay code, the five tap DACs, the error
 threshold DAC and the interpolator, and reports lock, time-out and the error
 count.
 
-The 156.25 MHz word clock is divided from the 312.5 MHz input in
-``rx_demux``. The divider is reset only from the chip reset pin, because the
-clock it makes is the logic's own (the design review, DR1), and it leaves
-through a gate after the divider register so that the SDC can declare it
-there (DR14). The logic's reset is the chip reset released through a
-two-flop synchroniser on the word clock, so a chip reset held in mid-run
-stops the word clock, and the logic trains again from the start once the
-pin is released. Every register is reset, and every output is known from
-the moment the chip reset is asserted.
+The 156.25 MHz word clock is divided from clk312 in ``rx_demux``. The
+divider register drives nothing but the kit buffer ``u_demux.u_word_clock``
+(``sg13g2_buf_4``), on whose output X the SDC declares the word clock, so
+no data cell sits ahead of the clock tree (the design review, R4.4). The 32
+data and 4 error bits are taken on the falling edge of clk312 (the design
+review, R4.2). They shift through two banks of falling-edge flip-flops, the
+only ones in the design, and the word register takes both banks on the
+rising word-clock edge. Every other flip-flop is clocked on a rising edge.
+
+The resets are listed below. The divider is reset only from the chip reset
+pin, because the clock it makes is the logic's own (the design review, DR1).
+Every register is reset, and every output is known from the moment the chip
+reset is asserted. A chip reset held in mid-run stops the word clock, and
+the logic trains again from the start once the pin is released.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset
+     - Asserted
+     - Released
+     - Resets
+   * - divider reset
+     - at once by chip_rst
+     - by a two-flop synchroniser on the rising edge of clk312 (the design
+       review, R4.5)
+     - the divider register
+   * - logic reset (rst)
+     - at once by chip_rst
+     - by a two-flop synchroniser on the rising word-clock edge
+     - every word-clock register
+   * - chip_rst
+     - by the pin
+     - when the pin falls, asynchronously
+     - both synchronisers and the two falling-edge banks
 
 The modules are listed below.
 
@@ -30,7 +56,7 @@ The modules are listed below.
    * - Module
      - Function
    * - rx_demux
-     - divide by two, reset synchroniser, 1:2 from 32 + 4 bits to 64 + 8
+     - divide by two, reset synchronisers, 1:2 from 32 + 4 bits to 64 + 8
    * - prbs7
      - PRBS7 generator, self-synchronising checker, error counter
    * - mm_cdr
@@ -71,7 +97,8 @@ of each half is the error slicer on UI 8m + 1.
    * - din, ein
      - in
      - 32, 4
-     - data and error decisions at 312.5 MHz
+     - data and error decisions at 312.5 MHz, taken on the falling edge of
+       clk312
    * - reg_write, reg_address, reg_wdata
      - in
      - 1, 5, 16
@@ -182,8 +209,45 @@ The loop filter is second order. With one code of the interpolator as 2^16,
 a vote adds 2^-10 code a cycle to the integral path and 0.25 code to the
 proportional path, and the phase accumulator steps the interpolator by at
 most one code a cycle. The integral path is held within one code a cycle,
-and 100 ppm needs 0.41. The loop latency from a decision to the drive is
-about five cycles.
+and 100 ppm needs 0.41.
+
+The loop is pipelined so that every stage closes at the slow corner (the
+design review, R4.1). The stages from the word register to the drive registers are
+listed below, one word cycle each. The vote sum is formed as 64 (early -
+late) plus the vote count times the offset, which equals the sum of the
+eight offset votes. The adders of the loop filter are parallel-prefix
+adders whose levels are kept through synthesis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Registers
+     - Work
+   * - 1
+     - early, late and vote counts, offset
+     - vote of each UI 8m + 1, counted; offset taken from the slot when the
+       sequencer enables it
+   * - 2
+     - detector
+     - 64 (early - late) plus the vote count's multiple of the offset
+   * - 3
+     - frequency, rate
+     - integral path clamped to one code a cycle; rate is the frequency
+       plus the proportional step
+   * - 4
+     - backlog, quadrant, step, si, sq, a
+     - phase accumulator adds rate, the interpolator moves one code up or
+       down, and the drive decoded beforehand for both moves is selected
+
+Stages 1 and 3 were added in this repair, stage 3 as a split of the old
+loop filter, so the loop is two words longer than before. The loop latency,
+counted by the testbench from the word that carries the votes to the first
+word sampled at the moved code, is 6 words (4 before). The drive registers
+move 5 words after the voting word starts, and the CML tree and the CMOS
+demultiplexer add about 1.2 words ahead of the logic in the lane, so sample
+to interpolator code is about 6.2 word cycles, within the budget of 5 to 7
+set for this repair (the design review, R4.1).
 
 The offset is not balanced while the loop slips, so out of lock it would
 walk the integral path away. Acquisition therefore runs its first half with
@@ -245,7 +309,10 @@ section group delays at 1 GHz, and is given below.
      - 7
 
 Taps and threshold carry 8 fractional bits. A coarse step is 8 LSB of the
-fraction for each vote and a fine step 2 LSB.
+fraction for each vote and a fine step 2 LSB. The gradients of a word are
+registered together with the update controls of the same cycle, and the
+accumulators add them one cycle later. A load drops the update of the word
+taken with it.
 
 The margin of a delay code is the highest threshold that every d(k) = 1
 sample still exceeds (DR8). It is found by a six-step binary search from the
@@ -263,8 +330,11 @@ The checker predicts each bit as b(n - 6) xor b(n - 7) of the bits received.
 A word counts as clean when every prediction holds and it is not all zeros,
 because an all-zero word also satisfies the recurrence. After 16 clean words
 in a row the generator is seeded from the last seven bits received and runs
-free, and each bit that differs from it adds one to the error count.
-Inverted data fails every prediction, so it never locks.
+free, and each bit that differs from it adds one to the error count. The
+wrong bits of a word are counted by byte, the byte counts are summed in the
+next cycle and added to the saturating count in the cycle after, so the
+count lags the word by two cycles. Inverted data fails every prediction, so
+it never locks.
 
 7. Registers
 ============
@@ -344,17 +414,24 @@ The sequencer state of STATUS reads 0 START, 1 ACQUIRE, 2 SETTLE, 3 ADAPT,
 8. Verification
 ===============
 
-``benches/logic.py`` runs the cocotb cases of ``tests/logic`` in Icarus. The
-testbench feeds each word of the bit-by-bit model (``viotap/model.py``,
+``benches/logic.py`` runs the cocotb cases of ``tests/logic`` in Icarus, with
+the kit's own cell models (``sg13g2_stdcell.v`` under ``$PDK_ROOT``) read as
+a library for ``u_word_clock``. The bench fails when that file is missing.
+The testbench feeds each word of the bit-by-bit model (``viotap/model.py``,
 nominal typical parameters) into ``rx_demux`` as two halves at 312.5 MHz, and
-decodes the logic's codes back to the model every cycle. The logic's clock is
-divided from the interpolator output, so a full turn of the interpolator
-moves the word by one UI and drops no bit. The testbench therefore carries
-each turn into the model's start phase. Every training run stops at lock or
-600 us after reset, and a run that never locks reports its full length.
+decodes the logic's codes back to the model every cycle. Like the CMOS
+demultiplexer, it changes each half a clock-to-output delay after clk312
+rises, drawn with a fixed seed from 0.15 to 0.60 ns. These two limits are
+placeholders for the range that the demux_cmos bench measures. The logic's
+clock is divided from the interpolator output, so a full turn of the
+interpolator moves the word by one UI and drops no bit. The testbench
+therefore carries each turn into the model's start phase. Every training run
+stops at lock or 600 us after reset, and a run that never locks reports its
+full length.
 
-The cases and their results from the last run are listed below. All figures
-are model figures at the typical corner.
+The cases and their results are listed below. They come from
+``signoff sim signoff/viotap.toml logic --corner typ`` at commit 43349b2,
+and all are model figures at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -371,14 +448,14 @@ are model figures at the typical corner.
        within 8 mV of the best), lock phase within 0.15 UI of the best-eye
        phase, no error in 512 words by the checker and by the testbench,
        one control line a move
-     - 334.2 us, code 7, -0.044 UI
+     - 334.2 us, code 6, -0.007 UI
    * - long_fibre_minus_100ppm
      - as above at -100 ppm
      - 334.2 us, code 7, -0.035 UI
    * - short_fibre
      - as above without the code check, mode written to short after reset
        and read back, short slot stored and valid after lock
-     - 334.2 us, code 0, -0.050 UI
+     - 334.2 us, code 0, -0.056 UI
    * - deep_channel_times_out
      - no lock in 600 us, TIMEOUT at 500 us
      - TIMEOUT at 500.0 us, no lock
@@ -393,10 +470,23 @@ are model figures at the typical corner.
    * - mode_change_recalls_slot
      - long trained, short trained after a mode change, long recalled with
        the stored codes and no search
-     - relock in 20.2 us, -0.031 UI
+     - relock in 20.2 us, -0.029 UI
+   * - word_latency
+     - from the falling clk312 edge that takes the earlier half to the word
+       register
+     - 4.8 ns
+   * - half_words_at_tco_max
+     - every half changes 0.60 ns after clk312 rises and is unknown again
+       0.60 ns before the next rising edge; 255 random words reach the word
+       register intact
+     - 0 of 255 wrong
+   * - cdr_loop_latency
+     - words from a word of eight early votes to the first word sampled at
+       the moved code, at most 6
+     - 6 words
 
 Codes 3 and 5 open about the same eye on the long fibre. In the two-eye cases
 the threshold that the model's error slicer sees is raised by 6 steps at the
 smaller of the two and by 12 steps at the other six codes. This lowers the
-margin that the logic measures there (0 to 4 at the six hidden codes) and
+margin that the logic measures there (0 to 3 at the six hidden codes) and
 leaves the data path alone.

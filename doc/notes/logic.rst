@@ -93,6 +93,85 @@ presets on the short fibre and passed. The case now waits four word clocks
 before the write, and reads the mode and the short slot's stored codes back
 after lock.
 
+Timing at the slow corner
+-------------------------
+
+After the clock tree, the flow's slow library with a 5% derate gave -3.82 ns
+of setup slack (design review R4.1). The repair was measured with a scratch
+synthesis-only run that is not kept: yosys (read_slang, synth, dfflibmap and
+abc with the kit's slow library ``sg13g2_stdcell_slow_1p08V_125C`` and a
+6.4 ns target), then OpenSTA with the same library, clk312 at 3.2 ns, the
+word clock generated on ``u_word_clock/X`` by division by two, ideal clocks
+and ``set_timing_derate -early 0.95 -late 1.05``. Plain synthesis leaves
+nets of up to 561 loads unbuffered (the logic reset, the mode register), so
+the same netlist was also read into OpenROAD, given a quick global
+placement and ``repair_design``, and its buffered netlist timed again with
+ideal wires. A third figure keeps the placed wires, with no timing repair.
+The worst setup slack of each capturing clock is given below (synthesis,
+not a flow result).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Group
+     - Before (d4ce07c)
+     - After
+   * - synthesised, buffered
+     - word clock
+     - -5.249 ns
+     - +1.145 ns
+   * - synthesised, buffered
+     - clk312
+     - +1.567 ns
+     - +2.693 ns
+   * - synthesised, buffered
+     - recovery
+     - +4.505 ns
+     - +2.717 ns
+   * - synthesised, unbuffered
+     - word clock
+     - -7.311 ns
+     - +0.544 ns
+   * - placed, no timing repair
+     - word clock
+     - -8.442 ns
+     - -0.578 ns
+
+After the repair the word-clock group's worst path in the buffered netlist
+is the transfer from the falling-edge bank of the later half to the word
+register, half a clk312 cycle with no logic (+1.145 ns). That path is set
+by the falling-edge capture of R4.2 and cannot reach +1.5 ns. Every other
+path of the buffered netlist has at least +1.69 ns (the phase accumulator),
+with the LMS accumulators next at +1.84 ns. Before the repair the worst
+paths were the vote sum (-5.25 ns), the checker's count (-2.95 ns), the LMS
+accumulators (-1.84 ns) and the drive after the phase sum (-1.16 ns).
+
+The unbuffered figures are set by fanout (the regs module's kept codes at
++0.544 ns behind a register of 124 loads and an enable of 40), and the
+placed ones by wires on a 400 um square core at 50% utilisation: the
+sequencer's code loads at -0.578 ns (state decode, busy and the watchdog
+compare into the load enables), the phase accumulator at -0.481 ns and the
+sequencer's best codes at -0.347 ns. Neither had timing repair, which the
+flow adds.
+
+ABC folded both a parallel-prefix adder written as a function and the
+default adders back into ripple carries under a 6.4 ns target, and the
+phase accumulator stayed at -1.0 ns. The three loop-filter adders are
+therefore written as prefix levels on kept nets.
+
+Sampling edge in a zero-delay simulation
+----------------------------------------
+
+With din and ein changing TCO_MAX after the rising edge and held until the
+next change, a copy of the old ``rx_demux`` (rising-edge capture, scratch
+copy, not kept) still took every word correctly: in a simulation without
+clock delays the rising edge sees the half written 2.6 ns before it. The
+case ``half_words_at_tco_max`` therefore makes the bus unknown again TCO_MAX
+before the next rising edge, where skew between the logic's clock tree and
+the demultiplexer would put it. On the old ``rx_demux`` that case took 255
+of 255 words wrong, and on the new one none.
+
 3. Checked against a planted fault
 ==================================
 
@@ -100,3 +179,58 @@ A copy of ``rtl/sslms.sv`` with the sign of the tap update flipped (a scratch
 copy in the run folder, not kept) was run through the long-fibre, short-fibre
 and deep cases. Both fibres failed with no lock (training reported as the
 600 us run length), and the deep case still reported TIMEOUT.
+
+After the pipelining the LMS-sign fault (``tests/faults/lms_sign.patch``)
+was applied with ``patch -p1`` to a scratch copy of the worktree holding the
+code of commit 43349b2, and the whole bench was run there
+(``benches/logic.py``, 370 CPU s). It reported 7 failures of 12 cases: every
+training case ended without lock at the 600 us run length, while the reset,
+deep-channel, word-latency, clock-to-output and loop-latency cases passed.
+
+4. Results of the last run
+==========================
+
+``signoff sim signoff/viotap.toml logic --corner typ`` at commit 43349b2
+(268 CPU s) met all four rows: 0 failures in 12 cases, 0 unknown output
+bits after reset and the time-out reported. The figures are model figures
+at the typical corner, and are compared below with the bench at d4ce07c
+(``benches/logic.py``, 10 cases on the testbench of that commit, 189 CPU s).
+The loop latency at d4ce07c was counted by running that commit's RTL in the
+new testbench (a scratch copy, not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - d4ce07c
+     - 43349b2
+   * - training, long fibre +100 ppm
+     - 334.2 us
+     - 334.2 us
+   * - training, long fibre -100 ppm
+     - 334.2 us
+     - 334.2 us
+   * - training, short fibre
+     - 334.2 us
+     - 334.2 us
+   * - training after a mid-run reset
+     - 334.2 us
+     - 334.2 us
+   * - relock on a mode change
+     - 20.15 us
+     - 20.15 us
+   * - lock phase from the best eye, long +100 / -100 ppm, short
+     - -0.044, -0.035, -0.050 UI
+     - -0.007, -0.035, -0.056 UI
+   * - RTL word latency
+     - 3.2 ns, from the rising edge
+     - 4.8 ns, from the falling edge
+   * - loop latency (testbench words)
+     - 4
+     - 6
+
+The training time is set by the sequencer's fixed budget of cycles, so the
+longer loop does not change it. The word latency now starts at the falling
+edge that takes the earlier half, where the CMOS demultiplexer's own latency
+ends, so the 1.6 ns from that edge to the next rising edge, which the old
+figure left out, is counted.
