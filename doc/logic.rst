@@ -15,11 +15,11 @@ count.
 The 156.25 MHz word clock is divided from clk312 in ``rx_demux``. The
 divider register drives nothing but the kit buffer ``u_demux.u_word_clock``
 (``sg13g2_buf_4``), on whose output X the SDC declares the word clock, so
-no data cell sits ahead of the clock tree (the design review, R4.4). The 32
-data and 4 error bits are taken on the falling edge of clk312 (the design
-review, R4.2). They shift through two banks of falling-edge flip-flops, the
-only ones in the design, and the word register takes both banks on the
-rising word-clock edge. Every other flip-flop is clocked on a rising edge.
+no data cell sits ahead of the clock tree (the design review, R4.4). The
+half words shift through two banks of flip-flops clocked on the edge given
+for din and ein in section 2 (the design review, R4.2), and the word
+register takes both banks on the rising word-clock edge. Every other
+flip-flop is clocked on a rising edge.
 
 The resets are listed below. The divider is reset only from the chip reset
 pin, because the clock it makes is the logic's own (the design review, DR1).
@@ -46,7 +46,7 @@ the logic trains again from the start once the pin is released.
    * - chip_rst
      - by the pin
      - when the pin falls, asynchronously
-     - both synchronisers and the two falling-edge banks
+     - both synchronisers and the two half-word banks
 
 The modules are listed below.
 
@@ -472,7 +472,7 @@ and all are model figures at the typical corner.
        the stored codes and no search
      - relock in 20.2 us, -0.029 UI
    * - word_latency
-     - from the falling clk312 edge that takes the earlier half to the word
+     - from the clk312 edge that takes the earlier half to the word
        register
      - 4.8 ns
    * - half_words_at_tco_max
