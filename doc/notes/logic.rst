@@ -155,10 +155,14 @@ compare into the load enables), the phase accumulator at -0.481 ns and the
 sequencer's best codes at -0.347 ns. Neither had timing repair, which the
 flow adds.
 
-ABC folded both a parallel-prefix adder written as a function and the
-default adders back into ripple carries under a 6.4 ns target, and the
-phase accumulator stayed at -1.0 ns. The three loop-filter adders are
-therefore written as prefix levels on kept nets.
+ABC folded both the default adders and a parallel-prefix adder written as
+a function back into ripple carries under the 6.4 ns target. With the
+function, the phase accumulator was still the placed netlist's worst path
+at -3.07 ns, and -0.99 ns once its prefix levels were kept as nets. The
+three loop-filter adders are therefore written as prefix levels on kept
+nets. Netlists that differ only in an unrelated module moved the
+accumulator's buffered slack by up to 0.3 ns, so its +1.69 ns has little
+margin over the +1.5 ns aimed at.
 
 Sampling edge in a zero-delay simulation
 ----------------------------------------
