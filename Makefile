@@ -6,7 +6,7 @@ CORNER  ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all lane lane-short lane-behav model op powerup fit logic plots layout test signoff pending check clean
+.PHONY: all lane lane-short lane-behav model op powerup fit logic plots layout merged test signoff pending check clean
 
 all: check
 
@@ -66,6 +66,14 @@ endif
 layout:
 	$(LAYOUT_RUN)
 
+# Magic's extraction of the tap summer gives one device per gate stripe, and
+# signoff/viotap.toml simulates it with its parallel fingers merged. It is
+# taken from signoff/tapsum.toml, which has no extracted key: under that key
+# signoff extract copies the project's own netlist.
+merged: layout
+	signoff extract signoff/tapsum.toml tapsum
+	$(PYTHON) scripts/merge_fingers.py build/extracted/tapsum.spice build/merged/tapsum.spice
+
 # ==============================================================================
 # Tests and sign-off
 # ==============================================================================
@@ -74,7 +82,7 @@ test:
 
 # The shell's own and its children's CPU times close the run, and the tally
 # splits them by bench (doc/notes/cpu.rst).
-signoff: layout
+signoff: layout merged
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || status=1; \
