@@ -293,3 +293,124 @@ same codes on both (delay 7, taps 31, -31, 22 or 21, -15, 6, interpolator
 The layout fault ``tests/faults/layout_bus.patch`` lands the right quad
 half's sump via on sumn in the tap cell. signoff/tapsum.toml's LVS catches
 it, with sump and sumn unmatched.
+
+8. Merged extraction
+====================
+
+Magic extracts one MOS device per gate stripe, so its netlist of the tap
+summer holds 471 sg13_lv_nmos fingers where the schematic has 20 lines with
+m. ``signoff/viotap.toml`` therefore names the project's own netlist,
+``build/merged/tapsum.spice``, as the ``extracted`` netlist of its tapsum
+cell. ``make merged`` builds it, and ``make signoff`` runs it first. The
+target has ``signoff extract signoff/tapsum.toml tapsum`` write Magic's
+extraction to ``build/extracted/tapsum.spice`` and ``scripts/merge_fingers.py``
+merge it. The extraction is taken through ``signoff/tapsum.toml``, which has
+no ``extracted`` key, because under that key ``signoff extract`` copies the
+project's own netlist in place of Magic's.
+
+The script merges lines of one subcircuit that name the same model, the same
+net on every terminal (bulk included) and the same value of every other
+instance parameter. The first of them is kept with m set to their count, or
+to the sum of their own m. A MOS finger with drain and source exchanged is
+the same device and is merged when its ad, pd and nrd equal the others' as,
+ps and nrs. The edge fingers of a row, whose drain or source area is the
+larger, therefore form groups of their own. Bipolar devices are never merged
+with their terminals exchanged. Capacitors and
+resistors are written as they were. A line that cannot be read stops the
+script with its line number, and the device total of each model must come
+out unchanged. The device counts that ``make merged`` printed at commit
+448167a are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lines
+     - Magic
+     - Merged
+   * - sg13_lv_nmos
+     - 471
+     - 33
+   * - npn13g2
+     - 50
+     - 50
+   * - rppd
+     - 11
+     - 11
+   * - cap_cmim
+     - 2
+     - 2
+   * - wiring capacitors
+     - 381
+     - 381
+   * - floating-net resistors (Rfloat)
+     - 11
+     - 11
+
+The 13 lines above the schematic's 20 are edge fingers, whose drain or
+source area differs from the inner fingers'. signoff compares the merged
+netlist with the schematic (netgen matched it) and with Magic's capacitance,
+all of which it keeps. It does not compare it with the drawing, so the
+netlist has to be rebuilt after every change to the layout before a
+``signoff sim`` run.
+
+The runs below compare the two netlists, each with ``signoff sim`` on this
+machine with two runs side by side. The left column is commit d4ce07c
+(Magic's extraction), the right the netlist that ``make merged`` writes at
+commit 448167a. Every figure is schematic with the tap summer extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, figure
+     - Magic
+     - Merged
+   * - lane_long, typ: errors, bits_checked
+     - 0, 144
+     - 0, 144
+   * - lane_long, typ: eye_height_mv, eye_width_ui
+     - 122.04, 0.859
+     - 122.04, 0.859
+   * - lane_long, typ: model_error_pct
+     - 3.71
+     - 3.71
+   * - lane_long, typ: setup and hold margin, ps
+     - 47.74, 52.26
+     - 47.74, 52.26
+   * - lane_long, typ: delay, interpolator and threshold codes
+     - 7, 15, 48
+     - 7, 15, 48
+   * - lane_long, typ: cpu_s
+     - 1305
+     - 1134
+   * - model, typ: fit_cpu_s, cpu_s
+     - 403, 452
+     - 341, 386
+   * - model, typ: train_long_us, margin_ui, tap0_gain
+     - 334.2, 0.319, 1.385
+     - 334.2, 0.319, 1.385
+   * - op, typ at -10 and 100 C: hbt_vce_max_v
+     - 1.3898, 1.4353
+     - 1.3898, 1.4353
+   * - op, typ at -10 and 100 C: hbt_vbc_max_v
+     - 0.4697, 0.4883
+     - 0.4697, 0.4883
+   * - op, typ at -10 and 100 C: tail_margin_v
+     - 0.088, 0.0223
+     - 0.088, 0.0223
+   * - op, typ: CPU seconds of the command (two runs at once)
+     - 425
+     - 367
+   * - boost, slow: boost_db
+     - 10.339
+     - 10.339
+   * - boost, slow: CPU seconds of the command
+     - 36
+     - 23
+
+Every figure that the benches print came out the same to its last digit. The
+merged netlist saves 13% of lane_long's CPU time and 15% of the model
+fit's at typ. lane_long prints no fit_cpu_s. By the times of its files, its
+fit ended 406 s (Magic) and 361 s (merged) after the run began, and its lane
+transient with the CMOS demultiplexer run took 874 s and 750 s. The op
+bench's soa_hbt_vbc row is missed in both (it is an open item), so both of
+its commands exited 1.
