@@ -353,8 +353,9 @@ all of which it keeps. It does not compare it with the drawing, so the
 netlist has to be rebuilt after every change to the layout before a
 ``signoff sim`` run.
 
-The runs below compare the two netlists, each with ``signoff sim`` on this
-machine with two runs side by side. The left column is commit d4ce07c
+The runs below compare the two netlists with ``signoff sim`` on this
+machine. The lane, model and op runs of the two netlists ran side by side,
+and the boost runs one at a time. The left column is commit d4ce07c
 (Magic's extraction), the right the netlist that ``make merged`` writes at
 commit 448167a. Every figure is schematic with the tap summer extracted.
 
