@@ -11,6 +11,14 @@ n0 + 4 j + s of lane k, and n0 is the one offset that fits every word of a
 run best. The latency of a bit runs from its input edge (the c125 rising
 crossing plus the measured data delay) to the falling clock edge at which
 it is read.
+
+The clock-to-output delay runs from a rising vdd/2 crossing of the
+312.5 MHz clock to every vdd/2 crossing of an output before the clock's
+next rising crossing. Its margin runs from that output crossing to the
+falling clock edge of the same cycle. An output that changes at or after
+that falling edge is still counted in that cycle, with a margin of zero or
+less. Cycles without a following rising crossing in the record are left
+out.
 """
 import os
 import pathlib
@@ -161,6 +169,27 @@ def mean_power(run, start, stop):
     return float(np.trapezoid(vdd, grid) / span), float(np.trapezoid(vcc, grid) / span)
 
 
+def output_delays(run):
+    """Clock-to-output delays and their margins to the falling clock edge, in s."""
+    time = run["time"]
+    threshold = float(np.mean(run["supply"])) / 2
+    rises = crossings(time, run["ck"], threshold, True)
+    falls = crossings(time, run["ck"], threshold, False)
+    if len(rises) < 2:
+        raise ValueError("the 312.5 MHz clock makes fewer than two rising edges")
+    edges = np.sort(np.concatenate([crossings(time, run[name], threshold, rising)
+                                    for name in OUTPUTS for rising in (True, False)]))
+
+    # rising and falling crossings alternate, so one fall lies in each cycle
+    delays, margins = [], []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        fall = falls[np.searchsorted(falls, start)]
+        inside = edges[(edges >= start) & (edges < stop)]
+        delays.append(inside - start)
+        margins.append(fall - inside)
+    return np.concatenate(delays), np.concatenate(margins)
+
+
 def check_run(run):
     sent, starts, _ = sent_cycles(run)
     for lane in range(LANES):
@@ -169,6 +198,7 @@ def check_run(run):
     words, reads = received_words(run)
     first, errors = align(sent, starts, words, reads)
     vdd, vcc = mean_power(run, reads[0], reads[-1])
+    delays, margins = output_delays(run)
     return {
         "errors": errors,
         "bits": int(words.size),
@@ -176,13 +206,18 @@ def check_run(run):
         "latency": latency(starts, first, reads),
         "power_vdd": vdd,
         "power_vcc": vcc,
+        "tco_min": float(np.min(delays)) if delays.size else None,
+        "tco_max": float(np.max(delays)) if delays.size else None,
+        "tco_margin": float(np.min(margins)) if margins.size else None,
     }
 
 
 def summary(results):
-    """Figures over all runs: errors and bits summed, latency and power worst."""
+    """Figures over all runs: errors and bits summed, the rest at their worst."""
     if not results:
         raise ValueError("no runs")
+    if any(result["tco_min"] is None for result in results):
+        raise ValueError("a run has no output change after a rising edge of the 312.5 MHz clock")
     worst = max(results, key=lambda result: result["power_vdd"] + result["power_vcc"])
     return {
         "errors": sum(result["errors"] for result in results),
@@ -192,6 +227,9 @@ def summary(results):
         "power_vdd_mw": max(result["power_vdd"] for result in results) * 1e3,
         "power_vcc_mw": max(result["power_vcc"] for result in results) * 1e3,
         "divider_states": len({result["first"] % SLOTS for result in results}),
+        "tco_min_ns": min(result["tco_min"] for result in results) * 1e9,
+        "tco_max_ns": max(result["tco_max"] for result in results) * 1e9,
+        "tco_margin_ns": min(result["tco_margin"] for result in results) * 1e9,
     }
 
 
@@ -211,6 +249,9 @@ def main():
     print(f"power_mw = {figures['power_mw']:.3f}")
     print(f"power_vdd_mw = {figures['power_vdd_mw']:.3f}")
     print(f"power_vcc_mw = {figures['power_vcc_mw']:.3f}")
+    print(f"tco_min_ns = {figures['tco_min_ns']:.3f}")
+    print(f"tco_max_ns = {figures['tco_max_ns']:.3f}")
+    print(f"tco_margin_ns = {figures['tco_margin_ns']:.3f}")
 
 
 if __name__ == "__main__":

@@ -51,11 +51,12 @@ def levels(time, starts, bits, high, low, edge=20e-12):
 
 
 def synthetic(first_cycle=6, data_delay=DATA_DELAY, output_delay=OUTPUT_DELAY,
-              late_words=0, flips=(), swap=None, ivdd=1e-3, ivcc=2e-3):
+              late_words=0, flips=(), swap=None, ivdd=1e-3, ivcc=2e-3, delays=None):
     """Columns of a run whose word j carries cycles first_cycle + 4 j + 0..3.
 
     late_words delays every output by whole words, flips lists
-    (word, slot, lane) to invert, and swap exchanges two output names.
+    (word, slot, lane) to invert, swap exchanges two output names and
+    delays gives some outputs a clock-to-output delay of their own.
     """
     time = np.arange(0, STOP + STEP / 2, STEP)
     cycles = int((STOP - FIRST) // UI) + 1
@@ -67,7 +68,7 @@ def synthetic(first_cycle=6, data_delay=DATA_DELAY, output_delay=OUTPUT_DELAY,
 
     clock_rises = CLOCK_START + WORD * np.arange(int((STOP - CLOCK_START) // WORD) + 1)
     run["ck"] = square(time, clock_rises, VDD, WORD / 2)
-    changes = clock_rises + output_delay
+    delays = delays or {}
     for lane in range(post.LANES):
         for slot in range(post.SLOTS):
             bits = []
@@ -77,7 +78,9 @@ def synthetic(first_cycle=6, data_delay=DATA_DELAY, output_delay=OUTPUT_DELAY,
                 if (word - late_words, slot, lane) in flips:
                     bit ^= 1
                 bits.append(bit)
-            run[f"v(r{lane}_{slot})"] = levels(time, changes, bits, VDD, 0.0)
+            name = f"v(r{lane}_{slot})"
+            changes = clock_rises + delays.get(name, output_delay)
+            run[name] = levels(time, changes, bits, VDD, 0.0)
     if swap:
         first, second = swap
         run[first], run[second] = run[second], run[first]
@@ -234,13 +237,78 @@ def test_power_window_outside_the_record_fails():
         post.mean_power(synthetic(), 1e-9, STOP + 1e-9)
 
 # ==============================================================================
+# Clock to output
+# ==============================================================================
+
+
+def test_known_clock_to_output_delay():
+    result = post.check_run(synthetic())
+    assert result["tco_min"] == pytest.approx(OUTPUT_DELAY, abs=0.5e-12)
+    assert result["tco_max"] == pytest.approx(OUTPUT_DELAY, abs=0.5e-12)
+    assert result["tco_margin"] == pytest.approx(WORD / 2 - OUTPUT_DELAY, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("name", ["v(r0_0)", "v(r8_3)"])
+def test_one_late_output_sets_the_longest_delay(name):
+    result = post.check_run(synthetic(delays={name: 400e-12}))
+    assert result["tco_min"] == pytest.approx(OUTPUT_DELAY, abs=0.5e-12)
+    assert result["tco_max"] == pytest.approx(400e-12, abs=0.5e-12)
+    assert result["tco_margin"] == pytest.approx(WORD / 2 - 400e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("name", ["v(r0_0)", "v(r8_3)"])
+def test_one_early_output_sets_the_shortest_delay(name):
+    result = post.check_run(synthetic(delays={name: 40e-12}))
+    assert result["tco_min"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert result["tco_max"] == pytest.approx(OUTPUT_DELAY, abs=0.5e-12)
+
+
+def test_output_that_never_changes_is_left_out():
+    run = synthetic(delays={"v(r3_2)": 700e-12})
+    run["v(r3_2)"] = np.full_like(run["time"], VDD)
+    result = post.check_run(run)
+    assert result["tco_max"] == pytest.approx(OUTPUT_DELAY, abs=0.5e-12)
+
+
+def test_output_edge_at_the_falling_edge_has_no_margin():
+    result = post.check_run(synthetic(delays={"v(r3_1)": WORD / 2}))
+    assert result["tco_max"] == pytest.approx(WORD / 2, abs=0.5e-12)
+    assert result["tco_margin"] == pytest.approx(0.0, abs=0.5e-12)
+
+
+def test_output_edge_beyond_the_falling_edge_counts_in_its_cycle():
+    result = post.check_run(synthetic(delays={"v(r3_1)": WORD / 2 + 300e-12}))
+    assert result["tco_max"] == pytest.approx(WORD / 2 + 300e-12, abs=0.5e-12)
+    assert result["tco_margin"] == pytest.approx(-300e-12, abs=0.5e-12)
+
+
+def test_edges_before_the_first_clock_rise_are_left_out():
+    run = synthetic()
+    run["v(r2_2)"] = np.where(run["time"] < CLOCK_START - 1e-9, 0.0, run["v(r2_2)"])
+    run["v(r2_2)"][run["time"] < CLOCK_START - 2e-9] = VDD
+    result = post.check_run(run)
+    assert result["tco_min"] == pytest.approx(OUTPUT_DELAY, abs=0.5e-12)
+    assert result["tco_margin"] == pytest.approx(WORD / 2 - OUTPUT_DELAY, abs=0.5e-12)
+
+
+def test_no_output_change_gives_no_delay():
+    run = synthetic()
+    for name in post.OUTPUTS:
+        run[name] = np.zeros_like(run["time"])
+    result = post.check_run(run)
+    assert result["tco_min"] is None and result["tco_margin"] is None
+
+
+# ==============================================================================
 # Figures over runs
 # ==============================================================================
 
 
-def result(errors=0, bits=180, first=8, latency=5e-9, vdd=1e-3, vcc=2e-3):
+def result(errors=0, bits=180, first=8, latency=5e-9, vdd=1e-3, vcc=2e-3,
+           tco_min=0.3e-9, tco_max=0.5e-9, margin=1.1e-9):
     return {"errors": errors, "bits": bits, "first": first, "latency": latency,
-            "power_vdd": vdd, "power_vcc": vcc}
+            "power_vdd": vdd, "power_vcc": vcc,
+            "tco_min": tco_min, "tco_max": tco_max, "tco_margin": margin}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -254,6 +322,22 @@ def test_summary_takes_the_worst_in_both_orders(order):
     assert figures["power_mw"] == pytest.approx(3.5)
     assert figures["power_vdd_mw"] == pytest.approx(1.5)
     assert figures["divider_states"] == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_clock_to_output_range_in_both_orders(order):
+    runs = [result(tco_min=0.31e-9, tco_max=0.52e-9, margin=1.08e-9),
+            result(tco_min=0.27e-9, tco_max=0.49e-9, margin=1.11e-9),
+            result(tco_min=0.35e-9, tco_max=0.61e-9, margin=0.99e-9)][::order]
+    figures = post.summary(runs)
+    assert figures["tco_min_ns"] == pytest.approx(0.27)
+    assert figures["tco_max_ns"] == pytest.approx(0.61)
+    assert figures["tco_margin_ns"] == pytest.approx(0.99)
+
+
+def test_summary_fails_on_a_run_without_output_changes():
+    with pytest.raises(ValueError):
+        post.summary([result(), result(tco_min=None, tco_max=None, margin=None)])
 
 
 def test_summary_counts_divider_states():
@@ -338,6 +422,38 @@ def test_main_reads_four_runs(tmp_path):
     assert lines["errors"] == "0"
     assert lines["divider_states"] == "4"
     assert int(lines["bits_checked"]) >= 4 * 36 * 5
+    assert float(lines["tco_min_ns"]) == pytest.approx(0.1, abs=0.001)
+    assert float(lines["tco_max_ns"]) == pytest.approx(0.1, abs=0.001)
+    assert float(lines["tco_margin_ns"]) == pytest.approx(1.5, abs=0.001)
+
+
+def test_main_fails_on_a_run_with_stuck_outputs(tmp_path):
+    for index, first in enumerate((5, 6, 7, 8)):
+        run = synthetic(first_cycle=first)
+        if index == 2:
+            for name in post.OUTPUTS:
+                run[name] = np.zeros_like(run["time"])
+        write(tmp_path / f"demux_cmos_{index}.txt", run)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "demux_cmos_post.py"),
+                           str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "tco_min_ns" not in done.stdout
+
+
+def test_main_fails_on_a_garbled_clock_column(tmp_path):
+    for index, first in enumerate((5, 6, 7, 8)):
+        write(tmp_path / f"demux_cmos_{index}.txt", synthetic(first_cycle=first))
+    path = tmp_path / "demux_cmos_1.txt"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("ck")
+    for number in range(1, len(lines), 2):
+        fields = lines[number].split()
+        fields[column] = "nan"
+        lines[number] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "demux_cmos_post.py"),
+                           str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
 
 
 def test_main_fails_on_a_missing_run(tmp_path):
