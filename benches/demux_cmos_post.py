@@ -253,6 +253,11 @@ def main():
     print(f"tco_max_ns = {figures['tco_max_ns']:.3f}")
     print(f"tco_margin_ns = {figures['tco_margin_ns']:.3f}")
 
+    # the errors row alone would pass a deck whose runs all start alike
+    if figures["divider_states"] != RUNS:
+        sys.exit(f"the runs start the dividers in {figures['divider_states']} "
+                 f"states, not {RUNS}")
+
 
 if __name__ == "__main__":
     main()

@@ -456,6 +456,16 @@ def test_main_fails_on_a_garbled_clock_column(tmp_path):
     assert done.returncode != 0
 
 
+def test_main_fails_when_two_runs_start_alike(tmp_path):
+    for index, first in enumerate((5, 6, 7, 9)):
+        write(tmp_path / f"demux_cmos_{index}.txt", synthetic(first_cycle=first))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "demux_cmos_post.py"),
+                           str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "divider_states = 3" in done.stdout
+    assert "3 states" in done.stderr
+
+
 def test_main_fails_on_a_missing_run(tmp_path):
     for index in range(3):
         write(tmp_path / f"demux_cmos_{index}.txt", synthetic())
