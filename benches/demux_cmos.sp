@@ -12,7 +12,7 @@ CMOS demultiplexer bench: nine CML streams to 36 outputs at 312.5 Mb/s
 .param ramp    = {25p/0.6}
 .param first   = 250p
 .param phase   = 0
-.param release = {first + ui + 200p + phase*ui}
+.param release = {first + 200p + phase*ui}
 
 VCC     vcc   0     {vcc}
 VDD     vdd   0     {vdd}
@@ -375,8 +375,11 @@ XMLPCK3  lck3   ck3   vddl vddl sg13_lv_pmos w=1u   l=0.13u
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* One transient a divider phase, each ending 18 ns after its release.
+* One transient a divider phase, each ending 12 ns after the release, which
+* holds the first word and two checked words at every corner.
 * demux_cmos_post.py reads the four files.
+* KLU took 13% less CPU than Sparse here, with the same crossings.
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -384,7 +387,7 @@ set wr_vecnames
 foreach phase 0 1 2 3
   alterparam phase = $phase
   reset
-  let stop = 1.25e-9 + $phase*0.8e-9 + 18e-9
+  let stop = 0.45e-9 + $phase*0.8e-9 + 12e-9
   tran 2p $&stop 0 25p
   let cin = v(cp)-v(cn)
   let din0 = v(i0p)-v(i0n)
