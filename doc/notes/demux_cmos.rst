@@ -121,13 +121,29 @@ a supply of its own, and the clock spines carry 30 fF (c125) and 60 fF
 (625 and 312.5 MHz).
 
 The deck runs four transients. Each holds rst high from the start and
-releases it through 1 kohm 0.2 ns after a c125 rising edge, one cycle later
-in each run, so the four runs start the two dividers in all four states.
+releases it through 1 kohm 0.2 ns after a c125 rising edge, the first rising
+edge in the first run and one cycle later in each further run, so the four
+runs start the two dividers in all four states. Each run ends 12 ns after its
+release, which holds the first word and two checked words at every corner.
 ``benches/demux_cmos_post.py`` reads the sent bits from the CML inputs at
 the falling edges of c125 and the words from the outputs at the falling
 edges of the 312.5 MHz clock, from the second word after the release. It
-fits each run's word boundary and counts every bit that differs. Its
-figures are listed below.
+fits each run's word boundary and counts every bit that differs, and it
+exits with an error unless the four runs show four distinct word
+boundaries.
+
+The clock-to-output delay runs from each rising vdd/2 crossing of the
+312.5 MHz clock to every vdd/2 crossing of an output before the clock's next
+rising crossing. Its margin runs from that output crossing to the falling
+clock edge of the same cycle, at which the logic captures the word. An
+output that changes at or after that falling edge is counted in the same
+cycle with a margin of zero or less, so a late output shows as a negative
+margin and never as an early change of the next cycle. A cycle whose next
+rising crossing lies beyond the end of the run is left out, and an output
+that does not change in a cycle adds nothing to it. A run in which no
+output changes after a rising clock edge fails the bench.
+
+The figures of the bench are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +162,10 @@ figures are listed below.
      - mean power from vdd and vcc of the converters and both stages over the checked words, worst run
    * - power_vdd_mw, power_vcc_mw
      - the same for each supply
+   * - tco_min_ns, tco_max_ns
+     - shortest and longest delay from a rising edge of the 312.5 MHz clock to a change of any of the 36 outputs, four runs together
+   * - tco_margin_ns
+     - smallest time from an output change to the next falling edge of the 312.5 MHz clock, four runs together
 
 3. Results
 ==========
@@ -153,10 +173,11 @@ figures are listed below.
 3.1 Bench
 ---------
 
-The figures below come from ``python3 scripts/ngrun.py
-benches/demux_cmos.sp runs/h_cmos/CORNER --corner CORNER`` followed by
-``python3 benches/demux_cmos_post.py runs/h_cmos/CORNER``, one corner at a
-time. All figures are schematic, with the cells' estimated wire loads.
+The figures below come from ``signoff sim signoff/viotap.toml demux_cmos
+--corner CORNER`` at commit 8168edb, one corner at a time. All figures are
+schematic, with the cells' estimated wire loads. The CPU time is the user
+time of the whole command (ngspice and the post script) on a machine shared
+with other runs at a load of 7 to 10 on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -172,10 +193,10 @@ time. All figures are schematic, with the cells' estimated wire loads.
      - 0
      - 0
    * - bits_checked
-     - 576
-     - 576
-     - 576
-     - 576
+     - 288
+     - 288
+     - 288
+     - 288
    * - divider_states
      - 4
      - 4
@@ -187,27 +208,48 @@ time. All figures are schematic, with the cells' estimated wire loads.
      - 6.018
      - 6.725
    * - power_mw
-     - 8.450
-     - 6.644
-     - 10.752
-     - 6.682
+     - 8.363
+     - 6.587
+     - 10.642
+     - 6.651
    * - power_vdd_mw
-     - 4.006
-     - 3.394
-     - 4.821
-     - 3.289
+     - 3.917
+     - 3.330
+     - 4.712
+     - 3.250
    * - power_vcc_mw
-     - 4.445
-     - 3.252
-     - 5.932
-     - 3.395
-   * - run time, s
-     - 441
-     - 468
-     - 516
-     - 437
+     - 4.446
+     - 3.256
+     - 5.933
+     - 3.401
+   * - tco_min_ns
+     - 0.219
+     - 0.319
+     - 0.156
+     - 0.312
+   * - tco_max_ns
+     - 0.273
+     - 0.396
+     - 0.196
+     - 0.387
+   * - tco_margin_ns
+     - 1.393
+     - 1.300
+     - 1.450
+     - 1.307
+   * - CPU, s
+     - 282
+     - 301
+     - 298
+     - 282
 
-At typ the bench adds 0.85 pJ/bit to the lane at 10 Gb/s. Half of it is the
+Over the four corners the 36 outputs change 0.156 ns (fast) to 0.396 ns
+(slow) after a rising edge of the 312.5 MHz clock, and at least 1.300 ns
+(slow) before the falling edge at which the logic captures them. The logic's
+constraints and its bench should take this range for the outputs of the CMOS
+demultiplexer.
+
+At typ the bench adds 0.84 pJ/bit to the lane at 10 Gb/s. Half of it is the
 followers of the ten converters on vcc.
 
 The latency is 1.0 to 1.8 ns above the 5 ns allocated to the CMOS bench in
@@ -364,17 +406,126 @@ above 0.13 V.
 The first deck ran each phase for 44 ns with a 10 ps step limit and took
 7 minutes a run at typ. The run time is set by the number of switching
 edges, not by the step limit (25 ps saves about 45%, 50 ps hardly more).
-Each run now stops 18 ns after its release, which leaves four checked words
-a run, and the step limit is 25 ps.
+Each run then stopped 18 ns after its release and read four words, and the
+deck took 441 to 516 CPU s over the corners on an idle machine. Under a full
+CI load the fast corner reached its 20-minute time-out.
+
+Each run now stops 12 ns after its release and reads two words, the first
+release follows the first c125 rising edge instead of the second, and the
+deck uses KLU. The table below compares the two decks through ``signoff sim``
+at typ and fast on the shared machine of section 3.1. The earlier deck is
+that of commit d4ce07c, run with the post script of commit 7c59627, which
+adds the clock-to-output figures. Its two runs had one more single-threaded
+run of this work beside them and the later deck's runs had none, so the
+saving reads a little high. On an idle machine the earlier deck took 441 s
+at typ and 516 s at fast (these notes at commit d4ce07c), and the same ratio
+puts the later deck at about 250 s at typ, just above the 240 s aimed at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ, 18 ns runs
+     - typ, 12 ns runs
+     - fast, 18 ns runs
+     - fast, 12 ns runs
+   * - CPU, s
+     - 493
+     - 282
+     - 524
+     - 298
+   * - wall time, min
+     - 8.8
+     - 4.7
+     - 9.4
+     - 5.0
+   * - errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bits_checked
+     - 576
+     - 288
+     - 576
+     - 288
+   * - divider_states
+     - 4
+     - 4
+     - 4
+     - 4
+   * - latency_ns
+     - 6.319
+     - 6.319
+     - 6.018
+     - 6.018
+   * - power_mw
+     - 8.450
+     - 8.363
+     - 10.752
+     - 10.642
+   * - power_vdd_mw
+     - 4.006
+     - 3.917
+     - 4.821
+     - 4.712
+   * - power_vcc_mw
+     - 4.445
+     - 4.446
+     - 5.932
+     - 5.933
+   * - tco_min_ns, tco_max_ns
+     - 0.219, 0.273
+     - 0.219, 0.273
+     - 0.156, 0.196
+     - 0.156, 0.196
+   * - tco_margin_ns
+     - 1.393
+     - 1.393
+     - 1.450
+     - 1.450
+
+The latency and the clock-to-output figures are unchanged, because the
+timing of a word repeats every 3.2 ns, so two words show the same worst case
+as four. The vdd power is 2% lower, because it is now
+averaged over one word period instead of three and follows the pattern in
+that word. Runs 1 to 3 now release at the instants of the earlier runs 0
+to 2, and their output and clock crossings agree with those runs' to within
+0.001 ps over the time that both hold, at typ and at fast. Run 0, released
+after the first c125 edge, has its 312.5 MHz clock edges 0.8 ns ahead of the
+earlier run 0 to within 0.7 ps.
+
+The cuts below were tried on copies of the deck (not committed) with one
+run, phase 0, at typ through ``scripts/ngrun.py``, and were not kept, because none of them lowers the Newton iterations, about four
+a time point, which set the run time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - step limit 50 ps or 100 ps instead of 25 ps
+     - 4% less and 8% more CPU, output edges moved by up to 16 and 19 ps
+   * - reltol = 2e-3 or abstol = 1e-10
+     - the same time points and iterations, no CPU saved
+   * - noopiter with KLU
+     - no CPU saved
+
+KLU prints ``Warning: singular matrix: check node i7p`` once a run, in the
+direct solve of the operating point, before dynamic gmin stepping succeeds.
+Sparse fails that solve silently, and both give the same crossings.
 
 5. Open items
 =============
 
-Sign-off needs ``cml2cmos`` and ``cmos12`` among the library cells and a
-bench ``demux_cmos`` with ``deck = "benches/demux_cmos.sp"``, ``post =
-"python3 benches/demux_cmos_post.py"`` and ``minutes = 20``, because one
-corner takes 7 to 9 minutes here. The deck has not been run through
-``signoff sim``.
+The bench's ``minutes`` in the sign-off configuration should rise from 20
+to 30. The deck now takes about 5 minutes at every corner beside other
+runs, and the earlier deck's fast corner grew 2.3 times under a full CI load,
+which would bring this deck to about half of a 20-minute time-out.
+
+The lane bench runs this deck once from one divider state and looks for the
+earlier deck's stop line (``+ 18e-9``) to shorten it to 12 ns. That line is
+gone, so the lane bench must take the deck's 12 ns stop as it stands.
 
 The operating point of every run prints the kit's note that its temperature
 limiting function received NaN, once, during gmin stepping. The transients
