@@ -55,8 +55,6 @@ VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
 PHASE_LIMIT = 0.1            # model sampling instant against the lane's best phase, UI
 CMOS_DECK = ROOT / "benches" / "demux_cmos.sp"
 CMOS_PHASES = "foreach phase 0 1 2 3"
-CMOS_SPAN = "+ 18e-9"            # run length after the release in demux_cmos.sp
-LANE_CMOS_SPAN = "+ 12e-9"       # two words after the first, read at about 8 and 11 ns
 HIERARCHY = ("channel.sp", "cmltree.sp", "lane.sp")
 FIBRES = {"long": "fibre_long", "short": "fibre_short"}
 
@@ -515,19 +513,17 @@ def model_phases(agreement, t_first, eye, clock_edges, data_instant):
 def cmos_run(rundir, corner):
     """The CMOS demultiplexer deck from one divider state: latency (s) and power (W).
 
-    The run stops 12 ns after the release, not 18 ns as in the demux_cmos
-    bench: two words after the first are enough for the latency and the mean
-    power, and the bit compare of every divider state is that bench's.
+    The lane runs the deck's first divider state alone. The bit compare of
+    every divider state is the demux_cmos bench's.
     """
     import demux_cmos_post
     text = CMOS_DECK.read_text()
-    for line in (CMOS_PHASES, CMOS_SPAN):
-        if text.count(line) != 1:
-            raise BenchError(f"{CMOS_DECK.name} no longer holds '{line}'")
+    if text.count(CMOS_PHASES) != 1:
+        raise BenchError(f"{CMOS_DECK.name} no longer holds '{CMOS_PHASES}'")
     folder = rundir / "cmos"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "demux_cmos.sp"
-    deck.write_text(text.replace(CMOS_PHASES, "foreach phase 0").replace(CMOS_SPAN, LANE_CMOS_SPAN))
+    deck.write_text(text.replace(CMOS_PHASES, "foreach phase 0"))
     if ngrun.run(deck, folder, corner, log="cmos.log") != 0:
         raise BenchError(f"the CMOS demultiplexer run failed, see {folder}/cmos.log")
     result = demux_cmos_post.check_run(demux_cmos_post.read_run(folder / "demux_cmos_0.txt"))

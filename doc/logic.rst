@@ -421,8 +421,9 @@ The testbench feeds each word of the bit-by-bit model (``viotap/model.py``,
 nominal typical parameters) into ``rx_demux`` as two halves at 312.5 MHz, and
 decodes the logic's codes back to the model every cycle. Like the CMOS
 demultiplexer, it changes each half a clock-to-output delay after clk312
-rises, drawn with a fixed seed from 0.15 to 0.60 ns. These two limits are
-placeholders for the range that the demux_cmos bench measures. The logic's
+rises, drawn with a fixed seed from 0.156 to 0.396 ns, the range that the
+demux_cmos bench measures over its four corners (doc/notes/demux_cmos.rst,
+section 3). The logic's
 clock is divided from the interpolator output, so a full turn of the
 interpolator moves the word by one UI and drops no bit. The testbench
 therefore carries each turn into the model's start phase. Every training run
@@ -476,8 +477,8 @@ and all are model figures at the typical corner.
        register
      - 4.8 ns
    * - half_words_at_tco_max
-     - every half changes 0.60 ns after clk312 rises and is unknown again
-       0.60 ns before the next rising edge; 255 random words reach the word
+     - every half changes 0.396 ns after clk312 rises and is unknown again
+       0.396 ns before the next rising edge; 255 random words reach the word
        register intact
      - 0 of 255 wrong
    * - cdr_loop_latency

@@ -70,10 +70,11 @@ module tb_logic;
     // TCO_MAX and made unknown again TCO_MAX before the next rising edge, so
     // a capture on the rising edge takes unknown bits.
     //
-    // TCO_MIN and TCO_MAX are placeholders for the clock-to-output range
-    // that the demux_cmos bench measures, to be replaced by its figures.
-    localparam int TCO_MIN = 150;       // ps
-    localparam int TCO_MAX = 600;       // ps
+    // TCO_MIN and TCO_MAX are the demux_cmos bench's clock-to-output range
+    // over its four corners (fast and slow, schematic, signoff sim at
+    // 8168edb), as in the logic's SDC.
+    localparam int TCO_MIN = 156;       // ps
+    localparam int TCO_MAX = 396;       // ps
 
     logic   word_clock;
     logic   tco_late = 1'b0;
