@@ -46,6 +46,7 @@ CLOCK_START = 1e-9           # bench clocks rest at one phase until here
 RESET_RELEASE = 2e-9         # chip reset held through the operating point
 PATTERN_START = 3.5e-9       # 1.5 ns after the reset release
 SETTLE = 6.5e-9              # outputs before this are not compared
+DC_OPTION = ".option itl1=1000"   # more DC iterations: the error slicer's cold point needs them
 OPTRAN = "optran 0 0 0 0.2n 300n 0"
 STARTS = (OPTRAN, "optran 0 0 0 0.1n 300n 0", "optran 0 0 0 0.15n 300n 0")
 STEP_FACTORS = (1.0, 0.75, 0.625)    # of the largest transient step, after a collapse
@@ -167,9 +168,9 @@ def lane_instance():
             f"+ {outs} errp errn c125p c125n vcc vdd 0 lane")
 
 
-def supplies():
-    """Supplies, and more DC iterations: the error slicer's cold point needs them."""
-    return "vcc vcc 0 {vcc}\nvdd vdd 0 {vdd}\n.option itl1=1000"
+def supplies(option=DC_OPTION):
+    """Supplies, and the deck's operating-point option."""
+    return f"vcc vcc 0 {{vcc}}\nvdd vdd 0 {{vdd}}\n{option}"
 
 
 def clock_sources():

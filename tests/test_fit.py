@@ -136,21 +136,21 @@ def test_measured_table_repeats_the_model_of_the_same_blocks(equaliser):
 # ==============================================================================
 
 
-def write_ac(folder, transfers):
+def write_ac(folder, transfers, lines=fit.AC_LINES):
     for code in range(8):
         columns = [transfers.pad[code]] + [transfers.inputs[code, k] * transfers.pad[code]
                                            for k in range(5)]
         columns.append(columns[1] * transfers.main[code])
-        write_complex(folder / f"ac_d{code}.txt", columns)
+        write_complex(folder / f"ac_d{code}.txt", columns, lines)
     for tap in range(1, 5):
         node = transfers.inputs[0, tap] * transfers.pad[0]
-        write_complex(folder / f"ac_t{tap}.txt", [node, node * transfers.taps[tap]])
+        write_complex(folder / f"ac_t{tap}.txt", [node, node * transfers.taps[tap]], lines)
 
 
-def write_complex(path, columns):
-    data = [FREQ]
+def write_complex(path, columns, lines=fit.AC_LINES):
+    data = [FREQ[:lines]]
     for column in columns:
-        data += [column.real, column.imag]
+        data += [column[:lines].real, column[:lines].imag]
     np.savetxt(path, np.array(data).T, header="frequency", comments="")
 
 
@@ -180,6 +180,45 @@ def test_garbled_ac_outputs_raise(tmp_path):
     (tmp_path / "ac_d5.txt").write_text("\n".join(lines[:-10]))
     with pytest.raises(fit.FitError):
         fit.read_transfers(tmp_path)
+
+
+def test_small_signal_decks_take_their_own_operating_point_options():
+    ac, _ = fit.ac_deck(1.2)
+    noise, _ = fit.noise_deck(1.2, model.Controls(7, (31, -30, 20, -11, 4), 0, 0))
+    assert ".option itl1=100 klu" in ac.splitlines()
+    assert ".option itl1=100" in noise.splitlines()
+    assert "itl1=1000" not in ac + noise
+    assert "klu" not in noise
+
+
+def test_band_grid_ends_on_the_fit_band():
+    assert fit.BAND_LINES * fit.AC_STEP == pytest.approx(fit.FIT_BAND, rel=1e-12)
+    _, control = fit.ac_deck(1.2, fit.BAND_LINES)
+    sweeps = {line for line in control if line.startswith("ac ")}
+    assert sweeps == {f"ac lin 256 {fit.AC_STEP:.6e} {fit.FIT_BAND:.6e}"}
+    _, control = fit.ac_deck(1.2)
+    assert {line for line in control if line.startswith("ac ")} \
+        == {f"ac lin 640 {fit.AC_STEP:.6e} {640 * fit.AC_STEP:.6e}"}
+
+
+def test_band_grid_fits_as_the_long_grid(tmp_path, equaliser):
+    write_ac(tmp_path, synthetic_transfers(), fit.BAND_LINES)
+    read = fit.read_transfers(tmp_path, fit.BAND_LINES)
+    assert read.freq[-1] == pytest.approx(fit.FIT_BAND)
+    band = fit.fit_equaliser(read)
+    assert band.tap_full_scale == pytest.approx(equaliser.tap_full_scale, rel=1e-9)
+    assert band.tia_poles == pytest.approx(equaliser.tia_poles, rel=1e-6)
+    assert band.section_tau == pytest.approx(equaliser.section_tau, rel=1e-6)
+    assert band.inbuf_poles == pytest.approx(equaliser.inbuf_poles, rel=1e-6)
+
+
+def test_grids_that_differ_are_refused(tmp_path):
+    write_ac(tmp_path, synthetic_transfers(), fit.BAND_LINES)
+    with pytest.raises(fit.FitError):
+        fit.read_transfers(tmp_path)
+    write_ac(tmp_path, synthetic_transfers())
+    with pytest.raises(fit.FitError):
+        fit.read_transfers(tmp_path, fit.BAND_LINES)
 
 
 def test_read_columns_refuses_text_and_wrong_width(tmp_path):

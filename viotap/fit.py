@@ -28,10 +28,15 @@ DELAY_CODES     = model.DELAY_CODES
 FULL_SCALE      = model.TAP_FULL_SCALE
 SOURCE_OHM      = 50.0
 
-# equaliser .ac, the lane's grid
-AC_LINES        = 640
+# equaliser .ac grids
 AC_STEP         = 1 / (128 * UI)              # 78.125 MHz
+AC_LINES        = 640                         # to 50 GHz, python -m viotap.fit
 FIT_BAND        = 20e9                        # transfers are fitted up to here
+BAND_LINES      = 256                         # to FIT_BAND, the benches
+
+# operating points of the .ac and .noise decks
+AC_OPTION       = ".option itl1=100 klu"
+NOISE_OPTION    = ".option itl1=100"          # KLU breaks .noise
 
 # noise
 NOISE_START     = 1e6
@@ -85,11 +90,17 @@ def read_columns(path, columns, rows=None):
 # ==============================================================================
 
 
-def equaliser_circuit(title):
+def equaliser_circuit(title, option):
     """Bias, equaliser and both slicers, driven from the bench source without fibre.
 
     The slicers' clocks rest at their high phase and the error strobe is off,
     so the TIA sees the slicer and error-slicer inputs as it does in the lane.
+
+    The direct solve of this deck runs into NaN at every corner, and gmin
+    stepping then finds the operating point. Under Sparse the reorder that
+    follows a NaN can leave 15 times the usual fill-in, after which every
+    iteration costs about six times as much. KLU orders on the structure
+    alone, so the .ac decks take it, with 100 direct iterations, not 1000.
     """
     lane = _lane()
     taps = " ".join(" ".join(f"w{tap}{bit}" for bit in range(5)) + f" s{tap}"
@@ -98,7 +109,7 @@ def equaliser_circuit(title):
     return "\n".join([
         f"* {title}",
         lane.includes(),
-        lane.supplies(),
+        lane.supplies(option),
         "vemf emf 0 dc 0 ac 1",
         f"ecm cm 0 vcc 0 {lane.VTERM_RATIO}",
         "xtx emf padp padn cm tx_out",
@@ -149,7 +160,7 @@ def _input_vectors():
     return lines + ["let out = v(slp) - v(sln)", "let pad = v(padp) - v(padn)"]
 
 
-def ac_deck(vdd):
+def ac_deck(vdd, lines=AC_LINES):
     """Twelve .ac runs: each delay code with tap 0 alone, then taps 1 to 4 alone.
 
     A delay-code run saves the pad, the five tap inputs and the TIA output. A
@@ -161,7 +172,7 @@ def ac_deck(vdd):
     lane = _lane()
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "option numdgt=7"]
-    sweep = f"ac lin {AC_LINES} {AC_STEP:.6e} {AC_LINES * AC_STEP:.6e}"
+    sweep = f"ac lin {lines} {AC_STEP:.6e} {lines * AC_STEP:.6e}"
     for code in range(DELAY_CODES):
         levels = dict(lane.delay_levels(code, vdd))
         levels.update(lane.tap_levels([FULL_SCALE, 0, 0, 0, 0], vdd))
@@ -172,7 +183,7 @@ def ac_deck(vdd):
         weights[tap] = FULL_SCALE
         control += _alter(lane.tap_levels(weights, vdd)) + [
             sweep, *_input_vectors(), f"wrdata ac_t{tap}.txt e{tap} out"]
-    return equaliser_circuit("equaliser transfer with the slicers as load"), control
+    return equaliser_circuit("equaliser transfer with the slicers as load", AC_OPTION), control
 
 
 @dataclasses.dataclass
@@ -195,22 +206,22 @@ def _complex_columns(data, count):
     return [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
 
 
-def read_transfers(folder):
+def read_transfers(folder, lines=AC_LINES):
     """The twelve .ac outputs of ac_deck as Transfers."""
     folder = pathlib.Path(folder)
     freq = None
-    pads, inputs, mains, taps = [], [], [], [np.zeros(AC_LINES, dtype=complex)]
+    pads, inputs, mains, taps = [], [], [], [np.zeros(lines, dtype=complex)]
 
     def grid(data, path):
         nonlocal freq
-        expected = AC_STEP * np.arange(1, AC_LINES + 1)
+        expected = AC_STEP * np.arange(1, lines + 1)
         if not np.allclose(data[:, 0], expected, rtol=1e-6):
             raise FitError(f"{path}: frequencies differ from the .ac grid")
         freq = expected
 
     for code in range(DELAY_CODES):
         path = folder / f"ac_d{code}.txt"
-        data = read_columns(path, 15, AC_LINES)
+        data = read_columns(path, 15, lines)
         grid(data, path)
         pad, *nodes, out = _complex_columns(data, 7)
         if np.any(np.abs(pad) == 0) or any(np.any(np.abs(node) == 0) for node in nodes):
@@ -220,7 +231,7 @@ def read_transfers(folder):
         mains.append(out / nodes[0])
     for tap in range(1, TAPS):
         path = folder / f"ac_t{tap}.txt"
-        data = read_columns(path, 5, AC_LINES)
+        data = read_columns(path, 5, lines)
         grid(data, path)
         node, out = _complex_columns(data, 2)
         if np.any(np.abs(node) == 0):
@@ -1003,7 +1014,7 @@ def noise_deck(vdd, controls):
                f"{NOISE_STOP:.4e}",
                "setplot noise1",
                "wrdata noise.txt onoise_spectrum"]
-    return equaliser_circuit("equaliser noise at the slicer input"), control
+    return equaliser_circuit("equaliser noise at the slicer input", NOISE_OPTION), control
 
 
 def noise_rms(freq, density):
@@ -1113,8 +1124,12 @@ class BlockFit:
     starts: dict
 
 
-def fit_blocks(folder, corner):
-    """The equaliser, slicer and interpolator runs at one corner, and the Parameters."""
+def fit_blocks(folder, corner, lines=BAND_LINES):
+    """The equaliser, slicer and interpolator runs at one corner, and the Parameters.
+
+    The benches take the .ac lines up to FIT_BAND, which are all that the
+    fits read. The command line takes the long grid for measured_table().
+    """
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     lane = _lane()
@@ -1131,8 +1146,8 @@ def fit_blocks(folder, corner):
         cpu[name] = children_cpu() - start
 
     # equaliser
-    run("ac", ac_deck(vdd), isothermal=True)
-    transfers = read_transfers(folder / "ac")
+    run("ac", ac_deck(vdd, lines), isothermal=True)
+    transfers = read_transfers(folder / "ac", lines)
     equaliser = fit_equaliser(transfers)
 
     # slicers and interpolator; the interpolator run also gives the clock path
@@ -1213,7 +1228,7 @@ def fit_corner(folder, corner):
     The noise run and the eye comparison take the codes that the model picks
     on the long fibre.
     """
-    block_fit = fit_blocks(folder, corner)
+    block_fit = fit_blocks(folder, corner, AC_LINES)
     parameters = block_fit.parameters
     table = model.tabulate(parameters, "long")
     best = eye.best_fit(table)[0]
