@@ -43,8 +43,7 @@ def synthetic_transfers():
         pads.append(pad)
         inputs.append([inbuf * section ** k for k in range(5)])
     taps = np.array([gain * poles(TIA) for gain in TAP_GAINS])
-    return fit.Transfers(FREQ, np.array(pads), np.array(inputs),
-                         np.array([taps[0]] * 8), taps)
+    return fit.Transfers(FREQ, np.array(pads), np.array(inputs), taps)
 
 
 @pytest.fixture(scope="module")
@@ -136,15 +135,11 @@ def test_measured_table_repeats_the_model_of_the_same_blocks(equaliser):
 # ==============================================================================
 
 
-def write_ac(folder, transfers, lines=fit.AC_LINES):
+def write_ac(folder, transfers, lines=fit.AC_LINES, signs=fit.TAP_SIGNS):
     for code in range(8):
-        columns = [transfers.pad[code]] + [transfers.inputs[code, k] * transfers.pad[code]
-                                           for k in range(5)]
-        columns.append(columns[1] * transfers.main[code])
-        write_complex(folder / f"ac_d{code}.txt", columns, lines)
-    for tap in range(1, 5):
-        node = transfers.inputs[0, tap] * transfers.pad[0]
-        write_complex(folder / f"ac_t{tap}.txt", [node, node * transfers.taps[tap]], lines)
+        nodes = [transfers.inputs[code, k] * transfers.pad[code] for k in range(5)]
+        out = sum(signs[code, k] * nodes[k] * transfers.taps[k] for k in range(5))
+        write_complex(folder / f"ac_d{code}.txt", [transfers.pad[code], *nodes, out], lines)
 
 
 def write_complex(path, columns, lines=fit.AC_LINES):
@@ -159,7 +154,43 @@ def test_ac_outputs_read_back(tmp_path):
     write_ac(tmp_path, transfers)
     read = fit.read_transfers(tmp_path)
     assert np.allclose(read.inputs, transfers.inputs)
-    assert np.allclose(read.taps[1:], transfers.taps[1:])
+    assert np.allclose(read.taps, transfers.taps, rtol=1e-6)
+    assert read.residual < 1e-6
+
+
+def test_tap_solve_keeps_each_tap_apart(tmp_path):
+    transfers = synthetic_transfers()
+    swapped = transfers.taps.copy()
+    swapped[[1, 3]] = swapped[[3, 1]]
+    write_ac(tmp_path, dataclasses.replace(transfers, taps=swapped))
+    read = fit.read_transfers(tmp_path)
+    assert np.allclose(read.taps[1], transfers.taps[3], rtol=1e-6)
+    assert np.allclose(read.taps[3], transfers.taps[1], rtol=1e-6)
+    assert not np.allclose(read.taps[1], transfers.taps[1], rtol=1e-3)
+    assert read.taps[2, 0].real < 0 < read.taps[0, 0].real
+
+
+def test_taps_inverted_in_the_cells_read_inverted(tmp_path):
+    transfers = synthetic_transfers()
+    write_ac(tmp_path, transfers, signs=-fit.TAP_SIGNS)
+    read = fit.read_transfers(tmp_path)
+    assert np.allclose(read.taps, -transfers.taps, rtol=1e-6)
+    assert fit.fit_equaliser(read).tap_full_scale[0] < 0
+
+
+def test_a_tap_that_breaks_superposition_is_refused(tmp_path):
+    transfers = synthetic_transfers()
+    write_ac(tmp_path, transfers, signs=np.where(fit.TAP_SIGNS < 0, -0.9, 1.0))
+    with pytest.raises(fit.FitError, match="do not add up"):
+        fit.read_transfers(tmp_path)
+    write_ac(tmp_path, transfers, signs=np.where(fit.TAP_SIGNS < 0, -0.9999, 1.0))
+    assert 0 < fit.read_transfers(tmp_path).residual < fit.SOLVE_RESIDUAL
+
+
+def test_one_sign_pattern_cannot_be_solved():
+    nodes = np.ones((8, 5, 4), dtype=complex)
+    with pytest.raises(fit.FitError):
+        fit.solve_taps(nodes, np.ones((8, 4)), np.ones((8, 5)))
 
 
 def test_missing_ac_output_raises(tmp_path):
@@ -171,7 +202,7 @@ def test_missing_ac_output_raises(tmp_path):
 
 def test_garbled_ac_outputs_raise(tmp_path):
     write_ac(tmp_path, synthetic_transfers())
-    path = tmp_path / "ac_t2.txt"
+    path = tmp_path / "ac_d2.txt"
     path.write_text(path.read_text().replace("\n", "\nnan ", 1))
     with pytest.raises(fit.FitError):
         fit.read_transfers(tmp_path)

@@ -160,14 +160,23 @@ def _input_vectors():
     return lines + ["let out = v(slp) - v(sln)", "let pad = v(padp) - v(padn)"]
 
 
-def ac_deck(vdd, lines=AC_LINES):
-    """Twelve .ac runs: each delay code with tap 0 alone, then taps 1 to 4 alone.
+# Signs of the five taps in each delay-code run, columns 0 to 4 of the
+# Sylvester Hadamard matrix of order 8. Tap 0 stays at +31 in every run.
+TAP_SIGNS = np.array([[(-1) ** bin(code & tap).count("1") for tap in range(TAPS)]
+                      for code in range(DELAY_CODES)])
+SOLVE_CONDITION = 100.0          # of a line's tap solve, columns scaled to one
+SOLVE_RESIDUAL  = 0.01           # largest misfit of the tap solve, a share of the output
 
-    A delay-code run saves the pad, the five tap inputs and the TIA output. A
-    tap run gives that tap's transfer from its input to the output, which the
-    delay code does not change. Self-heating is off in these runs (the
-    isothermal netlist), which moves the response only below a few hundred MHz
-    and keeps each operating point short.
+
+def ac_deck(vdd, lines=AC_LINES):
+    """Eight .ac runs, one a delay code, with every tap at +-31 (TAP_SIGNS).
+
+    A run saves the pad, the five tap inputs and the TIA output. The taps'
+    transfers from their inputs to the output do not change with the delay
+    code, so read_transfers() solves them from the eight runs by least
+    squares at each line. Self-heating is off in these runs (the isothermal
+    netlist), which moves the response only below a few hundred MHz and keeps
+    each operating point short.
     """
     lane = _lane()
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -175,14 +184,9 @@ def ac_deck(vdd, lines=AC_LINES):
     sweep = f"ac lin {lines} {AC_STEP:.6e} {lines * AC_STEP:.6e}"
     for code in range(DELAY_CODES):
         levels = dict(lane.delay_levels(code, vdd))
-        levels.update(lane.tap_levels([FULL_SCALE, 0, 0, 0, 0], vdd))
+        levels.update(lane.tap_levels([FULL_SCALE * sign for sign in TAP_SIGNS[code]], vdd))
         control += _alter(levels) + [sweep, *_input_vectors(),
                                      f"wrdata ac_d{code}.txt pad e0 e1 e2 e3 e4 out"]
-    for tap in range(1, TAPS):
-        weights = [0] * TAPS
-        weights[tap] = FULL_SCALE
-        control += _alter(lane.tap_levels(weights, vdd)) + [
-            sweep, *_input_vectors(), f"wrdata ac_t{tap}.txt e{tap} out"]
     return equaliser_circuit("equaliser transfer with the slicers as load", AC_OPTION), control
 
 
@@ -191,55 +195,66 @@ class Transfers:
     """Measured transfers, each against frequency on one grid.
 
     pad[c] is the pad over the source EMF, inputs[c, k] tap k's input over the
-    pad, at delay code c. main[c] is the output over tap 0's input with tap 0
-    at +31, taps[k] the output over tap k's input with tap k alone at +31
-    (taps[0] is the mean of main over the codes).
+    pad, at delay code c. taps[k] is the output over tap k's input with tap k
+    at +31. residual is the largest misfit of the tap solve at any line, a
+    share of the output.
     """
     freq: np.ndarray
     pad: np.ndarray
     inputs: np.ndarray
-    main: np.ndarray
     taps: np.ndarray
+    residual: float = 0.0
 
 
 def _complex_columns(data, count):
     return [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
 
 
+def solve_taps(nodes, outputs, signs=TAP_SIGNS):
+    """Tap transfers from runs at several sign patterns, by least squares at each line.
+
+    nodes[c, k] is tap k's input in run c, outputs[c] the output, and
+    signs[c, k] the sign of tap k's code in that run. Returns the transfers
+    (taps by lines) and the largest misfit as a share of the output.
+    """
+    nodes = np.asarray(nodes)
+    outputs = np.asarray(outputs)
+    design = np.moveaxis(nodes * np.asarray(signs)[:, :, None], 2, 0)
+    condition = np.linalg.cond(design / np.linalg.norm(design, axis=1, keepdims=True))
+    if not np.all(np.isfinite(condition)) or np.max(condition) > SOLVE_CONDITION:
+        raise FitError(f"the tap solve is ill-conditioned (condition {np.max(condition):.3g})")
+    taps = np.empty((nodes.shape[1], nodes.shape[2]), dtype=complex)
+    misfit = 0.0
+    for line in range(nodes.shape[2]):
+        solution = np.linalg.lstsq(design[line], outputs[:, line], rcond=None)[0]
+        taps[:, line] = solution
+        error = np.linalg.norm(design[line] @ solution - outputs[:, line])
+        misfit = max(misfit, float(error / np.linalg.norm(outputs[:, line])))
+    return taps, misfit
+
+
 def read_transfers(folder, lines=AC_LINES):
-    """The twelve .ac outputs of ac_deck as Transfers."""
+    """The eight .ac outputs of ac_deck as Transfers."""
     folder = pathlib.Path(folder)
-    freq = None
-    pads, inputs, mains, taps = [], [], [], [np.zeros(lines, dtype=complex)]
-
-    def grid(data, path):
-        nonlocal freq
-        expected = AC_STEP * np.arange(1, lines + 1)
-        if not np.allclose(data[:, 0], expected, rtol=1e-6):
-            raise FitError(f"{path}: frequencies differ from the .ac grid")
-        freq = expected
-
+    expected = AC_STEP * np.arange(1, lines + 1)
+    pads, nodes, outputs = [], [], []
     for code in range(DELAY_CODES):
         path = folder / f"ac_d{code}.txt"
         data = read_columns(path, 15, lines)
-        grid(data, path)
-        pad, *nodes, out = _complex_columns(data, 7)
-        if np.any(np.abs(pad) == 0) or any(np.any(np.abs(node) == 0) for node in nodes):
+        if not np.allclose(data[:, 0], expected, rtol=1e-6):
+            raise FitError(f"{path}: frequencies differ from the .ac grid")
+        pad, *inputs, out = _complex_columns(data, 7)
+        if np.any(np.abs(pad) == 0) or any(np.any(np.abs(node) == 0) for node in inputs):
             raise FitError(f"{path}: a saved node carries no signal")
         pads.append(pad)
-        inputs.append([nodes[0] / pad] + [nodes[k] / pad for k in range(1, TAPS)])
-        mains.append(out / nodes[0])
-    for tap in range(1, TAPS):
-        path = folder / f"ac_t{tap}.txt"
-        data = read_columns(path, 5, lines)
-        grid(data, path)
-        node, out = _complex_columns(data, 2)
-        if np.any(np.abs(node) == 0):
-            raise FitError(f"{path}: tap {tap}'s input carries no signal")
-        taps.append(out / node)
-    mains = np.array(mains)
-    taps[0] = mains.mean(axis=0)
-    return Transfers(freq, np.array(pads), np.array(inputs), mains, np.array(taps))
+        nodes.append(inputs)
+        outputs.append(out)
+    pads, nodes = np.array(pads), np.array(nodes)
+    taps, residual = solve_taps(nodes, np.array(outputs))
+    if residual > SOLVE_RESIDUAL:
+        raise FitError(f"the taps do not add up: the tap solve misses the output by "
+                       f"{residual * 100:.2f}%")
+    return Transfers(expected, pads, nodes / pads[:, None, :], taps, residual)
 
 # ==============================================================================
 # Transfer fits
@@ -1208,6 +1223,7 @@ def block_figures(block_fit):
         "section_delay_ps": (delays * 1e12).tolist(),
         "section_errors": equaliser.errors["sections"],
         "tap_errors": equaliser.errors["taps"],
+        "tap_solve_residual": block_fit.transfers.residual,
         "inbuf_error": equaliser.errors["inbuf"],
         "termination_error": equaliser.errors["termination"],
         "tap_full_scale": gains.tolist(),
