@@ -96,11 +96,12 @@ def equaliser_circuit(title, option):
     The slicers' clocks rest at their high phase and the error strobe is off,
     so the TIA sees the slicer and error-slicer inputs as it does in the lane.
 
-    The direct solve of this deck runs into NaN at every corner, and gmin
-    stepping then finds the operating point. Under Sparse the reorder that
-    follows a NaN can leave 15 times the usual fill-in, after which every
-    iteration costs about six times as much. KLU orders on the structure
-    alone, so the .ac decks take it, with 100 direct iterations, not 1000.
+    At the .ac runs' codes the direct solve fails at every corner (into NaN
+    at typ), and gmin stepping then finds the operating point. Under Sparse the
+    reorder that follows a NaN can leave 15 times the usual fill-in, after
+    which every iteration costs about six times as much. KLU orders on the
+    structure alone, so the .ac deck takes it, with 100 direct iterations
+    instead of 1000.
     """
     lane = _lane()
     taps = " ".join(" ".join(f"w{tap}{bit}" for bit in range(5)) + f" s{tap}"

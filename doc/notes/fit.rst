@@ -24,7 +24,9 @@ also measures the model's eye at the given codes and, with the lane's eye
 height, prints ``model_error_pct``. Any run that fails, stops short or leaves
 an output that cannot be read raises, and the command exits with 1.
 
-The runs are listed below with the CPU time each took at typ.
+The runs are listed below with the CPU time each took at typ in the bench
+``model`` (``signoff sim signoff/viotap.toml model --corner typ`` at commit
+824d7d3, tap summer extracted).
 
 .. list-table::
    :header-rows: 1
@@ -35,31 +37,33 @@ The runs are listed below with the CPU time each took at typ.
      - CPU at typ
    * - ``ac``
      - bias, equaliser, slicer, error slicer and thrdac, bench source
-       without fibre; 12 .ac analyses, isothermal
+       without fibre; 8 .ac analyses, isothermal
      - termination, inbuf, section G, tau and pole per code, tap gains, TIA
        poles
-     - 104 s
+     - 34 s
    * - ``slicer``
      - slicer, error slicer and thrdac on one input, 10 GHz clock, 45 ns
        transient
      - data-slicer offset, error offset and LSB, sampling instants, error skew
-     - 68 s
+     - 85 s
    * - ``pi``
      - pi, both ckbufs, the slicers' clock inputs and the first div2, 26.6 ns
        stepped transient at 4 ps steps
      - ``pi_phase`` and the clock-path delay at code 0
-     - 158 s
+     - 165 s
    * - ``noise``
      - as ``ac``, at the codes the fitted model picks on the long fibre (at
        the trained codes in the bench ``model``)
      - rms noise at the slicer input
-     - 5 s
+     - 7 s
 
 The fit took 533 CPU s (8.9 min) at typ on one thread with the whole lane's
 clock run and 2 ps interpolator steps. Without the clock run (section 2.4)
 it took 424 CPU s in the bench ``model`` at typ, and the 4 ps steps take
 about 55 s more off it: 4 ps steps moved no code's phase by more than 0.1 ps
-against 2 ps steps at typ.
+against 2 ps steps at typ. With the settings of section 7 the fit took
+291 CPU s at typ and 346 s at cold in the bench ``model`` at commit 824d7d3,
+against 445 s at typ at commit d4ce07c in the same session (section 7.4).
 
 2. Runs
 =======
@@ -71,10 +75,17 @@ The equaliser runs with the bias block as in the lane, and its TIA drives the
 real ``slicer`` and ``errslicer`` inputs (with ``thrdac`` at code 0). Their
 clocks rest at the high phase and the error strobe is off, both behind 50 ohm.
 The source EMF drives the pad through ``tx_out`` alone, since the model
-applies the fibre and the trace itself. As in the lane bench, the eight delay
-codes run with tap 0 alone at +31 and save the pad, the five tap inputs and
-the output, and four more runs give each of taps 1 to 4 alone at +31. The
-grid is the lane's, 640 lines of 78.125 MHz.
+applies the fibre and the trace itself. Each of the eight delay codes runs
+with every tap at +31 or -31 and saves the pad, the five tap inputs and the
+output. The signs are columns 0 to 4 of the Sylvester Hadamard matrix of
+order 8, so tap 0 is at +31 in every run. A tap's transfer from its input to
+the output does not change with the delay code, so at each line the five
+transfers are solved from the eight runs by least squares. The fit fails when
+a line's solve has a condition number above 100 (columns scaled to one) or
+misses the outputs by more than 1%, which a tap whose -31 transfer is not the
+negative of its +31 transfer would do. The benches sweep 256 lines of
+78.125 MHz, up to the 20 GHz that the fits read, and ``python3 -m
+viotap.fit`` sweeps 640 lines to 50 GHz for ``measured_table()``.
 
 Each block is fitted to its own measured ratio: the pad over the EMF
 (termination and pad capacitance), tap 0's input over the pad (inbuf gain and
@@ -397,3 +408,178 @@ The flat-step noise test first expected the trapezoid's last half-interval
 with the wrong sign. The synthetic interpolator record first switched its
 phase in one sample, and a switch that fell next to a crossing made an extra
 edge. Its phase now ramps over 50 ps, as the code lines do.
+
+7. Run settings
+===============
+
+The settings below were chosen by measurement. Each was measured by running
+the deck that this file builds (``ac_deck``, ``noise_deck``, ``slicer_deck``,
+``pi_deck``) through ``simulate()`` of ``benches/lane.py``, outside signoff,
+with the corner header of ``scripts/ngrun.py`` and the netlist that ``signoff
+sim signoff/viotap.toml model --corner typ`` wrote (tap summer extracted,
+capacitance only). The decks before a change are those of commit d4ce07c.
+CPU times are of single-threaded ngspice runs on the shared machine, with
+other runs beside them, so they move by about 10% between repeats. Every
+figure in this section is extracted.
+
+7.1 Operating points of the .ac and .noise decks
+------------------------------------------------
+
+The direct solve of the equaliser deck fails at every corner, at typ with
+every node NaN, and dynamic gmin stepping then finds the operating point.
+Under Sparse the reorder that follows a NaN, in the direct solve or in a
+failed gmin step, can leave about 15 times the usual fill-in, after which
+every iteration costs about six times as much. None of the Sparse settings
+tried avoids such a reorder at every corner. KLU orders on the matrix
+structure alone, so its fill-in stays put, and the .ac deck takes
+``.option itl1=100 klu``. The table gives the first .ac run of the fit's deck
+(operating point and 640 lines) in CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - typ
+     - slow
+     - fast
+     - cold
+   * - ``itl1=1000`` (before)
+     - 15.6
+     - 15.5
+     - 19.6
+     - 80.8 (fill-in 107,018)
+   * - ``itl1=100``
+     - 8.0
+     - 9.1
+     - 12.0
+     - 48.4 (fill-in 107,018)
+   * - ``itl1=1000 noopiter``
+     - 12.9
+     - 14.9
+     - 32.2 (fill-in 104,885)
+     - 18.1
+   * - ``itl1=100 noopiter``
+     - 15.6
+     - 16.2
+     - 31.7 (fill-in 104,885)
+     - 18.6
+   * - ``itl1=100 pivrel=1e-2``
+     - 9.5
+     - 11.0
+     - 11.9
+     - 48.5
+   * - ``noopiter gminsteps=0 srcsteps=1`` (source stepping alone)
+     - stopped after 112
+     - stopped after 140
+     - 6.5
+     - 5.9
+   * - ``itl1=100 klu`` (taken)
+     - 5.7
+     - 9.0
+     - 8.2
+     - 8.7
+
+Sparse's fill-in is 6,386 to 9,299 in every other run, and KLU's 9,210 to
+9,902. The transfers written with KLU agree with those of ``itl1=1000`` to
+the seventh digit that the deck writes at every corner. At typ the whole
+deck of twelve runs gave the same fitted figures within 1.7e-6.
+
+KLU breaks .noise, so the noise deck keeps Sparse with ``.option itl1=100``.
+At the long fibre's codes (7, taps 31, -30, 20, -11, 4) it took 7.0 CPU s at
+typ with either limit, where the direct solve converges, and 7.2 s against
+11.7 s at cold, with the same 4.480 and 5.112 mV rms.
+
+7.2 Grid and runs of the .ac deck
+---------------------------------
+
+The benches sweep the 256 lines up to the fit band. The eight runs with the
+taps at the signs of section 2.1 replace the twelve runs of earlier
+versions, eight of one delay code with tap 0 alone and four of one tap alone.
+Both were measured on the whole deck with ``itl1=100 klu``, and the table
+gives CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - typ
+     - cold
+     - Figures moved
+   * - twelve runs, 640 lines
+     - 52.7
+     - 64.4
+     -
+   * - eight runs, 640 lines
+     - 38.6
+     - 41.8
+     - tap gains by 1.8e-5 at most; TIA poles 10.068 to 10.078 GHz and
+       46.662 to 46.658 GHz at typ, 8.884 to 8.897 GHz and 39.728 to
+       39.722 GHz at cold; section figures by 4e-6 at most; tap solve
+       residual 4.2e-4 (typ), 4.5e-4 (cold)
+   * - eight runs, 256 lines
+     - 29.6
+     - 35.2
+     - none (the fits read the same lines)
+
+7.3 Settings measured and not taken
+-----------------------------------
+
+The interpolator run holds each code for 400 ps and reads the two edges in
+its last 200 ps. At slow, the edges about 150 ps after a switch still lie up
+to 2.0 ps from the code's final phase, and from 200 ps on they lie within the
+0.75 ps of the alternate-edge split. A 250 ps hold took 119.6 CPU s at slow
+against 176.1 s, but moved the phases by up to 2.37 ps (code 6, 1.5 steps),
+by -0.86 ps on average, and the step back to code 0 from 1.22 to 1.72 ps.
+Its edge spread of 2.15 ps stays inside the 5 ps check, so the check would
+not catch it. Two settled edges a code need at least 400 ps, so the hold stays.
+
+``optran 1 0 0 ...`` skips the direct solve before the transient operating
+point. On the fit's slicer deck at typ, ``optran 0 0 0 0.2n 300n 0`` took
+84.8 CPU s (97,080 iterations, of which 4,052 before the transient), while
+``optran 1 0 0`` failed at all three start steps ("Transient op failed,
+timestep too small"), at typ and at cold. The slicer, interpolator and lane
+decks keep ``optran 0 0 0`` and ``itl1=1000``. The lane was not run with the
+changed start.
+
+7.4 Benches before and after
+----------------------------
+
+The table below gives the bench ``model`` under ``signoff sim
+signoff/viotap.toml model --corner CORNER`` at commit d4ce07c (before) and at
+commit 824d7d3 (after), in one session on the shared machine. CPU is the
+fit's (``fit_cpu_s``) and the bench's (``cpu_s``), in seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fit CPU, before / after
+     - Bench CPU, before / after
+     - .ac deck, before / after
+     - Figures
+   * - typ
+     - 445 / 291
+     - 494 / 336
+     - 153 / 34
+     - unchanged: 334.2 us (long), 334.24 us (short), margin 0.319 UI,
+       noise 4.850 mV rms; TIA pole 10.068 to 10.078 GHz
+   * - cold
+     - 1192 / 346
+     - 1246 / 390
+     - 873 / 34
+     - 334.2 and 334.24 us unchanged; TIA pole 8.884 to 8.897 GHz; the long
+       fibre's trained taps and threshold moved from (31, -28, 18, -12, 5)
+       and 55 to (31, -27, 17, -11, 5) and 56, and with them the noise
+       (4.981 to 4.835 mV rms) and the margin (0.2715 to 0.2982 UI)
+
+The margin follows the codes and not the fit. At the earlier codes the new
+fit gives 0.2716 UI, and at the new codes the earlier fit gives 0.2981 UI
+(``eye.timing_margin`` on the two benches' parameters and noise figures).
+
+At commit 824d7d3, ``signoff sim signoff/viotap.toml lane_long --corner typ``
+took 1161 CPU s and trained the same codes as the CI run at commit cef001c
+(7, taps 31, -31, 22, -15, 6, threshold 48, interpolator 15): 0 errors in 144
+bits, a 122.04 mVppd, 0.859 UI eye at the slicer input and a model error of
+3.72%, from the first start step at a 4 ps largest step. With the tap-sign
+fault applied to a copy of the tree at commit 824d7d3, the bench ``model`` at
+typ fitted a tap-0 gain of -1.385 and printed 600 us on both fibres.

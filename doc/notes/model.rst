@@ -344,6 +344,18 @@ the fitted main cursor is negative, neither fibre locks and both print
 600 us (``benches/model.py`` at typ on a patched copy of the tree at commit
 dab31c7, before CI ran the fault).
 
+With the fit's run settings of the note on the model fit (Model parameters
+from block runs, section 7), ``signoff sim signoff/viotap.toml model`` at
+commit 824d7d3 gives 334.2 us (long) and 334.24 us (short) at typ and at
+cold, margins of 0.319 UI (typ) and 0.2982 UI (cold), and ``fit_cpu_s`` of
+291 and 346 within ``cpu_s`` of 336 and 390. At commit d4ce07c in the same
+session the bench printed the same training times, margins of 0.319 UI (typ)
+and 0.2715 UI (cold), ``fit_cpu_s`` of 445 and 1192 and ``cpu_s`` of 494 and
+1246. The cold margin moved with the long fibre's trained codes, one step
+apart in three taps and the threshold, and is the same on both fits at the
+same codes. With the tap-sign fault on a copy of the tree at commit 824d7d3,
+neither fibre locks at typ and both print 600 us.
+
 6. Design failures
 ==================
 
