@@ -521,6 +521,11 @@ gives CPU seconds.
      - 35.2
      - none (the fits read the same lines)
 
+The deck of eight runs on 256 lines also found its operating points under KLU
+at slow and fast (48.9 and 44.8 CPU s, with three runs sharing the machine),
+and on the netlist of the tap-sign fault at slow, fast and cold, where it
+fitted every tap inverted (tap 0 at -1.212, -1.438 and -1.647).
+
 7.3 Settings measured and not taken
 -----------------------------------
 
