@@ -43,15 +43,16 @@ set_input_delay -clock clk312 -min $TCO_MIN $demux_inputs
 # Word-clock ports
 # ------------------------------------------------------------------------------
 # The register bus and the code outputs meet registers on the same word
-# clock outside. Each side gets 40% of the 6.4 ns period, counted from the
-# registers' mean clock arrival, and no hold credit.
+# clock outside, counted from the registers' mean clock arrival. reg_rdata
+# is decoded from reg_address without a register, so each side gets 25% of
+# the 6.4 ns period and the decode the half between. No hold credit.
 set word_inputs  [get_ports {reg_write reg_address[*] reg_wdata[*]}]
 set word_outputs [all_outputs]
 set word_clock   [at_mean_arrival clk156]
 
-set_input_delay  {*}$word_clock -max 2.56 $word_inputs
+set_input_delay  {*}$word_clock -max 1.60 $word_inputs
 set_input_delay  {*}$word_clock -min 0.00 $word_inputs
-set_output_delay {*}$word_clock -max 2.56 $word_outputs
+set_output_delay {*}$word_clock -max 1.60 $word_outputs
 set_output_delay {*}$word_clock -min 0.00 $word_outputs
 
 # ------------------------------------------------------------------------------
