@@ -6,7 +6,8 @@
 slow and fast corners, each in an OpenROAD session of its own.
 
 Prints setup and hold slack per corner, the detailed router's violation
-count and the derate that the timing sessions applied. A missing report or
+count, the derate that the timing sessions applied and the CPU seconds of
+the whole bench (cpu_s), the flow's two threads included. A missing report or
 a line that does not parse stops the bench with a non-zero exit.
 """
 import argparse
@@ -203,6 +204,13 @@ def run_flow(work):
     return cpu, wall
 
 
+def cpu_seconds():
+    """CPU seconds of this bench, the flow and the timing sessions."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def results_folder(work):
     return work / "results" / PLATFORM / DESIGN / "base"
 
@@ -323,6 +331,7 @@ def main():
         print(f"hold_{corner}_ns = {figures[corner]['hold']:.4f}")
     print(f"route_violations = {violations}")
     print(f"derate_pct = {min(figures[corner]['derate'] for corner in LIBRARIES):.2f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 
