@@ -289,3 +289,66 @@ CI time and the flow.
        pin.
      - The divider reset: the logic case reset_outputs_known (0 unknown
        bits). The SDC and flow are not built (signoff/pending, flow).
+
+5. Review of the landed lane, logic and layout
+==============================================
+
+The landed design was read again as netlists, logic and drawing, with short
+scratch runs on copies. The findings below on the logic, its flow and the CI
+time are repaired. The circuit findings (R5.x), the training findings (R4.3,
+R4.6 to R4.8) and the layout finding (R6.1) are not repaired yet and stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 36 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR13 (restated)
+     - CI took 397 CPU minutes and 105 minutes of wall time. Each fit's
+       twelve .ac operating points first ran a failed 1000-iteration direct
+       solve, the tap-sign fault reran four model runs after every spec run,
+       and the model runs queued behind shorter ones.
+     - The fit's .ac runs solve under KLU with 100 direct iterations, over
+       256 lines up to the fit band, in eight runs with the tap transfers
+       solved by least squares. The tap summer is simulated as its merged
+       extraction. The tap-sign fault aims at the typical-only row
+       train_long_typ, and the lock puts the long rows first.
+     - doc/notes/cpu.rst: the tally of the CI run, with every bench's
+       longest run against its time-out.
+   * - R4.1
+     - Setup slack -3.82 ns at the flow's slow library after the clock tree
+       (the vote sum of eight chained adds, the LMS, the loop filter, the
+       checker count), and hold -0.37 ns at slow on the word register.
+     - The vote offset and the vote counts are registered and the vote is a
+       difference of two counts. The loop filter, the LMS gradients and the
+       checker's byte counts are pipelined within a loop latency of 6 words.
+       The flow repairs hold at slow and fast.
+     - flow rows flow_setup_slow, flow_hold_slow, flow_setup_fast and
+       flow_hold_fast; the logic case cdr_loop_latency; every logic case.
+   * - R4.2
+     - rx_demux sampled din on the rising clk312 edge, while the CMOS
+       demultiplexer's outputs change just after ckout rises.
+     - din and ein are captured on the falling edge of clk312 (ckout). The
+       logic bench and the SDC take the demux_cmos bench's measured
+       clock-to-output range, 0.156 to 0.396 ns.
+     - the logic case half_words_at_tco_max (255 of 255 words wrong on the
+       old rx_demux, 0 on the new); the demux_cmos figures tco_min_ns,
+       tco_max_ns and tco_margin_ns; the SDC's input delays.
+   * - R4.4
+     - The divider output that made the word clock also drove the 36
+       capture enables, so data cells sat ahead of the clock tree.
+     - The captures shift on every falling edge, so nothing but the clock
+       buffer u_word_clock reads the divider register, and the generated
+       clock is declared on that buffer's output.
+     - rtl/rx_demux.sv; the flow's clock tree and its generated clock.
+   * - R4.5
+     - The RTL divider's reset was released asynchronously, so a release in
+       its recovery window could give a runt word-clock edge.
+     - The divider reset is asserted at once from chip_rst and released
+       through a two-flop synchroniser on clk312.
+     - the logic cases reset_outputs_known and reset_mid_run; the recovery
+       check of the flow's timing sessions.

@@ -2,10 +2,10 @@
 # constraint.sdc: clocks and port budgets of viotap_logic
 # ==============================================================================
 
-# Placeholders for the demux_cmos bench's clock-to-output range, to be
-# replaced by the measured figures
-set TCO_MAX 0.60
-set TCO_MIN 0.15
+# Clock-to-output range of the CMOS demultiplexer after its ckout rises,
+# from the demux_cmos bench at slow and fast (schematic, 8168edb)
+set TCO_MAX 0.396
+set TCO_MIN 0.156
 
 source /opt/signoff/sdc.tcl
 

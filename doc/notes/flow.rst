@@ -149,9 +149,9 @@ the mean clock arrival at the word-clock registers (``at_mean_arrival`` of
      - Reason
    * - din, ein
      - clk312, rising edge at the port
-     - 0.60 ns, 0.15 ns
-     - the CMOS demultiplexer's clock-to-output range (placeholders until
-       the demux_cmos bench has measured it); taken on the falling edge
+     - 0.396 ns, 0.156 ns
+     - the CMOS demultiplexer's clock-to-output range at slow and fast
+       (doc/notes/demux_cmos.rst, section 3); taken on the falling edge
    * - reg_write, reg_address, reg_wdata
      - clk156 at the mean arrival
      - 1.60 ns, 0 ns
@@ -179,7 +179,8 @@ the flow and in the bench's sessions.
 ==========
 
 The figures below come from ``signoff sim signoff/viotap.toml flow`` at
-flow commit bc0fde2, with ``rtl/`` taken from commit ecc16e3 of the RTL
+flow commit bc0fde2, whose SDC still held a clock-to-output range of 0.15 to
+0.60 ns, with ``rtl/`` taken from commit ecc16e3 of the RTL
 branch (its ``rtl/`` files are those of 53348f6). All six flow rows were
 met. The flow ran with 2 threads on a machine shared with other work, and
 the whole bench took 14.0 minutes of wall time. An earlier run of the same
