@@ -295,9 +295,9 @@ CI time and the flow.
 
 The landed design was read again as netlists, logic and drawing, with short
 scratch runs on copies. The findings below on the logic, its flow and the CI
-time are repaired. The circuit findings (R5.x), the training findings (R4.3,
-R4.6 to R4.8) and the layout finding (R6.1) are not repaired yet and stand in
-signoff/pending.
+time are repaired. The circuit findings (R5.1 to R5.3), the training
+findings (R4.3, R4.6 to R4.8) and the layout finding (R6.1) are not repaired
+yet and stand in signoff/pending under keys that start with review-.
 
 .. list-table::
    :header-rows: 1
