@@ -51,8 +51,9 @@ export TNS_END_PERCENT        = 100
 # ------------------------------------------------------------------------------
 # Finish
 # ------------------------------------------------------------------------------
-# Decap cells are left out of the fill list
-export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2
-export PRE_DETAIL_ROUTE_TCL = $(VIOTAP_FLOW)/pre_route.tcl
+# Decap cells are left out of the fill list. Fill is placed after detailed
+# routing, because its cells hold only the Metal1 rails that the followpins
+# already draw and the router is slower with them in place.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES  = 2
