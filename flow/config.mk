@@ -52,8 +52,8 @@ export TNS_END_PERCENT        = 100
 # Finish
 # ------------------------------------------------------------------------------
 # Decap cells are left out of the fill list. Fill is placed after detailed
-# routing, because its cells hold only the Metal1 rails that the followpins
-# already draw and the router is slower with them in place.
+# routing by the flow's own step. Its cells hold only the Metal1 rails that
+# the followpins already draw, so the router sees the same shapes.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES  = 2
