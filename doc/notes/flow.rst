@@ -88,12 +88,16 @@ below with their reasons.
      - ``flow/make_tracks.tcl``
      - tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the
        cells' grid, so pin access in global routing is fast
-   * - ``FAST0_TCL``
+   * - ``FASTROUTE_TCL``
      - ``flow/fastroute.tcl``
-     - layer adjustment of 0.3 on Metal2 to Metal5
-   * - ``FILL_CELLS``, ``PRE_DETAIL_0_TCL``
-     - sg13g2_fill_1 and sg13g2_fill_2, ``flow/pre_route.tcl``
-     - no decap cells, and fill placed before detailed routing
+     - layer adjustment of 0.8 on Metal2, 0.4 on Metal3 and 0.3 on Metal4
+       and Metal5, so that the detailed router's first pass leaves fewer
+       shorts on the pin-access layers (section 5)
+   * - ``FILL_CELLS``
+     - sg13g2_fill_1 and sg13g2_fill_2
+     - no decap cells. Fill is placed by the flow's own step after detailed
+       routing. The fill cells hold only the Metal1 rails that the
+       followpins already draw
    * - ``GPL_TIMING_DRIVEN``
      - 0
      - timing-driven global placement aborts in OpenSTA on this kit
@@ -178,13 +182,11 @@ the flow and in the bench's sessions.
 4. Results
 ==========
 
-The figures below come from ``signoff sim signoff/viotap.toml flow`` at
-flow commit bc0fde2, whose SDC still held a clock-to-output range of 0.15 to
-0.60 ns, with ``rtl/`` taken from commit ecc16e3 of the RTL
-branch (its ``rtl/`` files are those of 53348f6). All six flow rows were
-met. The flow ran with 2 threads on a machine shared with other work, and
-the whole bench took 14.0 minutes of wall time. An earlier run of the same
-command at commit d1b1d56 gave the same figures.
+The figures below come from ``signoff sim signoff/viotap.toml flow``
+started at commit 3982749 (commit 0f8aeb8 after it changed only a comment
+in ``flow/config.mk``), with ``rtl/`` as at commit 44d7f5f. All six flow
+rows were met. The flow ran with 2 threads on a machine shared with other
+work.
 
 .. list-table::
    :header-rows: 1
@@ -194,19 +196,19 @@ command at commit d1b1d56 gave the same figures.
      - Limit
      - Worst endpoint
    * - setup_slow_ns
-     - 0.6110
+     - 0.6395
      - at least 0
-     - u_lms.tap_step[2] (D), clk156
+     - reg_rdata[4] (output), clk156
    * - hold_slow_ns
-     - 0.2572
+     - 0.2583
      - at least 0
-     - u_demux.early_data[27] (D), clk312
+     - u_checker.tail[4] (D), clk156
    * - setup_fast_ns
-     - 1.0713
+     - 1.2752
      - at least 0
      - u_demux.late_data[0] (D), clk312
    * - hold_fast_ns
-     - 0.1026
+     - 0.0983
      - at least 0
      - u_regs.taps[23] (D), clk156
    * - route_violations
@@ -218,14 +220,16 @@ command at commit d1b1d56 gave the same figures.
      - at least 5
      -
 
-The routed design holds 7705 cells besides 35677 fill cells. The flow took
-1476 s of CPU time in 828 s of wall time, and the bench as a whole 1485 s
-of CPU time (``cpu_s``). Detailed routing took 658 s of the wall time,
-global routing 66 s and the clock tree with its repair 17 s.
+The routed design holds 7704 cells besides 35719 fill cells. The flow took
+728 s of CPU time in 410 s of wall time, and the bench as a whole 736 s
+of CPU time (``cpu_s``). Detailed routing took 240 s of the wall time and
+459 s of the CPU time in four iterations, and global routing 69 s of the
+wall time. The run at 44d7f5f, before the changes of section 5, took
+1485 s (``cpu_s``) with the slacks of variant base.
 
 The bench was not run under a full CI load. Its signoff limit of 90
-minutes is about six times the wall time above, to leave room for a flow
-that shares eight cores with eight single-thread simulations.
+minutes leaves room for a flow that shares eight cores with eight
+single-thread simulations.
 
 The flow's own session, which holds both corners, reports hold misses of
 up to 0.47 ns on reg_rdata after global routing and cannot repair them
@@ -234,3 +238,86 @@ reg_rdata among the 100 worst hold endpoints of clk156 at either corner.
 With several corners in one session OpenSTA can give a divided clock the
 slow corner's latency up to its divider at the fast corner too, which would
 explain the difference, but this was not traced further.
+
+5. Run time
+===========
+
+Detailed routing takes most of the bench's CPU time. With a layer
+adjustment of 0.3 on every layer, the global router used 32% of Metal2's
+and 28% of Metal3's capacity and left Metal4 and Metal5 nearly empty
+(3% and 1%). Every pin of the kit's cells is reached through Via1 onto
+Metal2, so the detailed router's first pass (iteration 0) left 2923
+violations, almost all of them shorts and spacing violations on Metal2
+in the middle of the rows. The next two iterations took about as long as
+the first while the count stayed above 1000, and it reached 0 only in
+iteration 4. Reserving more of Metal2 and Metal3 in the global router
+moves through-routes up to Metal4, which leaves fewer violations after
+iteration 0 and makes every later iteration shorter.
+
+The variants below were each run as a whole bench,
+``python3 benches/flow.py --rundir`` with a run folder of its own, on the
+tree of commit 44d7f5f with the change named, at NUM_CORES 2 and at most
+two at a time beside other work. Each variant keeps the changes of the
+one it names. Every run that finished ended with 0 route violations and a
+5.00% derate. The violations after iteration 0 are the count that the
+router starts iteration 1 with.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Change
+     - cpu_s
+     - Iteration 0 violations
+     - Setup slow, hold slow, setup fast, hold fast (ns)
+   * - base
+     - the settings of 44d7f5f, ``signoff sim signoff/viotap.toml flow``
+       at 44d7f5f
+     - 1485
+     - 2923
+     - 0.6110, 0.2572, 1.0713, 0.1026
+   * - A
+     - base with fill placed after detailed routing
+     - stopped
+     - the same as base at every step to 80% of iteration 0, in the same
+       time
+     -
+   * - B
+     - A with Metal2 at 0.5 (the flow files of commit 3db01d8)
+     - 1270
+     - 2209
+     - 0.6257, 0.2572, 1.2743, 0.1014
+   * - C
+     - B with ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT`` of 1
+     - 983
+     - 1726
+     - 0.6113, 0.2375, 1.2735, 0.0884
+   * - D
+     - B with Metal2 at 0.7
+     - 867
+     - 1536
+     - 0.6502, 0.2493, 1.2731, 0.0941
+   * - E
+     - B with Metal2 at 0.8 and Metal3 at 0.4 (the flow files of commit
+       3982749)
+     - 744
+     - 1378
+     - 0.6395, 0.2583, 1.2752, 0.0983
+   * - F
+     - D with ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT`` of 1
+     - 679
+     - 1444
+     - 0.5495, 0.2403, 1.2696, 0.0903
+
+Variant E is the flow's setting. Cell padding (C and F) cut the CPU time
+further, in pin access and in detailed routing, but it lowered the slow
+corner's setup slack by up to 0.10 ns (F against D) and the hold slack by
+up to 20 ps, so it was not taken. Fill placed before detailed routing
+changed neither the violations nor the speed of the first 80% of
+iteration 0 (A), and it is placed after routing as in the stock flow.
+
+With NUM_CORES 1 and the settings of variant E (commit 0f8aeb8, with
+``CORES`` of ``benches/flow.py`` and ``NUM_CORES`` of ``flow/config.mk``
+set to 1 in a copy), the bench gave the same figures for 684 s of CPU
+time (``cpu_s``), 52 s less than with 2 threads, and the flow took 672 s
+of wall time instead of 410 s. NUM_CORES stays at 2.
