@@ -596,3 +596,49 @@ def test_a_deck_without_a_start_runs_once(tmp_path, monkeypatch):
     with pytest.raises(fit.FitError):
         fit.simulate("x", ["ac lin 10 1 10"], tmp_path, "ac", "typ", isothermal=True)
     assert tried == [(None, True)]
+
+
+# ==============================================================================
+# Sparse fallback of the .ac deck
+# ==============================================================================
+def _fake_ac_runs(tmp_path, failing_log):
+    calls = []
+
+    def run(name, deck):
+        circuit, _ = deck
+        calls.append((name, [line for line in circuit.splitlines() if line.startswith(".option")]))
+        if name == "ac" and failing_log is not None:
+            (tmp_path / "ac").mkdir(parents=True, exist_ok=True)
+            (tmp_path / "ac" / "ac.log").write_text(failing_log)
+            raise fit.FitError("the ac run reported an error")
+
+    return run, calls
+
+
+def test_ac_deck_stays_on_klu_when_it_runs(tmp_path):
+    run, calls = _fake_ac_runs(tmp_path, None)
+    assert fit.run_ac(run, tmp_path, 1.2, fit.BAND_LINES) == tmp_path / "ac"
+    assert calls == [("ac", [fit.AC_OPTION])]
+
+
+def test_ac_deck_falls_back_to_sparse_on_a_failed_operating_point(tmp_path):
+    run, calls = _fake_ac_runs(tmp_path, "Warning: True gmin stepping failed\n"
+                                         "AC operating point failed -\n")
+    assert fit.run_ac(run, tmp_path, 1.2, fit.BAND_LINES) == tmp_path / "ac_sparse"
+    assert calls == [("ac", [fit.AC_OPTION]), ("ac_sparse", [fit.AC_FALLBACK])]
+    assert "klu" not in fit.AC_FALLBACK
+
+
+def test_ac_deck_other_failures_are_not_retried(tmp_path):
+    run, calls = _fake_ac_runs(tmp_path, "Error: unknown subckt: xtia\n")
+    with pytest.raises(fit.FitError):
+        fit.run_ac(run, tmp_path, 1.2, fit.BAND_LINES)
+    assert [name for name, _ in calls] == ["ac"]
+
+
+def test_ac_deck_failure_without_a_log_is_not_retried(tmp_path):
+    def run(name, deck):
+        raise fit.FitError("the ac run failed")
+
+    with pytest.raises(fit.FitError):
+        fit.run_ac(run, tmp_path, 1.2, fit.BAND_LINES)

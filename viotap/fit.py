@@ -36,6 +36,7 @@ BAND_LINES      = 256                         # to FIT_BAND, the benches
 
 # operating points of the .ac and .noise decks
 AC_OPTION       = ".option itl1=100 klu"
+AC_FALLBACK     = ".option itl1=100"          # Sparse, where KLU finds no point
 NOISE_OPTION    = ".option itl1=100"          # KLU breaks .noise
 
 # noise
@@ -169,7 +170,7 @@ SOLVE_CONDITION = 100.0          # of a line's tap solve, columns scaled to one
 SOLVE_RESIDUAL  = 0.01           # largest misfit of the tap solve, a share of the output
 
 
-def ac_deck(vdd, lines=AC_LINES):
+def ac_deck(vdd, lines=AC_LINES, option=AC_OPTION):
     """Eight .ac runs, one a delay code, with every tap at +-31 (TAP_SIGNS).
 
     A run saves the pad, the five tap inputs and the TIA output. The taps'
@@ -188,7 +189,25 @@ def ac_deck(vdd, lines=AC_LINES):
         levels.update(lane.tap_levels([FULL_SCALE * sign for sign in TAP_SIGNS[code]], vdd))
         control += _alter(levels) + [sweep, *_input_vectors(),
                                      f"wrdata ac_d{code}.txt pad e0 e1 e2 e3 e4 out"]
-    return equaliser_circuit("equaliser transfer with the slicers as load", AC_OPTION), control
+    return equaliser_circuit("equaliser transfer with the slicers as load", option), control
+
+
+def run_ac(run, folder, vdd, lines):
+    """The .ac deck under KLU, and again under Sparse if an operating point failed.
+
+    At slow one sign pattern of the eight found no operating point under KLU,
+    while Sparse found it. Returns the folder holding the transfers.
+    """
+    try:
+        run("ac", ac_deck(vdd, lines))
+        return folder / "ac"
+    except FitError:
+        log = folder / "ac" / "ac.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        if "operating point failed" not in text.lower():
+            raise
+    run("ac_sparse", ac_deck(vdd, lines, AC_FALLBACK))
+    return folder / "ac_sparse"
 
 
 @dataclasses.dataclass
@@ -1162,8 +1181,8 @@ def fit_blocks(folder, corner, lines=BAND_LINES):
         cpu[name] = children_cpu() - start
 
     # equaliser
-    run("ac", ac_deck(vdd, lines), isothermal=True)
-    transfers = read_transfers(folder / "ac", lines)
+    transfers = read_transfers(run_ac(lambda name, deck: run(name, deck, isothermal=True),
+                                      folder, vdd, lines), lines)
     equaliser = fit_equaliser(transfers)
 
     # slicers and interpolator; the interpolator run also gives the clock path

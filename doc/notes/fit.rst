@@ -526,6 +526,18 @@ at slow and fast (48.9 and 44.8 CPU s, with three runs sharing the machine),
 and on the netlist of the tap-sign fault at slow, fast and cold, where it
 fitted every tap inverted (tap 0 at -1.212, -1.438 and -1.647).
 
+Those runs held Magic's extraction of the tap summer. On the merged
+extraction (doc/notes/layout.rst, section 8) the ``.ci/run`` run at commit
+e74e2ce stopped at slow in lane_long and model alike: in the seventh of the
+eight runs dynamic and true gmin stepping, source stepping and the transient
+operating point all failed under KLU, and ngspice reported "AC operating
+point failed". The same deck under Sparse with ``itl1=100`` found every
+operating point (35 CPU s), and KLU with the default ``itl1`` failed as
+well. ``run_ac()`` therefore reruns the deck under Sparse
+(``AC_FALLBACK``, folder ``ac_sparse``) when the KLU deck's log reports a
+failed operating point, and fails on any other error. The Sparse and KLU
+transfers agree to the seventh digit where both run (section 7.1).
+
 7.3 Settings measured and not taken
 -----------------------------------
 
