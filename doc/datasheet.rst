@@ -50,7 +50,7 @@ block bench named in the last column, as run with ``scripts/ngrun.py``.
      - gain 1.44 from tap 0 at +31 into the slicer and error-slicer inputs,
        taps 1 to 4 at 0.639 of tap 0's full scale, 20 to 80% edges at
        600 mVppd of 32.9 and 32.2 ps (7.4% apart on each output); drawn and
-       extracted, section 5
+       extracted, section 6
      - benches/tapsum.sp
    * - slicer
      - 7.2 mA
@@ -80,8 +80,9 @@ block bench named in the last column, as run with ``scripts/ngrun.py``.
    * - cml2cmos and cmos12 (CMOS demultiplexer, 10 converters, two 1:2
        stages)
      - 1.8 mA (4.0 mW from vdd)
-     - 0 errors in 576 bits from all four divider states, latency 6.3 ns to
-       the 312.5 MHz read edge, 8.45 mW
+     - 0 errors in 288 bits from all four divider states, latency 6.3 ns to
+       the 312.5 MHz read edge, outputs changing 0.22 to 0.27 ns after that
+       clock rises, 8.36 mW
      - benches/demux_cmos.sp
 
 3. Lane
@@ -91,7 +92,7 @@ The whole lane on transistors carries PRBS7 from the bench source through
 the long fibre, the 3 cm trace and the pads to the eight 1.25 Gb/s outputs.
 Its codes come from the logic trained, with no frequency offset, on the model
 fitted to block runs at the same corner inside the same bench. The table below
-gives the lane at the four corners from the ``.ci/run`` run at commit cef001c
+gives the lane at the four corners from the ``.ci/run`` run at commit b4fd111
 (bench lane_long). The lane figures are schematic figures with the tap
 summer extracted: the tap summer is its extracted netlist and every other
 block its schematic with estimated wire loads. The model's eye is a model
@@ -101,45 +102,44 @@ figure.
    :header-rows: 1
 
    * - Corner
-     - Codes (delay, taps, threshold, interpolator)
+     - Codes (delay, threshold, interpolator)
      - Errors
      - Eye at the slicer input
      - Model's eye
      - Energy
      - Latency
    * - typ
-     - 7, (31, -31, 22, -15, 6), 48, 15
+     - 7, threshold 47, interpolator 15
      - 0 in 144 bits
-     - 122.0 mVppd, 0.859 UI
-     - 126.6 mVppd (3.7%)
-     - 26.80 pJ/bit
-     - 10.76 ns
+     - 119.5 mVppd, 0.859 UI
+     - 123.5 mVppd (3.4%)
+     - 26.81 pJ/bit
+     - 12.36 ns
    * - slow
-     - 5, (31, -31, 22, -16, 9), 34, 31
+     - 5, threshold 34, interpolator 31
      - 0 in 144 bits
      - 97.6 mVppd, 0.906 UI
      - 91.0 mVppd (6.8%)
      - 23.80 pJ/bit
-     - 11.27 ns
+     - 12.87 ns
    * - fast
-     - 3, (31, -12, -22, 22, -9), 47, 17
+     - 3, threshold 46, interpolator 17
      - 0 in 144 bits
-     - 116.7 mVppd, 0.828 UI
-     - 121.6 mVppd (4.2%)
-     - 30.26 pJ/bit
-     - 10.44 ns
+     - 118.0 mVppd, 0.844 UI
+     - 125.1 mVppd (6.0%)
+     - 30.27 pJ/bit
+     - 12.04 ns
    * - cold
-     - 6, (31, -28, 17, -11, 4), 55, 22
+     - 6, threshold 56, interpolator 21
      - 0 in 144 bits
-     - 148.0 mVppd, 0.844 UI
-     - 154.1 mVppd (4.2%)
-     - 23.74 pJ/bit
-     - 11.19 ns
+     - 145.0 mVppd, 0.844 UI
+     - 148.0 mVppd (2.1%)
+     - 23.75 pJ/bit
+     - 12.79 ns
 
-At fast the transient collapsed once on a time step too small and ran again
-with a largest step of 3 ps (doc/notes/lane.rst, section 4). The short fibre
-at typ (bench lane_short, same run) gives 0 errors in 144 bits and a
-203.1 mVppd, 0.875 UI eye, against the model's 208.0 mVppd. A run of 144
+Every transient ran at its first largest step of 4 ps. The short fibre at
+typ (bench lane_short, same run) gives 0 errors in 144 bits and a
+202.9 mVppd, 0.797 UI eye, against the model's 204.3 mVppd. A run of 144
 bits shows the lane working, not a low error rate; the rate at 1e-12 is the
 model's estimate of section 4.
 
@@ -147,18 +147,19 @@ model's estimate of section 4.
    :width: 600
 
 The eye above is the slicer input at slow, drawn by ``plot_eye()`` of
-``benches/lane.py`` from lane_long's record of the same run (schematic, tap
-summer extracted).
+``benches/lane.py`` from lane_long's record of the CI run at commit cef001c
+(schematic, tap summer extracted), whose slow corner trained the same delay,
+threshold and interpolator codes; it was not redrawn from this run.
 
 The latency runs from the pad to the 64-bit word register: the lane from the
 pad to the CML outputs (1.23 to 1.29 ns), the CMOS demultiplexer deck from one
 divider state (6.02 to 6.78 ns) and the RTL from the 312.5 MHz read edge to
-the word register (3.2 ns, model). The energy is the lane's power with its
+the word register (4.8 ns, model). The energy is the lane's power with its
 clock buffers plus that CMOS run's power, at 10 Gb/s.
 
 The model samples within 0.041 UI of the lane's best phase at every corner,
 and within 0.007 UI of the lane's own sampling instant. The first demux12
-takes its bit at least 47.3 ps after the slicer output changes and 50.6 ps
+takes its bit at least 47.4 ps after the slicer output changes and 50.6 ps
 before it changes again.
 
 The lane's rest point keeps every npn13G2 within 1.49 V of Vce and every
@@ -173,7 +174,7 @@ fast and 100 C; both are open items (op bench, doc/notes/op.rst).
 The logic in ``rtl/`` trains the slice at 156.25 MHz (doc/logic.rst). The
 bench model fits the model to block runs at each corner (the tap summer
 extracted) and trains the logic on it at 100 ppm; all figures below are model
-figures from the ``.ci/run`` run at commit cef001c.
+figures from the ``.ci/run`` run at commit b4fd111.
 
 .. list-table::
    :header-rows: 1
@@ -183,31 +184,63 @@ figures from the ``.ci/run`` run at commit cef001c.
      - Short fibre, reset to lock
      - Timing margin at 1e-12 (estimate)
    * - typ
-     - 334.2 us
+     - 334.21 us
      - 334.24 us
-     - 0.319 UI
+     - 0.253 UI
    * - slow
-     - 334.2 us
+     - 334.21 us
      - 334.24 us
-     - 0.351 UI
+     - 0.340 UI
    * - fast
-     - 334.2 us
+     - 334.21 us
      - 334.24 us
-     - 0.272 UI
+     - 0.267 UI
    * - cold
-     - 334.2 us
+     - 334.21 us
      - 334.24 us
-     - 0.272 UI
+     - 0.298 UI
 
 The margin is a statistical-eye estimate with the .noise run's rms noise and
 1 ps rms random jitter, less twice the interpolator's INL and a 5 ps dither
-budget; it meets the stretch target of 0.25 UI at every corner in this run
-(0.218 UI at cold in the run at 169bcc0, on the schematic tap summer). The
+budget; it meets the stretch target of 0.25 UI at every corner in this run,
+with 0.003 UI to spare at typ. It was 0.319 UI at typ in the run at cef001c.
+The logic's pipeline, the fit's .ac runs and the tap summer's netlist all
+changed between the two runs, and the cause of the drop was not isolated. The
 logic bench (nominal parameters) locks the long fibre in 334 us at +100 and
 -100 ppm, the short fibre in 334 us, and ends the too-deep channel in a
 reported time-out.
 
-5. Tap summer layout
+5. Logic on the kit's standard cells
+====================================
+
+The training logic is taken through the kit's stock OpenROAD flow by
+``benches/flow.py`` (doc/notes/flow.rst) and timed on the routed design, one
+OpenROAD session per library, with a 5% derate early and late. The 312.5 MHz
+input clock is the CMOS demultiplexer's, its data arrive 0.156 to 0.396 ns
+after the clock rises (the demux_cmos bench at fast and slow) and are taken
+on the falling edge, and the 156.25 MHz word clock is generated on the
+buffer after the divider. The figures below are from the ``.ci/run`` run at
+commit b4fd111 (bench flow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow library (1.08 V, 125 C)
+     - Fast library (1.32 V, -40 C)
+   * - worst setup slack
+     - 0.640 ns
+     - 1.275 ns
+   * - worst hold slack
+     - 0.258 ns
+     - 0.098 ns
+
+The routed block holds 7705 cells besides fill and has no detailed-route
+violation. The logic's own latency from the 312.5 MHz read edge to the word
+register is 4.8 ns (logic bench), and its CDR loop from a sample to the
+interpolator code is 6 words.
+
+6. Tap summer layout
 ====================
 
 The five tap cells and the summing TIA are drawn from the kit's PCells by
@@ -238,7 +271,7 @@ in the ``.ci/run`` run at commit 2d752a4; the gain is an extracted figure.
 The picture is written by ``layout/tapsum.py`` with the GDS (``make
 layout``).
 
-6. Sign-off rows
+7. Sign-off rows
 ================
 
 The rows of the specification and their state are in the README's results

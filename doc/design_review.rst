@@ -317,8 +317,9 @@ yet and stand in signoff/pending under keys that start with review-.
        solved by least squares. The tap summer is simulated as its merged
        extraction. The tap-sign fault aims at the typical-only row
        train_long_typ, and the lock puts the long rows first.
-     - doc/notes/cpu.rst: the tally of the CI run, with every bench's
-       longest run against its time-out.
+     - doc/notes/cpu.rst: the CI run at b4fd111 took 41.4 minutes of wall
+       time and 273 CPU minutes, every bench's longest run within 0.30 of
+       its time-out. The CPU budget stays open (ci-cpu).
    * - R4.1
      - Setup slack -3.82 ns at the flow's slow library after the clock tree
        (the vote sum of eight chained adds, the LMS, the loop filter, the
@@ -328,7 +329,8 @@ yet and stand in signoff/pending under keys that start with review-.
        checker's byte counts are pipelined within a loop latency of 6 words.
        The flow repairs hold at slow and fast.
      - flow rows flow_setup_slow, flow_hold_slow, flow_setup_fast and
-       flow_hold_fast; the logic case cdr_loop_latency; every logic case.
+       flow_hold_fast, met in the CI run at b4fd111 (0.640, 0.258, 1.275 and
+       0.098 ns); the logic case cdr_loop_latency; every logic case.
    * - R4.2
      - rx_demux sampled din on the rising clk312 edge, while the CMOS
        demultiplexer's outputs change just after ckout rises.
@@ -350,5 +352,7 @@ yet and stand in signoff/pending under keys that start with review-.
        its recovery window could give a runt word-clock edge.
      - The divider reset is asserted at once from chip_rst and released
        through a two-flop synchroniser on clk312.
-     - the logic cases reset_outputs_known and reset_mid_run; the recovery
-       check of the flow's timing sessions.
+     - the logic cases reset_outputs_known and reset_mid_run; the
+       asynchronous (recovery) group of the flow bench's timing sessions,
+       2.70 ns of slack at the slow library on the divider's reset pin in
+       the CI run at b4fd111.

@@ -186,7 +186,10 @@ The figures below come from ``signoff sim signoff/viotap.toml flow``
 started at commit 3982749 (commit 0f8aeb8 after it changed only a comment
 in ``flow/config.mk``), with ``rtl/`` as at commit 44d7f5f. All six flow
 rows were met. The flow ran with 2 threads on a machine shared with other
-work.
+work. That run's SDC still held the clock-to-output range of 0.15 to
+0.60 ns. The ``.ci/run`` run on a clean clone at commit b4fd111, with the
+measured range of 0.156 to 0.396 ns, gave the same six figures to the digits
+printed (cpu_s 884, 9.6 minutes of wall time beside eight simulations).
 
 .. list-table::
    :header-rows: 1
