@@ -8,8 +8,46 @@
 * Bias
 * ------------------------------------------------------------------------------
 
-* 20 uA/um at l = 0.5 um, Vdsat near 0.23 V
+* 20 uA/um at l = 0.5 um, Vdsat near 0.23 V. iref biases the followers, the
+* PTAT amplifier and its bleeds.
 XMTREF  iref   iref   vss    vss   sg13_lv_nmos w=2.5u l=0.5u ng=1
+
+* ------------------------------------------------------------------------------
+* PTAT bias of gm1 and the summing pairs
+* ------------------------------------------------------------------------------
+
+* The amplifier holds pe1 and pe2 equal. Both npn13G2 then carry the same
+* current and XRP carries the Vbe difference of an 8:1 emitter ratio, so the
+* tails follow T/R and re tracks rppd. Without it the DC gain moves from 0.90
+* at slow to 1.14 at cold, because re of both gm stages enters it.
+XQP1    pc1    vcasc  pe1    vss   npn13G2 Nx=1
+XQP2    pc2    vcasc  pe2r   vss   npn13G2 Nx=8
+XRP     pe2r   pe2    vss    rppd     w=1u   l=4.6u
+XMTP1   pe1    ptg    vss    vss   sg13_lv_nmos w=2u l=0.5u ng=1
+XMTP2   pe2    ptg    vss    vss   sg13_lv_nmos w=2u l=0.5u ng=1
+
+* 16 kohm collector loads hold Vce under 1.4 V at fast
+XRPC1   vcc    pc1    vss    rppd     w=0.5u l=46u
+XRPC2   vcc    pc2    vss    rppd     w=0.5u l=46u
+
+* 10 uA bleeds from iref keep both emitters below 0.4 V with the tails off,
+* where the amplifier works, so the zero-current state cannot hold. They also
+* make the tails slightly more than PTAT, which the gain needs at 100 C.
+XMTZ1   pe1    iref   vss    vss   sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMTZ2   pe2    iref   vss    vss   sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* PMOS-input amplifier on vdd with a 25 uA tail, because pe1 and pe2 sit near
+* 0.35 V. Wide devices keep the tail saturated at 1.14 V.
+XMTAB   pab    iref   vss    vss   sg13_lv_nmos w=1.25u l=0.5u ng=1
+XMAD    pab    pab    vdd    vdd   sg13_lv_pmos w=16u l=1u   ng=4
+XMTAT   pat    pab    vdd    vdd   sg13_lv_pmos w=16u l=1u   ng=4
+XMAI1   pao    pe2    pat    vdd   sg13_lv_pmos w=40u l=0.5u ng=8
+XMAI2   ptg    pe1    pat    vdd   sg13_lv_pmos w=40u l=0.5u ng=8
+XMAL1   pao    pao    vss    vss   sg13_lv_nmos w=2u  l=1u   ng=1
+XMAL2   ptg    pao    vss    vss   sg13_lv_nmos w=2u  l=1u   ng=1
+
+* dominant pole of the loop, with the six tail gates
+XCPTG   ptg    vss           cap_cmim w=10u l=10u
 
 * cascode base at vcc - 0.3 V from a 110 uA divider, decoupled to vcc
 XRCBU   vcc    cbase  vss    rppd     w=0.5u l=5.2u
@@ -30,12 +68,12 @@ XRB     xp     xn     vss    rppd  w=1u l=7.51u
 * gm1 into the switched RC low-pass
 * ------------------------------------------------------------------------------
 
-* 0.5 mA per side, 930 ohm degeneration for 400 mVppd, gm1 * R1 near 1
+* 0.5 mA per side at 27 C, 930 ohm degeneration for 400 mVppd, gm1 * R1 near 1
 XQ1P    c1p    inp    e1p    vss   npn13G2 Nx=2
 XQ1N    c1n    inn    e1n    vss   npn13G2 Nx=2
 XRE1    e1p    e1n    vss    rppd  w=1u l=3.34u
-XMT1P   e1p    iref   vss    vss   sg13_lv_nmos w=25u l=0.5u ng=5
-XMT1N   e1n    iref   vss    vss   sg13_lv_nmos w=25u l=0.5u ng=5
+XMT1P   e1p    ptg    vss    vss   sg13_lv_nmos w=25u l=0.5u ng=5
+XMT1N   e1n    ptg    vss    vss   sg13_lv_nmos w=25u l=0.5u ng=5
 
 * cascode keeps Vce of the pair near 0.8 V
 XQ2P    lpn    cbase  c1p    vss   npn13G2 Nx=1
@@ -110,19 +148,19 @@ XCFN    fcn    vss           cap_cmim w=3.25u l=3.25u
 * ------------------------------------------------------------------------------
 
 * Each pair compares one low-pass side with the halved input, so both see
-* the same swing at DC and at high frequency. 1 mA split tails, 310 ohm
+* the same swing at DC and at high frequency. 1 mA split tails at 27 C, 310 ohm
 * degeneration for gm * R2 near 2.
 XQAL    sn     fcp    eal    vss   npn13G2 Nx=2
 XQAX    sp     xp     eax    vss   npn13G2 Nx=2
 XREA    eal    eax    vss    rppd  w=4u l=4.55u
-XMTAL   eal    iref   vss    vss   sg13_lv_nmos w=25u l=0.5u ng=5
-XMTAX   eax    iref   vss    vss   sg13_lv_nmos w=25u l=0.5u ng=5
+XMTAL   eal    ptg    vss    vss   sg13_lv_nmos w=25u l=0.5u ng=5
+XMTAX   eax    ptg    vss    vss   sg13_lv_nmos w=25u l=0.5u ng=5
 
 XQBL    sp     fcn    ebl    vss   npn13G2 Nx=2
 XQBX    sn     xn     ebx    vss   npn13G2 Nx=2
 XREB    ebl    ebx    vss    rppd  w=4u l=4.55u
-XMTBL   ebl    iref   vss    vss   sg13_lv_nmos w=25u l=0.5u ng=5
-XMTBX   ebx    iref   vss    vss   sg13_lv_nmos w=25u l=0.5u ng=5
+XMTBL   ebl    ptg    vss    vss   sg13_lv_nmos w=25u l=0.5u ng=5
+XMTBX   ebx    ptg    vss    vss   sg13_lv_nmos w=25u l=0.5u ng=5
 
 * The 2.26 kohm bleeds feed half of the pair current past the loads. R2 can
 * then be 500 ohm at a 0.25 V drop, so degeneration sets most of the gain.
