@@ -10,7 +10,7 @@ boost testbench: two-tap equaliser boost from the pad to the TIA output
 .include lib/lane.sp
 
 * Code 3 is the shortest code at or above 140 ps at slow, where the row is
-* judged (141.7 ps on the apsec bench, and also the code nearest 140 ps).
+* judged (140.2 ps on the apsec bench, and also the code nearest 140 ps).
 .param code = 3
 
 * ------------------------------------------------------------------------------

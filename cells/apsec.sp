@@ -68,7 +68,7 @@ XRB     xp     xn     vss    rppd  w=1u l=7.51u
 * gm1 into the switched RC low-pass
 * ------------------------------------------------------------------------------
 
-* 0.5 mA per side at 27 C, 930 ohm degeneration for 400 mVppd, gm1 * R1 near 1
+* 0.52 mA per side at typ, 930 ohm degeneration for 400 mVppd, gm1 * R1 near 1
 XQ1P    c1p    inp    e1p    vss   npn13G2 Nx=2
 XQ1N    c1n    inn    e1n    vss   npn13G2 Nx=2
 XRE1    e1p    e1n    vss    rppd  w=1u l=3.34u
@@ -148,7 +148,7 @@ XCFN    fcn    vss           cap_cmim w=3.25u l=3.25u
 * ------------------------------------------------------------------------------
 
 * Each pair compares one low-pass side with the halved input, so both see
-* the same swing at DC and at high frequency. 1 mA split tails at 27 C, 310 ohm
+* the same swing at DC and at high frequency. 1 mA split tails at typ, 310 ohm
 * degeneration for gm * R2 near 2.
 XQAL    sn     fcp    eal    vss   npn13G2 Nx=2
 XQAX    sp     xp     eax    vss   npn13G2 Nx=2

@@ -22,12 +22,28 @@ The bank is switched at the bottom plates by sg13_lv NMOS to vss. Each
 bottom plate also has a weak diode-connected NMOS to vss, which holds it near
 0 V whether or not vdd is up.
 
+The tails of gm1 and of the summing pairs follow a PTAT current made inside
+the cell, while the follower tails stay on iref. Two npn13G2 with an 8:1
+emitter ratio (XQP1, XQP2) have their bases at vcasc, and a PMOS-input
+amplifier on vdd drives the gate of their NMOS sinks until both emitters sit
+at the same voltage. XRP then carries the Vbe difference, VT ln 8, so the
+sink current follows T/R. The emitter resistance re of the gm stages then
+tracks rppd as the degeneration and load resistors do, and the DC gain no
+longer follows temperature or the rppd corner. Two 10 uA bleeds from iref sit
+on the emitters. They make the tails slightly more than PTAT, which the gain
+needs at 100 C, and they keep the amplifier's inputs below 0.4 V with the
+tails off, so the loop cannot rest at zero current. The 16 kohm collector
+loads hold the core's Vce below 1.41 V at fast.
+
+The cell draws 5.8 mA from vcc at typ and 44 to 52 uA from vdd (the
+amplifier and its bias) over the corners.
+
 2. Results
 ==========
 
 The figures below come from benches/apsec.sp and benches/apsec_post.py, run
-with scripts/ngrun.py at each corner in runs/apsec/<corner>. The group delay
-is taken at 1 GHz, the DC gain at 1 MHz.
+with ``signoff sim signoff/viotap.toml apsec --corner <corner>`` at commit
+41a5a75. The group delay is taken at 1 GHz, the DC gain at 1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -38,41 +54,45 @@ is taken at 1 GHz, the DC gain at 1 MHz.
      - slow
      - fast
    * - gd_code0_ps to gd_code7_ps
-     - 51, 76, 99, 119, 136, 149, 159, 165
-     - 57, 86, 111, 132, 149, 160, 168, 173
-     - 66, 96, 122, 142, 158, 168, 174, 177
-     - 41, 61, 81, 99, 115, 129, 140, 149
+     - 51, 77, 100, 120, 137, 150, 159, 166
+     - 59, 89, 115, 136, 153, 164, 171, 175
+     - 65, 94, 120, 140, 156, 166, 173, 176
+     - 41, 62, 82, 100, 117, 130, 142, 151
    * - gd_min_ps (limit 70)
-     - 51.0
-     - 57.0
-     - 65.8
-     - 40.5
+     - 51.5
+     - 59.4
+     - 64.8
+     - 41.3
    * - gd_max_ps (limit 140)
-     - 165.4
-     - 172.6
-     - 176.9
-     - 149.2
+     - 166.0
+     - 175.2
+     - 176.3
+     - 150.7
    * - gain_dc, every code
-     - 1.041
-     - 1.138
-     - 0.903
-     - 1.125
+     - 1.009
+     - 0.975
+     - 0.947
+     - 1.048
    * - gain_5g, range over codes
-     - 1.00 to 1.12
-     - 1.02 to 1.21
-     - 0.91 to 1.04
-     - 1.05 to 1.18
+     - 0.98 to 1.09
+     - 0.92 to 1.05
+     - 0.93 to 1.08
+     - 0.99 to 1.10
    * - vcc current (mA)
-     - 5.90
-     - 5.69
-     - 5.74
-     - 6.08
+     - 5.80
+     - 5.07
+     - 6.13
+     - 5.75
 
 The shortest code has the highest gain at 5 GHz in every corner, because
-the compensation pole of section 3.2 slightly overcorrects it.
+the compensation pole of section 3.2 slightly overcorrects it. The DC
+compression at 386 mVppd in is 1.4 % at typ, 0.8 % at slow, 2.0 % at fast
+and 2.2 % at cold (DC slope over the sweep against the slope at zero, same
+bench circuit, scratch deck).
 
-The operating point was checked with a scratch deck (runs/apsec/opdeck.sp, not committed) (the bench circuit
-at its operating point) at the same four corners. The limits that the
+The operating point was checked with a scratch script (runs/ap/soa.py, not
+committed) that reads the bench circuit at its operating point with
+``viotap.oppoint``, at the same four corners. The limits that the
 operating-point bench applies are compared below.
 
 .. list-table::
@@ -84,27 +104,29 @@ operating-point bench applies are compared below.
      - slow
      - fast
    * - largest npn13G2 Vce (V)
-     - 1.08
-     - 1.12
-     - 1.06
-     - 1.18
+     - 1.13 (XQP1)
+     - 1.12 (XQP1)
+     - 1.11 (XQOP)
+     - 1.41 (XQP1)
    * - largest forward Vbc (V)
      - 0.08
-     - 0.06
-     - 0.10
      - 0.09
+     - 0.16 (XQCP)
+     - 0.12
    * - smallest tail Vds - Vdsat (V)
      - 0.079
      - 0.100
      - 0.045
      - 0.091
    * - largest sg13_lv terminal pair (V)
-     - 0.56
-     - 0.58
-     - 0.58
-     - 0.65
+     - 1.20
+     - 1.14
+     - 1.14
+     - 1.26
 
-The cell draws nothing from vdd. Its 50 uA iref comes from the bias block.
+The largest sg13_lv pair is a bank switch from its gate at vdd to vss. The
+forward Vbc of the output cascode XQCP at slow includes its Ic (RCX + RCI),
+and with the 100 mV of a full output swing per side it reaches about 0.26 V.
 
 3. Design failures
 ==================
@@ -137,7 +159,7 @@ With 50 kohm rppd leakage resistors and switches sized for 3 ps, the off
 bank alone put an estimated 45 fF on each low-pass node, and the shortest code was
 61 ps at typ. The resistors were replaced by weak diode-connected NMOS, the
 switches were halved, and the bank was scaled to 30, 60 and 120 fF. The
-shortest code is now 65.8 ps at slow and the longest 149.2 ps at fast, both
+shortest code is now 64.8 ps at slow and the longest 150.7 ps at fast, both
 inside the limits.
 
 3.4 Cascode-bias transistor above 1.6 V
@@ -147,14 +169,65 @@ The cascode base was first set by a 100 uA NMOS sink under an npn13G2
 cascode, whose Vce reached 1.85 V at typ and 2.03 V at fast. An rppd divider
 from vcc now sets the base.
 
+3.5 DC gain following temperature
+---------------------------------
+
+With every tail on iref the DC gain was 1.041 at typ, 0.903 at slow, 1.125
+at fast and 1.138 at cold (apsec bench, commit c814481), and 0.880 at slow
+inside the equaliser (boost bench). At typ alone it moved from 1.125 at
+-10 C to 0.897 at 100 C. The DC gain is G2 (a - 1/2), where a is the gain
+of gm1 and G2 that of the summing pairs, so re enters through both and the
+change of a is multiplied by a/(a - 1/2), about 2.2. Ideal PTAT sources on
+gm1 alone (scratch runs) gave 0.93 to 1.10, and on gm1 and the summing pairs
+1.00 to 1.06. The PTAT loop of section 1 gives 0.947 to 1.048. It is
+independent of iref, so the bias block's lower reference at slow no longer
+lowers the gain in the equaliser.
+
+3.6 PTAT core above 1.6 V
+-------------------------
+
+The first core had its collectors on vcc. Its emitters sit near 0.35 V, so
+XQP1 saw 2.28 V from collector to emitter at fast. The 16 kohm collector
+loads bring it to 1.41 V at fast and keep Vbc below zero at slow.
+
+3.7 Amplifier tail out of saturation
+------------------------------------
+
+With a 4 um PMOS tail and 20 um input devices, the amplifier's tail was
+62 mV into triode at slow and 25 mV at cold, where vdd is 1.14 V. The tail
+and its diode are now 16 um and the input devices 40 um, which leaves the
+tail at least 0.1 V of margin at cold.
+
+3.8 Zero-current state
+----------------------
+
+Without the bleeds, the loop rested with its sinks off at slow and cold
+(gate at 0.03 V). The emitters then sit near 0.7 V, where the PMOS input
+pair has no headroom at 1.14 V, so the amplifier cannot start the loop. With
+10 uA on each emitter the inputs stay below 0.4 V and the emitter of the
+8:1 device sits about 40 mV above the other with the sinks off, which drives
+the gate up. A start from 0 V with the supplies ramped (vdd by 10 ns, vcc
+from 20 to 30 ns, scratch transient) reaches the operating point at all four
+corners, and a 50 mV step on vcc moves the gate by 1.3 mV without ringing.
+
 4. Open items
 =============
 
-The DC gain exceeds 1.1 at -10 C (1.125 fast, 1.138 cold) and is 0.903 at
-slow. The bias current is nearly constant over temperature, so every gm
-falls with temperature, and DC gain (a - b) moves twice as much as the
-low-pass gain a. Typ was set to 1.04 so that the boost code at slow (code 3,
-141.7 ps) keeps 0.913 at 5 GHz.
+The ends of the range are slow (0.947) and fast (1.048). The HBT
+corner alone moves the gain by about 4 %, through the Vbe shift and the NMOS
+tails' Vds; the tails' drains follow the input level, and their output
+conductance is about 0.7 of the current per volt.
+
+The PTAT tails carry 0.52 mA at typ, 0.40 mA at cold, 0.59 mA at slow and
+0.51 mA at fast. The gain at 5 GHz is therefore lower at cold (0.92 to 0.93
+on codes 2 to 7) than before (1.02 to 1.04), and the section draws 0.39 mA
+more at slow.
+
+The low-pass node now sits lower than the halved input at slow (39 mV) and
+higher at cold (52 mV) in the bench, whose source level does not follow
+temperature. In the equaliser sections 2 to 4 are fed from sections whose
+levels move the same way. The offset is why the DC compression at cold rose
+from 0.7 % to 2.2 %.
 
 The follower tails have 45 mV of margin at slow with the bench vcasc
 (Vbe + 0.25 V, 1.08 V at 100 C). A Vbe multiplier of 1.29 Vbe gives about
@@ -162,9 +235,12 @@ The follower tails have 45 mV of margin at slow with the bench vcasc
 
 The input attenuator loads the driver with 4 kohm differential.
 
-The longest code at typ is 165 ps. It was kept below the 175 ps aim so that
-the shortest code at slow stays 4 ps inside its limit. The fast corner still
-reaches 149 ps.
+The longest code at typ is 166 ps. It was kept below the 175 ps aim so that
+the shortest code at slow stays 5 ps inside its limit. The fast corner still
+reaches 151 ps.
+
+The lane and the model fit were not rerun with the PTAT bias, and neither
+was the op bench.
 
 5. Two-tap boost
 ================
@@ -182,59 +258,65 @@ voltage at 5 GHz, against the same ratio at 1 MHz, as the architecture
 defines it (section 3).
 
 The delay code is 3. It is the shortest code whose section delay at slow,
-where the row is judged, reaches 140 ps (141.7 ps on the apsec bench), and it
+where the row is judged, reaches 140 ps (140.2 ps on the apsec bench), and it
 is also the code nearest 140 ps there. The deck reads the code back from the
 dly pins and the post script measures the first section's delay between the
 inputs of taps 0 and 1, so a run shows the code and its delay.
 
-The results at slow and typ are listed below (schematic, self-heating on,
-run with scripts/ngrun.py).
+The results at code 3 are listed below (schematic, self-heating on, run with
+``signoff sim signoff/viotap.toml boost --corner <corner>`` at commit
+41a5a75).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - slow, code 3
-     - typ, code 3
-     - typ, code 5
+     - typ
+     - cold
+     - slow
+     - fast
    * - boost_db (limit 8 at slow)
-     - 10.16
-     - 13.96
-     - 14.20
+     - 13.44
+     - 12.31
+     - 12.09
+     - 14.23
    * - gain_dc, pad to TIA output at 1 MHz
-     - 0.469
-     - 0.414
-     - 0.414
+     - 0.442
+     - 0.563
+     - 0.394
+     - 0.448
    * - gain_5g
-     - 1.510
-     - 2.065
-     - 2.122
+     - 2.078
+     - 2.323
+     - 1.585
+     - 2.303
    * - section_gd_ps, tap 1 input over tap 0 input
-     - 142.0
-     - 118.6
-     - 148.5
+     - 119.3
+     - 135.3
+     - 139.7
+     - 100.1
    * - section_gain_dc
-     - 0.880
-     - 1.032
-     - 1.032
+     - 1.009
+     - 0.985
+     - 0.949
+     - 1.051
    * - section_gain_5g
-     - 0.904
-     - 1.001
-     - 0.998
-
-Code 5 is the code at or above 140 ps at typ and is listed for comparison
-only. The deck runs code 3 at every corner.
+     - 0.988
+     - 0.938
+     - 0.941
+     - 1.007
 
 The low-frequency reference sits inside the npn13G2 self-heating region. At
-slow the gain is 0.469 at 1 MHz and 0.519 at 100 MHz, so the boost against
-100 MHz would be 9.28 dB. Both figures meet the limit. The boost is larger at
-typ because the section gain there is 1.03, which deepens the cancellation at
-low frequency.
+slow the gain is 0.394 at 1 MHz and 0.438 at 100 MHz, so the boost against
+100 MHz would be 11.16 dB. Both figures meet the limit. Inside the
+equaliser at slow the first section's gain is 0.949 at 1 MHz and 0.958 at
+100 MHz, above the 0.9 that the eye budget assumes for the boost.
 
-Inside the equaliser at slow, the first section's gain is 0.880 at 1 MHz and
-0.888 at 100 MHz, against 0.903 on the apsec bench. Both are below the 0.9
-that the eye budget assumes for the boost, while the boost itself still meets
-its limit. signoff sim of the bench at slow prints the same figures.
+With the tails on iref (commit c814481) the boost was 10.34 dB at slow,
+14.07 dB at typ, 16.45 dB at fast and 16.91 dB at cold, and the first
+section's gain at 1 MHz 0.880, 1.032, 1.126 and 1.134. A section gain above
+1 deepens the cancellation at low frequency, which is why the boost at fast
+and cold fell while the one at slow rose.
 
 6. Delay-bank fault
 ===================
@@ -247,7 +329,8 @@ nodes at every code, and bit 2 no longer switches. Codes 0 to 3 then repeat
 codes 4 to 7.
 
 The group delay of the section with and without the patch is listed below
-(apsec bench, schematic, in a copy of the tree).
+(apsec bench, schematic, run with scripts/ngrun.py on a patched copy of the
+cells at commit 41a5a75).
 
 .. list-table::
    :header-rows: 1
@@ -258,25 +341,25 @@ The group delay of the section with and without the patch is listed below
      - slow
      - fast
    * - gd_min_ps, clean (limit 70)
-     - 51.0
-     - 57.0
-     - 65.8
-     - 40.5
+     - 51.5
+     - 59.4
+     - 64.8
+     - 41.3
    * - gd_min_ps, patched
-     - 136.3
-     - 149.2
-     - 157.7
-     - 115.5
+     - 137.1
+     - 152.9
+     - 156.5
+     - 117.1
    * - gd_max_ps, clean (limit 140)
-     - 165.4
-     - 172.6
-     - 176.9
-     - 149.2
+     - 166.0
+     - 175.2
+     - 176.3
+     - 150.7
    * - gd_max_ps, patched
-     - 165.5
-     - 173.0
-     - 176.9
-     - 149.4
+     - 166.1
+     - 175.3
+     - 176.4
+     - 150.9
 
 The patch fails the delay_short row at every corner and leaves delay_long
-met.
+met. It still applies to cells/apsec.sp, 38 lines below its recorded place.
