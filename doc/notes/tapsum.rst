@@ -249,10 +249,8 @@ collector capacitance was not tried on the summing nodes. Going from Nx=2 to
 Nx=4 alone had cut the bandwidth from about 11.7 to about 7.2 GHz at typ,
 before neutralisation.
 
-The gain rises by 19 % from typ to cold. The data tails fall by 16 % at cold
-(their drains sit at 0.35 V with l=0.25u), which raises dI/I, and the
-negative resistance gains with the lower VT. Longer tail devices add drain
-capacitance at the data emitters, which peaked the tap by 27 % at 10 GHz.
+The gain rises by 19 to 21 % from typ to cold. Section 7 traces the cause to
+the data tails' output resistance and gives what a repair needs.
 
 Compression at the largest equaliser input (400 mVppd) is 7.4 % at typ, about
 half in the tap cell and half in the TIA.
@@ -336,3 +334,102 @@ references) gives 1.08 at 1 GHz once optran and gear are added, against
 not from the load. The bandwidth is judged from the transient meanwhile: the
 differential 20 to 80 % edges at 600 mVppd fell from 33.8 to 32.9 ps, and
 the 400 mV step still shows 0.005 % overshoot.
+
+7. Gain at cold
+===============
+
+The tap-0 gain rises from 1.458 at typ to 1.764 at cold on
+``benches/tapsum_gain.sp``, and the DC output at 400 mVppd in (a sweep of
+the same deck from -0.2 to +0.2 V) from 540 to 642 mVppd, beyond the
+600 mVppd linear range. The deck was run with ``scripts/ngrun.py`` on the
+schematic and on ``build/merged/tapsum.spice``; the capacitance-only
+extraction gives the same DC figures. The split below comes from a scratch
+copy of the deck (runs/tia/tg.sp, not committed) with 0 V sources in tap 0's
+data tails and between tap 0 and the summing nodes, so the tap's
+transconductance and the TIA's transimpedance are read apart. The tail
+figures are tap 0's at +10 mV in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - gain_tap0
+     - tap transconductance
+     - TIA transimpedance
+     - data tail current
+     - tail drain
+   * - typ
+     - 1.458
+     - 2.87 mS
+     - 508 ohm
+     - 320 uA
+     - 0.553 V
+   * - typ, -10 C
+     - 1.609
+     - 3.07 mS
+     - 525 ohm
+     - 306 uA
+     - 0.495 V
+   * - fast (-10 C)
+     - 1.474
+     - 3.06 mS
+     - 482 ohm
+     - 343 uA
+     - 0.638 V
+   * - cold
+     - 1.764
+     - 3.12 mS
+     - 565 ohm
+     - 268 uA
+     - 0.349 V
+
+The tap's gain goes as the DAC current over I(tail) RE + 2 VT, and the
+TIA's transimpedance follows Rf, so the rppd corner cancels between them. At
+cold the data emitters sit 0.2 V lower than at typ, because vcc is 0.125 V
+lower and two Vbe are higher. The l = 0.25 um tail mirror conducts about
+200 uA/V at 300 uA (l = 1 um still 160 uA/V), so its current falls by 16 %
+while the DAC current does not move. At the same drain voltage (0.35 V) the
+mirror gives 280 uA at typ and 268 uA at cold, so the corner itself moves it
+by only 4 %. With ideal 320 uA sources in place of the two tails the gain is
+1.366 at typ and 1.446 at cold, a rise of 5.9 % instead of 21 %. The
+remainder comes from the TIA (transimpedance +11 % at cold, of which +3 %
+from temperature alone at typ) against the tap's larger RE at wcs. The
+cross-coupled pair adds little: at half its current (m = 1) the
+transimpedance still rises by 10.7 % from typ to cold.
+
+Tail sizes alone do not remove it. The runs below keep the 6:1 ratio and
+the current density (same scratch deck, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Data tail
+     - gain_tap0 typ / cold
+     - tail current typ / cold
+     - 10 GHz over 1 MHz at typ
+   * - l = 0.25 um (drawn)
+     - 1.458 / 1.764 (+21 %)
+     - 320 / 268 uA
+     - 0.75
+   * - l = 0.5 um, width x 2
+     - 1.418 / 1.695 (+20 %)
+     - 329 / 282 uA
+     - 0.91
+   * - l = 1 um, width x 4
+     - 1.403 / 1.646 (+17 %)
+     - 330 / 290 uA
+     - 1.35
+
+Higher or lower current density at l = 0.25 um changes the tail's slope by
+no more than a few percent (10 to 18 % from 0.35 to 0.55 V between 5 and
+40 uA/um). A repair therefore needs a tail current that does not follow the
+data emitter level, for example a reference whose drain is held at the data
+emitters' common mode by a replica, or DAC and tail currents taken from
+mirrors that see the same drain voltage. Both add devices to the tap cell
+and change the drawing beyond device sizes, so the tap cell and TIA were
+left as drawn and tia-range-cold stays open.
+
+The all-pass sections' outputs now sit 115 mV higher at cold than before
+(doc/notes/apsec.rst), which lifts the data tails of taps 1 to 4. Tap 0 is
+fed from inbuf and does not gain from it, and the case above is tap 0's.
+
