@@ -388,7 +388,7 @@ TIA's transimpedance follows Rf, so the rppd corner cancels between them. At
 cold the data emitters sit 0.2 V lower than at typ, because vcc is 0.125 V
 lower and two Vbe are higher. The l = 0.25 um tail mirror conducts about
 200 uA/V at 300 uA (l = 1 um still 160 uA/V), so its current falls by 16 %
-while the DAC current does not move. At the same drain voltage (0.35 V) the
+while the bench's DAC currents, ideal sources, do not move. At the same drain voltage (0.35 V) the
 mirror gives 280 uA at typ and 268 uA at cold, so the corner itself moves it
 by only 4 %. With ideal 320 uA sources in place of the two tails the gain is
 1.366 at typ and 1.446 at cold, a rise of 5.9 % instead of 21 %. The
@@ -420,16 +420,15 @@ the current density (same scratch deck, schematic).
      - 330 / 290 uA
      - 1.35
 
-Higher or lower current density at l = 0.25 um changes the tail's slope by
-no more than a few percent (10 to 18 % from 0.35 to 0.55 V between 5 and
-40 uA/um). A repair therefore needs a tail current that does not follow the
+Other current densities at l = 0.25 um (5 to 40 uA/um) give 9 to 18 % more
+current at 0.55 V than at 0.35 V, against 14 % for the drawn 10 uA/um. A repair therefore needs a tail current that does not follow the
 data emitter level, for example a reference whose drain is held at the data
 emitters' common mode by a replica, or DAC and tail currents taken from
 mirrors that see the same drain voltage. Both add devices to the tap cell
 and change the drawing beyond device sizes, so the tap cell and TIA were
 left as drawn and tia-range-cold stays open.
 
-The all-pass sections' outputs now sit 115 mV higher at cold than before
-(doc/notes/apsec.rst), which lifts the data tails of taps 1 to 4. Tap 0 is
+The all-pass sections' outputs now sit 115 mV higher at cold than before on
+the apsec bench (doc/notes/apsec.rst), which lifts the data tails of taps 1 to 4. Tap 0 is
 fed from inbuf and does not gain from it, and the case above is tap 0's.
 
