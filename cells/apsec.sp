@@ -30,9 +30,9 @@ XMTP2   pe2    ptg    vss    vss   sg13_lv_nmos w=2u l=0.5u ng=1
 XRPC1   vcc    pc1    vss    rppd     w=0.5u l=46u
 XRPC2   vcc    pc2    vss    rppd     w=0.5u l=46u
 
-* 10 uA bleeds from iref keep both emitters below 0.4 V with the tails off,
-* where the amplifier works, so the zero-current state cannot hold. They also
-* make the tails slightly more than PTAT, which the gain needs at 100 C.
+* 10 uA bleeds from iref make the tails slightly more than PTAT, which the
+* gain needs at 100 C. They also keep both emitters near 0.4 V with the tails
+* off, inside the amplifier's input range at 1.14 V.
 XMTZ1   pe1    iref   vss    vss   sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMTZ2   pe2    iref   vss    vss   sg13_lv_nmos w=0.5u l=0.5u ng=1
 

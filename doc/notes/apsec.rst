@@ -31,9 +31,11 @@ sink current follows T/R. The emitter resistance re of the gm stages then
 tracks rppd as the degeneration and load resistors do, and the DC gain no
 longer follows temperature or the rppd corner. Two 10 uA bleeds from iref sit
 on the emitters. They make the tails slightly more than PTAT, which the gain
-needs at 100 C, and they keep the amplifier's inputs below 0.4 V with the
-tails off, so the loop cannot rest at zero current. The 16 kohm collector
-loads hold the core's Vce below 1.41 V at fast.
+needs at 100 C (without them, and with the same XRP, the DC gain runs from
+1.024 at slow to 1.169 at fast). With the gate held at 0 V they keep the
+emitters at 0.38 to 0.50 V, inside the amplifier's input range, and pe2 37 to
+57 mV above pe1, which drives the gate up (scratch runs at the four corners).
+The 16 kohm collector loads hold the core's Vce below 1.41 V at fast.
 
 The cell draws 5.8 mA from vcc at typ and 44 to 52 uA from vdd (the
 amplifier and its bias) over the corners.
@@ -198,17 +200,18 @@ With a 4 um PMOS tail and 20 um input devices, the amplifier's tail was
 and its diode are now 16 um and the input devices 40 um, which leaves the
 tail at least 0.1 V of margin at cold.
 
-3.8 Zero-current state
-----------------------
+3.8 Amplifier inputs swapped
+----------------------------
 
-Without the bleeds, the loop rested with its sinks off at slow and cold
-(gate at 0.03 V). The emitters then sit near 0.7 V, where the PMOS input
-pair has no headroom at 1.14 V, so the amplifier cannot start the loop. With
-10 uA on each emitter the inputs stay below 0.4 V and the emitter of the
-8:1 device sits about 40 mV above the other with the sinks off, which drives
-the gate up. A start from 0 V with the supplies ramped (vdd by 10 ns, vcc
-from 20 to 30 ns, scratch transient) reaches the operating point at all four
-corners, and a 50 mV step on vcc moves the gate by 1.3 mV without ringing.
+The first amplifier had its inputs swapped, so the loop had positive
+feedback. It rested with the sinks off at slow and cold (gate at 0.03 V) and
+ran away to 2.7 mA a tail at fast. With the inputs in the right order the
+operating point is found at all four corners, also from a node set with the
+gate at 0 V. A start from 0 V with the supplies ramped (vdd by 10 ns, vcc
+from 20 to 30 ns) reaches the same gate voltage at all four corners, and a
+50 mV step on vcc moves the gate by 1.3 mV without ringing (scratch
+transients). tests/test_apsec_bias.py repeats the start and checks the gain
+and the tail currents at each corner.
 
 4. Open items
 =============
