@@ -126,7 +126,11 @@ operating-point bench applies are compared below.
      - 1.14
      - 1.26
 
-The largest sg13_lv pair is a bank switch from its gate at vdd to vss. The
+At the other ends of the junction range (typ at -10 C and 100 C, slow at
+-10 C, fast and cold at 100 C) the largest Vce is 1.26 V (XQP1, typ at
+-10 C), the largest forward Vbc 0.175 V (XQCP, fast at 100 C) and the
+smallest tail margin 41 mV (XMTOP, fast at 100 C). The largest sg13_lv pair
+is a bank switch from its gate at vdd to vss. The
 forward Vbc of the output cascode XQCP at slow includes its Ic (RCX + RCI),
 and with the 100 mV of a full output swing per side it reaches about 0.26 V.
 

@@ -342,7 +342,7 @@ The tap-0 gain rises from 1.458 at typ to 1.764 at cold on
 ``benches/tapsum_gain.sp``, and the DC output at 400 mVppd in (a sweep of
 the same deck from -0.2 to +0.2 V) from 540 to 642 mVppd, beyond the
 600 mVppd linear range. The deck was run with ``scripts/ngrun.py`` on the
-schematic and on ``build/merged/tapsum.spice``; the capacitance-only
+schematic and on ``build/merged/tapsum.spice``, and the capacitance-only
 extraction gives the same DC figures. The split below comes from a scratch
 copy of the deck (runs/tia/tg.sp, not committed) with 0 V sources in tap 0's
 data tails and between tap 0 and the summing nodes, so the tap's
