@@ -185,9 +185,9 @@ inside the equaliser (boost bench). At typ alone it moved from 1.125 at
 of gm1 and G2 that of the summing pairs, so re enters through both and the
 change of a is multiplied by a/(a - 1/2), about 2.2. Ideal PTAT sources on
 gm1 alone (scratch runs) gave 0.93 to 1.10, and on gm1 and the summing pairs
-1.00 to 1.06. The PTAT loop of section 1 gives 0.947 to 1.048. It is
-independent of iref, so the bias block's lower reference at slow no longer
-lowers the gain in the equaliser.
+1.00 to 1.06. The PTAT loop of section 1 gives 0.947 to 1.048. Only its
+bleeds come from iref, and inside the equaliser at slow the gain is now 0.949
+against 0.947 on the bench, where it was 0.880 against 0.903.
 
 3.6 PTAT core above 1.6 V
 -------------------------
@@ -220,21 +220,22 @@ and the tail currents at each corner.
 4. Open items
 =============
 
-The ends of the range are slow (0.947) and fast (1.048). The HBT
-corner alone moves the gain by about 4 %, through the Vbe shift and the NMOS
-tails' Vds; the tails' drains follow the input level, and their output
-conductance is about 0.7 of the current per volt.
+The ends of the range are slow (0.947) and fast (1.048). The HBT corner
+alone moves the gain by about 4 % either way (typ with the HBT corner at bcs
+or wcs, scratch runs), and the loop does not correct it. The cause was not
+isolated.
 
 The PTAT tails carry 0.52 mA at typ, 0.40 mA at cold, 0.59 mA at slow and
-0.51 mA at fast. The gain at 5 GHz is therefore lower at cold (0.92 to 0.93
-on codes 2 to 7) than before (1.02 to 1.04), and the section draws 0.39 mA
-more at slow.
+0.51 mA at fast. With the lower currents at cold, the gain at 5 GHz there is
+0.92 to 0.93 on codes 2 to 7, against 1.02 to 1.04 before, and the section
+draws 0.39 mA more at slow.
 
 The low-pass node now sits lower than the halved input at slow (39 mV) and
 higher at cold (52 mV) in the bench, whose source level does not follow
-temperature. In the equaliser sections 2 to 4 are fed from sections whose
-levels move the same way. The offset is why the DC compression at cold rose
-from 0.7 % to 2.2 %.
+temperature. In the equaliser, sections 2 to 4 are fed from sections whose
+output levels also move with their tails, and their offsets were not
+measured. The DC compression at cold rose from 0.7 % to 2.2 %, most likely
+from this offset.
 
 The follower tails have 45 mV of margin at slow with the bench vcasc
 (Vbe + 0.25 V, 1.08 V at 100 C). A Vbe multiplier of 1.29 Vbe gives about
