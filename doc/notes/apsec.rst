@@ -130,7 +130,35 @@ At the other ends of the junction range (typ at -10 C and 100 C, slow at
 -10 C, fast and cold at 100 C) the largest Vce is 1.26 V (XQP1, typ at
 -10 C), the largest forward Vbc 0.175 V (XQCP, fast at 100 C) and the
 smallest tail margin 41 mV (XMTOP, fast at 100 C). The largest sg13_lv pair
-is a bank switch from its gate at vdd to vss. The
+is a bank switch from its gate at vdd to vss.
+
+The same reading of the boost deck's operating point, with the bias block's
+vcasc and the four sections in line, gives the figures below for the
+sections' devices. The forward Vbc rose because the section outputs move
+with the PTAT tails. With the full swing of 100 mV per side added, it stays
+under the 0.3 V of the level rule. The 17 mV tail margin at slow is the
+output follower's, unchanged from the iref design (the bias block's vcasc is
+1.05 V there).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - cold
+     - slow
+     - fast
+   * - largest npn13G2 Vce (V)
+     - 1.14 (XQP1)
+     - 1.13 (XQOP)
+     - 1.40 (XQP1)
+   * - largest forward Vbc (V), iref design in brackets
+     - 0.138, section 2 XQ1N (0.080)
+     - 0.171, section 1 XQCN (0.087)
+     - 0.159, section 2 XQAX (0.121)
+   * - smallest tail Vds - Vdsat (V)
+     - 0.085
+     - 0.017
+     - 0.092 The
 forward Vbc of the output cascode XQCP at slow includes its Ic (RCX + RCI),
 and with the 100 mV of a full output swing per side it reaches about 0.26 V.
 
