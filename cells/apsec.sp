@@ -26,7 +26,7 @@ XRP     pe2r   pe2    vss    rppd     w=1u   l=4.6u
 XMTP1   pe1    ptg    vss    vss   sg13_lv_nmos w=2u l=0.5u ng=1
 XMTP2   pe2    ptg    vss    vss   sg13_lv_nmos w=2u l=0.5u ng=1
 
-* 16 kohm collector loads hold Vce under 1.4 V at fast
+* 24 kohm collector loads hold Vce to 1.41 V at fast
 XRPC1   vcc    pc1    vss    rppd     w=0.5u l=46u
 XRPC2   vcc    pc2    vss    rppd     w=0.5u l=46u
 

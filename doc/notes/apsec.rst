@@ -35,7 +35,7 @@ needs at 100 C (without them, and with the same XRP, the DC gain runs from
 1.024 at slow to 1.169 at fast). With the gate held at 0 V they keep the
 emitters at 0.38 to 0.50 V, inside the amplifier's input range, and pe2 37 to
 57 mV above pe1, which drives the gate up (scratch runs at the four corners).
-The 16 kohm collector loads hold the core's Vce below 1.41 V at fast.
+The 24 kohm collector loads hold the core's Vce to 1.41 V at fast.
 
 The cell draws 5.8 mA from vcc at typ and 44 to 52 uA from vdd (the
 amplifier and its bias) over the corners.
@@ -221,7 +221,7 @@ against 0.947 on the bench, where it was 0.880 against 0.903.
 -------------------------
 
 The first core had its collectors on vcc. Its emitters sit near 0.35 V, so
-XQP1 saw 2.28 V from collector to emitter at fast. The 16 kohm collector
+XQP1 saw 2.28 V from collector to emitter at fast. The 24 kohm collector
 loads bring it to 1.41 V at fast and keep Vbc below zero at slow.
 
 3.7 Amplifier tail out of saturation
