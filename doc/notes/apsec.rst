@@ -256,7 +256,10 @@ isolated.
 The PTAT tails carry 0.52 mA at typ, 0.40 mA at cold, 0.59 mA at slow and
 0.51 mA at fast. With the lower currents at cold, the gain at 5 GHz there is
 0.92 to 0.93 on codes 2 to 7, against 1.02 to 1.04 before, and the section
-draws 0.39 mA more at slow.
+draws 0.39 mA more at slow. Through all four sections at code 3 (a scratch
+copy of the boost deck, from the inbuf output to the fourth section's
+output) the gain is 0.92 at 1 MHz and 0.84 at 5 GHz at cold, against 1.76
+and 1.12 before, and 0.90 and 0.75 at slow, against 0.63 and 0.67.
 
 The low-pass node now sits lower than the halved input at slow (39 mV) and
 higher at cold (52 mV) in the bench, whose source level does not follow
