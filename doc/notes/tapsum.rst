@@ -13,8 +13,9 @@ voltages drive the bases of the quad (Nx=4). The DAC currents ctlp and ctln
 are the tails of the two quad halves. The quad output is then
 (I(ctlp) - I(ctln)) times dI/I of the data pair, which is linear in the code
 and changes sign with it. The quad collectors are the current outputs ip and
-in. The data tail is not cascoded, because its node stays below 0.7 V at
-every corner.
+in. The data tail is not cascoded, because its node stays at or below
+0.72 V at every corner (taps 1 to 4 at fast on the boost deck), under the
+1.0 V above which the plan asks for a cascode.
 
 ``tapdac`` sinks its currents from the quad emitters, which sit near
 vcc - 2 Vbe (0.70 V at cold, 1.07 V at fast). Every bit has two equal halves
@@ -428,7 +429,5 @@ mirrors that see the same drain voltage. Both add devices to the tap cell
 and change the drawing beyond device sizes, so the tap cell and TIA were
 left as drawn and tia-range-cold stays open.
 
-The all-pass sections' outputs now sit 115 mV higher at cold than before on
-the apsec bench (doc/notes/apsec.rst), which lifts the data tails of taps 1 to 4. Tap 0 is
-fed from inbuf and does not gain from it, and the case above is tap 0's.
+
 
