@@ -429,5 +429,8 @@ mirrors that see the same drain voltage. Both add devices to the tap cell
 and change the drawing beyond device sizes, so the tap cell and TIA were
 left as drawn and tia-range-cold stays open.
 
-
-
+The all-pass sections' outputs now sit higher at cold (doc/notes/apsec.rst),
+and on the boost deck the data-tail drains of taps 1 to 4 rose from 0.34 to
+0.44 V at cold (0.65 to 0.72 V at fast), which lowers their gain at cold.
+Tap 0 is fed from inbuf, its drain stays at 0.37 V at cold, and the case
+above is tap 0's.
