@@ -422,8 +422,9 @@ the current density (same scratch deck, schematic).
      - 1.35
 
 Other current densities at l = 0.25 um (5 to 40 uA/um) give 9 to 18 % more
-current at 0.55 V than at 0.35 V, against 14 % for the drawn 10 uA/um. A repair therefore needs a tail current that does not follow the
-data emitter level, for example a reference whose drain is held at the data
+current at 0.55 V than at 0.35 V, against 14 % for the drawn 10 uA/um. A
+repair therefore needs a tail current that does not follow the data emitter
+level, for example a reference whose drain is held at the data
 emitters' common mode by a replica, or DAC and tail currents taken from
 mirrors that see the same drain voltage. Both add devices to the tap cell
 and change the drawing beyond device sizes, so the tap cell and TIA were
@@ -431,6 +432,7 @@ left as drawn and tia-range-cold stays open.
 
 The all-pass sections' outputs now sit higher at cold (doc/notes/apsec.rst),
 and on the boost deck the data-tail drains of taps 1 to 4 rose from 0.34 to
-0.44 V at cold (0.65 to 0.72 V at fast), which lowers their gain at cold.
+0.44 V at cold (0.65 to 0.72 V at fast), which should lower their gain at
+cold (not run).
 Tap 0 is fed from inbuf, its drain stays at 0.37 V at cold, and the case
 above is tap 0's.
