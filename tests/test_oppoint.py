@@ -147,3 +147,134 @@ def test_sources_held_at_their_start():
     assert lines["rckip"] == "ckip_src ckip 50"
     assert len(held.splitlines()) == len(text.splitlines())
     assert op.held_at_start("v1 a 0 pwl(1n 0.3 2n 0.9)") == "v1 a 0 0.3"
+
+
+# ==============================================================================
+# Code states
+# ==============================================================================
+def load_states():
+    devices = oppoint.parse_listing((CASES / "op_listing.txt").read_text())
+    blocks = oppoint.split_states((CASES / "op_states.txt").read_text(), ["rest", "plus"])
+    results = {name: oppoint.figures(devices, oppoint.parse_prints(text))
+               for name, (_, text) in blocks.items()}
+    return devices, blocks, results
+
+
+def test_states_are_split_with_their_times():
+    _, blocks, results = load_states()
+    assert blocks["rest"][0] == pytest.approx(500.1e-9)
+    assert blocks["plus"][0] == pytest.approx(600e-9)
+    assert results["rest"]["lv_vmax_v"][0] == pytest.approx(1.1)
+    assert results["plus"]["lv_vmax_v"][0] == pytest.approx(1.35)
+
+
+def test_worst_over_states():
+    _, _, results = load_states()
+    worst = oppoint.worst_over_states(results)
+    assert worst["hbt_vce_max_v"][0] == pytest.approx(1.4)
+    assert worst["hbt_vce_max_v"][2] == "plus"
+    assert worst["hbt_vbc_max_v"][0] == pytest.approx(0.1)
+    assert worst["hbt_vbc_max_v"][2] == "rest"
+    assert worst["lv_vmax_v"][0] == pytest.approx(1.35)
+    assert worst["lv_vmax_v"][1].endswith("xm3.nsg13_lv_pmos")
+    assert worst["tail_margin_v"][0] == pytest.approx(0.05)
+    assert worst["tail_margin_v"][2] == "plus"
+
+
+def test_worst_over_states_in_either_order():
+    _, _, results = load_states()
+    backward = oppoint.worst_over_states(dict(reversed(list(results.items()))))
+    assert backward == oppoint.worst_over_states(results)
+
+
+def test_equal_states_keep_the_earlier():
+    _, _, results = load_states()
+    twice = {"first": results["rest"], "second": results["rest"]}
+    assert {state for _, _, state in oppoint.worst_over_states(twice).values()} == {"first"}
+
+
+def test_misses_at_the_worst_state():
+    devices, blocks, _ = load_states()
+    rows = {name: oppoint.bias_table(devices, oppoint.parse_prints(text))
+            for name, (_, text) in blocks.items()}
+    limits = {"lv_vmax_v": {"max": 1.0}, "hbt_vbc_max_v": {"max": 0.02}}
+    for order in (rows, dict(reversed(list(rows.items())))):
+        found = oppoint.misses_over_states(order, limits)
+        assert [(figure, name.split(".")[-2], state)
+                for figure, name, _, _, state in found] == [
+            ("hbt_vbc_max_v", "xq2", "rest"),
+            ("lv_vmax_v", "xm3", "plus"),
+        ]
+        assert found[0][3] == pytest.approx(0.08)
+        assert found[1][3] == pytest.approx(0.35)
+
+
+def test_states_out_of_order_or_missing_fail():
+    text = (CASES / "op_states.txt").read_text()
+    with pytest.raises(oppoint.OpError):
+        oppoint.split_states(text, ["plus", "rest"])
+    with pytest.raises(oppoint.OpError):
+        oppoint.split_states(text, ["rest", "plus", "minus"])
+    with pytest.raises(oppoint.OpError):
+        oppoint.split_states(text.replace("op state plus", "op state rest"), ["rest", "plus"])
+
+
+def test_state_without_a_time_fails():
+    text = (CASES / "op_states.txt").read_text()
+    with pytest.raises(oppoint.OpError):
+        oppoint.split_states(text.replace("op_time = 6.000000e-07", ""), ["rest", "plus"])
+    with pytest.raises(oppoint.OpError):
+        oppoint.split_states(text.replace("6.000000e-07", "6.0e-07x"), ["rest", "plus"])
+
+
+# ==============================================================================
+# Settling
+# ==============================================================================
+NODES = ["c1p", "c1n"]
+
+
+def test_record_drift_known_answer():
+    drift, node = oppoint.record_drift(CASES / "op_record.txt", NODES, 40e-9, 10e-9)
+    assert drift == pytest.approx(2e-3)
+    assert node == "c1p"
+    drift, node = oppoint.record_drift(CASES / "op_record.txt", NODES, 43.9e-9, 2.2e-9)
+    assert drift == pytest.approx(0.5e-3)
+    assert node == "c1n"
+    assert oppoint.record_drift(CASES / "op_record.txt", NODES, 10e-9, 20e-9)[0] == 0.0
+
+
+def test_record_short_or_garbled_fails(tmp_path):
+    with pytest.raises(oppoint.OpError):
+        oppoint.record_drift(CASES / "op_record.txt", NODES, 45e-9, 20e-9)
+    with pytest.raises(oppoint.OpError):
+        oppoint.record_drift(CASES / "op_record.txt", NODES + ["c2p"], 40e-9, 10e-9)
+    garbled = tmp_path / "record.txt"
+    garbled.write_text((CASES / "op_record.txt").read_text().replace("9.0200000e-01", "nan"))
+    with pytest.raises(oppoint.OpError):
+        oppoint.record_drift(garbled, NODES, 40e-9, 10e-9)
+    with pytest.raises(oppoint.OpError):
+        oppoint.record_drift(tmp_path / "missing.txt", NODES, 40e-9, 10e-9)
+
+
+def test_code_states_reach_their_levels():
+    import sys
+    sys.path.insert(0, str(CASES.parents[1] / "benches"))
+    import lane
+    import op
+    vdd = 1.2
+    sources = {}
+    for line in op.code_sources(vdd).splitlines():
+        words = line.replace("(", " ").replace(")", " ").split()
+        if words[0].startswith("v"):
+            values = [float(word) for word in words[4:]] if words[3] == "PWL" else [
+                0.0, float(words[3])]
+            sources[words[0][1:]] = values
+    assert set(sources) == set(lane.code_pins())
+    for (_, taps), read in zip(op.CODE_STATES, op.read_times()):
+        expected = op.state_levels(taps, vdd)
+        for pin, points in sources.items():
+            times, levels = points[0::2], points[1::2]
+            level = [value for at, value in zip(times, levels) if at <= read][-1]
+            assert level == expected.get(pin, 0.0), (pin, read)
+    assert sources["s2"][1::2] == [0.0, 0.0, vdd]
+    assert sources["w04"] == [0.0, vdd]

@@ -5,15 +5,21 @@
 
 npn13G2 devices report vbe and vbc of the intrinsic VBIC transistor; sg13_lv
 devices report vds, vgs, vsb and vdss (the PSP saturation voltage). A current
-source is an sg13_lv device whose leaf instance name starts with xmt.
+source is an sg13_lv device whose leaf instance name starts with xmt. One
+transient can be read in several code states, each block of prints after a
+line "op state NAME" and the simulation time "op_time = T".
 """
 import math
 import re
+
+import numpy as np
 
 HBT_PARAMS = ("vbe", "vbc")
 MOS_PARAMS = ("vds", "vgs", "vsb", "vdss")
 DEVICE_LINE = re.compile(r"^\s*(?:\d+\s*:\s*)?([qn]\.\S+)\s+(.*)$")
 _PRINT = re.compile(r"^\s*@([qn]\.[^\[\s]+)\[(\w+)\]\s*=\s*(\S+)\s*$")
+_STATE = re.compile(r"^\s*op state (\S+)\s*$")
+_TIME = re.compile(r"^\s*op_time\s*=\s*(\S+)\s*$")
 
 # figure and the column of bias_table() it is taken from
 COLUMNS = {
@@ -76,6 +82,43 @@ def parse_prints(text):
     return values
 
 
+def state_lines(name):
+    """Control lines that open the block of a state: its marker and time."""
+    return ["let op_time = time[length(time) - 1]", f"echo op state {name}", "print op_time"]
+
+
+def split_states(text, names):
+    """Blocks of a log by state: {name: (time, text)}, in the order of names.
+
+    Every state must appear exactly once, in order, with one time line.
+    """
+    marks = []
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        match = _STATE.match(line)
+        if match:
+            marks.append((match.group(1), number))
+    found = [name for name, _ in marks]
+    if found != list(names):
+        raise OpError(f"the log holds the states {found}, expected {list(names)}")
+    blocks = {}
+    ends = [number for _, number in marks[1:]] + [len(lines)]
+    for (name, start), end in zip(marks, ends):
+        block = lines[start + 1:end]
+        times = [_TIME.match(line) for line in block]
+        times = [match.group(1) for match in times if match]
+        if len(times) != 1:
+            raise OpError(f"state {name}: {len(times)} time lines, expected one")
+        try:
+            time = float(times[0])
+        except ValueError as error:
+            raise OpError(f"state {name}: unparsed time {times[0]}") from error
+        if not math.isfinite(time):
+            raise OpError(f"state {name}: time {times[0]}")
+        blocks[name] = (time, "\n".join(block))
+    return blocks
+
+
 def is_current_source(name):
     parts = name.split(".")
     return len(parts) >= 2 and parts[-2].startswith("xmt")
@@ -122,6 +165,24 @@ def figures(devices, values):
     return result
 
 
+def worst_over_states(results):
+    """The worst of each figure over states: {figure: (value, device, state)}.
+
+    results maps a state to the output of figures(). Of equal values the
+    earlier state is kept.
+    """
+    worst = {}
+    for state, figures_of_state in results.items():
+        for figure, (value, device) in figures_of_state.items():
+            low = COLUMNS[figure] == "margin"
+            held = worst.get(figure)
+            if held is None or (value < held[0] if low else value > held[0]):
+                worst[figure] = (value, device, state)
+    if not worst:
+        raise OpError("no state was read")
+    return worst
+
+
 def misses(rows, limits):
     """Every device beyond a limit: (figure, name, value, excess), worst first.
 
@@ -139,6 +200,47 @@ def misses(rows, limits):
             if "min" in bounds and value < bounds["min"]:
                 found.append((figure, row["name"], value, bounds["min"] - value))
     return sorted(found, key=lambda item: (item[0], -item[3], item[1]))
+
+
+def misses_over_states(rows_by_state, limits):
+    """Every device beyond a limit in some state, at its worst state.
+
+    Returns (figure, name, value, excess, state), worst first.
+    """
+    worst = {}
+    for state, rows in rows_by_state.items():
+        for figure, name, value, excess in misses(rows, limits):
+            held = worst.get((figure, name))
+            if held is None or excess > held[2]:
+                worst[(figure, name)] = (value, state, excess)
+    found = [(figure, name, value, excess, state)
+             for (figure, name), (value, state, excess) in worst.items()]
+    return sorted(found, key=lambda item: (item[0], -item[3], item[1]))
+
+
+# ==============================================================================
+# Settling
+# ==============================================================================
+def record_drift(path, names, start, span):
+    """Largest move of any column of a wrdata record over [start, start + span].
+
+    Returns (drift, name). The record holds a time column and one column per
+    name; a record that is short, garbled or does not cover the span fails.
+    """
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise OpError(f"unreadable record {path}") from error
+    if data.shape[1] != 1 + len(names) or not np.all(np.isfinite(data)):
+        raise OpError(f"unreadable record {path}")
+    keep = (data[:, 0] >= start) & (data[:, 0] <= start + span)
+    if np.count_nonzero(keep) < 2 or data[keep, 0][-1] < start + 0.9 * span:
+        raise OpError(f"{path} does not cover {start * 1e9:.1f} to "
+                      f"{(start + span) * 1e9:.1f} ns")
+    window = data[keep, 1:]
+    drift = np.max(np.abs(window - window[0]), axis=0)
+    worst = int(np.argmax(drift))
+    return float(drift[worst]), names[worst]
 
 
 # ==============================================================================
