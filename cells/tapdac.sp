@@ -13,10 +13,13 @@ XMREF    iref      iref      vss       vss  sg13_lv_nmos  w=1u l=4u m=10       $
 XMPS     sgnb      sgn       vdd       vdd  sg13_lv_pmos  w=1u l=0.13u
 XMNS     sgnb      sgn       vss       vss  sg13_lv_nmos  w=0.5u l=0.13u
 
-* The idle quad half would otherwise float its emitters up to 1.3 V and
-* overstress the off switches, so both outputs keep two units.
-XMTKP    ctlp      iref      vss       vss  sg13_lv_nmos  w=1u l=4u m=2        $ 10 uA keep-alive
-XMTKN    ctln      iref      vss       vss  sg13_lv_nmos  w=1u l=4u m=2
+* At full scale one output carries only the keep-alive, and its quad half's
+* emitters sit one low-current Vbe under the quad bases. Eight units hold
+* that node below 1.32 V from the off switches' gates at fast 100 C, where
+* two units left it at 1.351 V. Both outputs carry them, so they cancel in
+* the tap's output.
+XMTKP    ctlp      iref      vss       vss  sg13_lv_nmos  w=1u l=4u m=8        $ 40 uA keep-alive, 24 uA on 30 uA
+XMTKN    ctln      iref      vss       vss  sg13_lv_nmos  w=1u l=4u m=8
 
 * ------------------------------------------------------------------------------
 * Bit slices
