@@ -67,6 +67,10 @@ def state_levels(taps, vdd):
     return levels
 
 
+def rest_levels(vdd):
+    return state_levels(CODE_STATES[0][1], vdd)
+
+
 def code_sources(vdd):
     """Code pins through 1 kohm, each switched to the next state's level just
     after the previous state is read."""

@@ -278,3 +278,13 @@ def test_code_states_reach_their_levels():
             assert level == expected.get(pin, 0.0), (pin, read)
     assert sources["s2"][1::2] == [0.0, 0.0, vdd]
     assert sources["w04"] == [0.0, vdd]
+
+
+def test_rest_levels_are_the_first_state():
+    import sys
+    sys.path.insert(0, str(CASES.parents[1] / "benches"))
+    import op
+    levels = op.rest_levels(1.2)
+    assert op.CODE_STATES[0][1] == (31, 0, 0, 0, 0)
+    assert [levels[f"w0{bit}"] for bit in range(5)] == [1.2] * 5
+    assert levels["s0"] == 0.0 and levels["w10"] == 0.0
