@@ -6,21 +6,52 @@
 =========
 
 The op bench (``benches/op.py``) takes the operating point of the whole
-transistor lane at rest and checks every device against the safe operating
-area. Its deck is the lane transient's deck as ``benches/lane.py`` builds it:
-the long fibre with zero EMF, the bench clock and reset drivers, delay code 7,
-taps (31, 0, 0, 0, 0), threshold code 0, interpolator code 0, and the kit's
-npn13G2 card with self-heating on. Every bench source is held at its value at
-t = 0, so the clocks rest at one phase and the chip reset is held.
+transistor lane and checks every device against the safe operating area, at
+rest and with every tap at full scale. Its deck is the lane transient's deck
+as ``benches/lane.py`` builds it: the long fibre with zero EMF, the bench clock
+and reset drivers, delay code 7, threshold code 0, interpolator code 0, and
+the kit's npn13G2 card with self-heating on. The clock and reset sources are
+held at their values at t = 0, so the clocks rest at one phase and the chip
+reset is held.
 
 A first run lists the devices (``listing e``) and stops. The second run is a
-transient of 700 ns from 0 V (``uic``) in which vdd and then vcc ramp up in
-50 ns each, and the bias of every device is read at its end. The run fails
-unless every bias output (vcasc, iref0 to iref35,
-irefs0 to irefs3) stays within 1 mV over the last 50 ns. The bench prints the
-four figures below, each after a comment naming the device and cell that set
-it, then every device beyond a limit of the op rows. The bias of each device
-is written to ``op_devices.txt`` in the run folder.
+transient from 0 V (``uic``) in which vdd and then vcc ramp up in 50 ns each.
+It is stopped at 500 ns, where the bias of every device is read in the rest
+state. The tap codes then switch, 1 ns after each read with 50 ps edges,
+through the states of the table below, and each later state is read 40 ns
+after the previous one, the last at the end of the run (580 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Taps 0 to 4
+     - Read at
+   * - rest
+     - +31, 0, 0, 0, 0 (the lane transient's start)
+     - 500 ns
+   * - plus
+     - +31 on every tap
+     - 540 ns
+   * - minus
+     - -31 on every tap
+     - 580 ns
+
+At full scale one output of a DAC carries only its keep-alive, so its node
+sits highest, and the other carries the whole switched current, so its
+current sources sit lowest. The DACs share no node, and each switched sum is
+fixed whatever the code, so every tap at once loads each DAC as hard as that
+tap alone: tap 0 gives the same figures at rest and in the plus state.
+
+The run fails unless every bias output (vcasc, iref0 to iref35, irefs0 to
+irefs3) and every DAC output (c0p to c4n) holds within 1 mV over the last
+50 ns before the rest read and over the last 20 ns of each later state, and
+unless each state was read within 1 ns after its time. Each figure below is
+the worst over the three states. The bench prints each state's figures and
+settling, then the four figures, each after a comment naming the device,
+cell and state that set it, then every device beyond a limit of the op rows
+at its worst state. The bias of each device in each state is written to
+``op_devices.txt`` in the run folder.
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +72,9 @@ is written to ``op_devices.txt`` in the run folder.
      - smallest abs(Vds) - abs(Vdsat) of any sg13_lv device named ``XMT...``
      - at least 0 V
 
-The lane holds 1723 devices: 626 npn13G2, 1097 sg13_lv, and 248 of the latter
-are current sources. One operating point takes 160 to 201 s of CPU, and the
-listing run about 3 s.
+The lane holds 1740 devices: 625 npn13G2, 1115 sg13_lv, and 236 of the latter
+are current sources. The listing run takes about 3 s. Reading the bias of
+every device costs about 11 s of CPU a state.
 
 2. Start
 ========
@@ -67,6 +98,19 @@ of a failed attempt (0.1 ns at fast and -10 C, 0.15 ns in the other seven
 runs under ``signoff sim`` at commit 3ea578a). Each run is deterministic, so
 it repeats exactly, and a bench whose three starts all stop fails.
 
+The rest state was read at 700 ns until the tap states were added. The
+slowest bias outputs are irefs0 to irefs3, whose 30 uA charge the long gates
+of the tap DAC mirrors. In the signoff run at b4fd111 at slow and 100 C they
+moved 2.38 mV over 350 to 400 ns, 0.59 mV over 400 to 450 ns and 0.15 mV over
+450 to 500 ns, and at 500 ns they sat within 0.05 mV of their value at 700 ns
+(0.04 mV at typ and 0.03 mV at fast, both at 100 C). The rest state is
+therefore read at 500 ns, and the two code states take the 80 ns that follow,
+so the run is shorter than before. After a code switch the bias outputs
+stayed within 0.03 mV and the DAC outputs within 1.6 mV of their final value
+2 ns later, and within 0.34 mV 10 ns later (fast, 100 C, two-unit keep-alive,
+100 ns states). The thermal time constant of the Nx = 4 quad devices is 5 ns
+(rth times cth of the card).
+
 The bench no longer splits the lane. The three-part route solved the
 equaliser, the clock path and the slicers apart, each with the bias block and
 with bench sources where parts met. It ran isothermal, left the tree's data
@@ -77,12 +121,12 @@ every corner and temperature, so its own nodes set every figure.
 3. Results
 ==========
 
-The table below gives the figures of each run, made with
-``python3 benches/op.py --corner C --temp T`` and the start of section 2 with
-both supplies up at t = 0 (the start step names its largest step). The slow
-and cold corners differ only in temperature, so at a given temperature they
-give the same figures. The ramped start of section 2 gives the same figures
-to within 3 mV (lv_vmax_v 1.2600 V at fast -10 C, 1.2000 V at typ -10 C).
+The table below gives the figures of each run, made with ``signoff sim
+signoff/viotap.toml op --corner C`` at commit 926c420 (eight-unit keep-alive
+in tapdac, tap summer extracted). Every run started at the 0.15 ns step. The
+slow and cold corners differ only in temperature, so at a given temperature
+they give the same figures. The CPU column is the operating-point run alone,
+measured while the machine carried 9 to 12 runs on 8 cores, so it is high.
 
 .. list-table::
    :header-rows: 1
@@ -92,55 +136,55 @@ to within 3 mV (lv_vmax_v 1.2600 V at fast -10 C, 1.2000 V at typ -10 C).
      - hbt_vbc_max_v
      - lv_vmax_v
      - tail_margin_v
-     - Start step
+     - CPU
    * - typ, -10
      - 1.3898
      - 0.4697
-     - 1.2006
-     - 0.0881
-     - 0.15 ns
+     - 1.2000
+     - 0.0880
+     - 229 s
    * - typ, 100
      - 1.4353
      - 0.4883
      - 1.2000
      - 0.0223
-     - 0.15 ns
+     - 250 s
    * - slow, -10
      - 1.3309
      - 0.4693
      - 1.1400
-     - 0.0838
-     - 0.15 ns
+     - 0.0837
+     - 209 s
    * - slow, 100
      - 1.3792
      - 0.4963
      - 1.1400
-     - 0.0156
-     - 0.15 ns
+     - 0.0154
+     - 211 s
    * - fast, -10
      - 1.4484
      - 0.4657
-     - 1.2628
+     - 1.2600
      - 0.0913
-     - 0.15 ns
+     - 226 s
    * - fast, 100
      - 1.4920
      - 0.4747
-     - 1.3346
+     - 1.3046
      - 0.0278
-     - 0.10 ns
+     - 236 s
    * - cold, -10
      - 1.3309
      - 0.4693
      - 1.1400
-     - 0.0838
-     - 0.15 ns
+     - 0.0837
+     - 220 s
    * - cold, 100
      - 1.3792
      - 0.4963
      - 1.1400
-     - 0.0156
-     - 0.15 ns
+     - 0.0154
+     - 216 s
 
 The devices that set each figure are the same in every run, except lv_vmax_v.
 
@@ -154,17 +198,34 @@ The devices that set each figure are the same in every run, except lv_vmax_v.
    * - hbt_vbc_max_v
      - pi, XQIPN (next: ckbuf XQ2 in xckd and xckv)
    * - lv_vmax_v
-     - devices with one terminal at vdd and one at or just below vss; at fast
-       100 C, tapdac xdac0, XMTKN and the ten switches XMS0AN to XMS4BN on ctln
+     - at fast 100 C, the idle output of tapdac xdac1 to xdac4 at full scale;
+       elsewhere devices with one terminal at vdd and one at vss
    * - tail_margin_v
      - apsec, the follower tails XMTOP and XMTON of all four sections
+
+Only lv_vmax_v depends on the tap codes: the other three figures agree across
+the three states to the fourth decimal. Before the keep-alive grew, the
+signoff run at b4fd111 read the rest state alone and gave the same figures
+except lv_vmax_v at fast 100 C, 1.3346 V in xdac0. The bench with code
+states gave 1.3507 V there on those cells, in xdac1 to xdac4 at full scale
+of either sign. lv_vmax_v at fast 100 C is set by the idle output of xdac1 to
+xdac4 (XMTKN and the ten ctln switches in the plus state, XMTKP and the ctlp
+switches in the minus state); xdac0 reaches 1.2884 V. Elsewhere the figure is
+vdd across a tap DAC logic gate.
+
+The bench's CPU time was compared at fast 100 C with both benches run side by
+side on the same netlist, so that both saw the same machine load. The bench
+before the code states (700 ns read once) took 257.8 s of user time, 250 s of
+it in the operating-point run; the bench with the code states (580 ns read
+three times) took 255.9 s, 249 s in the run.
 
 4. Devices beyond a limit
 =========================
 
-The table below lists every device beyond a limit of the op rows. Vce and the
-tail margin are met at every corner and temperature; the smallest margin is
-15.6 mV in the apsec follower tails at slow and cold, 100 C.
+The table below lists every device beyond a limit of the op rows in any code
+state. Vce, the sg13_lv terminal pairs and the tail margin are met at every
+corner and temperature; the smallest margin is 15.4 mV in the apsec follower
+tails at slow and cold, 100 C.
 
 .. list-table::
    :header-rows: 1
@@ -184,20 +245,19 @@ tail margin are met at every corner and temperature; the smallest margin is
      - all eight
      - 0.405 to 0.458 V
      - 0.105 to 0.158 V
-   * - terminal pair, 1.32 V
-     - tapdac xdac0, XMTKN and the ten ctln switches XMS0AN to XMS4BN
-     - fast, 100
-     - 1.3346 V
-     - 0.0146 V
 
 At rest every clock stage is fully switched. XQIPN takes the bench clock's
 high level (vcc - 25 mV) on its base, while its collector, the interpolator
 output ckp, is pulled down by the load current of the conducting pairs. ckbuf
 XQ2 takes the interpolator's high output on its base with no level shift, and
-its own collector drops about 270 mV as it conducts. With the clocks running
-the filtered interpolator output swings less than at rest, so less forward
-Vbc is expected there. The op rows judge the rest state. In tapdac xdac0 (tap 0 at code +31) ctln carries only the keep-alive
-current, and at fast 100 C it sits 1.33 V above vss.
+its own collector drops about 270 mV as it conducts. No bench reads Vbc with
+the clocks running, so the op rows judge the clocks at rest.
+
+The next forward Vbc is the TIA cascode XQC1 in the tap summer: 0.2814 V at
+slow and cold, -10 C, in every state (0.2543 V with the two-unit keep-alive),
+and 0.1153 V at typ, -10 C (0.0897 V before). The eight-unit keep-alive adds
+204 uA to the summing nodes, which lowers their common mode and XQC1's
+collector by about 25 mV.
 
 5. Power-up
 ===========
@@ -324,3 +384,13 @@ The failures met on the way are listed below with their cause and fix.
        -10 C in XQWB2 during the vcc ramp) or 0.20 ns (stops at fast 100 C);
        100 ns ramps with 0.10 ns and 200 ns ramps with 0.15 ns completed at
        fast -10 C and were not run further
+   * - soa_lv at fast 100 C: 1.3346 V across tapdac xdac0's XMTKN and its
+       ten ctln switches with tap 0 at +31; with every tap at full scale,
+       1.3507 V in xdac1 to xdac4, a case the rest state never set
+     - at full scale one DAC output carries only its keep-alive (10 uA on
+       tap 0, 6 uA on taps 1 to 4 with two units), so its quad half's
+       emitters sit one low-current Vbe under the quad bases, and the off
+       switches see that node from drain to gate
+     - eight keep-alive units on each output: 1.2884 V (tap 0) and 1.3046 V
+       (taps 1 to 4); the bench reads every tap at +31 and at -31 after the
+       rest state, in the same transient

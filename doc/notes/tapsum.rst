@@ -22,10 +22,15 @@ of sg13_lv NMOS units (5 uA, w=1u l=4u, ten units to the 50 uA reference).
 A clear bit sends one half to each output and a set bit sends both to the
 output chosen by sgn, through NMOS switches driven by static CMOS. The
 switched sum is 31 steps of 30 uA (0.93 mA at a 50 uA reference) whatever
-the code. Two more units stay on each output at all times, so the idle quad
-half never floats.
-No cascode is used, because the ctl nodes never exceed 1.1 V and a cascode
-at vcasc would saturate at cold.
+the code. Eight more units stay on each output at all times (40 uA at a
+50 uA reference, 24 uA at 30 uA), so the idle quad half never floats. They
+add equally to both quad halves and cancel in the tap's output.
+
+At full scale the output that carries only the keep-alive sits highest. In
+the op bench (signoff sim at fast and 100 C, every tap at +31 and then at
+-31) it reaches 1.288 V on tap 0 and 1.305 V on taps 1 to 4; the ctl nodes
+sit lowest at 0.695 V (slow and cold, -10 C). No cascode is used, because a
+cascode at vcasc would saturate at cold.
 
 ``tia`` takes the tap currents on 350 ohm loads to vcc, which set the summing
 nodes at vcc - 0.5 V. An npn13G2 pair (Nx=8, 3 mA a side) with 95 ohm loads
@@ -199,7 +204,10 @@ a scratch script (``runs/tapsum/opcheck.py``, not committed), on the bench netli
      - 0.128 V
 
 The largest forward Vbc (0.26 V at cold) is on the cascode of the TIA gain
-pair, whose collector follows the summing node down while vcasc rises.
+pair, whose collector follows the summing node down while vcasc rises. In the
+op bench on the whole lane, XQC1 reaches 0.254 V at slow and cold, -10 C, with
+the two-unit keep-alive (signoff run at b4fd111) and 0.281 V with eight units,
+in every code state, 19 mV under the 0.3 V limit.
 
 4. Design failures
 ==================
@@ -231,8 +239,42 @@ hold it within 2 %.
 
 At code +31 the idle quad half carried no current, and its emitters rose to
 1.33 V at typ. The off switches of the DAC then saw more than 1.32 V from
-drain to gate. The two-unit keep-alive on each output holds the node near
-1.0 V.
+drain to gate. A two-unit keep-alive on each output (10 uA on tap 0, 6 uA on
+taps 1 to 4) still left the idle output at 1.335 V on tap 0 and 1.351 V on
+taps 1 to 4 at fast and 100 C, one low-current Vbe under the quad bases. The
+op bench had read only tap 0 at full scale. Eight units bring the node to
+1.288 and 1.305 V there, and the op bench now sets every tap at full scale of
+both signs (doc/notes/op.rst).
+
+The larger keep-alive adds 204 uA to the summing nodes and moves the tap
+weights slightly, because the quad half at full scale loses more of its
+steering to its emitter resistance than the keep-alive half. With the drawn
+tap summer at typ (``benches/tapsum_gain.sp`` with ideal DAC currents, two
+and eight keep-alive units), the table below gives the DC gain of each tap,
+every tap at +31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Keep-alive
+     - Tap 0
+     - Taps 1 to 4
+     - Tap 0, taps 1 to 4 at 0 (the gain row)
+     - Summing common mode
+   * - two units
+     - 1.4558
+     - 0.9131
+     - 1.4576
+     - 2.0077 V
+   * - eight units
+     - 1.4439
+     - 0.9086
+     - 1.4456
+     - 1.9834 V
+
+Every weight falls by 0.5 to 0.8 %, and the ratio of taps 1 to 4 to tap 0
+rises from 0.627 to 0.629. The 24 mV lower summing node raises the forward
+Vbc of the TIA cascode XQC1 by 27 mV (section 3).
 
 The summing nodes first carried about 250 fF, and the bandwidth was 5.6 GHz.
 Lower Rf with more DAC current, a gain pair with more current and emitters,
