@@ -3,11 +3,12 @@ tapsum_gain testbench: DC gain of tap 0 through the drawn tap summer
 * tapsum_gain.sp: tap 0 gain at +31 with ideal DAC currents
 * ==============================================================================
 * The DACs stay outside the drawn block, so their outputs are ideal sinks:
-* tap 0 at +31 on a 50 uA reference (31 steps of 30 uA to ctlp, the two
-* 5 uA keep-alive units on each side) and taps 1 to 4 at code 0 on 30 uA.
-.param itap0  = 0.94m
-.param ikeep0 = 10u
-.param itap   = 0.285m
+* tap 0 at +31 on a 50 uA reference (31 steps of 30 uA to ctlp, 40 uA of
+* keep-alive on each side) and taps 1 to 4 at code 0 on 30 uA (24 uA of
+* keep-alive on each side).
+.param itap0  = 0.97m
+.param ikeep0 = 40u
+.param itap   = 0.303m
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
