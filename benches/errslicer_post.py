@@ -122,8 +122,10 @@ def figures(column):
         "threshold32_mv": levels[1] * 1e3,
         "lsb_mv": lsb * 1e3,
         "threshold0_lsb": abs(levels[0]) / lsb,
+        "offset_mv": abs(levels[0]) * 1e3,
         "hysteresis0_mv": spreads[0] * 1e3,
         "hysteresis32_mv": spreads[1] * 1e3,
+        "hysteresis_lsb": max(spreads) / lsb,
     }
 
 

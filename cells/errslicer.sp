@@ -38,19 +38,55 @@ XMTEN  en     iref   vss    vss    sg13_lv_nmos w=4u l=0.5u m=18
 
 * Cascode at about vcc - 0.3 V, so the input pair never sees 1.8 V Vce (DR5).
 * thp and thn are the cascode emitters, where thrdac pulls its currents.
-XQCP   pren   nb2    thn    vss    npn13G2 Nx=2                   $ up to 1.4 mA
-XQCN   prep   nb2    thp    vss    npn13G2 Nx=2
+XQCP   an     nb2    thn    vss    npn13G2 Nx=2                   $ up to 1.4 mA
+XQCN   ap     nb2    thp    vss    npn13G2 Nx=2
 XCWTP  thp    vss    cparasitic c=5f                              $ wire from thrdac
 XCWTN  thn    vss    cparasitic c=5f
 
-XRPC   vcc    pc     vss    rppd   w=10u l=1.13u                  $ 36 ohm, lowers latch Vbc
-XRPP   pc     prep   vss    rppd   w=2u l=1.67u                   $ 250 ohm
-XRPN   pc     pren   vss    rppd   w=2u l=1.67u
+XRPP   vcc    ap     vss    rppd   w=2u l=1.67u                   $ 250 ohm
+XRPN   vcc    an     vss    rppd   w=2u l=1.67u
+XCWAP  ap     vss    cparasitic c=5f
+XCWAN  an     vss    cparasitic c=5f
 
-* The degenerated preamp is about 8 ps faster than the data slicer's. XCDP and
-* XCDN slow it to match, so both slicers sample the input at one instant.
-XCDP   prep   vcc    cap_cmim w=4.5u l=4.5u                       $ 30 fF
-XCDN   pren   vcc    cap_cmim w=4.5u l=4.5u
+* Second stage. The degenerated stage has a gain of only 0.84, which lets the
+* master latch's memory of the previous UI reach the input almost unchanged.
+* Followers keep the second stage's input capacitance off the 250 ohm loads,
+* so the first stage settles from a full UI of the other sign within the
+* half UI before the strobe. Their level shift puts the second stage at the
+* data preamp's levels. The kit's area mismatch averages only over separate
+* devices, and here it is referred to the input nearly in full, so every
+* place holds four single-emitter devices.
+XQFAP1 vcc    ap     fap    vss    npn13G2 Nx=1
+XQFAP2 vcc    ap     fap    vss    npn13G2 Nx=1
+XQFAP3 vcc    ap     fap    vss    npn13G2 Nx=1
+XQFAP4 vcc    ap     fap    vss    npn13G2 Nx=1
+XQFAN1 vcc    an     fan    vss    npn13G2 Nx=1
+XQFAN2 vcc    an     fan    vss    npn13G2 Nx=1
+XQFAN3 vcc    an     fan    vss    npn13G2 Nx=1
+XQFAN4 vcc    an     fan    vss    npn13G2 Nx=1
+XRFAP  fap    vss    vss    rppd   w=1u l=11.2u                   $ 2.9 kohm, 0.5 mA
+XRFAN  fan    vss    vss    rppd   w=1u l=11.2u
+XCWFP  fap    vss    cparasitic c=5f
+XCWFN  fan    vss    cparasitic c=5f
+
+XQBP1  cbp    fan    eb     vss    npn13G2 Nx=1                   $ 0.15 mA each
+XQBP2  cbp    fan    eb     vss    npn13G2 Nx=1
+XQBP3  cbp    fan    eb     vss    npn13G2 Nx=1
+XQBP4  cbp    fan    eb     vss    npn13G2 Nx=1
+XQBN1  cbn    fap    eb     vss    npn13G2 Nx=1
+XQBN2  cbn    fap    eb     vss    npn13G2 Nx=1
+XQBN3  cbn    fap    eb     vss    npn13G2 Nx=1
+XQBN4  cbn    fap    eb     vss    npn13G2 Nx=1
+XMTB   eb     iref   vss    vss    sg13_lv_nmos w=4u l=0.5u m=44  $ 1.2 mA
+
+* Cascode at 0.94 vcc. At 0.88 vcc the pair's forward Vbc would reach 0.3 V
+* when the first stage is fully switched.
+XQBCP  prep   nb1    cbp    vss    npn13G2 Nx=2
+XQBCN  pren   nb1    cbn    vss    npn13G2 Nx=2
+
+XRBC   vcc    pb     vss    rppd   w=10u l=1.67u                  $ 50 ohm, lowers latch Vbc
+XRBP   pb     prep   vss    rppd   w=4u l=2.06u                   $ 150 ohm
+XRBN   pb     pren   vss    rppd   w=4u l=2.06u
 XCWPP  prep   vss    cparasitic c=5f
 XCWPN  pren   vss    cparasitic c=5f
 
@@ -138,6 +174,12 @@ XQST1  qn     mlp    ets    vss    npn13G2 Nx=2
 XQST2  qp     mln    ets    vss    npn13G2 Nx=2
 XQSH1  qn     qp     ehs    vss    npn13G2 Nx=2
 XQSH2  qp     qn     ehs    vss    npn13G2 Nx=2
+* Off devices from each output to the opposite track base, so the track
+* pair's collector-base charge reaches the master in common mode. Without
+* them the slave pulls the transparent master toward its last decision as
+* the track pair switches (third design review, R5.3).
+XQNP   qp     mlp    mlp    vss    npn13G2 Nx=2                   $ as XQST1
+XQNN   qn     mln    mln    vss    npn13G2 Nx=2                   $ as XQST2
 XQSC1  ets    gfp    ts     vss    npn13G2 Nx=2
 XQSC2  ehs    gfn    ts     vss    npn13G2 Nx=2
 XMTS   ts     iref   vss    vss    sg13_lv_nmos w=4u l=0.5u m=24  $ 0.7 mA, holds for 8 UI

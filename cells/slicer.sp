@@ -152,6 +152,12 @@ XQST1  qn     mlp    ets    vss    npn13G2 Nx=2
 XQST2  qp     mln    ets    vss    npn13G2 Nx=2
 XQSH1  qn     qp     ehs    vss    npn13G2 Nx=2
 XQSH2  qp     qn     ehs    vss    npn13G2 Nx=2
+* Off devices from each output to the opposite track base, so the track
+* pair's collector-base charge reaches the master in common mode. Without
+* them the slave pulls the transparent master toward its last decision as
+* the track pair switches (third design review, R5.3).
+XQNP   qp     mlp    mlp    vss    npn13G2 Nx=2                   $ as XQST1
+XQNN   qn     mln    mln    vss    npn13G2 Nx=2                   $ as XQST2
 XQSC1  ets    gfp    ts     vss    npn13G2 Nx=2
 XQSC2  ehs    gfn    ts     vss    npn13G2 Nx=2
 XMTS   ts     iref   vss    vss    sg13_lv_nmos w=4u l=0.5u m=32  $ 0.92 mA, drives a demux12 input

@@ -40,7 +40,8 @@ def stimulus(center):
     return np.array(knots).T
 
 
-def synthetic(first, second, hysteresis, center=58e-3, invert=False, code_steps=True):
+def synthetic(first, second, hysteresis, center=58e-3, invert=False, code_steps=True,
+              second_hysteresis=None):
     time = np.arange(0, STOP, 1e-12)
     knot_time, knot_level = stimulus(center)
     emf = np.interp(time, knot_time, knot_level)
@@ -49,11 +50,13 @@ def synthetic(first, second, hysteresis, center=58e-3, invert=False, code_steps=
     state, turn_time, turn_level = -1.0, [0.0], [-1.0]
     for edge in edges:
         level = first if edge < CODE_TIME else second
+        spread = hysteresis if edge < CODE_TIME or second_hysteresis is None \
+            else second_hysteresis
         value = np.interp(edge, time, emf)
         new = state
-        if value > level + hysteresis / 2:
+        if value > level + spread / 2:
             new = 1.0
-        elif value < level - hysteresis / 2:
+        elif value < level - spread / 2:
             new = -1.0
         if new != state:
             turn_time += [edge + 25e-12, edge + 35e-12]
@@ -84,6 +87,21 @@ def test_known_threshold_and_lsb():
     assert result["threshold0_lsb"] == pytest.approx(0.5, abs=0.17)
     assert result["hysteresis0_mv"] == pytest.approx(10.0, abs=0.6)
     assert result["hysteresis32_mv"] == pytest.approx(10.0, abs=0.6)
+
+
+def test_hysteresis_in_lsb_takes_the_worse_code():
+    result = post.figures(synthetic(0.9e-3, 58.5e-3, 3e-3, second_hysteresis=6e-3))
+    assert result["hysteresis0_mv"] == pytest.approx(3.0, abs=0.6)
+    assert result["hysteresis32_mv"] == pytest.approx(6.0, abs=0.6)
+    assert result["hysteresis_lsb"] == pytest.approx(6.0 / 1.8, abs=0.35)
+    swapped = post.figures(synthetic(0.9e-3, 58.5e-3, 6e-3, second_hysteresis=3e-3))
+    assert swapped["hysteresis_lsb"] == pytest.approx(6.0 / 1.8, abs=0.35)
+
+
+def test_offset_is_a_magnitude():
+    result = post.figures(synthetic(-0.9e-3, 58.5e-3, 10e-3))
+    assert result["offset_mv"] == pytest.approx(0.9, abs=0.3)
+    assert result["threshold0_mv"] < 0
 
 
 def test_negative_threshold_keeps_its_sign():
