@@ -48,14 +48,12 @@ XRPN   vcc    an     vss    rppd   w=2u l=1.67u
 XCWAP  ap     vss    cparasitic c=5f
 XCWAN  an     vss    cparasitic c=5f
 
-* Second stage. The degenerated stage has a gain of only 0.84, which lets the
-* master latch's memory of the previous UI reach the input almost unchanged.
-* Followers keep the second stage's input capacitance off the 250 ohm loads,
-* so the first stage settles from a full UI of the other sign within the
-* half UI before the strobe. Their level shift puts the second stage at the
-* data preamp's levels. The kit's area mismatch averages only over separate
-* devices, and here it is referred to the input nearly in full, so every
-* place holds four single-emitter devices.
+* Second stage behind followers. The degenerated stage's gain of 0.84 would
+* let the master's memory of the previous UI reach the input. The followers
+* keep the second stage's load off the 250 ohm loads, so both stages settle
+* within the half UI before a strobe, and shift it to the data preamp's
+* levels. Area mismatch here is referred to the input nearly in full, so each
+* place holds four devices.
 XQFAP1 vcc    ap     fap    vss    npn13G2 Nx=1
 XQFAP2 vcc    ap     fap    vss    npn13G2 Nx=1
 XQFAP3 vcc    ap     fap    vss    npn13G2 Nx=1
