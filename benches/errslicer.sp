@@ -3,8 +3,10 @@ error-slicer decision threshold at codes 0 and 32, bias block and 10 GHz clock
 * errslicer.sp: error-slicer threshold at code 0 and threshold LSB
 * ==============================================================================
 
+* The ramps span 2 half in 8 ns, 0.3 mV a clock, so each decision level is
+* read to 0.15 mV. Wider ramps read the hysteresis in coarser steps.
 .param vcm    = {vcc-1.1}
-.param half   = 20m
+.param half   = 12m
 .param center = 58m
 .param thold  = 1n
 .param tramp  = 8n

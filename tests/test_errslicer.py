@@ -17,10 +17,10 @@ CASES = ROOT / "tests" / "cases"
 # ==============================================================================
 # Synthetic run
 # ==============================================================================
-# The stimulus of benches/errslicer.sp: 1 ns holds, 8 ns ramps over 40 mV, the
+# The stimulus of benches/errslicer.sp: 1 ns holds, 8 ns ramps over 24 mV, the
 # code changing at 27 ns. The slicer is a comparator with hysteresis that
 # decides at each rising clock and turns 30 ps later.
-HALF = 20e-3
+HALF = 12e-3
 HOLD = 1e-9
 RAMP = 8e-9
 CODE_TIME = 3 * HOLD + 3 * RAMP
