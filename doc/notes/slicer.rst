@@ -21,8 +21,20 @@ emitters (thp, thn). Its fixed sink of 63 units on thp cancels the 63 clear
 units on thn at code 0, and one keep-alive unit on each side keeps both nodes
 biased at every code. At code c the two sides differ by 2c units of 3.125 uA,
 which act through half of 2 re + 470 ohm (about 290 ohm), so the threshold is
-zero at code 0 and the LSB is 1.79 mV at typ (section 5). 30 fF cap_cmim on
-the error-preamp outputs matches its delay to the data preamp's.
+zero at code 0 and the LSB is 1.79 mV at typ (section 5). That degenerated
+stage has a gain of only 0.84, so a second stage follows it. Followers of
+four single-emitter devices a side (0.5 mA a side into rppd) keep the second
+stage's input capacitance off the 250 ohm loads and shift the signal down to
+the data preamp's levels. The second stage is a pair of four single-emitter
+devices a side on a 1.2 mA NMOS tail, cascoded at 0.94 vcc, into 150 ohm
+loads under a 50 ohm common resistor. The whole error preamp has a DC gain of
+2.5 at typ, 1.9 at slow and 3.0 at fast (section 7).
+
+In both slicers two npn13G2 (Nx = 2, base tied to emitter, no current) run
+crosswise from each slave output to the opposite track base, qp to mlp and qn
+to mln. Their collector-base capacitance matches that of the slave's track
+pair, whose charge would otherwise pull the transparent master toward the
+last decision as the track pair switches at the strobe edge.
 
 The gate, latch pair and bias sections of cells/slicer.sp and
 cells/errslicer.sp were first written out by a scratch script so that they
@@ -38,7 +50,9 @@ sg13_lv mirrors of a 25 uA unit, and tails with drains near 0.75 V run about
 2. Results
 ==========
 
-Every figure below was made with scripts/ngrun.py, except the offset under
+The figures of this section are those of the cells before the repair of
+section 7 (the neutralising pair, the error slicer's second stage), which
+gives the present ones. Every figure below was made with scripts/ngrun.py, except the offset under
 mismatch, which comes from ``signoff sim signoff/viotap.toml slicer --corner
 typ`` (the kit's mismatch libraries at typ with ``.option seed`` 1 to 10).
 Both benches take their reference currents and vcasc from the bias block,
@@ -220,7 +234,8 @@ The failures met while designing are listed with their cause and fix.
      - clock moved to the AND upper pair
    * - strobe_phase_ps 7.9 at typ
      - degenerated error preamp 8 ps faster than the data preamp
-     - 30 fF cap_cmim on each error-preamp output
+     - 30 fF cap_cmim on each error-preamp output, since replaced by the
+       second stage's own delay (section 7)
    * - errslicer fixed sink 37 % low
      - w=1u unit mirrored from a w=8u reference
      - the 25 uA tail unit of the block
@@ -238,8 +253,9 @@ The failures met while designing are listed with their cause and fix.
   reach 0 V differential and no decision changed, but it is large.
 * The errslicer operating point at cold does not converge with ngspice's
   default of 100 DC iterations. It converges with ``.option itl1=1000``.
-* Hysteresis is about 2 mV, of which about 1.4 mV is electrical memory of the
-  master latch and the rest self-heating.
+* Before the neutralising pair of section 7 the data slicer's hysteresis was
+  about 2 mV, of which about 1.4 mV was electrical memory of the master latch
+  and the rest self-heating. With the pair it is about 1.1 mV.
 * The op limits were checked at each corner's own temperature only, not at
   both -10 C and 100 C for every corner.
 
@@ -260,12 +276,14 @@ moved from errslicer to thrdac.
 
 The threshold bench (benches/errslicer.sp, then benches/errslicer_post.py)
 uses the bias block, a 10 GHz clock and a held-on enable through 50 ohm. At
-code 0 and then at code 32 the input ramps up, down and up over 40 mV in 8 ns
-ramps. Each of the down and second up levels is the mean of the input at the
-deciding clock and the clock before, so it is read to within 0.25 mV (half of
-the 0.5 mV ramp step a clock). The threshold is the mean of the two levels and
-the LSB is the code-32 threshold less the code-0 threshold, over 32. It takes
-about 50 CPU seconds a corner. The bench gives the following.
+code 0 and then at code 32 the input ramps up, down and up over 24 mV in 8 ns
+ramps (40 mV before section 7). Each of the down and second up levels is the
+mean of the input at the deciding clock and the clock before, so it is read
+to within 0.15 mV (half of the 0.3 mV ramp step a clock). The threshold is
+the mean of the two levels and the LSB is the code-32 threshold less the
+code-0 threshold, over 32. It takes about 50 CPU seconds a corner. The
+figures below are those of the former cell with 40 mV ramps. Section 7 gives
+the present ones.
 
 .. list-table::
    :header-rows: 1
@@ -349,14 +367,14 @@ among thrdac's sources is 83 mV at code 63, where dp carries 127 units, and
 5.1 Hysteresis of the error slicer
 ----------------------------------
 
-Strobed at every clock, the error slicer shows 10.6 mV of hysteresis at typ
-in this bench, against 2.2 mV for the data slicer in its own bench. The error
-preamp's DC gain is 0.84 (degenerated pair into 250 ohm), against about 7 for
-the data preamp (1.2 mA a side into 150 ohm), so the master latch's memory at
-its input is referred to the slicer input almost unattenuated. With npn13G2
-self-heating off the figure is 9.1 mV, and without the 30 fF delay-matching
-capacitors it is 9.6 mV. The threshold is read as the mean of the down and up
-levels, so the hysteresis does not move it. It stays an open item.
+Strobed at every clock, the error slicer showed 10.6 mV of hysteresis at typ
+in this bench, against 2.2 mV for the data slicer in its own bench. Its
+preamp was then the degenerated stage alone, with a DC gain of 0.84, so the
+master latch's memory and the slave's kickback reached the slicer input
+almost unattenuated. The neutralising pair alone brought the figure to
+4.6 mV at typ, and the second stage to about 1.6 mV. Section 7 gives the
+figures at every corner. The threshold is read as the mean of the down and
+up levels, so the hysteresis does not move it.
 
 5.2 Design failures
 -------------------
@@ -486,3 +504,360 @@ The failures met in this work are listed with their cause and fix.
        (``optran 0 0 0 0.2n 300n 0``), seed 6 also with ``method=gear``
      - the transient from 0 V stops with too small a time step
      - the same nodeset, without optran
+
+7. Strobed decisions and the second preamp stage
+================================================
+
+In the lane the error slicer strobes one UI in eight. Between strobes its
+master latch is transparent and follows the input, and its slave holds the
+last decision. The third design review (R5.3) found that it decided against
+samples 1 mV to 5 mV above the threshold when its previous decision was 0.
+As the slave's track pair switches at the strobe edge, its collector-base
+charge pulled the master about 7 mV toward the last decision, and the error
+preamp's gain of 0.84 let the master's memory of the UI before the strobe
+reach the input almost unattenuated. The every-clock threshold bench never
+met that case.
+
+The repair has three parts: the neutralising pair in both slicers
+(section 1), the second stage behind followers (section 1), and the removal
+of the 30 fF delay-matching capacitors, whose place is taken by the second
+stage's own delay.
+
+7.1 Strobed bench
+-----------------
+
+The strobed bench (benches/errstrobe.sp, then benches/errstrobe_post.py)
+runs the error slicer and thrdac on the bias block with the 10 GHz clock and
+the one-in-eight window of the strobe bench, at the threshold code that the
+logic trained in the lane at each corner, listed below. The deck picks the
+code from the corner's temperature and vcc, and the post script fails when
+the code does not match the corner it ran at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - typ
+     - slow
+     - fast
+     - cold
+   * - threshold code
+     - 48
+     - 34
+     - 47
+     - 55
+
+A DC sweep of the input, with the clocks at rest, first finds the threshold
+as the zero crossing of the preamp output (prep - pren), and the transient
+then runs at that threshold. Each test frame of 8 UI holds its first seven
+UIs where they pull the master against the strobed UI: at minus the
+threshold less 60 mV ahead of a UI at threshold + delta, and at twice the
+threshold ahead of a UI at threshold - delta. A set-up frame strobed 40 mV
+from the threshold comes before each test frame and leaves the slave holding
+the opposite decision (opposite cases) or the same one (same cases),
+whatever the test before decided. delta is +-1, +-2, +-3 and +-5 mV in each
+kind, so the run holds 33 strobes in 264 UI (benches/errstrobe_stim.py
+writes the input block). The decision is read 4 UI after its strobe and
+counts as wrong below 0.1 V differential. ``wrong_decisions`` counts wrong
+decisions at 2 mV or more (one threshold LSB is 1.62 mV to 2.01 mV over the
+corners), set-up frames included, and ``wrong_decisions_1mv`` those at 1 mV.
+The post script also fails when the strobes are not one a frame at their
+planned clock edges, or when a strobed UI lies more than 0.3 mV from its
+planned delta.
+
+Every run of this section was made with ``signoff sim signoff/viotap.toml
+BENCH --corner CORNER`` on the working tree of 22 December 2026. The
+"before" runs used the cells and benches of commit c814481 (the strobed
+bench copied in), the "after" runs commit 73f42f6 and, for the threshold
+bench, commit 02ff1d9 (24 mV ramps). The strobed bench gives the
+following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+   * - threshold_mv (preamp zero crossing), after
+     - 86.93
+     - 68.28
+     - 78.43
+     - 101.59
+   * - wrong_decisions (2 mV and more, limit 0), before
+     - 5
+     - 6
+     - 4
+     - 6
+   * - wrong_decisions_1mv, before
+     - 2
+     - 2
+     - 2
+     - 3
+   * - wrong decisions in opposite and same cases, before
+     - 7, 0
+     - 8, 0
+     - 6, 0
+     - 8, 1
+   * - wrong_decisions and wrong_decisions_1mv, after
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+Before the repair the opposite cases failed at every corner, up to +-3 mV
+at fast and +-5 mV at slow and cold, and one same case failed (+1 mV at
+cold). The run takes
+ERRSTROBE_CPU CPU seconds at typ (a DC sweep of 91 points and 26.6 ns of
+transient at steps of at most 2 ps).
+
+The error preamp's DC gain at the threshold, from the sweep, is 2.48 at typ,
+1.92 at slow, 2.97 at fast and 2.68 at cold, against 0.84 before.
+
+7.2 Other benches
+-----------------
+
+The threshold bench gives the following after the repair (24 mV ramps). The
+figures before are those of section 5 (40 mV ramps, 0.5 mV a clock).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+   * - threshold0_mv
+     - 0.60
+     - 0.60
+     - 0.45
+     - 0.75
+   * - threshold32_mv
+     - 57.84
+     - 64.87
+     - 52.75
+     - 59.04
+   * - lsb_mv
+     - 1.789
+     - 2.008
+     - 1.634
+     - 1.821
+   * - threshold0_lsb (at most 1)
+     - 0.34
+     - 0.30
+     - 0.28
+     - 0.41
+   * - hysteresis0_mv, hysteresis32_mv
+     - 0.98, 1.28
+     - 1.58, 1.58
+     - 0.68, 0.68
+     - 1.28, 1.28
+   * - hysteresis_lsb (at most 1), after
+     - 0.71
+     - 0.79
+     - 0.41
+     - 0.70
+   * - hysteresis0_mv, hysteresis32_mv, before
+     - 10.63, 11.13
+     - 11.63, 12.13
+     - 9.63, 9.63
+     - 11.13, 11.63
+
+Under mismatch at typ (seeds 1 to 4, the row errslicer_offset, printed and
+not gated) the error slicer's threshold at code 0 is 5.10, -9.15, 9.75 and
+3.15 mV, with hysteresis of 0.08 to 1.58 mV. BASE_MISMATCH
+
+The strobe bench gives the following, before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+   * - strobe_phase_ps (limit 5), before
+     - 2.41
+     - -0.38
+     - 2.45
+     - 2.10
+   * - strobe_phase_ps, after
+     - 0.90
+     - -4.35
+     - 2.27
+     - -0.96
+   * - preamp_delay_error_ps, before
+     - 7.17
+     - 10.00
+     - 5.01
+     - 8.37
+   * - preamp_delay_error_ps, after
+     - 8.73
+     - 13.98
+     - 5.22
+     - 10.93
+   * - preamp_delay_data_ps, after (before within 0.02 ps)
+     - 9.75
+     - 12.12
+     - 7.89
+     - 11.22
+   * - strobe_clock_phase_ps, before and after
+     - -0.76, -0.72
+     - -2.51, -2.48
+     - -0.77, -0.73
+     - -1.31, -1.25
+   * - idle_glitch_pct, before and after
+     - 36.7, 36.8
+     - 41.1, 41.4
+     - 40.1, 40.2
+     - 41.1, 41.1
+
+Strobe counts (1 and 1), runts (0) and decisions_differing (0) are the same
+before and after at every corner. The second stage's delay follows the
+corners more than the data preamp's, so strobe_phase_ps spans -4.35 ps at
+slow to 2.27 ps at fast, inside the +-5 ps row but with 0.65 ps to spare at
+slow.
+
+The data slicer's offset bench gives the following, before and after the
+neutralising pair. At slow the run stops with too small a time step at
+15.65 ns in the first demux12 (XQ5HN) both before and after, so the bench
+prints 99 mV there. Only its typ mismatch row is in the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+   * - offset_mv, before and after
+     - 0.21, 0.40
+     - no result
+     - 0.40, 0.40
+     - 0.20, 0.39
+   * - hysteresis_mv, before and after
+     - 2.28, 1.08
+     - no result
+     - 1.85, 1.02
+     - 2.29, 1.11
+
+Under mismatch (seeds 1 to 10 at typ) the largest offset is 2.38 mV before
+and after (limit 5). The signed offsets after are 1.79, 1.21, 2.38, -1.97,
+-0.79, 0.20, 1.55, 0.98, -1.19 and 0.61 mV, and the hysteresis is 0.68 mV to
+1.47 mV, against 1.96 mV to 2.37 mV before.
+
+7.3 Currents and levels
+-----------------------
+
+The operating point was read from a scratch deck (not committed) holding the
+bias block, both slicers and thrdac, with each slicer on its own vcc source,
+at codes 0 and 63, differential inputs of -300, 0 and +300 mV and the clock
+static in each phase, at each corner's own temperature. One of the twelve
+points at typ (code 0, -300 mV, clock low) ended in a NaN of the npn13G2
+self-heating and is left out. Currents are from vcc and include thrdac's
+0.4 mA, which flows through the error slicer's cascodes. Each current is the
+larger of the two clock phases at 0 V input. The same deck with the former
+cells gives 6.04 mA for the error slicer at typ, as section 2 does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+   * - errslicer and thrdac vcc current, mA, after (budgets 6 and 0.3)
+     - 8.35
+     - 7.67
+     - 9.24
+     - 7.39
+   * - the same, before (section 2)
+     - 6.04
+     - 5.56
+     - 6.65
+     - 5.39
+   * - slicer vcc current, mA (the pair carries no current)
+     - 7.22
+     - 6.66
+     - 7.95
+     - 6.45
+   * - largest forward Vbc of the new devices, V
+     - 0.24 (XQBP1)
+     - 0.27 (XQBP4)
+     - 0.23 (XQBP1)
+     - 0.24 (XQBP4)
+   * - largest Vce of the new devices, V
+     - 1.11 (XQFAP4)
+     - 1.05 (XQFAP4)
+     - 1.15 (XQFAP1)
+     - 1.15 (XQFAP1)
+
+The error slicer draws about 2.3 mA more than before (0.5 mA in each
+follower side, 1.2 mA in the second stage), 8.4 mA with thrdac at typ. The
+largest Vbc of the new devices is in the second-stage pair at code 63 and
+-300 mV, where the first stage is fully switched. The neutralising devices
+see at most 0.19 V of forward Vbc with no current. At +-300 mV the first
+stage's input pair of the error slicer reaches 0.30 V at fast and cold, and
+the data slicer's input pair 0.31 V at cold. Neither pair changed, and the
+lane's operating point, which the op bench reads, holds the inputs near
+0 V.
+
+7.4 Design failures
+-------------------
+
+The failures met in this work are listed with their cause and fix. The
+figures are from the strobed bench unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - at typ, 7 wrong decisions, all after the opposite decision, from
+       +1 mV to +5 mV and -1 mV to -3 mV
+     - the slave's kickback into the transparent master and the preamp's
+       gain of 0.84
+     - neutralising pair (hysteresis 10.6 mV to 4.6 mV at typ, threshold
+       bench) and a second stage
+   * - second stage (four devices a side at 1.2 mA into 150 ohm under
+       50 ohm) driven straight from the 250 ohm loads: wrong at -1 mV at
+       typ, at +-1, +-2 and +3 mV at slow, at -1 to -3 mV at cold, in both
+       kinds of case
+     - the second stage's input capacitance on the 250 ohm loads and its
+       slow output; at cold the master still held 15 mV to 35 mV of the UI
+       before at the strobe (scratch probe of ap, prep and mlp)
+     - followers between the stages, second stage cascoded at 0.94 vcc
+   * - the same with 200 ohm second-stage loads: wrong at +-1 and +-2 mV
+       at typ in both kinds
+     - a slower second-stage output
+     - 150 ohm loads
+   * - hysteresis_lsb 1.065 at slow (2.13 mV) with 40 mV ramps
+     - each level read to 0.25 mV; 300 ohm first-stage loads, a 1.8 mA
+       second stage and the input pair's self-heating off all read the same
+       2.13 mV, and all of the error slicer's self-heating off 1.13 mV
+     - 24 mV ramps: 1.58 mV (0.79 LSB)
+   * - the strobed UI read 0.73 mV off at a strobe
+     - the flatness check spanned +-25 ps, into the input's settling after
+       its edge
+     - +-10 ps
+
+7.5 Open items
+--------------
+
+* The lane was not run with the repaired cells, so the error stream that
+  the logic trains on is still not shown on transistors.
+* Under mismatch the error slicer's threshold at code 0 reaches 9.75 mV in
+  four samples. The error offset only shifts the trained threshold code, but
+  it takes up to five codes of the 63.
+* strobe_phase_ps at slow is -4.35 ps against the +-5 ps row.
+* The slicer bench stops at slow (time step too small in the first demux12),
+  before the repair as after it.
+* The fit's slicer run reads the error preamp at prep and pren, which are now
+  the second stage's outputs, so its threshold line needs no change. Its
+  error_hysteresis will drop with the cell.
