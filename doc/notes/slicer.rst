@@ -607,10 +607,11 @@ following.
      - 0, 0
 
 Before the repair the opposite cases failed at every corner, up to +-3 mV
-at fast and +-5 mV at slow and cold, and one same case failed (+1 mV at
-cold). The run takes
-ERRSTROBE_CPU CPU seconds at typ (a DC sweep of 91 points and 26.6 ns of
-transient at steps of at most 2 ps).
+at fast, +5 mV at typ and +-5 mV at slow and cold, and one same case failed
+(+1 mV at cold). The run takes 44 CPU seconds at typ (a DC sweep of 91
+points and 26.6 ns of transient at steps of at most 2 ps), so the four
+corners add about 3 CPU minutes to a sign-off run and the four mismatch
+samples of the threshold bench about 4 more.
 
 The error preamp's DC gain at the threshold, from the sweep, is 2.48 at typ,
 1.92 at slow, 2.97 at fast and 2.68 at cold, against 0.84 before.
@@ -667,7 +668,12 @@ figures before are those of section 5 (40 mV ramps, 0.5 mV a clock).
 
 Under mismatch at typ (seeds 1 to 4, the row errslicer_offset, printed and
 not gated) the error slicer's threshold at code 0 is 5.10, -9.15, 9.75 and
-3.15 mV, with hysteresis of 0.08 to 1.58 mV. BASE_MISMATCH
+3.15 mV, with hysteresis of 0.08 to 1.58 mV. The former cell in the former
+bench (40 mV ramps, seeds 1 to 4, one scratch run) read -0.25, -3.25 and
+-5.75 mV, and its second sample decided nothing on the down ramp, so its
+threshold lay beyond about -14 mV. Under mismatch the first stage alone
+already gives offsets of several mV, and the four-device followers and
+second stage add to them.
 
 The strobe bench gives the following, before and after.
 
