@@ -2,6 +2,7 @@
 # test_fit.py: known-answer tests of the block-run fits
 # ==============================================================================
 import dataclasses
+import math
 import pathlib
 import sys
 
@@ -136,6 +137,7 @@ def test_measured_table_repeats_the_model_of_the_same_blocks(equaliser):
 
 
 def write_ac(folder, transfers, lines=fit.AC_LINES, signs=fit.TAP_SIGNS):
+    folder.mkdir(parents=True, exist_ok=True)
     for code in range(8):
         nodes = [transfers.inputs[code, k] * transfers.pad[code] for k in range(5)]
         out = sum(signs[code, k] * nodes[k] * transfers.taps[k] for k in range(5))
@@ -464,6 +466,47 @@ def test_interpolator_run_of_a_known_table(tmp_path):
     assert found.code0_delay == pytest.approx(30e-12, abs=0.02e-12)
 
 
+def pulse(t, delay, rise, period):
+    """ngspice's PULSE(-1 1 delay rise rise period/2-rise period)."""
+    local = np.where(t < delay, 0.0, np.mod(t - delay, period))
+    return np.where(local < rise, -1 + 2 * local / rise,
+                    np.where(local < period / 2, 1.0,
+                             np.where(local < period / 2 + rise,
+                                      1 - 2 * (local - period / 2) / rise, -1.0)))
+
+
+def evaluate_wave(expression, times):
+    return np.array([eval(expression, {"floor": math.floor, "min": min, "max": max, "time": t})
+                     for t in times])
+
+
+@pytest.mark.parametrize("delay", [0.0, UI / 4])
+def test_clock_wave_is_the_pulse(delay):
+    rise = 25e-12 / 0.6
+    times = np.arange(0, 5 * UI, 0.37e-12)
+    found = evaluate_wave(fit.clock_wave(delay, rise, UI), times)
+    assert np.max(np.abs(found - pulse(times, delay, rise, UI))) < 1e-5
+    marks = delay + np.array([-delay / 2, rise / 2, rise + 1e-12, UI / 2 + rise / 2,
+                              UI / 2 + rise + 1e-12, 3 * UI + rise / 4])
+    expected = [-1.0, 0.0, 1.0, 0.0, -1.0, -0.5]
+    assert evaluate_wave(fit.clock_wave(delay, rise, UI), marks) == pytest.approx(expected,
+                                                                                  abs=1e-5)
+
+
+@pytest.mark.parametrize("delay, rise", [(0.0, 0.6 * UI), (0.0, 0.0), (-1e-12, 40e-12)])
+def test_clock_wave_refuses_impossible_edges(delay, rise):
+    with pytest.raises(fit.FitError):
+        fit.clock_wave(delay, rise, UI)
+
+
+def test_clocked_decks_set_no_clock_breakpoints():
+    for circuit, control in (fit.pi_deck(1.2), fit.slicer_deck(1.2)):
+        assert "PULSE" not in circuit.upper()
+        assert circuit.count(fit.clock_wave()) >= 1
+        assert any(line.split()[0] == "save" for line in control)
+    assert fit.clock_wave(UI / 4) in fit.pi_deck(1.2)[0]
+
+
 # ==============================================================================
 # Noise, eye and codes
 # ==============================================================================
@@ -601,39 +644,91 @@ def test_a_deck_without_a_start_runs_once(tmp_path, monkeypatch):
 # ==============================================================================
 # Sparse fallback of the .ac deck
 # ==============================================================================
-def _fake_ac_runs(tmp_path, failing_log):
+def _fake_ac_runs(tmp_path, failing_log, failing_codes=()):
+    """Stands in for the fit's run(): the KLU deck writes every code but failing_codes."""
     calls = []
 
     def run(name, deck):
-        circuit, _ = deck
-        calls.append((name, [line for line in circuit.splitlines() if line.startswith(".option")]))
+        circuit, control = deck
+        codes = [int(line.split()[1][4:-4]) for line in control if line.startswith("wrdata")]
+        calls.append((name, [line for line in circuit.splitlines() if line.startswith(".option")],
+                      codes))
+        (tmp_path / name).mkdir(parents=True, exist_ok=True)
+        written = [code for code in codes if name != "ac" or code not in failing_codes]
+        for code in written:
+            (tmp_path / name / f"ac_d{code}.txt").write_text(f"{name} {code}")
         if name == "ac" and failing_log is not None:
-            (tmp_path / "ac").mkdir(parents=True, exist_ok=True)
             (tmp_path / "ac" / "ac.log").write_text(failing_log)
             raise fit.FitError("the ac run reported an error")
 
     return run, calls
 
 
+FAILED_OP = "Warning: True gmin stepping failed\nAC operating point failed -\n"
+
+
 def test_ac_deck_stays_on_klu_when_it_runs(tmp_path):
     run, calls = _fake_ac_runs(tmp_path, None)
-    assert fit.run_ac(run, tmp_path, 1.2, fit.BAND_LINES) == tmp_path / "ac"
-    assert calls == [("ac", [fit.AC_OPTION])]
+    assert fit.run_ac(run, tmp_path, 1.2, fit.BAND_LINES) == {code: tmp_path / "ac"
+                                                             for code in range(8)}
+    assert calls == [("ac", [fit.AC_OPTION], list(range(8)))]
 
 
-def test_ac_deck_falls_back_to_sparse_on_a_failed_operating_point(tmp_path):
-    run, calls = _fake_ac_runs(tmp_path, "Warning: True gmin stepping failed\n"
-                                         "AC operating point failed -\n")
-    assert fit.run_ac(run, tmp_path, 1.2, fit.BAND_LINES) == tmp_path / "ac_sparse"
-    assert calls == [("ac", [fit.AC_OPTION]), ("ac_sparse", [fit.AC_FALLBACK])]
+@pytest.mark.parametrize("failing", [(6,), (0, 7)])
+def test_only_the_failed_codes_rerun_under_sparse(tmp_path, failing):
+    run, calls = _fake_ac_runs(tmp_path, FAILED_OP, failing)
+    folders = fit.run_ac(run, tmp_path, 1.2, fit.BAND_LINES)
+    assert calls == [("ac", [fit.AC_OPTION], list(range(8))),
+                     ("ac_sparse", [fit.AC_FALLBACK], list(failing))]
     assert "klu" not in fit.AC_FALLBACK
+    for code in range(8):
+        expected = "ac_sparse" if code in failing else "ac"
+        assert folders[code] == tmp_path / expected
+        assert (folders[code] / f"ac_d{code}.txt").read_text() == f"{expected} {code}"
+
+
+def test_stale_ac_outputs_are_not_taken(tmp_path):
+    (tmp_path / "ac").mkdir()
+    (tmp_path / "ac" / "ac_d3.txt").write_text("from an earlier run")
+    run, calls = _fake_ac_runs(tmp_path, FAILED_OP, (3,))
+    assert fit.run_ac(run, tmp_path, 1.2, fit.BAND_LINES)[3] == tmp_path / "ac_sparse"
+    assert calls[1][2] == [3]
+
+
+def test_failed_operating_point_with_every_output_raises(tmp_path):
+    run, _ = _fake_ac_runs(tmp_path, FAILED_OP, ())
+    with pytest.raises(fit.FitError):
+        fit.run_ac(run, tmp_path, 1.2, fit.BAND_LINES)
+
+
+def test_every_ac_run_starts_from_an_empty_plot_list():
+    _, control = fit.ac_deck(1.2, fit.BAND_LINES, codes=[2, 5])
+    sweeps = [index for index, line in enumerate(control) if line.startswith("ac ")]
+    clears = [index for index, line in enumerate(control) if line == "destroy all"]
+    assert len(sweeps) == len(clears) == 2
+    assert all(clear < sweep for clear, sweep in zip(clears, sweeps))
+    assert clears[1] > sweeps[0]
+    assert [line.split()[1] for line in control if line.startswith("wrdata")] \
+        == ["ac_d2.txt", "ac_d5.txt"]
+
+
+def test_transfers_read_from_a_folder_a_code(tmp_path):
+    write_ac(tmp_path / "ac", synthetic_transfers())
+    write_ac(tmp_path / "ac_sparse", synthetic_transfers())
+    (tmp_path / "ac" / "ac_d4.txt").unlink()
+    folders = {code: tmp_path / ("ac_sparse" if code == 4 else "ac") for code in range(8)}
+    assert fit.read_transfers(folders).taps == pytest.approx(fit.read_transfers(
+        tmp_path / "ac_sparse").taps, rel=1e-12)
+    del folders[4]
+    with pytest.raises(fit.FitError):
+        fit.read_transfers(folders)
 
 
 def test_ac_deck_other_failures_are_not_retried(tmp_path):
     run, calls = _fake_ac_runs(tmp_path, "Error: unknown subckt: xtia\n")
     with pytest.raises(fit.FitError):
         fit.run_ac(run, tmp_path, 1.2, fit.BAND_LINES)
-    assert [name for name, _ in calls] == ["ac"]
+    assert [call[0] for call in calls] == ["ac"]
 
 
 def test_ac_deck_failure_without_a_log_is_not_retried(tmp_path):

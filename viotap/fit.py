@@ -170,7 +170,7 @@ SOLVE_CONDITION = 100.0          # of a line's tap solve, columns scaled to one
 SOLVE_RESIDUAL  = 0.01           # largest misfit of the tap solve, a share of the output
 
 
-def ac_deck(vdd, lines=AC_LINES, option=AC_OPTION):
+def ac_deck(vdd, lines=AC_LINES, option=AC_OPTION, codes=range(DELAY_CODES)):
     """Eight .ac runs, one a delay code, with every tap at +-31 (TAP_SIGNS).
 
     A run saves the pad, the five tap inputs and the TIA output. The taps'
@@ -179,35 +179,49 @@ def ac_deck(vdd, lines=AC_LINES, option=AC_OPTION):
     squares at each line. Self-heating is off in these runs (the isothermal
     netlist), which moves the response only below a few hundred MHz and keeps
     each operating point short.
+
+    ngspice goes on after an operating point fails and keeps the last plot,
+    so every run starts from an empty plot list, and a code whose operating
+    point fails writes no file instead of the previous code's transfers.
     """
     lane = _lane()
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "option numdgt=7"]
     sweep = f"ac lin {lines} {AC_STEP:.6e} {lines * AC_STEP:.6e}"
-    for code in range(DELAY_CODES):
+    for code in codes:
         levels = dict(lane.delay_levels(code, vdd))
         levels.update(lane.tap_levels([FULL_SCALE * sign for sign in TAP_SIGNS[code]], vdd))
-        control += _alter(levels) + [sweep, *_input_vectors(),
-                                     f"wrdata ac_d{code}.txt pad e0 e1 e2 e3 e4 out"]
+        control += ["destroy all", *_alter(levels), sweep, *_input_vectors(),
+                    f"wrdata ac_d{code}.txt pad e0 e1 e2 e3 e4 out"]
     return equaliser_circuit("equaliser transfer with the slicers as load", option), control
 
 
 def run_ac(run, folder, vdd, lines):
-    """The .ac deck under KLU, and again under Sparse if an operating point failed.
+    """The .ac deck under KLU, and the codes whose operating point failed again under Sparse.
 
     At slow one sign pattern of the eight found no operating point under KLU,
-    while Sparse found it. Returns the folder holding the transfers.
+    while Sparse found it. Only the codes that wrote no transfers are run
+    again, so no operating point is solved twice. Returns the folder holding
+    each code's transfers.
     """
+    klu = pathlib.Path(folder) / "ac"
+    for stale in klu.glob("ac_d*.txt"):
+        stale.unlink()
     try:
         run("ac", ac_deck(vdd, lines))
-        return folder / "ac"
+        return {code: klu for code in range(DELAY_CODES)}
     except FitError:
-        log = folder / "ac" / "ac.log"
+        log = klu / "ac.log"
         text = log.read_text(errors="replace") if log.is_file() else ""
         if "operating point failed" not in text.lower():
             raise
-    run("ac_sparse", ac_deck(vdd, lines, AC_FALLBACK))
-    return folder / "ac_sparse"
+    failed = [code for code in range(DELAY_CODES) if not (klu / f"ac_d{code}.txt").is_file()]
+    if not failed:
+        raise FitError(f"an .ac operating point failed, but every code wrote its transfers, "
+                       f"see {log}")
+    sparse = pathlib.Path(folder) / "ac_sparse"
+    run("ac_sparse", ac_deck(vdd, lines, AC_FALLBACK, failed))
+    return {code: sparse if code in failed else klu for code in range(DELAY_CODES)}
 
 
 @dataclasses.dataclass
@@ -253,13 +267,16 @@ def solve_taps(nodes, outputs, signs=TAP_SIGNS):
     return taps, misfit
 
 
-def read_transfers(folder, lines=AC_LINES):
-    """The eight .ac outputs of ac_deck as Transfers."""
-    folder = pathlib.Path(folder)
+def read_transfers(folders, lines=AC_LINES):
+    """The eight .ac outputs of ac_deck as Transfers, from one folder or a folder a code."""
+    if not isinstance(folders, dict):
+        folders = {code: folders for code in range(DELAY_CODES)}
     expected = AC_STEP * np.arange(1, lines + 1)
     pads, nodes, outputs = [], [], []
     for code in range(DELAY_CODES):
-        path = folder / f"ac_d{code}.txt"
+        if code not in folders:
+            raise FitError(f"no .ac run holds delay code {code}")
+        path = pathlib.Path(folders[code]) / f"ac_d{code}.txt"
         data = read_columns(path, 15, lines)
         if not np.allclose(data[:, 0], expected, rtol=1e-6):
             raise FitError(f"{path}: frequencies differ from the .ac grid")
@@ -693,7 +710,7 @@ SLICER_HOLD          = 0.3e-9
 THRESHOLD_CODES      = (0, 16, 32)
 LSB_RANGE            = (0.8e-3, 3.5e-3)      # V a code that the code ramps span
 THRESHOLD_MARGIN     = 20e-3                  # beyond them, for the error slicer's hysteresis
-SLICER_STEP          = 2e-12
+SLICER_STEP          = 3e-12
 
 
 @dataclasses.dataclass
@@ -767,12 +784,28 @@ def _code_pwl(schedule, bit, vdd, edge=50e-12):
     return _pwl(points)
 
 
+def clock_wave(delay=0.0, rise=model.SOURCE_EDGE / 0.6, period=UI):
+    """PULSE(-1 1 delay rise rise period/2-rise period) as a B-source expression of time.
+
+    ngspice cuts the step to a tenth of the last one after every breakpoint,
+    and a PULSE clock sets four a period, which held the clocked decks' steps
+    near a tenth of their largest step around every clock edge. A B source
+    gives the same values at every time point and sets no breakpoint.
+    """
+    if not 0 < rise <= period / 2 or delay < 0:
+        raise FitError(f"no clock of {rise * 1e12:g} ps edges a {period * 1e12:g} ps period "
+                       f"from {delay * 1e12:g} ps")
+    shifted = f"max(time - {delay:.6e}, 0)"
+    phase = f"({shifted} - {period:.6e} * floor({shifted} / {period:.6e}))"
+    fall = period / 2
+    return (f"(2 * (min({phase}, {rise:.6e}) - min(max({phase} - {fall:.6e}, 0), {rise:.6e}))"
+            f" / {rise:.6e} - 1)")
+
+
 def slicer_deck(vdd, plan=None):
     lane = _lane()
     plan = plan or slicer_plan()
     start, optran = transient_start()
-    rise = model.SOURCE_EDGE / 0.6
-    width = UI / 2 - rise
     lines = [
         "* slicer offsets, error threshold and sampling instants",
         lane.supplies(),
@@ -782,8 +815,8 @@ def slicer_deck(vdd, plan=None):
         f"vinn inn_src cm {_pwl(plan.points, -0.5)}",
         "rinp inp_src inp 50",
         "rinn inn_src inn 50",
-        f"vckp ckp_src vcc PULSE(-0.275 -0.025 0 {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
-        f"vckn ckn_src vcc PULSE(-0.025 -0.275 0 {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
+        f"bckp ckp_src vcc V = -0.15 + 0.125 * {clock_wave()}",
+        f"bckn ckn_src vcc V = -0.15 - 0.125 * {clock_wave()}",
         "rckp ckp_src ckp 50",
         "rckn ckn_src ckn 50",
         "vwp wp_src vcc -0.025",
@@ -803,6 +836,7 @@ def slicer_deck(vdd, plan=None):
         lines.append(f"rt{bit} t{bit}_src t{bit} 1k")
     control = [
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        "save inp inn ckp ckn dqp dqn errp errn xerr.prep xerr.pren",
         optran,
         f"tran {SLICER_STEP:.1e} {plan.stop:.4e} 0 {SLICER_STEP:.1e}",
         "let vin = v(inp) - v(inn)",
@@ -894,7 +928,7 @@ PI_CODES        = model.PI_CODES
 PI_START        = 0.6e-9
 PI_HOLD         = 400e-12
 PI_READ         = 200e-12               # edges read at the end of each hold
-PI_STEP         = 4e-12                 # as the lane; 0.1 ps from 2 ps steps at typ
+PI_STEP         = 3e-12                 # clock edges at this step, no breakpoints
 PI_SETTLED      = 5e-12                 # largest spread of the edges read at one code
 
 
@@ -905,15 +939,13 @@ def pi_switch_time(step):
 def pi_deck(vdd):
     lane = _lane()
     start, optran = transient_start()
-    rise = model.SOURCE_EDGE / 0.6
-    width = UI / 2 - rise
     stop = pi_switch_time(PI_CODES + 1)
     lines = [
         "* interpolator phase at every code, one stepped transient",
         lane.supplies(),
         start,
-        f"viwave iwave 0 PULSE(-1 1 0 {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
-        f"vqwave qwave 0 PULSE(-1 1 {UI / 4:.4e} {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
+        f"biwave iwave 0 V = {clock_wave()}",
+        f"bqwave qwave 0 V = {clock_wave(UI / 4)}",
         "bip ckip_src 0 V = {vcc - 0.15} + 0.125 * v(iwave) * min(time / 100p, 1)",
         "bin ckin_src 0 V = {vcc - 0.15} - 0.125 * v(iwave) * min(time / 100p, 1)",
         "bqp ckqp_src 0 V = {vcc - 0.15} + 0.125 * v(qwave) * min(time / 100p, 1)",
@@ -960,6 +992,7 @@ def pi_deck(vdd):
     ]
     control = [
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        "save ckdp ckdn",
         optran,
         f"tran {PI_STEP:.1e} {stop:.4e} 0 {PI_STEP:.1e}",
         "let clock = v(ckdp) - v(ckdn)",
@@ -1177,8 +1210,10 @@ def fit_blocks(folder, corner, lines=BAND_LINES):
 
     def run(name, deck, isothermal=False):
         start = children_cpu()
-        starts[name] = simulate(*deck, folder / name, name, corner, isothermal)
-        cpu[name] = children_cpu() - start
+        try:
+            starts[name] = simulate(*deck, folder / name, name, corner, isothermal)
+        finally:
+            cpu[name] = children_cpu() - start
 
     # equaliser
     transfers = read_transfers(run_ac(lambda name, deck: run(name, deck, isothermal=True),
