@@ -710,7 +710,7 @@ SLICER_HOLD          = 0.3e-9
 THRESHOLD_CODES      = (0, 16, 32)
 LSB_RANGE            = (0.8e-3, 3.5e-3)      # V a code that the code ramps span
 THRESHOLD_MARGIN     = 20e-3                  # beyond them, for the error slicer's hysteresis
-SLICER_STEP          = 3e-12
+SLICER_STEP          = 2e-12                  # 3 ps moved an error decision at cold
 
 
 @dataclasses.dataclass
