@@ -499,12 +499,12 @@ def test_clock_wave_refuses_impossible_edges(delay, rise):
         fit.clock_wave(delay, rise, UI)
 
 
-def test_clocked_decks_set_no_clock_breakpoints():
-    for circuit, control in (fit.pi_deck(1.2), fit.slicer_deck(1.2)):
-        assert "PULSE" not in circuit.upper()
-        assert circuit.count(fit.clock_wave()) >= 1
-        assert any(line.split()[0] == "save" for line in control)
-    assert fit.clock_wave(UI / 4) in fit.pi_deck(1.2)[0]
+def test_interpolator_clocks_set_no_breakpoints():
+    circuit, control = fit.pi_deck(1.2)
+    assert "PULSE" not in circuit.upper()
+    assert f"biwave iwave 0 V = {fit.clock_wave()}" in circuit.splitlines()
+    assert f"bqwave qwave 0 V = {fit.clock_wave(UI / 4)}" in circuit.splitlines()
+    assert "save ckdp ckdn" in control
 
 
 # ==============================================================================

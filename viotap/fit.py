@@ -710,7 +710,7 @@ SLICER_HOLD          = 0.3e-9
 THRESHOLD_CODES      = (0, 16, 32)
 LSB_RANGE            = (0.8e-3, 3.5e-3)      # V a code that the code ramps span
 THRESHOLD_MARGIN     = 20e-3                  # beyond them, for the error slicer's hysteresis
-SLICER_STEP          = 2e-12                  # 3 ps moved an error decision at cold
+SLICER_STEP          = 2e-12
 
 
 @dataclasses.dataclass
@@ -784,28 +784,12 @@ def _code_pwl(schedule, bit, vdd, edge=50e-12):
     return _pwl(points)
 
 
-def clock_wave(delay=0.0, rise=model.SOURCE_EDGE / 0.6, period=UI):
-    """PULSE(-1 1 delay rise rise period/2-rise period) as a B-source expression of time.
-
-    ngspice cuts the step to a tenth of the last one after every breakpoint,
-    and a PULSE clock sets four a period, which held the clocked decks' steps
-    near a tenth of their largest step around every clock edge. A B source
-    gives the same values at every time point and sets no breakpoint.
-    """
-    if not 0 < rise <= period / 2 or delay < 0:
-        raise FitError(f"no clock of {rise * 1e12:g} ps edges a {period * 1e12:g} ps period "
-                       f"from {delay * 1e12:g} ps")
-    shifted = f"max(time - {delay:.6e}, 0)"
-    phase = f"({shifted} - {period:.6e} * floor({shifted} / {period:.6e}))"
-    fall = period / 2
-    return (f"(2 * (min({phase}, {rise:.6e}) - min(max({phase} - {fall:.6e}, 0), {rise:.6e}))"
-            f" / {rise:.6e} - 1)")
-
-
 def slicer_deck(vdd, plan=None):
     lane = _lane()
     plan = plan or slicer_plan()
     start, optran = transient_start()
+    rise = model.SOURCE_EDGE / 0.6
+    width = UI / 2 - rise
     lines = [
         "* slicer offsets, error threshold and sampling instants",
         lane.supplies(),
@@ -815,8 +799,8 @@ def slicer_deck(vdd, plan=None):
         f"vinn inn_src cm {_pwl(plan.points, -0.5)}",
         "rinp inp_src inp 50",
         "rinn inn_src inn 50",
-        f"bckp ckp_src vcc V = -0.15 + 0.125 * {clock_wave()}",
-        f"bckn ckn_src vcc V = -0.15 - 0.125 * {clock_wave()}",
+        f"vckp ckp_src vcc PULSE(-0.275 -0.025 0 {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
+        f"vckn ckn_src vcc PULSE(-0.025 -0.275 0 {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
         "rckp ckp_src ckp 50",
         "rckn ckn_src ckn 50",
         "vwp wp_src vcc -0.025",
@@ -836,7 +820,6 @@ def slicer_deck(vdd, plan=None):
         lines.append(f"rt{bit} t{bit}_src t{bit} 1k")
     control = [
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-        "save inp inn ckp ckn dqp dqn errp errn xerr.prep xerr.pren",
         optran,
         f"tran {SLICER_STEP:.1e} {plan.stop:.4e} 0 {SLICER_STEP:.1e}",
         "let vin = v(inp) - v(inn)",
@@ -934,6 +917,24 @@ PI_SETTLED      = 5e-12                 # largest spread of the edges read at on
 
 def pi_switch_time(step):
     return PI_START + step * PI_HOLD
+
+
+def clock_wave(delay=0.0, rise=model.SOURCE_EDGE / 0.6, period=UI):
+    """PULSE(-1 1 delay rise rise period/2-rise period) as a B-source expression of time.
+
+    ngspice cuts the step to a tenth of the last one after every breakpoint,
+    and the two PULSE bench clocks set eight a period, which held the
+    interpolator run's steps near 1.6 ps. A B source gives the PULSE's value
+    at every time point and sets no breakpoint.
+    """
+    if not 0 < rise <= period / 2 or delay < 0:
+        raise FitError(f"no clock of {rise * 1e12:g} ps edges a {period * 1e12:g} ps period "
+                       f"from {delay * 1e12:g} ps")
+    shifted = f"max(time - {delay:.6e}, 0)"
+    phase = f"({shifted} - {period:.6e} * floor({shifted} / {period:.6e}))"
+    fall = period / 2
+    return (f"(2 * (min({phase}, {rise:.6e}) - min(max({phase} - {fall:.6e}, 0), {rise:.6e}))"
+            f" / {rise:.6e} - 1)")
 
 
 def pi_deck(vdd):
