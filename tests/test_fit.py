@@ -2,7 +2,6 @@
 # test_fit.py: known-answer tests of the block-run fits
 # ==============================================================================
 import dataclasses
-import math
 import pathlib
 import sys
 
@@ -464,47 +463,6 @@ def test_interpolator_run_of_a_known_table(tmp_path):
     found = fit.analyse_pi(tmp_path)
     assert np.allclose(found.pi_phase, phases - phases[0], atol=0.02e-12)
     assert found.code0_delay == pytest.approx(30e-12, abs=0.02e-12)
-
-
-def pulse(t, delay, rise, period):
-    """ngspice's PULSE(-1 1 delay rise rise period/2-rise period)."""
-    local = np.where(t < delay, 0.0, np.mod(t - delay, period))
-    return np.where(local < rise, -1 + 2 * local / rise,
-                    np.where(local < period / 2, 1.0,
-                             np.where(local < period / 2 + rise,
-                                      1 - 2 * (local - period / 2) / rise, -1.0)))
-
-
-def evaluate_wave(expression, times):
-    return np.array([eval(expression, {"floor": math.floor, "min": min, "max": max, "time": t})
-                     for t in times])
-
-
-@pytest.mark.parametrize("delay", [0.0, UI / 4])
-def test_clock_wave_is_the_pulse(delay):
-    rise = 25e-12 / 0.6
-    times = np.arange(0, 5 * UI, 0.37e-12)
-    found = evaluate_wave(fit.clock_wave(delay, rise, UI), times)
-    assert np.max(np.abs(found - pulse(times, delay, rise, UI))) < 1e-5
-    marks = delay + np.array([-delay / 2, rise / 2, rise + 1e-12, UI / 2 + rise / 2,
-                              UI / 2 + rise + 1e-12, 3 * UI + rise / 4])
-    expected = [-1.0, 0.0, 1.0, 0.0, -1.0, -0.5]
-    assert evaluate_wave(fit.clock_wave(delay, rise, UI), marks) == pytest.approx(expected,
-                                                                                  abs=1e-5)
-
-
-@pytest.mark.parametrize("delay, rise", [(0.0, 0.6 * UI), (0.0, 0.0), (-1e-12, 40e-12)])
-def test_clock_wave_refuses_impossible_edges(delay, rise):
-    with pytest.raises(fit.FitError):
-        fit.clock_wave(delay, rise, UI)
-
-
-def test_interpolator_clocks_set_no_breakpoints():
-    circuit, control = fit.pi_deck(1.2)
-    assert "PULSE" not in circuit.upper()
-    assert f"biwave iwave 0 V = {fit.clock_wave()}" in circuit.splitlines()
-    assert f"bqwave qwave 0 V = {fit.clock_wave(UI / 4)}" in circuit.splitlines()
-    assert "save ckdp ckdn" in control
 
 
 # ==============================================================================

@@ -911,7 +911,7 @@ PI_CODES        = model.PI_CODES
 PI_START        = 0.6e-9
 PI_HOLD         = 400e-12
 PI_READ         = 200e-12               # edges read at the end of each hold
-PI_STEP         = 3e-12                 # clock edges at this step, no breakpoints
+PI_STEP         = 4e-12                 # as the lane; 0.1 ps from 2 ps steps at typ
 PI_SETTLED      = 5e-12                 # largest spread of the edges read at one code
 
 
@@ -919,34 +919,18 @@ def pi_switch_time(step):
     return PI_START + step * PI_HOLD
 
 
-def clock_wave(delay=0.0, rise=model.SOURCE_EDGE / 0.6, period=UI):
-    """PULSE(-1 1 delay rise rise period/2-rise period) as a B-source expression of time.
-
-    ngspice cuts the step to a tenth of the last one after every breakpoint,
-    and the two PULSE bench clocks set eight a period, which held the
-    interpolator run's steps near 1.6 ps. A B source gives the PULSE's value
-    at every time point and sets no breakpoint.
-    """
-    if not 0 < rise <= period / 2 or delay < 0:
-        raise FitError(f"no clock of {rise * 1e12:g} ps edges a {period * 1e12:g} ps period "
-                       f"from {delay * 1e12:g} ps")
-    shifted = f"max(time - {delay:.6e}, 0)"
-    phase = f"({shifted} - {period:.6e} * floor({shifted} / {period:.6e}))"
-    fall = period / 2
-    return (f"(2 * (min({phase}, {rise:.6e}) - min(max({phase} - {fall:.6e}, 0), {rise:.6e}))"
-            f" / {rise:.6e} - 1)")
-
-
 def pi_deck(vdd):
     lane = _lane()
     start, optran = transient_start()
+    rise = model.SOURCE_EDGE / 0.6
+    width = UI / 2 - rise
     stop = pi_switch_time(PI_CODES + 1)
     lines = [
         "* interpolator phase at every code, one stepped transient",
         lane.supplies(),
         start,
-        f"biwave iwave 0 V = {clock_wave()}",
-        f"bqwave qwave 0 V = {clock_wave(UI / 4)}",
+        f"viwave iwave 0 PULSE(-1 1 0 {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
+        f"vqwave qwave 0 PULSE(-1 1 {UI / 4:.4e} {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
         "bip ckip_src 0 V = {vcc - 0.15} + 0.125 * v(iwave) * min(time / 100p, 1)",
         "bin ckin_src 0 V = {vcc - 0.15} - 0.125 * v(iwave) * min(time / 100p, 1)",
         "bqp ckqp_src 0 V = {vcc - 0.15} + 0.125 * v(qwave) * min(time / 100p, 1)",
@@ -993,7 +977,6 @@ def pi_deck(vdd):
     ]
     control = [
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-        "save ckdp ckdn",
         optran,
         f"tran {PI_STEP:.1e} {stop:.4e} 0 {PI_STEP:.1e}",
         "let clock = v(ckdp) - v(ckdn)",
