@@ -533,10 +533,12 @@ eight runs dynamic and true gmin stepping, source stepping and the transient
 operating point all failed under KLU, and ngspice reported "AC operating
 point failed". The same deck under Sparse with ``itl1=100`` found every
 operating point (35 CPU s), and KLU with the default ``itl1`` failed as
-well. ``run_ac()`` therefore reruns the deck under Sparse
-(``AC_FALLBACK``, folder ``ac_sparse``) when the KLU deck's log reports a
-failed operating point, and fails on any other error. The Sparse and KLU
-transfers agree to the seventh digit where both run (section 7.1).
+well. ``run_ac()`` therefore reruns under Sparse (``AC_FALLBACK``, folder
+``ac_sparse``) the codes that wrote no transfers when the KLU deck's log
+reports a failed operating point, and fails on any other error (section
+7.5). The Sparse and KLU transfers agree to the seventh digit where both run
+(section 7.1), and at slow within 8e-8 of each transfer's peak at the seven
+codes that both solved.
 
 7.3 Settings measured and not taken
 -----------------------------------
@@ -600,3 +602,161 @@ bits, a 122.04 mVppd, 0.859 UI eye at the slicer input and a model error of
 3.72%, from the first start step at a 4 ps largest step. With the tap-sign
 fault applied to a copy of the tree at commit 824d7d3, the bench ``model`` at
 typ fitted a tap-0 gain of -1.385 and printed 600 us on both fibres.
+
+7.5 Sparse rerun of the failed .ac codes
+----------------------------------------
+
+Where an operating point fails, ngspice goes on with the next command and
+keeps the last plot. At slow the KLU deck therefore wrote code 5's transfers
+again as code 6's, and the whole deck then ran again under Sparse, which
+solved the seven operating points that KLU had found a second time. Every
+.ac run now starts from an empty plot list (``destroy all``), so a code whose
+operating point fails writes no file, and only the codes without a file run
+again under Sparse. The CPU time of a run that fails now also counts in
+``fit_cpu_s``, which left out the KLU deck at slow before.
+
+The table below gives the .ac runs of the bench ``model`` at slow, at commit
+c814481 and at commit ab4c009, in CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - KLU deck, codes 0 to 7, code 6 failing
+     - about 42 (wall time, not counted in ``fit_cpu_s``)
+     - 50.9
+   * - Sparse deck
+     - 44.5, codes 0 to 7
+     - 8.5, code 6
+   * - figures moved
+     -
+     - the .ac figures by 3e-7 of their value at most (the TIA pole
+       7.1282938 to 7.1282940 GHz); trained codes, training times
+       (334.21 and 334.24 us) and margin (0.3400 UI) unchanged
+
+At typ and cold KLU finds every operating point, and the eight transfer files
+are the same as at commit c814481 byte for byte.
+
+7.6 Interpolator run without clock breakpoints
+----------------------------------------------
+
+ngspice ends a time step on every breakpoint of a source and cuts the next
+step to a tenth of the last one, with the integration order back at one. A
+PULSE source sets four breakpoints a period, so the interpolator run's two
+bench clocks (I and Q, a quarter period apart) set eight every 100 ps, and
+the run steps at a median 1.6 ps against its 4 ps limit: 13,922 time points
+in 26.6 ns, a third of them under 1 ps. B sources that give the PULSE's value
+at every time point set no breakpoint, so the steps reach the largest step on
+the clock edges. At 4 ps that moved the phases by up to 0.69 ps, and at 3 ps
+by up to 0.12 ps. Saving only the slicer clock pins left the CPU time the
+same and the memory at 59 MB instead of 263 MB.
+
+The table below gives the interpolator deck with PULSE clocks at 4 ps steps
+(before, as at commit c814481) and with B-source clocks at 3 ps steps (after,
+commit 910a906), on the netlists that the bench ``model`` wrote at commit
+c814481, run outside signoff with ngspice's ``rusage``. CPU times move by up
+to 30% with the other work on the machine, so the two runs of each corner ran
+at the same time, and the iteration counts are the firmer measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Time points, before / after
+     - Iterations, before / after
+     - CPU s, before / after
+     - Figures moved
+   * - typ
+     - 13,922 / 9,302
+     - 53,584 / 41,512
+     - 198.3 / 163.1
+     - phases by 0.09 ps at most (mean -0.04 ps), code-0 delay 22.377 to
+       22.388 ps, INL 1.612 to 1.572 ps, edge spread 2.63 to 2.64 ps
+   * - cold
+     - 13,922 / 9,302
+     - 61,998 / 49,764
+     - 241.9 / 199.3
+     - phases by 0.12 ps at most (code 36, mean -0.05 ps), code-0 delay
+       24.323 to 24.341 ps, INL 1.992 to 1.993 ps
+   * - slow
+     - not run alone
+     -
+     - 291.1 / 191.7 in two bench ``model`` runs under other loads
+     - phases by 0.055 ps at most, code-0 delay 25.252 to 25.266 ps, INL
+       1.755 to 1.731 ps, edge spread 1.51 to 1.48 ps
+
+Every other fitted figure of the bench ``model`` stayed the same, but the
+training ended on other codes at both corners (section 7.7). At typ
+``margin_ui`` went from 0.2533 to 0.2948 UI. At cold the long fibre trained
+delay code 7 with taps (31, -25, 16, -11, 8) and threshold 59 instead of
+delay code 6 with (31, -27, 17, -11, 5) and 56, and the margin fell from
+0.2982 to 0.0112 UI, below the limit. The interpolator run therefore keeps
+its PULSE clocks and 4 ps steps. Reverting commit ab4c009 brings the change
+back.
+
+The slicer run was measured with the same clocks and kept as it is, because
+its thresholds come from single decisions on ramps of 0.4 mV a clock (data
+slicer) and 1.3 to 4.2 mV a clock (error slicer), so that a changed step
+sequence can move one decision and a figure by a whole step of the ramp. The
+table below gives those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slicer run
+     - Result
+   * - B-source clock, 2 ps largest step
+     - 23,585 time points instead of 28,996; iterations 97,080 to 81,964 at
+       typ and 117,790 to 104,606 at cold, with every threshold within
+       0.01 mV and the sampling instants within 0.1 ps; at slow one decision
+       of the data slicer's down ramp came one clock earlier, which moved
+       ``data_offset`` from 0.199 to 0.000 mV and the data hysteresis from
+       2.457 to 2.854 mV
+   * - the same at a 3 ps largest step
+     - 16,011 time points and 64,816 iterations at typ, thresholds within
+       0.03 mV; at cold one decision of the error slicer's up ramp at code 0
+       came one clock later, which moved ``error_offset`` from 0.662 to
+       1.324 mV and its hysteresis from 10.77 to 12.09 mV
+   * - the same at a 4 ps largest step (typ)
+     - error sampling instant -3.15 to -3.85 ps, ``error_skew`` -0.8 to
+       -1.6 ps
+
+The interpolator run still holds 65 codes, 0 to 63 and the return to 0,
+whose one hold feeds the check that the phase turns one UI and the wrap step,
+and each code for 400 ps (section 7.3). A smaller deck around the
+interpolator was not tried, since the deck holds only the interpolator, both
+clock buffers with their lane loads, the bias block and the threshold DAC
+that sets the error slicer's operating point.
+
+7.7 Trained codes under small moves of the fit
+----------------------------------------------
+
+The bench's margin follows the codes that the training ends on, and those
+move with changes of the fit far below the tolerance of any fitted figure.
+The table below gives ``eye.timing_margin`` at the long fibre's trained
+codes of the bench ``model`` before (commit c814481) and with the clocks of
+section 7.6, each with its own noise figure, on the parameters of either fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes before, fit before / after
+     - Codes after, fit before / after
+   * - typ
+     - 0.2533 / 0.2541
+     - 0.2940 / 0.2948
+   * - cold
+     - 0.2982 / 0.2982
+     - 0.0112 / 0.0112
+
+At fixed codes the two fits differ by at most 0.001 UI. The training alone
+on the cold parameters of commit c814481, with ``clock_delay`` moved by
++0.010, +0.019 and -0.019 ps, ended on taps (31, -27, 17, -11, 5) with
+threshold 55, on the same taps and threshold 56 with interpolator code 2,
+and on taps (31, -27, 17, -11, 6) with threshold 56, where the margin is
+0.2982, 0.2982 and 0.2386 UI (noise figure of the original codes). The
+training times stayed at 334.21 us in every run. The cold margin row is
+therefore met or missed by moves of the fit of 0.02 ps.
