@@ -692,9 +692,17 @@ training ended on other codes at both corners (section 7.7). At typ
 ``margin_ui`` went from 0.2533 to 0.2948 UI. At cold the long fibre trained
 delay code 7 with taps (31, -25, 16, -11, 8) and threshold 59 instead of
 delay code 6 with (31, -27, 17, -11, 5) and 56, and the margin fell from
-0.2982 to 0.0112 UI, below the limit. The interpolator run therefore keeps
-its PULSE clocks and 4 ps steps. Reverting commit ab4c009 brings the change
-back.
+0.2982 to 0.0112 UI, below the limit.
+
+The saving also costs some accuracy. Two reference runs of the deck at typ,
+without breakpoints at 1.5 ps steps and with PULSE clocks at 2 ps steps,
+agree within 0.03 ps at every code, with the code-0 delay at 22.243 ps and
+the INL at 1.640 ps. Against them the PULSE run at 4 ps puts the code-0 delay
+0.134 ps late, every phase within 0.17 ps and the INL at 1.612 ps, and the
+run without breakpoints at 3 ps 0.145 ps late, within 0.21 ps and 1.572 ps,
+so its INL lies 0.04 ps further on the optimistic side. The interpolator
+run therefore keeps its PULSE clocks and 4 ps steps. Reverting commit
+ab4c009 brings the change back.
 
 The slicer run was measured with the same clocks and kept as it is, because
 its thresholds come from single decisions on ramps of 0.4 mV a clock (data
