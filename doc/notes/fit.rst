@@ -647,7 +647,7 @@ step to a tenth of the last one, with the integration order back at one. A
 PULSE source sets four breakpoints a period, so the interpolator run's two
 bench clocks (I and Q, a quarter period apart) set eight every 100 ps, and
 the run steps at a median 1.6 ps against its 4 ps limit: 13,922 time points
-in 26.6 ns, a third of them under 1 ps. B sources that give the PULSE's value
+in 26.6 ns, two in five of them under 1 ps. B sources that give the PULSE's value
 at every time point set no breakpoint, so the steps reach the largest step on
 the clock edges. At 4 ps that moved the phases by up to 0.69 ps, and at 3 ps
 by up to 0.12 ps. Saving only the slicer clock pins left the CPU time the
