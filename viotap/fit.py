@@ -170,7 +170,7 @@ SOLVE_CONDITION = 100.0          # of a line's tap solve, columns scaled to one
 SOLVE_RESIDUAL  = 0.01           # largest misfit of the tap solve, a share of the output
 
 
-def ac_deck(vdd, lines=AC_LINES, option=AC_OPTION):
+def ac_deck(vdd, lines=AC_LINES, option=AC_OPTION, codes=range(DELAY_CODES)):
     """Eight .ac runs, one a delay code, with every tap at +-31 (TAP_SIGNS).
 
     A run saves the pad, the five tap inputs and the TIA output. The taps'
@@ -179,35 +179,49 @@ def ac_deck(vdd, lines=AC_LINES, option=AC_OPTION):
     squares at each line. Self-heating is off in these runs (the isothermal
     netlist), which moves the response only below a few hundred MHz and keeps
     each operating point short.
+
+    ngspice goes on after an operating point fails and keeps the last plot,
+    so every run starts from an empty plot list, and a code whose operating
+    point fails writes no file instead of the previous code's transfers.
     """
     lane = _lane()
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "option numdgt=7"]
     sweep = f"ac lin {lines} {AC_STEP:.6e} {lines * AC_STEP:.6e}"
-    for code in range(DELAY_CODES):
+    for code in codes:
         levels = dict(lane.delay_levels(code, vdd))
         levels.update(lane.tap_levels([FULL_SCALE * sign for sign in TAP_SIGNS[code]], vdd))
-        control += _alter(levels) + [sweep, *_input_vectors(),
-                                     f"wrdata ac_d{code}.txt pad e0 e1 e2 e3 e4 out"]
+        control += ["destroy all", *_alter(levels), sweep, *_input_vectors(),
+                    f"wrdata ac_d{code}.txt pad e0 e1 e2 e3 e4 out"]
     return equaliser_circuit("equaliser transfer with the slicers as load", option), control
 
 
 def run_ac(run, folder, vdd, lines):
-    """The .ac deck under KLU, and again under Sparse if an operating point failed.
+    """The .ac deck under KLU, and the codes whose operating point failed again under Sparse.
 
     At slow one sign pattern of the eight found no operating point under KLU,
-    while Sparse found it. Returns the folder holding the transfers.
+    while Sparse found it. Only the codes that wrote no transfers are run
+    again, so no operating point is solved twice. Returns the folder holding
+    each code's transfers.
     """
+    klu = pathlib.Path(folder) / "ac"
+    for stale in klu.glob("ac_d*.txt"):
+        stale.unlink()
     try:
         run("ac", ac_deck(vdd, lines))
-        return folder / "ac"
+        return {code: klu for code in range(DELAY_CODES)}
     except FitError:
-        log = folder / "ac" / "ac.log"
+        log = klu / "ac.log"
         text = log.read_text(errors="replace") if log.is_file() else ""
         if "operating point failed" not in text.lower():
             raise
-    run("ac_sparse", ac_deck(vdd, lines, AC_FALLBACK))
-    return folder / "ac_sparse"
+    failed = [code for code in range(DELAY_CODES) if not (klu / f"ac_d{code}.txt").is_file()]
+    if not failed:
+        raise FitError(f"an .ac operating point failed, but every code wrote its transfers, "
+                       f"see {log}")
+    sparse = pathlib.Path(folder) / "ac_sparse"
+    run("ac_sparse", ac_deck(vdd, lines, AC_FALLBACK, failed))
+    return {code: sparse if code in failed else klu for code in range(DELAY_CODES)}
 
 
 @dataclasses.dataclass
@@ -253,13 +267,16 @@ def solve_taps(nodes, outputs, signs=TAP_SIGNS):
     return taps, misfit
 
 
-def read_transfers(folder, lines=AC_LINES):
-    """The eight .ac outputs of ac_deck as Transfers."""
-    folder = pathlib.Path(folder)
+def read_transfers(folders, lines=AC_LINES):
+    """The eight .ac outputs of ac_deck as Transfers, from one folder or a folder a code."""
+    if not isinstance(folders, dict):
+        folders = {code: folders for code in range(DELAY_CODES)}
     expected = AC_STEP * np.arange(1, lines + 1)
     pads, nodes, outputs = [], [], []
     for code in range(DELAY_CODES):
-        path = folder / f"ac_d{code}.txt"
+        if code not in folders:
+            raise FitError(f"no .ac run holds delay code {code}")
+        path = pathlib.Path(folders[code]) / f"ac_d{code}.txt"
         data = read_columns(path, 15, lines)
         if not np.allclose(data[:, 0], expected, rtol=1e-6):
             raise FitError(f"{path}: frequencies differ from the .ac grid")
@@ -1177,8 +1194,10 @@ def fit_blocks(folder, corner, lines=BAND_LINES):
 
     def run(name, deck, isothermal=False):
         start = children_cpu()
-        starts[name] = simulate(*deck, folder / name, name, corner, isothermal)
-        cpu[name] = children_cpu() - start
+        try:
+            starts[name] = simulate(*deck, folder / name, name, corner, isothermal)
+        finally:
+            cpu[name] = children_cpu() - start
 
     # equaliser
     transfers = read_transfers(run_ac(lambda name, deck: run(name, deck, isothermal=True),
