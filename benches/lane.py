@@ -174,15 +174,17 @@ def supplies(option=DC_OPTION):
 def clock_sources():
     """Bench I and Q clocks, 10 GHz, 250 mV a side, 25 ps edges, 50 ohm.
 
-    The clock levels hang from vcc. Each clock rests at its low phase until
-    CLOCK_START, so the operating point sees still clocks, and the chip reset
-    is held until RESET_RELEASE, through the pin's source impedance.
+    The clock levels hang from vcc, high at vcc - 0.40 V and low at
+    vcc - 0.65 V, the interpolator's input level (doc/interfaces.rst). Each
+    clock rests at its low phase until CLOCK_START, so the operating point
+    sees still clocks, and the chip reset is held until RESET_RELEASE, through
+    the pin's source impedance.
     """
     rise = EDGE / 0.6
     width = UI / 2 - rise
     lines = []
     for name, delay in (("i", 0.0), ("q", UI / 4)):
-        for side, (low, high) in (("p", (-0.275, -0.025)), ("n", (-0.025, -0.275))):
+        for side, (low, high) in (("p", (-0.65, -0.40)), ("n", (-0.40, -0.65))):
             lines.append(f"vck{name}{side} ck{name}{side}_src vcc PULSE({low} {high} "
                          f"{CLOCK_START + delay:.4e} {rise:.4e} {rise:.4e} {width:.4e} "
                          f"{UI:.4e})")

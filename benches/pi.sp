@@ -19,17 +19,17 @@ XQVC     vcbase vcbase 0      0      npn13G2 Nx=1
 * ------------------------------------------------------------------------------
 * Quadrature clocks
 * ------------------------------------------------------------------------------
-* 10 GHz trapezoids with 25 ps edges, 250 mV per side around vcc - 0.15 V,
+* 10 GHz trapezoids with 25 ps edges, 250 mV per side around vcc - 0.525 V,
 * each behind 50 ohm. Q lags I by 25 ps. The swing ramps up over the first
 * 100 ps so that the operating point has every pair balanced. Started from one
 * clock phase instead, self-heating leaves a Vbe offset that decays over many
 * nanoseconds and skews alternate output edges by about 1.5 ps.
 Viwave   iwave  0      PULSE(-1 1 0   25p 25p 25p 100p)
 Vqwave   qwave  0      PULSE(-1 1 25p 25p 25p 25p 100p)
-Bip      ipx    0      V = {vcc - 0.15} + 0.125 * v(iwave) * min(time / 100p, 1)
-Bin      inx    0      V = {vcc - 0.15} - 0.125 * v(iwave) * min(time / 100p, 1)
-Bqp      qpx    0      V = {vcc - 0.15} + 0.125 * v(qwave) * min(time / 100p, 1)
-Bqn      qnx    0      V = {vcc - 0.15} - 0.125 * v(qwave) * min(time / 100p, 1)
+Bip      ipx    0      V = {vcc - 0.525} + 0.125 * v(iwave) * min(time / 100p, 1)
+Bin      inx    0      V = {vcc - 0.525} - 0.125 * v(iwave) * min(time / 100p, 1)
+Bqp      qpx    0      V = {vcc - 0.525} + 0.125 * v(qwave) * min(time / 100p, 1)
+Bqn      qnx    0      V = {vcc - 0.525} - 0.125 * v(qwave) * min(time / 100p, 1)
 Rip      ipx    ip     50
 Rin      inx    in     50
 Rqp      qpx    qp     50
@@ -108,6 +108,23 @@ let high = op1.high
 destroy all
 echo "code si sq abits tref tout tpi" > pi_phases.txt
 
+* Intrinsic Vbc of every npn13G2 of the two cells, read as the largest value
+* at the time points of each code's transient. A device whose vector is
+* missing keeps -99, which pi_post.py rejects.
+set pairs = ( xpi.xqipp xpi.xqipn xpi.xqinp xpi.xqinn xpi.xqqpp xpi.xqqpn xpi.xqqnp xpi.xqqnn )
+set units = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set buffer = ( xck.xq1 xck.xq2 xck.xqc )
+save ipx inx clkp clkn ckp ckn
+foreach device $pairs $buffer
+  save @q.{$device}.qnpn13g2[vbc]
+end
+foreach branch ip in qp qn
+  foreach unit $units
+    save @q.xpi.xqs{$branch}{$unit}.qnpn13g2[vbc]
+  end
+end
+echo "code device vbc" > pi_vbc.txt
+
 * the code table of code_lines() in pi_post.py, which checks every row
 let code = 0
 while code lt 64
@@ -142,6 +159,18 @@ while code lt 64
   meas tran tout when vdo=0 rise=1 from=200p
   meas tran tpi when vdp=0 rise=1 from=200p
   echo $&code $&sign_i $&sign_q $&abits $&tref $&tout $&tpi >> pi_phases.txt
+  foreach device $pairs $buffer
+    let vbc = -99
+    let vbc = vecmax(@q.{$device}.qnpn13g2[vbc])
+    echo $&code $device $&vbc >> pi_vbc.txt
+  end
+  foreach branch ip in qp qn
+    foreach unit $units
+      let vbc = -99
+      let vbc = vecmax(@q.xpi.xqs{$branch}{$unit}.qnpn13g2[vbc])
+      echo $&code xpi.xqs{$branch}{$unit} $&vbc >> pi_vbc.txt
+    end
+  end
   destroy all
   let code = code + 1
 end

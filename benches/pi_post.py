@@ -91,6 +91,61 @@ def linearity(phases):
 
 
 # ==============================================================================
+# Running Vbc
+# ==============================================================================
+# npn13G2 devices whose intrinsic Vbc pi.sp writes to pi_vbc.txt at every code
+PAIRS = ("xpi.xqipp", "xpi.xqipn", "xpi.xqinp", "xpi.xqinn",
+         "xpi.xqqpp", "xpi.xqqpn", "xpi.xqqnp", "xpi.xqqnn")
+SWITCHES = tuple(f"xpi.xqs{branch}{unit}" for branch in ("ip", "in", "qp", "qn")
+                 for unit in range(UNITS))
+BUFFER = ("xck.xq1", "xck.xq2", "xck.xqc")
+VBC_DEVICES = PAIRS + SWITCHES + BUFFER
+NO_VECTOR = -99.0
+
+
+def read_vbc(path, codes=CODES, devices=VBC_DEVICES):
+    """Return {device: (vbc, code)}, the largest running Vbc of each device.
+
+    Every device must have one row at every code. A row that still holds the
+    deck's -99 means its vector was missing, which fails like a missing row.
+    """
+    seen = {}
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != ["code", "device", "vbc"]:
+            raise ValueError(f"{path}: unexpected header {header}")
+        for number, line in enumerate(handle, start=2):
+            if not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != 3:
+                raise ValueError(f"{path}: line {number} has {len(fields)} fields")
+            code, device, vbc = int(round(float(fields[0]))), fields[1].lower(), float(fields[2])
+            if device not in devices:
+                raise ValueError(f"{path}: line {number} names unknown device {device}")
+            if not math.isfinite(vbc) or vbc <= NO_VECTOR:
+                raise ValueError(f"{path}: no Vbc for {device} at code {code}")
+            if (code, device) in seen:
+                raise ValueError(f"{path}: {device} appears twice at code {code}")
+            seen[(code, device)] = vbc
+    absent = [(code, device) for code in range(codes) for device in devices
+              if (code, device) not in seen]
+    if absent:
+        raise ValueError(f"{path}: {len(absent)} rows missing, the first "
+                         f"{absent[0][1]} at code {absent[0][0]}")
+    worst = {}
+    for (code, device), vbc in sorted(seen.items()):
+        if device not in worst or vbc > worst[device][0]:
+            worst[device] = (vbc, code)
+    return worst
+
+
+def largest(worst, devices):
+    """Return (vbc, code, device) of the largest Vbc among devices."""
+    return max((worst[device][0], worst[device][1], device) for device in devices)
+
+
+# ==============================================================================
 # Quadrant steps
 # ==============================================================================
 BOUNDARIES = [(15, 16), (16, 15), (31, 32), (32, 31),
@@ -215,9 +270,9 @@ def main():
         print(f"pi_post: unknown mode {mode}", file=sys.stderr)
         return 2
 
-    path = folder / "pi_phases.txt"
     try:
-        phases = read_phases(path)
+        phases = read_phases(folder / "pi_phases.txt")
+        worst = read_vbc(folder / "pi_vbc.txt")
     except (OSError, ValueError, IndexError) as error:
         print(f"pi_post: {error}", file=sys.stderr)
         return 1
@@ -226,6 +281,14 @@ def main():
     print(f"codes_per_ui = {codes_per_ui}")
     print(f"inl_ps = {inl:.3f}")
     print(f"dnl_ps = {dnl:.3f}")
+
+    # running intrinsic Vbc, the largest over every code's transient
+    for device in ("xpi.xqipn", "xck.xq2"):
+        print(f"* running Vbc of {device}: {worst[device][0]:.4f} V at code {worst[device][1]}")
+    for figure, devices in (("pi_vbc_max_v", PAIRS + SWITCHES), ("ckbuf_vbc_max_v", BUFFER)):
+        vbc, code, device = largest(worst, devices)
+        print(f"* {figure} set by {device} at code {code}")
+        print(f"{figure} = {vbc:.4f}")
     return 0
 
 

@@ -19,17 +19,17 @@ XQVC     vcbase vcbase 0      0      npn13G2 Nx=1
 * ------------------------------------------------------------------------------
 * Quadrature clocks
 * ------------------------------------------------------------------------------
-* 10 GHz trapezoids with 25 ps edges, 250 mV per side around vcc - 0.15 V,
+* 10 GHz trapezoids with 25 ps edges, 250 mV per side around vcc - 0.525 V,
 * each behind 50 ohm. Q lags I by 25 ps. The swing ramps up over the first
 * 100 ps so that the operating point has every pair balanced. Started from one
 * clock phase instead, self-heating leaves a Vbe offset that decays over many
 * nanoseconds and skews alternate output edges by about 1.5 ps.
 Viwave   iwave  0      PULSE(-1 1 0   25p 25p 25p 100p)
 Vqwave   qwave  0      PULSE(-1 1 25p 25p 25p 25p 100p)
-Bip      ipx    0      V = {vcc - 0.15} + 0.125 * v(iwave) * min(time / 100p, 1)
-Bin      inx    0      V = {vcc - 0.15} - 0.125 * v(iwave) * min(time / 100p, 1)
-Bqp      qpx    0      V = {vcc - 0.15} + 0.125 * v(qwave) * min(time / 100p, 1)
-Bqn      qnx    0      V = {vcc - 0.15} - 0.125 * v(qwave) * min(time / 100p, 1)
+Bip      ipx    0      V = {vcc - 0.525} + 0.125 * v(iwave) * min(time / 100p, 1)
+Bin      inx    0      V = {vcc - 0.525} - 0.125 * v(iwave) * min(time / 100p, 1)
+Bqp      qpx    0      V = {vcc - 0.525} + 0.125 * v(qwave) * min(time / 100p, 1)
+Bqn      qnx    0      V = {vcc - 0.525} - 0.125 * v(qwave) * min(time / 100p, 1)
 Rip      ipx    ip     50
 Rin      inx    in     50
 Rqp      qpx    qp     50

@@ -7,26 +7,34 @@
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* Loads of 38 ohm carry 4 mA each on average, which puts the output common
-* mode 0.15 V below vcc. The differential cap sets a 25 ps output pole that
-* turns the hard-switched pair currents into near-sine edges, to keep the
-* interpolation linear.
-XRLP     vcc    ckp    vss    rppd w=8u l=0.9u
-XRLN     vcc    ckn    vss    rppd w=8u l=0.9u
-XCF      ckp    ckn           cap_cmim w=14u l=14u
+* Loads of 38 ohm carry 4 mA each on average. XRC (25 ohm) carries the
+* whole 8 mA and lowers both outputs by 0.2 V, to vcc - 0.35 V, so the clock
+* buffer's pair takes them with no level shift and stays under 0.3 V of
+* intrinsic Vbc. A larger XRC pushes the full pair's collector towards its
+* base. The differential cap sets a 25 ps output pole that turns the
+* hard-switched pair currents into near-sine edges, to keep the interpolation
+* linear. XCF leaves about 50 fF of that pole to the Nx = 8 pairs and the
+* Nx = 4 buffer inputs.
+XRC      vcc    vl     vss    rppd w=12u l=0.885u
+XRLP     vl     ckp    vss    rppd w=8u l=0.9u
+XRLN     vl     ckn    vss    rppd w=8u l=0.9u
+XCF      ckp    ckn           cap_cmim w=12.75u l=12.75u
 XCWP     ckp    vss           cparasitic c=15f
 XCWN     ckn    vss           cparasitic c=15f
 
-* Signed I and Q pairs carry up to 8 mA each (2 mA per emitter). An idle
-* pair's emitter floats one weak Vbe below its clock peak.
-XQIPP    ckn    ip     eip    vss    npn13G2 Nx=4
-XQIPN    ckp    in     eip    vss    npn13G2 Nx=4
-XQINP    ckp    ip     ein    vss    npn13G2 Nx=4
-XQINN    ckn    in     ein    vss    npn13G2 Nx=4
-XQQPP    ckn    qp     eqp    vss    npn13G2 Nx=4
-XQQPN    ckp    qn     eqp    vss    npn13G2 Nx=4
-XQQNP    ckp    qp     eqn    vss    npn13G2 Nx=4
-XQQNN    ckn    qn     eqn    vss    npn13G2 Nx=4
+* Signed I and Q pairs carry up to 8 mA each (1 mA per emitter). Nx = 8
+* halves the collector resistance, so a full pair at the clock's high level
+* (vcc - 0.40 V) stays near 0.2 V intrinsic Vbc. The lower Vbe also holds
+* the pair emitters above the unit switch bases at cold. An idle pair's
+* emitter floats one weak Vbe below its clock peak.
+XQIPP    ckn    ip     eip    vss    npn13G2 Nx=8
+XQIPN    ckp    in     eip    vss    npn13G2 Nx=8
+XQINP    ckp    ip     ein    vss    npn13G2 Nx=8
+XQINN    ckn    in     ein    vss    npn13G2 Nx=8
+XQQPP    ckn    qp     eqp    vss    npn13G2 Nx=8
+XQQPN    ckp    qn     eqp    vss    npn13G2 Nx=8
+XQQNP    ckp    qp     eqn    vss    npn13G2 Nx=8
+XQQNN    ckn    qn     eqn    vss    npn13G2 Nx=8
 
 * Keep-alive bleeds, about 20 uA on every branch. A branch with no unit would
 * otherwise float, and the operating point would not converge. The four are
