@@ -24,8 +24,8 @@ XQ2      outp   inn    tail   vss    npn13G2 Nx=4
 * Tail
 * ------------------------------------------------------------------------------
 * The tail node sits near 1.35 V (1.2 V at cold), above what the NMOS may
-* see, so an npn13G2 cascode at vcasc is placed under the pair. Nx=8 keeps it near
-* 0.5 mA per emitter, where vcasc leaves the NMOS about 0.25 V.
+* see, so an npn13G2 cascode at vcasc is placed under the pair. Nx=8 keeps
+* it near 0.5 mA per emitter, where vcasc leaves the NMOS about 0.25 V.
 XQC      tail   vcasc  mid    vss    npn13G2 Nx=8
 
 * 50 uA diode, tail mirrors it 80 times with a 0.16 V Vdsat

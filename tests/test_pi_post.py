@@ -49,9 +49,34 @@ def test_bench_devices():
     assert "xpi.xqipn" in pi_post.PAIRS and "xck.xq2" in pi_post.BUFFER
 
 
-def test_codes_fail_without_the_vbc_file(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "pi_vbc.txt", tmp_path / "pi_phases.txt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def run_codes(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setattr(sys, "argv", ["pi_post.py", "codes"])
-    assert pi_post.main() == 1
-    assert "pi_post:" in capsys.readouterr().err
+    return pi_post.main()
+
+
+def test_codes_print_the_worst_device(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "pi_phases_slow.txt", tmp_path / "pi_phases.txt")
+    rows = ["code device vbc"]
+    for code in range(pi_post.CODES):
+        for device in pi_post.VBC_DEVICES:
+            vbc = 0.1
+            if (code, device) == (7, "xck.xq2"):
+                vbc = 0.29
+            if (code, device) == (40, "xpi.xqsqn3"):
+                vbc = 0.21
+            rows.append(f"{code} {device} {vbc}")
+    (tmp_path / "pi_vbc.txt").write_text("\n".join(rows) + "\n")
+    assert run_codes(tmp_path, monkeypatch) == 0
+    out = capsys.readouterr().out
+    assert "ckbuf_vbc_max_v = 0.2900" in out
+    assert "ckbuf_vbc_max_v set by xck.xq2 at code 7" in out
+    assert "pi_vbc_max_v = 0.2100" in out
+    assert "pi_vbc_max_v set by xpi.xqsqn3 at code 40" in out
+    assert "codes_per_ui = 64" in out
+
+
+def test_codes_fail_without_the_vbc_file(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "pi_phases_slow.txt", tmp_path / "pi_phases.txt")
+    assert run_codes(tmp_path, monkeypatch) == 1
+    assert "pi_vbc.txt" in capsys.readouterr().err
