@@ -76,9 +76,16 @@ Levels are given at the typical corner. Every block is also checked at
    * - TIA output, slicer input
      - about 1.4 V
      - up to 600 mVppd
-   * - clocks, latch and divider outputs
-     - vcc - 0.15 V, or one Vbe lower after a follower
+   * - interpolator clock inputs (ip, in, qp, qn), from the clock source
+     - vcc - 0.525 V, high at vcc - 0.40 V and low at vcc - 0.65 V
      - 250 mV per side
+   * - interpolator output, clock buffer input
+     - vcc - 0.35 V
+     - about 250 mV per side, filtered
+   * - clock buffer, latch and divider outputs
+     - vcc - 0.15 V, or one Vbe lower after a follower
+     - at least 150 mV per side at 100 C, 180 to 190 mV from a latch to a
+       latch, 250 to 300 mV from the clock buffer
    * - codes, rst
      - 0 V and vdd
      - CMOS
@@ -103,6 +110,18 @@ Levels are given at the typical corner. Every block is also checked at
 * npn13G2 keeps Vce at or below 1.6 V and forward Vbc at or below 0.3 V. Every
   sg13_lv device keeps each terminal pair at or below 1.32 V. Tails whose node
   can exceed 1.0 V get an npn13G2 cascode with its base at vcasc.
+* Forward Vbc is that of the intrinsic junction, as the op bench reads it from
+  the model card, so it holds the drop across the collector resistance as
+  well as the terminal voltage. An on device whose base sits at its own
+  stage's unloaded collector level must keep swing + Ic (RCX + RCI) at or
+  below 0.3 V, where RCX + RCI is about 121 ohm for Nx = 1 at the slow corner
+  and 100 C and scales as 1/Nx. A latch that drives a latch therefore swings
+  180 to 190 mV per side, which still gives a loop gain of 2.8 at 100 C.
+* A stage that takes a full-swing clock from an unshifted stage above it must
+  have its base level moved down, or its load and emitter area changed, until
+  the same sum holds. The interpolator takes its clocks 0.375 V below the
+  clock level, and its common load lowers its outputs by 0.2 V, so the clock
+  buffer takes them directly.
 * No ideal source, switch, delay or controlled source stands inside a cell.
 * Tap weight is (I(ctlp) - I(ctln)) / (I(ctlp) + I(ctln)) of the tap cell's
   data transconductance. The DAC currents are the tails of the tap cell's quad,

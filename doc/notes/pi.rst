@@ -6,24 +6,35 @@
 =========
 
 The interpolator (``cells/pi.sp``) sums the currents of four npn13G2 pairs
-into one pair of 38 ohm loads. The pairs take I, inverted I, Q and inverted Q,
-and their tails are the sixteen 0.5 mA unit sources. Each unit source (``XMT``,
-mirrored ten times from the 50 uA ``iref``) feeds four npn13G2 switches, one
-to each pair's emitter node. A NOR decode of ``a_k``, ``si`` and ``sq`` raises
-exactly one switch base to vdd, so the unit source sits at vdd - Vbe in every
-code and its current does not depend on the pair it feeds. The switches also
-serve as the cascode that keeps the 1.5 V pair emitters off the NMOS, so
-``vcasc`` is not used by this block.
+(Nx = 8) into one pair of 38 ohm loads. The pairs take I, inverted I, Q and
+inverted Q, and their tails are the sixteen 0.5 mA unit sources. Each unit
+source (``XMT``, mirrored ten times from the 50 uA ``iref``) feeds four
+npn13G2 switches, one to each pair's emitter node. A NOR decode of ``a_k``,
+``si`` and ``sq`` raises exactly one switch base to vdd, so the unit source
+sits at vdd - Vbe in every code and its current does not depend on the pair
+it feeds. The switches also serve as the cascode that keeps the pair emitters
+(about 1.2 V) off the NMOS, so ``vcasc`` is not used by this block.
 
 The pairs are hard-switched by the 250 mV clocks. A bipolar pair's output
 current has the same shape at every tail current, so the output is a linear
-weighting of fixed I and Q waveforms. A 0.29 pF cap across the outputs sets a
-pole near 25 ps, which rounds those waveforms and keeps the interpolated
-crossing close to linear in the code.
+weighting of fixed I and Q waveforms. A 0.24 pF cap across the outputs, with
+the pair collectors and the clock buffer inputs, sets a pole near 25 ps, which
+rounds those waveforms and keeps the interpolated crossing close to linear in
+the code.
 
-The clock buffer (``cells/ckbuf.sp``) is one 4 mA pair with 66 ohm loads,
-giving outputs at the clock level (about vcc - 0.13 V, 265 mV per side). Its
-tail NMOS sits under an npn13G2 cascode (Nx = 8) at ``vcasc``.
+The levels follow the forward-Vbc rule of doc/interfaces.rst, section 3. The
+clocks arrive at vcc - 0.525 V (high at vcc - 0.40 V), 0.375 V below the
+clock level, so a pair carrying all 8 mA keeps its base below its collector.
+Both loads hang from one 25 ohm resistor (``XRC``) that carries the whole
+8 mA, so the outputs sit 0.2 V lower (vcc - 0.35 V common mode) at no cost in
+current. The Nx = 8 pairs halve the collector resistance drop and the Vbe,
+which holds the pair emitters above the unit switch bases at cold.
+
+The clock buffer (``cells/ckbuf.sp``) is one 4 mA pair (Nx = 4) with 66 ohm
+loads, giving outputs at the clock level (about vcc - 0.15 V, 290 to 310 mV
+per side while running). It takes the interpolator's outputs directly. Their
+0.2 V shift and the halved collector resistance keep its on device inside the
+rule. Its tail NMOS sits under an npn13G2 cascode (Nx = 8) at ``vcasc``.
 
 2. Code table
 =============
@@ -62,94 +73,186 @@ only place the phase one step beyond the new code for the length of the skew.
 3. Results
 ==========
 
-Every figure below was taken with ``scripts/ngrun.py`` on the named deck and
-corner. The slow and fast corners and the mismatch samples have not been run.
+Every figure in the first two tables was taken with ``signoff sim
+signoff/viotap.toml BENCH --corner C --samples 0`` at commit a7c7143. The pi
+bench runs at each corner's own temperature (typ 27 C, slow 100 C, fast and
+cold -10 C).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Deck
+     - Bench
      - typ
+     - slow
+     - fast
      - cold
    * - codes_per_ui
-     - benches/pi.sp
+     - pi
+     - 64
+     - 64
      - 64
      - 64
    * - inl_ps
-     - benches/pi.sp
-     - 1.63
-     - 1.24
+     - pi
+     - 1.971
+     - 1.343
+     - 2.712
+     - 1.560
    * - dnl_ps
-     - benches/pi.sp
-     - 0.77
-     - 0.53
+     - pi
+     - 1.005
+     - 0.607
+     - 1.661
+     - 0.696
    * - extra_edges
-     - benches/pi_steps.sp
+     - pi_steps
+     - 0
+     - 0
      - 0
      - 0
    * - missing_edges
-     - benches/pi_steps.sp
+     - pi_steps
+     - 0
+     - 0
      - 0
      - 0
    * - max_jump_ps
-     - benches/pi_steps.sp
-     - 2.61
-     - 2.83
+     - pi_steps
+     - 2.51
+     - 2.57
+     - 2.42
+     - 2.656
 
-The phase steps are largest in the middle of each quadrant (2.3 ps at typ)
-and smallest next to the axes (1.0 ps). The whole INL is this shape, repeated
-in each quadrant, because the filtered I and Q waveforms are not pure sines.
-A step across a quadrant boundary moves the output by at most 2.61 ps at typ,
-and 2.83 ps at cold, which is one code plus the short loss of the moving unit
-while its decode gates change over.
+The phase steps are largest in the middle of each quadrant (2.0 to 2.3 ps at
+typ) and smallest next to the axes (0.8 to 1.2 ps). The whole INL is this
+shape, repeated in each quadrant, because the filtered I and Q waveforms are
+not pure sines. A step across a quadrant boundary moves the output by one
+code plus the short loss of the moving unit while its decode gates change
+over.
 
-The operating points and swings below come from a transient of code 0 in the
-interpolator testbench, run by itself.
+The INL is 0.27 ps (slow) and 0.44 ps (fast) larger than with the earlier
+levels (1.069 and 2.272 ps, the same bench on the earlier cells and clock
+levels). The clock buffer no longer saturates and loads the interpolator
+less, so its output swing grew from 188 to 231 mV per side at slow and the
+25 ps pole rounds the edges less. A 14 um XCF in place of 12.75 um gave
+1.17 ps (slow) and 2.45 ps (fast) in the same bench on a copy of the cells,
+with clock buffer edges 1.1 ps slower. The smaller cap was kept for the
+edges, since the INL stays far inside its limit.
+
+The pi bench writes the largest intrinsic Vbc of every npn13G2 of the
+interpolator and of the clock buffer over each code's transient to
+``pi_vbc.txt``, read from the card's ``vbc`` at every time point (steps of at
+most 2 ps). ``pi_post.py`` prints the largest over the 64 codes as
+``pi_vbc_max_v`` and ``ckbuf_vbc_max_v``. The op bench gives the rest point
+of the whole lane (clocks still, code 0), where the cold corner repeats the
+slow one. The table below gives both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest forward Vbc (V)
+     - typ
+     - slow
+     - fast
+     - cold
+   * - running, interpolator (pi bench)
+     - 0.168 (XQIPN)
+     - 0.190 (XQIPN)
+     - 0.152 (XQQNN)
+     - 0.217 (XQSQN9)
+   * - running, XQIPN (pi bench)
+     - 0.168
+     - 0.190
+     - 0.148
+     - 0.149
+   * - running, clock buffer (pi bench)
+     - 0.218 (XQ1)
+     - 0.184 (XQ1)
+     - 0.207 (XQ2)
+     - 0.233 (XQ1)
+   * - running, clock buffer XQ2 (pi bench)
+     - 0.218
+     - 0.184
+     - 0.207
+     - 0.233
+   * - at rest, interpolator, -10 C and 100 C (op bench)
+     - not run
+     - 0.186, 0.215 (XQIPN)
+     - 0.188, 0.195 (XQIPN)
+     - 0.186, 0.215 (XQIPN)
+   * - at rest, clock buffers, -10 C and 100 C (op bench)
+     - not run
+     - 0.162, 0.147 (XQ2)
+     - 0.131, 0.118 (XQ2)
+     - 0.162, 0.147 (XQ2)
+
+With the earlier levels the same pi bench read 0.446 V (XQIPN) and 0.439 V
+(clock buffer) at slow, and 0.410 and 0.444 V at fast. The largest Vce of
+the two cells at rest is 1.30 V (clock buffer XQC, fast and 100 C).
+
+The operating points and swings below come from one transient of code 0 of
+a copy of ``benches/pi.sp`` with measures added, at commit a7c7143. They are
+not bench figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - typ
+     - slow
+     - fast
      - cold
    * - unit source current (mA)
      - 0.49
+     - 0.48
+     - 0.51
      - 0.44
    * - unit source Vds - Vdsat (V)
+     - 0.19
+     - 0.15
+     - 0.24
+     - 0.11
+   * - drop across XRC (V)
      - 0.20
-     - 0.12
-   * - clock buffer tail current (mA)
-     - 3.66
-     - 3.56
-   * - clock buffer tail Vds - Vdsat (V)
-     - 0.095
-     - 0.132
-   * - largest forward Vbc, interpolator pair (V)
      - 0.21
      - 0.19
-   * - largest forward Vbc, clock buffer pair (V)
-     - 0.25
-     - 0.24
-   * - largest npn13G2 Vce (V)
-     - 1.28
-     - 1.12
+     - 0.19
+   * - clock buffer tail current (mA)
+     - 3.66
+     - 3.69
+     - 3.68
+     - 3.56
+   * - clock buffer tail Vds - Vdsat (V)
+     - 0.074
+     - 0.067
+     - 0.061
+     - 0.115
    * - interpolator output swing per side (mV)
-     - 209
-     - 186
+     - 255
+     - 231
+     - 263
+     - 234
    * - clock buffer output swing per side (mV)
-     - 271
-     - 266
+     - 301
+     - 292
+     - 291
+     - 310
    * - clock buffer 20 to 80 % edge (ps)
-     - 17.1
-     - 19.8
+     - 17.2
+     - 18.8
+     - 15.8
+     - 18.7
 
-The interpolator draws 7.9 mA from vcc at typ, and the clock buffer 3.7 mA.
-The clock buffer tail runs below its 4 mA ratio because its NMOS sits at
-0.25 V while the diode sits at 0.38 V. Each code of ``benches/pi.sp`` is one
-320 ps transient from its own operating point, and the 64 codes take about
-4.5 minutes at typ. ``benches/pi_steps.sp`` is one 26.2 ns transient and takes
-about the same.
+With the earlier levels the same transient gave 20.0 ps (slow) and 19.7 ps
+(cold) edges and 248 and 266 mV of clock buffer swing. The interpolator
+draws 7.9 mA from vcc at typ, and the clock buffer 3.7 mA. The clock buffer
+tail runs below its 4 mA ratio because its NMOS sits at 0.25 V while the
+diode sits at 0.38 V. Each code of ``benches/pi.sp`` is one 320 ps transient
+from its own operating point, and the 64 codes take about 2 to 2.5 CPU
+minutes (124 s at typ, 156 s at slow). Reading the running Vbc costs no
+measurable time: the same deck without it took 138 s at typ, run beside it.
+``benches/pi_steps.sp`` is one 26.2 ns transient.
 
 4. Design failures met
 ======================
@@ -173,3 +276,16 @@ the complement line took about 600 ps, so the moving units had no switch and
 the old phase persisted. The sign lines now pass a three-stage buffer, and the
 decode gates pull up through 2u PMOS and down through 0.3u NMOS, so a unit's
 new switch tends to turn on before its old one turns off.
+
+The interpolator's pairs sat at 0.47 to 0.50 V of forward intrinsic Vbc at
+the lane's rest point, and both clock buffers' pairs at 0.41 to 0.46 V, at
+every corner (op bench, the third design review, R5.1). The bench clocks were
+high at vcc - 0.025 V while a pair carrying all 8 mA pulled its collector to
+vcc - 0.305 V, and the clock buffer took the interpolator's outputs at the
+clock level with Nx = 2 devices. The clocks now arrive at vcc - 0.40 and
+vcc - 0.65 V, the interpolator's pairs are Nx = 8 under a common 25 ohm
+load, and the clock buffer's pair is Nx = 4, with no added current. The two
+cells now reach at most 0.215 V at rest (op bench) and 0.233 V running (pi
+bench). A 20 ohm common load left the clock buffer at 0.269 V running at
+cold (one code-0 transient), so 25 ohm was taken, which raises the full
+interpolator pair to 0.215 V at rest.
