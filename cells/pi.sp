@@ -11,14 +11,14 @@
 * whole 8 mA and lowers both outputs by 0.2 V, to vcc - 0.35 V, so the clock
 * buffer's pair takes them with no level shift and stays under 0.3 V of
 * intrinsic Vbc. A larger XRC pushes the full pair's collector towards its
-* base. The differential cap sets a 25 ps output pole that turns the
+* base. The differential cap sets an output pole near 28 ps that turns the
 * hard-switched pair currents into near-sine edges, to keep the interpolation
-* linear. XCF leaves about 50 fF of that pole to the Nx = 8 pairs and the
-* Nx = 4 buffer inputs.
+* linear. XCF is sized for INL rather than edge rate: at 12.75 um the clock
+* buffer edges were 2 ps faster but the INL 0.3 to 0.45 ps larger.
 XRC      vcc    vl     vss    rppd w=12u l=0.885u
 XRLP     vl     ckp    vss    rppd w=8u l=0.9u
 XRLN     vl     ckn    vss    rppd w=8u l=0.9u
-XCF      ckp    ckn           cap_cmim w=12.75u l=12.75u
+XCF      ckp    ckn           cap_cmim w=15u l=15u
 XCWP     ckp    vss           cparasitic c=15f
 XCWN     ckn    vss           cparasitic c=15f
 
