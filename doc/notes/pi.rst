@@ -17,8 +17,8 @@ it feeds. The switches also serve as the cascode that keeps the pair emitters
 
 The pairs are hard-switched by the 250 mV clocks. A bipolar pair's output
 current has the same shape at every tail current, so the output is a linear
-weighting of fixed I and Q waveforms. A 0.24 pF cap across the outputs, with
-the pair collectors and the clock buffer inputs, sets a pole near 25 ps, which
+weighting of fixed I and Q waveforms. A 0.34 pF cap across the outputs, with
+the pair collectors and the clock buffer inputs, sets a pole near 28 ps, which
 rounds those waveforms and keeps the interpolated crossing close to linear in
 the code.
 
@@ -31,7 +31,7 @@ current. The Nx = 8 pairs halve the collector resistance drop and the Vbe,
 which holds the pair emitters above the unit switch bases at cold.
 
 The clock buffer (``cells/ckbuf.sp``) is one 4 mA pair (Nx = 4) with 66 ohm
-loads, giving outputs at the clock level (about vcc - 0.15 V, 290 to 310 mV
+loads, giving outputs at the clock level (about vcc - 0.15 V, 275 to 300 mV
 per side while running). It takes the interpolator's outputs directly. Their
 0.2 V shift and the halved collector resistance keep its on device inside the
 rule. Its tail NMOS sits under an npn13G2 cascode (Nx = 8) at ``vcasc``.
@@ -74,9 +74,11 @@ only place the phase one step beyond the new code for the length of the skew.
 ==========
 
 Every figure in the first two tables was taken with ``signoff sim
-signoff/viotap.toml BENCH --corner C --samples 0`` at commit a7c7143. The pi
+signoff/viotap.toml BENCH --corner C --samples 0`` at commit 0d45764. The pi
 bench runs at each corner's own temperature (typ 27 C, slow 100 C, fast and
-cold -10 C).
+cold -10 C). Its five mismatch samples at typ (``signoff sim ... pi --corner typ``)
+gave an INL of 1.85 to 2.70 ps, against 2.67 ps at most in the CI run at
+b4fd111.
 
 .. list-table::
    :header-rows: 1
@@ -95,16 +97,16 @@ cold -10 C).
      - 64
    * - inl_ps
      - pi
-     - 1.971
-     - 1.343
-     - 2.712
-     - 1.560
+     - 1.601
+     - 1.062
+     - 2.216
+     - 1.247
    * - dnl_ps
      - pi
-     - 1.005
-     - 0.607
-     - 1.661
-     - 0.696
+     - 0.732
+     - 0.551
+     - 1.200
+     - 0.633
    * - extra_edges
      - pi_steps
      - 0
@@ -119,34 +121,35 @@ cold -10 C).
      - 0
    * - max_jump_ps
      - pi_steps
-     - 2.51
-     - 2.57
-     - 2.42
-     - 2.656
+     - 2.85
+     - 2.77
+     - 2.81
+     - 2.875
 
-The phase steps are largest in the middle of each quadrant (2.0 to 2.3 ps at
-typ) and smallest next to the axes (0.8 to 1.2 ps). The whole INL is this
+The phase steps are largest in the middle of each quadrant (1.8 to 2.1 ps at
+typ) and smallest next to the axes (0.9 to 1.3 ps). The whole INL is this
 shape, repeated in each quadrant, because the filtered I and Q waveforms are
 not pure sines. A step across a quadrant boundary moves the output by one
 code plus the short loss of the moving unit while its decode gates change
 over.
 
-The INL is 0.27 ps (slow) and 0.44 ps (fast) larger than with the earlier
-levels (1.069 and 2.272 ps, the same bench on the earlier cells and clock
-levels). The clock buffer no longer saturates and loads the interpolator
-less, so its output swing grew from 188 to 231 mV per side at slow and the
-25 ps pole rounds the edges less. A 14 um XCF in place of 12.75 um gave
-1.17 ps (slow) and 2.45 ps (fast) in the same bench on a copy of the cells,
-with clock buffer edges 1.1 ps slower. The smaller cap was kept for the
-edges, since the INL stays far inside its limit.
+The same bench on the earlier cells and clock levels gave an INL of 1.639 ps
+(typ), 1.069 ps (slow) and 2.272 ps (fast). The clock buffer no longer
+saturates and loads the interpolator less, so the interpolator's output swing
+grew, and with the 12.75 um XCF that kept the earlier pole the INL rose to
+1.971, 1.343 and 2.712 ps (a7c7143). XCF is therefore 15 um, which brings the
+INL back to its earlier figures at the cost of slower clock buffer edges
+(last table). The timing margin subtracts twice the INL, so the smaller cap
+would have cost the model about 0.007 UI at typ.
 
 The pi bench writes the largest intrinsic Vbc of every npn13G2 of the
 interpolator and of the clock buffer over each code's transient to
 ``pi_vbc.txt``, read from the card's ``vbc`` at every time point (steps of at
 most 2 ps). ``pi_post.py`` prints the largest over the 64 codes as
 ``pi_vbc_max_v`` and ``ckbuf_vbc_max_v``. The op bench gives the rest point
-of the whole lane (clocks still, code 0), where the cold corner repeats the
-slow one. The table below gives both.
+of the whole lane (clocks still, code 0). Its cold run was made at commit
+a7c7143, whose netlist differs only in XCF, and repeats the slow one, as the
+two corners differ only in temperature. The table below gives both.
 
 .. list-table::
    :header-rows: 1
@@ -157,32 +160,32 @@ slow one. The table below gives both.
      - fast
      - cold
    * - running, interpolator (pi bench)
-     - 0.168 (XQIPN)
-     - 0.190 (XQIPN)
-     - 0.152 (XQQNN)
+     - 0.148 (XQIPN)
+     - 0.171 (XQIPN)
+     - 0.130 (XQQNN)
      - 0.217 (XQSQN9)
    * - running, XQIPN (pi bench)
-     - 0.168
-     - 0.190
      - 0.148
-     - 0.149
+     - 0.171
+     - 0.128
+     - 0.130
    * - running, clock buffer (pi bench)
-     - 0.218 (XQ1)
-     - 0.184 (XQ1)
-     - 0.207 (XQ2)
-     - 0.233 (XQ1)
+     - 0.204 (XQ1)
+     - 0.158 (XQ1)
+     - 0.200 (XQ2)
+     - 0.214 (XQ1)
    * - running, clock buffer XQ2 (pi bench)
-     - 0.218
-     - 0.184
-     - 0.207
-     - 0.233
+     - 0.204
+     - 0.158
+     - 0.200
+     - 0.214
    * - at rest, interpolator, -10 C and 100 C (op bench)
-     - not run
+     - 0.189, 0.208 (XQIPN)
      - 0.186, 0.215 (XQIPN)
      - 0.188, 0.195 (XQIPN)
      - 0.186, 0.215 (XQIPN)
    * - at rest, clock buffers, -10 C and 100 C (op bench)
-     - not run
+     - 0.146, 0.132 (XQ2)
      - 0.162, 0.147 (XQ2)
      - 0.131, 0.118 (XQ2)
      - 0.162, 0.147 (XQ2)
@@ -192,7 +195,7 @@ With the earlier levels the same pi bench read 0.446 V (XQIPN) and 0.439 V
 the two cells at rest is 1.30 V (clock buffer XQC, fast and 100 C).
 
 The operating points and swings below come from one transient of code 0 of
-a copy of ``benches/pi.sp`` with measures added, at commit a7c7143. They are
+a copy of ``benches/pi.sp`` with measures added, at commit 0d45764. They are
 not bench figures.
 
 .. list-table::
@@ -224,35 +227,36 @@ not bench figures.
      - 3.68
      - 3.56
    * - clock buffer tail Vds - Vdsat (V)
-     - 0.074
-     - 0.067
-     - 0.061
-     - 0.115
+     - 0.076
+     - 0.068
+     - 0.062
+     - 0.116
    * - interpolator output swing per side (mV)
-     - 255
-     - 231
-     - 263
-     - 234
+     - 221
+     - 198
+     - 229
+     - 202
    * - clock buffer output swing per side (mV)
-     - 301
-     - 292
+     - 298
+     - 276
      - 291
-     - 310
+     - 300
    * - clock buffer 20 to 80 % edge (ps)
+     - 19.1
+     - 20.8
      - 17.2
-     - 18.8
-     - 15.8
-     - 18.7
+     - 20.6
 
-With the earlier levels the same transient gave 20.0 ps (slow) and 19.7 ps
-(cold) edges and 248 and 266 mV of clock buffer swing. The interpolator
-draws 7.9 mA from vcc at typ, and the clock buffer 3.7 mA. The clock buffer
-tail runs below its 4 mA ratio because its NMOS sits at 0.25 V while the
-diode sits at 0.38 V. Each code of ``benches/pi.sp`` is one 320 ps transient
-from its own operating point, and the 64 codes take about 2 to 2.5 CPU
-minutes (124 s at typ, 156 s at slow). Reading the running Vbc costs no
-measurable time: the same deck without it took 138 s at typ, run beside it.
-``benches/pi_steps.sp`` is one 26.2 ns transient.
+With the earlier cells and levels the same transient gave edges of 17.4,
+20.0, 14.5 and 19.7 ps and clock buffer swings of 270, 248, 266 and 266 mV,
+in the same corner order. With the 12.75 um XCF the edges were 17.2, 18.8,
+15.8 and 18.7 ps. The interpolator draws 7.9 mA from vcc at typ, and the
+clock buffer 3.7 mA. The clock buffer tail runs below its 4 mA ratio because
+its NMOS sits at 0.25 V while the diode sits at 0.38 V. Each code of
+``benches/pi.sp`` is one 320 ps transient from its own operating point, and
+the 64 codes take about 2 to 2.5 CPU minutes. Reading the running Vbc costs
+no measurable time: at typ the deck took 124 s with it and 138 s without it,
+run side by side. ``benches/pi_steps.sp`` is one 26.2 ns transient.
 
 4. Design failures met
 ======================
@@ -285,7 +289,7 @@ vcc - 0.305 V, and the clock buffer took the interpolator's outputs at the
 clock level with Nx = 2 devices. The clocks now arrive at vcc - 0.40 and
 vcc - 0.65 V, the interpolator's pairs are Nx = 8 under a common 25 ohm
 load, and the clock buffer's pair is Nx = 4, with no added current. The two
-cells now reach at most 0.215 V at rest (op bench) and 0.233 V running (pi
+cells now reach at most 0.215 V at rest (op bench) and 0.217 V running (pi
 bench). A 20 ohm common load left the clock buffer at 0.269 V running at
 cold (one code-0 transient), so 25 ohm was taken, which raises the full
 interpolator pair to 0.215 V at rest.
