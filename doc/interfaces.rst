@@ -81,7 +81,7 @@ Levels are given at the typical corner. Every block is also checked at
      - 250 mV per side
    * - interpolator output, clock buffer input
      - vcc - 0.35 V
-     - about 250 mV per side, filtered
+     - about 220 mV per side, filtered
    * - clock buffer, latch and divider outputs
      - vcc - 0.15 V, or one Vbe lower after a follower
      - at least 150 mV per side at 100 C, 180 to 190 mV from a latch to a
