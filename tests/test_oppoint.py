@@ -141,8 +141,8 @@ def test_sources_held_at_their_start():
     held = op.held_at_start(text)
     assert "PULSE" not in held and "PWL" not in held
     lines = dict(line.split(" ", 1) for line in held.splitlines())
-    assert lines["vckip"] == "ckip_src vcc -0.275"
-    assert lines["vckin"] == "ckin_src vcc -0.025"
+    assert lines["vckip"] == "ckip_src vcc -0.65"
+    assert lines["vckin"] == "ckin_src vcc -0.4"
     assert lines["vrst"] == "rst_src 0 {vdd}"
     assert lines["rckip"] == "ckip_src ckip 50"
     assert len(held.splitlines()) == len(text.splitlines())

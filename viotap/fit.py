@@ -903,8 +903,9 @@ def analyse_slicer(folder, plan=None):
 # One transient steps the interpolator through codes 0 to 63 and back to 0,
 # one unit a step as the logic moves it. The interpolator drives both clock
 # buffers, the slicer buffer loaded by the two slicers' clock inputs and the
-# divider buffer by the first divider. The bench clocks swing up from zero
-# over the first 100 ps, so that the operating point has every pair balanced
+# divider buffer by the first divider. The bench clocks sit at the
+# interpolator's input level, 250 mV a side about vcc - 0.525 V, and swing up
+# from zero over the first 100 ps, so that the operating point has every pair balanced
 # and no self-heating offset decays through the run.
 
 PI_CODES        = model.PI_CODES
@@ -931,10 +932,10 @@ def pi_deck(vdd):
         start,
         f"viwave iwave 0 PULSE(-1 1 0 {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
         f"vqwave qwave 0 PULSE(-1 1 {UI / 4:.4e} {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
-        "bip ckip_src 0 V = {vcc - 0.15} + 0.125 * v(iwave) * min(time / 100p, 1)",
-        "bin ckin_src 0 V = {vcc - 0.15} - 0.125 * v(iwave) * min(time / 100p, 1)",
-        "bqp ckqp_src 0 V = {vcc - 0.15} + 0.125 * v(qwave) * min(time / 100p, 1)",
-        "bqn ckqn_src 0 V = {vcc - 0.15} - 0.125 * v(qwave) * min(time / 100p, 1)",
+        "bip ckip_src 0 V = {vcc - 0.525} + 0.125 * v(iwave) * min(time / 100p, 1)",
+        "bin ckin_src 0 V = {vcc - 0.525} - 0.125 * v(iwave) * min(time / 100p, 1)",
+        "bqp ckqp_src 0 V = {vcc - 0.525} + 0.125 * v(qwave) * min(time / 100p, 1)",
+        "bqn ckqn_src 0 V = {vcc - 0.525} - 0.125 * v(qwave) * min(time / 100p, 1)",
     ]
     lines += [f"r{name} {name}_src {name} 50" for name in ("ckip", "ckin", "ckqp", "ckqn")]
 
