@@ -58,6 +58,9 @@ CMOS_DECK = ROOT / "benches" / "demux_cmos.sp"
 CMOS_PHASES = "foreach phase 0 1 2 3"
 HIERARCHY = ("channel.sp", "cmltree.sp", "lane.sp")
 FIBRES = {"long": "fibre_long", "short": "fibre_short"}
+# The devices that set the op bench's forward Vbc at rest; the lane records
+# their intrinsic Vbc through its transient.
+VBC_DEVICES = ("xpi.xqipn", "xckd.xq2", "xckv.xq2", "xtree.xwin.xqwb2", "xtree.xwin.xqwk")
 
 
 class BenchError(RuntimeError):
@@ -380,7 +383,8 @@ def lane_deck(fibre, levels, stop, extra_lib, pwl, behav=False):
     vectors += [(f"o{i}", f"v(o{i}p) - v(o{i}n)") for i in range(8)]
     vectors += [("dq", "v(xlane.dqp) - v(xlane.dqn)"),
                 ("demux_clock", "v(xlane.xtree.d1bn) - v(xlane.xtree.d1bp)"),
-                ("err", "v(errp) - v(errn)")]
+                ("err", "v(errp) - v(errn)"),
+                ("strobe", "v(xlane.xerr.gfp) - v(xlane.xerr.gfn)")]
     lets = [f"let {name} = {expression}" for name, expression in vectors]
     probes = [name for name, _ in vectors]
     # the behavioural views have a DC operating point of their own
@@ -396,20 +400,32 @@ def lane_deck(fibre, levels, stop, extra_lib, pwl, behav=False):
         code_sources(levels),
         lane_instance(),
     ])
-    control = [
-        *control_prelude(),
-        optran,
+    control = [*control_prelude(), optran]
+    if not behav:
+        control.append("save all " + " ".join(vbc_probe(device) for device in VBC_DEVICES))
+    control += [
         f"tran {PRINT_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
         *lets,
         "wrdata lane.txt " + " ".join(probes),
     ]
     if not behav:
         control.append(f"wrdata bias.txt {bias_vectors()}")
+        control += [f"let {vbc_name(device)} = {vbc_probe(device)}" for device in VBC_DEVICES]
+        control.append("wrdata vbc.txt " + " ".join(vbc_name(device) for device in VBC_DEVICES))
     return circuit, control
 
 
+def vbc_probe(device):
+    """The intrinsic Vbc of an npn13G2 of the lane, as the op bench reads it."""
+    return f"@q.xlane.{device}.qnpn13g2[vbc]"
+
+
+def vbc_name(device):
+    return "vbc_" + device.replace(".", "_")
+
+
 LANE_COLUMNS = (["t", "pad", "slicer", "clock", "c125", "ivcc", "ivdd"]
-                + [f"o{i}" for i in range(8)] + ["dq", "demux_clock", "err"])
+                + [f"o{i}" for i in range(8)] + ["dq", "demux_clock", "err", "strobe"])
 
 
 def read_lane(path, stop):
@@ -438,6 +454,135 @@ def output_bits(wave, start, lanes=None):
     for edge in edges:
         words.append([int(np.interp(edge, wave["t"], wave[lane]) > 0) for lane in lanes])
     return np.array(words, dtype=np.uint8), edges
+
+
+# ==============================================================================
+# Error slicer against its strobed input
+# ==============================================================================
+def strobe_instants(t, strobe, ui=UI):
+    """Rising crossings of the gated clock's mid level that make a full strobe.
+
+    A disabled gate still lifts the gated clock by about 40% of its swing at
+    every clock edge, below the mid level where the latch clock pairs switch,
+    so only crossings that go on to 80% of the swing for 0.3 UI count.
+    """
+    low, high = np.percentile(strobe, 1), np.percentile(strobe, 99.5)
+    swing = high - low
+    if not swing > 0:
+        raise BenchError("the error slicer's gated clock does not move")
+    middle = low + swing / 2
+    ends = falling_crossings(t, strobe, middle)
+    strobes = []
+    for start in rising_crossings(t, strobe, middle):
+        later = ends[ends > start]
+        if not len(later):
+            break
+        inside = (t >= start) & (t <= later[0])
+        if strobe[inside].max() >= low + 0.8 * swing and later[0] - start >= 0.3 * ui:
+            strobes.append(start)
+    return np.array(strobes)
+
+
+def strobed_samples(t, signal, clock_edges, strobes, instant, ui=UI):
+    """The input at each strobe's sampling instant.
+
+    The instant is the clock pins' last rising edge before the strobe plus
+    the error slicer's sampling instant from the slicer fit.
+    """
+    samples = []
+    for strobe in strobes:
+        before = clock_edges[clock_edges <= strobe]
+        if not len(before) or strobe - before[-1] > ui / 2:
+            raise BenchError(f"no clock edge in the half UI before the strobe at "
+                             f"{strobe * 1e9:.3f} ns")
+        samples.append(float(np.interp(before[-1] + instant, t, signal)))
+    return np.array(samples)
+
+
+def strobe_decisions(strobes, reads, values, settle=UI):
+    """The error stream's decision for each strobe, None where there is none.
+
+    The decision of a strobe is the first read of the stream from settle
+    after it, and it must come before settle after the next strobe. Strobes
+    after the last read are left out.
+    """
+    reads = np.asarray(reads, dtype=float)
+    judged = [strobe for strobe in strobes if len(reads) and strobe + settle <= reads[-1]]
+    decisions = []
+    for k, strobe in enumerate(judged):
+        end = judged[k + 1] + settle if k + 1 < len(judged) else np.inf
+        inside = np.nonzero((reads >= strobe + settle) & (reads < end))[0]
+        decisions.append(int(values[inside[0]]) if len(inside) else None)
+    return np.array(judged), decisions
+
+
+def errslicer_compare(samples, threshold, lsb, decisions):
+    """Each decision against the sign of its strobed sample less the threshold.
+
+    A sample less than one LSB from the threshold is near and not judged. A
+    decision of 1 agrees with a sample above the threshold. Returns the counts
+    and one (sample - threshold, decision, verdict) row for each strobe.
+    """
+    if not (np.isfinite(threshold) and np.isfinite(lsb) and lsb > 0):
+        raise ValueError(f"threshold {threshold} V with an LSB of {lsb} V cannot be judged")
+    if len(samples) != len(decisions):
+        raise ValueError(f"{len(samples)} strobed samples against {len(decisions)} decisions")
+    if not len(samples):
+        raise ValueError("no strobe to judge")
+    counts = {"agree": 0, "disagree": 0, "near": 0}
+    rows = []
+    for k, (sample, decision) in enumerate(zip(samples, decisions)):
+        if decision is None or decision not in (0, 1):
+            raise ValueError(f"strobe {k} has no decision ({decision!r})")
+        if not np.isfinite(sample):
+            raise ValueError(f"strobe {k} has no sample")
+        margin = float(sample) - threshold
+        if abs(margin) < lsb:
+            verdict = "near"
+        elif (margin > 0) == (decision == 1):
+            verdict = "agree"
+        else:
+            verdict = "disagree"
+        counts[verdict] += 1
+        rows.append((margin, int(decision), verdict))
+    return counts, rows
+
+
+def slicer_fit(rundir, corner, vdd):
+    """The fit's slicer run alone, for a lane run at given codes."""
+    plan = fit.slicer_plan()
+    fit.simulate(*fit.slicer_deck(vdd, plan), rundir / "fit" / "slicer", "slicer", corner)
+    return fit.analyse_slicer(rundir / "fit" / "slicer", plan)
+
+# ==============================================================================
+# Forward Vbc through the transient
+# ==============================================================================
+def read_vbc(path, stop, devices=VBC_DEVICES):
+    """Time and each device's intrinsic Vbc; fails on a short or garbled record."""
+    path = pathlib.Path(path)
+    try:
+        header = path.read_text().split("\n", 1)[0].split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"unreadable Vbc record {path}") from error
+    expected = ["time"] + [vbc_name(device) for device in devices]
+    if header != expected or data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
+        raise BenchError(f"unreadable Vbc record {path}")
+    if data[-1, 0] < stop - PRINT_STEP:
+        raise BenchError(f"the Vbc record stops at {data[-1, 0] * 1e9:.3f} ns")
+    return data[:, 0], {device: data[:, k + 1] for k, device in enumerate(devices)}
+
+
+def vbc_maxima(t, values):
+    """(device, largest intrinsic Vbc, its time) for each device, in order."""
+    rows = []
+    for device, vbc in values.items():
+        vbc = np.asarray(vbc, dtype=float)
+        if len(vbc) != len(t) or not len(vbc) or not np.all(np.isfinite(vbc)):
+            raise ValueError(f"no Vbc record for {device}")
+        k = int(np.argmax(vbc))
+        rows.append((device, float(vbc[k]), float(t[k])))
+    return rows
 
 
 def serialise(words, mask):
@@ -576,6 +721,12 @@ def main():
             set(result["pi_codes"])), rtl_latency_ns=rtl_latency)
     summary.update(delay_code=controls.delay_code, taps=list(controls.taps),
                    threshold_code=controls.threshold, pi_code=controls.pi_code)
+    if block_fit is not None:
+        slicers = block_fit.slicers
+    elif not args.behav:
+        slicers = slicer_fit(rundir, args.corner, vdd)
+    else:
+        slicers = None
 
     # lane transient
     bits = prbs.prbs7(args.bits)
@@ -625,7 +776,7 @@ def main():
     # The UI of each 8-UI frame that the error slicer samples. A run has one
     # strobe a frame, about 21, so the pairing is printed when enough of them
     # decide 1 and never gates the bench.
-    errors, _ = output_bits(wave, SETTLE, ["err"])
+    errors, error_reads = output_bits(wave, SETTLE, ["err"])
     error_ones = int(errors.sum())
     try:
         (error_lane, error_offset), stray, next_stray, _ = measure.error_pairing(
@@ -635,6 +786,46 @@ def main():
     except ValueError as error:
         summary.update(error_pairing=str(error))
     summary.update(error_ones=error_ones, error_frames=len(errors))
+
+    # error slicer decisions against the sign of the strobed sample less the
+    # threshold; a compare that cannot run leaves its figures out
+    tables, verdicts = [], None
+    if slicers is not None:
+        try:
+            strobes = strobe_instants(wave["t"], wave["strobe"])
+            strobes, decisions = strobe_decisions(strobes[strobes > SETTLE], error_reads,
+                                                  errors[:, 0])
+            strobed = strobed_samples(wave["t"], wave["slicer"],
+                                      rising_crossings(wave["t"], wave["clock"]), strobes,
+                                      slicers.error_instant)
+            threshold = slicers.error_offset + controls.threshold * slicers.threshold_lsb
+            verdicts, rows = errslicer_compare(strobed, threshold, slicers.threshold_lsb,
+                                             decisions)
+        except (BenchError, ValueError) as error:
+            print(f"lane: error slicer compare: {error}", file=sys.stderr)
+            summary.update(errslicer_compare=str(error))
+        else:
+            summary.update(errslicer_threshold_mv=threshold * 1e3,
+                           errslicer_lsb_mv=slicers.threshold_lsb * 1e3,
+                           errslicer_instant_ps=slicers.error_instant * 1e12,
+                           errslicer_strobes=[[float(at), margin * 1e3, decision, verdict]
+                                              for at, (margin, decision, verdict)
+                                              in zip(strobes, rows)])
+            tables.append(f"* error slicer at threshold code {controls.threshold}: "
+                          f"{threshold * 1e3:.2f} mV, LSB {slicers.threshold_lsb * 1e3:.3f} mV")
+            tables.append(f"* {'strobe_ns':>10} {'sample_mv':>10} {'decision':>9}  verdict")
+            tables += [f"* {at * 1e9:10.3f} {margin * 1e3:+10.2f} {decision:9d}  {verdict}"
+                       for at, (margin, decision, verdict) in zip(strobes, rows)]
+
+    # largest intrinsic Vbc of the devices that set the op bench's figure
+    if not args.behav:
+        vbc_t, vbc_values = read_vbc(rundir / "vbc.txt", stop)
+        maxima = vbc_maxima(vbc_t, vbc_values)
+        summary.update(vbc_max={device: [value, at] for device, value, at in maxima})
+        tables.append("* largest intrinsic Vbc over the lane transient")
+        tables.append(f"* {'device':<24} {'vbc_v':>8} {'at_ns':>8}")
+        tables += [f"* xlane.{device:<18} {value:8.4f} {at * 1e9:8.3f}"
+                   for device, value, at in maxima]
 
     # eye at the slicer input, once the pattern fills the equaliser
     t_first = measure.find_first(wave["t"], wave["slicer"], UI, bits, (first, first + 2e-9))
@@ -664,6 +855,8 @@ def main():
              f"bits_checked = {compared['bits_checked']}",
              f"eye_height_mv = {eye['height'] * 1e3:.2f}",
              f"eye_width_ui = {eye['width_ui']:.3f}"]
+    if verdicts is not None:
+        lines += [f"errslicer_lane_{verdict} = {count}" for verdict, count in verdicts.items()]
 
     if block_fit is not None and args.fibre == "long":
         # CMOS demultiplexer and RTL, for the latency and energy rows, which
@@ -706,7 +899,7 @@ def main():
     (rundir / "summary.json").write_text(json.dumps(summary, indent=2, default=float))
     if args.plot:
         plot_eye(wave, t_first, args.plot, summary, eye)
-    print("\n".join(lines))
+    print("\n".join(tables + lines))
     print(f"cpu_s = {training.cpu_seconds():.0f}")
 
     if min(others.values()) < compared["errors"]:

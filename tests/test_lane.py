@@ -320,3 +320,149 @@ def test_a_drawn_tap_summer_must_be_simulated_extracted(tmp_path, monkeypatch):
 
 def test_the_configuration_draws_the_tap_summer():
     assert lane.layout_in_configuration()
+
+
+# ==============================================================================
+# Error slicer against its strobed input
+# ==============================================================================
+def test_errslicer_compare_counts_a_known_case():
+    samples = [0.060, 0.040, 0.0505, 0.030, 0.070, 0.0535, 0.0515]
+    decisions = [1, 0, 0, 1, 0, 1, 0]
+    counts, rows = lane.errslicer_compare(samples, 0.050, 0.002, decisions)
+    assert counts == {"agree": 3, "disagree": 2, "near": 2}
+    assert [verdict for _, _, verdict in rows] == [
+        "agree", "agree", "near", "disagree", "disagree", "agree", "near"]
+    assert rows[3][0] == pytest.approx(-0.020)
+    assert rows[5][0] == pytest.approx(0.0035)
+
+
+def test_errslicer_compare_catches_a_swapped_sign():
+    samples = [0.060, 0.040, 0.070, 0.020]
+    right, _ = lane.errslicer_compare(samples, 0.050, 0.002, [1, 0, 1, 0])
+    swapped, _ = lane.errslicer_compare(samples, 0.050, 0.002, [0, 1, 0, 1])
+    assert right == {"agree": 4, "disagree": 0, "near": 0}
+    assert swapped == {"agree": 0, "disagree": 4, "near": 0}
+
+
+def test_errslicer_compare_judges_from_one_lsb():
+    # 3.5 mV is judged at a 2 mV LSB but near at twice that LSB
+    assert lane.errslicer_compare([0.0535], 0.050, 0.002, [0])[0]["disagree"] == 1
+    assert lane.errslicer_compare([0.0535], 0.050, 0.004, [0])[0]["near"] == 1
+    assert lane.errslicer_compare([0.0465], 0.050, 0.002, [1])[0]["disagree"] == 1
+
+
+def test_errslicer_compare_refuses_missing_input():
+    with pytest.raises(ValueError, match="no decision"):
+        lane.errslicer_compare([0.06, 0.04], 0.05, 0.002, [1, None])
+    with pytest.raises(ValueError, match="decisions"):
+        lane.errslicer_compare([0.06, 0.04], 0.05, 0.002, [1])
+    with pytest.raises(ValueError, match="no sample"):
+        lane.errslicer_compare([0.06, float("nan")], 0.05, 0.002, [1, 0])
+    with pytest.raises(ValueError):
+        lane.errslicer_compare([0.06], 0.05, 0.0, [1])
+    with pytest.raises(ValueError):
+        lane.errslicer_compare([], 0.05, 0.002, [])
+
+
+def test_strobe_decisions_pair_each_strobe_with_its_read():
+    strobes = np.array([1.0, 1.8, 2.6, 3.4]) * 1e-9
+    reads = np.array([1.3, 2.1, 2.9]) * 1e-9
+    judged, decisions = lane.strobe_decisions(strobes, reads, [1, 0, 1])
+    assert np.allclose(judged, strobes[:3]) and decisions == [1, 0, 1]
+
+
+def test_strobe_decisions_leave_a_gap_as_missing():
+    strobes = np.array([1.0, 1.8, 2.6]) * 1e-9
+    _, decisions = lane.strobe_decisions(strobes, np.array([1.3, 2.9]) * 1e-9, [1, 0])
+    assert decisions == [1, None, 0]
+    with pytest.raises(ValueError, match="no decision"):
+        lane.errslicer_compare([0.06, 0.06, 0.04], 0.05, 0.002, decisions)
+    # a read within the settling time belongs to no strobe
+    _, decisions = lane.strobe_decisions(np.array([1.0, 1.8]) * 1e-9,
+                                         np.array([1.05, 1.95]) * 1e-9, [0, 1])
+    assert decisions == [None, 1]
+
+
+def gated_clock(strobes, glitches, t):
+    """A gated clock from -0.3 to +0.3 V with 50 ps strobes and 40% idle bumps."""
+    wave = np.full_like(t, -0.3)
+    for start in strobes:
+        wave = np.maximum(wave, np.interp(t, start + np.array([-5, 5, 45, 55]) * 1e-12,
+                                          [-0.3, 0.3, 0.3, -0.3], left=-0.3, right=-0.3))
+    for start in glitches:
+        wave = np.maximum(wave, np.interp(t, start + np.array([-10, 10, 30]) * 1e-12,
+                                          [-0.3, -0.06, -0.3], left=-0.3, right=-0.3))
+    return wave
+
+
+def test_strobe_instants_skip_the_idle_bumps():
+    t = np.arange(0, 4e-9, 1e-12)
+    strobes = np.array([0.5, 1.3, 2.1, 2.9]) * 1e-9
+    glitches = [k * 100e-12 + 12.5e-12 for k in range(40)]
+    found = lane.strobe_instants(t, gated_clock(strobes, glitches, t))
+    assert np.allclose(found, strobes, atol=0.5e-12)
+
+
+def test_strobed_samples_take_the_fitted_instant_after_the_clock_edge():
+    t = np.arange(0, 2e-9, 1e-12)
+    ramp = t * 1e8                       # 0.1 V a ns
+    edges = np.arange(12.5e-12, 2e-9, 100e-12)
+    strobes = edges[[5, 13]] + 30e-12
+    samples = lane.strobed_samples(t, ramp, edges, strobes, 7e-12)
+    assert samples == pytest.approx((edges[[5, 13]] + 7e-12) * 1e8, abs=1e-6)
+    early = lane.strobed_samples(t, ramp, edges, strobes, -7e-12)
+    assert early[0] < samples[0]
+    with pytest.raises(lane.BenchError, match="no clock edge"):
+        lane.strobed_samples(t, ramp, edges[:3], strobes, 7e-12)
+
+
+# ==============================================================================
+# Forward Vbc through the transient
+# ==============================================================================
+CASES = ROOT / "tests" / "cases"
+
+
+def test_vbc_maxima_of_a_known_record():
+    t, values = lane.read_vbc(CASES / "lane_vbc.txt", 10e-9)
+    rows = lane.vbc_maxima(t, values)
+    assert [row[0] for row in rows] == list(lane.VBC_DEVICES)
+    found = {device: (value, at) for device, value, at in rows}
+    assert found["xpi.xqipn"] == (pytest.approx(0.47), pytest.approx(3e-9))
+    assert found["xckd.xq2"] == (pytest.approx(0.41), pytest.approx(6e-9))
+    assert found["xtree.xwin.xqwb2"] == (pytest.approx(0.08), pytest.approx(9e-9))
+    assert found["xtree.xwin.xqwk"] == (pytest.approx(0.24), pytest.approx(1e-9))
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.3), (0.3, 0.2)])
+def test_vbc_maxima_keep_each_device_apart(order):
+    t = np.linspace(0, 1e-9, 11)
+    first = np.where(t == t[2], order[0], -0.4)
+    second = np.where(t == t[7], order[1], -0.4)
+    rows = lane.vbc_maxima(t, {"a": first, "b": second})
+    assert rows == [("a", pytest.approx(order[0]), pytest.approx(t[2])),
+                    ("b", pytest.approx(order[1]), pytest.approx(t[7]))]
+
+
+def test_vbc_record_that_is_short_or_garbled_fails(tmp_path):
+    with pytest.raises(lane.BenchError, match="stops"):
+        lane.read_vbc(CASES / "lane_vbc.txt", 12e-9)
+    with pytest.raises(lane.BenchError, match="unreadable"):
+        lane.read_vbc(CASES / "lane_vbc_garbled.txt", 10e-9)
+    with pytest.raises(lane.BenchError, match="unreadable"):
+        lane.read_vbc(CASES / "lane_vbc.txt", 10e-9, lane.VBC_DEVICES[:4])
+    with pytest.raises(lane.BenchError, match="unreadable"):
+        lane.read_vbc(tmp_path / "missing.txt", 10e-9)
+    with pytest.raises(ValueError):
+        lane.vbc_maxima(np.linspace(0, 1e-9, 3), {"a": np.array([0.1, 0.2])})
+
+
+def test_lane_deck_records_the_vbc_devices():
+    _, control = lane.lane_deck("long", {}, 10e-9, None, "emf.pwl")
+    save = next(line for line in control if line.startswith("save all"))
+    tran = next(k for k, line in enumerate(control) if line.startswith("tran "))
+    assert control.index(save) < tran
+    for device in lane.VBC_DEVICES:
+        assert f"@q.xlane.{device}.qnpn13g2[vbc]" in save
+    assert control[-1].split()[:2] == ["wrdata", "vbc.txt"]
+    _, behav = lane.lane_deck("long", {}, 10e-9, None, "emf.pwl", behav=True)
+    assert not any(line.startswith("save") or "vbc.txt" in line for line in behav)
