@@ -211,6 +211,16 @@ that ran (``max_step_ps``). A smaller largest step only tightens the
 integration, so a rerun moves no figure beyond the run-to-run change of the
 step sequence. The fit's transient decks take the same reruns.
 
+In the CI runs at e74e2ce and b4fd111 the lane ran at its first largest step
+(``max_step_ps = 4``) at all four corners. At b4fd111 the fast corner took
+the longest wall time, 26.6 minutes with 1510 CPU s against 1241 to 1390 s at
+the other corners, without a rerun. A run at fast at the same codes on the
+working tree of 22 Dec (``--codes``, with the window devices' bias saved)
+gave the CI's figures again at 4 ps. Whether a change of the deck meets the
+collapse cannot be told from its levels: a window with its lower levels
+0.15 V further down stopped at the clock start in XQWB2 at fast
+(doc/notes/window.rst, section 4).
+
 5. First demultiplexer and the error lane
 =========================================
 
@@ -248,7 +258,80 @@ error preamp's DC gain of about 0.84 likely leaves the master latch carrying
 the previous UI's swing into the decision. This is an open item
 (signoff/pending, errslicer-lane-decisions).
 
-6. Sampling phase of the earlier lane
+The lane now judges every error decision against its own strobed input. The
+strobes are the rising crossings of the error slicer's gated clock through
+the middle of its swing that go on to 80% of the swing for 0.3 UI, which
+leaves out the disabled gate's bumps of about 40%. The sample of a strobe is
+the slicer input at the clock pins' last rising edge before it plus the error
+slicer's sampling instant from the fit's slicer run, and the threshold is the
+fit's error offset plus the code times its LSB, as in the model. The decision
+is the error stream's first read (at the falling edge of c125) one UI or more
+after the strobe and before one UI after the next strobe. A strobe whose
+sample lies less than one LSB from the threshold is near and not judged, and
+a decision of 1 agrees with a sample above it. The bench prints each strobe
+and the counts ``errslicer_lane_agree``, ``errslicer_lane_disagree`` and
+``errslicer_lane_near``, and the project row errslicer_lane_disagree holds the
+second at zero. A run at given codes (``--codes``) runs the fit's slicer deck
+for these. A compare that cannot run (no strobe, a decision missing) leaves
+the three figures out, so the row fails.
+
+The table below gives the compare on the working tree of 22 Dec, at the CI
+run's trained codes of each corner (``--codes``), on the error slicer of
+commit c814481.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold (code, mV, LSB)
+     - Agree
+     - Disagree
+     - Near
+     - Disagreeing samples
+   * - fast
+     - 46, 77.09 mV, 1.661 mV
+     - 14
+     - 1
+     - 3
+     - +4.02 mV decided 0
+
+6. Forward Vbc through the transient
+====================================
+
+The op bench reads forward Vbc at the lane's rest point. The lane also saves
+the intrinsic Vbc (``@q...[vbc]``, as the op bench reads it) of the devices
+that set that figure or sit next to it: the interpolator's XQIPN, XQ2 of both
+clock buffers, and the window's XQWB2 and XQWK. It prints the largest value of
+each over the whole transient with its time, as a table and not a figure.
+
+The table below gives the run at fast of section 4 (working tree of 22 Dec).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Largest Vbc
+     - At
+   * - xlane.xpi.xqipn
+     - 0.254 V
+     - 0.953 ns
+   * - xlane.xckd.xq2
+     - 0.417 V
+     - 1.035 ns
+   * - xlane.xckv.xq2
+     - 0.417 V
+     - 1.035 ns
+   * - xlane.xtree.xwin.xqwb2
+     - 0.088 V
+     - 18.642 ns
+   * - xlane.xtree.xwin.xqwk
+     - 0.274 V
+     - 2.128 ns
+
+The clock buffers peak at the first clock edge after the clocks start at
+1 ns, and XQIPN before them, with the clocks still.
+
+7. Sampling phase of the earlier lane
 =====================================
 
 The first behavioural lane placed the slicer clock 0.32 UI from the eye
