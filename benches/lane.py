@@ -58,8 +58,8 @@ CMOS_DECK = ROOT / "benches" / "demux_cmos.sp"
 CMOS_PHASES = "foreach phase 0 1 2 3"
 HIERARCHY = ("channel.sp", "cmltree.sp", "lane.sp")
 FIBRES = {"long": "fibre_long", "short": "fibre_short"}
-# The devices that set the op bench's forward Vbc at rest; the lane records
-# their intrinsic Vbc through its transient.
+# Devices at or near the op bench's largest forward Vbc at rest, whose
+# intrinsic Vbc the lane records through its transient
 VBC_DEVICES = ("xpi.xqipn", "xckd.xq2", "xckv.xq2", "xtree.xwin.xqwb2", "xtree.xwin.xqwk")
 
 
