@@ -216,7 +216,9 @@ In the CI runs at e74e2ce and b4fd111 the lane ran at its first largest step
 the longest wall time, 26.6 minutes with 1510 CPU s against 1241 to 1390 s at
 the other corners, without a rerun. A run at fast at the same codes on the
 working tree of 22 Dec (``--codes``, with the window devices' bias saved)
-gave the CI's figures again at 4 ps. Whether a change of the deck meets the
+gave the CI's figures again at 4 ps, and so did runs at slow and cold (0
+errors, 97.64 mVppd and 0.906 UI at slow, 145.03 mVppd and 0.844 UI at
+cold). Whether a change of the deck meets the
 collapse cannot be told from its levels: a window with its lower levels
 0.15 V further down stopped at the clock start in XQWB2 at fast
 (doc/notes/window.rst, section 4).
@@ -288,12 +290,28 @@ commit c814481.
      - Disagree
      - Near
      - Disagreeing samples
+   * - slow
+     - 34, 68.50 mV, 1.995 mV
+     - 14
+     - 2
+     - 2
+     - +5.03 and +8.60 mV decided 0
    * - fast
      - 46, 77.09 mV, 1.661 mV
      - 14
      - 1
      - 3
      - +4.02 mV decided 0
+   * - cold
+     - 56, 104.25 mV, 1.850 mV
+     - 16
+     - 1
+     - 1
+     - +9.13 mV decided 0
+
+Every disagreement is a 0 decided on a sample a few mV above the threshold,
+the error slicer's fault of the third design review (R5.3), so the row fails
+until that slicer is repaired. At typ the compare was not run.
 
 6. Forward Vbc through the transient
 ====================================
@@ -304,32 +322,41 @@ that set that figure or sit next to it: the interpolator's XQIPN, XQ2 of both
 clock buffers, and the window's XQWB2 and XQWK. It prints the largest value of
 each over the whole transient with its time, as a table and not a figure.
 
-The table below gives the run at fast of section 4 (working tree of 22 Dec).
+The table below gives the largest value and its time in the runs of
+section 5 (working tree of 22 Dec, CI codes of each corner).
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - Largest Vbc
-     - At
+     - slow
+     - fast
+     - cold
    * - xlane.xpi.xqipn
-     - 0.254 V
-     - 0.953 ns
+     - 0.112 V, 20.19 ns
+     - 0.254 V, 0.95 ns
+     - 0.177 V, 0.97 ns
    * - xlane.xckd.xq2
-     - 0.417 V
-     - 1.035 ns
+     - 0.335 V, 20.97 ns
+     - 0.417 V, 1.04 ns
+     - 0.414 V, 1.04 ns
    * - xlane.xckv.xq2
-     - 0.417 V
-     - 1.035 ns
+     - 0.339 V, 18.17 ns
+     - 0.417 V, 1.04 ns
+     - 0.414 V, 1.04 ns
    * - xlane.xtree.xwin.xqwb2
-     - 0.088 V
-     - 18.642 ns
+     - 0.106 V, 9.91 ns
+     - 0.088 V, 18.64 ns
+     - 0.095 V, 2.69 ns
    * - xlane.xtree.xwin.xqwk
-     - 0.274 V
-     - 2.128 ns
+     - 0.294 V, 5.92 ns
+     - 0.274 V, 2.13 ns
+     - 0.288 V, 2.70 ns
 
-The clock buffers peak at the first clock edge after the clocks start at
-1 ns, and XQIPN before them, with the clocks still.
+At fast and cold the clock buffers peak at the first clock edge after the
+clocks start at 1 ns, and XQIPN before them, with the clocks still. In the
+running lane XQIPN stays well below the 0.47 to 0.50 V that the op bench
+reads at its rest point, while both clock buffers stay above 0.3 V.
 
 7. Sampling phase of the earlier lane
 =====================================
