@@ -295,7 +295,7 @@ CI time and the flow.
 
 The landed design was read again as netlists, logic and drawing, with short
 scratch runs on copies. The findings below on the logic, its flow and the CI
-time are repaired. The circuit findings (R5.1 to R5.3), the training
+time and the circuit findings (R5.1 to R5.3) are repaired. The training
 findings (R4.3, R4.6 to R4.8) and the layout finding (R6.1) are not repaired
 yet and stand in signoff/pending under keys that start with review-.
 
@@ -356,3 +356,38 @@ yet and stand in signoff/pending under keys that start with review-.
        asynchronous (recovery) group of the flow bench's timing sessions,
        2.70 ns of slack at the slow library on the divider's reset pin in
        the CI run at b4fd111.
+   * - R5.1
+     - Intrinsic forward Vbc of 0.47 to 0.50 V in the interpolator's input
+       pair (bench clock high at vcc - 0.025 V) and 0.41 to 0.46 V in both
+       clock buffers (no level shift), more while running.
+     - The clocks into the interpolator sit at vcc - 0.40 V and vcc - 0.65 V
+       (the interface table's clock source level). The interpolator's pairs
+       are Nx 8 under a common 25 ohm load, and the clock buffer's pair is
+       Nx 4 with the same loads. XCF is 15 um, which holds the INL.
+     - the locked row soa_hbt_vbc (op bench, every corner at -10 and 100 C);
+       the project rows pi_vbc_running and ckbuf_vbc_running (pi bench, the
+       card's intrinsic Vbc at every time point over 64 codes); the lane's
+       table of the largest intrinsic Vbc over its transient.
+   * - R5.2
+     - tapdac's ctln carried only its keep-alive at full scale, 1.335 V for
+       tap 0 and 1.351 V for taps 1 to 4, which the op bench never set.
+     - Eight keep-alive units on each output (40 uA on tap 0, 24 uA on
+       taps 1 to 4). The op bench reads the rest state, every tap at +31
+       and every tap at -31 in one transient, and each figure is the worst
+       of the three.
+     - the locked row soa_lv (op bench, the three code states, every corner
+       at -10 and 100 C); the tapsum_gain bench with the new keep-alive.
+   * - R5.3
+     - The error slicer decided against samples 1 to 5 mV above its
+       threshold when its previous decision was opposite: the slave's
+       kickback pulled the transparent master, and the preamp's gain of
+       0.84 let the master's memory reach the input. Its benches strobed
+       every clock on slow ramps.
+     - A crosswise neutralising pair in both slicers, and a second preamp
+       stage behind followers (gain 1.9 to 3.0 over the corners). The
+       30 fF delay-matching caps are gone.
+     - the project rows errslicer_strobed (errstrobe bench, strobed 1 UI in
+       8 at each corner's trained code, decisions opposite the previous
+       one), errslicer_hysteresis and errslicer_offset; the lane's compare
+       of its error decisions with the strobed samples,
+       errslicer_lane_disagree.
