@@ -21,9 +21,13 @@ runs whenever vdd is present.
 2. Blocks
 =========
 
-The table below gives each block's first-cut figures at the typical corner.
-All are schematic figures (transistor level, estimated wire loads), from the
-block bench named in the last column, as run with ``scripts/ngrun.py``.
+The table below gives each block's figures at the typical corner. All are
+schematic figures (transistor level, estimated wire loads), from the block
+bench named in the last column. The apsec, slicer, errslicer, pi and ckbuf
+rows come from the ``.ci/run`` run at commit c14d3e1 where the bench prints
+the figure, and otherwise from the block's note (doc/notes/apsec.rst,
+slicer.rst and pi.rst, each naming its run); the other rows were run with
+``scripts/ngrun.py`` before the third review's repairs.
 
 .. list-table::
    :header-rows: 1
@@ -42,32 +46,40 @@ block bench named in the last column, as run with ``scripts/ngrun.py``.
        400 mVppd, output common mode 1.40 V
      - benches/frontend.sp
    * - apsec (each)
-     - 5.9 mA
-     - group delay at 1 GHz 51 to 165 ps over 8 codes, DC gain 1.04
+     - 5.8 mA (about 0.05 mA from vdd)
+     - group delay at 1 GHz 51 to 166 ps over 8 codes, DC gain 1.01 (0.95
+       to 1.05 over the corners, PTAT tails on gm1 and the summing pairs)
      - benches/apsec.sp
    * - tap summer (5 tapcell, 5 tapdac, tia)
      - 15.1 mA
      - gain 1.44 from tap 0 at +31 into the slicer and error-slicer inputs,
-       taps 1 to 4 at 0.639 of tap 0's full scale, 20 to 80% edges at
+       taps 1 to 4 at 0.639 of tap 0's full scale (both before the DACs'
+       eight-unit keep-alive, which lowers every weight 0.5 to 0.8% at typ
+       on the tapsum_gain deck), 20 to 80% edges at
        600 mVppd of 32.9 and 32.2 ps (7.4% apart on each output); drawn and
        extracted, section 6
      - benches/tapsum.sp
    * - slicer
      - 7.2 mA
-     - offset 0.10 mV (nominal), hysteresis 2.3 mV, into the first demux12
+     - offset 0.40 mV (nominal), hysteresis 1.08 mV, into the first demux12,
+       with a neutralising pair across the slave
      - benches/slicer.sp
    * - errslicer and thrdac
-     - 6.0 mA
-     - one strobe per 8 UI, sampling 2.4 ps from the data slicer's; threshold
-       1.79 mV a code, 0.28 LSB at code 0
-     - benches/strobe.sp, benches/errslicer.sp
+     - 8.35 mA
+     - one strobe per 8 UI, sampling 0.90 ps from the data slicer's;
+       threshold 1.79 mV a code, 0.34 LSB at code 0, hysteresis 0.71 LSB;
+       no wrong decision strobed 1 UI in 8 at 1 mV or more from the
+       threshold, previous decision opposite or the same; two preamp stages
+       (gain 2.5)
+     - benches/strobe.sp, benches/errslicer.sp, benches/errstrobe.sp
    * - pi
      - 7.9 mA
-     - 64 codes per UI, INL 1.63 ps, DNL 0.77 ps
+     - 64 codes per UI, INL 1.60 ps, DNL 0.73 ps, clocks in at vcc - 0.40 V
+       and vcc - 0.65 V
      - benches/pi.sp
    * - ckbuf (each)
      - 3.7 mA
-     - 271 mV a side, 17 ps edges (20 to 80%)
+     - 276 to 300 mV a side, 19.1 ps edges (20 to 80%)
      - benches/pi.sp
    * - CML tree (3 div2, window, 7 demux12)
      - 28.1 mA
@@ -92,7 +104,7 @@ The whole lane on transistors carries PRBS7 from the bench source through
 the long fibre, the 3 cm trace and the pads to the eight 1.25 Gb/s outputs.
 Its codes come from the logic trained, with no frequency offset, on the model
 fitted to block runs at the same corner inside the same bench. The table below
-gives the lane at the four corners from the ``.ci/run`` run at commit b4fd111
+gives the lane at the four corners from the ``.ci/run`` run at commit c14d3e1
 (bench lane_long). The lane figures are schematic figures with the tap
 summer extracted: the tap summer is its extracted netlist and every other
 block its schematic with estimated wire loads. The model's eye is a model
@@ -109,37 +121,37 @@ figure.
      - Energy
      - Latency
    * - typ
-     - 7, threshold 47, interpolator 15
+     - 7, threshold 47, interpolator 13
      - 0 in 144 bits
-     - 119.5 mVppd, 0.859 UI
-     - 123.5 mVppd (3.4%)
-     - 26.81 pJ/bit
+     - 113.1 mVppd, 0.859 UI
+     - 117.3 mVppd (3.7%)
+     - 27.42 pJ/bit
      - 12.36 ns
    * - slow
-     - 5, threshold 34, interpolator 31
+     - 5, threshold 35, interpolator 27
      - 0 in 144 bits
-     - 97.6 mVppd, 0.906 UI
-     - 91.0 mVppd (6.8%)
-     - 23.80 pJ/bit
+     - 98.1 mVppd, 0.891 UI
+     - 98.5 mVppd (0.4%)
+     - 24.83 pJ/bit
      - 12.87 ns
    * - fast
-     - 3, threshold 46, interpolator 17
+     - 3, threshold 46, interpolator 12
      - 0 in 144 bits
-     - 118.0 mVppd, 0.844 UI
-     - 125.1 mVppd (6.0%)
-     - 30.27 pJ/bit
+     - 114.0 mVppd, 0.844 UI
+     - 120.1 mVppd (5.3%)
+     - 30.67 pJ/bit
      - 12.04 ns
    * - cold
-     - 6, threshold 56, interpolator 21
+     - 5, threshold 53, interpolator 24
      - 0 in 144 bits
-     - 145.0 mVppd, 0.844 UI
-     - 148.0 mVppd (2.1%)
-     - 23.75 pJ/bit
-     - 12.79 ns
+     - 142.3 mVppd, 0.906 UI
+     - 142.8 mVppd (0.4%)
+     - 23.81 pJ/bit
+     - 12.80 ns
 
 Every transient ran at its first largest step of 4 ps. The short fibre at
 typ (bench lane_short, same run) gives 0 errors in 144 bits and a
-202.9 mVppd, 0.797 UI eye, against the model's 204.3 mVppd. A run of 144
+198.5 mVppd, 0.875 UI eye, against the model's 203.2 mVppd. A run of 144
 bits shows the lane working, not a low error rate; the rate at 1e-12 is the
 model's estimate of section 4.
 
@@ -147,26 +159,36 @@ model's estimate of section 4.
    :width: 600
 
 The eye above is the slicer input at slow, drawn by ``plot_eye()`` of
-``benches/lane.py`` from lane_long's record of the CI run at commit cef001c
-(schematic, tap summer extracted), whose slow corner trained the same delay,
-threshold and interpolator codes; it was not redrawn from this run.
+``benches/lane.py`` from lane_long's record of the same CI run at commit
+c14d3e1 (schematic, tap summer extracted).
 
 The latency runs from the pad to the 64-bit word register: the lane from the
-pad to the CML outputs (1.23 to 1.29 ns), the CMOS demultiplexer deck from one
+pad to the CML outputs (1.22 to 1.29 ns), the CMOS demultiplexer deck from one
 divider state (6.02 to 6.78 ns) and the RTL from the 312.5 MHz read edge to
 the word register (4.8 ns, model). The energy is the lane's power with its
 clock buffers plus that CMOS run's power, at 10 Gb/s.
 
-The model samples within 0.041 UI of the lane's best phase at every corner,
-and within 0.007 UI of the lane's own sampling instant. The first demux12
-takes its bit at least 47.4 ps after the slicer output changes and 50.6 ps
+The model samples within 0.044 UI of the lane's best phase at every corner,
+and within 0.005 UI of the lane's own sampling instant. The first demux12
+takes its bit at least 46.3 ps after the slicer output changes and 50.5 ps
 before it changes again.
 
-The lane's rest point keeps every npn13G2 within 1.49 V of Vce and every
-sg13_lv current source in saturation (at least 15.4 mV of margin) at both
-ends of the junction range. Forward Vbc reaches 0.50 V in the interpolator
-and clock buffers with the clocks still, and a tap DAC switch sees 1.335 V at
-fast and 100 C; both are open items (op bench, doc/notes/op.rst).
+The lane also compares the error slicer's decisions with the sign of its
+strobed input less the fitted threshold. Of the strobes at least one
+threshold LSB from the threshold, it agreed on 16, 16, 15 and 18 at typ,
+slow, fast and cold, and decided 0 on one sample 3.25 mV above the threshold
+at typ and on two samples 1.80 and 3.21 mV above it at fast. The row
+errslicer_lane_disagree is therefore open (signoff/pending).
+
+The lane's rest point, read with tap 0 alone, every tap at +31 and every
+tap at -31, keeps every npn13G2 within 1.40 V of Vce and 0.285 V of
+intrinsic forward Vbc, every sg13_lv terminal pair within 1.307 V and every
+sg13_lv current source in saturation (at least 15.1 mV of margin) at both
+ends of the junction range (op bench, doc/notes/op.rst). With the clocks
+running, the interpolator and clock buffers stay within 0.217 V of forward
+Vbc over 64 codes (pi bench), and the lane's own transient reads at most
+0.294 V (the window's XQWK at slow) in the interpolator, clock buffers and
+window devices that it records.
 
 4. Training and the model
 =========================
@@ -174,7 +196,7 @@ fast and 100 C; both are open items (op bench, doc/notes/op.rst).
 The logic in ``rtl/`` trains the slice at 156.25 MHz (doc/logic.rst). The
 bench model fits the model to block runs at each corner (the tap summer
 extracted) and trains the logic on it at 100 ppm; all figures below are model
-figures from the ``.ci/run`` run at commit b4fd111.
+figures from the ``.ci/run`` run at commit c14d3e1.
 
 .. list-table::
    :header-rows: 1
@@ -186,26 +208,27 @@ figures from the ``.ci/run`` run at commit b4fd111.
    * - typ
      - 334.21 us
      - 334.24 us
-     - 0.253 UI
+     - 0.258 UI
    * - slow
      - 334.21 us
      - 334.24 us
-     - 0.340 UI
+     - 0.345 UI
    * - fast
      - 334.21 us
      - 334.24 us
-     - 0.267 UI
+     - 0.288 UI
    * - cold
      - 334.21 us
      - 334.24 us
-     - 0.298 UI
+     - 0.439 UI
 
 The margin is a statistical-eye estimate with the .noise run's rms noise and
 1 ps rms random jitter, less twice the interpolator's INL and a 5 ps dither
 budget; it meets the stretch target of 0.25 UI at every corner in this run,
-with 0.003 UI to spare at typ. It was 0.319 UI at typ in the run at cef001c.
-The logic's pipeline, the fit's .ac runs and the tap summer's netlist all
-changed between the two runs, and the cause of the drop was not isolated. The
+with 0.008 UI to spare at typ. It is read at the codes where training stops,
+and a move of 0.02 ps in the fitted clock delay alone moved it from 0.298 to
+0.239 UI at cold in an earlier fit (doc/notes/fit.rst), so it is a fragile
+figure (signoff/pending, margin-drop-typ). The
 logic bench (nominal parameters) locks the long fibre in 334 us at +100 and
 -100 ppm, the short fibre in 334 us, and ends the too-deep channel in a
 reported time-out.
@@ -220,7 +243,7 @@ input clock is the CMOS demultiplexer's, its data arrive 0.156 to 0.396 ns
 after the clock rises (the demux_cmos bench at fast and slow) and are taken
 on the falling edge, and the 156.25 MHz word clock is generated on the
 buffer after the divider. The figures below are from the ``.ci/run`` run at
-commit b4fd111 (bench flow).
+commit c14d3e1 (bench flow).
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +270,9 @@ The five tap cells and the summing TIA are drawn from the kit's PCells by
 ``layout/tapsum.py`` (doc/notes/layout.rst): the taps in a row at a 32 um
 pitch under a two-line Metal3 summing bus, the TIA on the bus above the
 middle tap. The figures below are from ``signoff run signoff/tapsum.toml``
-in the ``.ci/run`` run at commit 2d752a4; the gain is an extracted figure.
+in the ``.ci/run`` run at commit 2d752a4, and the gain from the run at
+c14d3e1, whose bench takes the DACs' eight-unit keep-alive; the gain is an
+extracted figure.
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +288,7 @@ in the ``.ci/run`` run at commit 2d752a4; the gain is an extracted figure.
    * - extracted wiring capacitance
      - 774 fF in all; sump and sumn 40.6 and 40.2 fF
    * - DC gain, tap 0 at +31 into both slicers (extracted)
-     - 1.458 (typ), 1.314 (slow), 1.474 (fast)
+     - 1.446 (typ), 1.303 (slow), 1.465 (fast)
 
 .. image:: plots/tapsum_layout.png
    :width: 600

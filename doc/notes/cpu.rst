@@ -31,9 +31,9 @@ none), and marks a bench whose longest run took more than half of it.
 ======================
 
 The table below is the tally that ``.ci/run`` printed for its run on a clean
-clone with an empty HOME at commit b4fd111 (8 cores, 41.4 minutes of wall
-time). The shell's children used 271.6 CPU minutes of user time and 2.0 of
-system time, which the tally's total of 273.4 minutes matches. The drawn tap
+clone with an empty HOME at commit c14d3e1 (8 cores, 40.9 minutes of wall
+time). The shell's children used 266.1 CPU minutes of user time and 2.0 of
+system time, which the tally's total of 267.9 minutes matches. The drawn tap
 summer's configuration took 0.6 minutes more (DRC, LVS, three gain runs and
 its layout fault).
 
@@ -48,99 +48,102 @@ its layout fault).
    * - spec
      - lane_long
      - 4 corners
-     - 90.0
+     - 83.4
      - CPU
    * - spec
      - lane_short
      - 1 (typ)
-     - 18.3
-     - CPU
-   * - spec
-     - model
-     - 4 corners
-     - 30.6
+     - 17.2
      - CPU
    * - spec
      - op
      - 4 corners at 2 temperatures
-     - 27.7
+     - 27.8
+     - wall
+   * - spec
+     - model
+     - 4 corners
+     - 26.8
+     - CPU
+   * - spec
+     - demux_cmos
+     - 4 corners, 4 divider states each
+     - 21.0
      - wall
    * - spec
      - pi
      - 4 corners and 5 mismatch samples
-     - 23.1
+     - 19.9
      - wall
    * - spec
-     - demux_cmos
-     - 4 corners, 4 divider states each
-     - 22.8
+     - pi_steps
+     - 4 corners
+     - 13.8
      - wall
    * - spec
      - flow
      - 1
-     - 14.7
+     - 13.0
      - CPU
    * - spec
-     - pi_steps
-     - 4 corners
-     - 12.2
+     - errslicer
+     - 4 corners and 4 mismatch samples
+     - 8.7
      - wall
    * - spec
      - slicer
      - 10 mismatch samples
-     - 7.6
+     - 6.6
      - wall
    * - spec
      - logic
      - 1
-     - 5.3
-     - wall
-   * - spec
-     - errslicer
-     - 4 corners
-     - 3.5
+     - 4.8
      - wall
    * - spec
      - strobe
      - 4 corners
-     - 3.0
+     - 3.7
+     - wall
+   * - spec
+     - errstrobe
+     - 4 corners
+     - 3.2
      - wall
    * - spec
      - apsec, boost
      - 4 corners each
-     - 2.0
+     - 2.4
      - wall
    * - fault tap_sign
      - model
      - 1 (typ)
-     - 6.2
+     - 7.6
      - CPU
    * - fault lms_sign
      - logic
      - 1
-     - 6.1
+     - 7.5
      - wall
    * - fault apsec_bit
      - apsec
      - 4 corners
-     - 0.3
+     - 0.5
      - wall
    * - total
      -
-     - 70
-     - 273.4
+     - 78
+     - 267.9
      -
 
-The run took 273 CPU minutes against the budget of 250, so the budget is
-missed and stays open (signoff/pending, ci-cpu). The wall time of 41.4
-minutes is within the 45 minutes of the budget. The command benches took
-20 to 25% more CPU than in the first run of this round at e74e2ce (lane_long
-at typ 1256 s against 1003 s, the model at cold 447 s against 358 s, with
-the same decks), in which the two slow benches stopped after their first
-minute. The CPU time of a bench likely moves with the load beside it, as in
-the two runs at 169bcc0 and ede0865.
+The run took 268 CPU minutes against the budget of 250, so the budget is
+missed and stays open (signoff/pending, ci-cpu). The wall time of 40.9
+minutes is within the 45 minutes of the budget. Against the run at b4fd111
+(273.4 minutes) the run holds two more benches' worth of work: the strobed
+error-slicer bench (errstrobe, four corners) and four mismatch samples of
+the errslicer bench, 8.5 minutes together.
 
-Every bench's longest run stayed within a quarter of its time-out. The table
+Every bench's longest run stayed within 0.37 of its time-out. The table
 below gives the longest run of each bench, from the same tally.
 
 .. list-table::
@@ -153,72 +156,76 @@ below gives the longest run of each bench, from the same tally.
      - Share
    * - lane_long
      - fast
-     - 26.6
+     - 25.0
      - 120
-     - 0.22
+     - 0.21
    * - lane_short
      - typ
-     - 19.8
+     - 17.9
      - 120
-     - 0.16
-   * - model
-     - slow
-     - 8.8
-     - 60
      - 0.15
    * - flow
      - typ
-     - 9.6
+     - 8.5
      - 90
-     - 0.11
+     - 0.09
+   * - model
+     - cold
+     - 7.8
+     - 60
+     - 0.13
    * - logic
      - the lms_sign fault's run
-     - 6.1
+     - 7.5
      - 20
-     - 0.30
+     - 0.37
    * - demux_cmos
-     - slow
-     - 5.9
+     - fast
+     - 5.4
      - 30
-     - 0.20
-   * - op
-     - slow at 100 C
-     - 3.8
-     - 30
-     - 0.13
+     - 0.18
    * - pi_steps
      - fast
+     - 4.1
+     - 40
+     - 0.10
+   * - op
+     - fast at 100 C
      - 3.6
-     - 40
-     - 0.09
+     - 30
+     - 0.12
    * - pi
-     - slow
-     - 3.4
+     - fast
+     - 3.0
      - 40
-     - 0.08
+     - 0.07
 
-The other benches (apsec, boost, errslicer, slicer, strobe) took at most
-1.1 minutes a run. Earlier tallies were 325 CPU minutes at 169bcc0 (55
-minutes of wall time, schematic tap summer) and 397 at cef001c (105 minutes,
-tap summer extracted, the tap-sign fault on four model runs).
+The other benches (apsec, boost, errslicer, errstrobe, slicer, strobe) took
+at most 1.3 minutes a run. Earlier tallies were 325 CPU minutes at 169bcc0
+(55 minutes of wall time, schematic tap summer), 397 at cef001c (105
+minutes, tap summer extracted, the tap-sign fault on four model runs) and
+273 at b4fd111 (41.4 minutes).
 
 4. Where the time goes
 ======================
 
 Ten model fits run in each CI run, because no bench may take another's
 results: one in each lane_long corner, in lane_short, in each model corner,
-and one more in the tap-sign fault's model run at typ. A fit now takes 6 to
-7 CPU minutes under the CI's load, most of it the interpolator's stepped
-transient and the slicer run, which are set by device evaluation rather than
-by the solver (doc/notes/fit.rst, section 7). The five lane transients take
-about 12 to 15 CPU minutes each after their fits, the op bench's eight
-power-up transients about 3.5 each, and the sixteen CMOS demultiplexer runs
-about 1.4 each.
+and one more in the tap-sign fault's model run at typ. A fit took 5.2 to 6.3
+CPU minutes in this run (fit_cpu_s of the model bench), most of it the
+interpolator's stepped transient and the slicer run. In the interpolator run
+about 78% of the time is device evaluation, but the step count is set by the
+bench clocks: their PULSE corners are breakpoints, after which ngspice cuts
+the step to a tenth, so the median step is 1.6 ps against the 4 ps limit
+(doc/notes/fit.rst, section 7). The lane transients use the same PULSE
+clocks. The five lane transients take about 12 to 17 CPU minutes each after
+their fits, the op bench's eight power-up transients about 3.5 each, and the
+sixteen CMOS demultiplexer runs about 1.3 each.
 
 5. Attempts
 ===========
 
-Four rounds of cuts were made against the budget. Each kept every row, corner,
+Five rounds of cuts were made against the budget. Each kept every row, corner,
 sample and fault of the specification, and each change below names what it
 moved.
 
@@ -374,3 +381,45 @@ took 34 minutes of wall time and ended SIGNOFF FAIL: at slow one of the eight
 lane_long and model alike. The deck now reruns under Sparse in that case
 (doc/notes/fit.rst, section 7.2), which adds about one CPU minute to each of
 the two slow fits.
+
+The fifth round came with the circuit repairs of the third design review
+(R5.1 to R5.3), which added the strobed error-slicer bench and its
+mismatch samples. Each change was measured on single runs before it was
+taken (doc/notes/fit.rst, section 7, and doc/notes/op.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Before, s
+     - After, s
+     - Figure moved
+   * - the op bench reads three code states (rest, every tap at +31, every
+       tap at -31) in one transient, with the bias read at 500 ns instead
+       of 700 ns (fast at 100 C, old and new run side by side)
+     - 257.8
+     - 255.9
+     - none at rest; the worst over the three states is the row's figure
+   * - after a failed KLU operating point only the failed .ac codes rerun
+       under Sparse, instead of the whole eight-run deck (model bench at
+       slow)
+     - about 86
+     - 59.4
+     - the .ac figures by 3e-7 of their value at most; trained codes and
+       margin unchanged
+   * - not taken: interpolator clocks without breakpoints (B sources of the
+       same shape) at 3 ps steps in the fit (typ and cold)
+     - 198.3, 241.9
+     - 163.1, 199.3
+     - phases by 0.12 ps at most and the INL 0.04 ps further to the
+       optimistic side; the training ended on other codes, and the cold
+       margin fell from 0.298 to 0.011 UI
+   * - not taken: the slicer run's clocks without breakpoints (2, 3 and
+       4 ps steps)
+     -
+     -
+     - one data or error decision moved at slow or cold, moving the
+       offset or hysteresis by 0.2 to 1.3 mV, or the error skew by 0.8 ps
+
+The CI run at c14d3e1 took 267.9 CPU minutes with this round and the two
+new benches (section 3).

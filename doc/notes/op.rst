@@ -219,11 +219,65 @@ before the code states (700 ns read once) took 257.8 s of user time, 250 s of
 it in the operating-point run; the bench with the code states (580 ns read
 three times) took 255.9 s, 249 s in the run.
 
+3.1 After the clock-level repair
+--------------------------------
+
+The interpolator's clock inputs moved to vcc - 0.40 V and vcc - 0.65 V, with
+Nx 8 pairs under a common load, and the clock buffer's pair to Nx 4
+(doc/notes/pi.rst), and the error slicer gained its second preamp stage. The
+table below gives the op bench in the ``.ci/run`` run at commit c14d3e1 (tap
+summer extracted). No device is beyond a limit in any run or code state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, C
+     - hbt_vce_max_v
+     - hbt_vbc_max_v
+     - lv_vmax_v
+     - tail_margin_v
+   * - typ, -10
+     - 1.2691
+     - 0.2693
+     - 1.2000
+     - 0.0882
+   * - typ, 100
+     - 1.1638
+     - 0.2778
+     - 1.2000
+     - 0.0219
+   * - slow and cold, -10
+     - 1.1798
+     - 0.2814
+     - 1.1400
+     - 0.0840
+   * - slow and cold, 100
+     - 1.1594
+     - 0.2851
+     - 1.1400
+     - 0.0151
+   * - fast, -10
+     - 1.4037
+     - 0.2677
+     - 1.2600
+     - 0.0914
+   * - fast, 100
+     - 1.3012
+     - 0.2666
+     - 1.3071
+     - 0.0273
+
+At slow 100 C the largest forward Vbc is the data slicer's XQMC1 (0.2851 V),
+at slow and cold -10 C the TIA cascode XQC1 (0.2814 V), and the largest Vce
+at slow 100 C is a tap cell's XQD2; lv_vmax_v there is vdd across a tap
+DAC gate, and the tail margin is apsec's XMTON.
+
 4. Devices beyond a limit
 =========================
 
 The table below lists every device beyond a limit of the op rows in any code
-state. Vce, the sg13_lv terminal pairs and the tail margin are met at every
+state at commit 926c420, before the clock-level repair of section 3.1, which
+brought both rows inside their limits. Vce, the sg13_lv terminal pairs and the tail margin are met at every
 corner and temperature; the smallest margin is 15.4 mV in the apsec follower
 tails at slow and cold, 100 C.
 
