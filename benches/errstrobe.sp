@@ -89,7 +89,12 @@ VKA ka 0 PWL(
 + 2.11417e-08 -1 2.11833e-08 1 2.12417e-08 1 2.12833e-08 1 2.20417e-08 1 2.20833e-08 2
 + 2.27417e-08 2 2.27833e-08 1 2.28417e-08 1 2.28833e-08 1 2.36417e-08 1 2.36833e-08 -1
 + 2.43417e-08 -1 2.43833e-08 1 2.44417e-08 1 2.44833e-08 1 2.52417e-08 1 2.52833e-08 2
-+ 2.59417e-08 2 2.59833e-08 1
++ 2.59417e-08 2 2.59833e-08 1 2.60417e-08 1 2.60833e-08 1 2.68417e-08 1 2.68833e-08 1
++ 2.76417e-08 1 2.76833e-08 1 2.84417e-08 1 2.84833e-08 1 2.92417e-08 1 2.92833e-08 1
++ 3.00417e-08 1 3.00833e-08 1 3.08417e-08 1 3.08833e-08 1 3.16417e-08 1 3.16833e-08 1
++ 3.24417e-08 1 3.24833e-08 1 3.32417e-08 1 3.32833e-08 1 3.40417e-08 1 3.40833e-08 1
++ 3.48417e-08 1 3.48833e-08 1 3.56417e-08 1 3.56833e-08 1 3.64417e-08 1 3.64833e-08 1
++ 3.72417e-08 1 3.72833e-08 1 3.80417e-08 1 3.80833e-08 1
 + )
 VKB kb 0 PWL(
 + 0 0 4.16667e-11 0.04 4.41667e-10 0.04 4.83333e-10 -0.04 1.24167e-09 -0.04 1.28333e-09 -0.06
@@ -108,7 +113,12 @@ VKB kb 0 PWL(
 + 2.11417e-08 -0.06 2.11833e-08 0.003 2.12417e-08 0.003 2.12833e-08 -0.04 2.20417e-08 -0.04 2.20833e-08 0
 + 2.27417e-08 0 2.27833e-08 -0.003 2.28417e-08 -0.003 2.28833e-08 0.04 2.36417e-08 0.04 2.36833e-08 -0.06
 + 2.43417e-08 -0.06 2.43833e-08 0.005 2.44417e-08 0.005 2.44833e-08 -0.04 2.52417e-08 -0.04 2.52833e-08 0
-+ 2.59417e-08 0 2.59833e-08 -0.005
++ 2.59417e-08 0 2.59833e-08 -0.005 2.60417e-08 -0.005 2.60833e-08 -0.04 2.68417e-08 -0.04 2.68833e-08 0.001
++ 2.76417e-08 0.001 2.76833e-08 0.04 2.84417e-08 0.04 2.84833e-08 -0.001 2.92417e-08 -0.001 2.92833e-08 -0.04
++ 3.00417e-08 -0.04 3.00833e-08 0.002 3.08417e-08 0.002 3.08833e-08 0.04 3.16417e-08 0.04 3.16833e-08 -0.002
++ 3.24417e-08 -0.002 3.24833e-08 -0.04 3.32417e-08 -0.04 3.32833e-08 0.003 3.40417e-08 0.003 3.40833e-08 0.04
++ 3.48417e-08 0.04 3.48833e-08 -0.003 3.56417e-08 -0.003 3.56833e-08 -0.04 3.64417e-08 -0.04 3.64833e-08 0.005
++ 3.72417e-08 0.005 3.72833e-08 0.04 3.80417e-08 0.04 3.80833e-08 -0.005
 + )
 * end stimulus
 BSP     srp   0     V = {vcm} + 0.5 * (v(ka) * v(thr) + v(kb))
@@ -151,7 +161,7 @@ let found = -1
 meas dc found when pre=0 cross=1
 if found > 0
   alter vthr dc = $&found
-  tran 1p 26.6n 0 2p
+  tran 1p 39.4n 0 2p
   let vd = v(inp)-v(inn)
   let ck = v(ckp)-v(ckn)
   let gk = v(xe.gfp)-v(xe.gfn)

@@ -139,6 +139,8 @@ def figures(dc, run, table=None, corner=None):
         "wrong_opposite": sum(record["wrong"] for record in records
                               if record["kind"] == "opposite"),
         "wrong_same": sum(record["wrong"] for record in records if record["kind"] == "same"),
+        "wrong_level": sum(record["wrong"] for record in records
+                           if record["kind"] == "level"),
     }
     return result, records
 

@@ -8,8 +8,9 @@ The error slicer strobes the last UI of every 8-UI frame. A test frame holds
 its first seven UIs at a level that pulls the master latch against the
 strobed UI, which sits delta above or below the threshold. A set-up frame
 before it, strobed 40 mV clear of the threshold, leaves the slave holding the
-opposite decision (opposite cases) or the same one (same cases), whatever
-the test before decided. The input is a * threshold + b, with a and b from
+opposite decision (opposite and level cases) or the same one (same cases),
+whatever the test before decided. A level case holds its whole frame at the
+strobed level, with no transition, as the lane's strobes often see it. The input is a * threshold + b, with a and b from
 two PWL sources, so the threshold that the deck measures first is used as is.
 Run with --write to replace the block in the deck, or without to print it.
 """
@@ -55,6 +56,8 @@ def set_up(decision):
 
 
 def test(delta, kind):
+    if kind == "level":
+        return Frame(delta, kind, (1.0, delta))
     lead = (-1.0, PULL_LOW) if delta > 0 else (PULL_HIGH_SCALE, 0.0)
     return Frame(delta, kind, lead)
 
@@ -62,11 +65,11 @@ def test(delta, kind):
 def frames():
     """The frame table: a set-up frame, then a set-up and a test frame a case."""
     table = [set_up(1)]
-    for kind in ("opposite", "same"):
+    for kind in ("opposite", "same", "level"):
         for size in DELTAS:
             for delta in (size, -size):
                 wanted = 1 if delta > 0 else 0
-                table.append(set_up(1 - wanted if kind == "opposite" else wanted))
+                table.append(set_up(wanted if kind == "same" else 1 - wanted))
                 table.append(test(delta, kind))
     return table
 

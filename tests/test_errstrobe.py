@@ -64,27 +64,47 @@ def write(path, column, names):
 # ==============================================================================
 def test_every_test_frame_follows_its_set_up():
     table = stim.frames()
-    assert len(table) == 33
+    assert len(table) == 49
     tests = [(index, frame) for index, frame in enumerate(table) if frame.kind != "set-up"]
-    assert len(tests) == 16
+    assert len(tests) == 24
     for index, frame in tests:
         before = table[index - 1]
         assert before.kind == "set-up"
-        if frame.kind == "opposite":
-            assert before.decision != frame.decision
-        else:
+        if frame.kind == "same":
             assert before.decision == frame.decision
+        else:
+            assert before.decision != frame.decision
 
 
 def test_leads_pull_against_the_strobed_ui():
     for frame in stim.frames():
-        if frame.kind == "set-up":
+        if frame.kind in ("set-up", "level"):
             continue
         lead = frame.lead[0] * THRESHOLD + frame.lead[1]
         if frame.delta > 0:
             assert lead == pytest.approx(-(THRESHOLD + 60e-3))
         else:
             assert lead == pytest.approx(2 * THRESHOLD)
+
+
+def test_level_frames_hold_the_strobed_level():
+    column = run()
+    levels = [(index, frame) for index, frame in enumerate(stim.frames())
+              if frame.kind == "level"]
+    assert len(levels) == 8
+    for index, frame in levels:
+        strobe = stim.strobe_time(index)
+        frame_span = ((column["time"] > strobe - 6.5 * stim.UI)
+                      & (column["time"] < strobe + 0.2 * stim.UI))
+        assert np.ptp(column["vd"][frame_span]) < 1e-9
+        assert column["vd"][frame_span][0] - THRESHOLD == pytest.approx(frame.delta)
+
+
+def test_deck_runs_past_the_last_strobe():
+    deck = (ROOT / "benches" / "errstrobe.sp").read_text()
+    stops = [line.split()[2] for line in deck.splitlines() if line.strip().startswith("tran ")]
+    assert len(stops) == 1
+    assert float(stops[0].rstrip("n")) * 1e-9 >= stim.stop_time()
 
 
 def test_stimulus_is_flat_at_the_strobes_and_at_rest():
@@ -118,7 +138,7 @@ def test_threshold_from_the_sweep():
 
 def test_clean_slicer_decides_every_case():
     result, records = post.figures(sweep(), run())
-    assert result["strobes"] == 33
+    assert result["strobes"] == 49
     assert result["threshold_mv"] == pytest.approx(86.0, abs=1e-3)
     assert result["wrong_decisions"] == 0
     assert result["wrong_decisions_1mv"] == 0
@@ -129,23 +149,24 @@ def test_clean_slicer_decides_every_case():
 def test_offset_fails_one_sign_only():
     small = post.figures(sweep(), run(offset=1.5e-3))[0]
     assert small["wrong_decisions"] == 0
-    assert small["wrong_decisions_1mv"] == 2
+    assert small["wrong_decisions_1mv"] == 3
     large = post.figures(sweep(), run(offset=-2.5e-3))[0]
-    assert large["wrong_decisions"] == 2
-    assert large["wrong_decisions_1mv"] == 2
+    assert large["wrong_decisions"] == 3
+    assert large["wrong_decisions_1mv"] == 3
 
 
-def test_kickback_fails_opposite_cases_only():
+def test_kickback_fails_cases_after_the_opposite_decision():
     result = post.figures(sweep(), run(pull=2.5e-3))[0]
     assert result["wrong_opposite"] == 4
+    assert result["wrong_level"] == 4
     assert result["wrong_same"] == 0
-    assert result["wrong_decisions"] == 2
-    assert result["wrong_decisions_1mv"] == 2
+    assert result["wrong_decisions"] == 4
+    assert result["wrong_decisions_1mv"] == 4
 
 
 def test_inverted_output_fails_every_decision():
     result = post.figures(sweep(), run(invert=True))[0]
-    assert result["wrong_decisions"] + result["wrong_decisions_1mv"] == 33
+    assert result["wrong_decisions"] + result["wrong_decisions_1mv"] == 49
 
 
 def test_file_round_trip(tmp_path):

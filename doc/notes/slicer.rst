@@ -555,9 +555,11 @@ threshold less 60 mV ahead of a UI at threshold + delta, and at twice the
 threshold ahead of a UI at threshold - delta. A set-up frame strobed 40 mV
 from the threshold comes before each test frame and leaves the slave holding
 the opposite decision (opposite cases) or the same one (same cases),
-whatever the test before decided. delta is +-1, +-2, +-3 and +-5 mV in each
-kind, so the run holds 33 strobes in 264 UI (benches/errstrobe_stim.py
-writes the input block). The decision is read 4 UI after its strobe and
+whatever the test before decided. A third kind, the level cases, holds its
+whole frame at the strobed level with no transition, after the opposite
+decision, as many of the lane's strobes see it. delta is +-1, +-2, +-3 and
++-5 mV in each kind, so the run holds 49 strobes in 392 UI
+(benches/errstrobe_stim.py writes the input block). The decision is read 4 UI after its strobe and
 counts as wrong below 0.1 V differential. ``wrong_decisions`` counts wrong
 decisions at 2 mV or more (one threshold LSB is 1.62 mV to 2.01 mV over the
 corners), set-up frames included, and ``wrong_decisions_1mv`` those at 1 mV.
@@ -608,10 +610,14 @@ following.
 
 Before the repair the opposite cases failed at every corner, up to +-3 mV
 at fast, +5 mV at typ and +-5 mV at slow and cold, and one same case failed
-(+1 mV at cold). The run takes 44 CPU seconds at typ (a DC sweep of 91
-points and 26.6 ns of transient at steps of at most 2 ps), so the four
-corners add about 3 CPU minutes to a sign-off run and the four mismatch
-samples of the threshold bench about 4 more.
+(+1 mV at cold). The run took 44 CPU seconds at typ with 33 strobes (a DC
+sweep of 91 points and 26.6 ns of transient at steps of at most 2 ps), so
+the four corners add about 3 CPU minutes to a sign-off run and the four
+mismatch samples of the threshold bench about 4 more. With the level cases
+(39.4 ns of transient) a run took 59 s of wall time at typ, four corners
+side by side; every level case decided correctly at typ, slow, fast and
+cold (``signoff sim`` of errstrobe on the working tree of 22 December,
+wrong_level 0).
 
 The error preamp's DC gain at the threshold, from the sweep, is 2.48 at typ,
 1.92 at slow, 2.97 at fast and 2.68 at cold, against 0.84 before.
