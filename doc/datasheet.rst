@@ -69,7 +69,8 @@ slicer.rst and pi.rst, each naming its run); the other rows were run with
      - one strobe per 8 UI, sampling 0.90 ps from the data slicer's;
        threshold 1.79 mV a code, 0.34 LSB at code 0, hysteresis 0.71 LSB;
        no wrong decision strobed 1 UI in 8 at 1 mV or more from the
-       threshold, previous decision opposite or the same; two preamp stages
+       threshold, previous decision opposite or the same, with or without a
+       transition into the strobed UI; two preamp stages
        (gain 2.5)
      - benches/strobe.sp, benches/errslicer.sp, benches/errstrobe.sp
    * - pi

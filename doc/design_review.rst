@@ -388,6 +388,6 @@ yet and stand in signoff/pending under keys that start with review-.
        30 fF delay-matching caps are gone.
      - the project rows errslicer_strobed (errstrobe bench, strobed 1 UI in
        8 at each corner's trained code, decisions opposite the previous
-       one), errslicer_hysteresis and errslicer_offset; the lane's compare
+       one, and frames with no transition), errslicer_hysteresis and errslicer_offset; the lane's compare
        of its error decisions with the strobed samples,
        errslicer_lane_disagree.

@@ -93,7 +93,7 @@ below gives every row with its figure; the unmet ones are marked.
 | errslicer_threshold0 | error-slicer threshold at code 0: 0.41 LSB (cold); 0.28 to 0.41 LSB over 4 corners | at most 1 LSB | schematic | `.ci/run`, commit c14d3e1 |
 | demux_setup, demux_hold | first demux12's edge in the slicer output's bit, in the lane: at least 46.3 ps of setup and 50.5 ps of hold over 4 corners | at least 10 ps each | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
 | boost_polarity | sign of the pad-to-TIA gain at 1 MHz, tap 0 at +31 and tap 1 at -31: +1 at every corner | +1 | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| errslicer_strobed | wrong error-slicer decisions strobed 1 UI in 8 at the corner's trained code, previous decision opposite or the same, 2 mV or more from the threshold: 0 at every corner (0 also at 1 mV) | 0 | schematic | `.ci/run`, commit c14d3e1 |
+| errslicer_strobed | wrong error-slicer decisions strobed 1 UI in 8 at the corner's trained code, previous decision opposite or the same, frames with and without a transition, 2 mV or more from the threshold: 0 at every corner (0 also at 1 mV) | 0 | schematic | `.ci/run`, commit c14d3e1 |
 | errslicer_hysteresis | error-slicer hysteresis strobed at every clock: 0.79 LSB (slow); 0.41 to 0.79 LSB over 4 corners | at most 1 LSB | schematic | `.ci/run`, commit c14d3e1 |
 | errslicer_offset (stretch, unmet) | error-slicer threshold at code 0, 4 mismatch samples: 9.75 mV (sample 3); 3.15 to 9.75 mV | at most 5 mV (printed) | schematic | `.ci/run`, commit c14d3e1 |
 | pi_vbc_running, ckbuf_vbc_running | largest intrinsic forward Vbc over 64 codes with the clocks running: interpolator 0.217 V, clock buffers 0.214 V (cold) | at most 0.3 V | schematic | `.ci/run`, commit c14d3e1 |
