@@ -24,7 +24,7 @@ runs whenever vdd is present.
 The table below gives each block's figures at the typical corner. All are
 schematic figures (transistor level, estimated wire loads), from the block
 bench named in the last column. The apsec, slicer, errslicer, pi and ckbuf
-rows come from the ``.ci/run`` run at commit c14d3e1 where the bench prints
+rows come from the ``.ci/run`` run at commit 6c22ccc where the bench prints
 the figure, and otherwise from the block's note (doc/notes/apsec.rst,
 slicer.rst and pi.rst, each naming its run); the other rows were run with
 ``scripts/ngrun.py`` before the third review's repairs.
@@ -105,7 +105,7 @@ The whole lane on transistors carries PRBS7 from the bench source through
 the long fibre, the 3 cm trace and the pads to the eight 1.25 Gb/s outputs.
 Its codes come from the logic trained, with no frequency offset, on the model
 fitted to block runs at the same corner inside the same bench. The table below
-gives the lane at the four corners from the ``.ci/run`` run at commit c14d3e1
+gives the lane at the four corners from the ``.ci/run`` run at commit 6c22ccc
 (bench lane_long). The lane figures are schematic figures with the tap
 summer extracted: the tap summer is its extracted netlist and every other
 block its schematic with estimated wire loads. The model's eye is a model
@@ -161,7 +161,7 @@ model's estimate of section 4.
 
 The eye above is the slicer input at slow, drawn by ``plot_eye()`` of
 ``benches/lane.py`` from lane_long's record of the same CI run at commit
-c14d3e1 (schematic, tap summer extracted).
+6c22ccc (schematic, tap summer extracted).
 
 The latency runs from the pad to the 64-bit word register: the lane from the
 pad to the CML outputs (1.22 to 1.29 ns), the CMOS demultiplexer deck from one
@@ -197,7 +197,7 @@ window devices that it records.
 The logic in ``rtl/`` trains the slice at 156.25 MHz (doc/logic.rst). The
 bench model fits the model to block runs at each corner (the tap summer
 extracted) and trains the logic on it at 100 ppm; all figures below are model
-figures from the ``.ci/run`` run at commit c14d3e1.
+figures from the ``.ci/run`` run at commit 6c22ccc.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ input clock is the CMOS demultiplexer's, its data arrive 0.156 to 0.396 ns
 after the clock rises (the demux_cmos bench at fast and slow) and are taken
 on the falling edge, and the 156.25 MHz word clock is generated on the
 buffer after the divider. The figures below are from the ``.ci/run`` run at
-commit c14d3e1 (bench flow).
+commit 6c22ccc (bench flow).
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +272,7 @@ The five tap cells and the summing TIA are drawn from the kit's PCells by
 pitch under a two-line Metal3 summing bus, the TIA on the bus above the
 middle tap. The figures below are from ``signoff run signoff/tapsum.toml``
 in the ``.ci/run`` run at commit 2d752a4, and the gain from the run at
-c14d3e1, whose bench takes the DACs' eight-unit keep-alive; the gain is an
+6c22ccc, whose bench takes the DACs' eight-unit keep-alive; the gain is an
 extracted figure.
 
 .. list-table::

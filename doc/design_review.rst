@@ -317,9 +317,9 @@ yet and stand in signoff/pending under keys that start with review-.
        solved by least squares. The tap summer is simulated as its merged
        extraction. The tap-sign fault aims at the typical-only row
        train_long_typ, and the lock puts the long rows first.
-     - doc/notes/cpu.rst: the CI run at c14d3e1 took 40.9 minutes of wall
-       time and 268 CPU minutes, every bench's longest run within 0.37 of
-       its time-out. The CPU budget stays open (ci-cpu).
+     - doc/notes/cpu.rst: the CI run at 6c22ccc took 43.9 minutes of wall
+       time and 293 CPU minutes (268 at c14d3e1), every bench's longest run
+       within 0.34 of its time-out. The CPU budget stays open (ci-cpu).
    * - R4.1
      - Setup slack -3.82 ns at the flow's slow library after the clock tree
        (the vote sum of eight chained adds, the LMS, the loop filter, the

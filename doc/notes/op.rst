@@ -225,7 +225,7 @@ three times) took 255.9 s, 249 s in the run.
 The interpolator's clock inputs moved to vcc - 0.40 V and vcc - 0.65 V, with
 Nx 8 pairs under a common load, and the clock buffer's pair to Nx 4
 (doc/notes/pi.rst), and the error slicer gained its second preamp stage. The
-table below gives the op bench in the ``.ci/run`` run at commit c14d3e1 (tap
+table below gives the op bench in the ``.ci/run`` run at commit 6c22ccc (tap
 summer extracted). No device is beyond a limit in any run or code state.
 
 .. list-table::

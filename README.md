@@ -37,7 +37,7 @@ it through the kit's stock OpenROAD flow with the settings and constraints in
 ## 2. Results
 
 The rows below come from `signoff run signoff/viotap.toml` in the run of
-`.ci/run` on a clean clone with an empty HOME at commit c14d3e1. The tap
+`.ci/run` on a clean clone with an empty HOME at commit 6c22ccc. The tap
 summer is simulated as its extracted netlist (capacitance only, parallel
 fingers merged) in every bench that holds it: the lane, boost, model and op
 benches, so their rows are marked extracted. Every other analog figure is
@@ -50,60 +50,61 @@ standard cells. The drawn tap summer has its own configuration,
 LVS matched, 18688 um2, its tap-0 gain on the extracted netlist at least
 1.303 over typ, slow and fast, and the layout fault caught by LVS.
 
-That run exited 0 in 40.9 minutes of wall time on 8 cores, with 268 CPU
-minutes by the tally. signoff/viotap.toml ended SIGNOFF OPEN: 50 of its 51
-row items passed, the one that failed (errslicer_lane_disagree) is on
+That run exited 0 in 43.9 minutes of wall time on 8 cores, with 293 CPU
+minutes by the tally (the run at c14d3e1 before it gave every figure below
+to the last digit, in 40.9 minutes and 268 CPU minutes).
+signoff/viotap.toml ended SIGNOFF OPEN: 50 of its 51 row items passed, the one that failed (errslicer_lane_disagree) is on
 `signoff/pending`, and all three of its faults were caught. The CPU budget of
 250 minutes is missed and stays open (`signoff/pending`, ci-cpu). The table
 below gives every row with its figure; the unmet ones are marked.
 
 | Row | Figure | Limit | Kind | Run |
 | --- | --- | --- | --- | --- |
-| prbs_long_typ, prbs_long_typ_bits | PRBS7 through the long fibre on transistors at typ, codes from the logic trained on the fitted model: 0 errors in 144 bits checked | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| prbs_long, prbs_long_bits | the same at typ, slow, fast and cold: 0 errors in 144 bits at every corner | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| prbs_short, prbs_short_bits | PRBS7 through the short fibre at typ: 0 errors in 144 bits | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| eye_height, eye_width | eye at the data-slicer input, long fibre, slow: 98.1 mVppd, 0.891 UI | at least 60 mVppd, 0.40 UI | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| latency | pad to 64-bit word: 12.87 ns (slow); 12.04 to 12.87 ns over 4 corners, of which the lane 1.22 to 1.29 ns, the CMOS demultiplexer 6.02 to 6.78 ns and the RTL 4.8 ns | at most 24 ns | schematic, tap summer extracted (RTL: model) | `.ci/run`, commit c14d3e1 |
-| energy | lane with clock buffers plus the CMOS demultiplexer at typ: 27.42 pJ/bit | at most 60 pJ/bit | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| model_agreement | model eye height against the transistor lane at the same codes: 5.29% (fast); 0.35 to 5.29% over 4 corners | at most 20% | model and schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| train_long, train_long_typ, train_short | reset to checker lock at 100 ppm on the model fitted at each corner: 334.21 us (long), 334.24 us (short) at every corner | at most 500 us | model | `.ci/run`, commit c14d3e1 |
-| timing_margin (stretch) | statistical-eye margin at 1e-12 with the .noise figure and 1 ps rms jitter: 0.258 UI (typ); 0.258 to 0.439 UI over 4 corners | at least 0.25 UI | model | `.ci/run`, commit c14d3e1 |
-| logic_failures, logic_cases | cocotb cases of the logic around the model: 0 failed of 12 | 0 failed, at least 6 | model | `.ci/run`, commit c14d3e1 |
-| logic_reset | output bits unknown after reset in Icarus: 0 | 0 | model | `.ci/run`, commit c14d3e1 |
-| logic_timeout | the too-deep channel ends in a reported time-out: 1 | 1 | model | `.ci/run`, commit c14d3e1 |
-| flow_setup_slow, flow_hold_slow | worst slack of the routed logic at the slow library with a 5% derate: setup 0.640 ns, hold 0.258 ns | at least 0 | routed logic | `.ci/run`, commit c14d3e1 |
-| flow_setup_fast, flow_hold_fast | the same at the fast library: setup 1.275 ns, hold 0.098 ns | at least 0 | routed logic | `.ci/run`, commit c14d3e1 |
-| flow_route, flow_derate | detailed-route violations 0; derate read back from the timing sessions 5% | 0; at least 5% | routed logic | `.ci/run`, commit c14d3e1 |
-| delay_short | section group delay at 1 GHz, shortest code: 64.8 ps (slow); 41.3 to 64.8 ps over 4 corners | at most 70 ps | schematic | `.ci/run`, commit c14d3e1 |
-| delay_long | section group delay at 1 GHz, longest code: 150.8 ps (fast); 150.8 to 176.3 ps over 4 corners | at least 140 ps | schematic | `.ci/run`, commit c14d3e1 |
-| boost | two-tap boost at 5 GHz over DC, 140 ps code, tap 1 at full scale, slow: 12.17 dB | at least 8 dB | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| pi_codes | interpolator codes in one UI: 64 at every corner | at least 64 | schematic | `.ci/run`, commit c14d3e1 |
-| pi_inl | interpolator INL: 2.22 ps (fast); 1.06 to 2.22 ps over 4 corners | within 5 ps | schematic | `.ci/run`, commit c14d3e1 |
-| pi_inl_mismatch | interpolator INL, 5 mismatch samples: 2.70 ps (sample 5) | within 5 ps | schematic | `.ci/run`, commit c14d3e1 |
-| slicer_offset | data-slicer offset on the bias block, into the first demux12, 10 mismatch samples: 2.38 mV (sample 3) | within 5 mV | schematic | `.ci/run`, commit c14d3e1 |
-| demux_cmos | bit errors through the two CMOS 1:2 stages: 0 in 288 bits at every corner, from all four divider states | 0 | schematic | `.ci/run`, commit c14d3e1 |
-| soa_hbt_vce | largest npn13G2 Vce at the lane's rest point, three tap-code states: 1.404 V (fast, -10 C); 1.159 to 1.404 V over 8 runs | at most 1.6 V | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| soa_hbt_vbc | largest intrinsic forward Vbc at the same points: 0.285 V (slow, 100 C); 0.267 to 0.285 V over 8 runs | at most 0.3 V | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| headroom_tail | smallest sg13_lv current-source margin: 15.1 mV (slow, 100 C) | at least 0 V | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| soa_lv | largest sg13_lv terminal pair: 1.307 V (fast, 100 C, a tap DAC with every tap at full scale) | at most 1.32 V | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| strobe_once, strobe_once_max | error-slicer strobes per 8 UI, window 10 to 50 ps late: exactly 1 at every corner | 1 | schematic | `.ci/run`, commit c14d3e1 |
-| strobe_runts | gated-clock runts: 0 at every corner | 0 | schematic | `.ci/run`, commit c14d3e1 |
-| strobe_phase | error-slicer sampling instant against the data slicer's: -4.35 (slow) to 2.27 ps over 4 corners | within 5 ps | schematic | `.ci/run`, commit c14d3e1 |
-| pi_step_extra, pi_step_missing | 10 GHz edges gained or lost over every quadrant boundary: 0 at every corner | 0 | schematic | `.ci/run`, commit c14d3e1 |
-| errslicer_threshold0 | error-slicer threshold at code 0: 0.41 LSB (cold); 0.28 to 0.41 LSB over 4 corners | at most 1 LSB | schematic | `.ci/run`, commit c14d3e1 |
-| demux_setup, demux_hold | first demux12's edge in the slicer output's bit, in the lane: at least 46.3 ps of setup and 50.5 ps of hold over 4 corners | at least 10 ps each | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| boost_polarity | sign of the pad-to-TIA gain at 1 MHz, tap 0 at +31 and tap 1 at -31: +1 at every corner | +1 | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
-| errslicer_strobed | wrong error-slicer decisions strobed 1 UI in 8 at the corner's trained code, previous decision opposite or the same, frames with and without a transition, 2 mV or more from the threshold: 0 at every corner (0 also at 1 mV) | 0 | schematic | `.ci/run`, commit c14d3e1 |
-| errslicer_hysteresis | error-slicer hysteresis strobed at every clock: 0.79 LSB (slow); 0.41 to 0.79 LSB over 4 corners | at most 1 LSB | schematic | `.ci/run`, commit c14d3e1 |
-| errslicer_offset (stretch, unmet) | error-slicer threshold at code 0, 4 mismatch samples: 9.75 mV (sample 3); 3.15 to 9.75 mV | at most 5 mV (printed) | schematic | `.ci/run`, commit c14d3e1 |
-| pi_vbc_running, ckbuf_vbc_running | largest intrinsic forward Vbc over 64 codes with the clocks running: interpolator 0.217 V, clock buffers 0.214 V (cold) | at most 0.3 V | schematic | `.ci/run`, commit c14d3e1 |
-| errslicer_lane_disagree (unmet) | error-slicer decisions in the lane against the sign of the strobed sample less the threshold, samples at least one LSB away: 2 disagree at fast, 1 at typ, 0 at slow and cold | 0 | schematic, tap summer extracted | `.ci/run`, commit c14d3e1 |
+| prbs_long_typ, prbs_long_typ_bits | PRBS7 through the long fibre on transistors at typ, codes from the logic trained on the fitted model: 0 errors in 144 bits checked | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| prbs_long, prbs_long_bits | the same at typ, slow, fast and cold: 0 errors in 144 bits at every corner | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| prbs_short, prbs_short_bits | PRBS7 through the short fibre at typ: 0 errors in 144 bits | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| eye_height, eye_width | eye at the data-slicer input, long fibre, slow: 98.1 mVppd, 0.891 UI | at least 60 mVppd, 0.40 UI | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| latency | pad to 64-bit word: 12.87 ns (slow); 12.04 to 12.87 ns over 4 corners, of which the lane 1.22 to 1.29 ns, the CMOS demultiplexer 6.02 to 6.78 ns and the RTL 4.8 ns | at most 24 ns | schematic, tap summer extracted (RTL: model) | `.ci/run`, commit 6c22ccc |
+| energy | lane with clock buffers plus the CMOS demultiplexer at typ: 27.42 pJ/bit | at most 60 pJ/bit | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| model_agreement | model eye height against the transistor lane at the same codes: 5.29% (fast); 0.35 to 5.29% over 4 corners | at most 20% | model and schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| train_long, train_long_typ, train_short | reset to checker lock at 100 ppm on the model fitted at each corner: 334.21 us (long), 334.24 us (short) at every corner | at most 500 us | model | `.ci/run`, commit 6c22ccc |
+| timing_margin (stretch) | statistical-eye margin at 1e-12 with the .noise figure and 1 ps rms jitter: 0.258 UI (typ); 0.258 to 0.439 UI over 4 corners | at least 0.25 UI | model | `.ci/run`, commit 6c22ccc |
+| logic_failures, logic_cases | cocotb cases of the logic around the model: 0 failed of 12 | 0 failed, at least 6 | model | `.ci/run`, commit 6c22ccc |
+| logic_reset | output bits unknown after reset in Icarus: 0 | 0 | model | `.ci/run`, commit 6c22ccc |
+| logic_timeout | the too-deep channel ends in a reported time-out: 1 | 1 | model | `.ci/run`, commit 6c22ccc |
+| flow_setup_slow, flow_hold_slow | worst slack of the routed logic at the slow library with a 5% derate: setup 0.640 ns, hold 0.258 ns | at least 0 | routed logic | `.ci/run`, commit 6c22ccc |
+| flow_setup_fast, flow_hold_fast | the same at the fast library: setup 1.275 ns, hold 0.098 ns | at least 0 | routed logic | `.ci/run`, commit 6c22ccc |
+| flow_route, flow_derate | detailed-route violations 0; derate read back from the timing sessions 5% | 0; at least 5% | routed logic | `.ci/run`, commit 6c22ccc |
+| delay_short | section group delay at 1 GHz, shortest code: 64.8 ps (slow); 41.3 to 64.8 ps over 4 corners | at most 70 ps | schematic | `.ci/run`, commit 6c22ccc |
+| delay_long | section group delay at 1 GHz, longest code: 150.8 ps (fast); 150.8 to 176.3 ps over 4 corners | at least 140 ps | schematic | `.ci/run`, commit 6c22ccc |
+| boost | two-tap boost at 5 GHz over DC, 140 ps code, tap 1 at full scale, slow: 12.17 dB | at least 8 dB | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| pi_codes | interpolator codes in one UI: 64 at every corner | at least 64 | schematic | `.ci/run`, commit 6c22ccc |
+| pi_inl | interpolator INL: 2.22 ps (fast); 1.06 to 2.22 ps over 4 corners | within 5 ps | schematic | `.ci/run`, commit 6c22ccc |
+| pi_inl_mismatch | interpolator INL, 5 mismatch samples: 2.70 ps (sample 5) | within 5 ps | schematic | `.ci/run`, commit 6c22ccc |
+| slicer_offset | data-slicer offset on the bias block, into the first demux12, 10 mismatch samples: 2.38 mV (sample 3) | within 5 mV | schematic | `.ci/run`, commit 6c22ccc |
+| demux_cmos | bit errors through the two CMOS 1:2 stages: 0 in 288 bits at every corner, from all four divider states | 0 | schematic | `.ci/run`, commit 6c22ccc |
+| soa_hbt_vce | largest npn13G2 Vce at the lane's rest point, three tap-code states: 1.404 V (fast, -10 C); 1.159 to 1.404 V over 8 runs | at most 1.6 V | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| soa_hbt_vbc | largest intrinsic forward Vbc at the same points: 0.285 V (slow, 100 C); 0.267 to 0.285 V over 8 runs | at most 0.3 V | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| headroom_tail | smallest sg13_lv current-source margin: 15.1 mV (slow, 100 C) | at least 0 V | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| soa_lv | largest sg13_lv terminal pair: 1.307 V (fast, 100 C, a tap DAC with every tap at full scale) | at most 1.32 V | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| strobe_once, strobe_once_max | error-slicer strobes per 8 UI, window 10 to 50 ps late: exactly 1 at every corner | 1 | schematic | `.ci/run`, commit 6c22ccc |
+| strobe_runts | gated-clock runts: 0 at every corner | 0 | schematic | `.ci/run`, commit 6c22ccc |
+| strobe_phase | error-slicer sampling instant against the data slicer's: -4.35 (slow) to 2.27 ps over 4 corners | within 5 ps | schematic | `.ci/run`, commit 6c22ccc |
+| pi_step_extra, pi_step_missing | 10 GHz edges gained or lost over every quadrant boundary: 0 at every corner | 0 | schematic | `.ci/run`, commit 6c22ccc |
+| errslicer_threshold0 | error-slicer threshold at code 0: 0.41 LSB (cold); 0.28 to 0.41 LSB over 4 corners | at most 1 LSB | schematic | `.ci/run`, commit 6c22ccc |
+| demux_setup, demux_hold | first demux12's edge in the slicer output's bit, in the lane: at least 46.3 ps of setup and 50.5 ps of hold over 4 corners | at least 10 ps each | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| boost_polarity | sign of the pad-to-TIA gain at 1 MHz, tap 0 at +31 and tap 1 at -31: +1 at every corner | +1 | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| errslicer_strobed | wrong error-slicer decisions strobed 1 UI in 8 at the corner's trained code, previous decision opposite or the same, frames with and without a transition, 2 mV or more from the threshold: 0 at every corner (0 also at 1 mV) | 0 | schematic | `.ci/run`, commit 6c22ccc |
+| errslicer_hysteresis | error-slicer hysteresis strobed at every clock: 0.79 LSB (slow); 0.41 to 0.79 LSB over 4 corners | at most 1 LSB | schematic | `.ci/run`, commit 6c22ccc |
+| errslicer_offset (stretch, unmet) | error-slicer threshold at code 0, 4 mismatch samples: 9.75 mV (sample 3); 3.15 to 9.75 mV | at most 5 mV (printed) | schematic | `.ci/run`, commit 6c22ccc |
+| pi_vbc_running, ckbuf_vbc_running | largest intrinsic forward Vbc over 64 codes with the clocks running: interpolator 0.217 V, clock buffers 0.214 V (cold) | at most 0.3 V | schematic | `.ci/run`, commit 6c22ccc |
+| errslicer_lane_disagree (unmet) | error-slicer decisions in the lane against the sign of the strobed sample less the threshold, samples at least one LSB away: 2 disagree at fast, 1 at typ, 0 at slow and cold | 0 | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
 
 The lane takes its codes from the logic trained on the model at its own
 corner (`doc/notes/lane.rst`). The eyes at the slicer input in
 `doc/plots/eye_long_typ.png` and `doc/plots/eye_long_slow.png` were drawn by
 `plot_eye()` of `benches/lane.py` from lane_long's records of the CI run at
-commit c14d3e1 (schematic, tap summer extracted), with the pattern and eye
+commit 6c22ccc (schematic, tap summer extracted), with the pattern and eye
 recomputed from each record as the bench does (113.1 and 98.1 mVppd, as the
 run printed). The tap
 summer's layout is in `doc/plots/tapsum_layout.png`, drawn by
