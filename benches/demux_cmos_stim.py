@@ -58,14 +58,19 @@ def pwl_points(bits, ui=UI, first=FIRST_RISE + DATA_DELAY, edge=EDGE):
     return points
 
 
+def pwl_lines(source, points):
+    """A PWL source of (time, value) corners, six pairs a continuation line."""
+    pairs = [f"{time:.6g} {value:g}" for time, value in points]
+    lines = [f"{source} 0 PWL("]
+    for start in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[start:start + 6]))
+    return lines + ["+ )"]
+
+
 def block(cycles=CYCLES):
     lines = [BEGIN]
     for lane, bits in enumerate(lane_bits(cycles)):
-        pairs = [f"{time:.6g} {value:g}" for time, value in pwl_points(bits)]
-        lines.append(f"VBITS{lane} bits{lane} 0 PWL(")
-        for start in range(0, len(pairs), 6):
-            lines.append("+ " + " ".join(pairs[start:start + 6]))
-        lines.append("+ )")
+        lines += pwl_lines(f"VBITS{lane} bits{lane}", pwl_points(bits))
     lines.append(END)
     return "\n".join(lines) + "\n"
 
@@ -78,14 +83,19 @@ def replace_block(text, new_block):
     return head + new_block.rstrip("\n") + tail
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def write_or_print(deck, new_block, description):
+    """With --write, replace the deck's stimulus block; otherwise print it."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--write", action="store_true", help="rewrite the deck's block")
     args = parser.parse_args()
     if args.write:
-        DECK.write_text(replace_block(DECK.read_text(), block()))
+        deck.write_text(replace_block(deck.read_text(), new_block))
     else:
-        sys.stdout.write(block())
+        sys.stdout.write(new_block)
+
+
+def main():
+    write_or_print(DECK, block(), __doc__)
 
 
 if __name__ == "__main__":

@@ -22,7 +22,8 @@ class PostError(Exception):
     pass
 
 
-def load(path):
+def load(path, columns=COLUMNS):
+    """Columns of a wrdata record by name; the first named column must rise."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise PostError(f"{path} is missing")
@@ -30,8 +31,8 @@ def load(path):
     if len(lines) < 3:
         raise PostError(f"{path} holds no data")
     names = lines[0].split()
-    if any(name not in names for name in COLUMNS):
-        raise PostError(f"{path} lacks a column of {' '.join(COLUMNS)}")
+    if any(name not in names for name in columns):
+        raise PostError(f"{path} lacks a column of {' '.join(columns)}")
     try:
         table = np.loadtxt(lines[1:], ndmin=2)
     except ValueError as error:
@@ -39,8 +40,8 @@ def load(path):
     if table.shape[1] != len(names) or not np.all(np.isfinite(table)):
         raise PostError(f"{path} is garbled")
     column = {name: table[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(column["time"]) <= 0):
-        raise PostError(f"{path} has time out of order")
+    if np.any(np.diff(column[columns[0]]) <= 0):
+        raise PostError(f"{path} has {columns[0]} out of order")
     return column
 
 

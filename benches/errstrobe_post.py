@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import errstrobe_stim as stim  # noqa: E402
+from errslicer_post import PostError, load  # noqa: E402
 from viotap.measure import crossings  # noqa: E402
 
 DC_COLUMNS = ("v-sweep", "pre", "vd", "codev")
@@ -24,32 +25,6 @@ FLAT_TOLERANCE = 0.1e-3
 DELTA_TOLERANCE = 0.3e-3     # strobed level against the frame table
 READ_DELAY = 4 * stim.UI     # decision read half a frame after its strobe
 MIN_DECISION = 0.1           # V differential of a settled decision
-
-
-class PostError(Exception):
-    pass
-
-
-def load(path, columns):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise PostError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise PostError(f"{path} holds no data")
-    names = lines[0].split()
-    if any(name not in names for name in columns):
-        raise PostError(f"{path} lacks a column of {' '.join(columns)}")
-    try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise PostError(f"{path} is garbled") from error
-    if table.shape[1] != len(names) or not np.all(np.isfinite(table)):
-        raise PostError(f"{path} is garbled")
-    column = {name: table[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(column[columns[0]]) <= 0):
-        raise PostError(f"{path} is out of order")
-    return column
 
 
 # ==============================================================================

@@ -14,15 +14,16 @@ strobed level, with no transition, as the lane's strobes often see it. The input
 two PWL sources, so the threshold that the deck measures first is used as is.
 Run with --write to replace the block in the deck, or without to print it.
 """
-import argparse
 import dataclasses
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from demux_cmos_stim import BEGIN, END, pwl_lines, replace_block, write_or_print  # noqa: E402,F401
+
 DECK = ROOT / "benches" / "errstrobe.sp"
-BEGIN = "* begin stimulus"
-END = "* end stimulus"
 
 UI = 100e-12
 FRAME_UIS = 8
@@ -111,31 +112,13 @@ def pwl_points(table=None, edge=EDGE):
 def block(table=None):
     lines = [BEGIN]
     for name, points in zip(("VKA ka", "VKB kb"), pwl_points(table)):
-        pairs = [f"{time:.6g} {value:g}" for time, value in points]
-        lines.append(f"{name} 0 PWL(")
-        for start in range(0, len(pairs), 6):
-            lines.append("+ " + " ".join(pairs[start:start + 6]))
-        lines.append("+ )")
+        lines += pwl_lines(name, points)
     lines.append(END)
     return "\n".join(lines) + "\n"
 
 
-def replace_block(text, new_block):
-    head, begin, rest = text.partition(BEGIN)
-    _, end, tail = rest.partition(END)
-    if not begin or not end:
-        raise ValueError("the deck has no stimulus markers")
-    return head + new_block.rstrip("\n") + tail
-
-
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--write", action="store_true", help="rewrite the deck's block")
-    args = parser.parse_args()
-    if args.write:
-        DECK.write_text(replace_block(DECK.read_text(), block()))
-    else:
-        sys.stdout.write(block())
+    write_or_print(DECK, block(), __doc__)
 
 
 if __name__ == "__main__":

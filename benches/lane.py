@@ -32,7 +32,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import ngrun  # noqa: E402
 import training  # noqa: E402
-from viotap import fit, measure, model, prbs  # noqa: E402
+from viotap import fit, measure, model, oppoint, prbs  # noqa: E402
 
 # ==============================================================================
 # Bench constants
@@ -350,21 +350,13 @@ def check_bias_settled(path, start=0.0, span=1e-9):
     a bias block still starting would show here as a drift.
     """
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"unreadable bias record {path}") from error
-    if data.shape[1] != 1 + len(BIAS_NODES) or not np.all(np.isfinite(data)):
-        raise BenchError(f"unreadable bias record {path}")
-    keep = (data[:, 0] >= start) & (data[:, 0] <= start + span)
-    if np.count_nonzero(keep) < 2 or data[keep, 0][-1] < start + 0.9 * span:
-        raise BenchError(f"{path}: the record does not cover the first {span * 1e9:.1f} ns")
-    window = data[keep, 1:]
-    drift = np.max(np.abs(window - window[0]), axis=0)
-    worst = int(np.argmax(drift))
-    if drift[worst] > BIAS_DRIFT:
-        raise BenchError(f"operating point not settled: {BIAS_NODES[worst]} moves "
-                         f"{drift[worst] * 1e3:.2f} mV over the first {span * 1e9:.1f} ns")
-    return float(drift[worst]), BIAS_NODES[worst]
+        drift, node = oppoint.record_drift(path, BIAS_NODES, start, span)
+    except oppoint.OpError as error:
+        raise BenchError(f"bias record: {error}") from error
+    if drift > BIAS_DRIFT:
+        raise BenchError(f"operating point not settled: {node} moves "
+                         f"{drift * 1e3:.2f} mV over the first {span * 1e9:.1f} ns")
+    return drift, node
 
 
 def rising_crossings(t, v, level=0.0):
