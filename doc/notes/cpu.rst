@@ -151,6 +151,10 @@ the tally by about a tenth between runs, as it did between the runs at
 hold the strobed error-slicer bench (four corners) and four mismatch samples
 of the errslicer bench, about 9 minutes together.
 
+The run after it, at ea23c0e (the benches share their column loader, PWL
+writer and drift reader instead of copies, which changes no deck), gave the
+same figures again in 40.1 minutes of wall time and 268.1 CPU minutes.
+
 Every bench's longest run stayed within 0.34 of its time-out. The table
 below gives the longest run of each bench, from the same tally.
 

@@ -52,7 +52,9 @@ LVS matched, 18688 um2, its tap-0 gain on the extracted netlist at least
 
 That run exited 0 in 43.9 minutes of wall time on 8 cores, with 293 CPU
 minutes by the tally (the run at c14d3e1 before it gave every figure below
-to the last digit, in 40.9 minutes and 268 CPU minutes).
+to the last digit, in 40.9 minutes and 268 CPU minutes, and so did the run
+at ea23c0e after it, which shares bench helpers instead of copying them, in
+40.1 minutes and 268 CPU minutes).
 signoff/viotap.toml ended SIGNOFF OPEN: 50 of its 51 row items passed, the one that failed (errslicer_lane_disagree) is on
 `signoff/pending`, and all three of its faults were caught. The CPU budget of
 250 minutes is missed and stays open (`signoff/pending`, ci-cpu). The table
