@@ -873,3 +873,60 @@ figures are from the strobed bench unless named.
 * The fit's slicer run reads the error preamp at prep and pren, which are now
   the second stage's outputs, so its threshold line needs no change. Its
   error_hysteresis will drop with the cell.
+
+8. Error threshold in service
+=============================
+
+The lane's compare of error decisions (row errslicer_lane_disagree) misses at
+typ and fast, while the strobed bench decides correctly down to 1 mV. The
+typ lane's slicer input from the CI run at ea23c0e was replayed as an ideal
+differential source into a scratch copy of the strobed bench (errslicer,
+thrdac and the bias block at code 47, clock and window aligned to the lane's
+strobes, runs/es_replay, not committed). The replay reproduces the lane's
+decisions, the miss at 16.17 ns included. The runs below each change one
+thing in that copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replay run (typ, code 47)
+     - Decision at 16.17 ns (+3.25 mV)
+     - Other near samples
+   * - as the lane
+     - 0, as in the lane
+     - +3.25 mV at 12.17 ns also decides 0
+   * - input 2 mV higher
+     - 0
+     - 12.17 ns decides 1
+   * - input 4 mV higher
+     - 1
+     - -1.91 mV at 18.57 ns decides 0
+   * - 50 ohm source instead of ideal
+     - 0
+     - as the lane
+   * - self-heating off in every npn13G2 of errslicer
+     - 1
+     - every near sample follows the fit's threshold
+   * - self-heating off in the second preamp stage only
+     - 0, nearly 1
+     - 11.37 and 12.17 ns decide 1
+   * - self-heating off in the first preamp stage only
+     - 0
+     - 12.17 ns decides 1
+
+The error slicer's threshold in the lane therefore sits about 4 to 5 mV
+(2.5 LSB) above the threshold that the fit and the strobed bench measure.
+The cause is the npn13G2 self-heating (about 5 ns), mostly in the second
+preamp stage, which switches fully. In service the threshold sits at the
+cursor and the lane's input lies below it 73 to 81% of the time, so one side
+of each pair runs hotter. The strobed bench's frames are balanced about the
+threshold and never reach that state.
+
+A PRBS7 stream of bits at plus and minus L with a ladder of strobed ones,
+tried as a fit section, gave shifts of -0.65 to +1.2 mV at typ, fast and
+slow: with every one above the threshold, the data lay below it only 58%
+of the time. An echo of the previous bit that puts half of the ones below
+the threshold was written and not yet run. Larger second-stage devices
+(Nx = 4, and two of Nx = 4 a side) moved the sampling instant and the
+threshold in the replay, so they cannot be judged against the old fit. None
+of these changes is in the cells or the fit. The row stays pending.
