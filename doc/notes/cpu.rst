@@ -153,7 +153,11 @@ of the errslicer bench, about 9 minutes together.
 
 The run after it, at ea23c0e (the benches share their column loader, PWL
 writer and drift reader instead of copies, which changes no deck), gave the
-same figures again in 40.1 minutes of wall time and 268.1 CPU minutes.
+same figures again in 40.1 minutes of wall time and 268.1 CPU minutes. The
+run at 403bd7e, whose changes since ea23c0e are documents and pending rows
+only, took 43.4 minutes of wall time and 293.5 CPU minutes by the tally
+(292.2 user and 2.3 system by times), with every figure and verdict as
+before.
 
 Every bench's longest run stayed within 0.34 of its time-out. The table
 below gives the longest run of each bench, from the same tally.

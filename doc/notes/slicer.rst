@@ -883,8 +883,9 @@ typ lane's slicer input from the CI run at ea23c0e was replayed as an ideal
 differential source into a scratch copy of the strobed bench (errslicer,
 thrdac and the bias block at code 47, clock and window aligned to the lane's
 strobes, runs/es_replay, not committed). The replay reproduces the lane's
-decisions, the miss at 16.17 ns included. The runs below each change one
-thing in that copy.
+miss at 16.17 ns and every other decision but one: at 12.17 ns, on a steep
+edge, it decides 0 where the lane decided 1. The fast lane was not replayed.
+The runs below each change one thing in that copy.
 
 .. list-table::
    :header-rows: 1
@@ -908,14 +909,15 @@ thing in that copy.
      - 1
      - every near sample follows the fit's threshold
    * - self-heating off in the second preamp stage only
-     - 0, nearly 1
+     - 0, after a slow decision
      - 11.37 and 12.17 ns decide 1
    * - self-heating off in the first preamp stage only
      - 0
      - 12.17 ns decides 1
 
-The error slicer's threshold in the lane therefore sits about 4 to 5 mV
-(2.5 LSB) above the threshold that the fit and the strobed bench measure.
+By the input steps at which the near samples change their decision (0, 2,
+4, 6 and 8 mV), the error slicer's threshold in the lane sits 2 to 7 mV
+above the fit's, about 4.5 mV (2.5 LSB) at most samples.
 The cause is the npn13G2 self-heating (about 5 ns), mostly in the second
 preamp stage, which switches fully. In service the threshold sits at the
 cursor and the lane's input lies below it 73 to 81% of the time, so one side
@@ -923,9 +925,10 @@ of each pair runs hotter. The strobed bench's frames are balanced about the
 threshold and never reach that state.
 
 A PRBS7 stream of bits at plus and minus L with a ladder of strobed ones,
-tried as a fit section, gave shifts of -0.65 to +1.2 mV at typ, fast and
-slow: with every one above the threshold, the data lay below it only 58%
-of the time. An echo of the previous bit that puts half of the ones below
+tried as a fit section, gave shifts of -0.65 mV at typ, +1.1 mV at fast,
++1.2 mV at slow and -3.1 mV at cold. Played into the scratch bench at typ,
+that stream lay below the threshold only 58% of the time, because its
+unstrobed ones sat at L. An echo of the previous bit that puts half of the ones below
 the threshold was written and not yet run. Larger second-stage devices
 (Nx = 4, and two of Nx = 4 a side) moved the sampling instant and the
 threshold in the replay, so they cannot be judged against the old fit. None
