@@ -1122,6 +1122,10 @@ def assemble(corner, equaliser, slicers, phases):
             error_skew=slicers.error_skew,
             pi_phase=phases.pi_phase,
             clock_delay=phases.code0_delay + slicers.data_instant,
+            noise_rms=nominal.noise_rms,
+            jitter_rms=model.JITTER_RMS,
+            error_shift=0.0,
+            error_history=0.0,
         )
     except ValueError as error:
         raise FitError(f"the fitted parameters are not valid: {error}") from error

@@ -31,6 +31,7 @@ WINDOW_UI       = 256             # FFT record of the pulse responses
 PREROLL_UI      = 2
 TABLE_REST      = 1e-4            # share of the peak left out at both ends of a table
 MAX_PPM         = 1e4
+ERROR_HISTORY_TAU = 4.9e-9        # npn13G2 self-heating, rth x cth of the card at Nx 1
 
 # ==============================================================================
 # Parameters
@@ -46,6 +47,12 @@ class Parameters:
     slicer clock's phase at each interpolator code, and clock_delay the delay
     from the bench clock to the slicer clock at pi_phase = 0, so that their
     sum is the sampling instant after a bench-clock edge.
+
+    noise_rms is the slicer input's rms noise and jitter_rms the sampling
+    instant's. The error slicer's threshold in service is threshold(code) +
+    error_shift + error_history h, where h is a first-order low-pass
+    (ERROR_HISTORY_TAU) of the sign of the error slicer's input against
+    threshold(code), one step a UI.
     """
     corner: str
     emf_vppd: float
@@ -68,6 +75,10 @@ class Parameters:
     error_skew: float
     pi_phase: np.ndarray
     clock_delay: float
+    noise_rms: float
+    jitter_rms: float
+    error_shift: float
+    error_history: float
     ui: float = UI
 
     def __post_init__(self):
@@ -112,8 +123,11 @@ class Parameters:
                      "tia_gain", "threshold_lsb", "ui"):
             scalar(name, positive=True, allow_zero=False)
         scalar("pad_capacitance", positive=True)
+        scalar("noise_rms", positive=True)
+        scalar("jitter_rms", positive=True)
         scalar("edge", positive=True)
-        for name in ("data_offset", "error_offset", "error_skew", "clock_delay"):
+        for name in ("data_offset", "error_offset", "error_skew", "clock_delay",
+                     "error_shift", "error_history"):
             scalar(name)
         if not self.edge / 0.6 < self.ui:
             raise ValueError("edge ramp must be shorter than a UI")
@@ -180,6 +194,7 @@ BLOCK_FIGURES = {
         "compression": 0.074,
         "slicer_offset": 0.19e-3,
         "strobe_phase": 2.3e-12,
+        "noise_rms": 4.85e-3,
     },
     "cold": {
         "inbuf": (1.103, 37.5e9),
@@ -214,6 +229,7 @@ COMPRESSION_INPUT  = 0.2          # peak of the 400 mVppd compression test
 THRESHOLD_LSB      = 4e-3
 CLOCK_DELAY        = 65e-12       # middle of the 50 to 80 ps clock path of DR10
 DELAY_FREQUENCY    = 1e9
+JITTER_RMS         = 1e-12        # random jitter of the margin estimate
 
 
 def section_delay(tau, pole, frequency=DELAY_FREQUENCY):
@@ -302,6 +318,10 @@ def nominal_parameters(corner="typ"):
         error_skew=figures["strobe_phase"],
         pi_phase=np.arange(PI_CODES) * UI / PI_CODES,
         clock_delay=CLOCK_DELAY,
+        noise_rms=figures["noise_rms"],
+        jitter_rms=JITTER_RMS,
+        error_shift=0.0,
+        error_history=0.0,
     )
 
 # ==============================================================================
