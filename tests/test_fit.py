@@ -385,7 +385,7 @@ def test_sampling_instant_refuses_inverted_decisions():
 def test_resample_keeps_a_negative_sign():
     response = -0.9 * poles((20e9,))
     grid = np.linspace(0, 60e9, 1201)
-    resampled = fit._resample(FREQ, response, grid)
+    resampled = fit.equaliser._resample(FREQ, response, grid)
     assert resampled[0] == pytest.approx(-0.9, rel=1e-3)
     assert np.allclose(resampled[grid <= 50e9], -0.9 * model.poles_response(
         np.array([20e9]), grid[grid <= 50e9]), atol=2e-3)
@@ -559,7 +559,7 @@ def fake_lane_simulate(lane, failing, tried, message="Error: Transient op failed
 
 
 def test_a_failed_start_is_followed_by_the_next(tmp_path, monkeypatch):
-    lane, tried = fit._lane(), []
+    lane, tried = fit.common._lane(), []
     monkeypatch.setattr(lane, "simulate", fake_lane_simulate(lane, {lane.STARTS[0]}, tried))
     used = fit.simulate("x", ["set num_threads=1", lane.OPTRAN, "tran 1p 1n"],
                         tmp_path, "pi", "typ")
@@ -568,14 +568,14 @@ def test_a_failed_start_is_followed_by_the_next(tmp_path, monkeypatch):
 
 
 def test_the_isothermal_netlist_is_kept_through_the_retries(tmp_path, monkeypatch):
-    lane, tried = fit._lane(), []
+    lane, tried = fit.common._lane(), []
     monkeypatch.setattr(lane, "simulate", fake_lane_simulate(lane, {lane.STARTS[0]}, tried))
     fit.simulate("x", [lane.OPTRAN], tmp_path, "pi", "typ", isothermal=True)
     assert tried == [(start, True) for start in lane.STARTS[:2]]
 
 
 def test_every_start_failing_fails_the_fit(tmp_path, monkeypatch):
-    lane, tried = fit._lane(), []
+    lane, tried = fit.common._lane(), []
     monkeypatch.setattr(lane, "simulate", fake_lane_simulate(lane, set(lane.STARTS), tried))
     with pytest.raises(fit.FitError, match="no operating point"):
         fit.simulate("x", [lane.OPTRAN], tmp_path, "pi", "typ")
@@ -583,7 +583,7 @@ def test_every_start_failing_fails_the_fit(tmp_path, monkeypatch):
 
 
 def test_another_failure_is_not_retried(tmp_path, monkeypatch):
-    lane, tried = fit._lane(), []
+    lane, tried = fit.common._lane(), []
     monkeypatch.setattr(lane, "simulate", fake_lane_simulate(
         lane, {lane.STARTS[0]}, tried, "Error: no such vector clock"))
     with pytest.raises(fit.FitError):
@@ -592,7 +592,7 @@ def test_another_failure_is_not_retried(tmp_path, monkeypatch):
 
 
 def test_a_deck_without_a_start_runs_once(tmp_path, monkeypatch):
-    lane, tried = fit._lane(), []
+    lane, tried = fit.common._lane(), []
     monkeypatch.setattr(lane, "simulate", fake_lane_simulate(lane, {None}, tried))
     with pytest.raises(fit.FitError):
         fit.simulate("x", ["ac lin 10 1 10"], tmp_path, "ac", "typ", isothermal=True)
