@@ -5,7 +5,7 @@
 """Run the receive lane at one corner and print its figures.
 
 The codes come from the logic trained on the model at the run's corner. The
-model is fitted to block runs made here (viotap/fit.py), the RTL trains on it
+model is fitted to block runs made here (viotap/fit/), the RTL trains on it
 in Icarus with no frequency offset, and its settled delay code, taps,
 threshold and interpolator code drive the transistor lane. The lane carries
 PRBS7 from the source through the fibre, and the bits at the eight 1.25 Gb/s

@@ -5,12 +5,12 @@
 1. Design
 =========
 
-``viotap/fit.py`` fills the model's ``Parameters`` at one corner from five
-ngspice runs of the project's cells, made through ``scripts/ngrun.py``. Under
-a sign-off command bench the runs take ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``, otherwise the corner header of the limits file and the
-cells of ``cells/``. Every run writes into its own folder of the run folder,
-and nothing is kept from one fit to the next.
+The package ``viotap/fit/`` fills the model's ``Parameters`` at one corner
+from five ngspice runs of the project's cells, made through
+``scripts/ngrun.py``. Under a sign-off command bench the runs take
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, otherwise the corner header of
+the limits file and the cells of ``cells/``. Every run writes into its own
+folder of the run folder, and nothing is kept from one fit to the next.
 
 ::
 
@@ -23,6 +23,30 @@ time of each run), and prints ``name = value`` lines. With ``--compare`` it
 also measures the model's eye at the given codes and, with the lane's eye
 height, prints ``model_error_pct``. Any run that fails, stops short or leaves
 an output that cannot be read raises, and the command exits with 1.
+
+The package holds one file for each kind of run, as listed in the table
+below. Callers import the package, which re-exports the names they use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``common.py``
+     - ``FitError``, the ngspice run through the lane bench, the output reader
+       and the deck pieces shared by the runs
+   * - ``equaliser.py``
+     - the ``ac`` deck, the tap solve, the termination, pole and section fits,
+       and the pulse tables and model eye built from the transfers
+   * - ``slicer.py``
+     - the ``slicer`` deck, its decisions, sampling instants and thresholds
+   * - ``interpolator.py``
+     - the ``pi`` deck and the phase at every code
+   * - ``noise.py``
+     - the ``noise`` deck and the rms of its density
+   * - ``corner.py``
+     - every run at one corner, the ``Parameters``, the printed figures and
+       the command line
 
 The runs are listed below with the CPU time each took at typ in the bench
 ``model`` (``signoff sim signoff/viotap.toml model --corner typ`` at commit
@@ -413,7 +437,7 @@ edge. Its phase now ramps over 50 ps, as the code lines do.
 ===============
 
 The settings below were chosen by measurement. Each was measured by running
-the deck that this file builds (``ac_deck``, ``noise_deck``, ``slicer_deck``,
+the deck that the fit builds (``ac_deck``, ``noise_deck``, ``slicer_deck``,
 ``pi_deck``) through ``simulate()`` of ``benches/lane.py``, outside signoff,
 with the corner header of ``scripts/ngrun.py`` and the netlist that ``signoff
 sim signoff/viotap.toml model --corner typ`` wrote (tap summer extracted,

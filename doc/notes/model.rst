@@ -201,7 +201,7 @@ and the slicer offset, cold for the strobe phase).
 
 These first-cut parameters serve the logic bench alone. The benches model,
 lane_long and lane_short replace every field by a fit to block runs at their
-own corner (``viotap/fit.py``, doc/notes/fit.rst): the section fields by a fit
+own corner (``viotap/fit/``, doc/notes/fit.rst): the section fields by a fit
 of G, tau and wp to each code's .ac response, the tap gains and TIA poles by
 the equaliser's .ac into the real slicer load, the interpolator table and the
 clock-path delay by its stepped transient, and the threshold LSB and offsets
