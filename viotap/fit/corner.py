@@ -3,6 +3,7 @@
 # ==============================================================================
 """Fill a model parameter set at one corner from ngspice runs of the cells."""
 import argparse
+import concurrent.futures
 import dataclasses
 import json
 import os
@@ -17,6 +18,7 @@ from viotap.fit.equaliser import (AC_LINES, BAND_LINES, EqualiserFit, Transfers,
                                   linear_tap_table, measured_table, model_eye, read_transfers,
                                   run_ac)
 from viotap.fit.interpolator import PhaseFit, analyse_pi, pi_deck, wrap
+from viotap.fit.ladder import ServiceFit, analyse_ladder, ladder_deck, service_plan
 from viotap.fit.noise import analyse_noise, noise_deck
 from viotap.fit.slicer import SlicerFit, analyse_slicer, slicer_deck, slicer_plan
 
@@ -25,8 +27,8 @@ from viotap.fit.slicer import SlicerFit, analyse_slicer, slicer_deck, slicer_pla
 # ==============================================================================
 
 
-def assemble(corner, equaliser, slicers, phases):
-    """The corner's Parameters from the fits.
+def assemble(corner, equaliser, slicers, phases, service, noise):
+    """The corner's Parameters from the fits and the rms noise (V).
 
     Tap compression is not in any of these runs, so tap_saturation keeps the
     tap summer bench's figure of the corner.
@@ -55,10 +57,10 @@ def assemble(corner, equaliser, slicers, phases):
             error_skew=slicers.error_skew,
             pi_phase=phases.pi_phase,
             clock_delay=phases.code0_delay + slicers.data_instant,
-            noise_rms=nominal.noise_rms,
+            noise_rms=noise,
             jitter_rms=model.JITTER_RMS,
-            error_shift=0.0,
-            error_history=0.0,
+            error_shift=service.shift,
+            error_history=service.history,
         )
     except ValueError as error:
         raise FitError(f"the fitted parameters are not valid: {error}") from error
@@ -109,16 +111,20 @@ class BlockFit:
     transfers: Transfers
     equaliser: EqualiserFit
     slicers: SlicerFit
+    service: ServiceFit
     phases: PhaseFit
+    noise_codes: model.Controls
     cpu: dict
     starts: dict
 
 
 def fit_blocks(folder, corner, lines=BAND_LINES):
-    """The equaliser, slicer and interpolator runs at one corner, and the Parameters.
+    """The equaliser, slicer, ladder, interpolator and noise runs at one corner.
 
     The benches take the .ac lines up to FIT_BAND, which are all that the
     fits read. The command line takes the long grid for measured_table().
+    The noise run takes the delay code and taps that the fitted model picks
+    on the long fibre.
     """
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -127,40 +133,57 @@ def fit_blocks(folder, corner, lines=BAND_LINES):
         raise FitError(f"unknown corner {corner!r}")
     _, vdd = lane.corner_supplies(corner)
     cpu = {}
-
     starts = {}
 
     def run(name, deck, isothermal=False):
+        starts[name] = simulate(*deck, folder / name, name, corner, isothermal)
+
+    def timed(name, *jobs):
         start = children_cpu()
         try:
-            starts[name] = simulate(*deck, folder / name, name, corner, isothermal)
+            with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
+                for future in [pool.submit(job) for job in jobs]:
+                    future.result()
         finally:
             cpu[name] = children_cpu() - start
 
     # equaliser
-    transfers = read_transfers(run_ac(lambda name, deck: run(name, deck, isothermal=True),
-                                      folder, vdd, lines), lines)
+    def ac_run(name, deck):
+        timed(name, lambda: run(name, deck, isothermal=True))
+    transfers = read_transfers(run_ac(ac_run, folder, vdd, lines), lines)
     equaliser = fit_equaliser(transfers)
 
-    # slicers and interpolator; the interpolator run also gives the clock path
+    # slicers; then the ladders beside the interpolator, which also gives the clock path
     plan = slicer_plan()
-    run("slicer", slicer_deck(vdd, plan))
+    timed("slicer", lambda: run("slicer", slicer_deck(vdd, plan)))
     slicers = analyse_slicer(folder / "slicer", plan)
-    run("pi", pi_deck(vdd))
+    ladders = service_plan(slicers)
+    timed("pi and ladder", lambda: run("pi", pi_deck(vdd)),
+          lambda: run("ladder", ladder_deck(vdd, ladders)))
+    service = analyse_ladder(folder / "ladder", ladders, slicers.error_instant)
     phases = analyse_pi(folder / "pi")
-    parameters = assemble(corner, equaliser, slicers, phases)
-    return BlockFit(folder, corner, vdd, parameters, transfers, equaliser, slicers, phases, cpu,
+
+    # noise at the model's best codes on the long fibre
+    draft = assemble(corner, equaliser, slicers, phases, service, model.nominal_parameters(
+        corner).noise_rms)
+    best = eye.best_fit(model.tabulate(draft, "long"))[0]
+    codes = model.Controls(best.delay_code, best.taps, 0, 0)
+    timed("noise", lambda: run("noise", noise_deck(vdd, codes), isothermal=True))
+    parameters = assemble(corner, equaliser, slicers, phases, service,
+                          analyse_noise(folder / "noise"))
+    return BlockFit(folder, corner, vdd, parameters, transfers, equaliser, slicers, service,
+                    phases, codes, cpu,
                     {name: {"start": start, "step_factor": factor}
                      for name, (start, factor) in starts.items() if start or factor != 1})
 
 
-def measure_noise(block_fit, controls):
+def measure_noise(block_fit, controls, name="noise_at_codes"):
     """rms noise at the slicer input at the controls' codes (V)."""
     start = children_cpu()
-    simulate(*noise_deck(block_fit.vdd, controls), block_fit.folder / "noise", "noise",
+    simulate(*noise_deck(block_fit.vdd, controls), block_fit.folder / name, "noise",
              block_fit.corner, isothermal=True)
-    block_fit.cpu["noise"] = children_cpu() - start
-    return analyse_noise(block_fit.folder / "noise")
+    block_fit.cpu[name] = children_cpu() - start
+    return analyse_noise(block_fit.folder / name)
 
 
 def block_figures(block_fit):
@@ -195,6 +218,11 @@ def block_figures(block_fit):
         "pi_edge_spread_ps": phases.spread * 1e12,
         "pi_code0_delay_ps": phases.code0_delay * 1e12,
         "clock_delay_ps": parameters.clock_delay * 1e12,
+        "noise_rms_mv": parameters.noise_rms * 1e3,
+        "error_shift_mv": block_fit.service.shift * 1e3,
+        "error_history_mv": block_fit.service.history * 1e3,
+        "ladder_misfits": block_fit.service.misfits,
+        "ladder_width_mv": block_fit.service.width * 1e3,
     }
     details = {
         "section_delay_ps": (delays * 1e12).tolist(),
@@ -210,6 +238,7 @@ def block_figures(block_fit):
                                    for code, value in slicers.decision_thresholds.items()},
         "instant_misses": list(slicers.misses),
         "pi_wrap_step_ps": phases.wrap_step * 1e12,
+        "ladder_strobes": block_fit.service.rows.tolist(),
         "starts": block_fit.starts,
     }
     return figures, details
@@ -218,15 +247,13 @@ def block_figures(block_fit):
 def fit_corner(folder, corner):
     """Every block run at one corner in folder: the Parameters, the printed figures and details.
 
-    The noise run and the eye comparison take the codes that the model picks
-    on the long fibre.
+    The eye comparison takes the codes of the fit's noise run, which the
+    model picks on the long fibre.
     """
     block_fit = fit_blocks(folder, corner, AC_LINES)
     parameters = block_fit.parameters
     table = model.tabulate(parameters, "long")
-    best = eye.best_fit(table)[0]
-    codes = model.Controls(best.delay_code, best.taps, 0, 0)
-    noise = measure_noise(block_fit, codes)
+    codes = block_fit.noise_codes
 
     # fitted blocks against the measured transfers themselves
     measured = measured_table(parameters, block_fit.transfers, "long")
@@ -235,14 +262,13 @@ def fit_corner(folder, corner):
 
     figures, details = block_figures(block_fit)
     figures.update({
-        "noise_rms_mv": noise * 1e3,
-        "noise_delay_code": best.delay_code,
+        "noise_delay_code": codes.delay_code,
         "fit_eye_mv": fitted_eye * 1e3,
         "measured_transfer_eye_mv": measured_eye * 1e3,
         "fit_table_error_pct": (fitted_eye - measured_eye) / measured_eye * 100,
         "fit_cpu_s": sum(block_fit.cpu.values()),
     })
-    details.update(noise_taps=list(best.taps), cpu_s=block_fit.cpu)
+    details.update(noise_taps=list(codes.taps), cpu_s=block_fit.cpu)
     return parameters, figures, details
 
 
