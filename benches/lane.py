@@ -32,7 +32,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import ngrun  # noqa: E402
 import training  # noqa: E402
-from viotap import fit, measure, model, oppoint, prbs  # noqa: E402
+from viotap import channel, fit, measure, model, oppoint, prbs  # noqa: E402
 
 # ==============================================================================
 # Bench constants
@@ -56,8 +56,8 @@ VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
 PHASE_LIMIT = 0.1            # model sampling instant against the lane's best phase, UI
 CMOS_DECK = ROOT / "benches" / "demux_cmos.sp"
 CMOS_PHASES = "foreach phase 0 1 2 3"
-HIERARCHY = ("channel.sp", "cmltree.sp", "lane.sp")
-FIBRES = {"long": "fibre_long", "short": "fibre_short"}
+HIERARCHY = ("channel.sp", "fibres.sp", "cmltree.sp", "lane.sp")
+FIBRES = {name: f"fibre_{name}" for name in channel.FIBRES}     # subcircuits of fibres.sp
 # Devices at or near the op bench's largest forward Vbc at rest, whose
 # intrinsic Vbc the lane records through its transient
 VBC_DEVICES = ("xpi.xqipn", "xckd.xq2", "xckv.xq2", "xtree.xwin.xqwb2", "xtree.xwin.xqwk")

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_channel.py: channel library, stimulus and source tests
 # ==============================================================================
+import json
 import pathlib
 import re
 import shutil
@@ -17,16 +18,22 @@ from viotap import channel, prbs  # noqa: E402
 
 NGRUN = ROOT / "scripts" / "ngrun.py"
 LIBRARY = ROOT / "benches" / "lib" / "channel.sp"
+FIBRE_LIBRARY = ROOT / "benches" / "lib" / "fibres.sp"
 CASES = ROOT / "tests" / "cases"
 
 LOSS_TOLERANCE_DB = 0.1
 PULSE_TOLERANCE = 0.02
 
 
+def three_modes():
+    return channel.fibre_from(json.loads((CASES / "fibre_three.json").read_text()))
+
+
 def simulate(folder, case, outputs):
     """Run tests/cases/CASE.sp at typical in folder, load its wrdata files."""
     (folder / "lib").mkdir(exist_ok=True)
     shutil.copy(LIBRARY, folder / "lib" / "channel.sp")
+    shutil.copy(FIBRE_LIBRARY, folder / "lib" / "fibres.sp")
     deck = folder / f"{case}.sp"
     shutil.copy(CASES / f"{case}.sp", deck)
 
@@ -95,6 +102,76 @@ def test_long_fibre_pulse_matches_model(long_pulse):
     # The deck's pulse has 1 ps ramps with their 50% points 100 ps apart.
     model = channel.fibre_pulse(channel.LONG, t - 200.5e-12, edge=0.6e-12)
     assert np.max(np.abs(pulse - model)) < 1e-3 * model.max()
+
+
+@pytest.fixture(scope="module")
+def three_mode_pulse(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fibre_modes")
+    (folder / "lib").mkdir()
+    (folder / "lib" / "modes.sp").write_text(channel.fibres_library([three_modes()]))
+    table = simulate(folder, "fibre_modes", ["pulse.txt"])["pulse.txt"]
+    return table[:, 0], table[:, 1]
+
+
+def test_three_mode_subcircuit_matches_model(three_mode_pulse):
+    t, pulse = three_mode_pulse
+    model = channel.fibre_pulse(three_modes(), t - 200.5e-12, edge=0.6e-12)
+    assert np.max(np.abs(pulse - model)) < 1e-3 * model.max()
+
+
+def test_modes_of_a_known_fibre():
+    freq = np.array([0.0, 1e9, 3.333e9, 5e9])
+    lowpass = channel.fibre_response(channel.Fibre("plain", 9.0), freq)
+    expected = lowpass * (1 + 0.4 * np.exp(-2j * np.pi * freq * 150e-12)) / 1.4
+    assert np.allclose(channel.fibre_response(channel.LONG, freq), expected, rtol=0, atol=1e-12)
+    # 0.4 of a mode 150 ps late cancels 0.6 / 1.4 of the first at 3.333 GHz
+    assert abs(channel.fibre_response(channel.LONG, freq)[2]) == pytest.approx(
+        abs(lowpass[2]) * 0.6 / 1.4, rel=1e-3)
+    three = three_modes()
+    assert channel.fibre_response(three, [0.0])[0] == pytest.approx(1.0, abs=1e-12)
+    t = np.linspace(-0.2e-9, 2e-9, 4001)
+    step = t[1] - t[0]
+    assert np.sum(channel.fibre_pulse(three, t)) * step == pytest.approx(channel.UI, rel=1e-3)
+
+
+def test_fibre_pulse_sums_its_modes():
+    t = np.linspace(-0.2e-9, 1.5e-9, 801)
+    one = channel.fibre_pulse(channel.Fibre("one", 7.0), t)
+    late = channel.fibre_pulse(channel.Fibre("late", 7.0, ((1.0, 80e-12),)), t)
+    assert np.allclose(late, channel.fibre_pulse(channel.Fibre("one", 7.0), t - 80e-12))
+    both = channel.fibre_pulse(channel.Fibre("both", 7.0, ((1.0, 0.0), (-0.5, 80e-12))), t)
+    assert np.allclose(both, (one - 0.5 * late) / 0.5)
+
+
+def test_fibre_forms_resolve_alike():
+    assert channel.fibre_from("long") is channel.LONG
+    assert channel.fibre_from(channel.LONG) is channel.LONG
+    assert channel.fibre_from(channel.fibre_dict(channel.LONG)) == channel.LONG
+    assert channel.fibre_from({"name": "long", "loss_db": 9, "modes": [[1, 0], [0.4, 150e-12]]}) \
+        == channel.LONG
+
+
+@pytest.mark.parametrize("value", [
+    None, 5, "medium", "LONG", [9.0, [[1.0, 0.0]]],
+    {"name": "x", "loss_db": 9.0},
+    {"name": "x", "loss_db": 9.0, "modes": [[1.0, 0.0]], "spare": 1},
+    {"name": "x", "loss_db": 0.0, "modes": [[1.0, 0.0]]},
+    {"name": "x", "loss_db": float("nan"), "modes": [[1.0, 0.0]]},
+    {"name": "x", "loss_db": "9", "modes": [[1.0, 0.0]]},
+    {"name": "x", "loss_db": 9.0, "modes": []},
+    {"name": "x", "loss_db": 9.0, "modes": [[1.0]]},
+    {"name": "x", "loss_db": 9.0, "modes": [[1.0, 0.0, 1.0]]},
+    {"name": "x", "loss_db": 9.0, "modes": "1 0"},
+    {"name": "x", "loss_db": 9.0, "modes": [[1.0, -1e-12]]},
+    {"name": "x", "loss_db": 9.0, "modes": [[float("inf"), 0.0]]},
+    {"name": "x", "loss_db": 9.0, "modes": [[1.0, None]]},
+    {"name": "x", "loss_db": 9.0, "modes": [[1.0, 0.0], [-1.0, 1e-12]]},
+    {"name": "two words", "loss_db": 9.0, "modes": [[1.0, 0.0]]},
+    {"name": "", "loss_db": 9.0, "modes": [[1.0, 0.0]]},
+])
+def test_garbled_fibres_raise(value):
+    with pytest.raises(ValueError):
+        channel.fibre_from(value)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the long fibre as defined spreads over "
@@ -180,15 +257,19 @@ def library_text():
     return LIBRARY.read_text()
 
 
+def test_fibre_library_is_generated():
+    assert FIBRE_LIBRARY.read_text() == channel.fibres_library()
+
+
 def test_ladder_values_match_generator():
-    text = library_text()
-    for subckt, fibre in (("fibre_short", channel.SHORT), ("fibre_long", channel.LONG)):
-        body = text.split(f".subckt {subckt}")[1].split(".ends")[0]
+    text = FIBRE_LIBRARY.read_text()
+    for fibre in channel.FIBRES.values():
+        body = text.split(f".subckt fibre_{fibre.name} ")[1].split(".ends")[0]
         found = dict(re.findall(r"\b([rl][12])=(\S+)", body))
         (r1, l1), (r2, l2) = channel.ladder(fibre.loss_db)
         expected = {"r1": r1, "l1": l1, "r2": r2, "l2": l2}
         for name, value in expected.items():
-            assert float(found[name]) == pytest.approx(value, rel=1e-5), (subckt, name)
+            assert float(found[name]) == pytest.approx(value, rel=1e-5), (fibre.name, name)
 
 
 def test_trace_values_match_generator():

@@ -3,11 +3,16 @@
 # ==============================================================================
 """Fibre and trace models shared by the benches and the bit-by-bit model.
 
-The element values of benches/lib/channel.sp come from this module. Print
-them with ``python3 -m viotap.channel`` and paste the lines into the library
-whenever a constant below changes.
+The trace values of benches/lib/channel.sp come from this module. Print them
+with ``python3 -m viotap.channel`` and paste the lines into the library
+whenever a constant below changes. benches/lib/fibres.sp is written whole by
+``python3 -m viotap.channel --fibres > benches/lib/fibres.sp``.
 """
+import argparse
 import dataclasses
+import math
+import numbers
+import re
 
 import numpy as np
 from scipy import optimize, signal
@@ -35,16 +40,74 @@ FIT_BAND            = (200e6, 30e9)
 
 @dataclasses.dataclass(frozen=True)
 class Fibre:
+    """Bessel low-pass of loss_db at 5 GHz, then modes of (amplitude, delay in s).
+
+    The modes are summed in proportion to their amplitudes, so the DC gain is 1.
+    """
     name: str
     loss_db: float
-    echo: float = 0.0
-    echo_delay: float = 150e-12
+    modes: tuple = ((1.0, 0.0),)
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not re.fullmatch(r"[A-Za-z0-9_]+", self.name):
+            raise ValueError(f"fibre name {self.name!r} must be a word")
+        if not _finite(self.loss_db) or not self.loss_db > 0:
+            raise ValueError(f"fibre {self.name}: loss_db must be a positive number")
+        try:
+            modes = tuple((amplitude, delay) for amplitude, delay in self.modes)
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"fibre {self.name}: modes must be (amplitude, delay) pairs") \
+                from error
+        if not modes:
+            raise ValueError(f"fibre {self.name}: no mode")
+        for amplitude, delay in modes:
+            if not (_finite(amplitude) and _finite(delay)):
+                raise ValueError(f"fibre {self.name}: a mode is not two finite numbers")
+            if delay < 0:
+                raise ValueError(f"fibre {self.name}: a mode delay is negative")
+        if not sum(amplitude for amplitude, _ in modes) > 0:
+            raise ValueError(f"fibre {self.name}: mode amplitudes must have a positive sum")
+        object.__setattr__(self, "loss_db", float(self.loss_db))
+        object.__setattr__(self, "modes", tuple((float(a), float(d)) for a, d in modes))
+
+    @property
+    def total(self):
+        return sum(amplitude for amplitude, _ in self.modes)
+
+
+def _finite(value):
+    return (not isinstance(value, bool) and isinstance(value, numbers.Real)
+            and math.isfinite(value))
 
 
 SHORT = Fibre("short", 5.0)
-LONG = Fibre("long", 9.0, echo=0.4)
-DEEP = Fibre("deep", 12.0, echo=1.0)
+LONG = Fibre("long", 9.0, ((1.0, 0.0), (0.4, 150e-12)))
+DEEP = Fibre("deep", 12.0, ((1.0, 0.0), (1.0, 150e-12)))
 FIBRES = {fibre.name: fibre for fibre in (SHORT, LONG, DEEP)}
+
+
+def fibre_from(value):
+    """A Fibre from a Fibre, a name in FIBRES or a dict of name, loss_db and modes."""
+    if isinstance(value, Fibre):
+        return value
+    if isinstance(value, str):
+        if value in FIBRES:
+            return FIBRES[value]
+        raise ValueError(f"unknown fibre {value!r}, expected one of {sorted(FIBRES)}")
+    if isinstance(value, dict):
+        if set(value) != {"name", "loss_db", "modes"}:
+            raise ValueError(f"a fibre needs exactly name, loss_db and modes, not {sorted(value)}")
+        if not isinstance(value["modes"], (list, tuple)):
+            raise ValueError("fibre modes must be a list of [amplitude, delay]")
+        return Fibre(value["name"], value["loss_db"], tuple(value["modes"]))
+    raise ValueError(f"a fibre must be a Fibre, a name or a dict, not {value!r}")
+
+
+def fibre_dict(fibre):
+    """The JSON form of a fibre."""
+    fibre = fibre_from(fibre)
+    return {"name": fibre.name, "loss_db": fibre.loss_db,
+            "modes": [list(mode) for mode in fibre.modes]}
 
 # ==============================================================================
 # Bessel low-pass
@@ -112,11 +175,12 @@ def _step_and_ramp(loss_db, t):
 
 def fibre_response(fibre, freq):
     """Complex transfer of a fibre at freq (Hz)."""
+    fibre = fibre_from(fibre)
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
     num, den = bessel_filter(fibre.loss_db)
-    mode = np.polyval(num, 1j * omega) / np.polyval(den, 1j * omega)
-    split = 1 + fibre.echo * np.exp(-1j * omega * fibre.echo_delay)
-    return mode * split / (1 + fibre.echo)
+    lowpass = np.polyval(num, 1j * omega) / np.polyval(den, 1j * omega)
+    split = sum(amplitude * np.exp(-1j * omega * delay) for amplitude, delay in fibre.modes)
+    return lowpass * split / fibre.total
 
 
 def fibre_pulse(fibre, t, ui=UI, edge=0.0):
@@ -124,6 +188,7 @@ def fibre_pulse(fibre, t, ui=UI, edge=0.0):
 
     edge is the 20 to 80% time of linear edges, 0 for an ideal rectangle.
     """
+    fibre = fibre_from(fibre)
     t = np.asarray(t, dtype=float)
     ramp_time = edge / 0.6
 
@@ -140,10 +205,8 @@ def fibre_pulse(fibre, t, ui=UI, edge=0.0):
             total += sign * ramp
         return total / ramp_time
 
-    pulse = one_mode(0.0)
-    if fibre.echo:
-        pulse = pulse + fibre.echo * one_mode(fibre.echo_delay)
-    return pulse / (1 + fibre.echo)
+    pulse = sum(amplitude * one_mode(delay) for amplitude, delay in fibre.modes)
+    return pulse / fibre.total
 
 
 def pulse_spread(t, pulse, fraction=SPREAD_FRACTION):
@@ -239,15 +302,9 @@ def trace_response(freq, reference=TRACE_IMPEDANCE):
 
 
 def spice_values():
-    """Lines of element values for benches/lib/channel.sp."""
-    lines = ["* bessel4 instances"]
-    for fibre in (SHORT, LONG):
-        (r1, l1), (r2, l2) = ladder(fibre.loss_db)
-        lines.append(f"* {fibre.loss_db:g} dB: r1={r1:.6g} l1={l1:.6g} "
-                     f"r2={r2:.6g} l2={l2:.6g}")
+    """Lines of trace element values for benches/lib/channel.sp."""
     values = trace_segment()
-    lines.append("* trace_segment")
-    lines.append(f"Rdc   {values['rdc']:.6g}")
+    lines = ["* trace_segment", f"Rdc   {values['rdc']:.6g}"]
     for index, (resistance, inductance) in enumerate(
             zip(values["skin_r"], values["skin_l"]), 1):
         lines.append(f"Rskin{index} {resistance:.6g}  Lskin{index} {inductance:.6g}")
@@ -259,5 +316,77 @@ def spice_values():
     return lines
 
 
+def _element(name, *fields):
+    """One netlist line, nodes in columns of eight."""
+    return name.ljust(10) + "".join(field.ljust(8) for field in fields[:-1]) + fields[-1]
+
+
+def fibre_subcircuit(fibre):
+    """Lines of subcircuit fibre_<name>, built on bessel4 of channel.sp.
+
+    Every delayed mode runs through a matched lossless line, driven at twice
+    the mode voltage so that the far end carries it at unit gain.
+    """
+    fibre = fibre_from(fibre)
+    (r1, l1), (r2, l2) = ladder(fibre.loss_db)
+    lowpass = f"bessel4  r1={r1:.6g}  l1={l1:.6g}  r2={r2:.6g}  l2={l2:.6g}"
+    if len(fibre.modes) == 1:
+        modes = "one mode"
+    else:
+        modes = "modes of " + ", ".join(f"{amplitude:g} at {delay * 1e12:g} ps"
+                                        for amplitude, delay in fibre.modes)
+    lines = [f"* {fibre.loss_db:g} dB at 5 GHz, {modes}",
+             f".subckt fibre_{fibre.name} in out"]
+    if fibre.modes == ((1.0, 0.0),):
+        lines.append(_element("Xlowpass", "in", "out", lowpass))
+        lines.append(f".ends fibre_{fibre.name}")
+        return lines
+
+    lines.append(_element("Xlowpass", "in", "mode", lowpass))
+    taps = []
+    for index, (amplitude, delay) in enumerate(fibre.modes, 1):
+        if delay == 0:
+            taps.append(("mode", amplitude))
+            continue
+        lines += [_element(f"Esend{index}", f"send{index}", "0", "mode", "0", "2"),
+                  _element(f"Rsend{index}", f"send{index}", f"near{index}", "50"),
+                  _element(f"Tmode{index}", f"near{index}", "0", f"far{index}", "0",
+                           f"z0=50 td={delay * 1e12:.6g}p"),
+                  _element(f"Rfar{index}", f"far{index}", "0", "50")]
+        taps.append((f"far{index}", amplitude))
+    for index, (node, amplitude) in enumerate(taps, 1):
+        high = "out" if index == 1 else f"sum{index - 1}"
+        low = "0" if index == len(taps) else f"sum{index}"
+        lines.append(_element(f"Esum{index}", high, low, node, "0",
+                              f"{amplitude / fibre.total:.12g}"))
+    lines.append(f".ends fibre_{fibre.name}")
+    return lines
+
+
+def fibres_library(fibres=None):
+    """Text of benches/lib/fibres.sp: a subcircuit for each fibre (all of FIBRES by default)."""
+    fibres = list(FIBRES.values()) if fibres is None else [fibre_from(f) for f in fibres]
+    rule = "* " + "=" * 78
+    lines = [rule, "* fibres.sp: fibre subcircuits, generated", rule,
+             "* Written by \"python3 -m viotap.channel --fibres > benches/lib/fibres.sp\"",
+             "* from the fibres of viotap/channel.py. Do not edit, change the fibre",
+             "* there and write the file again. Needs bessel4 of channel.sp."]
+    for fibre in fibres:
+        lines.append("")
+        lines += fibre_subcircuit(fibre)
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Print generated SPICE of the channel.")
+    parser.add_argument("--fibres", action="store_true",
+                        help="print benches/lib/fibres.sp instead of the trace values")
+    args = parser.parse_args()
+    if args.fibres:
+        print(fibres_library(), end="")
+    else:
+        print("\n".join(spice_values()))
+
+
 if __name__ == "__main__":
-    print("\n".join(spice_values()))
+    main()

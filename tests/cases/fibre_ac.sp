@@ -3,6 +3,7 @@ fibre_ac: fibre losses and long fibre response
 * fibre_ac.sp: AC response of both fibres
 * ==============================================================================
 .include lib/channel.sp
+.include lib/fibres.sp
 
 Vin     in     0  dc 0 ac 1
 Xshort  in     short  fibre_short

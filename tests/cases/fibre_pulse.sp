@@ -3,6 +3,7 @@ fibre_pulse: one-UI pulse through the long fibre
 * fibre_pulse.sp: long fibre pulse response
 * ==============================================================================
 .include lib/channel.sp
+.include lib/fibres.sp
 
 * 1 ps ramps, 100 ps between 50% points
 Vin     in     0  PULSE(0 1 200p 1p 1p 99p 10n)
