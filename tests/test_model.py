@@ -3,6 +3,7 @@
 # ==============================================================================
 import dataclasses
 import json
+import math
 import pathlib
 import sys
 
@@ -20,6 +21,8 @@ TAP0 = 1.453                     # tap summer gain, tap 0 at +31
 RATIO = 0.638                    # taps 1 to 4 against tap 0
 SECTION = 1.041
 Q_2E12 = 6.937                   # Q(x) = 2e-12
+PHI_1 = 0.841345                 # share of a unit normal below +1
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 # ==============================================================================
 # Fixtures
@@ -33,10 +36,11 @@ def nominal():
 
 @pytest.fixture(scope="module")
 def ideal(nominal):
-    """Blocks without poles or pad capacitance."""
+    """Blocks without poles, pad capacitance, noise or jitter."""
     return dataclasses.replace(nominal, inbuf_poles=(), tia_poles=(), pad_capacitance=0.0,
                                section_pole=np.full(8, np.inf), data_offset=0.0,
-                               error_offset=0.0, error_skew=0.0)
+                               error_offset=0.0, error_skew=0.0, noise_rms=0.0,
+                               jitter_rms=0.0)
 
 
 @pytest.fixture(scope="module")
@@ -292,6 +296,236 @@ def test_best_code_wins_in_either_order(nominal, good):
     assert fits[0].delay_code == good
     assert fits[0].height > fits[1].height
 
+def test_three_mode_fibre_as_a_dict_trains(nominal):
+    fibre = json.loads((CASES / "fibre_three.json").read_text())
+    assert len(fibre["modes"]) == 3
+    table = model.tabulate(nominal, fibre)
+    assert table.fibre == "three"
+    fit = eye.best_fit(table)[0]
+    assert fit.height > 60e-3
+    settings = controls(fit.delay_code, fit.taps, 20, model.pi_code_for(nominal, fit.time))
+    slice_ = model.Slice(nominal, fibre)
+    data, _, _ = run(slice_, settings, 60)
+    result = measure.compare(slice_.transmitted(), data, settle=64)
+    assert result["bits_checked"] > 3000
+    assert result["errors"] == 0
+
+    # a fibre's response shapes the table: the three modes are not the short fibre
+    short = model.tabulate(nominal, "short")
+    assert not np.allclose(short.values[0, 0, :100], table.values[0, 0, :100])
+
+
+def test_named_and_dict_fibres_give_one_table(nominal):
+    named = model.tabulate(nominal, "long")
+    given = model.tabulate(nominal, channel.fibre_dict(channel.LONG))
+    assert given.first == named.first
+    assert np.array_equal(given.values, named.values)
+
+# ==============================================================================
+# Noise, jitter and the error slicer's threshold in service
+# ==============================================================================
+
+
+def period_table(parameters, level):
+    """Tap 0 pulse of one PRBS7 period with level(point) in every UI.
+
+    The 127 signs of a period sum to +1, so the slicer input at point p of any
+    UI is the tap's response to level(p) whatever the pattern.
+    """
+    points = np.arange(prbs.PRBS7_PERIOD * model.POINTS) % model.POINTS
+    values = np.zeros((model.DELAY_CODES, model.TAPS, points.size))
+    values[:, 0] = level(points)
+    return model.PulseTable(parameters, "period", values, 0)
+
+
+@pytest.fixture(scope="module")
+def on_grid(ideal):
+    """Sampling on table points: pi code n samples point n of each UI."""
+    return dataclasses.replace(ideal, clock_delay=0.0)
+
+
+def ones_share(parameters, table, settings, cycles, noise_seed=1):
+    slice_ = model.Slice.from_table(dataclasses.replace(table, parameters=parameters),
+                                    noise_seed=noise_seed)
+    data, errors, samples = run(slice_, settings, cycles)
+    return data.mean(), errors.mean(), data, errors, samples
+
+
+def test_quiet_slice_sees_a_constant_input(on_grid):
+    table = period_table(on_grid, lambda points: np.full(points.shape, 0.05))
+    _, _, _, _, samples = ones_share(on_grid, table, controls(pi_code=10), 4)
+    assert np.ptp(samples) < 1e-12
+    assert samples[0] > 0.05
+
+
+@pytest.mark.parametrize("sigmas, expected", [(0.0, 0.5), (1.0, PHI_1), (-1.0, 1 - PHI_1)])
+def test_noise_at_the_slicer_input(on_grid, sigmas, expected):
+    """Constant input sigmas x noise_rms above both thresholds."""
+    table = period_table(on_grid, lambda points: np.full(points.shape, 0.05))
+    _, _, _, _, samples = ones_share(on_grid, table, controls(pi_code=10), 1)
+    noise = 5e-3
+    level = samples[0] - sigmas * noise
+    noisy = dataclasses.replace(on_grid, noise_rms=noise, data_offset=level,
+                                error_offset=level)
+    data_share, error_share, _, _, _ = ones_share(noisy, table, controls(pi_code=10), 300)
+    assert data_share == pytest.approx(expected, abs=0.015)
+    assert error_share == pytest.approx(expected, abs=0.03)
+
+
+def test_noise_of_data_and_error_slicers_is_independent(on_grid):
+    table = period_table(on_grid, lambda points: np.full(points.shape, 0.05))
+    _, _, _, _, samples = ones_share(on_grid, table, controls(pi_code=10), 1)
+    noisy = dataclasses.replace(on_grid, noise_rms=5e-3, data_offset=samples[0],
+                                error_offset=samples[0])
+    _, _, data, errors, _ = ones_share(noisy, table, controls(pi_code=10), 300)
+    agree = np.mean(errors == data.reshape(-1, 8, 8)[:, :, 1])
+    assert agree == pytest.approx(0.5, abs=0.04)
+
+
+def test_noise_seed_repeats_and_differs(on_grid):
+    table = period_table(on_grid, lambda points: np.full(points.shape, 0.05))
+    _, _, _, _, samples = ones_share(on_grid, table, controls(pi_code=10), 1)
+    noisy = dataclasses.replace(on_grid, noise_rms=5e-3, data_offset=samples[0])
+    first = ones_share(noisy, table, controls(pi_code=10), 20, noise_seed=4)
+    again = ones_share(noisy, table, controls(pi_code=10), 20, noise_seed=4)
+    other = ones_share(noisy, table, controls(pi_code=10), 20, noise_seed=5)
+    assert np.array_equal(first[2], again[2]) and np.array_equal(first[3], again[3])
+    assert not np.array_equal(first[2], other[2])
+
+
+@pytest.mark.parametrize("pi_code, expected", [(32, 0.5), (29, 1 - PHI_1), (35, PHI_1)])
+def test_jitter_on_a_ramp(on_grid, pi_code, expected):
+    """A rising ramp crosses 0 at point 32; jitter of 3 points moves the instant."""
+    table = period_table(on_grid, lambda points: 1e-3 * (points - 32.0))
+    settings = controls(pi_code=pi_code)
+    quiet, _, _, _, _ = ones_share(on_grid, table, settings, 10)
+    assert quiet == (1.0 if pi_code > 32 else 0.0)
+    jittery = dataclasses.replace(on_grid, jitter_rms=3 * UI / model.POINTS)
+    data_share, _, data, errors, _ = ones_share(jittery, table, settings, 300)
+    assert data_share == pytest.approx(expected, abs=0.015)
+    # both slicers of a UI share one clock edge
+    assert np.array_equal(errors, data.reshape(-1, 8, 8)[:, :, 1])
+
+
+def reference_words(table, settings, cycles, ppm=0.0):
+    """Data and error words of a slice without noise, jitter or history, one UI at a time."""
+    parameters = table.parameters
+    pattern = prbs.prbs7(prbs.PRBS7_PERIOD, 1)
+    sums = model.pattern_sums(np.ascontiguousarray(table.values[settings.delay_code]),
+                              2.0 * pattern - 1.0)
+    gains = model.tap_gains(parameters, settings.taps)
+    stretch = 1 + ppm * 1e-6
+    phase = (parameters.clock_delay + parameters.pi_phase[settings.pi_code]) / parameters.ui
+    skew = parameters.error_skew / parameters.ui * model.POINTS
+    words = []
+    for cycle in range(cycles):
+        word = errors = 0
+        for j in range(64):
+            time = ((cycle * 64 + j) * stretch + phase) * model.POINTS
+            y = model.slicer_input(sums, table.first, time, gains, parameters.tap_saturation,
+                                   parameters.tia_gain)
+            word |= int(y > parameters.data_offset) << j
+            if j % 8 == 1:
+                ye = model.slicer_input(sums, table.first, time + skew, gains,
+                                        parameters.tap_saturation, parameters.tia_gain)
+                errors |= int(ye > parameters.threshold(settings.threshold)) << (j // 8)
+        words.append((word, errors))
+    return words
+
+
+def test_quiet_slice_decides_as_before(nominal, long_table):
+    quiet = dataclasses.replace(nominal, noise_rms=0.0, jitter_rms=0.0)
+    table = dataclasses.replace(long_table, parameters=quiet)
+    fit = eye.best_fit(long_table)[0]
+    settings = controls(fit.delay_code, fit.taps, 20, model.pi_code_for(nominal, fit.time))
+    slice_ = model.Slice.from_table(table, ppm=100.0, noise_seed=3)
+    words = [slice_.cycle(settings) for _ in range(30)]
+    assert words == reference_words(table, settings, 30, ppm=100.0)
+    # ... and the noise of the nominal parameters does move decisions
+    noisy = model.Slice.from_table(long_table, ppm=100.0, noise_seed=3)
+    assert [noisy.cycle(settings) for _ in range(30)] != words
+
+
+def test_history_of_a_constant_sign():
+    decay = 1 - math.exp(-UI / model.ERROR_HISTORY_TAU)
+    h = model.history(np.ones(200))
+    n = np.arange(200)
+    assert h == pytest.approx(1 - (1 - decay) ** n, rel=1e-12, abs=1e-15)
+    # 49 UIs are one time constant
+    assert h[49] == pytest.approx(1 - math.exp(-1), rel=1e-9)
+    assert model.history(-np.ones(50)) == pytest.approx(-h[:50])
+    slow = model.history(np.ones(200), tau=2 * model.ERROR_HISTORY_TAU)
+    assert slow[49] == pytest.approx(1 - math.exp(-0.5), rel=1e-9)
+
+
+def test_history_uses_the_signs_before_each_ui():
+    decay = 1 - math.exp(-UI / model.ERROR_HISTORY_TAU)
+    h = model.history([1, -1, -1], start=0.5)
+    assert h[0] == 0.5
+    assert h[1] == pytest.approx(0.5 + decay * 0.5)
+    assert h[2] == pytest.approx(h[1] + decay * (-1 - h[1]))
+
+
+def test_history_of_alternating_signs_stays_near_zero():
+    h = model.history(np.tile([1.0, -1.0], 500))
+    decay = 1 - math.exp(-UI / model.ERROR_HISTORY_TAU)
+    assert np.max(np.abs(h)) <= decay
+    assert np.max(np.abs(h[500:])) == pytest.approx(decay / (2 - decay), rel=1e-3)
+
+
+@pytest.mark.parametrize("arguments", [
+    {"signs": []}, {"signs": [1.0, np.nan]}, {"signs": [1.0, np.inf]}, {"signs": [[1.0]]},
+    {"signs": [2.0]}, {"signs": None}, {"signs": [1.0], "tau": 0.0},
+    {"signs": [1.0], "tau": -4.9e-9}, {"signs": [1.0], "ui": float("nan")},
+    {"signs": [1.0], "start": float("nan")}, {"signs": [1.0], "start": 2.0},
+])
+def test_garbled_history_raises(arguments):
+    with pytest.raises((ValueError, TypeError)):
+        model.history(**arguments)
+
+
+def test_service_threshold(nominal):
+    parameters = dataclasses.replace(nominal, error_offset=0.0, error_shift=3e-3,
+                                     error_history=10e-3)
+    found = model.service_threshold(parameters, 5, [1.0, 0.0, -1.0])
+    assert found == pytest.approx([33e-3, 23e-3, 13e-3])
+    assert model.service_threshold(nominal, 5, [0.7]) == pytest.approx([nominal.threshold(5)])
+    for code, h in ((64, [0.0]), (5, []), (5, [np.nan]), (2.5, [0.0])):
+        with pytest.raises(ValueError):
+            model.service_threshold(parameters, code, h)
+
+
+@pytest.mark.parametrize("code", [39, 45])
+def test_error_decisions_follow_the_threshold_in_service(ideal, ideal_table, code):
+    """Cursor 159.4 mV against code 39 (156 mV) or 45 (180 mV) moved by 30 mV x h.
+
+    Above the cursor every sign is -1, so h falls towards -1 and the
+    threshold in service comes down through the cursor.
+    """
+    heated = dataclasses.replace(ideal, error_history=30e-3, error_shift=-1e-3)
+    table = dataclasses.replace(ideal_table, parameters=heated)
+    settings = controls(0, (31, 0, 0, 0, 0), code, centred(ideal))
+    slice_ = model.Slice.from_table(table)
+    data, errors, samples = run(slice_, settings, 60)
+    signs = np.where(samples > heated.threshold(code), 1.0, -1.0)
+    h = model.history(signs)
+    strobed = np.arange(samples.size) % 8 == 1
+    expected = samples[strobed] > model.service_threshold(heated, code, h[strobed])
+    assert np.array_equal(errors.ravel(), expected)
+    ones = data.reshape(-1, 8, 8)[:, :, 1].ravel() == 1
+    assert 0 < np.sum(errors.ravel()[ones] == 0) < np.sum(ones)
+    assert slice_.history == pytest.approx(h[-1] + (1 - math.exp(-UI / model.ERROR_HISTORY_TAU))
+                                           * (signs[-1] - h[-1]))
+
+
+def test_no_shift_and_no_history_decide_as_before(ideal, ideal_table):
+    settings = controls(0, (31, 0, 0, 0, 0), 39, centred(ideal))
+    plain = model.Slice.from_table(ideal_table)
+    _, errors, _ = run(plain, settings, 20)
+    data, _, _ = run(model.Slice.from_table(ideal_table), settings, 20)
+    assert np.array_equal(errors, data.reshape(-1, 8, 8)[:, :, 1])
+    assert plain.history != 0.0
+
 # ==============================================================================
 # Eyes
 # ==============================================================================
@@ -404,9 +638,12 @@ def test_changed_parameters_are_checked_again(nominal):
 def test_unknown_corner_and_fibre_raise(nominal):
     with pytest.raises(ValueError):
         model.nominal_parameters("hot")
-    for fibre in ("medium", "", None, "LONG"):
+    for fibre in ("medium", "", None, "LONG", 9.0, {"name": "long"},
+                  {"name": "x", "loss_db": 9.0, "modes": [[1.0, -1e-12]]}):
         with pytest.raises(ValueError):
             model.Slice(nominal, fibre)
+    with pytest.raises(ValueError):
+        model.tabulate(nominal, {"name": "x", "loss_db": 9.0, "modes": []})
 
 
 @pytest.mark.parametrize("settings", [
@@ -428,7 +665,8 @@ def test_garbled_controls_raise(ideal_table, settings):
 
 @pytest.mark.parametrize("arguments", [
     {"ppm": float("nan")}, {"ppm": 2e4}, {"seed": 0}, {"seed": 128},
-    {"start_phase_ui": float("inf")},
+    {"start_phase_ui": float("inf")}, {"noise_seed": -1}, {"noise_seed": 1.5},
+    {"noise_seed": True}, {"noise_seed": "1"}, {"noise_seed": None},
 ])
 def test_garbled_slice_arguments_raise(ideal_table, arguments):
     with pytest.raises(ValueError):

@@ -32,6 +32,8 @@ PREROLL_UI      = 2
 TABLE_REST      = 1e-4            # share of the peak left out at both ends of a table
 MAX_PPM         = 1e4
 ERROR_HISTORY_TAU = 4.9e-9        # npn13G2 self-heating, rth x cth of the card at Nx 1
+DRAWS           = 2 * WORD + WORD // ERROR_SPACING     # normal numbers a cycle
+DRAW_CYCLES     = 256             # cycles of normal numbers drawn at once
 
 # ==============================================================================
 # Parameters
@@ -361,11 +363,10 @@ def section_response(parameters, code, freq):
 
 
 def resolve_fibre(fibre):
-    if fibre is None or isinstance(fibre, channel.Fibre):
-        return fibre
-    if isinstance(fibre, str) and fibre in channel.FIBRES:
-        return channel.FIBRES[fibre]
-    raise ValueError(f"unknown fibre {fibre!r}, expected one of {sorted(channel.FIBRES)}")
+    """A channel.Fibre from a Fibre, a name in channel.FIBRES or a dict; None stays None."""
+    if fibre is None:
+        return None
+    return channel.fibre_from(fibre)
 
 
 def tap_inputs(parameters, fibre, freq, trace=True):
@@ -460,7 +461,8 @@ def tabulate(parameters, fibre, trace=True):
         raise ValueError("pulse responses reach the ends of their FFT record")
     start, stop = head * POINTS, (tail + 1) * POINTS
     first = int(round(t[start] / (parameters.ui / POINTS)))
-    name = fibre if isinstance(fibre, str) else getattr(fibre, "name", "none")
+    fibre = resolve_fibre(fibre)
+    name = "none" if fibre is None else fibre.name
     return PulseTable(parameters, name, np.ascontiguousarray(responses[..., start:stop + 1]),
                       first)
 
@@ -554,22 +556,74 @@ def slicer_input(sums, first, time, gains, saturation, tia_gain):
 
 
 @numba.njit(cache=True)
-def run_cycle(sums, first, base, step, error_shift, gains, saturation, tia_gain,
-              data_level, error_level, samples):
-    """Data word and error byte of one cycle; base and step in table points."""
+def run_cycle(sums, first, base, step, skew, gains, saturation, tia_gain, data_level,
+              error_level, error_shift, error_history, decay, history, draws, noise_rms,
+              jitter_rms, samples):
+    """Data word, error byte and error history of one cycle.
+
+    base, step, skew and jitter_rms are in table points. draws holds unit
+    normal numbers: the data slicer's noise, then the jitter, then the error
+    slicer's noise. The jitter of UI j moves both slicers, which share one
+    clock edge.
+    """
     word = np.uint64(0)
     errors = 0
     for j in range(WORD):
-        time = base + j * step
-        y = slicer_input(sums, first, time, gains, saturation, tia_gain)
+        time = base + j * step + jitter_rms * draws[WORD + j]
+        y = slicer_input(sums, first, time, gains, saturation, tia_gain) + noise_rms * draws[j]
         samples[j] = y
         if y > data_level:
             word |= np.uint64(1) << np.uint64(j)
         if j % ERROR_SPACING == ERROR_LANE:
-            ye = slicer_input(sums, first, time + error_shift, gains, saturation, tia_gain)
-            if ye > error_level:
-                errors |= 1 << (j // ERROR_SPACING)
-    return word, errors
+            m = j // ERROR_SPACING
+            ye = slicer_input(sums, first, time + skew, gains, saturation, tia_gain)
+            ye += noise_rms * draws[2 * WORD + m]
+            if ye > error_level + error_shift + error_history * history:
+                errors |= 1 << m
+        sign = 1.0 if y > error_level else -1.0
+        history += decay * (sign - history)
+    return word, errors, history
+
+# ==============================================================================
+# Threshold in service
+# ==============================================================================
+
+
+def history(signs, ui=UI, tau=ERROR_HISTORY_TAU, start=0.0):
+    """Error slicer history h[j] of each UI, from the signs of the UIs before it.
+
+    signs[j] is +1 when the slicer input of UI j lies above the threshold and
+    -1 when below. h[0] is start.
+    """
+    signs = np.asarray(signs, dtype=float)
+    if signs.ndim != 1 or signs.size == 0:
+        raise ValueError("signs must be a non-empty list")
+    if not np.all(np.isfinite(signs)) or np.any(np.abs(signs) > 1):
+        raise ValueError("signs must lie between -1 and +1")
+    for name, value in (("ui", ui), ("tau", tau), ("start", start)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) \
+                or not math.isfinite(value):
+            raise ValueError(f"{name} must be a finite number")
+    if not (ui > 0 and tau > 0):
+        raise ValueError("ui and tau must be positive")
+    if abs(start) > 1:
+        raise ValueError("start must lie between -1 and +1")
+    decay = 1 - math.exp(-ui / tau)
+    h = np.empty(signs.size)
+    state = float(start)
+    for j, sign in enumerate(signs):
+        h[j] = state
+        state += decay * (sign - state)
+    return h
+
+
+def service_threshold(parameters, code, h):
+    """Error slicer threshold in service (V) at history h."""
+    code = _code(code, "threshold code", 0, THRESHOLD_CODES - 1)
+    h = np.asarray(h, dtype=float)
+    if h.size == 0 or not np.all(np.isfinite(h)):
+        raise ValueError("history must be finite and not empty")
+    return parameters.threshold(code) + parameters.error_shift + parameters.error_history * h
 
 # ==============================================================================
 # Slice
@@ -585,24 +639,23 @@ class Slice:
     period before it.
     """
 
-    def __init__(self, parameters, fibre: str, ppm: float = 0.0, seed: int = 1,
-                 start_phase_ui: float = 0.0):
-        if not isinstance(fibre, str) or fibre not in channel.FIBRES:
-            raise ValueError(f"unknown fibre {fibre!r}, expected one of {sorted(channel.FIBRES)}")
+    def __init__(self, parameters, fibre, ppm: float = 0.0, seed: int = 1,
+                 start_phase_ui: float = 0.0, noise_seed: int = 1):
+        fibre = channel.fibre_from(fibre)
         if not isinstance(parameters, Parameters):
             raise ValueError("parameters must be a Parameters set")
         parameters.validate()
-        self._setup(tabulate(parameters, fibre), ppm, seed, start_phase_ui)
+        self._setup(tabulate(parameters, fibre), ppm, seed, start_phase_ui, noise_seed)
 
     @classmethod
-    def from_table(cls, table, ppm=0.0, seed=1, start_phase_ui=0.0):
+    def from_table(cls, table, ppm=0.0, seed=1, start_phase_ui=0.0, noise_seed=1):
         """A slice on a prepared pulse table (any channel, tests among them)."""
         self = cls.__new__(cls)
         table.parameters.validate()
-        self._setup(table, ppm, seed, start_phase_ui)
+        self._setup(table, ppm, seed, start_phase_ui, noise_seed)
         return self
 
-    def _setup(self, table, ppm, seed, start_phase_ui):
+    def _setup(self, table, ppm, seed, start_phase_ui, noise_seed):
         for name, value in (("ppm", ppm), ("start_phase_ui", start_phase_ui)):
             if isinstance(value, bool) or not isinstance(value, numbers.Real) \
                     or not math.isfinite(value):
@@ -610,11 +663,17 @@ class Slice:
         if abs(ppm) > MAX_PPM:
             raise ValueError(f"ppm {ppm} is beyond {MAX_PPM:g}")
         seed = _code(seed, "seed", 1, prbs.PRBS7_PERIOD)
+        noise_seed = _code(noise_seed, "noise_seed", 0, 2 ** 63 - 1)
         self.table = table
         self.parameters = table.parameters
         self.ppm = float(ppm)
         self.seed = seed
         self.start_phase_ui = float(start_phase_ui)
+        self.noise_seed = noise_seed
+        self.history = 0.0                     # error slicer history, carried over cycles
+        self._noise = np.random.default_rng(noise_seed)
+        self._draws = None
+        self._drawn = DRAW_CYCLES
         self.pattern = prbs.prbs7(prbs.PRBS7_PERIOD, seed)
         self.signs = 2.0 * self.pattern - 1.0
         self.cycles = 0
@@ -640,11 +699,21 @@ class Slice:
         gains = tap_gains(parameters, taps)
         base = self.sampling_time_ui(self.cycles * WORD, pi_code) * POINTS
         step = self._stretch * POINTS
-        error_shift = parameters.error_skew / parameters.ui * POINTS
-        word, errors = run_cycle(self._sums[delay], self.table.first, base, step, error_shift,
-                                 gains, self._saturation, parameters.tia_gain,
-                                 parameters.data_offset, parameters.threshold(threshold),
-                                 self.samples)
+        skew = parameters.error_skew / parameters.ui * POINTS
+        decay = 1 - math.exp(-parameters.ui / ERROR_HISTORY_TAU)
+
+        if self._drawn == DRAW_CYCLES:
+            self._draws = self._noise.standard_normal((DRAW_CYCLES, DRAWS))
+            self._drawn = 0
+        draws = self._draws[self._drawn]
+        self._drawn += 1
+
+        word, errors, self.history = run_cycle(
+            self._sums[delay], self.table.first, base, step, skew, gains, self._saturation,
+            parameters.tia_gain, parameters.data_offset, parameters.threshold(threshold),
+            parameters.error_shift, parameters.error_history, decay, self.history, draws,
+            parameters.noise_rms, parameters.jitter_rms / parameters.ui * POINTS,
+            self.samples)
         self.cycles += 1
         self._latest = (base + (WORD - 1) * step) / POINTS
         return int(word), int(errors)
