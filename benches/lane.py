@@ -625,7 +625,7 @@ def trained_codes(rundir, corner, fibre):
     """Fit the model here, train the logic on it at 0 ppm, return its codes."""
     block_fit = fit.fit_blocks(rundir / "fit", corner)
     results, recorded = training.train(rundir / "train", block_fit.parameters,
-                                       [{"fibre": fibre, "ppm": 0.0, "seed": 1}], latency=True)
+                                       [training.run_entry(fibre, 0.0)], latency=True)
     controls = training.trained_controls(results[0])
     return controls, block_fit, results[0], float(recorded["rtl_latency_ns"])
 

@@ -74,6 +74,11 @@ def summary(run, failed, figures, expected=CASES):
              f"cases = {len(run)}",
              f"reset_unknown = {int(figures.get('reset_unknown', OUTPUT_BITS))}",
              f"deep_timeout = {int(figures.get('deep_timeout', 0))}"]
+    if "noise_seed" in figures:
+        lines.append(f"noise_seed = {int(figures['noise_seed'])}")
+    for key in ("noise_rms_mv", "jitter_rms_ps"):
+        if key in figures:
+            lines.append(f"{key} = {figures[key]:g}")
     for name in TRAINING_RUNS:
         key = f"train_{name}_us"
         if key in figures:

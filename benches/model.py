@@ -20,8 +20,7 @@ from viotap import eye, fit, model  # noqa: E402
 
 PPM        = 100.0
 JITTER_RMS = 1e-12
-RUNS       = [{"fibre": "long", "ppm": PPM, "seed": 1},
-              {"fibre": "short", "ppm": PPM, "seed": 1}]
+RUNS       = [training.run_entry("long", PPM), training.run_entry("short", PPM)]
 
 
 def margin(block_fit, result):

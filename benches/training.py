@@ -12,10 +12,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import logic  # noqa: E402
-from viotap import model  # noqa: E402
+from viotap import channel, model  # noqa: E402
 
 MODULE      = "bench_cases"
 PI_CODES    = model.PI_CODES
+SHORT_MODE  = 0
+FIBRE_MODES = {"short": SHORT_MODE}    # the long fibre trains in the reset slot
 
 
 class TrainingError(RuntimeError):
@@ -25,11 +27,34 @@ class TrainingError(RuntimeError):
 # ==============================================================================
 # Runs
 # ==============================================================================
+def run_entry(fibre, ppm, seed=1, mode=None):
+    """A run of train(); a bench fibre takes its own channel-mode slot unless mode is given.
+
+    fibre is a name in channel.FIBRES, a Fibre or its dict.
+    """
+    try:
+        fibre = channel.fibre_from(fibre)
+    except ValueError as error:
+        raise TrainingError(str(error)) from error
+    named = channel.FIBRES.get(fibre.name) == fibre
+    entry = {"fibre": fibre.name if named else channel.fibre_dict(fibre), "ppm": float(ppm),
+             "seed": int(seed)}
+    if mode is None and named:
+        mode = FIBRE_MODES.get(fibre.name)
+    if mode is not None:
+        if isinstance(mode, bool) or mode not in (0, 1):
+            raise TrainingError(f"channel mode {mode!r} is not 0 or 1")
+        entry["mode"] = mode
+    return entry
+
+
 def train(folder, parameters, runs, latency=False):
     """Train the RTL on the model once per run, in one Icarus simulation.
 
-    runs is a list of {"fibre", "ppm", "seed"}. Returns the result of each
-    run and the figures that the cases recorded (rtl_latency_ns with latency).
+    runs is a list of {"fibre", "mode", "ppm", "seed"} (see run_entry); a run
+    without a mode trains in the slot that reset selects. Returns the result
+    of each run and the figures that the cases recorded (rtl_latency_ns with
+    latency).
     """
     import runner
     folder = pathlib.Path(folder).resolve()

@@ -80,3 +80,21 @@ def test_results_file_must_hold_every_run(tmp_path):
         training.read_results(path, 1)
     with pytest.raises(training.TrainingError):
         training.read_results(tmp_path / "missing.json", 1)
+
+
+def test_run_entries_carry_the_channel_mode():
+    assert training.run_entry("short", 100) == {"fibre": "short", "ppm": 100.0, "seed": 1,
+                                                "mode": training.SHORT_MODE}
+    assert training.run_entry("long", -100, seed=37) == {"fibre": "long", "ppm": -100.0,
+                                                         "seed": 37}
+    assert training.run_entry("long", 0, mode=1)["mode"] == 1
+    three = {"name": "three", "loss_db": 7.0, "modes": [[1.0, 0.0], [0.5, 8e-11]]}
+    entry = training.run_entry(three, 0)
+    assert entry["fibre"] == three and "mode" not in entry
+
+
+@pytest.mark.parametrize("fibre, mode", [("medium", None), ({"name": "x"}, None),
+                                         ("long", 2), ("long", True), ("short", "0")])
+def test_garbled_run_entries_raise(fibre, mode):
+    with pytest.raises(training.TrainingError):
+        training.run_entry(fibre, 0, mode=mode)

@@ -11,8 +11,6 @@ import link
 from logic_cases import CHECK_WORDS, CONTROL, Bench, word_latency  # noqa: F401
 from viotap.model import Parameters
 
-SHORT_MODE = 0
-
 
 def _settings():
     try:
@@ -24,6 +22,11 @@ def _settings():
         raise link.LinkError(f"{error} is not set") from error
     if not isinstance(runs, list) or not runs:
         raise link.LinkError("TRAIN_RUNS holds no run")
+    for run in runs:
+        if not isinstance(run, dict) or "fibre" not in run or "ppm" not in run:
+            raise link.LinkError(f"run {run!r} needs a fibre and a ppm")
+        if run.get("mode") not in (None, 0, 1):
+            raise link.LinkError(f"run {run!r}: channel mode must be 0, 1 or absent")
     return parameters, runs, result
 
 
@@ -38,15 +41,19 @@ async def train(dut):
     results = []
     for run in runs:
         slice_link = link.Link(run["fibre"], float(run["ppm"]), seed=int(run.get("seed", 1)),
-                               parameters=parameters)
+                               parameters=parameters,
+                               noise_seed=int(run.get("noise_seed", link.NOISE_SEED)))
         bench = Bench(dut, slice_link)
         await bench.reset()
-        if run["fibre"] == "short":
+        if run.get("mode") is not None:
+            # The logic leaves reset two word clocks after the pin.
             await bench.words(4)
-            bench.write(CONTROL, SHORT_MODE)
+            bench.write(CONTROL, run["mode"])
         locked = await bench.train()
         result = dict(run, locked=locked, lock_ns=bench.lock_ns, run_ns=bench.elapsed_ns(),
-                      train_us=bench.training_us())
+                      train_us=bench.training_us(), noise_seed=slice_link.noise_seed,
+                      noise_rms_mv=parameters.noise_rms * 1e3,
+                      jitter_rms_ps=parameters.jitter_rms * 1e12)
         if locked:
             words, codes = [], []
             for _ in range(CHECK_WORDS):

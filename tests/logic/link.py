@@ -18,6 +18,7 @@ from viotap.model import Controls, Slice, nominal_parameters  # noqa: E402
 
 CODES_PER_UI = 64
 UNITS        = 16
+NOISE_SEED   = 1
 
 
 class LinkError(RuntimeError):
@@ -183,7 +184,7 @@ class Link:
     """
 
     def __init__(self, fibre, ppm, seed=1, threshold_bias=None, corner="typ",
-                 parameters=None):
+                 parameters=None, noise_seed=NOISE_SEED):
         self.parameters = nominal_parameters(corner) if parameters is None else parameters
         self.ppm = ppm
         self.threshold_bias = tuple(threshold_bias) if threshold_bias else (0,) * 8
@@ -193,12 +194,14 @@ class Link:
         self.code = None
         self.sample_ui = None
         self.wide_moves = 0
+        self.noise_seed = noise_seed
         self.connect(fibre, seed)
 
     def connect(self, fibre, seed=1):
-        """Put a fresh slice on another fibre, keeping the drive history."""
+        """Put a fresh slice on another fibre, keeping the drive history and noise seed."""
         self.fibre = fibre
-        self.slice = Slice(self.parameters, fibre, ppm=self.ppm, seed=seed)
+        self.slice = Slice(self.parameters, fibre, ppm=self.ppm, seed=seed,
+                           noise_seed=self.noise_seed)
         if not hasattr(self.slice, "start_phase_ui"):
             raise LinkError("the slice has no start phase to carry interpolator turns")
 

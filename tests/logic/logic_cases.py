@@ -51,6 +51,9 @@ class Bench:
         self.data = None
         self.pending = None
         self.holding = False
+        link.record("noise_seed", slice_link.noise_seed)
+        link.record("noise_rms_mv", round(slice_link.parameters.noise_rms * 1e3, 4))
+        link.record("jitter_rms_ps", round(slice_link.parameters.jitter_rms * 1e12, 4))
 
     async def reset(self, hold_ns=RESET_NS):
         self.dut.chip_rst.value = 1

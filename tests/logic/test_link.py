@@ -253,6 +253,22 @@ def test_summary_prints_training_times():
     assert "train_deep_us = 600.0" in lines
 
 
+def test_summary_prints_the_noise_it_ran_with():
+    figures = {"noise_seed": 1.0, "noise_rms_mv": 4.85, "jitter_rms_ps": 1.0}
+    lines = logic.summary(["a"], [], figures, expected=1)
+    assert {"noise_seed = 1", "noise_rms_mv = 4.85", "jitter_rms_ps = 1"} <= set(lines)
+
+
+def test_link_slices_carry_the_noise_seed():
+    slice_link = link.Link("long", 0.0, noise_seed=7)
+    assert slice_link.slice.noise_seed == 7
+    slice_link.connect("short", seed=9)
+    assert slice_link.slice.noise_seed == 7
+    assert link.Link("long", 0.0).slice.noise_seed == link.NOISE_SEED
+    with pytest.raises(ValueError):
+        link.Link("long", 0.0, noise_seed=-1)
+
+
 def test_garbled_figure_lines_fail(tmp_path):
     path = tmp_path / "figures.jsonl"
     path.write_text('{"name": "deep_timeout", "value": 1}\n{"name": "x"\n')
