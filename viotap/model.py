@@ -53,7 +53,7 @@ class Parameters:
     noise_rms is the slicer input's rms noise and jitter_rms the sampling
     instant's. The error slicer's threshold in service is threshold(code) +
     error_shift + error_history h, where h is a first-order low-pass
-    (ERROR_HISTORY_TAU) of the sign of the error slicer's input against
+    (ERROR_HISTORY_TAU) of the sign of the slicer input against
     threshold(code), one step a UI.
     """
     corner: str
@@ -636,7 +636,8 @@ class Slice:
     Positive ppm means a slower local clock, so the sampling instant moves
     later against the data by ppm * 1e-6 UI every UI. The source has sent the
     pattern since long before bit 0, so early decisions carry bits of the
-    period before it.
+    period before it. Noise and jitter come from a generator of their own,
+    seeded by noise_seed, so one pair of seeds repeats every decision.
     """
 
     def __init__(self, parameters, fibre, ppm: float = 0.0, seed: int = 1,

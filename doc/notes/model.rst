@@ -26,7 +26,41 @@ spectrum is the following.
    S(f) = (E/2) T sinc(f T) sinc(f tr) exp(-j pi f T),  tr = edge / 0.6
 
 with the 50% point of the rise at t = 0. The fibre F(f) and the 3 cm trace
-S21(f) are those of ``viotap/channel.py``. The source and the trace are both
+S21(f) are those of ``viotap/channel.py``. A fibre is a fourth-order Bessel
+low-pass B(f) of a given loss at 5 GHz followed by a list of modes, each an
+amplitude ak and a delay dk, so that its DC gain is 1.
+
+::
+
+   F(f) = B(f) sum_k ak exp(-j 2 pi f dk) / sum_k ak
+
+The bench fibres are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fibre
+     - Loss of B at 5 GHz
+     - Modes (a, d)
+   * - ``short``
+     - 5 dB
+     - (1, 0)
+   * - ``long``
+     - 9 dB
+     - (1, 0), (0.4, 150 ps)
+   * - ``deep``
+     - 12 dB
+     - (1, 0), (1, 150 ps)
+
+Any other fibre can be given to the model, the logic's link and the training
+runs, either as a ``channel.Fibre`` or as a JSON object of the form
+``{"name": "three", "loss_db": 7.0, "modes": [[1.0, 0.0], [0.5, 80e-12]]}``
+(tests/cases/fibre_three.json holds one of three modes). A positive loss, at
+least one mode, finite amplitudes with a positive sum and delays of 0 or more
+are required. The lane's fibre subcircuits are generated from the same
+definitions into ``benches/lib/fibres.sp`` (doc/channel.rst, section 1).
+
+The source and the trace are both
 50 ohm, so the wave reflected at the pad is absorbed at the source and the pad
 voltage is exactly as below.
 
@@ -68,8 +102,11 @@ The slicer input at decision n is as follows.
 where gk is the tap's gain at its code, Vs,k its compression voltage, phi0
 the start phase, tclk the clock-path delay and phi_pi the interpolator's phase
 at its code. Samples between table points are interpolated linearly. The data
-slicer decides y(n) > vos. The error slicer decides, on UI 8m + 1 of each
-cycle, y at tn + tskew against code x LSB + vos,err.
+slicer decides y(n) + v(n) > vos at tn + j(n), where v is the slicer noise
+and j the sampling jitter (section 1.4). The error slicer decides, on UI
+8m + 1 of each cycle, y + ve at tn + j(n) + tskew against its threshold in
+service (section 1.5), which is code x LSB + vos,err when the error slicer
+has no history.
 
 The compression belongs to the tap's data pair, ahead of the summer's poles.
 Applying it after them, as above, keeps the tables linear. On the long fibre
@@ -94,6 +131,54 @@ instant moves later against the data by ppm x 1e-6 UI every UI (1 UI in
 source has sent PRBS7 since long before bit 0, so the first decisions carry
 bits of the period before it.
 
+1.4 Noise and jitter
+--------------------
+
+Gaussian noise of ``noise_rms`` is added to the slicer input of every data
+decision and, independently, of every error decision. Gaussian jitter of
+``jitter_rms`` is added to every sampling instant. The data and error slicers
+of a UI share one clock edge, so they take the same jitter. The noise is
+drawn from its own numpy generator, seeded once per slice by ``noise_seed``
+(default 1) and apart from the PRBS7 seed. It draws the same unit normal
+numbers whatever the two sigmas, so one seed gives the same decisions on
+every run, and sigmas of 0 give the decisions of the model without noise
+exactly. ``Slice.samples`` holds the data slicer's input with its noise.
+
+The nominal parameters carry 4.85 mV rms at every corner (the typical fit of
+the .noise run) and 1 ps rms. The logic's link uses noise seed 1 in every
+case, and the logic bench prints the seed and both sigmas it ran with
+(``noise_seed``, ``noise_rms_mv``, ``jitter_rms_ps``). Each training result
+records the same three.
+
+1.5 Error slicer threshold in service
+-------------------------------------
+
+The transistor error slicer's threshold moves with npn13G2 self-heating when
+its input lies below the threshold most of the time (doc/notes/slicer.rst,
+section 8). The model carries this as a threshold in service, offset by a
+fixed shift and by a weight times a history h of the slicer input's sign.
+
+::
+
+   vth(j)   = code x LSB + vos,err + error_shift + error_history h(j)
+
+   h(j + 1) = h(j) + a (s(j) - h(j)),  a = 1 - exp(-T / 4.9 ns)
+
+   s(j)     = +1 when the slicer input of UI j exceeds code x LSB + vos,err,
+              -1 otherwise
+
+h(j) uses the signs of the UIs before j, so the strobed UI's own sign enters
+after its decision. The time constant (``ERROR_HISTORY_TAU``) is the thermal
+one of the npn13G2 card. In a slice h starts at 0, is updated at every one of
+the 64 UIs of a cycle from the data slicer's noisy input and is carried from
+cycle to cycle (``Slice.history``). ``history(signs)`` and
+``service_threshold(parameters, code, h)`` give the same quantities for a
+record of signs, for the lane bench and the fit.
+
+``error_shift`` and ``error_history`` are fitted per corner by the slicer fit
+from two ladders of strobed ones. The nominal parameters hold 0 for both, and
+the model then decides exactly as without them.
+
 2. Interface
 ============
 
@@ -109,9 +194,10 @@ misshapen parameter raise ``ValueError``.
    * - ``Controls(delay_code, taps, threshold, pi_code)``
      - delay code 0 to 7, five tap codes -31 to 31 (tap 0 the main cursor),
        threshold code 0 to 63, interpolator code 0 to 63 (+1 is 1/64 UI later)
-   * - ``Slice(parameters, fibre, ppm=0.0, seed=1, start_phase_ui=0.0)``
-     - fibre ``short``, ``long`` or ``deep``; seed is the PRBS7 register
-       state (1 to 127)
+   * - ``Slice(parameters, fibre, ppm=0.0, seed=1, start_phase_ui=0.0, noise_seed=1)``
+     - fibre a name in ``channel.FIBRES``, a ``channel.Fibre`` or its JSON
+       object; seed is the PRBS7 register state (1 to 127) and noise_seed a
+       non-negative integer
    * - ``Slice.cycle(controls)``
      - one 156.25 MHz cycle: a 64-bit data word (bit j is UI j, bit 0 the
        earliest) and an 8-bit error word (bit m is UI 8m + 1)
@@ -119,10 +205,18 @@ misshapen parameter raise ``ValueError``.
      - PRBS7 bits from bit 0 to the newest bit that has reached a sampling
        instant
    * - ``Slice.samples``
-     - the 64 slicer inputs of the last cycle (V)
+     - the 64 data-slicer inputs of the last cycle, noise included (V)
+   * - ``Slice.history``
+     - the error slicer's history h after the last cycle
+   * - ``history(signs, ui, tau, start=0.0)``
+     - h of each UI of a record of signs (+1 or -1), from the signs before it
+   * - ``service_threshold(parameters, code, h)``
+     - the error slicer's threshold in service (V) at history h
+   * - ``tabulate(parameters, fibre)``, ``resolve_fibre(fibre)``
+     - pulse table of any fibre; the fibre as a ``channel.Fibre`` (None for
+       no fibre)
    * - ``Slice.from_table(table, ...)``
-     - a slice on a prepared ``PulseTable``, for channels other than the three
-       fibres
+     - a slice on a prepared ``PulseTable``, for channels that are not fibres
    * - ``pi_code_for(parameters, time, start_phase_ui)``
      - the code whose sampling instant is nearest a time after a symbol's
        rise, modulo a UI
@@ -198,6 +292,15 @@ and the slicer offset, cold for the strobe phase).
      - 65 ps
      - middle of the 50 to 80 ps clock path of the design review, DR10; the
        fit measures 16.9 to 22.9 ps over the corners
+   * - ``noise_rms``
+     - 4.85 mV every corner
+     - .noise run of the typical fit
+   * - ``jitter_rms``
+     - 1 ps
+     - random jitter of the margin estimate
+   * - ``error_shift``, ``error_history``
+     - 0, 0
+     - first-cut values; fitted per corner by the slicer fit (section 1.5)
 
 These first-cut parameters serve the logic bench alone. The benches model,
 lane_long and lane_short replace every field by a fit to block runs at their
@@ -299,7 +402,12 @@ three values.
 On one core (``taskset -c 0``), 80,000 cycles on the long fibre at 100 ppm
 took 1.43 CPU s with the controls changed every cycle (56,000 cycles a
 second) and 1.58 CPU s with fixed controls (51,000 cycles a second). A slice
-is built in 0.12 s. The kernels are compiled on first use and kept in
+is built in 0.12 s. These figures predate the noise. On a later, shared
+machine (one core, other jobs running) the model with noise took 2.6 to
+4.0 CPU s for the same 80,000 cycles at fixed controls, against 2.4 CPU s for
+the model before the noise, and a slice was built in 0.25 s. The normal
+numbers are drawn 256 cycles at a time to keep the generator's overhead
+small. The kernels are compiled on first use and kept in
 numba's cache, which takes about 0.3 s to load.
 
 5.3 Known differences

@@ -52,8 +52,8 @@ async def train(dut):
         locked = await bench.train()
         result = dict(run, locked=locked, lock_ns=bench.lock_ns, run_ns=bench.elapsed_ns(),
                       train_us=bench.training_us(), noise_seed=slice_link.noise_seed,
-                      noise_rms_mv=parameters.noise_rms * 1e3,
-                      jitter_rms_ps=parameters.jitter_rms * 1e12)
+                      noise_rms_mv=round(parameters.noise_rms * 1e3, 4),
+                      jitter_rms_ps=round(parameters.jitter_rms * 1e12, 4))
         if locked:
             words, codes = [], []
             for _ in range(CHECK_WORDS):
