@@ -737,16 +737,3 @@ def unpack(word, count=WORD):
     """Bits of a word, bit 0 first."""
     return np.array([(int(word) >> j) & 1 for j in range(count)], dtype=np.uint8)
 
-
-def history(signs, ui=UI, tau=ERROR_HISTORY_TAU, start=0.0):
-    """First-order low-pass of the error slicer's input signs, h[j] from the signs before j."""
-    signs = np.asarray(signs, dtype=float)
-    if signs.size == 0 or not np.all(np.isfinite(signs)):
-        raise ValueError("history needs finite signs")
-    step = 1 - math.exp(-ui / tau)
-    values = np.empty(signs.size)
-    value = float(start)
-    for index, sign in enumerate(signs):
-        values[index] = value
-        value += step * (sign - value)
-    return values
