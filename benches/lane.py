@@ -510,27 +510,63 @@ def strobe_decisions(strobes, reads, values, settle=UI):
     return np.array(judged), decisions
 
 
-def errslicer_compare(samples, threshold, lsb, decisions):
-    """Each decision against the sign of its strobed sample less the threshold.
+def input_history(t, signal, clock_edges, instant, threshold, ui=UI):
+    """UI instants and the error slicer's history h at each (model.history).
 
-    A sample less than one LSB from the threshold is near and not judged. A
-    decision of 1 agrees with a sample above the threshold. Returns the counts
-    and one (sample - threshold, decision, verdict) row for each strobe.
+    The instants are the clock pins' rising edges plus the error slicer's
+    sampling instant, carried back a UI at a time to the start of the record,
+    because the preamp sees the input before the clocks run. h starts from
+    the sign at the first instant, as the transient's operating point holds.
     """
-    if not (np.isfinite(threshold) and np.isfinite(lsb) and lsb > 0):
-        raise ValueError(f"threshold {threshold} V with an LSB of {lsb} V cannot be judged")
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if clock_edges.size < 2:
+        raise BenchError("the clock has fewer than two rising edges")
+    before = int(np.floor((clock_edges[0] + instant - t[0]) / ui))
+    edges = np.concatenate([clock_edges[0] - ui * np.arange(before, 0, -1), clock_edges])
+    samples = np.interp(edges + instant, t, signal)
+    signs = np.where(samples > threshold, 1.0, -1.0)
+    return edges, model.history(signs, ui=ui, start=signs[0])
+
+
+def strobe_history(edges, history, strobes, ui=UI):
+    """h at the clock edge of each strobe, the edge that strobed_samples() takes."""
+    values = []
+    for strobe in strobes:
+        index = np.searchsorted(edges, strobe, side="right") - 1
+        if index < 0 or strobe - edges[index] > ui / 2:
+            raise BenchError(f"no clock edge in the half UI before the strobe at "
+                             f"{strobe * 1e9:.3f} ns")
+        values.append(history[index])
+    return np.array(values)
+
+
+def errslicer_compare(samples, threshold, lsb, decisions):
+    """Each decision against the sign of its strobed sample less its threshold.
+
+    threshold is one level or one for each sample. A sample less than one LSB
+    from its threshold is near and not judged. A decision of 1 agrees with a
+    sample above the threshold. Returns the counts and one (sample -
+    threshold, decision, verdict) row for each strobe.
+    """
     if len(samples) != len(decisions):
         raise ValueError(f"{len(samples)} strobed samples against {len(decisions)} decisions")
     if not len(samples):
         raise ValueError("no strobe to judge")
+    try:
+        thresholds = np.broadcast_to(np.asarray(threshold, dtype=float), (len(samples),))
+    except ValueError as error:
+        raise ValueError(f"{np.size(threshold)} thresholds for {len(samples)} samples") \
+            from error
+    if not (np.all(np.isfinite(thresholds)) and np.isfinite(lsb) and lsb > 0):
+        raise ValueError(f"threshold {threshold} V with an LSB of {lsb} V cannot be judged")
     counts = {"agree": 0, "disagree": 0, "near": 0}
     rows = []
-    for k, (sample, decision) in enumerate(zip(samples, decisions)):
+    for k, (sample, level, decision) in enumerate(zip(samples, thresholds, decisions)):
         if decision is None or decision not in (0, 1):
             raise ValueError(f"strobe {k} has no decision ({decision!r})")
         if not np.isfinite(sample):
             raise ValueError(f"strobe {k} has no sample")
-        margin = float(sample) - threshold
+        margin = float(sample) - float(level)
         if abs(margin) < lsb:
             verdict = "near"
         elif (margin > 0) == (decision == 1):
@@ -543,10 +579,13 @@ def errslicer_compare(samples, threshold, lsb, decisions):
 
 
 def slicer_fit(rundir, corner, vdd):
-    """The fit's slicer run alone, for a lane run at given codes."""
+    """The fit's slicer and ladder runs alone, for a lane run at given codes."""
     plan = fit.slicer_plan()
     fit.simulate(*fit.slicer_deck(vdd, plan), rundir / "fit" / "slicer", "slicer", corner)
-    return fit.analyse_slicer(rundir / "fit" / "slicer", plan)
+    slicers = fit.analyse_slicer(rundir / "fit" / "slicer", plan)
+    ladders = fit.service_plan(slicers)
+    fit.simulate(*fit.ladder_deck(vdd, ladders), rundir / "fit" / "ladder", "ladder", corner)
+    return slicers, fit.analyse_ladder(rundir / "fit" / "ladder", ladders, slicers.error_instant)
 
 # ==============================================================================
 # Forward Vbc through the transient
@@ -716,11 +755,11 @@ def main():
     summary.update(delay_code=controls.delay_code, taps=list(controls.taps),
                    threshold_code=controls.threshold, pi_code=controls.pi_code)
     if block_fit is not None:
-        slicers = block_fit.slicers
+        slicers, service = block_fit.slicers, block_fit.service
     elif not args.behav:
-        slicers = slicer_fit(rundir, args.corner, vdd)
+        slicers, service = slicer_fit(rundir, args.corner, vdd)
     else:
-        slicers = None
+        slicers = service = None
 
     # lane transient
     bits = prbs.prbs7(args.bits)
@@ -782,34 +821,46 @@ def main():
     summary.update(error_ones=error_ones, error_frames=len(errors))
 
     # error slicer decisions against the sign of the strobed sample less the
-    # threshold; a compare that cannot run leaves its figures out
+    # threshold in service, as the model has it; a compare that cannot run
+    # leaves its figures out
     tables, verdicts = [], None
     if slicers is not None:
         try:
+            rest = slicers.error_offset + controls.threshold * slicers.threshold_lsb
+            clock_edges = rising_crossings(wave["t"], wave["clock"])
+            edges, history = input_history(wave["t"], wave["slicer"], clock_edges,
+                                           slicers.error_instant, rest)
             strobes = strobe_instants(wave["t"], wave["strobe"])
             strobes, decisions = strobe_decisions(strobes[strobes > SETTLE], error_reads,
                                                   errors[:, 0])
-            strobed = strobed_samples(wave["t"], wave["slicer"],
-                                      rising_crossings(wave["t"], wave["clock"]), strobes,
+            strobed = strobed_samples(wave["t"], wave["slicer"], clock_edges, strobes,
                                       slicers.error_instant)
-            threshold = slicers.error_offset + controls.threshold * slicers.threshold_lsb
+            strobe_h = strobe_history(edges, history, strobes)
+            threshold = rest + service.shift + service.history * strobe_h
             verdicts, rows = errslicer_compare(strobed, threshold, slicers.threshold_lsb,
-                                             decisions)
+                                               decisions)
         except (BenchError, ValueError) as error:
             print(f"lane: error slicer compare: {error}", file=sys.stderr)
             summary.update(errslicer_compare=str(error))
         else:
-            summary.update(errslicer_threshold_mv=threshold * 1e3,
+            summary.update(errslicer_threshold_mv=rest * 1e3,
+                           errslicer_shift_mv=service.shift * 1e3,
+                           errslicer_history_mv=service.history * 1e3,
                            errslicer_lsb_mv=slicers.threshold_lsb * 1e3,
                            errslicer_instant_ps=slicers.error_instant * 1e12,
-                           errslicer_strobes=[[float(at), margin * 1e3, decision, verdict]
-                                              for at, (margin, decision, verdict)
-                                              in zip(strobes, rows)])
+                           errslicer_below=float(np.mean(history[edges > SETTLE] < 0)),
+                           errslicer_strobes=[[float(at), margin * 1e3, float(h), decision,
+                                               verdict] for at, h, (margin, decision, verdict)
+                                              in zip(strobes, strobe_h, rows)])
             tables.append(f"* error slicer at threshold code {controls.threshold}: "
-                          f"{threshold * 1e3:.2f} mV, LSB {slicers.threshold_lsb * 1e3:.3f} mV")
-            tables.append(f"* {'strobe_ns':>10} {'sample_mv':>10} {'decision':>9}  verdict")
-            tables += [f"* {at * 1e9:10.3f} {margin * 1e3:+10.2f} {decision:9d}  {verdict}"
-                       for at, (margin, decision, verdict) in zip(strobes, rows)]
+                          f"{rest * 1e3:.2f} mV at rest, {service.shift * 1e3:+.2f} mV "
+                          f"{service.history * 1e3:+.2f} mV x h in service, "
+                          f"LSB {slicers.threshold_lsb * 1e3:.3f} mV")
+            tables.append(f"* {'strobe_ns':>10} {'h':>6} {'sample_mv':>10} {'decision':>9}  "
+                          "verdict (sample less the threshold in service)")
+            tables += [f"* {at * 1e9:10.3f} {h:+6.3f} {margin * 1e3:+10.2f} {decision:9d}  "
+                       f"{verdict}"
+                       for at, h, (margin, decision, verdict) in zip(strobes, strobe_h, rows)]
 
     # largest intrinsic Vbc of the devices that set the op bench's figure
     if not args.behav:

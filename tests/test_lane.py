@@ -364,6 +364,47 @@ def test_errslicer_compare_refuses_missing_input():
         lane.errslicer_compare([], 0.05, 0.002, [])
 
 
+def test_errslicer_compare_takes_a_threshold_for_each_sample():
+    samples = [0.056, 0.056]
+    counts, rows = lane.errslicer_compare(samples, [0.050, 0.060], 0.005, [1, 1])
+    assert counts == {"agree": 1, "disagree": 0, "near": 1}
+    assert [round(margin, 4) for margin, _, _ in rows] == [0.006, -0.004]
+    counts, _ = lane.errslicer_compare(samples, [0.060, 0.050], 0.005, [0, 0])
+    assert counts == {"agree": 0, "disagree": 1, "near": 1}
+    with pytest.raises(ValueError, match="thresholds"):
+        lane.errslicer_compare(samples, [0.05, 0.05, 0.05], 0.002, [1, 1])
+    with pytest.raises(ValueError):
+        lane.errslicer_compare(samples, [0.05, float("nan")], 0.002, [1, 1])
+
+
+def test_input_history_follows_the_input_from_the_start():
+    ui = lane.UI
+    t = np.arange(0, 60e-9, 1e-12)
+    signal = np.where(t < 20e-9, -0.1, 0.1)
+    edges = np.arange(10.0125e-9, 60e-9, ui)
+    instants, history = lane.input_history(t, signal, edges, 3e-12, 0.05)
+    assert instants[0] == pytest.approx(0.0125e-9) and np.allclose(np.diff(instants), ui)
+    crossing = np.searchsorted(instants, 20e-9 - 3e-12)
+    assert np.allclose(history[:crossing + 1], -1.0)
+    later = history[crossing + 1:]
+    steps = np.arange(1, later.size + 1)
+    assert later == pytest.approx(1 - 2 * np.exp(-steps * ui / lane.model.ERROR_HISTORY_TAU),
+                                  abs=0.02)
+    flipped = lane.input_history(t, -signal, edges, 3e-12, -0.05)[1]
+    assert flipped == pytest.approx(-history)
+    with pytest.raises(lane.BenchError):
+        lane.input_history(t, signal, edges[:1], 3e-12, 0.05)
+
+
+def test_strobe_history_takes_the_edge_before_each_strobe():
+    edges = np.arange(0, 10) * 100e-12
+    history = np.linspace(-1, 1, 10)
+    got = lane.strobe_history(edges, history, [310e-12, 820e-12])
+    assert got == pytest.approx([history[3], history[8]])
+    with pytest.raises(lane.BenchError):
+        lane.strobe_history(edges, history, [-50e-12])
+
+
 def test_strobe_decisions_pair_each_strobe_with_its_read():
     strobes = np.array([1.0, 1.8, 2.6, 3.4]) * 1e-9
     reads = np.array([1.3, 2.1, 2.9]) * 1e-9

@@ -12,6 +12,8 @@ from viotap.fit.equaliser import (AC_FALLBACK, AC_LINES, AC_OPTION, AC_STEP, BAN
                                   read_transfers, run_ac, solve_taps)
 from viotap.fit.interpolator import (PI_READ, analyse_pi, circular_mean, phase_table,
                                      pi_switch_time, wrap)
+from viotap.fit.ladder import (ServiceFit, analyse_ladder, ladder_deck, ladder_plan,
+                               service_plan)
 from viotap.fit.noise import noise_deck, noise_rms
 from viotap.fit.slicer import (SLICER_VERNIER_BITS, SLICER_VERNIER_UI, THRESHOLD_CODES,
                                analog_threshold, analyse_slicer, crossings, sampling_instant,
