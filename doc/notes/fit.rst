@@ -6,7 +6,7 @@
 =========
 
 The package ``viotap/fit/`` fills the model's ``Parameters`` at one corner
-from five ngspice runs of the project's cells, made through
+from six ngspice runs of the project's cells, made through
 ``scripts/ngrun.py``. Under a sign-off command bench the runs take
 ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, otherwise the corner header of
 the limits file and the cells of ``cells/``. Every run writes into its own
@@ -40,6 +40,8 @@ below. Callers import the package, which re-exports the names they use.
        and the pulse tables and model eye built from the transfers
    * - ``slicer.py``
      - the ``slicer`` deck, its decisions, sampling instants and thresholds
+   * - ``ladder.py``
+     - the ``ladder`` deck and the error slicer's threshold in service
    * - ``interpolator.py``
      - the ``pi`` deck and the phase at every code
    * - ``noise.py``
@@ -70,15 +72,20 @@ The runs are listed below with the CPU time each took at typ in the bench
        transient
      - data-slicer offset, error offset and LSB, sampling instants, error skew
      - 85 s
+   * - ``ladder``
+     - error slicer and thrdac at code 46 on one input, strobed one UI in
+       eight, 21.3 ns transient, beside the ``pi`` run
+     - ``error_shift`` and ``error_history``
+     - 47 s (section 2.6)
    * - ``pi``
      - pi, both ckbufs, the slicers' clock inputs and the first div2, 26.6 ns
        stepped transient at 4 ps steps
      - ``pi_phase`` and the clock-path delay at code 0
      - 165 s
    * - ``noise``
-     - as ``ac``, at the codes the fitted model picks on the long fibre (at
-       the trained codes in the bench ``model``)
-     - rms noise at the slicer input
+     - as ``ac``, at the codes the fitted model picks on the long fibre, and
+       again at the trained codes for the margin in the bench ``model``
+     - ``noise_rms``
      - 7 s
 
 The fit took 533 CPU s (8.9 min) at typ on one thread with the whole lane's
@@ -178,8 +185,40 @@ The ``noise`` run integrates the output noise density at the slicer input
 from 1 MHz to 100 GHz (20 points a decade) at the delay code and taps that
 ``eye.best_fit`` picks on the fitted model for the long fibre. The bench
 source's 50 ohm is the only source noise, and the fibre models, which hold
-controlled sources, are left out. ``Parameters`` has no noise field, so the
-figure goes to ``figures.json`` for ``eye.timing_margin``.
+controlled sources, are left out. The figure is the model's ``noise_rms``,
+which the slice adds to every decision (doc/notes/model.rst). The bench
+``model`` runs the deck a second time at the trained codes for
+``eye.timing_margin``.
+
+2.6 Error threshold in service
+------------------------------
+
+The ``slicer`` run strobes the error slicer at every clock on slow ramps, so
+its threshold is the one at rest. In the lane the error slicer strobes one
+UI in eight and its input lies below the threshold most of the time, which
+leaves one side of its preamp and master latch hotter through npn13G2
+self-heating, and the threshold in service sits several mV higher
+(doc/notes/slicer.rst, section 8). The ``ladder`` run measures it after the
+``slicer`` run, beside the ``pi`` run, on the error slicer and ``thrdac`` at
+code 46, between the codes that the corners train to. Its input is built of
+8-UI frames whose last UI is strobed, at the rest threshold plus one of
+13 levels from 0 to 12 mV in 1 mV steps, visited in bit-reversed order. In
+the first ladder six UIs of each frame sit at the negative cursor (minus the
+threshold) and one at 8 mV above the threshold; in the second, four sit at
+the negative cursor and three above, so the input averages about 0 V. The
+clock and window run at the levels of the ``slicer`` run, and each level is
+centred on the error slicer's sampling instant from that run.
+
+The history h at every UI is ``model.history`` of the sign of the run's own
+input against the rest threshold, from the sign at the operating point. The
+fit then finds the line shift + weight h that splits the strobes decided 1
+from those decided 0 with the widest gap, over weights from -20 to 20 mV in
+0.05 mV steps. The shift and the weight are the model's ``error_shift`` and
+``error_history``. The fit fails when more than one strobe falls on the wrong
+side of the line, when a decision has not settled 4 UI after its strobe, or
+when the line leaves a ladder's levels. With steps of at most 4 ps the run
+decided every strobe as with 2 ps at typ (shift 5.223 against 5.222 mV, the
+same weight) in 47 CPU s against 75 s, and 8 ps took no less.
 
 3. Fitted blocks and measured tables
 ====================================

@@ -41,7 +41,7 @@ READ_UI         = 4                    # decision read this many UI after its st
 DECIDED         = 0.05                 # V, least output of a settled decision
 WEIGHTS         = np.arange(-20e-3, 20e-3 + 1e-7, 0.05e-3)   # history weights tried
 MISFITS         = 1                    # strobes that the fitted threshold may miss
-LADDER_STEP_TIME = 2e-12
+TRAN_STEP       = 4e-12                # same decisions as 2 ps at typ, 62% of the CPU
 
 
 @dataclasses.dataclass
@@ -145,7 +145,7 @@ def ladder_deck(vdd, plan):
     control = [
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
         optran,
-        f"tran {LADDER_STEP_TIME:.1e} {plan.stop:.4e} 0 {LADDER_STEP_TIME:.1e}",
+        f"tran {TRAN_STEP:.1e} {plan.stop:.4e} 0 {TRAN_STEP:.1e}",
         "let vin = v(inp) - v(inn)",
         "let clock = v(ckp) - v(ckn)",
         "let error = v(errp) - v(errn)",
@@ -200,7 +200,7 @@ def analyse_ladder(folder, plan, instant):
     """ServiceFit from the ladder run; an undecided strobe or a poor split raises."""
     data = read_columns(pathlib.Path(folder) / "ladder.txt", 4)
     t, vin, clock, error = data.T
-    if t[-1] < plan.stop - 2 * LADDER_STEP_TIME:
+    if t[-1] < plan.stop - 2 * TRAN_STEP:
         raise FitError(f"the ladder run stopped at {t[-1] * 1e9:.3f} ns")
     keep = np.append(np.diff(t) > 0, True)
     t, vin, clock, error = (column[keep] for column in (t, vin, clock, error))
