@@ -848,7 +848,7 @@ def main():
                            errslicer_history_mv=service.history * 1e3,
                            errslicer_lsb_mv=slicers.threshold_lsb * 1e3,
                            errslicer_instant_ps=slicers.error_instant * 1e12,
-                           errslicer_below=float(np.mean(history[edges > SETTLE] < 0)),
+                           errslicer_mean_history=float(np.mean(history[edges > SETTLE])),
                            errslicer_strobes=[[float(at), margin * 1e3, float(h), decision,
                                                verdict] for at, h, (margin, decision, verdict)
                                               in zip(strobes, strobe_h, rows)])

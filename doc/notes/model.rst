@@ -175,9 +175,11 @@ cycle to cycle (``Slice.history``). ``history(signs)`` and
 ``service_threshold(parameters, code, h)`` give the same quantities for a
 record of signs, for the lane bench and the fit.
 
-``error_shift`` and ``error_history`` are fitted per corner by the slicer fit
-from two ladders of strobed ones. The nominal parameters hold 0 for both, and
-the model then decides exactly as without them.
+``error_shift`` and ``error_history`` are fitted per corner by the fit's
+``ladder`` run (doc/notes/fit.rst, section 2.6), which gave 5.22 mV and
+-1.75 mV at typ and 5.24 mV and -1.80 mV at fast (``python3 -m viotap.fit``
+with the fit of commit 0f20f30). The nominal parameters hold 0 for both, and the model
+then decides exactly as without them.
 
 2. Interface
 ============
@@ -300,7 +302,7 @@ and the slicer offset, cold for the strobe phase).
      - random jitter of the margin estimate
    * - ``error_shift``, ``error_history``
      - 0, 0
-     - first-cut values; fitted per corner by the slicer fit (section 1.5)
+     - first-cut values; fitted per corner by the fit's ladder run (section 1.5)
 
 These first-cut parameters serve the logic bench alone. The benches model,
 lane_long and lane_short replace every field by a fit to block runs at their
