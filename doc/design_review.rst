@@ -295,9 +295,10 @@ CI time and the flow.
 
 The landed design was read again as netlists, logic and drawing, with short
 scratch runs on copies. The findings below on the logic, its flow and the CI
-time and the circuit findings (R5.1 to R5.3) are repaired. The training
-findings (R4.3, R4.6 to R4.8) and the layout finding (R6.1) are not repaired
-yet and stand in signoff/pending under keys that start with review-.
+time, the circuit findings (R5.1 to R5.3) and the fibre finding (R4.8) are
+repaired. The training findings (R4.3, R4.6 and R4.7) and the layout finding
+(R6.1) are not repaired yet and stand in signoff/pending under keys that
+start with review-.
 
 .. list-table::
    :header-rows: 1
@@ -391,3 +392,70 @@ yet and stand in signoff/pending under keys that start with review-.
        one, and frames with no transition), errslicer_hysteresis and errslicer_offset; the lane's compare
        of its error decisions with the strobed samples,
        errslicer_lane_disagree.
+   * - R4.8
+     - A fibre was a single echo fixed by name, so a new channel could not
+       be trained without patching the model.
+     - A fibre is a loss and a list of modes (amplitude, delay). The model,
+       the training runs and the logic bench take a fibre as an object, a
+       name or a JSON record, and a run's entry carries its channel-mode
+       slot. benches/lib/fibres.sp is generated from the same definitions
+       (``python3 -m viotap.channel --fibres``).
+     - tests/test_channel.py: the committed fibres.sp equals the generator's
+       output, and ngspice runs of the long fibre and of a three-mode fibre
+       match the Python pulses; tests/test_model.py runs a three-mode fibre
+       given as a record through the model's table and slice with no bit
+       error.
+
+6. Review of the repaired circuits, logic and flow
+==================================================
+
+The landed repairs were read again as netlists, logic, flow reports and lane
+records. The table below gives each finding and what covers it; findings not
+repaired yet stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 36 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R7.1
+     - A CHECK that times out goes back to START while the watchdog counts
+       on from reset, so every CHECK time-out ends in TIMEOUT.
+     - Retry once at the selected codes before START.
+     - not repaired (signoff/pending, review-check-retry)
+   * - R7.2
+     - A CONTROL write in the word cycle where the checker locks stores the
+       old channel's codes in the new channel's slot.
+     - The slot is latched at START.
+     - not repaired (signoff/pending, review-control-at-lock)
+   * - R7.3
+     - The error slicer's threshold in service moves with the data through
+       npn13G2 self-heating, while the lane's compare took the threshold at
+       rest, so it failed at typ and fast.
+     - The fit's ladder run measures the threshold in service on a ladder
+       whose frames average 0 V and on one with six UIs of eight at the
+       negative cursor, and the model carries error_shift + error_history h.
+       The lane's compare takes that threshold at each strobe.
+     - tests/test_ladder.py (plan, line fit and a known latch),
+       tests/test_model.py (history and the threshold in service),
+       tests/test_lane.py (the compare with a threshold for each strobe);
+       the row errslicer_lane_disagree, still missed at typ in the run of
+       doc/notes/slicer.rst section 8 (signoff/pending)
+   * - R7.4
+     - The clock buffer's swing falls with the interpolator code, below the
+       interface's 250 to 300 mV a side at mid codes.
+     - A row over the 64 codes at every corner, and the strobe benches at
+       the smallest swing.
+     - not repaired (signoff/pending, review-clock-swing)
+   * - R7.5
+     - The flow bench times both corners at nominal RC.
+     - Slow at the maximum RC and fast at the minimum.
+     - not repaired (signoff/pending, review-flow-rc-corners)
+   * - R7.6
+     - ``make lane`` overwrites a committed plot and prints nothing while
+       it runs.
+     - The main job writes under build/ and reports its steps on stderr.
+     - not repaired (signoff/pending, review-main-job)

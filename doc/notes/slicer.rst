@@ -916,20 +916,68 @@ The runs below each change one thing in that copy.
      - 12.17 ns decides 1
 
 By the input steps at which the near samples change their decision (0, 2,
-4, 6 and 8 mV), the error slicer's threshold in the lane sits 2 to 7 mV
-above the fit's, about 4.5 mV (2.5 LSB) at most samples.
-The cause is the npn13G2 self-heating (about 5 ns), mostly in the second
-preamp stage, which switches fully. In service the threshold sits at the
-cursor and the lane's input lies below it 73 to 81% of the time, so one side
-of each pair runs hotter. The strobed bench's frames are balanced about the
-threshold and never reach that state.
+4, 6 and 8 mV), the error slicer's threshold in the lane sat 2 to 7 mV above
+the fit's, about 4.5 mV (2.5 LSB) at most samples. The cause is npn13G2
+self-heating, with a thermal time constant of about 4.9 ns in the card
+(rth about 11.4 K/mW at Nx 1, cth 0.43 pJ/K). In service the threshold sits
+at the cursor and the lane's input lies below it 73 to 81% of the time, so
+one side of each pair runs hotter. The strobed bench's frames are balanced
+about the threshold and never reach that state. The design review (R7.3)
+gives the shares of the preamp's second stage, the master latch's track
+pair and the input pair as 1.75, 1.0 and 1.0 mV from scratch runs; they were
+not run here, and the replay above turned self-heating off in whole stages
+only.
 
-A PRBS7 stream of bits at plus and minus L with a ladder of strobed ones,
-tried as a fit section, gave shifts of -0.65 mV at typ, +1.1 mV at fast,
-+1.2 mV at slow and -3.1 mV at cold. Played into the scratch bench at typ,
-that stream lay below the threshold only 58% of the time, because its
-unstrobed ones sat at L. An echo of the previous bit that puts half of the ones below
-the threshold was written and not yet run. Larger second-stage devices
-(Nx = 4, and two of Nx = 4 a side) moved the sampling instant and the
-threshold in the replay, so they cannot be judged against the old fit. None
-of these changes is in the cells or the fit. The row stays pending.
+The fit now measures the threshold in service in its ``ladder`` run
+(doc/notes/fit.rst, section 2.6) and the model carries it as the rest
+threshold plus ``error_shift`` plus ``error_history`` h, where h is the 4.9 ns
+low-pass of the sign of the input against the rest threshold
+(doc/notes/model.rst, section 1.5). The lane's compare takes that threshold
+at each strobe, from the history of its own slicer input. The fits gave the
+figures below (``python3 -m viotap.fit`` with the fit of commit 0f20f30 at
+typ and fast). Wider scratch ladders, from -2 to 14 mV in the same frames,
+gave lines through the same region at slow and cold (scratch runs, not
+committed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``error_shift``
+     - ``error_history``
+     - Threshold in service at h = -0.5, above rest
+   * - typ
+     - 5.22 mV
+     - -1.75 mV
+     - 6.10 mV
+   * - fast
+     - 5.24 mV
+     - -1.80 mV
+     - 6.14 mV
+   * - slow (scratch ladder)
+     - 4.78 mV
+     - -3.30 mV
+     - 6.43 mV
+   * - cold (scratch ladder)
+     - 3.22 mV
+     - -1.75 mV
+     - 4.09 mV
+
+The lane at typ (``signoff sim signoff/viotap.toml lane_long --corner typ``
+at commit 41ab824) trained to threshold code 45 with the noisy model. Its h
+at the strobes ran from -0.89 to -0.36, and 15 of its 18 strobes agreed with
+the threshold in service, 2 were near and one disagreed: at 18.575 ns, with
+h = -0.50, it decided 1 on a sample 3.21 mV below the threshold in service,
+2.9 mV above the rest threshold. A sample 0.44 mV above the rest threshold
+decided 0 in the same run. So at that strobe the threshold in service lay
+between 0.4 and 2.9 mV above rest, where the ladders put it at 6.1 mV.
+
+The ladder whose frames average 0 V (four UIs at the negative cursor) puts
+the threshold 5.2 mV above rest at h near 0. The strobed bench's frames sit
+at the threshold, average about the threshold and decide within 1 mV of the
+bench's swept threshold. The two therefore differ in the sign of the input
+against 0 V, which the input pair sees before the threshold is added, and
+not in h. The lane's data average 0 V with h near -0.5. One history against
+the threshold cannot hold both effects, and a second history against 0 V,
+with a third ladder at the lane's mix (h near -0.5, averaging 0 V), is the
+next step. The row stays pending.
