@@ -265,21 +265,27 @@ strobes are the rising crossings of the error slicer's gated clock through
 the middle of its swing that go on to 80% of the swing for 0.3 UI, which
 leaves out the disabled gate's bumps of about 40%. The sample of a strobe is
 the slicer input at the clock pins' last rising edge before it plus the error
-slicer's sampling instant from the fit's slicer run, and the threshold is the
-fit's error offset plus the code times its LSB, as in the model. The decision
+slicer's sampling instant from the fit's slicer run. The threshold is the
+model's threshold in service (doc/notes/model.rst, section 1.5): the fit's
+error offset plus the code times its LSB, plus ``error_shift`` and
+``error_history`` times the history h at the strobe, which the bench forms
+from the sign of its own slicer input against the rest threshold at every
+UI from the start of the record. The decision
 is the error stream's first read (at the falling edge of c125) one UI or more
 after the strobe and before one UI after the next strobe. A strobe whose
 sample lies less than one LSB from the threshold is near and not judged, and
 a decision of 1 agrees with a sample above it. The bench prints each strobe
 and the counts ``errslicer_lane_agree``, ``errslicer_lane_disagree`` and
 ``errslicer_lane_near``, and the project row errslicer_lane_disagree holds the
-second at zero. A run at given codes (``--codes``) runs the fit's slicer deck
-for these. A compare that cannot run (no strobe, a decision missing) leaves
+second at zero. A run at given codes (``--codes``) runs the fit's slicer and
+ladder decks for these. A compare that cannot run (no strobe, a decision missing) leaves
 the three figures out, so the row fails.
 
-The table below gives the compare on the working tree of 22 Dec, at the CI
-run's trained codes of each corner (``--codes``), on the error slicer of
-commit c814481.
+The table below gives the compare against the threshold at rest on the
+working tree of 22 Dec, at the CI run's trained codes of each corner
+(``--codes``), on the error slicer of commit c814481, before its repair.
+doc/notes/slicer.rst, section 8, gives the compare against the threshold in
+service.
 
 .. list-table::
    :header-rows: 1
