@@ -83,7 +83,7 @@ The runs are listed below with the CPU time each took at typ in the bench
      - ``pi_phase`` and the clock-path delay at code 0
      - 165 s
    * - ``noise``
-     - as ``ac``, at the codes the fitted model picks on the long fibre, and
+     - as ``ac``, at the codes the nominal model picks on the long fibre, and
        again at the trained codes for the margin in the bench ``model``
      - ``noise_rms``
      - 7 s
@@ -183,7 +183,10 @@ centre of the lane's measured eye.
 
 The ``noise`` run integrates the output noise density at the slicer input
 from 1 MHz to 100 GHz (20 points a decade) at the delay code and taps that
-``eye.best_fit`` picks on the fitted model for the long fibre. The bench
+``eye.best_fit`` picks on the corner's nominal parameters for the long fibre.
+The fitted model is not used for this, because a fit of a faulty block (the
+tap-sign fault swaps tap 0) opens no eye at any code and must still reach
+training, where its rows fail. The bench
 source's 50 ohm is the only source noise, and the fibre models, which hold
 controlled sources, are left out. The figure is the model's ``noise_rms``,
 which the slice adds to every decision (doc/notes/model.rst). The bench

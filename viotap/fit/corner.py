@@ -123,8 +123,8 @@ def fit_blocks(folder, corner, lines=BAND_LINES):
 
     The benches take the .ac lines up to FIT_BAND, which are all that the
     fits read. The command line takes the long grid for measured_table().
-    The noise run takes the delay code and taps that the fitted model picks
-    on the long fibre.
+    The noise run takes the delay code and taps that the corner's nominal
+    parameters pick on the long fibre.
     """
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -163,10 +163,10 @@ def fit_blocks(folder, corner, lines=BAND_LINES):
     service = analyse_ladder(folder / "ladder", ladders, slicers.error_instant)
     phases = analyse_pi(folder / "pi")
 
-    # noise at the model's best codes on the long fibre
-    draft = assemble(corner, equaliser, slicers, phases, service, model.nominal_parameters(
-        corner).noise_rms)
-    best = eye.best_fit(model.tabulate(draft, "long"))[0]
+    # Noise at the codes that the corner's nominal parameters pick on the long
+    # fibre, so that a fit of a faulty block still runs and reaches training.
+    nominal = model.nominal_parameters(corner)
+    best = eye.best_fit(model.tabulate(nominal, "long"))[0]
     codes = model.Controls(best.delay_code, best.taps, 0, 0)
     timed("noise", lambda: run("noise", noise_deck(vdd, codes), isothermal=True))
     parameters = assemble(corner, equaliser, slicers, phases, service,
@@ -247,8 +247,7 @@ def block_figures(block_fit):
 def fit_corner(folder, corner):
     """Every block run at one corner in folder: the Parameters, the printed figures and details.
 
-    The eye comparison takes the codes of the fit's noise run, which the
-    model picks on the long fibre.
+    The eye comparison takes the codes of the fit's noise run.
     """
     block_fit = fit_blocks(folder, corner, AC_LINES)
     parameters = block_fit.parameters
