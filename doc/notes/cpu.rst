@@ -222,6 +222,67 @@ at most 1.4 minutes a run. Earlier tallies were 325 CPU minutes at 169bcc0
 minutes, tap summer extracted, the tap-sign fault on four model runs), 273
 at b4fd111 (41.4 minutes) and 268 at c14d3e1 (40.9 minutes).
 
+3.1 Runs with the ladder run and the noisy model
+-----------------------------------------------
+
+The fit's ``ladder`` run (doc/notes/fit.rst, section 2.6) and its ``noise``
+run were counted on one deck each before they were taken: 47 CPU s and 9 s
+at typ, so about 9.3 CPU minutes over the ten fits of a CI run. The ladder
+runs beside the ``pi`` run, so a fit's wall time grows by the noise run
+alone.
+
+The ``.ci/run`` at commit eb6ab2e, on a clean clone with an empty HOME, took
+80.8 minutes of wall time and 554.7 CPU minutes by the tally (553.3 user and
+3.6 system by times), and ended SIGNOFF FAIL, because the tap-sign fault's
+model run stopped in the fit's noise step, where the fitted model with tap 0
+swapped opens no eye, so the fault's row gave no value (commit 87f97e5 takes
+the nominal model's codes there, doc/notes/fit.rst section 2.5). The benches that
+this change left alone took 1.5 to 2.2 times their minutes in the run at
+403bd7e, as the table below shows, so the machine ran at about half its
+earlier speed under the CI's load, and the budget's 45 minutes of wall time
+were missed with the rest. The logic bench's run took 12.5 of its
+20 minutes, more than half of its time-out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Minutes at 6c22ccc
+     - Minutes at eb6ab2e
+     - Ratio
+   * - pi
+     - 21.2
+     - 42.7
+     - 2.0
+   * - pi_steps
+     - 14.2
+     - 27.4
+     - 1.9
+   * - op
+     - 29.3
+     - 52.9
+     - 1.8
+   * - demux_cmos
+     - 22.4
+     - 34.1
+     - 1.5
+   * - flow
+     - 15.1
+     - 30.3
+     - 2.0
+   * - errslicer
+     - 9.1
+     - 13.9
+     - 1.5
+   * - lane_long (four fits with the ladder and noise runs)
+     - 93.9
+     - 177.7
+     - 1.9
+   * - model (four fits with the ladder and noise runs)
+     - 31.3
+     - 69.8
+     - 2.2
+
 4. Where the time goes
 ======================
 

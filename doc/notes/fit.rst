@@ -466,6 +466,12 @@ The failures met while building the fit are listed with their cause and fix.
    * - ``python3 -m viotap.fit`` found no package
      - started outside the repository
      - run from the repository root, as the sign-off command benches do
+   * - the tap-sign fault's model run stopped with "tap 0 gives no positive
+       cursor at this code", so the fault's row gave no value and the fault
+       counted as not caught (CI at eb6ab2e)
+     - the noise run took its codes from the fitted model, which opens no
+       eye with tap 0 swapped
+     - the noise run takes the codes of the corner's nominal parameters
 
 6.1 Test expectations
 ---------------------
