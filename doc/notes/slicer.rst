@@ -972,6 +972,49 @@ h = -0.50, it decided 1 on a sample 3.21 mV below the threshold in service,
 decided 0 in the same run. So at that strobe the threshold in service lay
 between 0.4 and 2.9 mV above rest, where the ladders put it at 6.1 mV.
 
+The CI run at commit 87f97e5 gave the compare below at every corner. The
+ladders gave ``error_history`` -1.75 mV at every corner, the weight whose
+gap between the two decisions was widest, so the weight is weakly set by
+these ladders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code, rest threshold
+     - ``error_shift``
+     - Mean h
+     - Agree, near, disagree
+     - Strobes not agreeing (sample less the threshold in service)
+   * - typ
+     - 45, 80.83 mV
+     - 5.22 mV
+     - -0.54
+     - 15, 2, 1
+     - +0.65 and +0.84 mV near, -3.21 mV decided 1
+   * - slow
+     - 34, 67.92 mV
+     - 5.20 mV
+     - -0.47
+     - 17, 1, 0
+     - -0.17 mV near
+   * - fast
+     - 42, 69.16 mV
+     - 5.25 mV
+     - -0.54
+     - 16, 2, 0
+     - -0.91 and +0.32 mV near
+   * - cold
+     - 50, 92.59 mV
+     - 4.33 mV
+     - -0.54
+     - 15, 2, 1
+     - -0.50 and +0.24 mV near, -3.68 mV decided 1
+
+Every strobe that did not agree decided 1, on samples from 3.7 mV below to
+0.8 mV above the threshold in service, so the ladders put the threshold a
+few mV above the lane's.
+
 The ladder whose frames average 0 V (four UIs at the negative cursor) puts
 the threshold 5.2 mV above rest at h near 0. The strobed bench's frames sit
 at the threshold, average about the threshold and decide within 1 mV of the
