@@ -442,8 +442,9 @@ repaired yet stand in signoff/pending.
      - tests/test_ladder.py (plan, line fit and a known latch),
        tests/test_model.py (history and the threshold in service),
        tests/test_lane.py (the compare with a threshold for each strobe);
-       the row errslicer_lane_disagree, still missed at typ in the run of
-       doc/notes/slicer.rst section 8 (signoff/pending)
+       the row errslicer_lane_disagree, met at slow and fast and missed by
+       one strobe at typ and cold in the CI run at 87f97e5
+       (doc/notes/slicer.rst section 8, signoff/pending)
    * - R7.4
      - The clock buffer's swing falls with the interpolator code, below the
        interface's 250 to 300 mV a side at mid codes.
