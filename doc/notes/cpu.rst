@@ -283,6 +283,12 @@ were missed with the rest. The logic bench's run took 12.5 of its
      - 69.8
      - 2.2
 
+The run at commit 87f97e5, which takes the noise run's codes from the
+nominal model, took 79.8 minutes of wall time and 552.2 CPU minutes by the
+tally (549.9 user and 3.3 system by times) and ended SIGNOFF OPEN with all
+three faults caught; the logic bench's longest run was again more than half
+of its time-out. Both budgets stay open (signoff/pending, ci-cpu).
+
 4. Where the time goes
 ======================
 
