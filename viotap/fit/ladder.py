@@ -21,7 +21,7 @@ import numpy as np
 
 from viotap import model
 from viotap.fit.common import UI, FitError, _lane, _pwl, read_columns, transient_start
-from viotap.fit.slicer import crossings
+from viotap.fit.slicer import crossings, input_and_clock
 
 # ==============================================================================
 # Constants
@@ -113,23 +113,13 @@ def ladder_deck(vdd, plan):
     """The error slicer and thrdac at LADDER_CODE, strobed by the plan's window."""
     lane = _lane()
     start, optran = transient_start()
-    rise = model.SOURCE_EDGE / 0.6
-    width = UI / 2 - rise
     high = [(time, -0.275 + 0.25 * state) for time, state in plan.window]
     low = [(time, -0.025 - 0.25 * state) for time, state in plan.window]
     lines = [
         "* error slicer threshold in service, two strobed ladders",
         lane.supplies(),
         start,
-        "vcm cm 0 {vcc-1.1}",
-        f"vinp inp_src cm {_pwl(plan.points, 0.5)}",
-        f"vinn inn_src cm {_pwl(plan.points, -0.5)}",
-        "rinp inp_src inp 50",
-        "rinn inn_src inn 50",
-        f"vckp ckp_src vcc PULSE(-0.275 -0.025 0 {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
-        f"vckn ckn_src vcc PULSE(-0.025 -0.275 0 {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
-        "rckp ckp_src ckp 50",
-        "rckn ckn_src ckn 50",
+        *input_and_clock(plan.points),
         f"vwp wp_src vcc {_pwl(high)}",
         f"vwn wn_src vcc {_pwl(low)}",
         "rwp wp_src wp 50",

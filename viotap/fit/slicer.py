@@ -197,25 +197,32 @@ def _code_pwl(schedule, bit, vdd, edge=50e-12):
     return _pwl(points)
 
 
-def slicer_deck(vdd, plan=None):
-    lane = _lane()
-    plan = plan or slicer_plan()
-    start, optran = transient_start()
+def input_and_clock(points):
+    """The differential input behind 50 ohm a side, and the 10 GHz clock at 250 mV a side."""
     rise = model.SOURCE_EDGE / 0.6
     width = UI / 2 - rise
-    lines = [
-        "* slicer offsets, error threshold and sampling instants",
-        lane.supplies(),
-        start,
+    return [
         "vcm cm 0 {vcc-1.1}",
-        f"vinp inp_src cm {_pwl(plan.points, 0.5)}",
-        f"vinn inn_src cm {_pwl(plan.points, -0.5)}",
+        f"vinp inp_src cm {_pwl(points, 0.5)}",
+        f"vinn inn_src cm {_pwl(points, -0.5)}",
         "rinp inp_src inp 50",
         "rinn inn_src inn 50",
         f"vckp ckp_src vcc PULSE(-0.275 -0.025 0 {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
         f"vckn ckn_src vcc PULSE(-0.025 -0.275 0 {rise:.4e} {rise:.4e} {width:.4e} {UI:.4e})",
         "rckp ckp_src ckp 50",
         "rckn ckn_src ckn 50",
+    ]
+
+
+def slicer_deck(vdd, plan=None):
+    lane = _lane()
+    plan = plan or slicer_plan()
+    start, optran = transient_start()
+    lines = [
+        "* slicer offsets, error threshold and sampling instants",
+        lane.supplies(),
+        start,
+        *input_and_clock(plan.points),
         "vwp wp_src vcc -0.025",
         "vwn wn_src vcc -0.275",
         "rwp wp_src wp 50",
