@@ -835,8 +835,12 @@ def main():
                                                   errors[:, 0])
             strobed = strobed_samples(wave["t"], wave["slicer"], clock_edges, strobes,
                                       slicers.error_instant)
+            before = strobed_samples(wave["t"], wave["slicer"], clock_edges, strobes,
+                                     slicers.error_instant - UI)
             strobe_h = strobe_history(edges, history, strobes)
-            threshold = rest + service.shift + service.history * strobe_h
+            strobe_d = strobed - before
+            threshold = rest + service.shift + service.history * strobe_h \
+                + service.step * strobe_d
             verdicts, rows = errslicer_compare(strobed, threshold, slicers.threshold_lsb,
                                                decisions)
         except (BenchError, ValueError) as error:
@@ -846,21 +850,25 @@ def main():
             summary.update(errslicer_threshold_mv=rest * 1e3,
                            errslicer_shift_mv=service.shift * 1e3,
                            errslicer_history_mv=service.history * 1e3,
+                           errslicer_step=service.step,
                            errslicer_lsb_mv=slicers.threshold_lsb * 1e3,
                            errslicer_instant_ps=slicers.error_instant * 1e12,
                            errslicer_mean_history=float(np.mean(history[edges > SETTLE])),
-                           errslicer_strobes=[[float(at), margin * 1e3, float(h), decision,
-                                               verdict] for at, h, (margin, decision, verdict)
-                                              in zip(strobes, strobe_h, rows)])
+                           errslicer_strobes=[[float(at), margin * 1e3, float(h),
+                                               float(d) * 1e3, decision, verdict]
+                                              for at, h, d, (margin, decision, verdict)
+                                              in zip(strobes, strobe_h, strobe_d, rows)])
             tables.append(f"* error slicer at threshold code {controls.threshold}: "
                           f"{rest * 1e3:.2f} mV at rest, {service.shift * 1e3:+.2f} mV "
-                          f"{service.history * 1e3:+.2f} mV x h in service, "
+                          f"{service.history * 1e3:+.2f} mV x h {service.step:+.4f} x d "
+                          "in service, "
                           f"LSB {slicers.threshold_lsb * 1e3:.3f} mV")
-            tables.append(f"* {'strobe_ns':>10} {'h':>6} {'sample_mv':>10} {'decision':>9}  "
-                          "verdict (sample less the threshold in service)")
-            tables += [f"* {at * 1e9:10.3f} {h:+6.3f} {margin * 1e3:+10.2f} {decision:9d}  "
-                       f"{verdict}"
-                       for at, h, (margin, decision, verdict) in zip(strobes, strobe_h, rows)]
+            tables.append(f"* {'strobe_ns':>10} {'h':>6} {'d_mv':>8} {'sample_mv':>10} "
+                          f"{'decision':>9}  verdict (sample less the threshold in service)")
+            tables += [f"* {at * 1e9:10.3f} {h:+6.3f} {d * 1e3:+8.1f} {margin * 1e3:+10.2f} "
+                       f"{decision:9d}  {verdict}"
+                       for at, h, d, (margin, decision, verdict)
+                       in zip(strobes, strobe_h, strobe_d, rows)]
 
     # largest intrinsic Vbc of the devices that set the op bench's figure
     if not args.behav:

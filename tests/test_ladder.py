@@ -32,17 +32,24 @@ def plan_history(found):
     return model.history(signs, start=signs[0])
 
 
-def latch_record(found, shift, weight, path, step=1e-12, undecided=None):
-    """A ladder.txt of an ideal strobed latch whose threshold is shift + weight h."""
+def plan_steps(found):
+    return found.levels[found.strobes] - found.levels[found.strobes - 1]
+
+
+def latch_record(found, shift, weight, path, step=1e-12, undecided=None, step_weight=0.0):
+    """A ladder.txt of an ideal strobed latch whose threshold is shift +
+    weight h + step_weight d."""
     t = np.arange(0.0, found.stop + step / 2, step)
     vin = pwl_at(found.points, t)
     clock = 0.25 * np.sin(2 * np.pi * (t - found.first_edge) / UI)
     history = plan_history(found)
+    steps = plan_steps(found)
     error = np.full(t.size, -0.2)
     for index, strobe in enumerate(found.strobes):
         at = found.first_edge + strobe * UI
         level = np.interp(at + INSTANT, t, vin) - found.threshold
-        value = 0.2 if level > shift + weight * history[strobe] else -0.2
+        line = shift + weight * history[strobe] + step_weight * steps[index]
+        value = 0.2 if level > line else -0.2
         if undecided == index:
             value = 0.0
         error[t >= at + 30e-12] = value
@@ -55,16 +62,20 @@ def latch_record(found, shift, weight, path, step=1e-12, undecided=None):
 # ==============================================================================
 def test_every_strobe_closes_a_frame_at_a_ladder_level():
     found = plan()
-    steps = round((ladder.LADDER_SPAN[1] - ladder.LADDER_SPAN[0]) / ladder.LADDER_STEP) + 1
-    assert found.strobes.size == 2 * steps
-    for number, below in enumerate(ladder.LADDER_BELOW):
+    total = 0
+    for number, (below, after_cursor, span) in enumerate(ladder.LADDERS):
+        steps = round((span[1] - span[0]) / ladder.LADDER_STEP) + 1
+        total += steps
         mine = found.strobes[found.ladders == number]
         levels = np.sort(found.levels[mine] - REST)
-        assert levels == pytest.approx(np.linspace(*ladder.LADDER_SPAN, steps), abs=1e-9)
+        assert levels == pytest.approx(np.linspace(*span, steps), abs=1e-9)
         for strobe in mine:
             frame = found.levels[strobe - ladder.LADDER_FRAME + 1:strobe]
             assert np.count_nonzero(frame == -REST) == below
             assert np.all(frame[frame != -REST] == pytest.approx(REST + ladder.LADDER_ABOVE))
+            assert (frame[-1] == -REST) == after_cursor
+    assert found.strobes.size == total
+    assert [after for _, after, _ in ladder.LADDERS].count(True) == 1
 
 
 def test_the_input_holds_each_level_at_the_sampling_instant():
@@ -86,9 +97,13 @@ def test_the_window_is_open_at_strobed_clock_edges_only():
 def test_the_ladders_hold_the_input_below_for_their_shares():
     found = plan()
     history = plan_history(found)[found.strobes]
-    first, second = (history[found.ladders == number] for number in (0, 1))
+    first, second, third = (history[found.ladders == number] for number in (0, 1, 2))
     assert first[-5:].mean() == pytest.approx(-0.5, abs=0.15)
     assert second[-5:].mean() == pytest.approx(0.0, abs=0.15)
+    assert third[-5:].mean() == pytest.approx(0.0, abs=0.15)
+    steps = plan_steps(found)
+    assert np.all(np.abs(steps[found.ladders < 2]) < 10e-3)
+    assert np.all(steps[found.ladders == 2] > 2 * REST - 10e-3)
 
 
 def test_a_rest_threshold_that_is_not_positive_fails():
@@ -99,54 +114,65 @@ def test_a_rest_threshold_that_is_not_positive_fails():
 # ==============================================================================
 # Fit
 # ==============================================================================
-@pytest.mark.parametrize("shift, weight", [(4e-3, -3e-3), (6e-3, 3e-3), (2.5e-3, -8e-3)])
-def test_separate_finds_a_known_line(shift, weight):
+def plan_columns(found):
+    return (found.levels[found.strobes] - REST, plan_history(found)[found.strobes],
+            plan_steps(found))
+
+
+@pytest.mark.parametrize("shift, weight, step_weight", [
+    (4e-3, -3e-3, -0.025), (6e-3, 3e-3, 0.0), (2.5e-3, -8e-3, 0.01)])
+def test_separate_finds_a_known_line(shift, weight, step_weight):
     found = plan()
-    history = plan_history(found)[found.strobes]
-    levels = found.levels[found.strobes] - REST
-    decisions = levels > shift + weight * history
-    got_shift, got_weight, misfits, width = ladder.separate(levels, history, decisions)
+    levels, history, steps = plan_columns(found)
+    decisions = levels > shift + weight * history + step_weight * steps
+    got_shift, got_weight, got_step, misfits, width = ladder.separate(levels, history, steps,
+                                                                      decisions)
     assert misfits == 0
-    line = got_shift + got_weight * history
+    line = got_shift + got_weight * history + got_step * steps
     assert np.all((levels > line) == decisions)
     assert got_shift == pytest.approx(shift, abs=1e-3)
     assert got_weight == pytest.approx(weight, abs=2e-3)
+    assert got_step == pytest.approx(step_weight, abs=0.006)
 
 
 def test_separate_needs_both_decisions():
     found = plan()
-    history = plan_history(found)[found.strobes]
-    levels = found.levels[found.strobes] - REST
+    levels, history, steps = plan_columns(found)
     for value in (True, False):
         with pytest.raises(FitError, match="bracket"):
-            ladder.separate(levels, history, np.full(levels.size, value))
+            ladder.separate(levels, history, steps, np.full(levels.size, value))
 
 
 def test_separate_counts_a_stray_decision():
     found = plan()
-    history = plan_history(found)[found.strobes]
-    levels = found.levels[found.strobes] - REST
-    decisions = levels > 4e-3 - 3e-3 * history
+    levels, history, steps = plan_columns(found)
+    decisions = levels > 4e-3 - 3e-3 * history - 0.02 * steps
     decisions[np.argmax(levels)] = False
-    assert ladder.separate(levels, history, decisions)[2] == 1
+    assert ladder.separate(levels, history, steps, decisions)[3] == 1
 
 
 def test_separate_rejects_garbled_input():
     with pytest.raises(FitError):
-        ladder.separate([0.0, 1e-3, np.nan, 3e-3], [0, 0, 0, 0], [0, 0, 1, 1])
+        ladder.separate([0.0, 1e-3, np.nan, 3e-3], [0, 0, 0, 0], [0, 0, 0, 0], [0, 0, 1, 1])
     with pytest.raises(FitError):
-        ladder.separate([0.0, 1e-3], [0, 0], [0, 1])
+        ladder.separate([0.0, 1e-3, 2e-3, 3e-3], [0, 0, 0, 0], [0, np.nan, 0, 0], [0, 0, 1, 1])
+    with pytest.raises(FitError):
+        ladder.separate([0.0, 1e-3], [0, 0], [0, 0], [0, 1])
+    with pytest.raises(FitError):
+        ladder.separate([0.0, 1e-3, 2e-3, 3e-3], [0, 0, 0, 0], [0, 0, 0], [0, 0, 1, 1])
 
 
-@pytest.mark.parametrize("shift, weight", [(4e-3, -3e-3), (5e-3, -1.5e-3)])
-def test_analyse_ladder_reads_a_known_latch(tmp_path, shift, weight):
+@pytest.mark.parametrize("shift, weight, step_weight",
+                         [(4e-3, -3e-3, -0.025), (5e-3, -1.5e-3, 0.0), (5e-3, 0.0, 0.015)])
+def test_analyse_ladder_reads_a_known_latch(tmp_path, shift, weight, step_weight):
     found = plan()
-    latch_record(found, shift, weight, tmp_path / "ladder.txt")
+    latch_record(found, shift, weight, tmp_path / "ladder.txt", step_weight=step_weight)
     service = ladder.analyse_ladder(tmp_path, found, INSTANT)
     assert service.misfits == 0
     assert service.shift == pytest.approx(shift, abs=1e-3)
     assert service.history == pytest.approx(weight, abs=2e-3)
-    assert service.rows.shape == (found.strobes.size, 4)
+    assert service.step == pytest.approx(step_weight, abs=0.006)
+    assert service.rows.shape == (found.strobes.size, 5)
 
 
 def test_analyse_ladder_fails_on_an_undecided_strobe(tmp_path):

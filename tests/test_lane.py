@@ -325,6 +325,22 @@ def test_the_configuration_draws_the_tap_summer():
 # ==============================================================================
 # Error slicer against its strobed input
 # ==============================================================================
+def test_strobed_samples_read_the_strobed_ui_and_the_one_before():
+    """Input k mV through UI k: the strobed UI and the one before it, whose
+    difference is the step d of the threshold in service (+1 mV, not -1)."""
+    ui = lane.UI
+    t = np.arange(0, 20 * ui, ui / 100)
+    signal = np.floor(t / ui) * 1e-3
+    edges = np.arange(20) * ui
+    strobes = edges[[5, 13]] + 0.1 * ui
+    now = lane.strobed_samples(t, signal, edges, strobes, 0.5 * ui)
+    before = lane.strobed_samples(t, signal, edges, strobes, 0.5 * ui - ui)
+    assert now == pytest.approx([5e-3, 13e-3])
+    assert now - before == pytest.approx([1e-3, 1e-3])
+    with pytest.raises(lane.BenchError, match="no clock edge"):
+        lane.strobed_samples(t, signal, edges, edges[[5]] + 0.7 * ui, 0.5 * ui)
+
+
 def test_errslicer_compare_counts_a_known_case():
     samples = [0.060, 0.040, 0.0505, 0.030, 0.070, 0.0535, 0.0515]
     decisions = [1, 0, 0, 1, 0, 1, 0]

@@ -495,6 +495,35 @@ def test_service_threshold(nominal):
             model.service_threshold(parameters, code, h)
 
 
+def test_service_threshold_takes_the_step_into_the_strobed_ui(nominal):
+    parameters = dataclasses.replace(nominal, error_offset=0.0, error_shift=3e-3,
+                                     error_history=10e-3, error_step=-0.03)
+    found = model.service_threshold(parameters, 5, [0.0, 0.0, -1.0], [0.2, -0.1, 0.0])
+    assert found == pytest.approx([17e-3, 26e-3, 13e-3])
+    assert model.service_threshold(parameters, 5, [0.0, 0.0], 0.1) == pytest.approx([20e-3] * 2)
+    for d in ([np.nan], [0.1, 0.2, 0.3]):
+        with pytest.raises(ValueError):
+            model.service_threshold(parameters, 5, [0.0, 0.0], d)
+
+
+@pytest.mark.parametrize("weight, code", [(-0.05, 42), (0.05, 37)])
+def test_error_decisions_follow_the_step_into_the_strobed_ui(ideal, ideal_table, weight, code):
+    """Cursor 159.4 mV against code 42 (168 mV) or 37 (148 mV): a step weight
+    of either sign moves the threshold in service by weight x d, d from the UI
+    before, so that strobes after a 0 decide apart from strobes after a 1."""
+    stepped = dataclasses.replace(ideal, error_step=weight)
+    table = dataclasses.replace(ideal_table, parameters=stepped)
+    settings = controls(0, (31, 0, 0, 0, 0), code, centred(ideal))
+    _, errors, samples = run(model.Slice.from_table(table), settings, 60)
+    strobed = np.flatnonzero(np.arange(samples.size) % 8 == 1)
+    d = samples[strobed] - samples[strobed - 1]
+    h = model.history(np.where(samples > stepped.threshold(code), 1.0, -1.0))
+    expected = samples[strobed] > model.service_threshold(stepped, code, h[strobed], d)
+    assert np.array_equal(errors.ravel(), expected)
+    plain = samples[strobed] > model.service_threshold(stepped, code, h[strobed])
+    assert np.sum(expected != plain) > 3
+
+
 @pytest.mark.parametrize("code", [39, 45])
 def test_error_decisions_follow_the_threshold_in_service(ideal, ideal_table, code):
     """Cursor 159.4 mV against code 39 (156 mV) or 45 (180 mV) moved by 30 mV x h.

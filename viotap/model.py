@@ -52,9 +52,10 @@ class Parameters:
 
     noise_rms is the slicer input's rms noise and jitter_rms the sampling
     instant's. The error slicer's threshold in service is threshold(code) +
-    error_shift + error_history h, where h is a first-order low-pass
-    (ERROR_HISTORY_TAU) of the sign of the slicer input against
-    threshold(code), one step a UI.
+    error_shift + error_history h + error_step d, where h is a first-order
+    low-pass (ERROR_HISTORY_TAU) of the sign of the slicer input against
+    threshold(code), one step a UI, and d is the step of the error slicer's
+    input from the UI before the strobe to the strobed UI.
     """
     corner: str
     emf_vppd: float
@@ -81,6 +82,7 @@ class Parameters:
     jitter_rms: float
     error_shift: float
     error_history: float
+    error_step: float = 0.0
     ui: float = UI
 
     def __post_init__(self):
@@ -129,7 +131,7 @@ class Parameters:
         scalar("jitter_rms", positive=True)
         scalar("edge", positive=True)
         for name in ("data_offset", "error_offset", "error_skew", "clock_delay",
-                     "error_shift", "error_history"):
+                     "error_shift", "error_history", "error_step"):
             scalar(name)
         if not self.edge / 0.6 < self.ui:
             raise ValueError("edge ramp must be shorter than a UI")
@@ -557,8 +559,8 @@ def slicer_input(sums, first, time, gains, saturation, tia_gain):
 
 @numba.njit(cache=True)
 def run_cycle(sums, first, base, step, skew, gains, saturation, tia_gain, data_level,
-              error_level, error_shift, error_history, decay, history, draws, noise_rms,
-              jitter_rms, samples):
+              error_level, error_shift, error_history, error_step, decay, history, draws,
+              noise_rms, jitter_rms, samples):
     """Data word, error byte and error history of one cycle.
 
     base, step, skew and jitter_rms are in table points. draws holds unit
@@ -577,8 +579,12 @@ def run_cycle(sums, first, base, step, skew, gains, saturation, tia_gain, data_l
         if j % ERROR_SPACING == ERROR_LANE:
             m = j // ERROR_SPACING
             ye = slicer_input(sums, first, time + skew, gains, saturation, tia_gain)
+            before = slicer_input(sums, first, time + skew - step, gains, saturation,
+                                  tia_gain)
+            level = error_level + error_shift + error_history * history \
+                + error_step * (ye - before)
             ye += noise_rms * draws[2 * WORD + m]
-            if ye > error_level + error_shift + error_history * history:
+            if ye > level:
                 errors |= 1 << m
         sign = 1.0 if y > error_level else -1.0
         history += decay * (sign - history)
@@ -617,13 +623,21 @@ def history(signs, ui=UI, tau=ERROR_HISTORY_TAU, start=0.0):
     return h
 
 
-def service_threshold(parameters, code, h):
-    """Error slicer threshold in service (V) at history h."""
+def service_threshold(parameters, code, h, d=0.0):
+    """Error slicer threshold in service (V) at history h and step d (V)."""
     code = _code(code, "threshold code", 0, THRESHOLD_CODES - 1)
     h = np.asarray(h, dtype=float)
+    d = np.asarray(d, dtype=float)
     if h.size == 0 or not np.all(np.isfinite(h)):
         raise ValueError("history must be finite and not empty")
-    return parameters.threshold(code) + parameters.error_shift + parameters.error_history * h
+    if not np.all(np.isfinite(d)):
+        raise ValueError("step must be finite")
+    try:
+        np.broadcast_shapes(h.shape, d.shape)
+    except ValueError as error:
+        raise ValueError(f"{d.size} steps for {h.size} histories") from error
+    return (parameters.threshold(code) + parameters.error_shift + parameters.error_history * h
+            + parameters.error_step * d)
 
 # ==============================================================================
 # Slice
@@ -712,7 +726,8 @@ class Slice:
         word, errors, self.history = run_cycle(
             self._sums[delay], self.table.first, base, step, skew, gains, self._saturation,
             parameters.tia_gain, parameters.data_offset, parameters.threshold(threshold),
-            parameters.error_shift, parameters.error_history, decay, self.history, draws,
+            parameters.error_shift, parameters.error_history, parameters.error_step, decay,
+            self.history, draws,
             parameters.noise_rms, parameters.jitter_rms / parameters.ui * POINTS,
             self.samples)
         self.cycles += 1

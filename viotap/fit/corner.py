@@ -61,6 +61,7 @@ def assemble(corner, equaliser, slicers, phases, service, noise):
             jitter_rms=model.JITTER_RMS,
             error_shift=service.shift,
             error_history=service.history,
+            error_step=service.step,
         )
     except ValueError as error:
         raise FitError(f"the fitted parameters are not valid: {error}") from error
@@ -221,6 +222,7 @@ def block_figures(block_fit):
         "noise_rms_mv": parameters.noise_rms * 1e3,
         "error_shift_mv": block_fit.service.shift * 1e3,
         "error_history_mv": block_fit.service.history * 1e3,
+        "error_step": block_fit.service.step,
         "ladder_misfits": block_fit.service.misfits,
         "ladder_width_mv": block_fit.service.width * 1e3,
     }

@@ -1,17 +1,20 @@
 # ==============================================================================
-# ladder.py: error-slicer threshold in service, two strobed ladders
+# ladder.py: error-slicer threshold in service, three strobed ladders
 # ==============================================================================
 """The error slicer's threshold as the lane has it in service.
 
 The error slicer strobes one UI in eight, and in service its input lies
 below the threshold most of the time, so npn13G2 self-heating leaves one side
-of its preamp and master latch hotter and the threshold moves. One transient
-strobes two ladders of levels about the rest threshold at LADDER_CODE, each
-inside frames of eight UIs that hold the input below the threshold for a set
-share of the time. The model's threshold in service, threshold(code) +
-error_shift + error_history h, is fitted to every strobe, with h the low-pass
-of the input's sign against the rest threshold (model.history) taken from the
-run's own input.
+of its preamp and master latch hotter and the threshold moves; and about half
+its strobes follow a UI at the negative cursor, whose step the preamp still
+carries at the strobe. One transient strobes three ladders of levels about
+the rest threshold at LADDER_CODE, each inside frames of eight UIs: two hold
+the input below the threshold for a set share of the time, and the third
+puts a UI at the negative cursor before the strobe. The model's threshold in
+service, threshold(code) + error_shift + error_history h + error_step d, is
+fitted to every strobe, with h the low-pass of the input's sign against the
+rest threshold (model.history) and d the step of the input into the strobed
+UI, both taken from the run's own input.
 """
 import dataclasses
 import math
@@ -29,9 +32,14 @@ from viotap.fit.slicer import crossings, input_and_clock
 
 LADDER_CODE     = 46                   # between the trained codes of the corners
 LADDER_FRAME    = 8                    # UIs a frame, the last one strobed
-LADDER_BELOW    = (6, 4)               # UIs at the negative cursor a frame, per ladder
+# Each ladder: UIs of a frame at the negative cursor, whether the UI before the
+# strobe is one of them, and the strobed levels less the rest threshold. In the
+# lane about half the strobes follow a UI at the negative cursor.
+LADDERS         = ((6, False, (0.0, 12e-3)),     # input below the threshold 3/4 of the time
+                   (4, False, (0.0, 12e-3)),     # input averages about 0 V
+                   (4, True, (-6e-3, 10e-3)))    # as the second, strobe after a -cursor UI
 LADDER_ABOVE    = 8e-3                 # the other UIs, above the rest threshold
-LADDER_SPAN     = (0.0, 12e-3)         # strobed levels less the rest threshold
+LADDER_EDGE     = model.SOURCE_EDGE / 0.6   # 0 to 100% edge between UIs
 LADDER_STEP     = 1e-3
 LADDER_START    = 0.2e-9
 LADDER_STOP_UI  = 4                    # run on after the last strobe
@@ -39,7 +47,8 @@ WINDOW_LEAD     = 10e-12               # window opens this long after a clock ed
 WINDOW_EDGE     = 25e-12
 READ_UI         = 4                    # decision read this many UI after its strobe
 DECIDED         = 0.05                 # V, least output of a settled decision
-WEIGHTS         = np.arange(-20e-3, 20e-3 + 1e-7, 0.05e-3)   # history weights tried
+HISTORY_WEIGHTS = np.arange(-20e-3, 20e-3 + 1e-7, 0.05e-3)   # V, history weights tried
+STEP_WEIGHTS    = np.arange(-0.06, 0.02 + 1e-9, 0.0005)      # V/V, step weights tried
 MISFITS         = 1                    # strobes that the fitted threshold may miss
 TRAN_STEP       = 4e-12                # same decisions as 2 ps at typ, 62% of the CPU
 
@@ -58,11 +67,12 @@ class LadderPlan:
 
 @dataclasses.dataclass
 class ServiceFit:
-    shift: float          # V, threshold in service less at rest where h = 0
+    shift: float          # V, threshold in service less at rest where h = 0 and d = 0
     history: float        # V per unit of h
+    step: float           # V per V of the step d into the strobed UI
     misfits: int
     width: float          # V, span of shifts that fit as well
-    rows: np.ndarray      # strobe time, level less rest threshold, h, decision
+    rows: np.ndarray      # strobe time, level less rest threshold, h, d, decision
 
 
 def _order(count):
@@ -72,22 +82,23 @@ def _order(count):
 
 
 def ladder_plan(threshold, instant):
-    """Input and window of both ladders about a rest threshold (V).
+    """Input and window of the ladders about a rest threshold (V).
 
     instant is the error slicer's sampling instant after the clock pins'
     rising crossing; each UI's level is centred on it.
     """
     if not (math.isfinite(threshold) and threshold > 0):
         raise FitError(f"rest threshold of {threshold} V cannot centre a ladder")
-    rise = model.SOURCE_EDGE / 0.6
+    rise = LADDER_EDGE
     first_edge = rise / 2
-    deltas = np.arange(LADDER_SPAN[0], LADDER_SPAN[1] + LADDER_STEP / 2, LADDER_STEP)
     lead = int(math.ceil(LADDER_START / UI))
     levels, strobes, ladders = [], [], []
-    for ladder, below in enumerate(LADDER_BELOW):
+    for ladder, (below, after_cursor, span) in enumerate(LADDERS):
+        deltas = np.arange(span[0], span[1] + LADDER_STEP / 2, LADDER_STEP)
         for k in _order(deltas.size):
-            frame = [-threshold] * below
+            frame = [-threshold] * (below - after_cursor)
             frame += [threshold + LADDER_ABOVE] * (LADDER_FRAME - 1 - below)
+            frame += [-threshold] * after_cursor
             frame.append(threshold + deltas[k])
             strobes.append(lead + len(levels) + LADDER_FRAME - 1)
             ladders.append(ladder)
@@ -116,7 +127,7 @@ def ladder_deck(vdd, plan):
     high = [(time, -0.275 + 0.25 * state) for time, state in plan.window]
     low = [(time, -0.025 - 0.25 * state) for time, state in plan.window]
     lines = [
-        "* error slicer threshold in service, two strobed ladders",
+        "* error slicer threshold in service, three strobed ladders",
         lane.supplies(),
         start,
         *input_and_clock(plan.points),
@@ -148,42 +159,52 @@ def ladder_deck(vdd, plan):
 # ==============================================================================
 
 
-def separate(levels, history, decisions, weights=WEIGHTS):
-    """Shift and history weight of the line that best splits the decisions.
+def separate(levels, history, steps, decisions, history_weights=HISTORY_WEIGHTS,
+             step_weights=STEP_WEIGHTS):
+    """Shift and weights of the line that best splits the decisions.
 
-    A strobe decides 1 where level > shift + weight h. For each weight the
-    shift is placed in the widest gap that leaves the fewest strobes on the
-    wrong side; the weight with the fewest, then the widest gap, wins.
-    Returns (shift, weight, misfits, width).
+    A strobe decides 1 where level > shift + history weight h + step weight
+    d, with d the step of the input into the strobed UI. For each pair of
+    weights the shift is placed in the widest gap that leaves the fewest
+    strobes on the wrong side; the pair with the fewest, then the widest gap,
+    wins. Returns (shift, history weight, step weight, misfits, width).
     """
     levels = np.asarray(levels, dtype=float)
     history = np.asarray(history, dtype=float)
+    steps = np.asarray(steps, dtype=float)
     decisions = np.asarray(decisions).astype(bool)
-    if not (levels.size == history.size == decisions.size) or levels.size < 4:
-        raise FitError("the ladder needs at least 4 strobes with a level, h and decision each")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(history))):
-        raise FitError("a ladder strobe has no level or h")
+    if not (levels.size == history.size == steps.size == decisions.size) or levels.size < 4:
+        raise FitError("the ladder needs at least 4 strobes with a level, h, step and "
+                       "decision each")
+    if not all(np.all(np.isfinite(column)) for column in (levels, history, steps)):
+        raise FitError("a ladder strobe has no level, h or step")
     if decisions.all() or not decisions.any():
         raise FitError(f"every ladder strobe decided {int(decisions[0])}: the ladder "
                        "does not bracket the threshold")
+    weights = np.asarray(history_weights, dtype=float)
     best = None
-    for weight in weights:
-        margin = levels - weight * history
-        order = np.argsort(margin)
-        sorted_margin, sorted_decisions = margin[order], decisions[order]
-        ones_below = np.concatenate([[0], np.cumsum(sorted_decisions)])
-        zeros_above = np.concatenate([np.cumsum(~sorted_decisions[::-1])[::-1], [0]])
+    for step_weight in step_weights:
+        # one row of margins for each history weight
+        margin = levels - weights[:, None] * history - step_weight * steps
+        order = np.argsort(margin, axis=1)
+        sorted_margin = np.take_along_axis(margin, order, axis=1)
+        sorted_decisions = decisions[order]
+        zero = np.zeros((weights.size, 1))
+        ones_below = np.hstack([zero, np.cumsum(sorted_decisions, axis=1)])
+        zeros_above = np.hstack([np.cumsum(~sorted_decisions[:, ::-1], axis=1)[:, ::-1], zero])
         misfits = ones_below + zeros_above
-        edges = np.concatenate([[sorted_margin[0] - LADDER_STEP], sorted_margin,
-                                [sorted_margin[-1] + LADDER_STEP]])
-        gaps = edges[1:] - edges[:-1]
-        index = int(np.lexsort((-gaps, misfits))[0])
-        key = (int(misfits[index]), -float(gaps[index]))
-        if best is None or key < best[0]:
-            shift = (edges[index] + edges[index + 1]) / 2
-            best = (key, float(shift), float(weight))
-    (misfits, width), shift, weight = best[0], best[1], best[2]
-    return shift, weight, misfits, -width
+        edges = np.hstack([sorted_margin[:, :1] - LADDER_STEP, sorted_margin,
+                           sorted_margin[:, -1:] + LADDER_STEP])
+        gaps = edges[:, 1:] - edges[:, :-1]
+        # fewest misfits, then the widest gap, over every weight and split
+        key = misfits - gaps / (4 * (np.max(gaps) + LADDER_STEP))
+        row, index = np.unravel_index(int(np.argmin(key)), key.shape)
+        candidate = (int(misfits[row, index]), -float(gaps[row, index]))
+        if best is None or candidate < best[0]:
+            shift = (edges[row, index] + edges[row, index + 1]) / 2
+            best = (candidate, float(shift), float(weights[row]), float(step_weight))
+    (misfits, width), shift, weight, step_weight = best
+    return shift, weight, step_weight, misfits, -width
 
 
 def analyse_ladder(folder, plan, instant):
@@ -209,18 +230,20 @@ def analyse_ladder(folder, plan, instant):
         raise FitError(f"the error slicer has not decided {READ_UI} UI after the strobe "
                        f"at {late * 1e9:.3f} ns")
     levels = samples[plan.strobes] - plan.threshold
+    steps = samples[plan.strobes] - samples[plan.strobes - 1]
     decisions = reads > 0
-    shift, weight, misfits, width = separate(levels, history[plan.strobes], decisions)
+    shift, weight, step_weight, misfits, width = separate(levels, history[plan.strobes],
+                                                          steps, decisions)
     if misfits > MISFITS:
         raise FitError(f"{misfits} ladder strobes disagree with the best threshold line")
-    for ladder in range(len(LADDER_BELOW)):
+    line = shift + weight * history[plan.strobes] + step_weight * steps
+    for ladder in range(len(LADDERS)):
         mine = plan.ladders == ladder
-        line = shift + weight * history[plan.strobes][mine]
-        if not (levels[mine].min() < line.min() and line.max() < levels[mine].max()):
+        if not (levels[mine].min() < line[mine].min() and line[mine].max() < levels[mine].max()):
             raise FitError(f"ladder {ladder} does not bracket its threshold in service")
-    rows = np.column_stack([expected[plan.strobes], levels, history[plan.strobes],
+    rows = np.column_stack([expected[plan.strobes], levels, history[plan.strobes], steps,
                             decisions.astype(float)])
-    return ServiceFit(shift, weight, misfits, width, rows)
+    return ServiceFit(shift, weight, step_weight, misfits, width, rows)
 
 
 def service_plan(slicers):
