@@ -25,7 +25,7 @@ STEP = 1e-12
 # to it.
 
 
-def sweep(level=THRESHOLD, gain=2.3, code=48):
+def sweep(level=THRESHOLD, gain=2.3, code=post.TRAINED_CODES["typ"]):
     vd = np.arange(40e-3, 130.5e-3, 1e-3)
     return {"v-sweep": vd, "pre": gain * (vd - level), "vd": vd,
             "codev": np.full_like(vd, float(code))}
@@ -182,7 +182,7 @@ def test_file_round_trip(tmp_path):
 # ==============================================================================
 def test_code_of_another_corner_fails():
     with pytest.raises(post.PostError, match="trained"):
-        post.figures(sweep(code=47), run(), corner="typ")
+        post.figures(sweep(code=post.TRAINED_CODES["fast"]), run(), corner="typ")
     with pytest.raises(post.PostError, match="no trained"):
         post.figures(sweep(), run(), corner="hot")
 

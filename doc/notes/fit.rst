@@ -201,27 +201,35 @@ its threshold is the one at rest. In the lane the error slicer strobes one
 UI in eight and its input lies below the threshold most of the time, which
 leaves one side of its preamp and master latch hotter through npn13G2
 self-heating, and the threshold in service sits several mV higher
-(doc/notes/slicer.rst, section 8). The ``ladder`` run measures it after the
-``slicer`` run, beside the ``pi`` run, on the error slicer and ``thrdac`` at
-code 46, between the codes that the corners train to. Its input is built of
-8-UI frames whose last UI is strobed, at the rest threshold plus one of
-13 levels from 0 to 12 mV in 1 mV steps, visited in bit-reversed order. In
-the first ladder six UIs of each frame sit at the negative cursor (minus the
-threshold) and one at 8 mV above the threshold; in the second, four sit at
-the negative cursor and three above, so the input averages about 0 V. The
+(doc/notes/slicer.rst, section 8). About half the lane's strobes also follow
+a UI at the negative cursor, and the preamp still carries part of that step
+when it decides. The ``ladder`` run measures both after the ``slicer`` run,
+beside the ``pi`` run, on the error slicer and ``thrdac`` at code 46, between
+the codes that the corners train to. Its input is built of 8-UI frames whose
+last UI is strobed, at the rest threshold plus one of the ladder's levels in
+1 mV steps, visited in bit-reversed order. In the first ladder six UIs of
+each frame sit at the negative cursor (minus the threshold) and one at 8 mV
+above the threshold; in the second, four sit at the negative cursor and three
+above, so the input averages about 0 V; the third holds the second's UIs with
+one of the four at the negative cursor moved to just before the strobe. The
+first two ladders run from 0 to 12 mV and the third from -6 to 10 mV. The
 clock and window run at the levels of the ``slicer`` run, and each level is
-centred on the error slicer's sampling instant from that run.
+centred on the error slicer's sampling instant from that run, with the
+source's edges between levels.
 
 The history h at every UI is ``model.history`` of the sign of the run's own
-input against the rest threshold, from the sign at the operating point. The
-fit then finds the line shift + weight h that splits the strobes decided 1
-from those decided 0 with the widest gap, over weights from -20 to 20 mV in
-0.05 mV steps. The shift and the weight are the model's ``error_shift`` and
-``error_history``. The fit fails when more than one strobe falls on the wrong
-side of the line, when a decision has not settled 4 UI after its strobe, or
-when the line leaves a ladder's levels. With steps of at most 4 ps the run
-decided every strobe as with 2 ps at typ (shift 5.223 against 5.222 mV, the
-same weight) in 47 CPU s against 75 s, and 8 ps took no less.
+input against the rest threshold, from the sign at the operating point, and
+the step d of a strobe is its level less the level one UI before it. The fit
+then finds the plane shift + w_h h + w_d d that splits the strobes decided
+1 from those decided 0 with the widest gap, over w_h from -20 to 20 mV in
+0.05 mV steps and w_d from -0.06 to 0.02 in steps of 0.0005. The three are
+the model's ``error_shift``, ``error_history`` and ``error_step``. The fit
+fails when more than one strobe falls on the wrong side of the plane, when a
+decision has not settled 4 UI after its strobe, or when the plane leaves a
+ladder's levels. With steps of at most 4 ps the two-ladder run decided every
+strobe as with 2 ps at typ (shift 5.223 against 5.222 mV, the same weight)
+in 47 CPU s against 75 s, and 8 ps took no less. The three ladders (43
+frames against 26) took 62 CPU s at typ on 23 Dec.
 
 3. Fitted blocks and measured tables
 ====================================

@@ -267,10 +267,11 @@ leaves out the disabled gate's bumps of about 40%. The sample of a strobe is
 the slicer input at the clock pins' last rising edge before it plus the error
 slicer's sampling instant from the fit's slicer run. The threshold is the
 model's threshold in service (doc/notes/model.rst, section 1.5): the fit's
-error offset plus the code times its LSB, plus ``error_shift`` and
+error offset plus the code times its LSB, plus ``error_shift``, plus
 ``error_history`` times the history h at the strobe, which the bench forms
 from the sign of its own slicer input against the rest threshold at every
-UI from the start of the record. The decision
+UI from the start of the record, plus ``error_step`` times the step d, the
+strobe's sample less the slicer input one UI before it. The decision
 is the error stream's first read (at the falling edge of c125) one UI or more
 after the strobe and before one UI after the next strobe. A strobe whose
 sample lies less than one LSB from the threshold is near and not judged, and

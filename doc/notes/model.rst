@@ -155,12 +155,19 @@ records the same three.
 
 The transistor error slicer's threshold moves with npn13G2 self-heating when
 its input lies below the threshold most of the time (doc/notes/slicer.rst,
-section 8). The model carries this as a threshold in service, offset by a
-fixed shift and by a weight times a history h of the slicer input's sign.
+section 8), and its preamp still carries part of a large step into the
+strobed UI when it decides. The model carries both as a threshold in
+service, offset by a fixed shift, by a weight times a history h of the slicer
+input's sign and by a weight times the step d of the error slicer's input
+from the UI before the strobe.
 
 ::
 
    vth(j)   = code x LSB + vos,err + error_shift + error_history h(j)
+              + error_step d(j)
+
+   d(j)     = y(tj + skew) - y(tj + skew - T), the error slicer's input at its
+              strobe less its input one UI before, without noise
 
    h(j + 1) = h(j) + a (s(j) - h(j)),  a = 1 - exp(-T / 4.9 ns)
 
@@ -171,15 +178,15 @@ h(j) uses the signs of the UIs before j, so the strobed UI's own sign enters
 after its decision. The time constant (``ERROR_HISTORY_TAU``) is the thermal
 one of the npn13G2 card. In a slice h starts at 0, is updated at every one of
 the 64 UIs of a cycle from the data slicer's noisy input and is carried from
-cycle to cycle (``Slice.history``). ``history(signs)`` and
-``service_threshold(parameters, code, h)`` give the same quantities for a
-record of signs, for the lane bench and the fit.
+cycle to cycle (``Slice.history``). d(j) takes one more evaluation of the
+slicer input for each error decision. ``history(signs)`` and
+``service_threshold(parameters, code, h, d)`` give the same quantities for a
+record of signs and steps, for the lane bench and the fit.
 
-``error_shift`` and ``error_history`` are fitted per corner by the fit's
-``ladder`` run (doc/notes/fit.rst, section 2.6), which gave 5.22 mV and
--1.75 mV at typ and 5.24 mV and -1.80 mV at fast (``python3 -m viotap.fit``
-with the fit of commit 0f20f30). The nominal parameters hold 0 for both, and the model
-then decides exactly as without them.
+``error_shift``, ``error_history`` and ``error_step`` are fitted per corner by
+the fit's ``ladder`` run (doc/notes/fit.rst, section 2.6); doc/notes/slicer.rst,
+section 8, gives the figures. The nominal parameters hold 0 for all three, and
+the model then decides exactly as without them.
 
 2. Interface
 ============
@@ -300,8 +307,8 @@ and the slicer offset, cold for the strobe phase).
    * - ``jitter_rms``
      - 1 ps
      - random jitter of the margin estimate
-   * - ``error_shift``, ``error_history``
-     - 0, 0
+   * - ``error_shift``, ``error_history``, ``error_step``
+     - 0, 0, 0
      - first-cut values; fitted per corner by the fit's ladder run (section 1.5)
 
 These first-cut parameters serve the logic bench alone. The benches model,
@@ -407,7 +414,11 @@ second) and 1.58 CPU s with fixed controls (51,000 cycles a second). A slice
 is built in 0.12 s. These figures predate the noise. On a later, shared
 machine (one core, other jobs running) the model with noise took 2.6 to
 4.0 CPU s for the same 80,000 cycles at fixed controls, against 2.4 CPU s for
-the model before the noise, and a slice was built in 0.25 s. The normal
+the model before the noise, and a slice was built in 0.25 s. The step term of
+the error threshold (section 1.5), one more evaluation for each of the 8
+error decisions of a cycle, left the same run at 2.33 CPU s, as without it
+(two runs each on one core on 23 Dec, a scratch timing loop of
+``Slice.cycle`` at typ on the long fibre, not committed). The normal
 numbers are drawn 256 cycles at a time to keep the generator's overhead
 small. The kernels are compiled on first use and kept in
 numba's cache, which takes about 0.3 s to load.

@@ -531,7 +531,10 @@ runs the error slicer and thrdac on the bias block with the 10 GHz clock and
 the one-in-eight window of the strobe bench, at the threshold code that the
 logic trained in the lane at each corner, listed below. The deck picks the
 code from the corner's temperature and vcc, and the post script fails when
-the code does not match the corner it ran at.
+the code does not match the corner it ran at. The runs of this section up
+to 22 December used the codes of the CI run at 6c22ccc (48, 34, 47 and 55);
+the bench now runs at the codes that the logic trained on the model with
+noise in the CI run at 87f97e5.
 
 .. list-table::
    :header-rows: 1
@@ -542,10 +545,10 @@ the code does not match the corner it ran at.
      - fast
      - cold
    * - threshold code
-     - 48
+     - 45
      - 34
-     - 47
-     - 55
+     - 42
+     - 50
 
 A DC sweep of the input, with the clocks at rest, first finds the threshold
 as the zero crossing of the preamp output (prep - pren), and the transient
@@ -618,6 +621,13 @@ mismatch samples of the threshold bench about 4 more. With the level cases
 side by side; every level case decided correctly at typ, slow, fast and
 cold (``signoff sim`` of errstrobe on the working tree of 22 December,
 wrong_level 0).
+
+At the new codes (``signoff sim`` of errstrobe at typ, fast and cold on the
+working tree of 23 December; slow's code is unchanged) the bench found its
+threshold at 81.39 mV (typ, code 45), 70.00 mV (fast, 42) and 92.25 mV
+(cold, 50), and every one of the 49 strobes decided correctly at each:
+wrong_decisions, wrong_decisions_1mv, wrong_opposite, wrong_same and
+wrong_level all 0.
 
 The error preamp's DC gain at the threshold, from the sweep, is 2.48 at typ,
 1.92 at slow, 2.97 at fast and 2.68 at cold, against 0.84 before.

@@ -90,7 +90,7 @@ def ladder_plan(threshold, instant):
     if not (math.isfinite(threshold) and threshold > 0):
         raise FitError(f"rest threshold of {threshold} V cannot centre a ladder")
     rise = LADDER_EDGE
-    first_edge = rise / 2
+    first_edge = model.SOURCE_EDGE / 0.6 / 2     # the clock source's first crossing
     lead = int(math.ceil(LADDER_START / UI))
     levels, strobes, ladders = [], [], []
     for ladder, (below, after_cursor, span) in enumerate(LADDERS):
