@@ -74,9 +74,9 @@ The runs are listed below with the CPU time each took at typ in the bench
      - 85 s
    * - ``ladder``
      - error slicer and thrdac at code 46 on one input, strobed one UI in
-       eight, 21.3 ns transient, beside the ``pi`` run
-     - ``error_shift`` and ``error_history``
-     - 47 s (section 2.6)
+       eight, three ladders, 35.0 ns transient, beside the ``pi`` run
+     - ``error_shift``, ``error_history`` and ``error_step``
+     - 47 s for two ladders (21.3 ns); three, section 2.6
    * - ``pi``
      - pi, both ckbufs, the slicers' clock inputs and the first div2, 26.6 ns
        stepped transient at 4 ps steps
@@ -229,7 +229,10 @@ decision has not settled 4 UI after its strobe, or when the plane leaves a
 ladder's levels. With steps of at most 4 ps the two-ladder run decided every
 strobe as with 2 ps at typ (shift 5.223 against 5.222 mV, the same weight)
 in 47 CPU s against 75 s, and 8 ps took no less. The three ladders (43
-frames against 26) took 62 CPU s at typ on 23 Dec.
+frames against 26) ran 52 s of wall time at typ beside the ``pi`` run in the
+lane run of 23 December (commit 9efd17d), on a machine that ran the whole
+lane at typ in 1,558 CPU s against about 2,600 s on 22 December, so they
+cost about 1.7 times the two ladders' time on the same machine.
 
 3. Fitted blocks and measured tables
 ====================================

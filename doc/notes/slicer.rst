@@ -1028,9 +1028,85 @@ few mV above the lane's.
 The ladder whose frames average 0 V (four UIs at the negative cursor) puts
 the threshold 5.2 mV above rest at h near 0. The strobed bench's frames sit
 at the threshold, average about the threshold and decide within 1 mV of the
-bench's swept threshold. The two therefore differ in the sign of the input
-against 0 V, which the input pair sees before the threshold is added, and
-not in h. The lane's data average 0 V with h near -0.5. One history against
-the threshold cannot hold both effects, and a second history against 0 V,
-with a third ladder at the lane's mix (h near -0.5, averaging 0 V), is the
-next step. The row stays pending.
+bench's swept threshold. A second history against 0 V was the next step
+named here; the strobes themselves pointed elsewhere first.
+
+8.1 The step into the strobed UI
+--------------------------------
+
+In the CI run at 87f97e5 every lane strobe that did not agree followed a UI
+at the negative cursor: at typ the strobe at 18.575 ns (decided 1) sat 2.90
+mV above the rest threshold after a UI 180.8 mV below it, while the strobe at
+14.575 ns (decided 0) sat 0.44 mV above the rest threshold after a UI 0.85
+mV above it; at cold the strobe at 18.593 ns decided 1 at 1.40 mV above rest
+after a UI 187.4 mV below. The ladders put the UI before every strobe at 8
+mV above the threshold, while about half the lane's strobes follow a UI at
+the negative cursor. The bench did not present the lane's previous state.
+
+A third ladder in the ``ladder`` run (doc/notes/fit.rst, section 2.6) holds
+the second ladder's UIs with one at the negative cursor moved to just before
+the strobe, a step d of about 160 mV into the strobed UI. In scratch runs of
+the three ladders on each corner's slicer fit from the CI run at 87f97e5
+(runs not committed), the third ladder decided 1 from 1.5 mV above rest at
+typ, 3.5 mV at fast, -0.5 mV at slow and -1.5 mV at cold, against 5.5 to 6.5
+mV for the second: the preamp still carries about 2 to 3.5% of a large step
+into the strobed UI when it decides, which lowers the threshold after a UI
+at the negative cursor. The model's threshold in service takes this as
+``error_step`` d (doc/notes/model.rst, section 1.5), fitted with
+``error_shift`` and ``error_history`` to the three ladders as one plane.
+
+The fitted plane, applied to the lane records of the CI run at 87f97e5
+(same codes, offline, with the lane's own d at each strobe), gave the
+compare below. The fits are those of the scratch runs, with the third
+ladder from -6 to 12 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``error_shift``
+     - ``error_history``
+     - ``error_step``
+     - Agree, near, disagree
+   * - typ
+     - 5.17 mV
+     - -1.75 mV
+     - -0.0230
+     - 16, 2, 0
+   * - slow
+     - 5.12 mV
+     - -1.80 mV
+     - -0.0315
+     - 17, 1, 0
+   * - fast
+     - 5.22 mV
+     - -1.75 mV
+     - -0.0120
+     - 17, 1, 0
+   * - cold
+     - 4.22 mV
+     - -1.80 mV
+     - -0.0345
+     - 16, 1, 1
+
+The one strobe still disagreeing at cold (17.793 ns) decided 0 on a sample
+0.72 mV above rest after a UI 187.5 mV below it, 2.33 mV above the plane;
+the input was still rising at 1.3 mV/ps at the sampling instant, while the
+strobe at 18.593 ns, with the same step, had peaked (0.19 mV/ps) and decided
+1. The edge into the strobed UI therefore matters as well as its step. Two
+scratch variants on the same slicer fits showed how much (runs not
+committed): with 60 ps edges between the ladders' levels instead of the
+source's 41.7 ps, the planes (``error_step`` -0.0355 at typ and -0.041 at
+cold) gave the same verdicts at both corners; with 100 ps linear ramps the
+third ladder's threshold rose to about 8 mV above rest at typ and the planes
+left three strobes disagreeing at typ and at cold. A term in the input's
+slope at the instant, fitted on the source-edge and 100 ps ladders together,
+left 9 (typ) and 11 (cold) ladder strobes off the fit, so the slope does not
+act linearly and no slope term was taken. The fit keeps the source's edges.
+
+The lane at typ with this fit (``signoff sim signoff/viotap.toml lane_long
+--corner typ`` on the working tree of 23 December, commit 9efd17d) trained
+to threshold code 45, interpolator code 13, and fitted ``error_shift`` 5.17
+mV, ``error_history`` -1.75 mV and ``error_step`` -0.0235. Its compare gave
+15 strobes agreeing, 3 near (-0.37, +0.21 and -1.74 mV from the threshold in
+service) and none disagreeing; eye 114.45 mVppd, 0 bit errors, 1,558 CPU s.
