@@ -436,15 +436,18 @@ repaired yet stand in signoff/pending.
        npn13G2 self-heating, while the lane's compare took the threshold at
        rest, so it failed at typ and fast.
      - The fit's ladder run measures the threshold in service on a ladder
-       whose frames average 0 V and on one with six UIs of eight at the
-       negative cursor, and the model carries error_shift + error_history h.
-       The lane's compare takes that threshold at each strobe.
-     - tests/test_ladder.py (plan, line fit and a known latch),
-       tests/test_model.py (history and the threshold in service),
-       tests/test_lane.py (the compare with a threshold for each strobe);
-       the row errslicer_lane_disagree, met at slow and fast and missed by
-       one strobe at typ and cold in the CI run at 87f97e5
-       (doc/notes/slicer.rst section 8, signoff/pending)
+       whose frames average 0 V, on one with six UIs of eight at the
+       negative cursor, and on one whose strobe follows a UI at the negative
+       cursor, as about half the lane's strobes do; the model carries
+       error_shift + error_history h + error_step d, d the step into the
+       strobed UI. The lane's compare takes that threshold at each strobe.
+     - tests/test_ladder.py (plan, plane fit and a known latch),
+       tests/test_model.py (history, the step and the threshold in service),
+       tests/test_lane.py (the strobed UI and the one before it, the compare
+       with a threshold for each strobe); the row errslicer_lane_disagree,
+       met at typ and cold in the lane runs of 23 December at commit 9efd17d
+       and at every corner in the CI run (doc/notes/slicer.rst section 8.1,
+       doc/notes/cpu.rst section 3)
    * - R7.4
      - The clock buffer's swing falls with the interpolator code, below the
        interface's 250 to 300 mV a side at mid codes.

@@ -483,6 +483,12 @@ The failures met while building the fit are listed with their cause and fix.
      - the noise run took its codes from the fitted model, which opens no
        eye with tap 0 swapped
      - the noise run takes the codes of the corner's nominal parameters
+   * - a scratch ladder run with 60 and 100 ps edges between levels stopped
+       with "the ladder's clock edges are not where the plan puts them", and
+       an earlier 100 ps run read its strobes 33 ps late without a check
+     - the plan put the clock's first crossing at half the data edge, so a
+       slower data edge moved the expected clock
+     - the clock's first crossing is taken from the clock source's own edge
 
 6.1 Test expectations
 ---------------------

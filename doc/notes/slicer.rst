@@ -534,7 +534,9 @@ code from the corner's temperature and vcc, and the post script fails when
 the code does not match the corner it ran at. The runs of this section up
 to 22 December used the codes of the CI run at 6c22ccc (48, 34, 47 and 55);
 the bench now runs at the codes that the logic trained on the model with
-noise in the CI run at 87f97e5.
+noise and the step term of the threshold in service (section 8.1), in the
+lane runs at typ and cold and the model runs at slow and fast of 23
+December at commit 9efd17d.
 
 .. list-table::
    :header-rows: 1
@@ -546,9 +548,9 @@ noise in the CI run at 87f97e5.
      - cold
    * - threshold code
      - 45
-     - 34
-     - 42
-     - 50
+     - 33
+     - 47
+     - 52
 
 A DC sweep of the input, with the clocks at rest, first finds the threshold
 as the zero crossing of the preamp output (prep - pren), and the transient
@@ -622,12 +624,13 @@ side by side; every level case decided correctly at typ, slow, fast and
 cold (``signoff sim`` of errstrobe on the working tree of 22 December,
 wrong_level 0).
 
-At the new codes (``signoff sim`` of errstrobe at typ, fast and cold on the
-working tree of 23 December; slow's code is unchanged) the bench found its
-threshold at 81.39 mV (typ, code 45), 70.00 mV (fast, 42) and 92.25 mV
-(cold, 50), and every one of the 49 strobes decided correctly at each:
-wrong_decisions, wrong_decisions_1mv, wrong_opposite, wrong_same and
-wrong_level all 0.
+At the new codes (``signoff sim`` of errstrobe at each corner on the working
+tree of 23 December) the bench found its threshold at 81.39 mV (typ, code
+45), 66.26 mV (slow, 33), 78.43 mV (fast, 47) and 95.86 mV (cold, 52), and
+every one of the 49 strobes decided correctly at each: wrong_decisions,
+wrong_decisions_1mv, wrong_opposite, wrong_same and wrong_level all 0. At the
+codes of the CI run at 87f97e5 (42 at fast, 50 at cold) it gave the same
+zeros at 70.00 and 92.25 mV.
 
 The error preamp's DC gain at the threshold, from the sweep, is 2.48 at typ,
 1.92 at slow, 2.97 at fast and 2.68 at cold, against 0.84 before.
@@ -1110,3 +1113,10 @@ to threshold code 45, interpolator code 13, and fitted ``error_shift`` 5.17
 mV, ``error_history`` -1.75 mV and ``error_step`` -0.0235. Its compare gave
 15 strobes agreeing, 3 near (-0.37, +0.21 and -1.74 mV from the threshold in
 service) and none disagreeing; eye 114.45 mVppd, 0 bit errors, 1,558 CPU s.
+The lane at cold (the same command and commit) trained to threshold code 52
+(50 in the CI run at 87f97e5), delay code 5 and interpolator code 23, and
+fitted 4.18 mV, -1.85 mV and -0.0345. Its compare gave 15 agreeing, 3 near
+(-0.78, -1.51 and -1.65 mV) and none disagreeing; eye 138.66 mVppd, 0 bit
+errors, 2,103 CPU s. At the strobe that disagreed in the offline compare
+(17.79 ns, after a step of about 187 mV), this run's sample lay 4.44 mV
+below the threshold in service at the new codes and decided 0.
