@@ -446,8 +446,8 @@ repaired yet stand in signoff/pending.
        tests/test_lane.py (the strobed UI and the one before it, the compare
        with a threshold for each strobe); the row errslicer_lane_disagree,
        met at typ and cold in the lane runs of 23 December at commit 9efd17d
-       and at every corner in the CI run (doc/notes/slicer.rst section 8.1,
-       doc/notes/cpu.rst section 3)
+       and at every corner in the CI run at c7e01ab (doc/notes/slicer.rst
+       section 8.1)
    * - R7.4
      - The clock buffer's swing falls with the interpolator code, below the
        interface's 250 to 300 mV a side at mid codes.

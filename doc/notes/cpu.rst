@@ -289,6 +289,64 @@ tally (549.9 user and 3.3 system by times) and ended SIGNOFF OPEN with all
 three faults caught; the logic bench's longest run was again more than half
 of its time-out. Both budgets stay open (signoff/pending, ci-cpu).
 
+3.2 Runs with the third ladder
+------------------------------
+
+The third ladder (doc/notes/fit.rst, section 2.6) lengthens the ``ladder``
+run from 21.3 to 35.0 ns; it runs beside the ``pi`` run, which takes longer,
+so a fit's wall time does not grow. Counted on one deck before it was taken:
+62 CPU s at typ for 45 frames (a scratch run with the third ladder from -6
+to 12 mV) against 47 s for the two ladders on the slower day before, about
+14 CPU s more for each of the ten fits of a CI run on the machine of 23
+December. The step term adds one evaluation to each error decision of the
+model, which left a scratch timing of 80,000 cycles at 2.33 CPU s
+(doc/notes/model.rst, section 5.2).
+
+The ``.ci/run`` at commit c7e01ab, on a clean clone with an empty HOME, took
+82.0 minutes of wall time and 557.0 CPU minutes by the tally (555.6 user and
+3.6 system by times) and ended SIGNOFF PASS for both configurations, with
+all three faults caught. The logic bench's longest run, the lms_sign fault,
+took 12.7 of its 20 minutes, more than half of its time-out. The table
+compares the benches with the run at 87f97e5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Minutes at 87f97e5
+     - Minutes at c7e01ab
+   * - lane_long (four fits and transients)
+     - 174.0
+     - 173.4
+   * - lane_short
+     - 35.3
+     - 36.6
+   * - model (four fits)
+     - 64.0
+     - 76.0
+   * - model, tap-sign fault
+     - 11.8
+     - 14.0
+   * - op
+     - 55.5
+     - 53.8
+   * - pi
+     - 43.0
+     - 39.5
+   * - demux_cmos
+     - 34.7
+     - 33.7
+   * - flow
+     - 29.8
+     - 26.3
+
+The same lane, run alone with ``signoff sim`` on the same day
+(doc/notes/slicer.rst, section 8.1), took 1,558 CPU s at typ and 2,103 s at
+cold (26.0 and 35.1 minutes), while the four corners of lane_long took
+173.4 CPU minutes in the CI run, about 43 each: with eight runs side by
+side, each ran at roughly 0.6 to 0.8 of its speed alone. The 45 minutes of wall time are missed with the CPU budget
+(signoff/pending, ci-cpu).
+
 4. Where the time goes
 ======================
 

@@ -533,10 +533,12 @@ logic trained in the lane at each corner, listed below. The deck picks the
 code from the corner's temperature and vcc, and the post script fails when
 the code does not match the corner it ran at. The runs of this section up
 to 22 December used the codes of the CI run at 6c22ccc (48, 34, 47 and 55);
-the bench now runs at the codes that the logic trained on the model with
-noise and the step term of the threshold in service (section 8.1), in the
-lane runs at typ and cold and the model runs at slow and fast of 23
-December at commit 9efd17d.
+the bench now runs at the codes that the logic trained in the lane on the
+model with noise and the step term of the threshold in service (section
+8.1), in the CI run at c7e01ab. That run's strobed bench ran at 47 for fast,
+the code that the bench model trains at fast at 100 ppm, while the lane,
+at 0 ppm, trains to 42; the bench was then set to 42, which was run on its
+own (below).
 
 .. list-table::
    :header-rows: 1
@@ -549,7 +551,7 @@ December at commit 9efd17d.
    * - threshold code
      - 45
      - 33
-     - 47
+     - 42
      - 52
 
 A DC sweep of the input, with the clocks at rest, first finds the threshold
@@ -624,13 +626,14 @@ side by side; every level case decided correctly at typ, slow, fast and
 cold (``signoff sim`` of errstrobe on the working tree of 22 December,
 wrong_level 0).
 
-At the new codes (``signoff sim`` of errstrobe at each corner on the working
-tree of 23 December) the bench found its threshold at 81.39 mV (typ, code
-45), 66.26 mV (slow, 33), 78.43 mV (fast, 47) and 95.86 mV (cold, 52), and
-every one of the 49 strobes decided correctly at each: wrong_decisions,
-wrong_decisions_1mv, wrong_opposite, wrong_same and wrong_level all 0. At the
-codes of the CI run at 87f97e5 (42 at fast, 50 at cold) it gave the same
-zeros at 70.00 and 92.25 mV.
+At the codes of the table (``signoff sim`` of errstrobe at each corner on
+the working tree of 23 December, cells as at c7e01ab) the bench found its
+threshold at 81.39 mV (typ, code 45), 66.26 mV (slow, 33), 70.00 mV (fast,
+42) and 95.86 mV (cold, 52), and every one of the 49 strobes decided
+correctly at each: wrong_decisions, wrong_decisions_1mv, wrong_opposite,
+wrong_same and wrong_level all 0. The same zeros came at 78.43 mV (fast, 47,
+also in the CI run at c7e01ab) and 92.25 mV (cold, 50, the code of the CI
+run at 87f97e5).
 
 The error preamp's DC gain at the threshold, from the sweep, is 2.48 at typ,
 1.92 at slow, 2.97 at fast and 2.68 at cold, against 0.84 before.
@@ -1120,3 +1123,43 @@ fitted 4.18 mV, -1.85 mV and -0.0345. Its compare gave 15 agreeing, 3 near
 errors, 2,103 CPU s. At the strobe that disagreed in the offline compare
 (17.79 ns, after a step of about 187 mV), this run's sample lay 4.44 mV
 below the threshold in service at the new codes and decided 0.
+
+The CI run at commit c7e01ab (``.ci/run`` on a clean clone with an empty
+HOME) met errslicer_lane_disagree at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes (threshold, delay, interpolator)
+     - ``error_shift``, ``error_history``, ``error_step``
+     - Agree, near, disagree
+     - Near strobes (sample less the threshold in service)
+   * - typ
+     - 45, 7, 13
+     - 5.17 mV, -1.75 mV, -0.0235
+     - 15, 3, 0
+     - -0.37, +0.21, -1.74 mV
+   * - slow
+     - 33, 5, 26
+     - 5.12 mV, -1.80 mV, -0.0320
+     - 17, 1, 0
+     - -1.06 mV
+   * - fast
+     - 42, 3, 12
+     - 5.22 mV, -1.75 mV, -0.0120
+     - 16, 2, 0
+     - +0.07, -1.42 mV
+   * - cold
+     - 52, 5, 23
+     - 4.18 mV, -1.85 mV, -0.0345
+     - 15, 3, 0
+     - -0.78, -1.51, -1.65 mV
+
+The lane eyes were 114.45, 97.33, 111.34 and 138.66 mVppd with 0 bit errors
+at every corner. The weight of h still came out within 0.1 mV of -1.8 mV at
+every corner, so the ladders set it weakly; the step's weight ranges from
+-0.012 (fast) to -0.0345 (cold). With 18 strobes a corner the compare is a
+small sample, and the offline compare of the earlier records at cold (one
+strobe disagreeing on a steep edge) shows that the plane does not hold every
+edge shape.
