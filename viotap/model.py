@@ -579,10 +579,12 @@ def run_cycle(sums, first, base, step, skew, gains, saturation, tia_gain, data_l
         if j % ERROR_SPACING == ERROR_LANE:
             m = j // ERROR_SPACING
             ye = slicer_input(sums, first, time + skew, gains, saturation, tia_gain)
-            before = slicer_input(sums, first, time + skew - step, gains, saturation,
-                                  tia_gain)
-            level = error_level + error_shift + error_history * history \
-                + error_step * (ye - before)
+            level = error_level + error_shift + error_history * history
+            if error_step != 0.0:
+                # the input one UI earlier, only where the step has a weight
+                before = slicer_input(sums, first, time + skew - step, gains, saturation,
+                                      tia_gain)
+                level += error_step * (ye - before)
             ye += noise_rms * draws[2 * WORD + m]
             if ye > level:
                 errors |= 1 << m

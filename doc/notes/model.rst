@@ -179,7 +179,8 @@ after its decision. The time constant (``ERROR_HISTORY_TAU``) is the thermal
 one of the npn13G2 card. In a slice h starts at 0, is updated at every one of
 the 64 UIs of a cycle from the data slicer's noisy input and is carried from
 cycle to cycle (``Slice.history``). d(j) takes one more evaluation of the
-slicer input for each error decision. ``history(signs)`` and
+slicer input for each error decision, made only where ``error_step`` is not
+0, so the nominal parameters of the logic bench do without it. ``history(signs)`` and
 ``service_threshold(parameters, code, h, d)`` give the same quantities for a
 record of signs and steps, for the lane bench and the fit.
 
