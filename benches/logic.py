@@ -8,6 +8,7 @@ A case that does not run counts as failed, and a figure that no case
 reported prints at a failing value.
 """
 import argparse
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -18,6 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 CASES         = 12
+GROUPS        = 8           # Icarus runs side by side, the cases dealt in turn
 OUTPUT_BITS   = 92          # every output bit of viotap_logic
 TRAINING_RUNS = ("long_plus", "long_minus", "short", "deep", "reset")
 
@@ -90,6 +92,45 @@ def summary(run, failed, figures, expected=CASES):
     return lines
 
 
+def merge_figures(paths, target):
+    """The groups' figure lines in one file, in group order."""
+    lines = []
+    for path in paths:
+        if pathlib.Path(path).is_file():
+            lines += [line for line in pathlib.Path(path).read_text().splitlines()
+                      if line.strip()]
+    pathlib.Path(target).write_text("".join(f"{line}\n" for line in lines))
+
+
+def run_groups(folder, cases, figures_path, count=GROUPS):
+    """Build once, run the cases in groups side by side; the cases run and failed.
+
+    Each group runs in its own folder, from the one build, with the seeds that
+    its cases fix for themselves. A group whose results file is missing or
+    unreadable fails the whole bench.
+    """
+    import runner
+    built = runner.build(folder)
+    dealt = runner.groups(cases or runner.case_names(), count)
+    folders = [folder / f"group{number}" for number in range(len(dealt))]
+
+    def one(number):
+        figures = folders[number] / "figures.jsonl"
+        figures.unlink(missing_ok=True)
+        (folders[number] / "results.xml").unlink(missing_ok=True)
+        runner.test(folders[number], built, dealt[number], figures)
+        return parse_results(folders[number] / "results.xml")
+
+    with concurrent.futures.ThreadPoolExecutor(len(dealt)) as pool:
+        futures = [pool.submit(one, number) for number in range(len(dealt))]
+        concurrent.futures.wait(futures)
+        outcomes = [future.result() for future in futures]
+    merge_figures([path / "figures.jsonl" for path in folders], figures_path)
+    run = [name for ran, _ in outcomes for name in ran]
+    failed = [name for _, lost in outcomes for name in lost]
+    return run, failed
+
+
 # ==============================================================================
 # Main
 # ==============================================================================
@@ -103,12 +144,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     figures_path = folder / "figures.jsonl"
     figures_path.unlink(missing_ok=True)
-    (folder / "results.xml").unlink(missing_ok=True)
 
     try:
-        import runner
-        results = runner.run(folder, args.cases or None, figures_path)
-        run, failed = parse_results(results)
+        run, failed = run_groups(folder, args.cases or None, figures_path)
         figures = read_figures(figures_path)
     except Exception as error:
         print(f"logic bench did not run: {error}", file=sys.stderr)

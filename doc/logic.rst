@@ -417,6 +417,14 @@ The sequencer state of STATUS reads 0 START, 1 ACQUIRE, 2 SETTLE, 3 ADAPT,
 ``benches/logic.py`` runs the cocotb cases of ``tests/logic`` in Icarus, with
 the kit's own cell models (``sg13g2_stdcell.v`` under ``$PDK_ROOT``) read as
 a library for ``u_word_clock``. The bench fails when that file is missing.
+It builds the testbench once and runs its cases in eight Icarus runs side by
+side, the cases dealt in turn in the order of ``tests/logic/logic_cases.py``,
+each run in its own folder; every case fixes its own seeds, so a case gives
+the same figures in any group. A group whose results file is missing or
+unreadable fails the whole bench. With eight groups the bench printed every
+figure equal to the CI run at commit c7e01ab, in 2.1 minutes of wall time
+against 11.3 there, and with four in 4.6 minutes beside about ten other runs
+(``signoff sim signoff/viotap.toml logic``, 23 December).
 The testbench feeds each word of the bit-by-bit model (``viotap/model.py``,
 nominal typical parameters) into ``rx_demux`` as two halves at 312.5 MHz, and
 decodes the logic's codes back to the model every cycle. Like the CMOS

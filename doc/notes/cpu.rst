@@ -223,7 +223,7 @@ minutes, tap summer extracted, the tap-sign fault on four model runs), 273
 at b4fd111 (41.4 minutes) and 268 at c14d3e1 (40.9 minutes).
 
 3.1 Runs with the ladder run and the noisy model
------------------------------------------------
+------------------------------------------------
 
 The fit's ``ladder`` run (doc/notes/fit.rst, section 2.6) and its ``noise``
 run were counted on one deck each before they were taken: 47 CPU s and 9 s
@@ -366,7 +366,7 @@ sixteen CMOS demultiplexer runs about 1.3 each.
 5. Attempts
 ===========
 
-Five rounds of cuts were made against the budget. Each kept every row, corner,
+Six rounds of cuts were made against the budget. Each kept every row, corner,
 sample and fault of the specification, and each change below names what it
 moved.
 
@@ -564,3 +564,82 @@ taken (doc/notes/fit.rst, section 7, and doc/notes/op.rst).
 
 The CI runs at c14d3e1 and 6c22ccc took 267.9 and 293.1 CPU minutes with
 this round and the new benches (section 3).
+
+The sixth round, on 23 December, aimed at the wall time of the CI run at
+commit c7e01ab (section 6): its spec runs ended 66.7 minutes after the
+start and its fault reruns took 13.0 minutes more, on two or three cores.
+Two changes were taken; neither changes a deck, and each bench gave every
+figure equal to the last digit against that CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Before
+     - After
+     - Figure moved
+   * - the fit's runs side by side (doc/notes/fit.rst, section 7.8)
+     - 482 s of wall time for a fit at typ, run alone
+     - the ``pi`` run's 290 s; 7.7 minutes for a fit at typ with other runs
+       on the machine, ``fit_cpu_s`` 876 against 929
+     - none
+   * - the logic bench's twelve cases in Icarus runs side by side, the cases
+       dealt in turn, each run in its own folder from one build
+       (doc/logic.rst, section 8)
+     - 11.3 minutes of wall time in the CI run, 12.7 for the lms_sign
+       fault's rerun
+     - 2.1 minutes with eight runs on a machine nearly free, 4.6 minutes
+       with four beside about ten other runs
+     - none
+
+The CPU time of both is unchanged: they shorten the runs that end the CI
+run, the lanes and the fault reruns. The changes below were measured and not
+taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - the op bench at a largest step of 0.4, 0.8, 1.5 or 4 ns before the
+       0.15 ns of today (doc/notes/op.rst, section 2)
+     - 1.5 ns halves the run where it completes, with every figure equal,
+       but it ends NaN after the first code switch at fast, slow and cold
+       and 100 C, where the fallback then costs more than the step saves
+   * - the fit's interpolator run with a 300 ps hold instead of 400 ps
+       (doc/notes/fit.rst, section 7.3)
+     - phases moved by up to 0.98 ps; a 250 ps hold stopped the fit
+   * - the transient operating point at 1.0 or 2.0 ns steps instead of
+       0.2 ns, on the fit's interpolator deck at typ
+     - 12 CPU s against 37 s, but every node ended NaN
+
+6. Throughput of the machine
+============================
+
+The same deck was run alone and side by side on the machine of 23 December
+(the fit's ``ladder`` deck at typ from the lane bench's run of 22 December,
+35 ns transient, plain ``ngspice -b``): alone it took 59.8 CPU s, four copies
+side by side 66.5 to 80.3 s each, and eight copies 94.2 to 105.0 s each. With
+eight runs on the eight cores each run takes about 1.7 times its CPU time
+alone, so the machine gives about 4.7 times the speed of one run, and four
+runs give about 3.2 times. The benches that no change touched took 1.5 to
+2.2 times their minutes of the run at 403bd7e in the runs since eb6ab2e
+(section 3.1), and the lane alone at typ took 1,558 CPU s on 22 December
+against 1,134 s (less the fit's later ladder and noise runs, about 70 s) on
+the machine of the fourth round, so the machine now runs one deck about 1.3
+times slower and eight decks about 1.9 times slower than it did then.
+
+At that rate the 45 minutes hold little more than half of the CI run's
+work. The spec runs of the CI run at commit c7e01ab held about 530 CPU
+minutes by the tally, counted under that load, and the fault reruns about
+27. For the spec runs to end within the 45 minutes, less the fault reruns'
+five to eight minutes on free cores, the spec runs would have to hold at
+most about 300 of those minutes, so about 45% of their work would have to
+go. The bulk is in ten fits of about 8 CPU minutes each alone and five lane
+transients of 15 to 20 minutes each alone, whose decks are set by the rows
+and by the plan's rule that every lane, model and fault run makes its own
+block runs (design review DR13). The measured cuts of these decks that are
+left move the fit (section 5, fifth round, and doc/notes/fit.rst, sections
+7.3, 7.6 and 7.7), where the trained codes follow moves of 0.02 ps. The
+45 minutes of wall time and the 250 CPU minutes therefore stay open
+(signoff/pending, ci-cpu).

@@ -50,6 +50,16 @@ below. Callers import the package, which re-exports the names they use.
      - every run at one corner, the ``Parameters``, the printed figures and
        the command line
 
+The runs go side by side, each ngspice on one thread in its own folder
+(``fit_blocks`` in ``corner.py``): the ``ac`` runs, the ``slicer`` run and
+then the ``ladder`` run that the slicer's thresholds plan, the ``pi`` run and
+the ``noise`` run. The ``pi`` run takes longest, so it sets the fit's wall
+time; the fit's CPU time is counted once, over all of them, as ``blocks`` in
+the bench's details. Each run's decks and results are those it had when the
+runs went one after another: the bench ``model`` at typ gave every printed
+figure equal to the last digit against the CI run at commit c7e01ab (section
+7.8).
+
 The runs are listed below with the CPU time each took at typ in the bench
 ``model`` (``signoff sim signoff/viotap.toml model --corner typ`` at commit
 824d7d3, tap summer extracted).
@@ -74,7 +84,7 @@ The runs are listed below with the CPU time each took at typ in the bench
      - 85 s
    * - ``ladder``
      - error slicer and thrdac at code 46 on one input, strobed one UI in
-       eight, three ladders, 35.0 ns transient, beside the ``pi`` run
+       eight, three ladders, 35.0 ns transient, after the ``slicer`` run
      - ``error_shift``, ``error_history`` and ``error_step``
      - 47 s for two ladders (21.3 ns); three, section 2.6
    * - ``pi``
@@ -641,6 +651,18 @@ by -0.86 ps on average, and the step back to code 0 from 1.22 to 1.72 ps.
 Its edge spread of 2.15 ps stays inside the 5 ps check, so the check would
 not catch it. Two settled edges a code need at least 400 ps, so the hold stays.
 
+A 300 ps hold, read over its last 150 ps, was measured on 23 December at typ
+on the decks of commit f02e291 (a scratch script around ``pi_deck`` with the
+netlist of the CI run at commit c7e01ab): it moved the phases by up to
+0.98 ps (0.41 ps rms) against the CI run's 400 ps hold, and a 250 ps hold
+read over 100 ps stopped the fit with the phase falling at code 37. The hold
+stays at 400 ps.
+
+The transient operating point at larger steps, ``optran 0 0 0 1.0n 300n 0``
+and ``2.0n``, took 12.7 and 11.9 CPU s on the fit's interpolator deck at typ
+against 36.8 s at 0.2 ns, but every node of both ended NaN, so the start
+stays at 0.2 ns.
+
 ``optran 1 0 0 ...`` skips the direct solve before the transient operating
 point. On the fit's slicer deck at typ, ``optran 0 0 0 0.2n 300n 0`` took
 84.8 CPU s (97,080 iterations, of which 4,052 before the transient), while
@@ -857,3 +879,24 @@ and on taps (31, -27, 17, -11, 6) with threshold 56, where the margin is
 0.2982, 0.2982 and 0.2386 UI (noise figure of the original codes). The
 training times stayed at 334.21 us in every run. The cold margin row is
 therefore met or missed by moves of the fit of 0.02 ps.
+
+7.8 Runs side by side
+---------------------
+
+The fit's runs went one after another until commit f02e291, with only the
+``ladder`` run beside the ``pi`` run. In the lane bench run alone at typ on
+22 December (doc/notes/slicer.rst, section 8.1) they took 40 s (``ac``),
+143 s (``slicer``), 290 s (``pi``, with the 52 s ``ladder`` beside it) and
+9 s (``noise``) of wall time, 482 s in all. Since no run takes another's
+results except the ``ladder`` run, which takes the slicer's thresholds, the
+runs now go side by side, and a fit takes the ``pi`` run's wall time, the
+``slicer`` and ``ladder`` runs after each other (195 s) fitting inside it.
+The CPU time is unchanged; on a machine whose cores are all busy the runs
+only share them.
+
+The bench ``model`` at typ with the runs side by side (``signoff sim
+signoff/viotap.toml model --corner typ``, worktree of commit f02e291 with
+the change, 23 December, with 6 to 12 other runs on the machine) printed
+every figure equal to the last digit against the CI run at commit c7e01ab,
+training times, codes, margin and fitted figures included, with
+``fit_cpu_s`` 876 against 929 and a fit of 7.7 minutes of wall time.

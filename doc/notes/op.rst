@@ -98,6 +98,23 @@ of a failed attempt (0.1 ns at fast and -10 C, 0.15 ns in the other seven
 runs under ``signoff sim`` at commit 3ea578a). Each run is deterministic, so
 it repeats exactly, and a bench whose three starts all stop fails.
 
+Nearly every time point of the run sits at the largest step (3,838 of 3,940
+at typ and 100 C in the CI run at commit c7e01ab), so the step sets the
+bench's CPU time. Larger first steps were measured on 23 December on scratch
+copies of commit f02e291, each with the three steps above behind it
+(``signoff sim signoff/viotap.toml op``). Where a larger step completed,
+every figure and the device that sets it equalled the CI run's, and at
+1.5 ns the run took 194 to 201 CPU s against about 380 s at 0.15 ns in the
+same conditions. But 1.5 ns completed only at -10 C at every corner and at
+typ and 100 C; at fast, slow and cold and 100 C it ended NaN just after the
+first code switch (501.25 ns at slow), after nearly the whole run, so that
+those runs took 437 to 759 CPU s with the fallback. At typ and 100 C, 0.8
+and 4 ns failed in the same way and 0.4 ns completed (263 CPU s). A 2 ns code
+edge instead of 50 ps carried the 1.5 ns run at slow and 100 C past the
+first switch, and it then ended NaN at the second (541.56 ns). Which step
+completes follows no rule that a bench could state, so the largest step stays
+at 0.15 ns.
+
 The rest state was read at 700 ns until the tap states were added. The
 slowest bias outputs are irefs0 to irefs3, whose 30 uA charge the long gates
 of the tap DAC mirrors. In the signoff run at b4fd111 at slow and 100 C they

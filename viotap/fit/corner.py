@@ -120,7 +120,7 @@ class BlockFit:
 
 
 def fit_blocks(folder, corner, lines=BAND_LINES):
-    """The equaliser, slicer, ladder, interpolator and noise runs at one corner.
+    """The equaliser, slicer, ladder, interpolator and noise runs at one corner, side by side.
 
     The benches take the .ac lines up to FIT_BAND, which are all that the
     fits read. The command line takes the long grid for measured_table().
@@ -133,45 +133,54 @@ def fit_blocks(folder, corner, lines=BAND_LINES):
     if corner not in lane.ngrun.corners():
         raise FitError(f"unknown corner {corner!r}")
     _, vdd = lane.corner_supplies(corner)
-    cpu = {}
     starts = {}
 
     def run(name, deck, isothermal=False):
         starts[name] = simulate(*deck, folder / name, name, corner, isothermal)
 
-    def timed(name, *jobs):
-        start = children_cpu()
-        try:
-            with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
-                for future in [pool.submit(job) for job in jobs]:
-                    future.result()
-        finally:
-            cpu[name] = children_cpu() - start
-
-    # equaliser
-    def ac_run(name, deck):
-        timed(name, lambda: run(name, deck, isothermal=True))
-    transfers = read_transfers(run_ac(ac_run, folder, vdd, lines), lines)
-    equaliser = fit_equaliser(transfers)
-
-    # slicers; then the ladders beside the interpolator, which also gives the clock path
-    plan = slicer_plan()
-    timed("slicer", lambda: run("slicer", slicer_deck(vdd, plan)))
-    slicers = analyse_slicer(folder / "slicer", plan)
-    ladders = service_plan(slicers)
-    timed("pi and ladder", lambda: run("pi", pi_deck(vdd)),
-          lambda: run("ladder", ladder_deck(vdd, ladders)))
-    service = analyse_ladder(folder / "ladder", ladders, slicers.error_instant)
-    phases = analyse_pi(folder / "pi")
-
-    # Noise at the codes that the corner's nominal parameters pick on the long
-    # fibre, so that a fit of a faulty block still runs and reaches training.
+    # The runs go side by side, each ngspice on one thread in its own folder:
+    # the equaliser's .ac runs, the slicer run and then the ladder run that
+    # its thresholds plan, the interpolator run, which takes longest and also
+    # gives the clock path, and the noise run. The noise run takes the codes
+    # that the corner's nominal parameters pick on the long fibre, so that a
+    # fit of a faulty block still runs and reaches training.
     nominal = model.nominal_parameters(corner)
     best = eye.best_fit(model.tabulate(nominal, "long"))[0]
     codes = model.Controls(best.delay_code, best.taps, 0, 0)
-    timed("noise", lambda: run("noise", noise_deck(vdd, codes), isothermal=True))
-    parameters = assemble(corner, equaliser, slicers, phases, service,
-                          analyse_noise(folder / "noise"))
+
+    def equaliser_runs():
+        def isothermal(name, deck):
+            run(name, deck, isothermal=True)
+        transfers = read_transfers(run_ac(isothermal, folder, vdd, lines), lines)
+        return transfers, fit_equaliser(transfers)
+
+    def slicer_runs():
+        plan = slicer_plan()
+        run("slicer", slicer_deck(vdd, plan))
+        slicers = analyse_slicer(folder / "slicer", plan)
+        ladders = service_plan(slicers)
+        run("ladder", ladder_deck(vdd, ladders))
+        return slicers, analyse_ladder(folder / "ladder", ladders, slicers.error_instant)
+
+    def pi_run():
+        run("pi", pi_deck(vdd))
+        return analyse_pi(folder / "pi")
+
+    def noise_run():
+        run("noise", noise_deck(vdd, codes), isothermal=True)
+        return analyse_noise(folder / "noise")
+
+    start = children_cpu()
+    try:
+        with concurrent.futures.ThreadPoolExecutor(4) as pool:
+            futures = [pool.submit(job) for job in (equaliser_runs, slicer_runs, pi_run,
+                                                    noise_run)]
+            concurrent.futures.wait(futures)
+            (transfers, equaliser), (slicers, service), phases, noise = \
+                [future.result() for future in futures]
+    finally:
+        cpu = {"blocks": children_cpu() - start}
+    parameters = assemble(corner, equaliser, slicers, phases, service, noise)
     return BlockFit(folder, corner, vdd, parameters, transfers, equaliser, slicers, service,
                     phases, codes, cpu,
                     {name: {"start": start, "step_factor": factor}
