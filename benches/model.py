@@ -7,6 +7,7 @@ over both fibres with a 100 ppm offset, and estimate the long fibre's timing
 margin from a statistical eye with the .noise figure and 1 ps rms jitter.
 """
 import argparse
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -54,7 +55,12 @@ def main():
 
     block_fit = fit.fit_blocks(rundir / "fit", args.corner)
     figures, details = fit.block_figures(block_fit)
-    results, _ = training.train(rundir / "train", block_fit.parameters, RUNS)
+    # The two fibres train side by side, each in its own Icarus run from reset.
+    with concurrent.futures.ThreadPoolExecutor(len(RUNS)) as pool:
+        futures = [pool.submit(training.train, rundir / "train" / run["fibre"],
+                               block_fit.parameters, [run]) for run in RUNS]
+        concurrent.futures.wait(futures)
+        results = [future.result()[0][0] for future in futures]
     long_us = training.training_us(results[0])
     short_us = training.training_us(results[1])
     margin_ui, found = margin(block_fit, results[0])

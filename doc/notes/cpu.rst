@@ -568,8 +568,8 @@ this round and the new benches (section 3).
 The sixth round, on 23 December, aimed at the wall time of the CI run at
 commit c7e01ab (section 6): its spec runs ended 66.7 minutes after the
 start and its fault reruns took 13.0 minutes more, on two or three cores.
-Two changes were taken; neither changes a deck, and each bench gave every
-figure equal to the last digit against that CI run.
+Three changes were taken; none changes a deck, and each bench gave every
+printed figure equal to the last digit against that CI run.
 
 .. list-table::
    :header-rows: 1
@@ -592,7 +592,16 @@ figure equal to the last digit against that CI run.
        with four beside about ten other runs
      - none
 
-The CPU time of both is unchanged: they shorten the runs that end the CI
+   * - the bench ``model``'s two trainings, long and short fibre, in two
+       Icarus runs side by side instead of one after the other in one run
+       (doc/notes/model.rst, section 5.4)
+     - 1,094 CPU s for the bench at typ in the CI run
+     - 692 CPU s and 6.0 minutes of wall time at typ on a machine nearly
+       free, with the fit's runs side by side
+     - none printed; the short fibre's lock, now from its own reset, moved
+       from 334.2416 to 334.2432 us, printed 334.24 both
+
+The CPU time of these is unchanged: they shorten the runs that end the CI
 run, the lanes and the fault reruns. The changes below were measured and not
 taken.
 

@@ -451,8 +451,12 @@ own compression are left out.
 
 ``benches/model.py`` is the sign-off bench of the model's rows. At its corner
 it fits the model to block runs (``viotap.fit.fit_blocks``), trains the RTL on
-the fitted model in Icarus over the long and then the short fibre at 100 ppm
-(``benches/training.py``), runs the .noise deck at the long fibre's trained
+the fitted model in Icarus over the long and the short fibre at 100 ppm, in
+two Icarus runs side by side, each from reset (``benches/training.py``; until
+commit f02e291 the short fibre trained after the long one in the same run,
+where its lock came 1.6 ns earlier than from its own reset, 334.2416 against
+334.2432 us at typ, with the same codes), runs the .noise deck at the long
+fibre's trained
 codes and estimates the timing margin (``eye.timing_margin``). It prints
 ``train_long_us``, ``train_short_us`` and ``margin_ui``. A training run that
 never locks, or whose decisions break the PRBS7 recurrence after lock, prints
