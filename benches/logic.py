@@ -8,7 +8,7 @@ A case that does not run counts as failed, and a figure that no case
 reported prints at a failing value.
 """
 import argparse
-import concurrent.futures
+import functools
 import json
 import os
 import pathlib
@@ -17,9 +17,12 @@ import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
+sys.path.insert(0, str(ROOT))
+
+from viotap import sidebyside  # noqa: E402
 
 CASES         = 12
-GROUPS        = 8           # Icarus runs side by side, the cases dealt in turn
+GROUPS        = 8           # Icarus runs, side by side on idle cores, the cases dealt in turn
 OUTPUT_BITS   = 92          # every output bit of viotap_logic
 TRAINING_RUNS = ("long_plus", "long_minus", "short", "deep", "reset")
 
@@ -103,11 +106,12 @@ def merge_figures(paths, target):
 
 
 def run_groups(folder, cases, figures_path, count=GROUPS):
-    """Build once, run the cases in groups side by side; the cases run and failed.
+    """Build once, run the cases in groups; the cases run and failed.
 
-    Each group runs in its own folder, from the one build, with the seeds that
-    its cases fix for themselves. A group whose results file is missing or
-    unreadable fails the whole bench.
+    The groups go side by side where the machine has an idle core
+    (viotap/sidebyside.py). Each runs in its own folder, from the one build,
+    with the seeds that its cases fix for themselves. A group whose results
+    file is missing or unreadable fails the whole bench.
     """
     import runner
     built = runner.build(folder)
@@ -121,10 +125,7 @@ def run_groups(folder, cases, figures_path, count=GROUPS):
         runner.test(folders[number], built, dealt[number], figures)
         return parse_results(folders[number] / "results.xml")
 
-    with concurrent.futures.ThreadPoolExecutor(len(dealt)) as pool:
-        futures = [pool.submit(one, number) for number in range(len(dealt))]
-        concurrent.futures.wait(futures)
-        outcomes = [future.result() for future in futures]
+    outcomes = sidebyside.run([functools.partial(one, number) for number in range(len(dealt))])
     merge_figures([path / "figures.jsonl" for path in folders], figures_path)
     run = [name for ran, _ in outcomes for name in ran]
     failed = [name for _, lost in outcomes for name in lost]

@@ -7,7 +7,7 @@ over both fibres with a 100 ppm offset, and estimate the long fibre's timing
 margin from a statistical eye with the .noise figure and 1 ps rms jitter.
 """
 import argparse
-import concurrent.futures
+import functools
 import json
 import os
 import pathlib
@@ -17,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import training  # noqa: E402
-from viotap import eye, fit, model  # noqa: E402
+from viotap import eye, fit, model, sidebyside  # noqa: E402
 
 PPM        = 100.0
 JITTER_RMS = 1e-12
@@ -55,12 +55,12 @@ def main():
 
     block_fit = fit.fit_blocks(rundir / "fit", args.corner)
     figures, details = fit.block_figures(block_fit)
-    # The two fibres train side by side, each in its own Icarus run from reset.
-    with concurrent.futures.ThreadPoolExecutor(len(RUNS)) as pool:
-        futures = [pool.submit(training.train, rundir / "train" / run["fibre"],
-                               block_fit.parameters, [run]) for run in RUNS]
-        concurrent.futures.wait(futures)
-        results = [future.result()[0][0] for future in futures]
+    # The two fibres train in Icarus runs of their own, each from reset, side
+    # by side where the machine has an idle core.
+    trained = sidebyside.run([
+        functools.partial(training.train, rundir / "train" / run["fibre"],
+                          block_fit.parameters, [run]) for run in RUNS])
+    results = [found[0][0] for found in trained]
     long_us = training.training_us(results[0])
     short_us = training.training_us(results[1])
     margin_ui, found = margin(block_fit, results[0])

@@ -417,8 +417,9 @@ The sequencer state of STATUS reads 0 START, 1 ACQUIRE, 2 SETTLE, 3 ADAPT,
 ``benches/logic.py`` runs the cocotb cases of ``tests/logic`` in Icarus, with
 the kit's own cell models (``sg13g2_stdcell.v`` under ``$PDK_ROOT``) read as
 a library for ``u_word_clock``. The bench fails when that file is missing.
-It builds the testbench once and runs its cases in eight Icarus runs side by
-side, the cases dealt in turn in the order of ``tests/logic/logic_cases.py``,
+It builds the testbench once and runs its cases in eight Icarus runs, side
+by side where the machine has an idle core (``viotap/sidebyside.py``) and
+otherwise one after another, the cases dealt in turn in the order of ``tests/logic/logic_cases.py``,
 each run in its own folder; every case fixes its own seeds, so a case gives
 the same figures in any group. A group whose results file is missing or
 unreadable fails the whole bench. With eight groups the bench printed every

@@ -50,12 +50,13 @@ below. Callers import the package, which re-exports the names they use.
      - every run at one corner, the ``Parameters``, the printed figures and
        the command line
 
-The runs go side by side, each ngspice on one thread in its own folder
-(``fit_blocks`` in ``corner.py``): the ``ac`` runs, the ``slicer`` run and
-then the ``ladder`` run that the slicer's thresholds plan, the ``pi`` run and
-the ``noise`` run. The ``pi`` run takes longest, so it sets the fit's wall
-time; the fit's CPU time is counted once, over all of them, as ``blocks`` in
-the bench's details. Each run's decks and results are those it had when the
+The runs go side by side where the machine has an idle core
+(``viotap/sidebyside.py``), each ngspice on one thread in its own folder
+(``fit_blocks`` in ``corner.py``): the ``pi`` run first, then the ``slicer``
+run followed by the ``ladder`` run that the slicer's thresholds plan, the
+``ac`` runs and the ``noise`` run. On a machine whose cores are all busy
+they run one after another. The fit's CPU time is counted once, over all of
+them, as ``blocks`` in the bench's details. Each run's decks and results are those it had when the
 runs went one after another: the bench ``model`` at typ gave every printed
 figure equal to the last digit against the CI run at commit c7e01ab (section
 7.8).
@@ -889,10 +890,18 @@ The fit's runs went one after another until commit f02e291, with only the
 143 s (``slicer``), 290 s (``pi``, with the 52 s ``ladder`` beside it) and
 9 s (``noise``) of wall time, 482 s in all. Since no run takes another's
 results except the ``ladder`` run, which takes the slicer's thresholds, the
-runs now go side by side, and a fit takes the ``pi`` run's wall time, the
-``slicer`` and ``ladder`` runs after each other (195 s) fitting inside it.
-The CPU time is unchanged; on a machine whose cores are all busy the runs
-only share them.
+runs can go side by side, and a fit then takes the ``pi`` run's wall time,
+the ``slicer`` and ``ladder`` runs after each other (195 s) fitting inside
+it. The CI run at commit 42fcf88 ran them side by side always: the fault
+reruns at its end, on free cores, took 7.4 minutes for the tap-sign fault's
+model run against 13.0 at commit c7e01ab, but at its start the eight lane
+and model benches ran about 32 ngspice runs on the 8 cores, and the benches
+beside them took longer (the ``pi`` bench 50.5 minutes against 39.5, the
+flow 33.6 against 26.3, the four lanes 199.1 against 173.4), so that its spec
+runs ended 9 minutes later (doc/notes/cpu.rst, section 5). A run now starts
+beside the others only while fewer tasks are runnable than the machine has
+cores, so in the crowded part of a sign-off run the fit runs one run after
+another.
 
 The bench ``model`` at typ with the runs side by side (``signoff sim
 signoff/viotap.toml model --corner typ``, worktree of commit f02e291 with

@@ -452,7 +452,8 @@ own compression are left out.
 ``benches/model.py`` is the sign-off bench of the model's rows. At its corner
 it fits the model to block runs (``viotap.fit.fit_blocks``), trains the RTL on
 the fitted model in Icarus over the long and the short fibre at 100 ppm, in
-two Icarus runs side by side, each from reset (``benches/training.py``; until
+two Icarus runs, each from reset and side by side where the machine has an
+idle core (``benches/training.py``; until
 commit f02e291 the short fibre trained after the long one in the same run,
 where its lock came 1.6 ns earlier than from its own reset, 334.2416 against
 334.2432 us at typ, with the same codes), runs the .noise deck at the long

@@ -3,7 +3,6 @@
 # ==============================================================================
 """Fill a model parameter set at one corner from ngspice runs of the cells."""
 import argparse
-import concurrent.futures
 import dataclasses
 import json
 import os
@@ -12,7 +11,7 @@ import sys
 
 import numpy as np
 
-from viotap import eye, model
+from viotap import eye, model, sidebyside
 from viotap.fit.common import SOURCE_OHM, FitError, _lane, simulate
 from viotap.fit.equaliser import (AC_LINES, BAND_LINES, EqualiserFit, Transfers, fit_equaliser,
                                   linear_tap_table, measured_table, model_eye, read_transfers,
@@ -138,10 +137,11 @@ def fit_blocks(folder, corner, lines=BAND_LINES):
     def run(name, deck, isothermal=False):
         starts[name] = simulate(*deck, folder / name, name, corner, isothermal)
 
-    # The runs go side by side, each ngspice on one thread in its own folder:
-    # the equaliser's .ac runs, the slicer run and then the ladder run that
-    # its thresholds plan, the interpolator run, which takes longest and also
-    # gives the clock path, and the noise run. The noise run takes the codes
+    # The runs go side by side where the machine has an idle core (see
+    # viotap/sidebyside.py), each ngspice on one thread in its own folder: the
+    # interpolator run, which takes longest and also gives the clock path, the
+    # slicer run and then the ladder run that its thresholds plan, the
+    # equaliser's .ac runs and the noise run. The noise run takes the codes
     # that the corner's nominal parameters pick on the long fibre, so that a
     # fit of a faulty block still runs and reaches training.
     nominal = model.nominal_parameters(corner)
@@ -172,12 +172,8 @@ def fit_blocks(folder, corner, lines=BAND_LINES):
 
     start = children_cpu()
     try:
-        with concurrent.futures.ThreadPoolExecutor(4) as pool:
-            futures = [pool.submit(job) for job in (equaliser_runs, slicer_runs, pi_run,
-                                                    noise_run)]
-            concurrent.futures.wait(futures)
-            (transfers, equaliser), (slicers, service), phases, noise = \
-                [future.result() for future in futures]
+        phases, (slicers, service), (transfers, equaliser), noise = sidebyside.run(
+            [pi_run, slicer_runs, equaliser_runs, noise_run])
     finally:
         cpu = {"blocks": children_cpu() - start}
     parameters = assemble(corner, equaliser, slicers, phases, service, noise)
