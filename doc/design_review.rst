@@ -320,7 +320,10 @@ start with review-.
        train_long_typ, and the lock puts the long rows first.
      - doc/notes/cpu.rst: the CI run at 6c22ccc took 43.9 minutes of wall
        time and 293 CPU minutes (268 at c14d3e1), every bench's longest run
-       within 0.34 of its time-out. The CPU budget stays open (ci-cpu).
+       within 0.34 of its time-out. On the slower machine since 22 December
+       the run at 22435f7 took 67.8 minutes and 478.6 CPU minutes (section
+       3.3; the machine's throughput, section 6). Both budgets stay open
+       (ci-cpu).
    * - R4.1
      - Setup slack -3.82 ns at the flow's slow library after the clock tree
        (the vote sum of eight chained adds, the LMS, the loop filter, the

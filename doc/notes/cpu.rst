@@ -347,6 +347,75 @@ cold (26.0 and 35.1 minutes), while the four corners of lane_long took
 side, each ran at roughly 0.6 to 0.8 of its speed alone. The 45 minutes of wall time are missed with the CPU budget
 (signoff/pending, ci-cpu).
 
+3.3 Runs with a bench's runs side by side on idle cores
+--------------------------------------------------------
+
+The ``.ci/run`` at commit 22435f7 (the sixth round, section 5), on a clean
+clone with an empty HOME, took 67.8 minutes of wall time and 478.6 CPU
+minutes by the tally (488.8 user and 3.1 system by ``times``) and ended
+SIGNOFF PASS for both configurations, with all three faults caught. Its spec
+runs ended at 58.5 minutes and its fault reruns 7.4 minutes later. Every
+lane figure equalled the run at c7e01ab: errslicer_lane_disagree 0 at every
+corner, the trained codes (threshold, delay, interpolator) 45, 7, 13 at typ,
+33, 5, 26 at slow, 42, 3, 12 at fast and 52, 5, 23 at cold, eyes of 114.45,
+97.33, 111.34 and 138.66 mVppd with no bit error, and the stretch timing
+margin 0.2423, 0.3147, 0.3668 and 0.2001 UI. The table compares the benches
+with the runs at c7e01ab and 42fcf88, in minutes of the tally.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - c7e01ab
+     - 42fcf88
+     - 22435f7
+   * - lane_long (four corners)
+     - 173.4
+     - 199.1
+     - 146.9
+   * - lane_short
+     - 36.6
+     - 43.0
+     - 31.1
+   * - model (four corners)
+     - 76.0
+     - 82.3
+     - 57.6
+   * - model, tap-sign fault
+     - 14.0
+     - 13.2
+     - 13.1
+   * - op
+     - 53.8
+     - 57.7
+     - 49.8
+   * - pi
+     - 39.5
+     - 50.5
+     - 36.9
+   * - demux_cmos
+     - 33.7
+     - 38.0
+     - 32.6
+   * - flow
+     - 26.3
+     - 33.6
+     - 23.7
+   * - total
+     - 557.0
+     - 608.4
+     - 478.6
+
+The benches that the round left alone took 0.9 to 1.0 times their minutes
+at c7e01ab, so the machine ran at about the same speed. The lanes and model
+runs took 15 to 25% less CPU: their fits ran one run after another while the
+machine was full, as before, where at c7e01ab the ``ladder`` run had always
+gone beside the ``pi`` run, and they went side by side once cores were free.
+The longest run of each bench stayed within half of its time-out; the
+logic bench's, 9.9 of its 20 minutes, is the closest (0.49), with its groups
+one after another while the machine was full. The 45 minutes of wall time
+and the 250 CPU minutes are missed and stay open (signoff/pending, ci-cpu).
+
 4. Where the time goes
 ======================
 
@@ -568,8 +637,9 @@ this round and the new benches (section 3).
 The sixth round, on 23 December, aimed at the wall time of the CI run at
 commit c7e01ab (section 6): its spec runs ended 66.7 minutes after the
 start and its fault reruns took 13.0 minutes more, on two or three cores.
-Three changes were taken; none changes a deck, and each bench gave every
-printed figure equal to the last digit against that CI run.
+Three changes were made; none changes a deck, and each bench gave every
+printed figure equal to the last digit against that CI run, each run alone
+with ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
@@ -591,7 +661,6 @@ printed figure equal to the last digit against that CI run.
      - 2.1 minutes with eight runs on a machine nearly free, 4.6 minutes
        with four beside about ten other runs
      - none
-
    * - the bench ``model``'s two trainings, long and short fibre, in two
        Icarus runs side by side instead of one after the other in one run
        (doc/notes/model.rst, section 5.4)
@@ -601,9 +670,31 @@ printed figure equal to the last digit against that CI run.
      - none printed; the short fibre's lock, now from its own reset, moved
        from 334.2416 to 334.2432 us, printed 334.24 both
 
-The CPU time of these is unchanged: they shorten the runs that end the CI
-run, the lanes and the fault reruns. The changes below were measured and not
-taken.
+The CPU time of these is unchanged: they were to shorten the runs that end
+the CI run, the lanes and the fault reruns. In the ``.ci/run`` at commit
+42fcf88, on a clean clone with an empty HOME, they did so for the fault
+reruns, which ended 7.4 minutes after the spec runs against 13.0 at c7e01ab
+(the lms_sign rerun 3.0 minutes against 12.7, the tap-sign fault's model
+run 7.4 against 13.0). But at the start of the run the three model benches
+and the five lanes each ran four ngspice runs at once, about 32 on the 8
+cores, and the benches that ran beside them took longer: the ``pi`` bench
+50.5 minutes against 39.5, the flow 33.6 against 26.3, the four lane_long
+runs 199.1 CPU minutes against 173.4 and the model runs 82.3 against 76.0,
+while the benches that ran later took about what they took at c7e01ab (op
+57.7 against 53.8, pi_steps 26.6, errslicer 16.5, strobe 9.4, errstrobe
+9.1). The spec runs ended at 75.7 minutes against 66.7, and the whole run
+took 85.2 minutes of wall time and 608.4 CPU minutes by the tally (624.6
+user and 4.1 system by ``times``), against 82.0 and 557.0; it ended SIGNOFF
+PASS for both configurations with all three faults caught. More runs than
+cores cost the machine throughput, so each of the three now starts a run
+beside the others only while fewer tasks are runnable than the machine has
+cores (``viotap/sidebyside.py``, commit 22435f7): in the crowded part of a
+sign-off run a bench's runs go one after another, and on the free cores at
+its end they go side by side. The ``.ci/run`` at that commit took 67.8
+minutes of wall time and 478.6 CPU minutes by the tally, with every figure
+as at c7e01ab (section 3.3).
+
+The changes below were measured and not taken.
 
 .. list-table::
    :header-rows: 1

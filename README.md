@@ -62,8 +62,11 @@ slicer's threshold in service (`doc/notes/model.rst`, section 1), ended
 SIGNOFF PASS for both configurations with all three faults caught, in 82.0
 minutes of wall time and 557.0 CPU minutes by the tally on a slower machine;
 the table gives its figure for errslicer_lane_disagree and the 6c22ccc
-run's for the other rows. The CPU budget of
-250 minutes is missed and stays open (`signoff/pending`, ci-cpu). The table
+run's for the other rows. The run at commit 22435f7, whose benches run their
+own runs side by side where a core is idle, gave the same figures and
+verdicts in 67.8 minutes of wall time and 478.6 CPU minutes. The budgets of
+45 minutes and 250 CPU minutes are missed and stay open (`signoff/pending`,
+ci-cpu; `doc/notes/cpu.rst`, section 6). The table
 below gives every row with its figure; the unmet ones are marked.
 
 | Row | Figure | Limit | Kind | Run |
