@@ -13,6 +13,7 @@ jobs' results do not depend on the order, only the wall time does.
 """
 import concurrent.futures
 import os
+import pathlib
 import time
 
 POLL = 0.5                  # s between looks at the machine while a job waits
@@ -20,7 +21,7 @@ POLL = 0.5                  # s between looks at the machine while a job waits
 
 def runnable(path="/proc/loadavg"):
     """Tasks that the kernel has runnable now, this one included."""
-    fields = open(path).read().split()
+    fields = pathlib.Path(path).read_text().split()
     if len(fields) < 4 or "/" not in fields[3]:
         raise ValueError(f"unreadable {path}: {' '.join(fields)!r}")
     return int(fields[3].split("/")[0])
@@ -41,17 +42,17 @@ def run(jobs, idle=idle_core, poll=POLL, sleep=time.sleep):
     Returns the results in the jobs' order. Once a job has raised, no further
     job starts, and its error is raised after every started job has ended.
     """
-    jobs = list(jobs)
     futures = []
+
+    def failed():
+        return any(future.done() and future.exception() for future in futures)
+
+    jobs = list(jobs)
     with concurrent.futures.ThreadPoolExecutor(max(1, len(jobs))) as pool:
         for job in jobs:
-            while True:
-                if any(future.done() and future.exception() for future in futures):
-                    break
-                if all(future.done() for future in futures) or idle():
-                    break
+            while not (failed() or all(future.done() for future in futures) or idle()):
                 sleep(poll)
-            if any(future.done() and future.exception() for future in futures):
+            if failed():
                 break
             futures.append(pool.submit(job))
         concurrent.futures.wait(futures)

@@ -119,7 +119,7 @@ class BlockFit:
 
 
 def fit_blocks(folder, corner, lines=BAND_LINES):
-    """The equaliser, slicer, ladder, interpolator and noise runs at one corner, side by side.
+    """The equaliser, slicer, ladder, interpolator and noise runs at one corner.
 
     The benches take the .ac lines up to FIT_BAND, which are all that the
     fits read. The command line takes the long grid for measured_table().
