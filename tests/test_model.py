@@ -372,14 +372,18 @@ def test_noise_at_the_slicer_input(on_grid, sigmas, expected):
     assert error_share == pytest.approx(expected, abs=0.03)
 
 
-def test_noise_of_data_and_error_slicers_is_independent(on_grid):
+@pytest.mark.parametrize("shared, own, expected", [(5e-3, 0.0, 1.0), (0.0, 5e-3, 0.5)])
+def test_slicers_share_the_input_noise_and_draw_their_own(on_grid, shared, own, expected):
+    """Both slicers at one threshold on a constant input: the shared draw
+    gives both the same decision, their own draws agree half the time."""
     table = period_table(on_grid, lambda points: np.full(points.shape, 0.05))
     _, _, _, _, samples = ones_share(on_grid, table, controls(pi_code=10), 1)
-    noisy = dataclasses.replace(on_grid, noise_rms=5e-3, data_offset=samples[0],
-                                error_offset=samples[0])
-    _, _, data, errors, _ = ones_share(noisy, table, controls(pi_code=10), 300)
+    noisy = dataclasses.replace(on_grid, noise_rms=shared, slicer_noise_rms=own,
+                                data_offset=samples[0], error_offset=samples[0])
+    data_share, _, data, errors, _ = ones_share(noisy, table, controls(pi_code=10), 300)
     agree = np.mean(errors == data.reshape(-1, 8, 8)[:, :, 1])
-    assert agree == pytest.approx(0.5, abs=0.04)
+    assert data_share == pytest.approx(0.5, abs=0.03)
+    assert agree == pytest.approx(expected, abs=0.04)
 
 
 def test_noise_seed_repeats_and_differs(on_grid):
@@ -473,6 +477,24 @@ def test_history_of_alternating_signs_stays_near_zero():
     assert np.max(np.abs(h[500:])) == pytest.approx(decay / (2 - decay), rel=1e-3)
 
 
+def test_split_saturates_over_the_linear_range():
+    found = model.split([0.0, 10e-3, -10e-3, 1.0, -1.0], 20e-3)
+    assert found == pytest.approx([0.0, math.tanh(0.5), -math.tanh(0.5), 1.0, -1.0])
+    assert model.split([5e-3], 10e-3) == pytest.approx([math.tanh(0.5)])
+    for levels, linear in (([], 0.02), ([np.nan], 0.02), ([0.0], 0.0), ([0.0], -0.02),
+                           ([0.0], float("inf")), ([0.0], True)):
+        with pytest.raises(ValueError):
+            model.split(levels, linear)
+
+
+def test_a_pattern_held_at_the_threshold_heats_neither_side():
+    """Levels 2 mV either side of the threshold: the sign's history swings to
+    about +-1 with the pattern, the split's stays within 0.1."""
+    levels = np.repeat([2e-3, -2e-3], 200)
+    assert np.max(np.abs(model.history(model.split(levels, 20e-3)))) < 0.1
+    assert np.max(np.abs(model.history(np.sign(levels)))) > 0.98
+
+
 @pytest.mark.parametrize("arguments", [
     {"signs": []}, {"signs": [1.0, np.nan]}, {"signs": [1.0, np.inf]}, {"signs": [[1.0]]},
     {"signs": [2.0]}, {"signs": None}, {"signs": [1.0], "tau": 0.0},
@@ -517,26 +539,26 @@ def test_error_decisions_follow_the_step_into_the_strobed_ui(ideal, ideal_table,
     _, errors, samples = run(model.Slice.from_table(table), settings, 60)
     strobed = np.flatnonzero(np.arange(samples.size) % 8 == 1)
     d = samples[strobed] - samples[strobed - 1]
-    h = model.history(np.where(samples > stepped.threshold(code), 1.0, -1.0))
+    h = model.history(model.split(samples - stepped.threshold(code), stepped.error_linear))
     expected = samples[strobed] > model.service_threshold(stepped, code, h[strobed], d)
     assert np.array_equal(errors.ravel(), expected)
     plain = samples[strobed] > model.service_threshold(stepped, code, h[strobed])
     assert np.sum(expected != plain) > 3
 
 
-@pytest.mark.parametrize("code", [39, 45])
+@pytest.mark.parametrize("code", [42, 45])
 def test_error_decisions_follow_the_threshold_in_service(ideal, ideal_table, code):
-    """Cursor 159.4 mV against code 39 (156 mV) or 45 (180 mV) moved by 30 mV x h.
+    """Cursor 159.4 mV against code 42 (168 mV) or 45 (180 mV) moved by 30 mV x h.
 
-    Above the cursor every sign is -1, so h falls towards -1 and the
-    threshold in service comes down through the cursor.
+    The zeros sit far below, so the split is -1 there, h falls towards -1
+    and the threshold in service comes down through the cursor.
     """
     heated = dataclasses.replace(ideal, error_history=30e-3, error_shift=-1e-3)
     table = dataclasses.replace(ideal_table, parameters=heated)
     settings = controls(0, (31, 0, 0, 0, 0), code, centred(ideal))
     slice_ = model.Slice.from_table(table)
     data, errors, samples = run(slice_, settings, 60)
-    signs = np.where(samples > heated.threshold(code), 1.0, -1.0)
+    signs = model.split(samples - heated.threshold(code), heated.error_linear)
     h = model.history(signs)
     strobed = np.arange(samples.size) % 8 == 1
     expected = samples[strobed] > model.service_threshold(heated, code, h[strobed])

@@ -32,7 +32,10 @@ PREROLL_UI      = 2
 TABLE_REST      = 1e-4            # share of the peak left out at both ends of a table
 MAX_PPM         = 1e4
 ERROR_HISTORY_TAU = 4.9e-9        # npn13G2 self-heating, rth x cth of the card at Nx 1
-DRAWS           = 2 * WORD + WORD // ERROR_SPACING     # normal numbers a cycle
+ERROR_LINEAR    = 20e-3           # preamp's linear range before a fit gives it
+# normal numbers a cycle: the shared input noise and the jitter of each UI, the
+# data slicer's own noise and the error slicer's own noise at each strobe
+DRAWS           = 3 * WORD + WORD // ERROR_SPACING
 DRAW_CYCLES     = 256             # cycles of normal numbers drawn at once
 
 # ==============================================================================
@@ -50,12 +53,14 @@ class Parameters:
     from the bench clock to the slicer clock at pi_phase = 0, so that their
     sum is the sampling instant after a bench-clock edge.
 
-    noise_rms is the slicer input's rms noise and jitter_rms the sampling
-    instant's. The error slicer's threshold in service is threshold(code) +
-    error_shift + error_history h + error_step d, where h is a first-order
-    low-pass (ERROR_HISTORY_TAU) of the sign of the slicer input against
-    threshold(code), one step a UI, and d is the step of the error slicer's
-    input from the UI before the strobe to the strobed UI.
+    noise_rms is the rms noise of the shared slicer input, which both slicers
+    sample in the same UI, slicer_noise_rms each slicer's own input-referred
+    noise, and jitter_rms the sampling instant's. The error slicer's threshold
+    in service is threshold(code) + error_shift + error_history h +
+    error_step d. h is a first-order low-pass (ERROR_HISTORY_TAU), one step
+    a UI, of the preamp's current split, tanh((y - threshold(code)) /
+    error_linear), taken from the noiseless input y; d is the step of the
+    error slicer's input from the UI before the strobe to the strobed UI.
     """
     corner: str
     emf_vppd: float
@@ -83,6 +88,8 @@ class Parameters:
     error_shift: float
     error_history: float
     error_step: float = 0.0
+    error_linear: float = ERROR_LINEAR
+    slicer_noise_rms: float = 0.0
     ui: float = UI
 
     def __post_init__(self):
@@ -124,10 +131,11 @@ class Parameters:
         if not isinstance(self.corner, str) or not self.corner:
             raise ValueError("corner must be named")
         for name in ("emf_vppd", "source_ohm", "termination_ohm", "inbuf_gain",
-                     "tia_gain", "threshold_lsb", "ui"):
+                     "tia_gain", "threshold_lsb", "error_linear", "ui"):
             scalar(name, positive=True, allow_zero=False)
         scalar("pad_capacitance", positive=True)
         scalar("noise_rms", positive=True)
+        scalar("slicer_noise_rms", positive=True)
         scalar("jitter_rms", positive=True)
         scalar("edge", positive=True)
         for name in ("data_offset", "error_offset", "error_skew", "clock_delay",
@@ -559,22 +567,24 @@ def slicer_input(sums, first, time, gains, saturation, tia_gain):
 
 @numba.njit(cache=True)
 def run_cycle(sums, first, base, step, skew, gains, saturation, tia_gain, data_level,
-              error_level, error_shift, error_history, error_step, decay, history, draws,
-              noise_rms, jitter_rms, samples):
+              error_level, error_shift, error_history, error_step, error_linear, decay,
+              history, draws, noise_rms, slicer_noise_rms, jitter_rms, samples):
     """Data word, error byte and error history of one cycle.
 
     base, step, skew and jitter_rms are in table points. draws holds unit
-    normal numbers: the data slicer's noise, then the jitter, then the error
-    slicer's noise. The jitter of UI j moves both slicers, which share one
-    clock edge.
+    normal numbers: the shared input noise of each UI, the jitter, the data
+    slicer's own noise and the error slicer's own noise. Both slicers sample
+    the same node in the same UI, so they share its noise draw and the
+    jitter of its clock edge. samples holds the noisy slicer input.
     """
     word = np.uint64(0)
     errors = 0
     for j in range(WORD):
         time = base + j * step + jitter_rms * draws[WORD + j]
-        y = slicer_input(sums, first, time, gains, saturation, tia_gain) + noise_rms * draws[j]
-        samples[j] = y
-        if y > data_level:
+        y = slicer_input(sums, first, time, gains, saturation, tia_gain)
+        shared = noise_rms * draws[j]
+        samples[j] = y + shared
+        if y + shared + slicer_noise_rms * draws[2 * WORD + j] > data_level:
             word |= np.uint64(1) << np.uint64(j)
         if j % ERROR_SPACING == ERROR_LANE:
             m = j // ERROR_SPACING
@@ -585,11 +595,9 @@ def run_cycle(sums, first, base, step, skew, gains, saturation, tia_gain, data_l
                 before = slicer_input(sums, first, time + skew - step, gains, saturation,
                                       tia_gain)
                 level += error_step * (ye - before)
-            ye += noise_rms * draws[2 * WORD + m]
-            if ye > level:
+            if ye + shared + slicer_noise_rms * draws[3 * WORD + m] > level:
                 errors |= 1 << m
-        sign = 1.0 if y > error_level else -1.0
-        history += decay * (sign - history)
+        history += decay * (math.tanh((y - error_level) / error_linear) - history)
     return word, errors, history
 
 # ==============================================================================
@@ -597,11 +605,22 @@ def run_cycle(sums, first, base, step, skew, gains, saturation, tia_gain, data_l
 # ==============================================================================
 
 
-def history(signs, ui=UI, tau=ERROR_HISTORY_TAU, start=0.0):
-    """Error slicer history h[j] of each UI, from the signs of the UIs before it.
+def split(levels, linear):
+    """The preamp's current split, tanh(levels / linear), for inputs less the threshold (V)."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size == 0 or not np.all(np.isfinite(levels)):
+        raise ValueError("levels must be finite and not empty")
+    if isinstance(linear, bool) or not isinstance(linear, numbers.Real) \
+            or not (math.isfinite(linear) and linear > 0):
+        raise ValueError(f"linear range {linear!r} must be a positive number")
+    return np.tanh(levels / linear)
 
-    signs[j] is +1 when the slicer input of UI j lies above the threshold and
-    -1 when below. h[0] is start.
+
+def history(signs, ui=UI, tau=ERROR_HISTORY_TAU, start=0.0):
+    """Error slicer history h[j] of each UI, from the splits of the UIs before it.
+
+    signs[j] is the preamp's current split of UI j (split()), +1 with the
+    input far above the threshold and -1 far below. h[0] is start.
     """
     signs = np.asarray(signs, dtype=float)
     if signs.ndim != 1 or signs.size == 0:
@@ -728,9 +747,9 @@ class Slice:
         word, errors, self.history = run_cycle(
             self._sums[delay], self.table.first, base, step, skew, gains, self._saturation,
             parameters.tia_gain, parameters.data_offset, parameters.threshold(threshold),
-            parameters.error_shift, parameters.error_history, parameters.error_step, decay,
-            self.history, draws,
-            parameters.noise_rms, parameters.jitter_rms / parameters.ui * POINTS,
+            parameters.error_shift, parameters.error_history, parameters.error_step,
+            parameters.error_linear, decay, self.history, draws, parameters.noise_rms,
+            parameters.slicer_noise_rms, parameters.jitter_rms / parameters.ui * POINTS,
             self.samples)
         self.cycles += 1
         self._latest = (base + (WORD - 1) * step) / POINTS
