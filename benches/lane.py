@@ -12,12 +12,15 @@ PRBS7 from the source through the fibre, and the bits at the eight 1.25 Gb/s
 outputs are compared with those sent, in the bit order that cmltree.sp is
 designed for. The CMOS demultiplexer deck runs once from one divider state
 for its latency and power, and the model's eye at the same codes is compared
-with the lane's.
+with the lane's. On the long fibre the logic also trains on the model at the
+training rows' 100 ppm offset over both fibres, and the timing margin is
+estimated at the long run's codes, as the model bench does.
 
 The transient starts from ngspice's transient operating point (optran), see
 start_lines().
 """
 import argparse
+import functools
 import json
 import os
 import pathlib
@@ -32,7 +35,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import ngrun  # noqa: E402
 import training  # noqa: E402
-from viotap import channel, fit, measure, model, oppoint, prbs  # noqa: E402
+from viotap import channel, fit, measure, model, oppoint, prbs, sidebyside  # noqa: E402
 
 # ==============================================================================
 # Bench constants
@@ -660,13 +663,23 @@ def code_levels(controls, vdd):
     return levels
 
 
-def trained_codes(rundir, corner, fibre):
-    """Fit the model here, train the logic on it at 0 ppm, return its codes."""
+def trained_codes(rundir, corner, fibre, rated=False):
+    """Fit the model here, train the logic on it at 0 ppm, return its codes.
+
+    With rated, the long and the short fibre also train at the training
+    rows' offset, beside the 0 ppm run where a core is idle; their results
+    come back as a list, else as None.
+    """
     block_fit = fit.fit_blocks(rundir / "fit", corner)
-    results, recorded = training.train(rundir / "train", block_fit.parameters,
-                                       [training.run_entry(fibre, 0.0)], latency=True)
+    jobs = [functools.partial(training.train, rundir / "train", block_fit.parameters,
+                              [training.run_entry(fibre, 0.0)], latency=True)]
+    if rated:
+        jobs += training.rated_jobs(rundir / "rated", block_fit.parameters)
+    found = sidebyside.run(jobs)
+    results, recorded = found[0]
     controls = training.trained_controls(results[0])
-    return controls, block_fit, results[0], float(recorded["rtl_latency_ns"])
+    rated_results = [runs[0] for runs, _ in found[1:]] if rated else None
+    return controls, block_fit, results[0], float(recorded["rtl_latency_ns"]), rated_results
 
 
 def model_phases(agreement, t_first, eye, clock_edges, data_instant):
@@ -749,11 +762,19 @@ def main():
     elif args.behav:
         raise BenchError("the behavioural lane needs --codes")
     else:
-        controls, block_fit, result, rtl_latency = trained_codes(rundir, args.corner, args.fibre)
+        controls, block_fit, result, rtl_latency, rated_results = trained_codes(
+            rundir, args.corner, args.fibre, rated=args.fibre == "long")
         summary.update(train_us=result["train_us"], pi_codes_after_lock=sorted(
             set(result["pi_codes"])), rtl_latency_ns=rtl_latency)
     summary.update(delay_code=controls.delay_code, taps=list(controls.taps),
                    threshold_code=controls.threshold, pi_code=controls.pi_code)
+
+    # training rows at the rated offset, long fibre runs only
+    rated = {}
+    if block_fit is not None and rated_results:
+        rated, margin_details = training.rated_figures(block_fit, *rated_results)
+        summary.update(rated=rated, rated_margin=margin_details,
+                       rated_training=rated_results)
     if block_fit is not None:
         slicers, service = block_fit.slicers, block_fit.service
     elif not args.behav:
@@ -910,6 +931,12 @@ def main():
              f"eye_width_ui = {eye['width_ui']:.3f}"]
     if verdicts is not None:
         lines += [f"errslicer_lane_{verdict} = {count}" for verdict, count in verdicts.items()]
+    if rated:
+        lines += [f"train_long_us = {rated['train_long_us']:.2f}",
+                  f"train_short_us = {rated['train_short_us']:.2f}",
+                  f"margin_ui = {rated['margin_ui']:.4f}"]
+        lines += [f"{fibre}_rated_locked = {int(bool(found['locked']))}"
+                  for fibre, found in zip(("long", "short"), rated_results)]
 
     if block_fit is not None and args.fibre == "long":
         # CMOS demultiplexer and RTL, for the latency and energy rows, which

@@ -5,6 +5,9 @@
 """Fit the model to block runs at the bench's corner, train the logic on it
 over both fibres with a 100 ppm offset, and estimate the long fibre's timing
 margin from a statistical eye with the .noise figure and 1 ps rms jitter.
+
+The lane bench prints the same figures at every corner; this bench runs at
+typ alone, for the row that the circuit fault on the model is aimed at.
 """
 import argparse
 import functools
@@ -17,31 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import training  # noqa: E402
-from viotap import eye, fit, model, sidebyside  # noqa: E402
-
-PPM        = 100.0
-JITTER_RMS = 1e-12
-RUNS       = [training.run_entry("long", PPM), training.run_entry("short", PPM)]
-
-
-def margin(block_fit, result):
-    """Timing margin (UI) at the long run's trained codes, and its details.
-
-    With no trained codes there is no sampling point to hold a margin, so
-    the margin is zero.
-    """
-    try:
-        controls = training.trained_controls(result)
-    except training.TrainingError as error:
-        return 0.0, {"margin_note": str(error)}
-    noise = fit.measure_noise(block_fit, controls)
-    table = model.tabulate(block_fit.parameters, "long")
-    found = eye.timing_margin(table, controls, noise, JITTER_RMS)
-    return found.margin_ui, {"noise_rms_mv": noise * 1e3,
-                             "statistical_width_ui": found.width_ui,
-                             "pi_inl_ps": found.inl * 1e12, "dither_ps": found.dither * 1e12,
-                             "margin_codes": [controls.delay_code, *controls.taps,
-                                              controls.threshold, controls.pi_code]}
+from viotap import fit, sidebyside  # noqa: E402
 
 
 def main():
@@ -55,24 +34,19 @@ def main():
 
     block_fit = fit.fit_blocks(rundir / "fit", args.corner)
     figures, details = fit.block_figures(block_fit)
-    # The two fibres train in Icarus runs of their own, each from reset, side
-    # by side where the machine has an idle core.
-    trained = sidebyside.run([
-        functools.partial(training.train, rundir / "train" / run["fibre"],
-                          block_fit.parameters, [run]) for run in RUNS])
-    results = [found[0][0] for found in trained]
-    long_us = training.training_us(results[0])
-    short_us = training.training_us(results[1])
-    margin_ui, found = margin(block_fit, results[0])
+    # The two fibres train side by side where the machine has an idle core.
+    results = [found[0][0] for found in sidebyside.run(
+        training.rated_jobs(rundir / "train", block_fit.parameters))]
+    rated, found = training.rated_figures(block_fit, *results)
 
     summary = {"corner": args.corner, "figures": figures, "details": details,
                "training": results, "margin": found, "cpu_s": block_fit.cpu}
     (rundir / "summary.json").write_text(json.dumps(summary, indent=1, default=float))
     (rundir / "parameters.json").write_text(block_fit.parameters.to_json())
 
-    print(f"train_long_us = {long_us:.2f}")
-    print(f"train_short_us = {short_us:.2f}")
-    print(f"margin_ui = {margin_ui:.4f}")
+    print(f"train_long_us = {rated['train_long_us']:.2f}")
+    print(f"train_short_us = {rated['train_short_us']:.2f}")
+    print(f"margin_ui = {rated['margin_ui']:.4f}")
     for result, name in zip(results, ("long", "short")):
         print(f"{name}_locked = {int(bool(result['locked']))}")
         if result.get("locked"):

@@ -2,6 +2,7 @@
 # training.py: the logic trained on the fitted model, for benches
 # ==============================================================================
 import collections
+import functools
 import json
 import pathlib
 import resource
@@ -16,6 +17,8 @@ from viotap import channel, model  # noqa: E402
 
 MODULE      = "bench_cases"
 PI_CODES    = model.PI_CODES
+RATED_PPM   = 100.0            # frequency offset of the training rows
+JITTER_RMS  = 1e-12            # random jitter of the margin estimate
 SHORT_MODE  = 0
 FIBRE_MODES = {"short": SHORT_MODE}    # the long fibre trains in the reset slot
 
@@ -161,3 +164,44 @@ def trained_controls(result):
     except (KeyError, TypeError, ValueError) as error:
         raise TrainingError(f"malformed trained codes: {error}") from error
     return controls
+
+
+# ==============================================================================
+# Training rows
+# ==============================================================================
+def rated_jobs(folder, parameters):
+    """Jobs that train the long and the short fibre at RATED_PPM, each from its
+    own reset in an Icarus run of its own, for sidebyside.run()."""
+    folder = pathlib.Path(folder)
+    return [functools.partial(train, folder / fibre, parameters, [run_entry(fibre, RATED_PPM)])
+            for fibre in ("long", "short")]
+
+
+def rated_figures(block_fit, long_result, short_result):
+    """train_long_us, train_short_us and margin_ui with the margin's details."""
+    margin_ui, details = timing_margin(block_fit, long_result)
+    return {"train_long_us": training_us(long_result),
+            "train_short_us": training_us(short_result),
+            "margin_ui": margin_ui}, details
+
+
+def timing_margin(block_fit, result):
+    """Timing margin (UI) at a long-fibre run's trained codes, and its details.
+
+    The margin comes from the model's statistical eye with the .noise figure
+    at those codes and JITTER_RMS. With no trained codes there is no sampling
+    point to hold a margin, so the margin is zero.
+    """
+    from viotap import eye, fit
+    try:
+        controls = trained_controls(result)
+    except TrainingError as error:
+        return 0.0, {"margin_note": str(error)}
+    noise = fit.measure_noise(block_fit, controls)
+    table = model.tabulate(block_fit.parameters, "long")
+    found = eye.timing_margin(table, controls, noise, JITTER_RMS)
+    return found.margin_ui, {"noise_rms_mv": noise * 1e3,
+                             "statistical_width_ui": found.width_ui,
+                             "pi_inl_ps": found.inl * 1e12, "dither_ps": found.dither * 1e12,
+                             "margin_codes": [controls.delay_code, *controls.taps,
+                                              controls.threshold, controls.pi_code]}

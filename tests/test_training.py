@@ -98,3 +98,27 @@ def test_run_entries_carry_the_channel_mode():
 def test_garbled_run_entries_raise(fibre, mode):
     with pytest.raises(training.TrainingError):
         training.run_entry(fibre, 0, mode=mode)
+
+
+def test_rated_jobs_train_each_fibre_from_its_own_reset(tmp_path):
+    jobs = training.rated_jobs(tmp_path, parameters="fitted")
+    assert [job.args[0] for job in jobs] == [tmp_path / "long", tmp_path / "short"]
+    assert [job.args[2] for job in jobs] == [
+        [{"fibre": "long", "ppm": 100.0, "seed": 1}],
+        [{"fibre": "short", "ppm": 100.0, "seed": 1, "mode": 0}]]
+    assert all(job.func is training.train and job.args[1] == "fitted" for job in jobs)
+
+
+def test_rated_figures_keep_the_fibres_apart(monkeypatch):
+    monkeypatch.setattr(training, "timing_margin", lambda block_fit, result: (0.3, {}))
+    short = {**LOCKED, "lock_ns": 200_000.0}
+    figures, _ = training.rated_figures(None, LOCKED, short)
+    assert figures == {"train_long_us": pytest.approx(334.0),
+                       "train_short_us": pytest.approx(200.0), "margin_ui": 0.3}
+    figures, _ = training.rated_figures(None, short, LOCKED)
+    assert figures["train_long_us"] == pytest.approx(200.0)
+
+
+def test_the_margin_of_a_run_without_codes_is_zero():
+    margin, details = training.timing_margin(None, {"locked": False, "run_ns": 500_000.0})
+    assert margin == 0.0 and "did not lock" in details["margin_note"]
