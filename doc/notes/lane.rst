@@ -162,6 +162,16 @@ delay code, taps and threshold that the logic holds after lock and at the
 interpolator code that it holds most often over the 512 words after lock.
 Nothing is taken from another bench.
 
+On the long fibre the bench also trains the RTL on the same fitted model at
+100 ppm, over the long and the short fibre, each in an Icarus run of its own
+from reset beside the 0 ppm run where a core is idle, and estimates the
+timing margin at the long run's codes from the model's statistical eye with
+the .noise figure and 1 ps rms jitter. It prints ``train_long_us``,
+``train_short_us`` and ``margin_ui``, which the rows train_long, train_short
+and timing_margin read at every corner (doc/notes/model.rst, section 5.4).
+The model bench of each corner made the same fit again before; it now runs
+at typ alone.
+
 The lane's earlier codes came from a least-squares fit of its own twelve .ac
 runs, with the TIA loaded by 30 fF a side instead of the slicers, and the
 interpolator code from a whole-lane clock run read 1 to 2 ns after the clocks

@@ -449,8 +449,14 @@ own compression are left out.
 5.4 Bench model
 ---------------
 
-``benches/model.py`` is the sign-off bench of the model's rows. At its corner
-it fits the model to block runs (``viotap.fit.fit_blocks``), trains the RTL on
+``benches/model.py`` fits and trains on its own at typ, for the row
+train_long_typ that the tap-sign fault is aimed at. The rows train_long,
+train_short and timing_margin are read from the lane bench at every corner
+(lane_long), which makes the same trainings and margin estimate on the model
+that it fits for its own codes (doc/notes/lane.rst, section 3), so no corner
+fits the model twice. Both benches call the same functions of
+``benches/training.py`` (``rated_jobs``, ``rated_figures``). At its corner
+the model bench fits the model to block runs (``viotap.fit.fit_blocks``), trains the RTL on
 the fitted model in Icarus over the long and the short fibre at 100 ppm, in
 two Icarus runs, each from reset and side by side where the machine has an
 idle core (``benches/training.py``; until
