@@ -84,7 +84,7 @@ def main():
     print(f"train_noise_seed = {results[0]['noise_seed']}")
     print(f"train_noise_rms_mv = {results[0]['noise_rms_mv']:.4g}")
     for key in ("clock_delay_ps", "threshold_lsb_mv", "error_shift_mv", "error_history_mv",
-                "error_step",
+                "error_step", "slicer_noise_rms_mv", "error_noise_rms_mv",
                 "tap0_gain", "section_delay_long_ps"):
         print(f"{key} = {figures[key]:.4g}")
     print(f"fit_cpu_s = {sum(block_fit.cpu.values()):.0f}")

@@ -372,18 +372,25 @@ def test_noise_at_the_slicer_input(on_grid, sigmas, expected):
     assert error_share == pytest.approx(expected, abs=0.03)
 
 
-@pytest.mark.parametrize("shared, own, expected", [(5e-3, 0.0, 1.0), (0.0, 5e-3, 0.5)])
-def test_slicers_share_the_input_noise_and_draw_their_own(on_grid, shared, own, expected):
+@pytest.mark.parametrize("shared, data_own, error_own, expected", [
+    (5e-3, 0.0, 0.0, 1.0), (0.0, 5e-3, 5e-3, 0.5), (0.0, 5e-3, 0.0, 0.5), (0.0, 0.0, 5e-3, 0.5)])
+def test_slicers_share_the_input_noise_and_draw_their_own(on_grid, shared, data_own, error_own,
+                                                          expected):
     """Both slicers at one threshold on a constant input: the shared draw
     gives both the same decision, their own draws agree half the time."""
     table = period_table(on_grid, lambda points: np.full(points.shape, 0.05))
     _, _, _, _, samples = ones_share(on_grid, table, controls(pi_code=10), 1)
-    noisy = dataclasses.replace(on_grid, noise_rms=shared, slicer_noise_rms=own,
-                                data_offset=samples[0], error_offset=samples[0])
-    data_share, _, data, errors, _ = ones_share(noisy, table, controls(pi_code=10), 300)
+    noisy = dataclasses.replace(on_grid, noise_rms=shared, slicer_noise_rms=data_own,
+                                error_noise_rms=error_own, data_offset=samples[0],
+                                error_offset=samples[0])
+    data_share, error_share, data, errors, _ = ones_share(noisy, table, controls(pi_code=10),
+                                                          300)
     agree = np.mean(errors == data.reshape(-1, 8, 8)[:, :, 1])
-    assert data_share == pytest.approx(0.5, abs=0.03)
     assert agree == pytest.approx(expected, abs=0.04)
+
+    # a slicer without noise of its own or shared decides 0 at its threshold
+    assert data_share == (pytest.approx(0.5, abs=0.03) if shared or data_own else 0.0)
+    assert error_share == (pytest.approx(0.5, abs=0.05) if shared or error_own else 0.0)
 
 
 def test_noise_seed_repeats_and_differs(on_grid):
@@ -641,6 +648,9 @@ def test_pi_inl_of_a_bumped_table(nominal):
     {"pi_phase": np.arange(64)[::-1] * 1e-12},
     {"pi_phase": np.arange(64) * 2e-12},
     {"threshold_lsb": 0.0},
+    {"slicer_noise_rms": -1e-3},
+    {"error_noise_rms": -1e-3},
+    {"error_noise_rms": float("nan")},
     {"edge": 70e-12},
     {"corner": ""},
 ])

@@ -54,13 +54,14 @@ class Parameters:
     sum is the sampling instant after a bench-clock edge.
 
     noise_rms is the rms noise of the shared slicer input, which both slicers
-    sample in the same UI, slicer_noise_rms each slicer's own input-referred
-    noise, and jitter_rms the sampling instant's. The error slicer's threshold
-    in service is threshold(code) + error_shift + error_history h +
-    error_step d. h is a first-order low-pass (ERROR_HISTORY_TAU), one step
-    a UI, of the preamp's current split, tanh((y - threshold(code)) /
-    error_linear), taken from the noiseless input y; d is the step of the
-    error slicer's input from the UI before the strobe to the strobed UI.
+    sample in the same UI, slicer_noise_rms and error_noise_rms the data and
+    error slicers' own input-referred noise, and jitter_rms the sampling
+    instant's. The error slicer's threshold in service is threshold(code) +
+    error_shift + error_history h + error_step d. h is a first-order low-pass
+    (ERROR_HISTORY_TAU), one step a UI, of the preamp's current split,
+    tanh((y - threshold(code)) / error_linear), taken from the noiseless
+    input y; d is the step of the error slicer's input from the UI before the
+    strobe to the strobed UI.
     """
     corner: str
     emf_vppd: float
@@ -90,6 +91,7 @@ class Parameters:
     error_step: float = 0.0
     error_linear: float = ERROR_LINEAR
     slicer_noise_rms: float = 0.0
+    error_noise_rms: float = 0.0
     ui: float = UI
 
     def __post_init__(self):
@@ -136,6 +138,7 @@ class Parameters:
         scalar("pad_capacitance", positive=True)
         scalar("noise_rms", positive=True)
         scalar("slicer_noise_rms", positive=True)
+        scalar("error_noise_rms", positive=True)
         scalar("jitter_rms", positive=True)
         scalar("edge", positive=True)
         for name in ("data_offset", "error_offset", "error_skew", "clock_delay",
@@ -568,7 +571,8 @@ def slicer_input(sums, first, time, gains, saturation, tia_gain):
 @numba.njit(cache=True)
 def run_cycle(sums, first, base, step, skew, gains, saturation, tia_gain, data_level,
               error_level, error_shift, error_history, error_step, error_linear, decay,
-              history, draws, noise_rms, slicer_noise_rms, jitter_rms, samples):
+              history, draws, noise_rms, slicer_noise_rms, error_noise_rms, jitter_rms,
+              samples):
     """Data word, error byte and error history of one cycle.
 
     base, step, skew and jitter_rms are in table points. draws holds unit
@@ -595,7 +599,7 @@ def run_cycle(sums, first, base, step, skew, gains, saturation, tia_gain, data_l
                 before = slicer_input(sums, first, time + skew - step, gains, saturation,
                                       tia_gain)
                 level += error_step * (ye - before)
-            if ye + shared + slicer_noise_rms * draws[3 * WORD + m] > level:
+            if ye + shared + error_noise_rms * draws[3 * WORD + m] > level:
                 errors |= 1 << m
         history += decay * (math.tanh((y - error_level) / error_linear) - history)
     return word, errors, history
@@ -749,8 +753,8 @@ class Slice:
             parameters.tia_gain, parameters.data_offset, parameters.threshold(threshold),
             parameters.error_shift, parameters.error_history, parameters.error_step,
             parameters.error_linear, decay, self.history, draws, parameters.noise_rms,
-            parameters.slicer_noise_rms, parameters.jitter_rms / parameters.ui * POINTS,
-            self.samples)
+            parameters.slicer_noise_rms, parameters.error_noise_rms,
+            parameters.jitter_rms / parameters.ui * POINTS, self.samples)
         self.cycles += 1
         self._latest = (base + (WORD - 1) * step) / POINTS
         return int(word), int(errors)

@@ -18,7 +18,7 @@ from viotap.fit.equaliser import (AC_LINES, BAND_LINES, EqualiserFit, Transfers,
                                   run_ac)
 from viotap.fit.interpolator import PhaseFit, analyse_pi, pi_deck, wrap
 from viotap.fit.ladder import ServiceFit, analyse_ladder, ladder_deck, service_plan
-from viotap.fit.noise import analyse_noise, noise_deck
+from viotap.fit.noise import analyse_noise, analyse_slicer_noise, noise_deck, slicer_noise_deck
 from viotap.fit.slicer import SlicerFit, analyse_slicer, slicer_deck, slicer_plan
 
 # ==============================================================================
@@ -26,8 +26,8 @@ from viotap.fit.slicer import SlicerFit, analyse_slicer, slicer_deck, slicer_pla
 # ==============================================================================
 
 
-def assemble(corner, equaliser, slicers, phases, service, noise):
-    """The corner's Parameters from the fits and the rms noise (V).
+def assemble(corner, equaliser, slicers, phases, service, noise, slicer_noise):
+    """The corner's Parameters from the fits, the rms noise (V) and the slicers' own noise.
 
     Tap compression is not in any of these runs, so tap_saturation keeps the
     tap summer bench's figure of the corner.
@@ -57,6 +57,8 @@ def assemble(corner, equaliser, slicers, phases, service, noise):
             pi_phase=phases.pi_phase,
             clock_delay=phases.code0_delay + slicers.data_instant,
             noise_rms=noise,
+            slicer_noise_rms=slicer_noise.data,
+            error_noise_rms=slicer_noise.error,
             jitter_rms=model.JITTER_RMS,
             error_shift=service.shift,
             error_history=service.history,
@@ -141,9 +143,9 @@ def fit_blocks(folder, corner, lines=BAND_LINES):
     # viotap/sidebyside.py), each ngspice on one thread in its own folder: the
     # interpolator run, which takes longest and also gives the clock path, the
     # slicer run and then the ladder run that its thresholds plan, the
-    # equaliser's .ac runs and the noise run. The noise run takes the codes
-    # that the corner's nominal parameters pick on the long fibre, so that a
-    # fit of a faulty block still runs and reaches training.
+    # equaliser's .ac runs and the two noise runs. The equaliser's noise run
+    # takes the codes that the corner's nominal parameters pick on the long
+    # fibre, so that a fit of a faulty block still runs and reaches training.
     nominal = model.nominal_parameters(corner)
     best = eye.best_fit(model.tabulate(nominal, "long"))[0]
     codes = model.Controls(best.delay_code, best.taps, 0, 0)
@@ -168,15 +170,16 @@ def fit_blocks(folder, corner, lines=BAND_LINES):
 
     def noise_run():
         run("noise", noise_deck(vdd, codes), isothermal=True)
-        return analyse_noise(folder / "noise")
+        run("slicer_noise", slicer_noise_deck(vdd), isothermal=True)
+        return analyse_noise(folder / "noise"), analyse_slicer_noise(folder / "slicer_noise")
 
     start = children_cpu()
     try:
-        phases, (slicers, service), (transfers, equaliser), noise = sidebyside.run(
-            [pi_run, slicer_runs, equaliser_runs, noise_run])
+        phases, (slicers, service), (transfers, equaliser), (noise, slicer_noise) = \
+            sidebyside.run([pi_run, slicer_runs, equaliser_runs, noise_run])
     finally:
         cpu = {"blocks": children_cpu() - start}
-    parameters = assemble(corner, equaliser, slicers, phases, service, noise)
+    parameters = assemble(corner, equaliser, slicers, phases, service, noise, slicer_noise)
     return BlockFit(folder, corner, vdd, parameters, transfers, equaliser, slicers, service,
                     phases, codes, cpu,
                     {name: {"start": start, "step_factor": factor}
@@ -225,6 +228,8 @@ def block_figures(block_fit):
         "pi_code0_delay_ps": phases.code0_delay * 1e12,
         "clock_delay_ps": parameters.clock_delay * 1e12,
         "noise_rms_mv": parameters.noise_rms * 1e3,
+        "slicer_noise_rms_mv": parameters.slicer_noise_rms * 1e3,
+        "error_noise_rms_mv": parameters.error_noise_rms * 1e3,
         "error_shift_mv": block_fit.service.shift * 1e3,
         "error_history_mv": block_fit.service.history * 1e3,
         "error_step": block_fit.service.step,
