@@ -114,9 +114,10 @@ def test_damaged_balance_raises(tmp_path, text):
         noise.analyse_slicer_noise(tmp_path)
 
 
-@pytest.mark.parametrize("balance", [(0.088, 5e-3), (0.088, -5e-3), (0.0, 1e-6), (0.2, 1e-6)])
+@pytest.mark.parametrize("balance", [(0.088, 5e-3), (0.088, -5e-3), (-0.02, 1e-6),
+                                     (0.16, 1e-6), (0.2, 1e-6)])
 def test_error_slicer_off_its_threshold_raises(tmp_path, balance):
-    """A sweep that found no threshold leaves the input where it started."""
+    """The preamp off zero, or an input at an end of the sweep or beyond it."""
     write_run(tmp_path, balance=balance)
     with pytest.raises(fit.FitError):
         noise.analyse_slicer_noise(tmp_path)

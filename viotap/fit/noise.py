@@ -22,7 +22,7 @@ NOISE_PER_DECADE  = 20
 
 # slicers' own noise
 SLICER_NOISE_CODE = 48                        # within the threshold codes of training, 45 to 59
-BALANCE_START     = 0.0                       # error slicer input sweep (V)
+BALANCE_START     = -0.02                     # error slicer input sweep (V)
 BALANCE_STOP      = 0.16
 BALANCE_STEP      = 1e-3
 BALANCE_LIMIT     = 1e-3                      # error preamp output at its threshold (V)
