@@ -102,8 +102,8 @@ The slicer input at decision n is as follows.
 where gk is the tap's gain at its code, Vs,k its compression voltage, phi0
 the start phase, tclk the clock-path delay and phi_pi the interpolator's phase
 at its code. Samples between table points are interpolated linearly. The data
-slicer decides y(n) + v(n) > vos at tn + j(n), where v is the slicer noise
-and j the sampling jitter (section 1.4). The error slicer decides, on UI
+slicer decides y(n) + v(n) > vos at tn + j(n), where v is the shared noise
+plus the slicer's own and j the sampling jitter (section 1.4). The error slicer decides, on UI
 8m + 1 of each cycle, y + ve at tn + j(n) + tskew against its threshold in
 service (section 1.5), which is code x LSB + vos,err when the error slicer
 has no history.
@@ -134,21 +134,152 @@ bits of the period before it.
 1.4 Noise and jitter
 --------------------
 
-Gaussian noise of ``noise_rms`` is added to the slicer input of every data
-decision and, independently, of every error decision. Gaussian jitter of
-``jitter_rms`` is added to every sampling instant. The data and error slicers
-of a UI share one clock edge, so they take the same jitter. The noise is
-drawn from its own numpy generator, seeded once per slice by ``noise_seed``
-(default 1) and apart from the PRBS7 seed. It draws the same unit normal
-numbers whatever the two sigmas, so one seed gives the same decisions on
-every run, and sigmas of 0 give the decisions of the model without noise
-exactly. ``Slice.samples`` holds the data slicer's input with its noise.
+Three Gaussian noise terms are added at every decision, as the table below
+lists. The equaliser's noise at the slicer input is drawn once a UI and added
+to the input of both slicers, because they sample the same node 2.3 ps apart.
+Each slicer then adds its own input-referred noise, drawn apart for every
+decision it makes. Gaussian jitter of ``jitter_rms`` is added to every
+sampling instant, and the data and error slicers of a UI share one clock edge,
+so they take the same jitter. The error slicer's history (section 1.5) is
+taken from the input before any noise is added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Parameter
+     - Drawn
+     - Source
+   * - equaliser noise at the slicer input
+     - ``noise_rms``
+     - once a UI, for both slicers
+     - fit's ``noise`` run (Model parameters from block runs, section 2.5)
+   * - data slicer's own noise
+     - ``slicer_noise_rms``
+     - every data decision
+     - fit's ``slicer_noise`` run, below
+   * - error slicer's own noise
+     - ``error_noise_rms``
+     - every error decision
+     - fit's ``slicer_noise`` run, below
+   * - sampling jitter
+     - ``jitter_rms``
+     - once a UI, for both slicers
+     - random jitter of the margin estimate
+
+The noise is drawn from its own numpy generator, seeded once per slice by
+``noise_seed`` (default 1) and apart from the PRBS7 seed. It draws the same
+unit normal numbers whatever the sigmas, so one seed gives the same decisions
+on every run, and sigmas of 0 give the decisions of the model without noise
+exactly. ``Slice.samples`` holds the data slicer's input with the shared
+noise, without its own.
 
 The nominal parameters carry 4.85 mV rms at every corner (the typical fit of
-the .noise run) and 1 ps rms. The logic's link uses noise seed 1 in every
-case, and the logic bench prints the seed and both sigmas it ran with
-(``noise_seed``, ``noise_rms_mv``, ``jitter_rms_ps``). Each training result
-records the same three.
+the .noise run), no slicer noise of their own and 1 ps rms. The logic's link
+uses noise seed 1 in every case, and the logic bench prints the seed and both
+sigmas it ran with (``noise_seed``, ``noise_rms_mv``, ``jitter_rms_ps``). Each
+training result records the same three.
+
+The fit's ``slicer_noise`` run (``viotap/fit/noise.py``) drives the data
+slicer, the error slicer, the thrdac and the bias block from an ideal
+differential source at vcc - 1.1 V, with self-heating off. The clocks are
+held low, where each master latch tracks its preamp, and the error strobe is
+on. A DC sweep of an offset on the error slicer's input first finds where its
+preamp output crosses zero at threshold code 48, and the offset is set there,
+so that the error preamp and the thrdac carry the currents of a slicer in
+service (the long fibre trains to codes 45 to 59). Two .noise analyses under
+Sparse then give the output density of each master latch from 1 MHz to
+100 GHz, 20 points a decade. Each slicer's figure is the rms of that density over the
+whole band, divided by the gain from the slicer input to the master latch
+below 1 GHz, where the gain is flat within 0.4% at every corner.
+
+The master latch holds at the clock edge what it has tracked, so a decision
+sees the noise of both stages at every frequency that they pass, and their
+own poles close the band. At typ 91% (data) and 98.5% (error) of the output
+noise power lies below 50 GHz, and the last octave's slope carried on past
+100 GHz would add 1.8% to the data slicer's rms. Noise below 1 MHz changes
+over more than 10,000 UI and acts as a slow offset. The error slicer's flicker
+noise, which shows below 100 MHz, would add 40 uV rms from 1 kHz to 1 MHz. The
+input-referred density is not integrated, because it rises above the
+preamp's bandwidth as the gain falls and would count noise that the latch
+never sees.
+
+The ideal source shorts the base current noise of the slicer inputs. In the
+equaliser's noise run that noise flows into the TIA output and is part of
+``noise_rms``, where it belongs, because both slicers see it. The slicers'
+devices give only 0.07% of the noise power at the slicer input in that run
+(0.12 mV rms from the data slicer and 0.03 mV from the error slicer and the
+thrdac), so no noise is counted twice. This breakdown sums every device's
+density from a scratch copy of the equaliser's run at typ with code 7 and
+taps 31, -30, 20, -11, 4, not committed.
+
+The table below gives the figures of both noise runs at every corner. The
+equaliser's noise is taken at the codes that the corner's nominal parameters
+pick on the long fibre, as the fit does (at typ code 7 and taps 31, -31,
+21, -12, 5). The error slicer's own noise is 6.4 to 8.8 times the data
+slicer's, so the model holds one field for each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``noise_rms``
+     - ``slicer_noise_rms``
+     - ``error_noise_rms``
+     - Gain, data / error
+     - Threshold at code 48
+     - CPU of ``slicer_noise``
+   * - typ
+     - 4.836 mV
+     - 0.144 mV
+     - 1.093 mV
+     - 15.2 / 6.04
+     - 88.1 mV
+     - 5.2 s
+   * - slow
+     - 4.426 mV
+     - 0.178 mV
+     - 1.130 mV
+     - 10.3 / 3.91
+     - 97.7 mV
+     - 9.3 s
+   * - fast
+     - 6.159 mV
+     - 0.127 mV
+     - 1.116 mV
+     - 19.8 / 8.16
+     - 81.4 mV
+     - 7.7 s
+   * - cold
+     - 4.859 mV
+     - 0.127 mV
+     - 0.951 mV
+     - 17.5 / 6.88
+     - 89.6 mV
+     - 4.9 s
+
+Against the shared noise the data slicer's own noise is negligible, and the
+error slicer's raises the rms at an error decision by 2.5% at typ (4.96
+against 4.84 mV). The error slicer's own noise grows with the threshold code,
+as its preamp's halves carry more unequal currents: 0.947, 1.093 and
+1.181 mV at typ at codes 0, 48 and 62 (the short fibre trains to 62).
+
+The figures come from ``slicer_noise_deck()`` and ``noise_deck()`` run
+through ``simulate()`` of ``viotap/fit/common.py`` outside signoff, one
+ngspice run at a time, at commit b9c529e. The CPU times are from that run on
+a shared machine, where the deck took 4.1 to 5.8 s before its sweep began at
+-20 mV. The slow, fast and cold rows come from one run each, and no bench was
+run at those corners.
+
+``benches/model.py --corner typ`` at commit b2cffb5 (outside signoff, its
+side-by-side jobs one at a time) printed the typical figures above,
+``slicer_noise_rms_mv = 0.144`` and ``error_noise_rms_mv = 1.093``, trained
+both fibres at 334.21 us (long) and 334.24 us (short) with no errors after
+lock and gave a margin of 0.2263 UI. The same run with both fields forced to
+0 trained at the same times to codes one step apart (tap 2 and the
+interpolator code on the long fibre, the delay code and the threshold on
+the short one) and gave 0.2144 UI. The margin's noise is ``noise_rms`` at
+the trained codes alone, so the two margins differ through the trained codes.
 
 1.5 Error slicer threshold in service
 -------------------------------------
@@ -305,6 +436,10 @@ and the slicer offset, cold for the strobe phase).
    * - ``noise_rms``
      - 4.85 mV every corner
      - .noise run of the typical fit
+   * - ``slicer_noise_rms``, ``error_noise_rms``
+     - 0, 0
+     - first-cut values; the fit's slicer_noise run gives 0.144 and 1.093 mV
+       at typ (section 1.4)
    * - ``jitter_rms``
      - 1 ps
      - random jitter of the margin estimate
