@@ -32,7 +32,7 @@ from viotap import oppoint  # noqa: E402
 DELAY_CODE     = 7
 THRESHOLD_CODE = 0
 PI_CODE        = 0
-START_STEPS    = (0.15e-9, 0.1e-9, 0.2e-9)            # largest step of the start, in turn
+START_STEPS    = (0.2e-9, 0.15e-9, 0.1e-9)            # largest step of the start, in turn
 RAMP           = 50e-9                                # each supply, vdd first
 START_STOP     = 500e-9                               # irefs0..3 within 0.05 mV of their end at slow 100 C
 SETTLE_SPAN    = 50e-9                                # bias holds within lane.BIAS_DRIFT over this

@@ -435,7 +435,7 @@ sixteen CMOS demultiplexer runs about 1.3 each.
 5. Attempts
 ===========
 
-Six rounds of cuts were made against the budget. Each kept every row, corner,
+Seven rounds of cuts were made against the budget. Each kept every row, corner,
 sample and fault of the specification, and each change below names what it
 moved.
 
@@ -712,6 +712,82 @@ The changes below were measured and not taken.
    * - the transient operating point at 1.0 or 2.0 ns steps instead of
        0.2 ns, on the fit's interpolator deck at typ
      - 12 CPU s against 37 s, but every node ended NaN
+
+The seventh round, on 23 December, went after the breakpoints of the bench
+sources in the lane and the fit, and after the op bench's start. Each change
+was measured at typ on commit 7b5e629, old and new run side by side or one
+after the other on a machine with two to six other runs, outside signoff and
+so with the tap summer's schematic. The lane and the fit are deterministic
+(the lane's two slicer and ladder runs, on the same decks, gave the same
+figures to the last digit), so the spread that a cut must stay within is the
+last printed digit. The times are CPU seconds of the ngspice run, each on its
+own core at 100% CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Before, s
+     - After, s
+     - Figure moved
+   * - taken: the op bench's first start step 0.2 ns instead of 0.15 ns,
+       then 0.15 and 0.1 ns (typ at 100 and -10 C, doc/notes/op.rst,
+       section 2)
+     - 167, 278
+     - 128, 124
+     - none (lv_vmax_v, vdd itself, is named on another tapdac switch, and
+       the printed bias and ctl drifts moved by 0.001 mV at most)
+   * - not taken: the lane's bench clocks as B sources of the PULSE's
+       trapezoid and the EMF pattern as a B source's pwl(), neither with
+       breakpoints, at the 4 ps largest step (lane at codes 7, 31, -31, 21,
+       -15, 6, 45, 13 on the long fibre)
+     - 612 (12,469 time points)
+     - 383 (5,808 time points), from the same 0.1 ns start
+     - eye height 123.86 to 122.37 mV, setup and hold margins 47.41 and
+       52.59 ps to 47.76 and 52.24 ps, error_ones 7 to 6, one strobed
+       decision from 1 to 0 (errslicer_lane_agree 14 to 13, near 4 to 5,
+       disagree 0 in both), strobed samples by up to 1.7 mV and the
+       largest Vbc by up to 1.0 mV, with bit errors, eye width, lane
+       latency and energy unchanged
+   * - not taken: the fit's interpolator, slicer and ladder clocks as B
+       sources of the same trapezoid (``python3 -m viotap.fit`` at typ,
+       runs one after another)
+     - pi 163.8, slicer 69.6, ladder 26.0; fit_cpu_s 285.2
+     - pi 98.2, slicer 69.3, ladder 21.0; fit_cpu_s 215.4
+     - phases by up to 0.29 ps, clock_delay_ps 22.3404 to 22.4549,
+       pi_inl_ps 1.80205 to 1.67115, error_step -0.0235 to -0.0225,
+       threshold_line_error_mv 0.0138 to 0.0161, the slicer hysteresis and
+       LSB in the fourth digit (doc/notes/fit.rst, section 7.9), with the
+       equaliser and noise figures unchanged
+
+In the lane the old deck's first start (0.2 ns) stopped after 48 s and the
+0.1 ns start ran, while the new deck ran from the 0.2 ns start (349 s). The
+new deck from the 0.1 ns start printed the same figures as from 0.2 ns, so
+the moves above come from the step sequence of the transient and not from
+its start. The lane cut would save about 40% of each lane transient and the
+fit's about 65 s of each ``pi`` run and 5 s of each ``ladder`` run, but the
+lane moves a strobed decision and the fit moves the clock delay by five
+times the 0.02 ps that moved a training (doc/notes/fit.rst, section 7.7),
+so neither is taken. The slicer run gains nothing, since its time points
+fell from 28,996 to 23,585 without breakpoints while its CPU stayed at
+69 s.
+
+The changes below were measured in the same round and not taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - the op bench's first start step 0.3 ns (typ)
+     - stopped on a time step too small at 100 C and fell back to 0.15 ns,
+       230 CPU s against 167 s, and at -10 C it stopped,
+       0.15 ns stopped as well, and the 0.1 ns start ran, 356 CPU s against
+       278 s
+
+ngspice 45 offers no option that turns breakpoints off. The only breakpoint
+setting in its option table, ``minbreak``, is the least spacing of two
+breakpoints, and it was not tried.
 
 6. Throughput of the machine
 ============================

@@ -909,3 +909,82 @@ the change, 23 December, with 6 to 12 other runs on the machine) printed
 every figure equal to the last digit against the CI run at commit c7e01ab,
 training times, codes, margin and fitted figures included, with
 ``fit_cpu_s`` 876 against 929 and a fit of 7.7 minutes of wall time.
+
+7.9 Clocks without breakpoints, measured again
+----------------------------------------------
+
+The clocks of section 7.6 were measured again on the decks of commit
+7b5e629, in the interpolator, slicer and ladder runs together (the ladder
+deck takes the slicer deck's sources). Both fits ran ``python3 -m
+viotap.fit --corner typ`` with their runs one after another, both started
+together on 23 December, outside signoff with the tap summer's schematic. The table below gives each run's CPU seconds and time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - PULSE clocks
+     - Clocks without breakpoints
+   * - ``pi``
+     - 163.8 s, 13,922 points
+     - 98.2 s, 6,972 points
+   * - ``slicer``
+     - 69.6 s, 28,996 points
+     - 69.3 s, 23,585 points
+   * - ``ladder``
+     - 26.0 s, 14,615 points
+     - 21.0 s, 10,136 points
+   * - ``fit_cpu_s``
+     - 285.2
+     - 215.4
+
+The equaliser and noise figures stayed the same. The printed figures that
+moved are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - PULSE clocks
+     - Clocks without breakpoints
+   * - ``pi_inl_ps``
+     - 1.80205
+     - 1.67115
+   * - ``pi_code0_delay_ps``
+     - 24.6904
+     - 24.8049
+   * - ``clock_delay_ps``
+     - 22.3404
+     - 22.4549
+   * - ``pi_step16_ps``
+     - 24.8881
+     - 24.9054
+   * - ``pi_edge_spread_ps``
+     - 2.37509
+     - 2.39331
+   * - ``data_hysteresis_mv``
+     - 0.481288
+     - 0.481157
+   * - ``error_hysteresis_mv``
+     - 1.58179
+     - 1.58134
+   * - ``threshold_lsb_mv``
+     - 1.79628
+     - 1.79612
+   * - ``threshold_line_error_mv``
+     - 0.0138065
+     - 0.0160949
+   * - ``error_shift_mv``
+     - 5.16506
+     - 5.16762
+   * - ``error_step``
+     - -0.0235
+     - -0.0225
+   * - ``ladder_width_mv``
+     - 0.882896
+     - 0.88266
+
+The phases moved by up to 0.29 ps. The clock delay moved by 0.11 ps, five
+times the moves that changed a training in section 7.7, so the clocks keep
+their breakpoints. The slicer run gains nothing, since its CPU time stayed
+the same with a fifth fewer time points.

@@ -92,11 +92,12 @@ therefore ramped, vdd first as the datasheet requires, 50 ns each, with a
 largest step of 0.15 ns. That one start completed at every corner and both
 temperatures until the first demultiplexer moved to the divider's slave
 output and the TIA's followers grew; then it stopped at fast and -10 C at
-118.5 ns in the window's XQWB2. The bench now tries 0.15, 0.1 and 0.2 ns in
-turn and keeps the first start that completes, printing its step and nothing
+118.5 ns in the window's XQWB2. The bench then tried 0.15, 0.1 and 0.2 ns in
+turn and kept the first start that completes, printing its step and nothing
 of a failed attempt (0.1 ns at fast and -10 C, 0.15 ns in the other seven
-runs under ``signoff sim`` at commit 3ea578a). Each run is deterministic, so
-it repeats exactly, and a bench whose three starts all stop fails.
+runs under ``signoff sim`` at commit 3ea578a). It now tries 0.2, 0.15 and
+0.1 ns (section 2.1). Each run is deterministic, so it repeats exactly, and
+a bench whose three starts all stop fails.
 
 Nearly every time point of the run sits at the largest step (3,838 of 3,940
 at typ and 100 C in the CI run at commit c7e01ab), so the step sets the
@@ -112,8 +113,8 @@ those runs took 437 to 759 CPU s with the fallback. At typ and 100 C, 0.8
 and 4 ns failed in the same way and 0.4 ns completed (263 CPU s). A 2 ns code
 edge instead of 50 ps carried the 1.5 ns run at slow and 100 C past the
 first switch, and it then ended NaN at the second (541.56 ns). Which step
-completes follows no rule that a bench could state, so the largest step stays
-at 0.15 ns.
+completes follows no rule that a bench could state, so no step above 0.2 ns
+is tried.
 
 The rest state was read at 700 ns until the tap states were added. The
 slowest bias outputs are irefs0 to irefs3, whose 30 uA charge the long gates
@@ -134,6 +135,41 @@ with bench sources where parts met. It ran isothermal, left the tree's data
 input open, found no point at half of its runs, and its largest Vce and Vbc
 came from that open input. The whole lane now reaches a settled point at
 every corner and temperature, so its own nodes set every figure.
+
+2.1 Order of the start steps
+----------------------------
+
+The order of the three steps was measured on 23 December at typ and both
+temperatures on commit 7b5e629, outside signoff and so with the tap
+summer's schematic, with two to six other runs on the machine. The table
+below gives the operating-point run's CPU seconds as the bench prints them,
+failed attempts included, and the step that completed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - First step
+     - typ, 100 C
+     - typ, -10 C
+   * - 0.15 ns (before)
+     - 167 s, 0.15 ns
+     - 278 s, 0.1 ns after 0.15 ns stopped
+   * - 0.2 ns (taken)
+     - 128 s, 0.2 ns
+     - 124 s, 0.2 ns
+   * - 0.3 ns
+     - 230 s, 0.15 ns after 0.3 ns stopped
+     - 356 s, 0.1 ns after 0.3 and 0.15 ns stopped
+
+Every printed figure at 0.2 ns equals that of the run before, to the fourth
+decimal at both temperatures, with the same devices setting hbt_vce_max_v,
+hbt_vbc_max_v and tail_margin_v. lv_vmax_v is vdd itself across many tapdac
+switches, so the run names another of them in xdac4 (xmn2b1 in the minus
+state instead of xmn2a1 in the plus state at 100 C, xmn4a1 instead of xmn1a1
+at -10 C). The printed bias and ctl drifts moved by 0.001 mV at most, some
+of them onto a neighbouring node. The slow, fast and cold corners were not
+run with the new order. Where 0.2 ns stops there, the bench goes on to
+0.15 and 0.1 ns as before, at the cost of the stopped attempt.
 
 3. Results
 ==========
