@@ -784,6 +784,11 @@ The changes below were measured in the same round and not taken.
        230 CPU s against 167 s, and at -10 C it stopped,
        0.15 ns stopped as well, and the 0.1 ns start ran, 356 CPU s against
        278 s
+   * - the lane's bench clocks alone as B sources, the EMF pattern's PWL
+       kept (0.2 ns start)
+     - 6,293 time points and 443 s against 12,469 and 612 s, with the eye
+       height at 122.88 mV, setup and hold margins of 47.62 and 52.38 ps,
+       error_ones 7 and one strobe's verdict from agree to near
 
 ngspice 45 offers no option that turns breakpoints off. The only breakpoint
 setting in its option table, ``minbreak``, is the least spacing of two
