@@ -283,7 +283,8 @@ def output_wave(t, edges, values, delay):
 
 
 def synthetic_slicer(folder, data_offset=1.0e-3, data_instant=-2.5e-12, error_offset=-2.5e-3,
-                     error_instant=6e-12, lsb=1.9e-3, swap_data=False, stop_short=False):
+                     error_instant=6e-12, lsb=1.9e-3, linear=30e-3, swap_data=False,
+                     stop_short=False, preamp_noise=False):
     plan = fit.slicer_plan()
     t = np.arange(0, plan.stop + 1e-12, 1e-12)
     times, levels = zip(*plan.points)
@@ -303,8 +304,11 @@ def synthetic_slicer(folder, data_offset=1.0e-3, data_instant=-2.5e-12, error_of
     error = output_wave(t, edges, error_values, 18e-12)
 
     code_now = np.array(codes)[np.searchsorted(code_times, t, side="right") - 1]
-    preamp = 0.8 * (np.interp(t - 8e-12, t, vin) - (code_now * lsb + error_offset))
+    preamp = 0.2 * np.tanh((np.interp(t - 8e-12, t, vin) - (code_now * lsb + error_offset))
+                           / linear)
     preamp += 5e-3 * np.sin(2 * np.pi * t / UI)
+    if preamp_noise:
+        preamp = np.random.default_rng(3).normal(0.0, 0.1, t.size)
     table = np.column_stack([t, vin, clock, data, error, preamp])
     if stop_short:
         table = table[: len(t) // 2]
@@ -324,6 +328,42 @@ def test_slicer_figures_of_a_known_latch_pair(tmp_path):
     assert found.data_instant == pytest.approx(-2.5e-12, abs=1e-12)
     assert found.error_instant == pytest.approx(6e-12, abs=1e-12)
     assert found.error_skew == pytest.approx(8.5e-12, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("linear", [12e-3, 45e-3])
+def test_preamp_linear_range_of_a_known_record(tmp_path, linear):
+    plan = synthetic_slicer(tmp_path, linear=linear)
+    found = fit.analyse_slicer(tmp_path, plan)
+    assert found.linear == pytest.approx(linear, rel=0.1)
+    assert found.preamp_swing == pytest.approx(0.2, rel=0.1)
+
+
+def test_a_preamp_record_of_noise_raises(tmp_path):
+    plan = synthetic_slicer(tmp_path, preamp_noise=True)
+    with pytest.raises(fit.FitError):
+        fit.analyse_slicer(tmp_path, plan)
+
+
+def ramp_record(linear, sign=1.0, span=60e-3):
+    t = np.arange(0, 3e-9, 1e-12)
+    vin = -span + 2 * span * t / 3e-9
+    output = sign * 0.2 * np.tanh((vin - 5e-3) / linear) + 4e-3 * np.sin(2 * np.pi * t / UI)
+    return t, vin, output
+
+
+def test_preamp_linear_range_refuses_a_swapped_or_flat_output():
+    t, vin, output = ramp_record(20e-3)
+    assert fit.preamp_linear(t, vin, output, [(0, 3e-9)])[0] == pytest.approx(20e-3, rel=0.05)
+    with pytest.raises(fit.FitError):
+        fit.preamp_linear(t, vin, -output, [(0, 3e-9)])
+    with pytest.raises(fit.FitError):
+        fit.preamp_linear(t, vin, np.zeros_like(t), [(0, 3e-9)])
+
+
+def test_preamp_linear_range_needs_ramps_that_reach_it():
+    t, vin, output = ramp_record(80e-3, span=15e-3)
+    with pytest.raises(fit.FitError):
+        fit.preamp_linear(t, vin, output, [(0, 3e-9)])
 
 
 def test_slicer_instants_in_the_other_order(tmp_path):

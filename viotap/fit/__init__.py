@@ -16,5 +16,5 @@ from viotap.fit.ladder import (ServiceFit, analyse_ladder, ladder_deck, ladder_p
                                service_plan)
 from viotap.fit.noise import noise_deck, noise_rms
 from viotap.fit.slicer import (SLICER_VERNIER_BITS, SLICER_VERNIER_UI, THRESHOLD_CODES,
-                               analog_threshold, analyse_slicer, crossings, sampling_instant,
-                               slicer_deck, slicer_plan)
+                               analog_threshold, analyse_slicer, crossings, preamp_linear,
+                               sampling_instant, slicer_deck, slicer_plan)

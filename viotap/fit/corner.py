@@ -61,6 +61,7 @@ def assemble(corner, equaliser, slicers, phases, service, noise):
             error_shift=service.shift,
             error_history=service.history,
             error_step=service.step,
+            error_linear=slicers.linear,
         )
     except ValueError as error:
         raise FitError(f"the fitted parameters are not valid: {error}") from error
@@ -228,8 +229,11 @@ def block_figures(block_fit):
         "error_shift_mv": block_fit.service.shift * 1e3,
         "error_history_mv": block_fit.service.history * 1e3,
         "error_step": block_fit.service.step,
+        "error_linear_mv": slicers.linear * 1e3,
+        "ladder_residual_mv": block_fit.service.residual * 1e3,
         "ladder_misfits": block_fit.service.misfits,
-        "ladder_width_mv": block_fit.service.width * 1e3,
+        "held_back_misses": block_fit.service.misses,
+        "held_back_worst_lsb": block_fit.service.worst,
     }
     details = {
         "section_delay_ps": (delays * 1e12).tolist(),
@@ -244,7 +248,9 @@ def block_figures(block_fit):
         "decision_thresholds_mv": {code: value * 1e3
                                    for code, value in slicers.decision_thresholds.items()},
         "instant_misses": list(slicers.misses),
+        "preamp_swing_mv": slicers.preamp_swing * 1e3,
         "pi_wrap_step_ps": phases.wrap_step * 1e12,
+        "ladder_crossings": block_fit.service.crossings.tolist(),
         "ladder_strobes": block_fit.service.rows.tolist(),
         "starts": block_fit.starts,
     }

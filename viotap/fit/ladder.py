@@ -1,5 +1,5 @@
 # ==============================================================================
-# ladder.py: error-slicer threshold in service, three strobed ladders
+# ladder.py: error-slicer threshold in service, strobed ladders
 # ==============================================================================
 """The error slicer's threshold as the lane has it in service.
 
@@ -7,23 +7,27 @@ The error slicer strobes one UI in eight, and in service its input lies
 below the threshold most of the time, so npn13G2 self-heating leaves one side
 of its preamp and master latch hotter and the threshold moves; and about half
 its strobes follow a UI at the negative cursor, whose step the preamp still
-carries at the strobe. One transient strobes three ladders of levels about
-the rest threshold at LADDER_CODE, each inside frames of eight UIs: two hold
-the input below the threshold for a set share of the time, and the third
-puts a UI at the negative cursor before the strobe. The model's threshold in
+carries at the strobe. One transient strobes ladders of levels about the rest
+threshold at LADDER_CODE, each inside frames of eight UIs whose lead UIs set
+the history h and the step d into the strobed UI. The model's threshold in
 service, threshold(code) + error_shift + error_history h + error_step d, is
-fitted to every strobe, with h the low-pass of the input's sign against the
-rest threshold (model.history) and d the step of the input into the strobed
-UI, both taken from the run's own input.
+fitted by least squares to the ladders' crossings, with h the low-pass of
+the preamp's current split (model.history of model.split) and d the step of
+the input into the strobed UI, both taken from the run's own input. The
+frames of the strobed error-slicer bench follow in the same run, held back
+from the solve, and each of their decisions is checked against the fitted
+threshold.
 """
 import dataclasses
+import importlib
 import math
 import pathlib
+import sys
 
 import numpy as np
 
 from viotap import model
-from viotap.fit.common import UI, FitError, _lane, _pwl, read_columns, transient_start
+from viotap.fit.common import ROOT, UI, FitError, _lane, _pwl, read_columns, transient_start
 from viotap.fit.slicer import crossings, input_and_clock
 
 # ==============================================================================
@@ -32,24 +36,33 @@ from viotap.fit.slicer import crossings, input_and_clock
 
 LADDER_CODE     = 46                   # between the trained codes of the corners
 LADDER_FRAME    = 8                    # UIs a frame, the last one strobed
-# Each ladder: UIs of a frame at the negative cursor, whether the UI before the
-# strobe is one of them, and the strobed levels less the rest threshold. In the
-# lane about half the strobes follow a UI at the negative cursor.
-LADDERS         = ((6, False, (0.0, 12e-3)),     # input below the threshold 3/4 of the time
-                   (4, False, (0.0, 12e-3)),     # input averages about 0 V
-                   (4, True, (-6e-3, 10e-3)))    # as the second, strobe after a -cursor UI
-LADDER_ABOVE    = 8e-3                 # the other UIs, above the rest threshold
+# Lead UIs are (a, b), an input of a x the rest threshold + b, as in the
+# strobed bench's frame table.
+CURSOR          = (-1.0, 0.0)          # the negative cursor, two thresholds below
+NEAR            = (1.0, 8e-3)          # a UI at the positive cursor, just above
+REST            = (1.0, 0.0)
+ABOVE           = (2.0, 0.0)           # one threshold above, as the bench's pull high
+# Each ladder: its seven lead UIs, then the strobed levels less the rest
+# threshold, centred where its crossing is expected at every corner. The
+# ladders run in order of their history h, from the most negative, and the
+# held-back frames go before ladder HELD_BACK_AT, where h moves furthest.
+LADDERS         = (((CURSOR,) * 6 + (REST,), 5.125e-3, 1.875e-3),
+                   ((CURSOR,) * 4 + (NEAR,) * 3, 4.125e-3, 1.875e-3),
+                   ((CURSOR,) * 3 + (NEAR,) * 3 + (CURSOR,), 0.625e-3, 3.375e-3),
+                   ((CURSOR,) * 3 + (ABOVE,) * 4, 2.375e-3, 1.875e-3),
+                   ((NEAR,) * 6 + (REST,), -0.25e-3, 1.5e-3))
+HELD_BACK_AT    = 3
+LADDER_STEP     = 0.25e-3
 LADDER_EDGE     = model.SOURCE_EDGE / 0.6   # 0 to 100% edge between UIs
-LADDER_STEP     = 1e-3
 LADDER_START    = 0.2e-9
 LADDER_STOP_UI  = 4                    # run on after the last strobe
 WINDOW_LEAD     = 10e-12               # window opens this long after a clock edge
 WINDOW_EDGE     = 25e-12
 READ_UI         = 4                    # decision read this many UI after its strobe
 DECIDED         = 0.05                 # V, least output of a settled decision
-HISTORY_WEIGHTS = np.arange(-20e-3, 20e-3 + 1e-7, 0.05e-3)   # V, history weights tried
-STEP_WEIGHTS    = np.arange(-0.06, 0.02 + 1e-9, 0.0005)      # V/V, step weights tried
-MISFITS         = 1                    # strobes that the fitted threshold may miss
+MISFITS         = 1                    # ladder strobes off their ladder's split
+SOLVE_ROUNDS    = 6
+HELD_BACK       = -1                   # ladder index of a held-back strobe
 TRAN_STEP       = 4e-12                # same decisions as 2 ps at typ, 62% of the CPU
 
 
@@ -59,8 +72,11 @@ class LadderPlan:
     window: list          # (time, 0 closed or 1 open)
     levels: np.ndarray    # input of every UI (V)
     strobes: np.ndarray   # UI index of each strobe
-    ladders: np.ndarray   # ladder of each strobe
+    ladders: np.ndarray   # ladder of each strobe, HELD_BACK for the bench frames
+    kinds: list           # frame kind of each strobe
     threshold: float      # rest threshold at LADDER_CODE
+    linear: float         # preamp's linear range (V), for h
+    lsb: float            # threshold LSB (V), for the held-back check
     first_edge: float     # clock's first rising crossing
     stop: float
 
@@ -70,54 +86,121 @@ class ServiceFit:
     shift: float          # V, threshold in service less at rest where h = 0 and d = 0
     history: float        # V per unit of h
     step: float           # V per V of the step d into the strobed UI
-    misfits: int
-    width: float          # V, span of shifts that fit as well
-    rows: np.ndarray      # strobe time, level less rest threshold, h, d, decision
+    residual: float       # V, rms of the ladders' crossings off the plane
+    linear: float         # V, the preamp's linear range that h was taken with
+    misfits: int          # ladder strobes off their ladder's split
+    misses: int           # held-back decisions more than half an LSB off
+    worst: float          # LSB, largest distance of a held-back decision that disagrees
+    crossings: np.ndarray  # each ladder's mean h, mean d and crossing less rest (V)
+    rows: np.ndarray      # strobe time, level less rest, h, d, decision, ladder
 
 
-def _order(count):
-    """Level order by bit reversal, so that neighbours in time lie far apart."""
-    bits = max(1, (count - 1).bit_length())
-    return sorted(range(count), key=lambda k: int(format(k, f"0{bits}b")[::-1], 2))
+def _errstrobe():
+    """The strobed bench's frame table, for the held-back frames."""
+    benches = str(ROOT / "benches")
+    if benches not in sys.path:
+        sys.path.insert(0, benches)
+    return importlib.import_module("errstrobe_stim")
 
 
-def ladder_plan(threshold, instant):
-    """Input and window of the ladders about a rest threshold (V).
+def ladder_levels(centre, half_span):
+    """Strobed levels of one ladder, less the rest threshold, in their run order.
+
+    The order runs from both ends in to the centre, so that the strobes
+    nearest the expected crossing come last, when h has settled most.
+    """
+    count = int(round(2 * half_span / LADDER_STEP)) + 1
+    levels = centre - half_span + LADDER_STEP * np.arange(count)
+    order = sorted(range(count), key=lambda k: (-abs(2 * k - count + 1), k))
+    return levels[order]
+
+
+def held_back_frames():
+    """(lead, strobed level less rest, kind) of the strobed bench's frames."""
+    stim = _errstrobe()
+    frames = []
+    for frame in stim.frames():
+        frames.append(((frame.lead,) * (LADDER_FRAME - 1), frame.delta, frame.kind))
+    return frames
+
+
+def settled_history(frame, threshold, linear, repeats=40):
+    """h at the start of a frame that has repeated long enough to settle."""
+    splits = model.split(np.tile(frame, repeats) - threshold, linear)
+    return float(model.history(np.append(splits, 0.0))[-1])
+
+
+def bridge(levels, target, threshold, linear):
+    """UIs at the cursor or one threshold above that take h from after levels to target."""
+    splits = model.split(np.array(levels) - threshold, linear)
+    now = float(model.history(np.append(splits, 0.0), start=float(splits[0]))[-1])
+    a, b = CURSOR if target < now else ABOVE
+    level = a * threshold + b
+    drive = float(model.split(level - threshold, linear))
+    left = (target - drive) / (now - drive)
+    if not 0 < left <= 1:
+        raise FitError(f"no input takes h from {now:.3f} to {target:.3f}")
+    count = round(math.log(left) / (-UI / model.ERROR_HISTORY_TAU))
+    return [level] * count
+
+
+def ladder_plan(threshold, instant, linear, lsb, ladders=LADDERS):
+    """Input and window of the ladders and held-back frames about a rest threshold (V).
 
     instant is the error slicer's sampling instant after the clock pins'
-    rising crossing; each UI's level is centred on it.
+    rising crossing; each UI's level is centred on it. linear and lsb are the
+    slicer fit's preamp range and threshold LSB.
     """
     if not (math.isfinite(threshold) and threshold > 0):
         raise FitError(f"rest threshold of {threshold} V cannot centre a ladder")
-    rise = LADDER_EDGE
+    for name, value in (("linear range", linear), ("threshold LSB", lsb)):
+        if not (math.isfinite(value) and value > 0):
+            raise FitError(f"{name} of {value} V cannot plan a ladder")
     first_edge = model.SOURCE_EDGE / 0.6 / 2     # the clock source's first crossing
     lead = int(math.ceil(LADDER_START / UI))
-    levels, strobes, ladders = [], [], []
-    for ladder, (below, after_cursor, span) in enumerate(LADDERS):
-        deltas = np.arange(span[0], span[1] + LADDER_STEP / 2, LADDER_STEP)
-        for k in _order(deltas.size):
-            frame = [-threshold] * (below - after_cursor)
-            frame += [threshold + LADDER_ABOVE] * (LADDER_FRAME - 1 - below)
-            frame += [-threshold] * after_cursor
-            frame.append(threshold + deltas[k])
-            strobes.append(lead + len(levels) + LADDER_FRAME - 1)
-            ladders.append(ladder)
-            levels += frame
-    levels = np.array([levels[0]] * lead + levels)
+
+    # ladder frames, with the held-back bench frames among them
+    frames = []
+    for number, (leads, centre, half_span) in enumerate(ladders):
+        if number == HELD_BACK_AT:
+            frames += [(leads, level, HELD_BACK, kind)
+                       for leads, level, kind in held_back_frames()]
+        for level in ladder_levels(centre, half_span):
+            frames.append((leads, float(level), number, f"ladder {number}"))
+
+    # The run starts at the level whose split holds h where the first ladder
+    # holds it, and a few UIs at the cursor or one threshold above move h to
+    # where each later ladder holds it, so that h stays nearly constant along
+    # every ladder.
+    levels, strobes, numbers, kinds = [], [], [], []
+    for leads, level, number, kind in frames:
+        frame = [a * threshold + b for a, b in leads] + [threshold + level]
+        if number != HELD_BACK and number not in numbers:
+            target = settled_history(frame, threshold, linear)
+            if levels:
+                levels += bridge(levels, target, threshold, linear)
+            else:
+                levels = [threshold + linear * math.atanh(target)] * lead
+        levels += frame
+        strobes.append(len(levels) - 1)
+        numbers.append(number)
+        kinds.append(kind)
+    levels = np.array(levels)
 
     points = [(0.0, levels[0])]
     for k in range(1, levels.size):
         if levels[k] != levels[k - 1]:
             boundary = first_edge + k * UI + instant - UI / 2
-            points += [(boundary - rise / 2, levels[k - 1]), (boundary + rise / 2, levels[k])]
+            points += [(boundary - LADDER_EDGE / 2, levels[k - 1]),
+                       (boundary + LADDER_EDGE / 2, levels[k])]
     window = [(0.0, 0.0)]
     for strobe in strobes:
         for at, closed, opened in ((first_edge + (strobe - 1) * UI + WINDOW_LEAD, 0.0, 1.0),
                                    (first_edge + strobe * UI + WINDOW_LEAD, 1.0, 0.0)):
             window += [(at - WINDOW_EDGE / 2, closed), (at + WINDOW_EDGE / 2, opened)]
     stop = first_edge + (levels.size + LADDER_STOP_UI) * UI
-    return LadderPlan(points, window, levels, np.array(strobes), np.array(ladders),
-                      float(threshold), first_edge, stop)
+    return LadderPlan(points, window, levels, np.array(strobes), np.array(numbers), kinds,
+                      float(threshold), float(linear), float(lsb), first_edge, stop)
 
 
 def ladder_deck(vdd, plan):
@@ -127,7 +210,7 @@ def ladder_deck(vdd, plan):
     high = [(time, -0.275 + 0.25 * state) for time, state in plan.window]
     low = [(time, -0.025 - 0.25 * state) for time, state in plan.window]
     lines = [
-        "* error slicer threshold in service, three strobed ladders",
+        "* error slicer threshold in service, strobed ladders",
         lane.supplies(),
         start,
         *input_and_clock(plan.points),
@@ -159,56 +242,90 @@ def ladder_deck(vdd, plan):
 # ==============================================================================
 
 
-def separate(levels, history, steps, decisions, history_weights=HISTORY_WEIGHTS,
-             step_weights=STEP_WEIGHTS):
-    """Shift and weights of the line that best splits the decisions.
+def split_point(levels, decisions):
+    """Level that best splits one ladder's decisions, and the strobes it leaves out.
 
-    A strobe decides 1 where level > shift + history weight h + step weight
-    d, with d the step of the input into the strobed UI. For each pair of
-    weights the shift is placed in the widest gap that leaves the fewest
-    strobes on the wrong side; the pair with the fewest, then the widest gap,
-    wins. Returns (shift, history weight, step weight, misfits, width).
+    Of the splits with the fewest strobes on the wrong side, the one in the
+    widest gap is taken, midway across it.
     """
-    levels = np.asarray(levels, dtype=float)
-    history = np.asarray(history, dtype=float)
-    steps = np.asarray(steps, dtype=float)
+    order = np.argsort(levels)
+    levels, decisions = levels[order], decisions[order]
+    if decisions.all() or not decisions.any():
+        raise FitError(f"every strobe of a ladder decided {int(decisions[0])}: the ladder "
+                       "does not bracket its threshold")
+    ones_below = np.concatenate([[0], np.cumsum(decisions)])
+    zeros_above = np.concatenate([np.cumsum(~decisions[::-1])[::-1], [0]])
+    misfits = ones_below + zeros_above
+    gaps = np.full(misfits.size, -np.inf)
+    gaps[1:-1] = levels[1:] - levels[:-1]
+    fewest = misfits.min()
+    index = int(np.argmax(np.where(misfits == fewest, gaps, -np.inf)))
+    if index in (0, levels.size):
+        raise FitError("a ladder's decisions change at neither end of its levels")
+    return float((levels[index - 1] + levels[index]) / 2), int(fewest)
+
+
+def solve(levels, history, steps, decisions, ladders, rounds=SOLVE_ROUNDS):
+    """Least-squares plane through the ladders' crossings.
+
+    Each ladder gives the level where its decisions change, at its mean h and
+    d, after its strobes' own h and d are moved to those means along the
+    plane of the round before. Returns (shift, history weight, step weight,
+    rms residual, misfits, crossings) with one row of mean h, mean d and
+    crossing for each ladder.
+    """
+    levels, history, steps = (np.asarray(column, dtype=float)
+                              for column in (levels, history, steps))
     decisions = np.asarray(decisions).astype(bool)
-    if not (levels.size == history.size == steps.size == decisions.size) or levels.size < 4:
-        raise FitError("the ladder needs at least 4 strobes with a level, h, step and "
-                       "decision each")
+    ladders = np.asarray(ladders)
+    if not (levels.size == history.size == steps.size == decisions.size == ladders.size):
+        raise FitError("every ladder strobe needs a level, h, step, decision and ladder")
     if not all(np.all(np.isfinite(column)) for column in (levels, history, steps)):
         raise FitError("a ladder strobe has no level, h or step")
-    if decisions.all() or not decisions.any():
-        raise FitError(f"every ladder strobe decided {int(decisions[0])}: the ladder "
-                       "does not bracket the threshold")
-    weights = np.asarray(history_weights, dtype=float)
-    best = None
-    for step_weight in step_weights:
-        # one row of margins for each history weight
-        margin = levels - weights[:, None] * history - step_weight * steps
-        order = np.argsort(margin, axis=1)
-        sorted_margin = np.take_along_axis(margin, order, axis=1)
-        sorted_decisions = decisions[order]
-        zero = np.zeros((weights.size, 1))
-        ones_below = np.hstack([zero, np.cumsum(sorted_decisions, axis=1)])
-        zeros_above = np.hstack([np.cumsum(~sorted_decisions[:, ::-1], axis=1)[:, ::-1], zero])
-        misfits = ones_below + zeros_above
-        edges = np.hstack([sorted_margin[:, :1] - LADDER_STEP, sorted_margin,
-                           sorted_margin[:, -1:] + LADDER_STEP])
-        gaps = edges[:, 1:] - edges[:, :-1]
-        # fewest misfits, then the widest gap, over every weight and split
-        key = misfits - gaps / (4 * (np.max(gaps) + LADDER_STEP))
-        row, index = np.unravel_index(int(np.argmin(key)), key.shape)
-        candidate = (int(misfits[row, index]), -float(gaps[row, index]))
-        if best is None or candidate < best[0]:
-            shift = (edges[row, index] + edges[row, index + 1]) / 2
-            best = (candidate, float(shift), float(weights[row]), float(step_weight))
-    (misfits, width), shift, weight, step_weight = best
-    return shift, weight, step_weight, misfits, -width
+    numbers = np.unique(ladders)
+    if numbers.size < 4:
+        raise FitError(f"{numbers.size} ladders cannot give three terms and a residual")
+
+    means = np.array([[history[ladders == n].mean(), steps[ladders == n].mean()]
+                      for n in numbers])
+    design = np.column_stack([np.ones(numbers.size), means])
+    norms = np.linalg.norm(design, axis=0)
+    if not np.all(norms > 0) or np.linalg.cond(design / norms) > 100:
+        raise FitError("the ladders' h and d do not spread enough to set each weight")
+
+    weights = np.zeros(2)
+    for _ in range(rounds):
+        found = []
+        for number, (h_mean, d_mean) in zip(numbers, means):
+            mine = ladders == number
+            moved = levels[mine] - weights[0] * (history[mine] - h_mean) \
+                - weights[1] * (steps[mine] - d_mean)
+            found.append(split_point(moved, decisions[mine]))
+        points = np.array([level for level, _ in found])
+        terms = np.linalg.lstsq(design, points, rcond=None)[0]
+        weights = terms[1:]
+    residual = float(np.sqrt(np.mean((points - design @ terms) ** 2)))
+    misfits = sum(count for _, count in found)
+    return (float(terms[0]), float(terms[1]), float(terms[2]), residual, misfits,
+            np.column_stack([means, points]))
+
+
+def held_back_check(levels, history, steps, decisions, shift, weight, step_weight, lsb):
+    """Held-back decisions off the fitted threshold: (misses, largest in LSB, margins).
+
+    A decision misses where it disagrees with the sign of its level less the
+    threshold in service and that distance exceeds half an LSB. The largest
+    distance is over every decision that disagrees.
+    """
+    margins = np.asarray(levels) - (shift + weight * np.asarray(history)
+                                    + step_weight * np.asarray(steps))
+    wrong = (margins > 0) != np.asarray(decisions).astype(bool)
+    worst = float(np.max(np.abs(margins[wrong])) / lsb) if wrong.any() else 0.0
+    return int(np.count_nonzero(wrong & (np.abs(margins) > lsb / 2))), worst, margins
 
 
 def analyse_ladder(folder, plan, instant):
-    """ServiceFit from the ladder run; an undecided strobe or a poor split raises."""
+    """ServiceFit from the ladder run; an undecided strobe, a poor split or a miss raises."""
     data = read_columns(pathlib.Path(folder) / "ladder.txt", 4)
     t, vin, clock, error = data.T
     if t[-1] < plan.stop - 2 * TRAN_STEP:
@@ -221,32 +338,51 @@ def analyse_ladder(folder, plan, instant):
                                                       - expected)) > 2e-12:
         raise FitError("the ladder's clock edges are not where the plan puts them")
 
+    # h and d of every strobe from the run's own input
     samples = np.interp(expected + instant, t, vin)
-    signs = np.where(samples > plan.threshold, 1.0, -1.0)
-    history = model.history(signs, start=signs[0])
+    splits = model.split(samples - plan.threshold, plan.linear)
+    history = model.history(splits, start=float(splits[0]))[plan.strobes]
+    levels = samples[plan.strobes] - plan.threshold
+    steps = samples[plan.strobes] - samples[plan.strobes - 1]
+
     reads = np.interp(expected[plan.strobes] + READ_UI * UI, t, error)
     if np.any(np.abs(reads) < DECIDED):
         late = expected[plan.strobes][np.argmin(np.abs(reads))]
         raise FitError(f"the error slicer has not decided {READ_UI} UI after the strobe "
                        f"at {late * 1e9:.3f} ns")
-    levels = samples[plan.strobes] - plan.threshold
-    steps = samples[plan.strobes] - samples[plan.strobes - 1]
     decisions = reads > 0
-    shift, weight, step_weight, misfits, width = separate(levels, history[plan.strobes],
-                                                          steps, decisions)
+
+    # plane from the ladders alone
+    solved = plan.ladders != HELD_BACK
+    shift, weight, step_weight, residual, misfits, found = solve(
+        levels[solved], history[solved], steps[solved], decisions[solved],
+        plan.ladders[solved])
     if misfits > MISFITS:
-        raise FitError(f"{misfits} ladder strobes disagree with the best threshold line")
-    line = shift + weight * history[plan.strobes] + step_weight * steps
-    for ladder in range(len(LADDERS)):
-        mine = plan.ladders == ladder
-        if not (levels[mine].min() < line[mine].min() and line[mine].max() < levels[mine].max()):
-            raise FitError(f"ladder {ladder} does not bracket its threshold in service")
-    rows = np.column_stack([expected[plan.strobes], levels, history[plan.strobes], steps,
-                            decisions.astype(float)])
-    return ServiceFit(shift, weight, step_weight, misfits, width, rows)
+        raise FitError(f"{misfits} ladder strobes disagree with their ladders' crossings")
+
+    # held-back frames against the fitted threshold
+    held = ~solved
+    misses, worst = 0, 0.0
+    if held.any():
+        misses, worst, margins = held_back_check(levels[held], history[held], steps[held],
+                                                 decisions[held], shift, weight,
+                                                 step_weight, plan.lsb)
+        if misses:
+            kinds = np.array(plan.kinds)[held]
+            bad = np.flatnonzero(((margins > 0) != decisions[held])
+                                 & (np.abs(margins) > plan.lsb / 2))
+            listed = ", ".join(f"{kinds[k]} {levels[held][k] * 1e3:+.2f} mV decided "
+                               f"{int(decisions[held][k])}" for k in bad)
+            raise FitError(f"the fitted threshold in service misses {misses} held-back "
+                           f"decisions by more than half an LSB ({listed}); up to "
+                           f"{worst:.2f} LSB")
+    rows = np.column_stack([expected[plan.strobes], levels, history, steps,
+                            decisions.astype(float), plan.ladders.astype(float)])
+    return ServiceFit(shift, weight, step_weight, residual, plan.linear, misfits, misses,
+                      worst, found, rows)
 
 
 def service_plan(slicers):
     """The ladders about a slicer fit's rest threshold at LADDER_CODE."""
     return ladder_plan(slicers.error_offset + LADDER_CODE * slicers.threshold_lsb,
-                       slicers.error_instant)
+                       slicers.error_instant, slicers.linear, slicers.threshold_lsb)

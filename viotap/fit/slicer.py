@@ -5,6 +5,7 @@ import dataclasses
 import pathlib
 
 import numpy as np
+from scipy import optimize
 
 from viotap import measure, model
 from viotap.fit.common import UI, FitError, _lane, _pwl, read_columns, transient_start
@@ -109,6 +110,57 @@ def analog_threshold(t, signal, output, window, rising, ui=UI):
                        f"from {window[0] * 1e9:.2f} ns")
     return float(np.interp(times[0], t, signal))
 
+
+def ui_average(t, signal, output, window, ui=UI):
+    """Input and output averaged over one UI, on a grid of 64 points a UI in the window."""
+    step = ui / 64
+    grid = np.arange(max(window[0], t[0]), min(window[1], t[-1]), step)
+    if grid.size < 2 * 64:
+        raise FitError("less than two UI of the ramp window lie in the record")
+    box = np.full(64, 1 / 64)
+    return (np.convolve(np.interp(grid, t, signal), box, mode="valid"),
+            np.convolve(np.interp(grid, t, output), box, mode="valid"))
+
+
+def preamp_linear(t, signal, output, windows, ui=UI):
+    """Linear range (V) and swing of the preamp output A tanh((vin - vth) / linear).
+
+    One swing and one range are fitted to every ramp window at once, each
+    window with its own vth, after a one-UI average of input and output.
+    Returns (linear, swing, rms error of the fit over the swing).
+    """
+    ramps = [ui_average(t, signal, output, window, ui) for window in windows]
+    inputs = np.concatenate([vin for vin, _ in ramps])
+    outputs = np.concatenate([out for _, out in ramps])
+    ramp = np.concatenate([np.full(vin.size, k) for k, (vin, _) in enumerate(ramps)])
+    swing = float(np.max(np.abs(outputs)))
+    if not swing > 0:
+        raise FitError("the preamp output is flat on the code ramps")
+    starts = [float(np.median(vin)) for vin, _ in ramps]
+
+    def error(terms):
+        amplitude, linear, *thresholds = terms
+        return amplitude * np.tanh((inputs - np.array(thresholds)[ramp]) / linear) - outputs
+
+    found = optimize.least_squares(
+        error, [swing, 0.5 * float(np.ptp(inputs)), *starts],
+        bounds=([0.0, LINEAR_RANGE[0], *[-np.inf] * len(ramps)],
+                [np.inf, LINEAR_RANGE[1], *[np.inf] * len(ramps)]),
+        x_scale=[swing, 0.01, *[0.01] * len(ramps)])
+    amplitude, linear, *thresholds = found.x
+    rms = float(np.sqrt(np.mean(found.fun ** 2)) / amplitude) if amplitude > 0 else np.inf
+    if not found.success or not rms < LINEAR_FIT_ERROR:
+        raise FitError(f"the preamp output does not follow A tanh((vin - vth) / linear) "
+                       f"on the code ramps (rms error {rms:.3g} of its swing)")
+    if not LINEAR_RANGE[0] < linear < LINEAR_RANGE[1]:
+        raise FitError(f"the preamp's linear range of {linear * 1e3:.2f} mV lies at a bound "
+                       "of the fit")
+    reach = np.max(np.abs(inputs - np.array(thresholds)[ramp]))
+    if reach < linear / 2:
+        raise FitError(f"the code ramps reach {reach * 1e3:.1f} mV from their thresholds, "
+                       f"too little to set a linear range of {linear * 1e3:.1f} mV")
+    return float(linear), float(amplitude), rms
+
 # ==============================================================================
 # Slicers
 # ==============================================================================
@@ -129,6 +181,8 @@ SLICER_HOLD          = 0.3e-9
 THRESHOLD_CODES      = (0, 16, 32)
 LSB_RANGE            = (0.8e-3, 3.5e-3)      # V a code that the code ramps span
 THRESHOLD_MARGIN     = 20e-3                  # beyond them, for the error slicer's hysteresis
+LINEAR_RANGE         = (1e-3, 0.5)            # V, bounds of the preamp's linear range
+LINEAR_FIT_ERROR     = 0.05                   # rms of the tanh fit, share of its swing
 SLICER_STEP          = 2e-12
 
 
@@ -266,6 +320,8 @@ class SlicerFit:
     error_instant: float
     error_skew: float
     misses: tuple                        # fewest mismatches of the two instant fits
+    linear: float                        # error preamp's linear range (V)
+    preamp_swing: float                  # its output's swing A (V)
 
 
 def analyse_slicer(folder, plan=None):
@@ -302,6 +358,9 @@ def analyse_slicer(folder, plan=None):
     slope, intercept = np.polyfit(codes, levels, 1)
     if slope <= 0:
         raise FitError(f"the error threshold falls with the code ({slope * 1e3:.3f} mV a code)")
+    linear, swing, _ = preamp_linear(t, vin, preamp, [window for windows in
+                                                      plan.code_ramps.values()
+                                                      for window in windows])
     return SlicerFit(
         data_offset=(data_down + data_up) / 2,
         data_hysteresis=data_up - data_down,
@@ -315,4 +374,6 @@ def analyse_slicer(folder, plan=None):
         error_instant=error_instant,
         error_skew=error_instant - data_instant,
         misses=(data_misses, error_misses),
+        linear=linear,
+        preamp_swing=swing,
     )
