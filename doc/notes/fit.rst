@@ -81,13 +81,15 @@ The runs are listed below with the CPU time each took at typ in the bench
    * - ``slicer``
      - slicer, error slicer and thrdac on one input, 10 GHz clock, 45 ns
        transient
-     - data-slicer offset, error offset and LSB, sampling instants, error skew
+     - data-slicer offset, error offset and LSB, sampling instants, error
+       skew, the error preamp's linear range
      - 85 s
    * - ``ladder``
      - error slicer and thrdac at code 46 on one input, strobed one UI in
-       eight, three ladders, 35.0 ns transient, after the ``slicer`` run
+       eight, five ladders and the strobed bench's frames, 112.5 ns
+       transient, after the ``slicer`` run
      - ``error_shift``, ``error_history`` and ``error_step``
-     - 47 s for two ladders (21.3 ns); three, section 2.6
+     - 75 s (section 2.8)
    * - ``pi``
      - pi, both ckbufs, the slicers' clock inputs and the first div2, 26.6 ns
        stepped transient at 4 ps steps
@@ -159,6 +161,18 @@ crossings at the three codes, each the mean of the up and down ramp after a
 one-UI average of the preamp output. ``error_offset`` is the error slicer's
 decision threshold at code 0.
 
+The same ramps give the error preamp's linear range, the model's
+``error_linear``. After a one-UI average of input and output, one curve
+A tanh((vin - vth) / linear) is fitted by least squares to all six code
+ramps at once, with one swing A, one range and a vth for each ramp. The fit
+fails when its rms error exceeds 5% of A, when the range lies at a bound
+(1 mV or 0.5 V) or when the ramps reach less than half the range from their
+thresholds, where the curvature that sets the range is not seen. The code
+0 ramps reach only 20 mV from the threshold, and codes 16 and 32 reach 35
+to 75 mV. At typ the fit gives 84.3 mV with A = 203 mV (about 2.4 V/V near
+the threshold), and single ramps of codes 16 and 32 give 84 to 90 mV (the
+typ slicer run of doc/notes/slicer.rst, section 8.2).
+
 2.3 Interpolator
 ----------------
 
@@ -211,39 +225,129 @@ The ``slicer`` run strobes the error slicer at every clock on slow ramps, so
 its threshold is the one at rest. In the lane the error slicer strobes one
 UI in eight and its input lies below the threshold most of the time, which
 leaves one side of its preamp and master latch hotter through npn13G2
-self-heating, and the threshold in service sits several mV higher
-(doc/notes/slicer.rst, section 8). About half the lane's strobes also follow
-a UI at the negative cursor, and the preamp still carries part of that step
-when it decides. The ``ladder`` run measures both after the ``slicer`` run,
-beside the ``pi`` run, on the error slicer and ``thrdac`` at code 46, between
-the codes that the corners train to. Its input is built of 8-UI frames whose
-last UI is strobed, at the rest threshold plus one of the ladder's levels in
-1 mV steps, visited in bit-reversed order. In the first ladder six UIs of
-each frame sit at the negative cursor (minus the threshold) and one at 8 mV
-above the threshold; in the second, four sit at the negative cursor and three
-above, so the input averages about 0 V; the third holds the second's UIs with
-one of the four at the negative cursor moved to just before the strobe. The
-first two ladders run from 0 to 12 mV and the third from -6 to 10 mV. The
-clock and window run at the levels of the ``slicer`` run, and each level is
-centred on the error slicer's sampling instant from that run, with the
-source's edges between levels.
+self-heating and moves the threshold in service (doc/notes/slicer.rst,
+section 8). About half the lane's strobes also follow a UI at the negative
+cursor, and the preamp still carries part of that step when it decides. The
+``ladder`` run measures both after the ``slicer`` run, on the error slicer
+and ``thrdac`` at code 46, between the codes that the corners train to. The
+clock and window run at the levels of the ``slicer`` run, and each UI's
+level is centred on the error slicer's sampling instant from that run, with
+the source's edges between levels.
 
-The history h at every UI is ``model.history`` of the sign of the run's own
-input against the rest threshold, from the sign at the operating point, and
-the step d of a strobe is its level less the level one UI before it. The fit
-then finds the plane shift + w_h h + w_d d that splits the strobes decided
-1 from those decided 0 with the widest gap, over w_h from -20 to 20 mV in
-0.05 mV steps and w_d from -0.06 to 0.02 in steps of 0.0005. The three are
-the model's ``error_shift``, ``error_history`` and ``error_step``. The fit
-fails when more than one strobe falls on the wrong side of the plane, when a
-decision has not settled 4 UI after its strobe, or when the plane leaves a
-ladder's levels. With steps of at most 4 ps the two-ladder run decided every
-strobe as with 2 ps at typ (shift 5.223 against 5.222 mV, the same weight)
-in 47 CPU s against 75 s, and 8 ps took no less. The three ladders (43
-frames against 26) ran 52 s of wall time at typ beside the ``pi`` run in the
-lane run of 23 December (commit 9efd17d), on a machine that ran the whole
-lane at typ in 1,558 CPU s against about 2,600 s on 22 December, so they
-cost about 1.7 times the two ladders' time on the same machine.
+The input is built of 8-UI frames whose last UI is strobed. A ladder repeats
+one frame shape and steps its strobed UI through levels about the rest
+threshold in 0.25 mV steps, from both ends of its span in to the centre, so
+that the strobes nearest the crossing come last. The five ladders are listed
+in the table below, in the order in which they run. Cursor is the negative
+cursor (two rest thresholds below the threshold), near is 8 mV above the
+threshold, rest is the threshold itself and above is one threshold above it
+(the pull high of the strobed bench). h and d are those of the typ run of
+doc/notes/slicer.rst, section 8.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ladder
+     - Seven lead UIs
+     - h
+     - d
+     - Strobed levels less rest
+   * - 0
+     - 6 cursor, rest
+     - -0.71
+     - +5 mV
+     - 3.25 to 7.0 mV
+   * - 1
+     - 4 cursor, 3 near
+     - -0.43
+     - -4 mV
+     - 2.25 to 6.0 mV
+   * - 2
+     - 3 cursor, 3 near, cursor
+     - -0.44
+     - +166 mV
+     - -2.75 to 4.0 mV
+   * - 3
+     - 3 cursor, 4 above
+     - +0.04
+     - -80 mV
+     - 0.5 to 4.25 mV
+   * - 4
+     - 6 near, rest
+     - +0.07
+     - 0 mV
+     - -1.75 to 1.25 mV
+
+The spans reach at least 0.75 mV beyond the crossings of all four corners
+(doc/notes/slicer.rst, section 8.2). The run starts at the level whose
+split holds h where the first ladder holds it, and before each later
+ladder 1 to 10 UIs at the
+cursor or one threshold above take h to where that ladder's frames hold it,
+so that h moves by less than 0.01 along any ladder. Without them a ladder
+that followed one at another h saw h drift by up to 0.2 along it, which at
+a weight near -7 mV moves the threshold by several steps of the ladder. The
+frames of the strobed bench (``benches/errstrobe_stim.py``: one set-up
+frame, then for each of the opposite, same and level cases and each of
++-1, 2, 3 and 5 mV a set-up frame strobed 40 mV clear and a test frame) run
+about the same rest threshold between ladders 2 and 3, where h moves
+furthest from one ladder to the next, and are held back from the solve.
+The run holds 138 frames in 112.5 ns.
+
+2.7 Solve of the threshold in service
+-------------------------------------
+
+The history h of every UI is ``model.history`` of ``model.split`` of the
+run's own input less the rest threshold, with the ``slicer`` run's linear
+range (section 2.2) and the split at the operating point as its start, and
+the step d of a strobe is its level less the level one UI before it. Each
+ladder gives its crossing, the level midway across the widest gap that
+leaves the fewest of its strobes on the wrong side, at its mean h and d. A
+least-squares plane shift + w_h h + w_d d through the five crossings gives
+the model's ``error_shift``, ``error_history`` and ``error_step``, and the
+rms of the crossings off the plane is the residual (``ladder_residual_mv``).
+Before each crossing is taken, each strobe's level is moved to its ladder's
+mean h and d along the plane of the round before, in six rounds from a flat
+plane.
+
+Each held-back decision is then compared with the sign of its level less the
+fitted threshold in service at its own h and d. A decision that disagrees by
+more than half an LSB is a miss (``held_back_misses``), and any miss fails
+the fit. ``held_back_worst_lsb`` is the largest distance, in LSB, of a
+held-back decision that disagrees at all. The fit also fails when a
+ladder's decisions do not change inside its span, when more than one ladder
+strobe falls on the wrong side of its ladder's crossing, when a decision has
+not settled 4 UI after its strobe, or when the ladders' mean h and d do not
+spread enough to set the three terms (condition number of the scaled design
+above 100).
+
+An ideal latch on a known plane (tests/test_ladder.py) is returned within
+0.25 mV in shift and history weight and within 0.25 mV of the step's share
+at a 160 mV step, for history weights from 0 to -7 mV. Because each crossing
+is known to half a step, the history weight rests on the 0.78 spread of h
+between ladders 0 and 4. Over 300 planes with random crossings against the
+level grid (a scratch script around ``ladder_plan`` and ``solve``, not
+committed), its error reached 0.34 mV (95% within 0.23 mV), and the shift's
+0.12 mV. In the same trials, steps of 0.125 mV on ladders 0 and 4 brought
+the history weight to 0.20 mV at 26 frames more. They were not taken,
+because between the h of those ladders the plane's threshold is off by
+about a crossing's own error, whatever the error of the weight.
+
+2.8 Cost of the ladder run
+--------------------------
+
+The ladder deck with 4 ps steps took 75.2 CPU s at typ, against 26.0 s for
+the three-ladder deck of commit 7b5e629 (43 frames in 35.0 ns) on the same
+slicer fit, on the same machine in the same session with 3 to 5 other runs
+on it. The deck's time follows its length, 112.5 ns against 35.0 ns. The
+held-back frames take 49 of the 138 frames, and ladder 2 takes 28, because
+its crossing lies 4.9 mV apart between the fast and cold corners. The run
+took 71.4 CPU s at slow and 82.8 s at cold. At fast the first attempt
+stopped at 2.5 ns on "Timestep too small" in a thrdac transistor
+(``xthr.xqcn``, the npn13G2 card's collapse that ``simulate()`` retries),
+and the retry at a 3 ps largest step brought the run to 106.5 CPU s. The
+fit runs the deck 6 to 7 times in a CI run, so it costs about 5 CPU minutes
+more there than the three ladders did. The figures of every corner are given
+in doc/notes/slicer.rst, section 8.2.
 
 3. Fitted blocks and measured tables
 ====================================
@@ -500,6 +604,18 @@ The failures met while building the fit are listed with their cause and fix.
      - the plan put the clock's first crossing at half the data edge, so a
        slower data edge moved the expected clock
      - the clock's first crossing is taken from the clock source's own edge
+   * - the ladder solve returned history weights up to 0.9 mV off a known
+       plane in synthetic runs with no strobe off the plane
+     - each ladder took the h of the ladder before it over several ns, so h
+       drifted by up to 0.2 along a ladder and the strobes' levels, moved to
+       the ladder's mean h, no longer lay a step apart
+     - a few UIs at the cursor or one threshold above take h to each
+       ladder's own level before it starts (section 2.6)
+   * - the ladder run at cold stopped with "every strobe of a ladder decided
+       1" in its first scratch plan
+     - the spans were centred on the typ crossings, and at cold ladders 0
+       and 2 crossed 1.8 and 3.3 mV lower
+     - spans that reach 0.75 mV beyond the crossings of all four corners
 
 6.1 Test expectations
 ---------------------

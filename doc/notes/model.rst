@@ -157,9 +157,9 @@ The transistor error slicer's threshold moves with npn13G2 self-heating when
 its input lies below the threshold most of the time (doc/notes/slicer.rst,
 section 8), and its preamp still carries part of a large step into the
 strobed UI when it decides. The model carries both as a threshold in
-service, offset by a fixed shift, by a weight times a history h of the slicer
-input's sign and by a weight times the step d of the error slicer's input
-from the UI before the strobe.
+service, offset by a fixed shift, by a weight times a history h of the
+preamp's current split and by a weight times the step d of the error
+slicer's input from the UI before the strobe.
 
 ::
 
@@ -171,23 +171,33 @@ from the UI before the strobe.
 
    h(j + 1) = h(j) + a (s(j) - h(j)),  a = 1 - exp(-T / 4.9 ns)
 
-   s(j)     = +1 when the slicer input of UI j exceeds code x LSB + vos,err,
-              -1 otherwise
+   s(j)     = tanh((y(tj) - code x LSB - vos,err) / error_linear)
 
-h(j) uses the signs of the UIs before j, so the strobed UI's own sign enters
-after its decision. The time constant (``ERROR_HISTORY_TAU``) is the thermal
-one of the npn13G2 card. In a slice h starts at 0, is updated at every one of
-the 64 UIs of a cycle from the data slicer's noisy input and is carried from
-cycle to cycle (``Slice.history``). d(j) takes one more evaluation of the
-slicer input for each error decision, made only where ``error_step`` is not
-0, so the nominal parameters of the logic bench do without it. ``history(signs)`` and
+s(j) is the share of the preamp's tail current that the input of UI j
+steers to one side, and the heat of each side follows it. An input far
+below the threshold gives -1, as the sign did in earlier versions, but an
+input within a few mV of the threshold gives almost 0, where the sign gave
++1 or -1. h(j) uses the splits of the UIs before j, so the strobed UI's own
+split enters after its decision. The time constant (``ERROR_HISTORY_TAU``)
+is the thermal one of the npn13G2 card. In a slice h starts at 0, is updated
+at every one of the 64 UIs of a cycle from the noiseless slicer input y and
+is carried from cycle to cycle (``Slice.history``). d(j) takes one more
+evaluation of the slicer input for each error decision, made only where
+``error_step`` is not 0, so the nominal parameters of the logic bench do
+without it. ``split(levels, linear)``, ``history(splits)`` and
 ``service_threshold(parameters, code, h, d)`` give the same quantities for a
-record of signs and steps, for the lane bench and the fit.
+record of inputs and steps, for the lane bench and the fit.
 
-``error_shift``, ``error_history`` and ``error_step`` are fitted per corner by
-the fit's ``ladder`` run (doc/notes/fit.rst, section 2.6); doc/notes/slicer.rst,
-section 8, gives the figures. The nominal parameters hold 0 for all three, and
-the model then decides exactly as without them.
+``error_linear`` is the error preamp's linear range, fitted per corner by the
+fit's ``slicer`` run as the range of A tanh((vin - vth) / error_linear) on
+its code ramps (doc/notes/fit.rst, section 2.2). It comes out at 70 to
+111 mV over the corners, and the nominal parameters hold 20 mV
+(``ERROR_LINEAR``) until a fit sets it. ``error_shift``, ``error_history``
+and ``error_step`` are fitted per corner by the fit's ``ladder`` run
+(doc/notes/fit.rst, section 2.6), whose h is taken with the same
+``error_linear``. doc/notes/slicer.rst, section 8.2, gives the figures. The
+nominal parameters hold 0 for all three, and the model then decides exactly
+as without them.
 
 2. Interface
 ============
@@ -311,6 +321,9 @@ and the slicer offset, cold for the strobe phase).
    * - ``error_shift``, ``error_history``, ``error_step``
      - 0, 0, 0
      - first-cut values; fitted per corner by the fit's ladder run (section 1.5)
+   * - ``error_linear``
+     - 20 mV
+     - placeholder; fitted per corner by the fit's slicer run (section 1.5)
 
 These first-cut parameters serve the logic bench alone. The benches model,
 lane_long and lane_short replace every field by a fit to block runs at their

@@ -1163,3 +1163,120 @@ every corner, so the ladders set it weakly; the step's weight ranges from
 small sample, and the offline compare of the earlier records at cold (one
 strobe disagreeing on a steep edge) shows that the plane does not hold every
 edge shape.
+
+8.2 Threshold in service from the preamp's current split
+--------------------------------------------------------
+
+The model's h now follows the error preamp's current split, the tanh of the
+input less the rest threshold over the preamp's linear range, in place of
+the input's sign (doc/notes/model.rst, section 1.5). With the sign, a UI
+8 mV above the threshold counted as fully above, and the ladders of section
+8.1, whose UIs above the threshold sit there, put the threshold 5.2 mV above
+rest at h = 0, while the strobed bench's level frames decide correctly from
+1 mV. The fit now takes the linear range from its ``slicer`` run, measures
+the plane on five ladders with h held still along each, and checks the
+plane against the strobed bench's frames, held back in the same run
+(doc/notes/fit.rst, sections 2.2, 2.6 and 2.7).
+
+The figures below come from the fit's slicer and ladder runs alone
+(``slicer_deck`` and ``analyse_slicer``, then ``ladder_deck`` and
+``analyse_ladder`` through ``viotap.fit.simulate``, as ``slicer_fit()`` of
+benches/lane.py calls them) with the fit of commit 5b845f2, outside signoff
+with the corner header of scripts/ngrun.py and the cells of cells/, one run
+of each deck at each corner. The rest threshold is the slicer run's
+threshold at code 46, and the nearest held-back decision is the smallest
+distance of a held-back level from the fitted threshold in service. CPU is
+that of the ladder deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rest threshold
+     - ``error_linear``
+     - ``error_shift``
+     - ``error_history``
+     - ``error_step``
+     - Residual
+     - Held-back misses, nearest
+     - CPU
+   * - typ
+     - 82.63 mV
+     - 84.3 mV
+     - 1.00 mV
+     - -7.16 mV
+     - -0.0171
+     - 0.14 mV
+     - 0, 0.54 mV
+     - 75.2 s
+   * - slow
+     - 91.89 mV
+     - 110.7 mV
+     - 0.93 mV
+     - -7.93 mV
+     - -0.0278
+     - 0.15 mV
+     - 0, 0.50 mV
+     - 71.4 s
+   * - fast
+     - 75.74 mV
+     - 69.8 mV
+     - 1.12 mV
+     - -7.33 mV
+     - -0.0097
+     - 0.19 mV
+     - 0, 0.47 mV
+     - 106.5 s
+   * - cold
+     - 85.18 mV
+     - 77.1 mV
+     - -0.26 mV
+     - -6.53 mV
+     - -0.0272
+     - 0.22 mV
+     - 0, 0.69 mV
+     - 82.8 s
+
+Every held-back decision agreed with the fitted threshold in service at
+every corner, so ``held_back_worst_lsb`` is 0 throughout. One ladder strobe
+at slow fell on the wrong side of its ladder's crossing, the one that the
+fit allows.
+
+The shift does not come out near the -0.25 mV of the earlier scratch
+measurement for a balanced pattern: it is +0.9 to +1.1 mV at typ, slow and
+fast and -0.26 mV at cold. The held-back level frames, which hold h between
+-0.08 and +0.03 and have no step, agree with the fitted shift. At typ, slow
+and fast the frame at +1 mV decided 0 and the one at +2 mV decided 1, and at
+cold the frame at -1 mV decided 0 and the one at +1 mV decided 1. These
+levels are taken from the slicer run's rest threshold, the mean of an up
+and a down ramp's decisions with the error slicer strobed at every clock.
+The strobed bench judges its decisions against its own threshold from a DC
+sweep at code 45, and the scratch measurement's reference was not
+recorded, so the two figures are not on the same reference. The difference
+was not traced further.
+
+The history weight is -6.5 to -7.9 mV per unit of h, about four times the
+-1.75 mV that the three ladders gave with the sign, because the split
+counts a UI near the threshold as almost 0 and so gives smaller h for the
+same input. The lane's h from the split was not measured here. The
+three-ladder deck of commit 7b5e629, run on the typ slicer fit above, gave
+5.17 mV, -1.75 mV and -0.0235, as in the CI run at commit c7e01ab. The step
+weight ranges from -0.0097 (fast) to -0.0278 (slow), close to the earlier
+fits.
+
+The ladders do not see one first-order thermal state. At typ the ladder
+of four UIs at the cursor and three near crossed at 1.5 and 6.0 mV in
+scratch runs of 1 mV steps where it followed other ladders without the UIs
+that now set h before each ladder, at a mean h of -0.28 and -0.55, and at
+4.4 mV at -0.43 in the runs above: the fitted weight gives 1.9 mV between
+the first two where they differ by 4.5 mV. A change of the spans alone,
+with h at each ladder the same to 0.01, moved single crossings by up to
+0.54 mV at slow.
+The residuals of 0.14 to 0.22 mV are of that size. The spans reach 0.78 mV
+or more beyond every crossing above, which leaves little room for such
+moves, and a ladder that does not bracket its crossing fails the fit.
+
+The lane was not run with these figures. Its compare of error decisions
+still takes h from the sign of its input (``input_history`` in
+benches/lane.py), and the full fit (``python3 -m viotap.fit``) and the
+bench ``model`` were not run.
