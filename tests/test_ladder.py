@@ -299,6 +299,21 @@ def test_a_held_back_threshold_apart_from_the_ladders_fails(tmp_path):
         ladder.analyse_ladder(tmp_path, found, INSTANT)
 
 
+def test_analyse_ladder_fails_without_held_back_frames(tmp_path):
+    found = centred_plan(0.0, -2.5e-3, -0.02)
+    latch_record(found, plane_decisions(found, 0.0, -2.5e-3, -0.02), tmp_path / "ladder.txt")
+    found.ladders = np.where(found.ladders == ladder.HELD_BACK, 4, found.ladders)
+    with pytest.raises(FitError, match="no held-back"):
+        ladder.analyse_ladder(tmp_path, found, INSTANT)
+
+
+def test_analyse_ladder_fails_on_an_inverted_latch(tmp_path):
+    found = centred_plan(0.0, -2.5e-3, -0.02)
+    latch_record(found, ~plane_decisions(found, 0.0, -2.5e-3, -0.02), tmp_path / "ladder.txt")
+    with pytest.raises(FitError):
+        ladder.analyse_ladder(tmp_path, found, INSTANT)
+
+
 def test_analyse_ladder_fails_on_an_undecided_strobe(tmp_path):
     found = centred_plan(0.0, -2.5e-3, -0.02)
     decisions = plane_decisions(found, 0.0, -2.5e-3, -0.02)

@@ -1276,7 +1276,9 @@ The residuals of 0.14 to 0.22 mV are of that size. The spans reach 0.78 mV
 or more beyond every crossing above, which leaves little room for such
 moves, and a ladder that does not bracket its crossing fails the fit.
 
-The lane was not run with these figures. Its compare of error decisions
-still takes h from the sign of its input (``input_history`` in
-benches/lane.py), and the full fit (``python3 -m viotap.fit``) and the
-bench ``model`` were not run.
+The whole fit at typ (``main()`` of ``viotap/fit/corner.py`` with
+``--corner typ``, its runs one after another, commit 5b845f2) printed the
+same slicer and ladder figures as the typ row above, with ``fit_cpu_s``
+368. The lane and the bench ``model`` were not run with these figures, and
+the lane's compare of error decisions still takes h from the sign of its
+input (``input_history`` in benches/lane.py).

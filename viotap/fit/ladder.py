@@ -351,9 +351,11 @@ def analyse_ladder(folder, plan, instant):
         raise FitError(f"the error slicer has not decided {READ_UI} UI after the strobe "
                        f"at {late * 1e9:.3f} ns")
     decisions = reads > 0
+    solved = plan.ladders != HELD_BACK
+    if solved.all():
+        raise FitError("the ladder plan holds no held-back frames to check the fit on")
 
     # plane from the ladders alone
-    solved = plan.ladders != HELD_BACK
     shift, weight, step_weight, residual, misfits, found = solve(
         levels[solved], history[solved], steps[solved], decisions[solved],
         plan.ladders[solved])
@@ -362,20 +364,18 @@ def analyse_ladder(folder, plan, instant):
 
     # held-back frames against the fitted threshold
     held = ~solved
-    misses, worst = 0, 0.0
-    if held.any():
-        misses, worst, margins = held_back_check(levels[held], history[held], steps[held],
-                                                 decisions[held], shift, weight,
-                                                 step_weight, plan.lsb)
-        if misses:
-            kinds = np.array(plan.kinds)[held]
-            bad = np.flatnonzero(((margins > 0) != decisions[held])
-                                 & (np.abs(margins) > plan.lsb / 2))
-            listed = ", ".join(f"{kinds[k]} {levels[held][k] * 1e3:+.2f} mV decided "
-                               f"{int(decisions[held][k])}" for k in bad)
-            raise FitError(f"the fitted threshold in service misses {misses} held-back "
-                           f"decisions by more than half an LSB ({listed}); up to "
-                           f"{worst:.2f} LSB")
+    misses, worst, margins = held_back_check(levels[held], history[held], steps[held],
+                                             decisions[held], shift, weight, step_weight,
+                                             plan.lsb)
+    if misses:
+        kinds = np.array(plan.kinds)[held]
+        bad = np.flatnonzero(((margins > 0) != decisions[held])
+                             & (np.abs(margins) > plan.lsb / 2))
+        listed = ", ".join(f"{kinds[k]} {levels[held][k] * 1e3:+.2f} mV decided "
+                           f"{int(decisions[held][k])}" for k in bad)
+        raise FitError(f"the fitted threshold in service misses {misses} held-back "
+                       f"decisions by more than half an LSB ({listed}); up to "
+                       f"{worst:.2f} LSB")
     rows = np.column_stack([expected[plan.strobes], levels, history, steps,
                             decisions.astype(float), plan.ladders.astype(float)])
     return ServiceFit(shift, weight, step_weight, residual, plan.linear, misfits, misses,
