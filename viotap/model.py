@@ -32,7 +32,7 @@ PREROLL_UI      = 2
 TABLE_REST      = 1e-4            # share of the peak left out at both ends of a table
 MAX_PPM         = 1e4
 ERROR_HISTORY_TAU = 4.9e-9        # npn13G2 self-heating, rth x cth of the card at Nx 1
-ERROR_LINEAR    = 20e-3           # preamp's linear range before a fit gives it
+ERROR_LINEAR    = 85e-3           # preamp's linear range at typ, before a fit gives it
 # normal numbers a cycle: the shared input noise and the jitter of each UI, the
 # data slicer's own noise and the error slicer's own noise at each strobe
 DRAWS           = 3 * WORD + WORD // ERROR_SPACING
