@@ -466,3 +466,69 @@ repaired yet stand in signoff/pending.
        it runs.
      - The main job writes under build/ and reports its steps on stderr.
      - not repaired (signoff/pending, review-main-job)
+
+7. Review of the model with noise, any fibre and the threshold in service
+=========================================================================
+
+The model, the fit and the lane's compare of error decisions were read again
+against the strobed error-slicer bench and a CI run. The table below gives
+each finding and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 36 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R8.1
+     - The threshold in service had three terms solved exactly from three
+       ladders of 1 mV steps, so nothing could show them wrong.
+     - Five ladders at 0.25 mV steps solved by least squares with a printed
+       residual, and held-back frames that the solve never sees; the fit
+       fails when its threshold misses a held-back decision by more than
+       half an LSB.
+     - tests/test_ladder.py (planes with history weights of 0, -0.5 and
+       -2.5 mV returned within 0.25 mV, a held-back miss that fails the
+       fit, garbled and undecided records); the fit's figures
+       ``ladder_residual_mv`` and ``held_back_misses`` in every lane and
+       model run (doc/notes/slicer.rst, section 8.2)
+   * - R8.2
+     - History counted the sign of the input, so the model put the
+       threshold 5.2 mV above rest in the strobed bench's level frames,
+       which decide correctly at +1 mV.
+     - History from the preamp's current split, tanh of the input less the
+       rest threshold over the linear range that the fit's slicer run
+       measures; the strobed bench's level, opposite and same frames are
+       among the held-back frames.
+     - tests/test_model.py (the split, a pattern held at the threshold, the
+       decisions against the threshold in service), tests/test_fit.py (the
+       linear range from a known preamp), the held-back frames of every fit
+       (doc/notes/slicer.rst, section 8.2)
+   * - R8.3
+     - The lane's compare judged 18 strobes a corner, 4 or 5 of them on
+       ones, so a model error of 2 mV would rarely show.
+     - The lane bench replays its slicer input into eight error slicers
+       and thrdacs on the bias block, one for each strobe phase, and the
+       row errslicer_lane_disagree counts every judged strobe; the bench
+       fails with fewer than 30 judged strobes on ones.
+     - tests/test_lane.py (the replay's plan and compare on records with a
+       known answer, garbled records); the row errslicer_lane_disagree at
+       every corner (doc/notes/slicer.rst, section 8.3)
+   * - R8.4
+     - The model drew the data and the error slicer's noise apart, though
+       both sample the same node, and history took a noisy sample.
+     - One draw of the shared input noise for both slicers, a draw of each
+       slicer's own input-referred noise from the fit's ``slicer_noise``
+       run, and history from the noiseless input.
+     - tests/test_model.py (shared and own draws), tests/test_noise.py (the
+       slicer noise run's analysis) (doc/notes/model.rst, section 1.4)
+   * - R8.5
+     - CI took 91.5 of its 120 minutes on a slow day, and the model bench
+       repeated the lane bench's fit and training at three corners.
+     - The lane bench trains both fibres at 100 ppm and prints the training
+       and margin rows at every corner; the model bench runs at typ alone;
+       measured cuts (doc/notes/cpu.rst, section 5, seventh round).
+     - tests/test_training.py (the rated trainings and figures); the CI
+       run tallied in doc/notes/cpu.rst, section 3.4
