@@ -12,7 +12,9 @@ PRBS7 from the source through the fibre, and the bits at the eight 1.25 Gb/s
 outputs are compared with those sent, in the bit order that cmltree.sp is
 designed for. The CMOS demultiplexer deck runs once from one divider state
 for its latency and power, and the model's eye at the same codes is compared
-with the lane's.
+with the lane's. Beside that run the recorded slicer input is replayed into
+eight error slicers, one for each strobe phase (benches/replay.py), whose
+decisions are judged against the model's threshold in service.
 
 The transient starts from ngspice's transient operating point (optran), see
 start_lines().
@@ -31,8 +33,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import ngrun  # noqa: E402
+import replay  # noqa: E402
 import training  # noqa: E402
-from viotap import channel, fit, measure, model, oppoint, prbs  # noqa: E402
+from viotap import channel, fit, measure, model, oppoint, prbs, sidebyside  # noqa: E402
 
 # ==============================================================================
 # Bench constants
@@ -54,6 +57,7 @@ BIAS_DRIFT = 1e-3            # largest bias move over the first ns after the sta
 EYE_SKIP = 2e-9              # pattern start to the first UI in the eye
 VTERM_RATIO = 0.72           # rx_term's centre tap, a share of vcc
 PHASE_LIMIT = 0.1            # model sampling instant against the lane's best phase, UI
+JUDGED_ONES = 30             # fewest replay strobes on ones that the bench accepts
 CMOS_DECK = ROOT / "benches" / "demux_cmos.sp"
 CMOS_PHASES = "foreach phase 0 1 2 3"
 HIERARCHY = ("channel.sp", "fibres.sp", "cmltree.sp", "lane.sp")
@@ -510,13 +514,15 @@ def strobe_decisions(strobes, reads, values, settle=UI):
     return np.array(judged), decisions
 
 
-def input_history(t, signal, clock_edges, instant, threshold, ui=UI):
+def input_history(t, signal, clock_edges, instant, threshold, linear, ui=UI):
     """UI instants and the error slicer's history h at each (model.history).
 
-    The instants are the clock pins' rising edges plus the error slicer's
-    sampling instant, carried back a UI at a time to the start of the record,
-    because the preamp sees the input before the clocks run. h starts from
-    the sign at the first instant, as the transient's operating point holds.
+    h is the low-pass of the preamp's current split (model.split) of the
+    input less the rest threshold, over linear (V). The instants are the
+    clock pins' rising edges plus the error slicer's sampling instant,
+    carried back a UI at a time to the start of the record, because the
+    preamp sees the input before the clocks run. h starts from the split at
+    the first instant, as the transient's operating point holds.
     """
     clock_edges = np.asarray(clock_edges, dtype=float)
     if clock_edges.size < 2:
@@ -524,8 +530,8 @@ def input_history(t, signal, clock_edges, instant, threshold, ui=UI):
     before = int(np.floor((clock_edges[0] + instant - t[0]) / ui))
     edges = np.concatenate([clock_edges[0] - ui * np.arange(before, 0, -1), clock_edges])
     samples = np.interp(edges + instant, t, signal)
-    signs = np.where(samples > threshold, 1.0, -1.0)
-    return edges, model.history(signs, ui=ui, start=signs[0])
+    splits = model.split(samples - threshold, linear)
+    return edges, model.history(splits, ui=ui, start=splits[0])
 
 
 def strobe_history(edges, history, strobes, ui=UI):
@@ -578,6 +584,13 @@ def errslicer_compare(samples, threshold, lsb, decisions):
     return counts, rows
 
 
+def service_threshold(slicers, service, code, h, d):
+    """The model's error threshold in service (V) at history h and step d (V)."""
+    rest = slicers.error_offset + code * slicers.threshold_lsb
+    return rest + service.shift + service.history * np.asarray(h) \
+        + service.step * np.asarray(d)
+
+
 def slicer_fit(rundir, corner, vdd):
     """The fit's slicer and ladder runs alone, for a lane run at given codes."""
     plan = fit.slicer_plan()
@@ -585,7 +598,182 @@ def slicer_fit(rundir, corner, vdd):
     slicers = fit.analyse_slicer(rundir / "fit" / "slicer", plan)
     ladders = fit.service_plan(slicers)
     fit.simulate(*fit.ladder_deck(vdd, ladders), rundir / "fit" / "ladder", "ladder", corner)
-    return slicers, fit.analyse_ladder(rundir / "fit" / "ladder", ladders, slicers.error_instant)
+    return fitted_slicers(rundir)
+
+
+def fitted_slicers(rundir):
+    """The slicer and service fits read again from a lane run's own fit runs."""
+    folder = pathlib.Path(rundir) / "fit"
+    slicers = fit.analyse_slicer(folder / "slicer", fit.slicer_plan())
+    ladders = fit.service_plan(slicers)
+    return slicers, fit.analyse_ladder(folder / "ladder", ladders, slicers.error_instant)
+
+
+# ==============================================================================
+# Error slicer replay at eight strobe phases
+# ==============================================================================
+def replay_strobes(record, plan, settle=SETTLE):
+    """The replay's clock edges and one (copy, UI, strobe, decision) row a judged strobe.
+
+    Every gated-clock strobe of a copy must follow one of its planned clock
+    edges by less than half a UI, and every planned edge after settle whose
+    decision falls in the record must be strobed. The decision is the copy's
+    output READ_UI after the edge, and an output still undecided there raises.
+    """
+    t = record["t"]
+    edges = rising_crossings(t, record["clock"])
+    expected = plan.first_edge + np.arange(plan.edges) * UI
+    if edges.size < plan.edges or \
+            np.max(np.abs(edges[:plan.edges] - expected)) > replay.EDGE_MATCH:
+        raise BenchError("the replay's clock edges are not where its plan puts them")
+    edges = edges[:plan.edges]
+    rows = []
+    for copy, planned in enumerate(plan.strobes):
+        found = strobe_instants(t, record[f"gate{copy}"])
+        found = found[found > settle]
+        index = np.searchsorted(edges, found, side="right") - 1
+        for strobe, j in zip(found, index):
+            if j < 0 or strobe - edges[j] > UI / 2 or j not in planned:
+                raise BenchError(f"replay copy {copy} strobed at {strobe * 1e9:.3f} ns, "
+                                 "off its own UIs")
+        for j in planned:
+            if edges[j] <= settle or edges[j] + replay.READ_UI * UI > t[-1]:
+                continue
+            strobe = found[index == j]
+            if strobe.size != 1:
+                raise BenchError(f"replay copy {copy} has {strobe.size} strobes at the "
+                                 f"edge at {edges[j] * 1e9:.3f} ns")
+            read = float(np.interp(edges[j] + replay.READ_UI * UI, t, record[f"error{copy}"]))
+            if abs(read) < replay.DECIDED:
+                raise BenchError(f"replay copy {copy} has not decided {replay.READ_UI} UI "
+                                 f"after the edge at {edges[j] * 1e9:.3f} ns")
+            rows.append((copy, int(j), float(strobe[0]), int(read > 0)))
+    if not rows:
+        raise BenchError("the replay has no strobe to judge")
+    return edges, rows
+
+
+def replay_judge(record, plan, code, slicers, service, settle=SETTLE):
+    """Every judged replay strobe against the model's threshold in service.
+
+    Sample, h and d come from the replay's own input as the lane's compare
+    takes them from the lane's. A strobe on a one is a judged strobe whose
+    sample lies above the data slicer's offset, so that the data slicer
+    decides 1 there.
+    """
+    edges, rows = replay_strobes(record, plan, settle)
+    t, vin = record["t"], record["vin"]
+    rest = slicers.error_offset + code * slicers.threshold_lsb
+    instants, history = input_history(t, vin, edges, slicers.error_instant, rest,
+                                      service.linear)
+    copies = np.array([row[0] for row in rows])
+    strobes = np.array([row[2] for row in rows])
+    decisions = [row[3] for row in rows]
+    samples = strobed_samples(t, vin, edges, strobes, slicers.error_instant)
+    before = strobed_samples(t, vin, edges, strobes, slicers.error_instant - UI)
+    h = strobe_history(instants, history, strobes)
+    d = samples - before
+    threshold = service_threshold(slicers, service, code, h, d)
+    counts, verdicts = errslicer_compare(samples, threshold, slicers.threshold_lsb, decisions)
+    ones = np.array([verdict != "near" and sample > slicers.data_offset
+                     for sample, (_, _, verdict) in zip(samples, verdicts)])
+    per_copy = []
+    for copy in range(replay.COPIES):
+        mine = [verdict for k, (_, _, verdict) in enumerate(verdicts) if copies[k] == copy]
+        per_copy.append({"copy": copy, "strobes": len(mine),
+                         "ones": int(np.count_nonzero(ones[copies == copy])),
+                         **{name: mine.count(name) for name in counts}})
+    strobe_rows = [{"copy": int(copy), "ui": ui, "strobe": float(strobe), "sample": float(sample),
+                    "h": float(level), "d": float(step), "margin": margin,
+                    "decision": decision, "verdict": verdict}
+                   for (copy, ui, strobe, _), sample, level, step, (margin, decision, verdict)
+                   in zip(rows, samples, h, d, verdicts)]
+    return {"counts": counts, "judged_ones": int(np.count_nonzero(ones)), "copies": per_copy,
+            "strobes": strobe_rows, "edges": edges}
+
+
+def replay_against_lane(result, strobes, decisions, ui=UI):
+    """How many of the lane's own decisions the replay copy at their UI decided otherwise.
+
+    Returns (compared, differ); a lane strobe whose UI the replay did not judge
+    is left out.
+    """
+    edges = result["edges"]
+    judged = {(row["copy"], row["ui"]): row["decision"] for row in result["strobes"]}
+    compared = differ = 0
+    for strobe, decision in zip(strobes, decisions):
+        j = int(np.searchsorted(edges, strobe, side="right")) - 1
+        if decision is None or j < 0 or strobe - edges[j] > ui / 2:
+            continue
+        mine = judged.get((j % replay.COPIES, j))
+        if mine is not None:
+            compared += 1
+            differ += int(mine != decision)
+    return compared, differ
+
+
+def replay_run(rundir, corner, vdd, wave, code, slicers, service, stop=None):
+    """Replay the lane's slicer input into eight error slicers and judge them."""
+    plan = replay.replay_plan(wave["t"], wave["slicer"], wave["clock"], SETTLE, stop)
+    record, cpu = replay.run_replay(pathlib.Path(rundir) / "replay", corner, vdd, plan, code)
+    result = replay_judge(record, plan, code, slicers, service)
+    result.update(cpu_s=cpu, first_edge=plan.first_edge)
+    return result
+
+
+def replay_lines(result):
+    """Table rows and figures of a judged replay, as two lists."""
+    lines = ["* error slicer replay of the slicer input, copy k strobed on UIs 8m + k",
+             f"* {'copy':>4} {'strobes':>8} {'ones':>5} {'agree':>6} {'near':>5} "
+             f"{'disagree':>9}"]
+    lines += [f"* {row['copy']:4d} {row['strobes']:8d} {row['ones']:5d} {row['agree']:6d} "
+              f"{row['near']:5d} {row['disagree']:9d}" for row in result["copies"]]
+    others = [row for row in result["strobes"] if row["verdict"] != "agree"]
+    if others:
+        lines.append(f"* {'copy':>4} {'strobe_ns':>10} {'h':>6} {'d_mv':>8} {'margin_mv':>10} "
+                     f"{'decision':>9}  verdict")
+        lines += [f"* {row['copy']:4d} {row['strobe'] * 1e9:10.3f} {row['h']:+6.3f} "
+                  f"{row['d'] * 1e3:+8.1f} {row['margin'] * 1e3:+10.2f} {row['decision']:9d}  "
+                  f"{row['verdict']}" for row in others]
+    figures = [f"errslicer_lane_{verdict} = {count}"
+               for verdict, count in result["counts"].items()]
+    figures += [f"errslicer_judged_ones = {result['judged_ones']}",
+                f"errslicer_replay_cpu_s = {result['cpu_s']:.0f}"]
+    if "lane_compared" in result:
+        figures += [f"errslicer_replay_lane_compared = {result['lane_compared']}",
+                    f"errslicer_replay_lane_differ = {result['lane_differ']}"]
+    return lines, figures
+
+
+def replay_failure(replayed):
+    """Why the bench fails on its replay's result, or None where it passes."""
+    if isinstance(replayed, str):
+        return f"the error slicer replay failed: {replayed}"
+    if isinstance(replayed, dict) and replayed["judged_ones"] < JUDGED_ONES:
+        return (f"the error slicer replay judged {replayed['judged_ones']} strobes on ones, "
+                f"fewer than {JUDGED_ONES}")
+    return None
+
+
+def side_runs(rundir, corner, vdd, wave, stop, code, slicers, service, cmos):
+    """The replay and, where cmos, the CMOS demultiplexer run, side by side on idle cores.
+
+    Returns the replay's result (None without slicers, the error's text where
+    it failed) and the CMOS run's (latency, power) or None. A failed replay
+    does not stop the CMOS run, so that the bench prints every other figure
+    before it fails.
+    """
+    def replay_job():
+        try:
+            return replay_run(rundir, corner, vdd, wave, code, slicers, service, stop)
+        except (BenchError, fit.FitError, ValueError, OSError) as error:
+            return str(error)
+
+    jobs = ([replay_job] if slicers is not None else []) + \
+        ([lambda: cmos_run(rundir, corner)] if cmos else [])
+    results = sidebyside.run(jobs)
+    replayed = results.pop(0) if slicers is not None else None
+    return replayed, (results[0] if cmos else None)
 
 # ==============================================================================
 # Forward Vbc through the transient
@@ -823,13 +1011,13 @@ def main():
     # error slicer decisions against the sign of the strobed sample less the
     # threshold in service, as the model has it; a compare that cannot run
     # leaves its figures out
-    tables, verdicts = [], None
+    tables, verdicts, strobes, decisions = [], None, [], []
     if slicers is not None:
         try:
             rest = slicers.error_offset + controls.threshold * slicers.threshold_lsb
             clock_edges = rising_crossings(wave["t"], wave["clock"])
             edges, history = input_history(wave["t"], wave["slicer"], clock_edges,
-                                           slicers.error_instant, rest)
+                                           slicers.error_instant, rest, service.linear)
             strobes = strobe_instants(wave["t"], wave["strobe"])
             strobes, decisions = strobe_decisions(strobes[strobes > SETTLE], error_reads,
                                                   errors[:, 0])
@@ -839,8 +1027,8 @@ def main():
                                      slicers.error_instant - UI)
             strobe_h = strobe_history(edges, history, strobes)
             strobe_d = strobed - before
-            threshold = rest + service.shift + service.history * strobe_h \
-                + service.step * strobe_d
+            threshold = service_threshold(slicers, service, controls.threshold, strobe_h,
+                                          strobe_d)
             verdicts, rows = errslicer_compare(strobed, threshold, slicers.threshold_lsb,
                                                decisions)
         except (BenchError, ValueError) as error:
@@ -858,7 +1046,7 @@ def main():
                                                float(d) * 1e3, decision, verdict]
                                               for at, h, d, (margin, decision, verdict)
                                               in zip(strobes, strobe_h, strobe_d, rows)])
-            tables.append(f"* error slicer at threshold code {controls.threshold}: "
+            tables.append(f"* lane error slicer at threshold code {controls.threshold}: "
                           f"{rest * 1e3:.2f} mV at rest, {service.shift * 1e3:+.2f} mV "
                           f"{service.history * 1e3:+.2f} mV x h {service.step:+.4f} x d "
                           "in service, "
@@ -869,6 +1057,21 @@ def main():
                        f"{decision:9d}  {verdict}"
                        for at, h, d, (margin, decision, verdict)
                        in zip(strobes, strobe_h, strobe_d, rows)]
+
+    # replay beside the CMOS demultiplexer run
+    cmos = block_fit is not None and args.fibre == "long"
+    replayed, cmos_result = side_runs(rundir, args.corner, vdd, wave, stop, controls.threshold,
+                                      slicers, service, cmos)
+    if isinstance(replayed, dict):
+        replayed["lane_compared"], replayed["lane_differ"] = replay_against_lane(
+            replayed, strobes, decisions)
+        summary.update(errslicer_replay={key: value for key, value in replayed.items()
+                                         if key != "edges"})
+        replay_table, replay_figures = replay_lines(replayed)
+        tables += replay_table
+    elif replayed is not None:
+        print(f"lane: error slicer replay: {replayed}", file=sys.stderr)
+        summary.update(errslicer_replay=replayed)
 
     # largest intrinsic Vbc of the devices that set the op bench's figure
     if not args.behav:
@@ -909,12 +1112,14 @@ def main():
              f"eye_height_mv = {eye['height'] * 1e3:.2f}",
              f"eye_width_ui = {eye['width_ui']:.3f}"]
     if verdicts is not None:
-        lines += [f"errslicer_lane_{verdict} = {count}" for verdict, count in verdicts.items()]
+        lines += [f"errslicer_inlane_{verdict} = {count}" for verdict, count in verdicts.items()]
+    if isinstance(replayed, dict):
+        lines += replay_figures
 
-    if block_fit is not None and args.fibre == "long":
+    if cmos:
         # CMOS demultiplexer and RTL, for the latency and energy rows, which
         # are the long fibre's
-        cmos_latency, cmos_power = cmos_run(rundir, args.corner)
+        cmos_latency, cmos_power = cmos_result
         latency = lane_latency + cmos_latency + rtl_latency * 1e-9
         energy = (power + cmos_power) / 10e9 * 1e12
         summary.update(cmos_latency_ns=cmos_latency * 1e9, cmos_power_mw=cmos_power * 1e3,
@@ -963,6 +1168,10 @@ def main():
     if block_fit is not None and abs(phase_error) > PHASE_LIMIT:
         raise BenchError(f"the model samples {phase_error:+.3f} UI from the lane's best phase, "
                          f"beyond {PHASE_LIMIT} UI")
+
+    failure = replay_failure(replayed)
+    if failure:
+        raise BenchError(failure)
 
 
 def plot_eye(wave, t_first, path, summary, eye):

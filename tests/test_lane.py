@@ -1,8 +1,10 @@
 # ==============================================================================
 # test_lane.py: lane bench measurements and code tables
 # ==============================================================================
+import dataclasses
 import pathlib
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -11,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
+import replay  # noqa: E402
 
 
 def test_crossings_of_a_known_sine():
@@ -398,7 +401,7 @@ def test_input_history_follows_the_input_from_the_start():
     t = np.arange(0, 60e-9, 1e-12)
     signal = np.where(t < 20e-9, -0.1, 0.1)
     edges = np.arange(10.0125e-9, 60e-9, ui)
-    instants, history = lane.input_history(t, signal, edges, 3e-12, 0.05)
+    instants, history = lane.input_history(t, signal, edges, 3e-12, 0.05, 5e-3)
     assert instants[0] == pytest.approx(0.0125e-9) and np.allclose(np.diff(instants), ui)
     crossing = np.searchsorted(instants, 20e-9 - 3e-12)
     assert np.allclose(history[:crossing + 1], -1.0)
@@ -406,10 +409,22 @@ def test_input_history_follows_the_input_from_the_start():
     steps = np.arange(1, later.size + 1)
     assert later == pytest.approx(1 - 2 * np.exp(-steps * ui / lane.model.ERROR_HISTORY_TAU),
                                   abs=0.02)
-    flipped = lane.input_history(t, -signal, edges, 3e-12, -0.05)[1]
+    flipped = lane.input_history(t, -signal, edges, 3e-12, -0.05, 5e-3)[1]
     assert flipped == pytest.approx(-history)
     with pytest.raises(lane.BenchError):
-        lane.input_history(t, signal, edges[:1], 3e-12, 0.05)
+        lane.input_history(t, signal, edges[:1], 3e-12, 0.05, 5e-3)
+
+
+@pytest.mark.parametrize("linear", [10e-3, 20e-3])
+def test_input_history_settles_at_the_preamp_split(linear):
+    """10 mV over the threshold settles at tanh(10 mV / linear), 0.76 or 0.46."""
+    t = np.arange(0, 80e-9, 1e-12)
+    edges = np.arange(0.0125e-9, 80e-9, lane.UI)
+    _, history = lane.input_history(t, np.full_like(t, 0.06), edges, 3e-12, 0.05, linear)
+    assert history[0] == pytest.approx(np.tanh(0.01 / linear))
+    assert history[-1] == pytest.approx(np.tanh(0.01 / linear), abs=1e-6)
+    with pytest.raises(ValueError):
+        lane.input_history(t, np.full_like(t, 0.06), edges, 3e-12, 0.05, 0.0)
 
 
 def test_strobe_history_takes_the_edge_before_each_strobe():
@@ -523,3 +538,300 @@ def test_lane_deck_records_the_vbc_devices():
     assert control[-1].split()[:2] == ["wrdata", "vbc.txt"]
     _, behav = lane.lane_deck("long", {}, 10e-9, None, "emf.pwl", behav=True)
     assert not any(line.startswith("save") or "vbc.txt" in line for line in behav)
+
+
+# ==============================================================================
+# Error slicer replay at eight strobe phases
+# ==============================================================================
+FIRST_EDGE = 0.5125e-9
+INSTANT = 5e-12
+SLICERS = types.SimpleNamespace(error_offset=0.04, threshold_lsb=1e-3, error_instant=INSTANT,
+                                data_offset=0.0)
+SERVICE = types.SimpleNamespace(shift=5e-3, history=0.0, step=0.0, linear=20e-3)
+CODE = 40                                  # rest threshold 80 mV, 85 mV in service
+ABOVE = (-12e-3, -7e-3, -3e-3, 3e-3, 7e-3, 12e-3)
+
+
+def replay_levels(count):
+    """-80 mV on every third UI, otherwise 85 mV plus each of ABOVE in turn."""
+    levels, turn = [], 0
+    for j in range(count):
+        if j % 3 == 0:
+            levels.append(-0.08)
+        else:
+            levels.append(0.085 + ABOVE[turn % len(ABOVE)])
+            turn += 1
+    return np.array(levels)
+
+
+def synthetic_replay(levels, decide, step=1e-12, moved=None, undecided=None, dropped=None):
+    """A replay record whose copies decide decide(level, level before) at each strobe.
+
+    moved = (copy, edge, new edge) strobes that copy at another edge;
+    undecided = (copy, edge) leaves that strobe's output at 0 V;
+    dropped = (copy, edge) leaves that strobe out of the gated clock.
+    """
+    ui = lane.UI
+    count = len(levels)
+    stop = FIRST_EDGE + (count - 1) * ui + ui / 4
+    plan = replay.ReplayPlan([], FIRST_EDGE, count,
+                             [[j for j in range(1, count) if j % 8 == copy] for copy in range(8)],
+                             stop)
+    t = np.arange(0, stop, step)
+    clock = np.where(t < FIRST_EDGE - ui / 2, -1.0, np.sin(2 * np.pi * (t - FIRST_EDGE) / ui))
+    index = np.clip(np.floor((t - FIRST_EDGE - INSTANT + ui / 2) / ui), 0, count - 1)
+    record = {"t": t, "clock": clock, "vin": np.asarray(levels)[index.astype(int)]}
+    edges = FIRST_EDGE + np.arange(count) * ui
+    for copy, planned in enumerate(plan.strobes):
+        planned = list(planned)
+        if moved and moved[0] == copy:
+            planned[planned.index(moved[1])] = moved[2]
+        gated = [j for j in planned if (copy, j) != dropped]
+        record[f"gate{copy}"] = gated_clock(edges[gated] + 15e-12, edges + 10e-12, t)
+        output = np.full_like(t, -0.3)
+        for j in planned:
+            value = 0.3 if decide(levels[j], levels[j - 1]) else -0.3
+            if undecided == (copy, j):
+                value = 0.0
+            output[t >= edges[j] + 30e-12] = value
+        record[f"error{copy}"] = output
+    return record, plan
+
+
+def judged_uis(count, copy=None):
+    """UIs after the 2 ns settle whose decision is read inside a synthetic record."""
+    last = count - 1 + 0.25 - replay.READ_UI
+    return [j for j in range(1, count) if FIRST_EDGE + j * lane.UI > 2e-9 and j <= last
+            and copy in (None, j % 8)]
+
+
+def true_threshold(service, level, before):
+    return 0.08 + service.shift + service.step * (level - before)
+
+
+def judge(record, plan, service=SERVICE):
+    return lane.replay_judge(record, plan, CODE, SLICERS, service, settle=2e-9)
+
+
+def test_replay_agrees_with_its_own_threshold_and_counts_the_ones():
+    levels = replay_levels(200)
+    record, plan = synthetic_replay(levels, lambda level, before: level > 0.085)
+    result = judge(record, plan)
+    judged = judged_uis(200)
+    ones = [j for j in judged if levels[j] > 0]
+    assert result["counts"] == {"agree": len(judged), "disagree": 0, "near": 0}
+    assert result["judged_ones"] == len(ones)
+    assert [row["sample"] for row in result["strobes"]] == pytest.approx(
+        [levels[row["ui"]] for row in result["strobes"]])
+
+
+def test_replay_copies_strobe_their_own_phases():
+    levels = replay_levels(200)
+    record, plan = synthetic_replay(levels, lambda level, before: level > 0.085)
+    result = judge(record, plan)
+    assert all(row["ui"] % 8 == row["copy"] for row in result["strobes"])
+    assert [row["strobes"] for row in result["copies"]] == [
+        len(judged_uis(200, copy)) for copy in range(8)]
+    assert sum(row["ones"] for row in result["copies"]) == result["judged_ones"]
+
+
+def test_replay_catches_a_doubled_or_swapped_shift():
+    """At twice the shift the +3 mV ones disagree; at -5 mV the -3 and -7 mV zeros do."""
+    levels = replay_levels(200)
+    record, plan = synthetic_replay(levels, lambda level, before: level > 0.085)
+    rows = judge(record, plan)["strobes"]
+    above = {round(float(levels[row["ui"]]) - 0.085, 4) for row in rows}
+    assert {-0.012, -0.007, -0.003, 0.003, 0.007, 0.012} <= above
+    count = {delta: sum(1 for row in rows if round(levels[row["ui"]] - 0.085, 4) == delta)
+             for delta in (0.003, -0.003, -0.007)}
+    doubled = judge(record, plan, types.SimpleNamespace(**{**vars(SERVICE), "shift": 10e-3}))
+    assert doubled["counts"]["disagree"] == count[0.003]
+    swapped = judge(record, plan, types.SimpleNamespace(**{**vars(SERVICE), "shift": -5e-3}))
+    assert swapped["counts"]["disagree"] == count[-0.003] + count[-0.007]
+
+
+def test_replay_takes_the_step_into_the_strobed_ui_with_its_sign():
+    service = types.SimpleNamespace(**{**vars(SERVICE), "step": -0.03})
+    levels = replay_levels(200)
+    record, plan = synthetic_replay(
+        levels, lambda level, before: level > true_threshold(service, level, before))
+    assert judge(record, plan, service)["counts"]["disagree"] == 0
+    flipped = types.SimpleNamespace(**{**vars(SERVICE), "step": 0.03})
+    assert judge(record, plan, flipped)["counts"]["disagree"] > 5
+    plain = judge(record, plan)
+    assert plain["counts"]["disagree"] > 5
+
+
+def test_replay_decisions_swapped_all_disagree():
+    levels = replay_levels(200)
+    record, plan = synthetic_replay(levels, lambda level, before: level <= 0.085)
+    result = judge(record, plan)
+    assert result["counts"]["agree"] == 0 and result["counts"]["disagree"] > 100
+
+
+def test_replay_refuses_a_strobe_off_its_phase_or_missing():
+    levels = replay_levels(120)
+    decide = lambda level, before: level > 0.085  # noqa: E731
+    record, plan = synthetic_replay(levels, decide, moved=(3, 43, 44))
+    with pytest.raises(lane.BenchError, match="copy 3"):
+        judge(record, plan)
+    record, plan = synthetic_replay(levels, decide, dropped=(5, 61))
+    with pytest.raises(lane.BenchError, match="copy 5 has 0 strobes"):
+        judge(record, plan)
+    # a strobe before the settle time is not judged, so it may be missing
+    record, plan = synthetic_replay(levels, decide, dropped=(5, 13))
+    assert judge(record, plan)["counts"]["disagree"] == 0
+
+
+def test_replay_refuses_an_undecided_strobe_and_a_moved_clock():
+    levels = replay_levels(120)
+    decide = lambda level, before: level > 0.085  # noqa: E731
+    record, plan = synthetic_replay(levels, decide, undecided=(2, 50))
+    with pytest.raises(lane.BenchError, match="not decided"):
+        judge(record, plan)
+    record, plan = synthetic_replay(levels, decide)
+    plan.first_edge += 5e-12
+    with pytest.raises(lane.BenchError, match="clock edges"):
+        judge(record, plan)
+
+
+def test_replay_against_the_lane_counts_differing_decisions():
+    levels = replay_levels(200)
+    record, plan = synthetic_replay(levels, lambda level, before: level > 0.085)
+    result = judge(record, plan)
+    mine = [row for row in result["strobes"] if row["copy"] == 6]
+    strobes = [row["strobe"] + 2e-12 for row in mine]
+    decisions = [row["decision"] for row in mine]
+    assert lane.replay_against_lane(result, strobes, decisions) == (len(mine), 0)
+    decisions[1] = 1 - decisions[1]
+    decisions[2] = None
+    assert lane.replay_against_lane(result, strobes, decisions) == (len(mine) - 1, 1)
+
+
+def lane_record(phase=37e-12, stray=0.0, stop=22e-9):
+    t = np.arange(0, stop, 1e-12)
+    start = 1.0e-9 + phase
+    edges = start + np.arange(int((stop - start) / lane.UI) + 1) * lane.UI
+    edges[-10] += stray
+    clock = np.full_like(t, -1.0)
+    for edge in edges:
+        clock = np.where((t >= edge - 10e-12) & (t < edge + 40e-12),
+                         np.clip((t - edge) / 10e-12, -1, 1), clock)
+    slicer = 0.1 * np.sin(2 * np.pi * t / 0.7e-9)
+    return t, slicer, clock, edges
+
+
+def test_replay_plan_follows_the_lane_clock():
+    t, slicer, clock, edges = lane_record()
+    plan = replay.replay_plan(t, slicer, clock, 6.5e-9, 20e-9)
+    assert plan.first_edge == pytest.approx(edges[0], abs=0.1e-12)
+    assert plan.stop == 20e-9
+    assert plan.first_edge + (plan.edges - 1) * lane.UI <= 20e-9 < \
+        plan.first_edge + plan.edges * lane.UI
+    for copy, strobes in enumerate(plan.strobes):
+        assert strobes and all(j % 8 == copy and 1 <= j < plan.edges for j in strobes)
+    assert sorted(sum(plan.strobes, [])) == list(range(1, plan.edges))
+    times, values = np.array(plan.points).T
+    assert plan.points[0] == (0.0, 0.0) and times[-1] == t[-1]
+    assert len(plan.points) < t.size / 2
+    assert np.max(np.abs(np.interp(t, times, values) - slicer)) <= replay.PWL_TOLERANCE
+
+
+def test_thinned_points_keep_corners_and_drop_straight_runs():
+    t = np.arange(0, 101) * 1e-12
+    ramp = np.minimum(t, 40e-12) * 1e9              # up to 40 mV, then flat
+    assert replay.thinned(t, ramp).tolist() == [0, 40, 100]
+    wave = 0.1 * np.sin(2 * np.pi * t / 60e-12)
+    kept = replay.thinned(t, wave, 1e-3)
+    assert 4 < kept.size < 60 and kept[0] == 0 and kept[-1] == 100
+    assert np.max(np.abs(np.interp(t, t[kept], wave[kept]) - wave)) <= 1e-3
+    loose = replay.thinned(t, wave, 2e-3)
+    assert loose.size < kept.size
+
+
+def test_replay_window_opens_across_each_strobed_edge_only():
+    t, slicer, clock, _ = lane_record()
+    plan = replay.replay_plan(t, slicer, clock, 6.5e-9)
+    times, states = zip(*replay.window_points(plan, 5))
+    edges = plan.first_edge + np.arange(plan.edges) * lane.UI
+    opened = np.interp(edges, times, states)
+    assert np.nonzero(opened > 0.5)[0].tolist() == plan.strobes[5]
+
+
+def test_replay_plan_refuses_a_stray_clock_or_a_bad_record():
+    t, slicer, clock, _ = lane_record(stray=5e-12)
+    with pytest.raises(lane.fit.FitError, match="strays"):
+        replay.replay_plan(t, slicer, clock, 6.5e-9)
+    t, slicer, clock, _ = lane_record()
+    with pytest.raises(lane.fit.FitError, match="rising edges"):
+        replay.replay_plan(t, slicer, clock, 20.5e-9)
+    slicer[100] = np.nan
+    with pytest.raises(lane.fit.FitError):
+        replay.replay_plan(t, slicer, clock, 6.5e-9)
+    with pytest.raises(lane.fit.FitError):
+        replay.replay_plan(t, slicer[:-1], clock, 6.5e-9)
+
+
+def test_replay_deck_holds_eight_copies_on_one_bias_block():
+    t, slicer, clock, _ = lane_record(stop=8e-9)
+    plan = replay.replay_plan(t[::4], slicer[::4], clock[::4], 2e-9)
+    circuit, control = replay.replay_deck(1.2, plan, 45)
+    lines = circuit.splitlines()
+    slicers = [line for line in lines if line.startswith("xerr")]
+    dacs = [line for line in lines if line.startswith("xthr")]
+    assert len(slicers) == 8 and len(dacs) == 8
+    irefs = [line.split()[11] for line in slicers] + [line.split()[9] for line in dacs]
+    assert len(set(irefs)) == 16 and slicers[0].split()[11] == "iref13"
+    assert sum(line.startswith("xbias ") for line in lines) == 1
+    assert [line.split()[3] for line in lines if line.startswith("vt")] == \
+        ["1.2", "0.0", "1.2", "1.2", "0.0", "1.2"]
+    assert control[0] == "set num_threads=1" and control.index("rusage time") > 0
+    assert control[-1].split()[:2] == ["wrdata", "replay.txt"]
+    with pytest.raises(lane.fit.FitError):
+        replay.replay_deck(1.2, plan, 64)
+
+
+def test_replay_record_that_is_short_garbled_or_missing_fails(tmp_path):
+    plan = replay.ReplayPlan([], FIRST_EDGE, 10, [[]] * 8, 2e-9)
+    t = np.arange(0, 2e-9, 4e-12)
+    data = np.column_stack([t] + [np.sin(t * 1e10 + k) for k in range(18)])
+    header = "time " + " ".join(replay.COLUMNS[1:])
+    np.savetxt(tmp_path / "replay.txt", data, header=header, comments="")
+    assert replay.read_replay(tmp_path, plan)["gate7"] == pytest.approx(data[:, 18])
+    short = dataclasses.replace(plan, stop=3e-9)
+    with pytest.raises(lane.fit.FitError, match="stopped"):
+        replay.read_replay(tmp_path, short)
+    np.savetxt(tmp_path / "replay.txt", data[:, :-1], header=header, comments="")
+    with pytest.raises(lane.fit.FitError):
+        replay.read_replay(tmp_path, plan)
+    (tmp_path / "replay.txt").write_text(header + "\n0 1 nan\n")
+    with pytest.raises(lane.fit.FitError):
+        replay.read_replay(tmp_path, plan)
+    np.savetxt(tmp_path / "replay.txt", data, header="time vin", comments="")
+    with pytest.raises(lane.fit.FitError, match="header"):
+        replay.read_replay(tmp_path, plan)
+    with pytest.raises(lane.fit.FitError):
+        replay.read_replay(tmp_path / "missing", plan)
+    with pytest.raises(lane.fit.FitError, match="analysis time"):
+        replay.analysis_cpu(tmp_path)
+    (tmp_path / "replay.log").write_text("Total analysis time (seconds) = 123.5 \n")
+    assert replay.analysis_cpu(tmp_path) == 123.5
+
+
+def test_a_failed_replay_leaves_the_cmos_run_and_fails_the_bench(tmp_path, monkeypatch):
+    def broken(*args):
+        raise lane.fit.FitError("the replay run failed")
+    monkeypatch.setattr(lane, "replay_run", broken)
+    monkeypatch.setattr(lane, "cmos_run", lambda rundir, corner: (1e-9, 0.01))
+    replayed, cmos = lane.side_runs(tmp_path, "typ", 1.2, {}, 1e-8, 45, SLICERS, SERVICE, True)
+    assert cmos == (1e-9, 0.01)
+    assert "replay run failed" in lane.replay_failure(replayed)
+    assert lane.side_runs(tmp_path, "typ", 1.2, {}, 1e-8, 45, None, None, False) == (None, None)
+
+
+@pytest.mark.parametrize("ones, fails", [(29, True), (30, False), (75, False)])
+def test_too_few_judged_ones_fail_the_bench(ones, fails):
+    failure = lane.replay_failure({"judged_ones": ones})
+    assert bool(failure) == fails
+    if fails:
+        assert "29" in failure

@@ -73,6 +73,7 @@ class ServiceFit:
     misfits: int
     width: float          # V, span of shifts that fit as well
     rows: np.ndarray      # strobe time, level less rest threshold, h, d, decision
+    linear: float = model.ERROR_LINEAR   # V, preamp's linear range in h
 
 
 def _order(count):
