@@ -268,19 +268,25 @@ the slicer input at the clock pins' last rising edge before it plus the error
 slicer's sampling instant from the fit's slicer run. The threshold is the
 model's threshold in service (doc/notes/model.rst, section 1.5): the fit's
 error offset plus the code times its LSB, plus ``error_shift``, plus
-``error_history`` times the history h at the strobe, which the bench forms
-from the sign of its own slicer input against the rest threshold at every
-UI from the start of the record, plus ``error_step`` times the step d, the
-strobe's sample less the slicer input one UI before it. The decision
-is the error stream's first read (at the falling edge of c125) one UI or more
-after the strobe and before one UI after the next strobe. A strobe whose
-sample lies less than one LSB from the threshold is near and not judged, and
-a decision of 1 agrees with a sample above it. The bench prints each strobe
-and the counts ``errslicer_lane_agree``, ``errslicer_lane_disagree`` and
-``errslicer_lane_near``, and the project row errslicer_lane_disagree holds the
-second at zero. A run at given codes (``--codes``) runs the fit's slicer and
-ladder decks for these. A compare that cannot run (no strobe, a decision missing) leaves
-the three figures out, so the row fails.
+``error_history`` times the history h at the strobe, plus ``error_step``
+times the step d, the strobe's sample less the slicer input one UI before it.
+The bench forms h from its own slicer input at every UI from the start of the
+record, as the low-pass of the preamp's current split
+tanh((y - rest threshold) / linear), with the linear range from the fit. The
+decision is the error stream's first read (at the falling edge of c125) one
+UI or more after the strobe and before one UI after the next strobe. A strobe
+whose sample lies less than one LSB from the threshold is near and not
+judged, and a decision of 1 agrees with a sample above it. The bench prints
+each strobe and the counts ``errslicer_inlane_agree``,
+``errslicer_inlane_disagree`` and ``errslicer_inlane_near``. A run at given
+codes (``--codes``) runs the fit's slicer and ladder decks for these. A
+compare that cannot run (no strobe, a decision missing) leaves the three
+figures out.
+
+These strobes are few: about 18 a run, of which only 4 to 8 fall on ones,
+because the zeros sit about 160 mV below the threshold and agree whatever it
+is. The project row errslicer_lane_disagree therefore reads the replay of
+section 8, which judges about eight times as many strobes.
 
 The table below gives the compare against the threshold at rest on the
 working tree of 22 Dec, at the CI run's trained codes of each corner
@@ -381,3 +387,203 @@ UI boundary average properly) is read at each code, and the code for the
 target phase is interpolated between them. At typ the slicer clock lands
 0.41 UI after the fitted first-bit boundary, against an eye centre at
 0.47 UI.
+
+8. Error slicer replay at eight strobe phases
+=============================================
+
+After its transient the lane bench replays the recorded slicer input into
+eight copies of the error slicer, one for each strobe phase of the 8-UI
+frame, and judges every strobe of every copy against the model's threshold
+in service. The deck is written and read by benches/replay.py, and the bench
+runs it beside the CMOS demultiplexer run where a core is idle
+(viotap/sidebyside.py). The replay also runs alone on a finished lane run
+folder:
+
+.. code-block:: text
+
+   python3 benches/replay.py runs/lane_typ
+
+8.1 Deck
+--------
+
+The deck holds the parts below, all on one bias block instance, and starts
+from the transient operating point of the fit's decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Content
+   * - Input
+     - the lane's slicer input (``slicer``, differential) as a PWL behind
+       50 ohm a side around the slicers' common mode (vcc - 1.1 V), from
+       t = 0 to the end of the lane record
+   * - Clock
+     - ideal 10 GHz, 250 mV a side, 41.7 ps edges behind 50 ohm, at the
+       circular mean phase of the lane's slicer clock after 6.5 ns, from the
+       lane's first slicer clock edge
+   * - Copies
+     - eight errslicer instances (iref13 + 2k), each with its own thrdac
+       (iref14 + 2k) at the lane's threshold code and 20 fF on each output
+   * - Windows
+     - copy k has its own window source, open from 10 ps after clock edge
+       j - 1 to 10 ps after edge j for every UI j = 8m + k, as in the fit's
+       ladder deck
+   * - Analysis
+     - one thread, largest step 4 ps, ``rusage time`` for the CPU figure
+
+The clock sources lead the lane's edges by 5.4 ps, the delay of their 50 ohm
+into the eight copies' clock pins at typ. The pins then cross within 1.1 ps
+of the lane's edges at the first edges and within 0.03 ps after them. The
+bench fails when they miss by more than 2 ps, and when the lane's own clock
+strays more than 3 ps from its mean phase after 6.5 ns (0.7 ps at typ).
+
+Every corner of a PWL is a breakpoint. With every point of the lane record
+(1.6 ps apart at the median) the replay took 754 CPU s at typ, so the PWL
+keeps only the points that a straight line between their kept neighbours
+misses by more than 0.05 mV (4,418 of 11,893 at typ). That replay took 410
+CPU s and gave the same decision at every strobe, with samples within
+0.13 mV. Both runs were made before the clock lead was added.
+
+8.2 Judgement
+-------------
+
+Each strobe is read from the replay's own record. The strobe is the rising
+crossing of the copy's gated clock (``xerrk.gfp - xerrk.gfn``) found as in
+the lane (section 5), and it must follow one of that copy's planned clock
+edges by less than half a UI. Every planned edge after 6.5 ns must be
+strobed once. The decision is the copy's output 4 UI after the edge, and an
+output within 50 mV of zero there fails the bench. The sample is the input
+at the copy's pins at the clock edge plus the fit's error sampling instant,
+d is the sample less the input one UI earlier, and h is formed from the
+replay's input as section 5 describes. The compare is the lane's
+(``errslicer_compare``): a sample within one LSB of the threshold in service
+is near and not judged.
+
+A strobe on a one is a judged strobe (agree or disagree) whose sample lies
+above the data slicer's fitted offset, where the data slicer decides 1. The
+bench prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``errslicer_lane_agree``, ``errslicer_lane_disagree``,
+       ``errslicer_lane_near``
+     - the replay's strobes after 6.5 ns, over all eight copies
+   * - ``errslicer_judged_ones``
+     - judged strobes on ones; the bench fails below 30
+   * - ``errslicer_replay_cpu_s``
+     - CPU seconds of the replay's analysis, from ngspice's ``rusage``
+   * - ``errslicer_replay_lane_compared``, ``errslicer_replay_lane_differ``
+     - the lane's own decisions, and those of them that the copy strobing
+       the same UI decided otherwise
+
+A replay that cannot run or be read (a failed run, a short or garbled
+record, a clock or strobe off its plan, an undecided copy, no strobe to
+judge) fails the bench after it has printed its other figures. The
+behavioural lane (``--behav``) has no slicer fit and runs no replay.
+
+8.3 Results at typ
+------------------
+
+The replay ran alone (``python3 benches/replay.py runs/lane_typ``, typ,
+working tree of commit 6ceed70) on the lane record of
+``python3 benches/lane.py --fibre long --corner typ --codes
+7,31,-31,21,-15,6,45,13 --rundir runs/lane_typ`` at commit 7b5e629, with the
+schematic tap summer. The table below gives its counts for each copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy (UIs 8m + k)
+     - Strobes
+     - On ones
+     - Agree
+     - Near
+     - Disagree
+   * - 0
+     - 19
+     - 9
+     - 18
+     - 1
+     - 0
+   * - 1
+     - 18
+     - 9
+     - 17
+     - 1
+     - 0
+   * - 2
+     - 18
+     - 10
+     - 18
+     - 0
+     - 0
+   * - 3
+     - 18
+     - 5
+     - 18
+     - 0
+     - 0
+   * - 4
+     - 18
+     - 8
+     - 18
+     - 0
+     - 0
+   * - 5
+     - 18
+     - 10
+     - 17
+     - 1
+     - 0
+   * - 6
+     - 18
+     - 8
+     - 18
+     - 0
+     - 0
+   * - 7
+     - 19
+     - 6
+     - 14
+     - 5
+     - 0
+   * - all
+     - 146
+     - 65
+     - 138
+     - 8
+     - 0
+
+Every near strobe lay within 1.79 mV (one LSB) of the threshold in service,
+from -1.79 to +1.48 mV. The replay's analysis took 354 CPU s
+(``errslicer_replay_cpu_s``), against 750 CPU s for the whole lane bench at
+given codes at commit 7b5e629 (the fit's slicer and ladder runs and the lane
+transient). On the same record the lane's own compare, with h from the
+preamp's split, gave 14 strobes agreeing, 4 near and none disagreeing.
+
+The whole bench on the working tree of commit 6ceed70, at the same codes
+(``python3 benches/lane.py --fibre long --corner typ --codes
+7,31,-31,21,-15,6,45,13 --rundir runs/lane_typ_bench``) wrote the same lane
+record, byte for byte, and printed the same replay figures, with
+``errslicer_replay_lane_compared`` 18 and ``errslicer_replay_lane_differ``
+3. Its replay took 396 CPU s, the bench 1,202 CPU s (``cpu_s``) and 20.1
+minutes of wall time, with the replay after the lane transient because a run
+at given codes has no CMOS run beside it. The machine was shared with other
+work, so the CPU of one deck varied by about 10% between runs.
+
+The replay's input at the copies' pins differs from the lane's slicer
+input by up to 4.4 mV at the sampling instants (2.4 mV rms), because the
+50 ohm sources and the eight copies' input capacitance filter the PWL. The
+judge therefore reads the samples at the copies' pins. Copy 7 strobes the
+lane's own UIs. It decided 3 of the lane's 18 strobes otherwise (11.37,
+12.17 and 18.57 ns), each where its own sample lay 2.5 to 4.7 mV below the
+lane's, and each agrees with or is near the threshold in service at its own
+sample. The threshold in service at the lane's strobes and at copy 7's
+differed by 0.25 mV at most, and h by 0.03.
+
+The replay was run at typ only. No lane record was made at slow, fast or
+cold for it.

@@ -1163,3 +1163,70 @@ every corner, so the ladders set it weakly; the step's weight ranges from
 small sample, and the offline compare of the earlier records at cold (one
 strobe disagreeing on a steep edge) shows that the plane does not hold every
 edge shape.
+
+8.2 Replay at eight strobe phases
+---------------------------------
+
+The lane strobes its error slicer on one UI in eight, about 18 strobes a
+run, of which only 4 to 8 fall on ones. The zeros sit about 160 mV below the
+threshold and agree whatever it is, so the lane's own compare can hardly
+fail. The row errslicer_lane_disagree now reads a replay instead
+(doc/notes/lane.rst, section 8). After its transient the lane bench drives
+the recorded slicer input, through 50 ohm a side, into eight errslicer
+copies on one bias block, each with its own thrdac at the lane's threshold
+code and each strobed on its own phase of the 8-UI frame under an ideal
+clock aligned to the lane's. Every strobe of every copy after 6.5 ns is
+judged against the threshold in service at its own sample, h and d, read at
+the copies' pins, with the lane's compare (near within one LSB).
+
+The table below gives the replay of the typ lane record at threshold code
+45 (``python3 benches/replay.py runs/lane_typ`` on the record of
+``benches/lane.py --fibre long --corner typ --codes
+7,31,-31,21,-15,6,45,13``, working tree of commit 6ceed70, schematic tap
+summer). The fit's slicer and ladder runs in the same run folder gave
+``error_shift`` 5.17 mV, ``error_history`` -1.75 mV and ``error_step``
+-0.0235, with the default linear range of 20 mV for h.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+   * - ``errslicer_lane_agree``
+     - 138
+   * - ``errslicer_lane_near``
+     - 8 (-1.79 to +1.48 mV from the threshold in service)
+   * - ``errslicer_lane_disagree``
+     - 0
+   * - ``errslicer_judged_ones``
+     - 65
+   * - ``errslicer_replay_cpu_s``
+     - 354 alone, 396 in the lane bench
+   * - lane's own strobes (``errslicer_inlane_*``)
+     - 14 agree, 4 near, 0 disagree
+
+Over 146 strobes, 65 of them judged on ones, no decision disagreed with the
+threshold in service. The eight near strobes decided 1 on 4 and 0 on 4. The
+replay was run at typ only, since no lane record was made at slow, fast or
+cold for it, so the figures of those corners are not known.
+
+The strobes differ in how far they were used in shaping the threshold in
+service. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strobes
+     - Use in tuning
+   * - The fit's ladder frames (``ladder`` run)
+     - ``error_shift``, ``error_history`` and ``error_step`` are fitted to
+       them at every corner
+   * - The lane's own strobes (CI runs at 87f97e5 and c7e01ab, section 8.1)
+     - chose the form of the model: the step term d was added, and the
+       ladder with a UI at the negative cursor designed, after lane strobes
+       that followed such a UI disagreed
+   * - The replay's strobes
+     - none; the model, its fit and the linear range were fixed before the
+       replay was first run. Only the replay deck itself changed after its
+       first runs (its clock lead and the thinning of its input points,
+       doc/notes/lane.rst section 8.1)
