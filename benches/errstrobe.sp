@@ -44,11 +44,12 @@ RENN    senn  enn   50
 * Threshold code
 * ------------------------------------------------------------------------------
 * The code that the logic trained on the model with noise and the error
-* slicer's threshold in service in the lane at each corner (CI run at
-* c7e01ab): 33 at slow (100 C), 42 at fast (vcc 2.625 V), 52 at cold
-* (-10 C, vcc 2.375 V) and 45 at typ. errstrobe_post.py checks the code
+* slicer's threshold in service from the current split in the lane at each
+* corner (signoff sim of lane_long at commit d12f1b3, tap summer
+* extracted): 34 at slow (100 C), 48 at fast (vcc 2.625 V), 52 at cold
+* (-10 C, vcc 2.375 V) and 46 at typ. errstrobe_post.py checks the code
 * against the corner it ran at.
-BCODE   code  0     V = temper > 60 ? 33 : ({vcc} > 2.55 ? 42 : (temper < 10 ? 52 : 45))
+BCODE   code  0     V = temper > 60 ? 34 : ({vcc} > 2.55 ? 48 : (temper < 10 ? 52 : 46))
 RCODE   code  0     1meg
 BT0     st0   0     V = {vdd} * (floor(v(code) / 1 + 0.01) - 2 * floor(v(code) / 2 + 0.01))
 BT1     st1   0     V = {vdd} * (floor(v(code) / 2 + 0.01) - 2 * floor(v(code) / 4 + 0.01))

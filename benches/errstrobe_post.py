@@ -17,7 +17,7 @@ from viotap.measure import crossings  # noqa: E402
 
 DC_COLUMNS = ("v-sweep", "pre", "vd", "codev")
 RUN_COLUMNS = ("time", "vd", "ck", "gk", "vq")
-TRAINED_CODES = {"typ": 45, "slow": 33, "fast": 42, "cold": 52}
+TRAINED_CODES = {"typ": 46, "slow": 34, "fast": 48, "cold": 52}
 ROW_DELTA = 1.95e-3          # the row counts cases of 2 mV and more
 STROBE_SLACK = 40e-12        # strobe found this close to its planned clock edge
 FLAT_SPAN = 10e-12           # input read this far either side of the instant

@@ -42,11 +42,15 @@ EDGE_MATCH      = 2e-12                # replay clock edges off the plan
 # the eight copies' clock pins, 4.3 ps at the first edge and 5.4 ps after
 # that at typ, so that the pins cross at the lane's instants.
 CLOCK_LEAD      = 5.4e-12
-# Every corner of the input PWL is a breakpoint, which doubled the replay's
-# CPU at the lane record's 1.6 ps steps. Points that a straight line between
-# their neighbours gives to within PWL_TOLERANCE are dropped.
+# Every corner of a PWL source is a breakpoint, after which ngspice cuts its
+# step to a tenth. The input is therefore a B source holding the same
+# straight lines, which sets no breakpoints, under a 2 ps largest step
+# (doc/notes/lane.rst, section 8.1: at typ every decision as with a PWL
+# source under 4 ps, samples within 0.18 mV, 467 against 929 CPU s). Points
+# that a straight line between their neighbours gives to within
+# PWL_TOLERANCE are dropped.
 PWL_TOLERANCE   = 0.05e-3
-TRAN_STEP       = 4e-12                # as the ladder run
+TRAN_STEP       = 2e-12
 FIRST_STROBE    = 1                    # UI index of the earliest window
 IREF_FIRST      = 13                   # copy k: errslicer on iref 13 + 2k, thrdac on 14 + 2k
 COLUMNS         = (["t", "vin", "clock"] + [f"error{k}" for k in range(COPIES)]
@@ -134,6 +138,13 @@ def window_points(plan, copy):
 # ==============================================================================
 # Deck
 # ==============================================================================
+def behavioural_pwl(points, scale=1.0):
+    """A B source's value: the PWL's straight lines through points, without breakpoints."""
+    pairs = [f"{time:.6e},{value * scale:.6e}" for time, value in points]
+    rows = [",".join(pairs[start:start + 4]) for start in range(0, len(pairs), 4)]
+    return "V = pwl(time,\n" + ",\n".join(f"+ {row}" for row in rows) + ")"
+
+
 def replay_deck(vdd, plan, code):
     """Eight errslicer copies, each with its own thrdac at code, on one bias block."""
     if not 0 <= int(code) < model.THRESHOLD_CODES:
@@ -147,8 +158,8 @@ def replay_deck(vdd, plan, code):
         lane.supplies(),
         start,
         "vcm cm 0 {vcc-1.1}",
-        f"vinp inp_src cm {_pwl(plan.points, 0.5)}",
-        f"vinn inn_src cm {_pwl(plan.points, -0.5)}",
+        f"binp inp_src cm {behavioural_pwl(plan.points, 0.5)}",
+        f"binn inn_src cm {behavioural_pwl(plan.points, -0.5)}",
         "rinp inp_src inp 50",
         "rinn inn_src inn 50",
         f"vckp ckp_src vcc PULSE(-0.275 -0.025 {delay:.6e} {CLOCK_RISE:.4e} "

@@ -791,6 +791,22 @@ def test_replay_deck_holds_eight_copies_on_one_bias_block():
         replay.replay_deck(1.2, plan, 64)
 
 
+def test_replay_input_is_a_breakpoint_free_b_source_of_the_same_lines():
+    points = [(0.0, 0.0), (10e-12, 0.02), (30e-12, -0.01), (50e-12, 0.03), (70e-12, 0.0)]
+    value = replay.behavioural_pwl(points, -0.5)
+    assert value.startswith("V = pwl(time,")
+    numbers = [float(x) for x in value[len("V = pwl(time,"):-1].replace("\n+ ", " ")
+               .replace(",", " ").split()]
+    assert numbers[0::2] == pytest.approx([p[0] for p in points], abs=1e-18)
+    assert numbers[1::2] == pytest.approx([-0.5 * p[1] for p in points], abs=1e-9)
+    t, slicer, clock, _ = lane_record(stop=8e-9)
+    plan = replay.replay_plan(t[::4], slicer[::4], clock[::4], 2e-9)
+    lines = replay.replay_deck(1.2, plan, 45)[0].splitlines()
+    assert [line.split()[:3] for line in lines if line.startswith("bin")] == \
+        [["binp", "inp_src", "cm"], ["binn", "inn_src", "cm"]]
+    assert not any(line.startswith(("vinp", "vinn")) for line in lines)
+
+
 def test_replay_record_that_is_short_garbled_or_missing_fails(tmp_path):
     plan = replay.ReplayPlan([], FIRST_EDGE, 10, [[]] * 8, 2e-9)
     t = np.arange(0, 2e-9, 4e-12)

@@ -54,7 +54,7 @@ The runs go side by side where the machine has an idle core
 (``viotap/sidebyside.py``), each ngspice on one thread in its own folder
 (``fit_blocks`` in ``corner.py``): the ``pi`` run first, then the ``slicer``
 run followed by the ``ladder`` run that the slicer's thresholds plan, the
-``ac`` runs and the ``noise`` run. On a machine whose cores are all busy
+``ac`` runs and the ``noise`` and ``slicer_noise`` runs. On a machine whose cores are all busy
 they run one after another. The fit's CPU time is counted once, over all of
 them, as ``blocks`` in the bench's details. Each run's decks and results are those it had when the
 runs went one after another: the bench ``model`` at typ gave every printed
@@ -100,6 +100,13 @@ The runs are listed below with the CPU time each took at typ in the bench
        again at the trained codes for the margin in the bench ``model``
      - ``noise_rms``
      - 7 s
+   * - ``slicer_noise``
+     - bias, slicer, error slicer and thrdac at code 48 from an ideal
+       source, clocks held low; a DC balance sweep, then two .noise
+       analyses, isothermal
+     - ``slicer_noise_rms`` and ``error_noise_rms``, each slicer's own
+       input-referred noise
+     - 5 s (doc/notes/model.rst, section 1.4, outside signoff)
 
 The fit took 533 CPU s (8.9 min) at typ on one thread with the whole lane's
 clock run and 2 ps interpolator steps. Without the clock run (section 2.4)
@@ -217,6 +224,14 @@ controlled sources, are left out. The figure is the model's ``noise_rms``,
 which the slice adds to every decision (doc/notes/model.rst). The bench
 ``model`` runs the deck a second time at the trained codes for
 ``eye.timing_margin``.
+
+The ``slicer_noise`` run, after the ``noise`` run, gives each slicer's own
+noise, referred to its input: the data slicer's ``slicer_noise_rms`` and
+the error slicer's ``error_noise_rms``, with the error slicer balanced at
+threshold code 48 and both master latches tracking. The model adds one draw
+of ``noise_rms`` to the input that both slicers share and each slicer's own
+draw besides (doc/notes/model.rst, section 1.4, which gives the deck, the
+band and the figures at every corner).
 
 2.6 Error threshold in service
 ------------------------------

@@ -425,9 +425,10 @@ from the transient operating point of the fit's decks.
    * - Part
      - Content
    * - Input
-     - the lane's slicer input (``slicer``, differential) as a PWL behind
-       50 ohm a side around the slicers' common mode (vcc - 1.1 V), from
-       t = 0 to the end of the lane record
+     - the lane's slicer input (``slicer``, differential) as the straight
+       lines of a PWL in a B source, behind 50 ohm a side around the
+       slicers' common mode (vcc - 1.1 V), from t = 0 to the end of the lane
+       record
    * - Clock
      - ideal 10 GHz, 250 mV a side, 41.7 ps edges behind 50 ohm, at the
        circular mean phase of the lane's slicer clock after 6.5 ns, from the
@@ -440,7 +441,7 @@ from the transient operating point of the fit's decks.
        j - 1 to 10 ps after edge j for every UI j = 8m + k, as in the fit's
        ladder deck
    * - Analysis
-     - one thread, largest step 4 ps, ``rusage time`` for the CPU figure
+     - one thread, largest step 2 ps, ``rusage time`` for the CPU figure
 
 The clock sources lead the lane's edges by 5.4 ps, the delay of their 50 ohm
 into the eight copies' clock pins at typ. The pins then cross within 1.1 ps
@@ -454,6 +455,20 @@ keeps only the points that a straight line between their kept neighbours
 misses by more than 0.05 mV (4,418 of 11,893 at typ). That replay took 410
 CPU s and gave the same decision at every strobe, with samples within
 0.13 mV. Both runs were made before the clock lead was added.
+
+The thinned points were still 6,100 breakpoints with the clocks and windows,
+and the replay in the lane bench then took 757 to 888 CPU s at the four
+corners (section 8.4). The input is now a B source whose value is
+``pwl(time, ...)`` over the same points, which sets no breakpoint, and the
+largest step is 2 ps. On the typ record of section 8.4, run alone from its
+lane folder (``python3 benches/replay.py``, both decks side by side on the
+same machine), the PWL source under 4 ps took 929 CPU s and 28,269 time
+points, the B source under 2 ps 467 s and 14,868 points, with the same
+verdict and decision at all 146 strobes and every margin within 0.18 mV
+(0.095 mV rms). Under 4 ps the B source took 404 s, but moved margins by up
+to 0.81 mV and two near strobes' decisions, and was not taken. With the
+clocks and windows also as B sources the replay took 266 s and its copy 0
+strobed off its own UIs at 21.19 ns; that was not pursued.
 
 8.2 Judgement
 -------------
@@ -597,3 +612,19 @@ differed by 0.25 mV at most, and h by 0.03.
 
 The replay was run at typ only. No lane record was made at slow, fast or
 cold for it.
+
+8.4 Results at four corners
+---------------------------
+
+``signoff sim signoff/viotap.toml lane_long --corner X`` at commit d12f1b3
+(tap summer extracted, replay input still a PWL source) replayed 146
+strobes at every corner, of which 62 to 70 were judged on ones, and no
+strobe disagreed at typ, slow and fast. At cold 2 replay
+strobes and 1 of the lane's own disagreed, all after a large rising step
+into the strobed UI; doc/notes/slicer.rst, section 8.4, gives them, their
+cause and the attempt made, and the row stays open at cold
+(signoff/pending). Copy 7 decided 3, 2, 0 and 2 of the lane's own 18
+strobes otherwise at typ, slow, fast and cold
+(``errslicer_replay_lane_differ``). The whole bench took 2,849 to 3,476
+CPU s a corner (``cpu_s``), the four corners side by side with nothing else
+on the machine.

@@ -1279,9 +1279,12 @@ moves, and a ladder that does not bracket its crossing fails the fit.
 The whole fit at typ (``main()`` of ``viotap/fit/corner.py`` with
 ``--corner typ``, its runs one after another, commit 5b845f2) printed the
 same slicer and ladder figures as the typ row above, with ``fit_cpu_s``
-368. The lane and the bench ``model`` were not run with these figures, and
-the lane's compare of error decisions still takes h from the sign of its
-input (``input_history`` in benches/lane.py).
+368. At that commit the lane and the bench ``model`` had not been run with
+these figures, and the lane's compare still took h from the sign of its
+input. Since the merge of the replay (commit d12f1b3) the lane's compare and
+the replay's take h from the split with the fitted linear range
+(``input_history`` in benches/lane.py); section 8.4 gives the lane's
+figures at the four corners.
 
 8.3 Replay at eight strobe phases
 ---------------------------------
@@ -1347,5 +1350,87 @@ service. The table below lists them.
    * - The replay's strobes
      - none; the model, its fit and the linear range were fixed before the
        replay was first run. Only the replay deck itself changed after its
-       first runs (its clock lead and the thinning of its input points,
-       doc/notes/lane.rst section 8.1)
+       first runs (its clock lead, the thinning of its input points and its
+       B-source input, doc/notes/lane.rst section 8.1). The cold replay's
+       disagreeing strobes chose the attempt of section 8.4, which was not
+       taken
+
+8.4 The replay at four corners, and the step's shape
+----------------------------------------------------
+
+``signoff sim signoff/viotap.toml lane_long --corner X`` at commit d12f1b3
+(tap summer extracted, the four corners side by side on 8 cores) trained,
+ran the lane and replayed its record at every corner. The table gives the
+replay's figures; the lane itself had no bit error at any corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold code
+     - Agree, near, disagree
+     - Judged ones
+     - Lane's own strobes (agree, near, disagree)
+     - Replay CPU
+   * - typ
+     - 46
+     - 136, 10, 0
+     - 63
+     - 16, 2, 0
+     - 843 s
+   * - slow
+     - 34
+     - 135, 11, 0
+     - 62
+     - 17, 1, 0
+     - 757 s
+   * - fast
+     - 48
+     - 143, 3, 0
+     - 70
+     - 18, 0, 0
+     - 888 s
+   * - cold
+     - 52
+     - 135, 9, 2
+     - 64
+     - 15, 2, 1
+     - 849 s
+
+At cold two replay strobes and one of the lane's own disagree, all three
+the same case: a step of +171 to +189 mV into the strobed UI, from a zero
+to a one, at h of -0.50 to -0.56, which decided 0 with its sample 1.97,
+2.37 and 2.49 mV above the threshold in service (LSB 1.85 mV). Four more
+strobes of that kind at cold lie within one LSB and decided 0 as well
+(margins -1.22 to +1.60 mV), so the lane's threshold after a large rising
+step lies at least 0.7 mV above the fitted plane there, about 0.5 mV beyond
+the one-LSB band. The fit's ladder of that kind (ladder 2, h -0.447,
+d +171 mV) crossed at -1.97 mV, on the plane; the step weight is -0.0272 at
+cold against -0.0171 at typ.
+
+The ladders step between levels along a 42 ps ramp centred on the UI
+boundary, so each level is reached 29 ps before the sampling instant. The
+lane's rising steps of more than 120 mV into a strobed UI reach 0.5 of the
+step about 45 ps before the instant and only 0.91 to 0.95 of it 10 ps
+before (mean over each corner's lane record, read at the error sampling
+instant). The preamp thus has 30 ps less to settle in the lane.
+
+Attempt 1 gave the ladders the lane's mean step (share of the step done at
+100, 80, 60, 40, 20 and 0 ps before the instant: 0, 0.07, 0.28, 0.55, 0.82
+and 1, the mean of the four corners' records), with wider spans, on the
+slicer runs of the four lane runs above (a scratch copy of
+``viotap/fit/ladder.py``, ladder runs outside signoff, the replays judged
+again on their records). The ladder's input at the pins then followed the
+lane's within 0.07 of the step at typ. The step weight became +0.0012 to
++0.0029 and ladder 2 crossed at +4.3 to +5.6 mV, above the lane: the
+replay at typ gave 3 disagreeing strobes (steps of +159 to +173 mV that
+decided 1 with samples 2.88 to 3.09 mV below the plane), cold 2 (small
+steps, -1.96 and -2.44 mV, decided 1), fast none, and at slow ladder 2 no
+longer bracketed its crossing. The held-back frames missed by up to 0.83
+LSB at typ and cold. The lane's large steps thus lie between the two step
+shapes, and the threshold after a step depends on more of the step's path
+than d, one UI's difference, holds. The attempt was not taken, and the row
+errslicer_lane_disagree stays open at cold (signoff/pending). Only the
+cold strobes above, and the replays of this attempt, were looked at in
+choosing what to try; no model figure was fitted to them.
+
