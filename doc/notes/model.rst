@@ -178,7 +178,8 @@ The nominal parameters carry 4.85 mV rms at every corner (the typical fit of
 the .noise run), no slicer noise of their own and 1 ps rms. The logic's link
 uses noise seed 1 in every case, and the logic bench prints the seed and both
 sigmas it ran with (``noise_seed``, ``noise_rms_mv``, ``jitter_rms_ps``). Each
-training result records the same three.
+training result records the same three and the slicers' own noise
+(``slicer_noise_rms_mv``, ``error_noise_rms_mv``).
 
 The fit's ``slicer_noise`` run (``viotap/fit/noise.py``) drives the data
 slicer, the error slicer, the thrdac and the bias block from an ideal

@@ -53,7 +53,9 @@ async def train(dut):
         result = dict(run, locked=locked, lock_ns=bench.lock_ns, run_ns=bench.elapsed_ns(),
                       train_us=bench.training_us(), noise_seed=slice_link.noise_seed,
                       noise_rms_mv=round(parameters.noise_rms * 1e3, 4),
-                      jitter_rms_ps=round(parameters.jitter_rms * 1e12, 4))
+                      jitter_rms_ps=round(parameters.jitter_rms * 1e12, 4),
+                      slicer_noise_rms_mv=round(parameters.slicer_noise_rms * 1e3, 4),
+                      error_noise_rms_mv=round(parameters.error_noise_rms * 1e3, 4))
         if locked:
             words, codes = [], []
             for _ in range(CHECK_WORDS):
