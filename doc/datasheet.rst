@@ -174,15 +174,18 @@ and within 0.005 UI of the lane's own sampling instant. The first demux12
 takes its bit at least 46.3 ps after the slicer output changes and 50.5 ps
 before it changes again.
 
-The lane also compares the error slicer's decisions with the sign of its
-strobed input less the fitted threshold. In the CI run at 6c22ccc, against
-the threshold at rest, it agreed on 16, 16, 15 and 18 strobes at typ, slow,
-fast and cold, and decided 0 on one sample 3.25 mV above the threshold at
-typ and on two samples 1.80 and 3.21 mV above it at fast. In the CI run at
-c7e01ab, against the model's threshold in service (rest, plus a shift, a
-history term and a term in the step into the strobed UI, doc/notes/slicer.rst
-section 8.1), it agreed on 15, 17, 16 and 15, found 3, 1, 2 and 3 within
-one LSB, and disagreed on none (schematic, tap summer extracted).
+The lane also replays its slicer input into eight error slicers on the bias
+block, one for each strobe phase of the 8-UI frame, at its trained
+threshold code, and compares each decision with the sign of the sample less
+the model's threshold in service (rest, plus a shift, a term in the history
+of the preamp's current split and a term in the step into the strobed UI,
+doc/notes/slicer.rst section 8). In the CI run at 938f7f8, of 146 strobes a
+corner, 62 to 70 judged on ones, none disagreed at typ, slow and fast, and
+one disagreed at cold: after a step of +183 mV into the strobed UI the
+slicer decided 0 on a sample 2.23 mV (1.2 LSB) above the threshold in
+service (schematic, tap summer extracted; signoff/pending). The model thus
+places the error threshold after large rising steps at least 2.2 mV low
+at cold.
 
 The lane's rest point, read with tap 0 alone, every tap at +31 and every
 tap at -31, keeps every npn13G2 within 1.40 V of Vce and 0.285 V of
@@ -198,9 +201,11 @@ window devices that it records.
 =========================
 
 The logic in ``rtl/`` trains the slice at 156.25 MHz (doc/logic.rst). The
-bench model fits the model to block runs at each corner (the tap summer
-extracted) and trains the logic on it at 100 ppm; all figures below are model
-figures from the ``.ci/run`` run at commit 6c22ccc.
+lane bench fits the model to block runs at each corner (the tap summer
+extracted), trains the logic on it at 0 ppm for the lane's codes and at
+100 ppm on both fibres for the training rows, and estimates the margin at
+its own trained codes; all figures below are model figures from the
+``.ci/run`` run at commit 938f7f8.
 
 .. list-table::
    :header-rows: 1
@@ -216,15 +221,15 @@ figures from the ``.ci/run`` run at commit 6c22ccc.
    * - slow
      - 334.21 us
      - 334.24 us
-     - 0.345 UI
+     - 0.307 UI
    * - fast
      - 334.21 us
      - 334.24 us
-     - 0.288 UI
+     - 0.403 UI
    * - cold
      - 334.21 us
      - 334.24 us
-     - 0.439 UI
+     - 0.403 UI
 
 The margin is a statistical-eye estimate with the .noise run's rms noise and
 1 ps rms random jitter, less twice the interpolator's INL and a 5 ps dither
@@ -232,7 +237,8 @@ budget; it meets the stretch target of 0.25 UI at every corner in this run,
 with 0.008 UI to spare at typ. It is read at the codes where training stops,
 and a move of 0.02 ps in the fitted clock delay alone moved it from 0.298 to
 0.239 UI at cold in an earlier fit (doc/notes/fit.rst), so it is a fragile
-figure (signoff/pending, margin-drop-typ). The
+figure. The bench model at typ trains the long fibre in 334.21 us as well.
+The
 logic bench (nominal parameters) locks the long fibre in 334 us at +100 and
 -100 ppm, the short fibre in 334 us, and ends the too-deep channel in a
 reported time-out.

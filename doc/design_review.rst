@@ -515,7 +515,9 @@ each finding and the test or run that covers it.
        fails with fewer than 30 judged strobes on ones.
      - tests/test_lane.py (the replay's plan and compare on records with a
        known answer, garbled records); the row errslicer_lane_disagree at
-       every corner (doc/notes/slicer.rst, section 8.3)
+       every corner (doc/notes/slicer.rst, sections 8.3 and 8.4): met at
+       typ, slow and fast, missed at cold by 2 strobes after large rising
+       steps, and open (signoff/pending)
    * - R8.4
      - The model drew the data and the error slicer's noise apart, though
        both sample the same node, and history took a noisy sample.

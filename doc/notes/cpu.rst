@@ -416,6 +416,74 @@ logic bench's, 9.9 of its 20 minutes, is the closest (0.49), with its groups
 one after another while the machine was full. The 45 minutes of wall time
 and the 250 CPU minutes are missed and stay open (signoff/pending, ci-cpu).
 
+3.4 Runs with the replay, the lane's training rows and the model at typ
+-----------------------------------------------------------------------
+
+The ``.ci/run`` at commit 938f7f8, on a clean clone with an empty HOME, took
+69.6 minutes of wall time and 479.2 CPU minutes by the tally (492.7 user and
+2.9 system by ``times``) and exited 0. signoff/tapsum.toml ended SIGNOFF
+PASS, and signoff/viotap.toml SIGNOFF OPEN, with 50 of its 51 row items met,
+errslicer_lane_disagree missed at cold (1 strobe, signoff/pending) and all
+three faults caught. Its spec runs ended after 59.6 minutes and the fault
+reruns 7.6 minutes later. The lane bench now replays its record into eight
+error slicers (doc/notes/lane.rst, section 8) and trains both fibres at
+100 ppm beside its own training, and the bench ``model`` runs at typ alone.
+The table compares the benches with the run at 22435f7, in minutes of the
+tally.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 22435f7
+     - 938f7f8
+   * - lane_long (four corners)
+     - 146.9
+     - 208.1
+   * - lane_short
+     - 31.1
+     - 44.0
+   * - model
+     - 57.6 (four corners)
+     - 14.9 (typ)
+   * - model, tap-sign fault
+     - 13.1
+     - 12.7
+   * - op
+     - 49.8
+     - 43.5
+   * - pi
+     - 36.9
+     - 31.8
+   * - demux_cmos
+     - 32.6
+     - 31.2
+   * - flow
+     - 23.7
+     - 22.5
+   * - total
+     - 478.6
+     - 479.2
+
+The benches that this round left alone (pi, demux_cmos, flow) took 0.86 to
+0.96 times their minutes at 22435f7, so the machine ran at about the same
+speed or a little faster. The op bench took 13% less, from its shorter
+first start steps (section 5, seventh round). Each lane run grew by about
+15 CPU minutes: the replay took 631 to 707 CPU s at the four lane_long
+corners and 678 s in lane_short (``errslicer_replay_cpu_s``), after the cut
+of the eighth round, and the two trainings at 100 ppm about a minute. The
+model's three corners saved what the replays added, so the total stayed at
+479 minutes.
+
+The wall time is now set by the lane bench itself. Its longest run,
+lane_long at fast, took 58.4 minutes of wall time (0.49 of its time-out),
+and lane_short 47.7 (0.40); on a full machine each runs its fit, trainings,
+transient, replay and CMOS run one after another. The 60 minutes of wall
+time that CI aims at, and the 45 minutes and 250 CPU minutes of the budget,
+are missed and stay open (signoff/pending, ci-cpu). Every other bench's
+longest run stayed within 0.30 of its time-out (the bench ``model`` 18.2 of
+60 minutes).
+
 4. Where the time goes
 ======================
 
@@ -435,7 +503,7 @@ sixteen CMOS demultiplexer runs about 1.3 each.
 5. Attempts
 ===========
 
-Seven rounds of cuts were made against the budget. Each kept every row, corner,
+Eight rounds of cuts were made against the budget. Each kept every row, corner,
 sample and fault of the specification, and each change below names what it
 moved.
 
@@ -793,6 +861,40 @@ The changes below were measured in the same round and not taken.
 ngspice 45 offers no option that turns breakpoints off. The only breakpoint
 setting in its option table, ``minbreak``, is the least spacing of two
 breakpoints, and it was not tried.
+
+The eighth round, on 23 December, went after the error slicer replay that
+the lane bench gained (doc/notes/lane.rst, section 8), which took 757 to 888
+CPU s a corner in the lane bench with the four lane_long corners side by
+side, a quarter of the bench's 2,849 to 3,476 CPU s. Its input was a PWL of
+the lane record's thinned points, whose corners are breakpoints. The table
+gives the replay of the typ record of that run, run alone from its lane
+folder with ``python3 benches/replay.py``, each variant beside the others
+on the same machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU s (time points)
+     - Moved
+   * - before: the input as a PWL source, 4 ps largest step
+     - 929 (28,269)
+     -
+   * - taken: the input as a B source of the same points, 2 ps largest step
+     - 467 (14,868)
+     - no verdict or decision of the 146 strobes; margins by up to 0.18 mV
+       (0.095 mV rms)
+   * - not taken: the same B source at a 4 ps largest step
+     - 404 (9,486)
+     - margins by up to 0.81 mV, two near strobes' decisions, one strobe
+       from near to agree
+   * - not taken: input, clocks and windows all as B sources, 4 ps
+     - 266 (5,388)
+     - copy 0 strobed off its own UIs at 21.19 ns, so the bench failed
+
+The lane_short bench runs the replay as well, at its own trained code. In
+the CI run of section 3.4, with the cut, the replay took 631 to 707 CPU s
+in each of the five lane runs on the full machine.
 
 6. Throughput of the machine
 ============================

@@ -61,25 +61,35 @@ signoff/viotap.toml ended SIGNOFF OPEN: 50 of its 51 row items passed, the one t
 slicer's threshold in service (`doc/notes/model.rst`, section 1), ended
 SIGNOFF PASS for both configurations with all three faults caught, in 82.0
 minutes of wall time and 557.0 CPU minutes by the tally on a slower machine;
-the table gives its figure for errslicer_lane_disagree and the 6c22ccc
-run's for the other rows. The run at commit 22435f7, whose benches run their
-own runs side by side where a core is idle, gave the same figures and
-verdicts in 67.8 minutes of wall time and 478.6 CPU minutes. The budgets of
-45 minutes and 250 CPU minutes are missed and stay open (`signoff/pending`,
-ci-cpu; `doc/notes/cpu.rst`, section 6). The table
+the table gives the 6c22ccc run's figures for the rows that no later run
+changed. The run at commit 22435f7, whose benches run their own runs side by
+side where a core is idle, gave the same figures and verdicts in 67.8
+minutes of wall time and 478.6 CPU minutes. The latest run, at commit
+938f7f8, has the error threshold in service from the preamp's current split
+checked on held-back frames, the lane's slicer input replayed into eight
+error slicers for errslicer_lane_disagree, the training and margin rows from
+the lane bench at every corner and the bench model at typ alone; the table
+gives its figures for those rows. It exited 0 in 69.6 minutes of wall time
+and 479.2 CPU minutes by the tally, with signoff/tapsum.toml SIGNOFF PASS
+and signoff/viotap.toml SIGNOFF OPEN: 50 of 51 row items met,
+errslicer_lane_disagree missed at cold by one strobe (`signoff/pending`,
+`doc/notes/slicer.rst`, section 8.4), and all three faults caught. The 60
+minutes that CI aims at, and the budgets of 45 minutes and 250 CPU minutes,
+are missed and stay open (`signoff/pending`, ci-cpu; `doc/notes/cpu.rst`,
+sections 3.4 and 6). The table
 below gives every row with its figure; the unmet ones are marked.
 
 | Row | Figure | Limit | Kind | Run |
 | --- | --- | --- | --- | --- |
-| prbs_long_typ, prbs_long_typ_bits | PRBS7 through the long fibre on transistors at typ, codes from the logic trained on the fitted model: 0 errors in 144 bits checked | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
-| prbs_long, prbs_long_bits | the same at typ, slow, fast and cold: 0 errors in 144 bits at every corner | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
-| prbs_short, prbs_short_bits | PRBS7 through the short fibre at typ: 0 errors in 144 bits | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
-| eye_height, eye_width | eye at the data-slicer input, long fibre, slow: 98.1 mVppd, 0.891 UI | at least 60 mVppd, 0.40 UI | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
-| latency | pad to 64-bit word: 12.87 ns (slow); 12.04 to 12.87 ns over 4 corners, of which the lane 1.22 to 1.29 ns, the CMOS demultiplexer 6.02 to 6.78 ns and the RTL 4.8 ns | at most 24 ns | schematic, tap summer extracted (RTL: model) | `.ci/run`, commit 6c22ccc |
-| energy | lane with clock buffers plus the CMOS demultiplexer at typ: 27.42 pJ/bit | at most 60 pJ/bit | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
-| model_agreement | model eye height against the transistor lane at the same codes: 5.29% (fast); 0.35 to 5.29% over 4 corners | at most 20% | model and schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
-| train_long, train_long_typ, train_short | reset to checker lock at 100 ppm on the model fitted at each corner: 334.21 us (long), 334.24 us (short) at every corner | at most 500 us | model | `.ci/run`, commit 6c22ccc |
-| timing_margin (stretch) | statistical-eye margin at 1e-12 with the .noise figure and 1 ps rms jitter: 0.258 UI (typ); 0.258 to 0.439 UI over 4 corners | at least 0.25 UI | model | `.ci/run`, commit 6c22ccc |
+| prbs_long_typ, prbs_long_typ_bits | PRBS7 through the long fibre on transistors at typ, codes from the logic trained on the fitted model: 0 errors in 144 bits checked | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit 938f7f8 |
+| prbs_long, prbs_long_bits | the same at typ, slow, fast and cold: 0 errors in 144 bits at every corner | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit 938f7f8 |
+| prbs_short, prbs_short_bits | PRBS7 through the short fibre at typ: 0 errors in 144 bits | 0 errors, at least 127 bits | schematic, tap summer extracted | `.ci/run`, commit 938f7f8 |
+| eye_height, eye_width | eye at the data-slicer input, long fibre, slow: 97.33 mVppd, 0.875 UI | at least 60 mVppd, 0.40 UI | schematic, tap summer extracted | `.ci/run`, commit 938f7f8 |
+| latency | pad to 64-bit word: 12.868 ns (slow); 12.036 to 12.868 ns over 4 corners, of which the lane 1.219 to 1.283 ns, the CMOS demultiplexer 6.018 to 6.784 ns and the RTL 4.8 ns | at most 24 ns | schematic, tap summer extracted (RTL: model) | `.ci/run`, commit 938f7f8 |
+| energy | lane with clock buffers plus the CMOS demultiplexer at typ: 27.42 pJ/bit | at most 60 pJ/bit | schematic, tap summer extracted | `.ci/run`, commit 938f7f8 |
+| model_agreement | model eye height against the transistor lane at the same codes: 3.75% (typ); 0.32 to 3.75% over 4 corners | at most 20% | model and schematic, tap summer extracted | `.ci/run`, commit 938f7f8 |
+| train_long, train_long_typ, train_short | reset to checker lock at 100 ppm on the model fitted at each corner, in the lane bench (train_long_typ: the bench model at typ): 334.21 us (long), 334.24 us (short) at every corner | at most 500 us | model | `.ci/run`, commit 938f7f8 |
+| timing_margin (stretch) | statistical-eye margin at 1e-12 at the lane bench's trained codes, with the .noise figure and 1 ps rms jitter: 0.2578 UI (typ); 0.2578 to 0.4033 UI over 4 corners | at least 0.25 UI | model | `.ci/run`, commit 938f7f8 |
 | logic_failures, logic_cases | cocotb cases of the logic around the model: 0 failed of 12 | 0 failed, at least 6 | model | `.ci/run`, commit 6c22ccc |
 | logic_reset | output bits unknown after reset in Icarus: 0 | 0 | model | `.ci/run`, commit 6c22ccc |
 | logic_timeout | the too-deep channel ends in a reported time-out: 1 | 1 | model | `.ci/run`, commit 6c22ccc |
@@ -103,13 +113,13 @@ below gives every row with its figure; the unmet ones are marked.
 | strobe_phase | error-slicer sampling instant against the data slicer's: -4.35 (slow) to 2.27 ps over 4 corners | within 5 ps | schematic | `.ci/run`, commit 6c22ccc |
 | pi_step_extra, pi_step_missing | 10 GHz edges gained or lost over every quadrant boundary: 0 at every corner | 0 | schematic | `.ci/run`, commit 6c22ccc |
 | errslicer_threshold0 | error-slicer threshold at code 0: 0.41 LSB (cold); 0.28 to 0.41 LSB over 4 corners | at most 1 LSB | schematic | `.ci/run`, commit 6c22ccc |
-| demux_setup, demux_hold | first demux12's edge in the slicer output's bit, in the lane: at least 46.3 ps of setup and 50.5 ps of hold over 4 corners | at least 10 ps each | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
+| demux_setup, demux_hold | first demux12's edge in the slicer output's bit, in the lane: at least 46.17 ps of setup and 50.91 ps of hold over 4 corners | at least 10 ps each | schematic, tap summer extracted | `.ci/run`, commit 938f7f8 |
 | boost_polarity | sign of the pad-to-TIA gain at 1 MHz, tap 0 at +31 and tap 1 at -31: +1 at every corner | +1 | schematic, tap summer extracted | `.ci/run`, commit 6c22ccc |
-| errslicer_strobed | wrong error-slicer decisions strobed 1 UI in 8 at the corner's trained code, previous decision opposite or the same, frames with and without a transition, 2 mV or more from the threshold: 0 at every corner (0 also at 1 mV) | 0 | schematic | `.ci/run`, commit 6c22ccc |
+| errslicer_strobed | wrong error-slicer decisions strobed 1 UI in 8 at the code that the lane trained to at the corner (46, 34, 48, 52), previous decision opposite or the same, frames with and without a transition, 2 mV or more from the threshold: 0 at every corner (0 also at 1 mV) | 0 | schematic | `.ci/run`, commit 938f7f8 |
 | errslicer_hysteresis | error-slicer hysteresis strobed at every clock: 0.79 LSB (slow); 0.41 to 0.79 LSB over 4 corners | at most 1 LSB | schematic | `.ci/run`, commit 6c22ccc |
 | errslicer_offset (stretch, unmet) | error-slicer threshold at code 0, 4 mismatch samples: 9.75 mV (sample 3); 3.15 to 9.75 mV | at most 5 mV (printed) | schematic | `.ci/run`, commit 6c22ccc |
 | pi_vbc_running, ckbuf_vbc_running | largest intrinsic forward Vbc over 64 codes with the clocks running: interpolator 0.217 V, clock buffers 0.214 V (cold) | at most 0.3 V | schematic | `.ci/run`, commit 6c22ccc |
-| errslicer_lane_disagree | error-slicer decisions in the lane against the sign of the strobed sample less the model's threshold in service, samples at least one LSB away: 0 disagree at every corner (15, 17, 16 and 15 agree, 3, 1, 2 and 3 near at typ, slow, fast and cold) | 0 | schematic, tap summer extracted | `.ci/run`, commit c7e01ab |
+| errslicer_lane_disagree (unmet) | the lane's slicer input replayed into eight error slicers, one per strobe phase, at the lane's trained code; decisions against the sign of the sample less the model's threshold in service, samples at least one LSB away: 0 disagree at typ, slow and fast, 1 at cold (146 strobes a corner, 62 to 70 judged on ones; the one at cold after a +183 mV step, 2.23 mV above the threshold) | 0 | schematic, tap summer extracted | `.ci/run`, commit 938f7f8 |
 
 The lane takes its codes from the logic trained on the model at its own
 corner (`doc/notes/lane.rst`). The eyes at the slicer input in
