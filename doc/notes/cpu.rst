@@ -484,6 +484,14 @@ are missed and stay open (signoff/pending, ci-cpu). Every other bench's
 longest run stayed within 0.30 of its time-out (the bench ``model`` 18.2 of
 60 minutes).
 
+The files of that run's lane_long fast folder give where its 58.3 minutes
+went, by their times of writing: the fit 18.1 minutes (its ``pi`` run alone
+10.2), the training at 0 ppm 0.7, the two trainings at 100 ppm 1.9, the
+noise run at the trained codes 0.2, the lane transient 26.5, the CMOS run
+3.9 and the replay 7.1, each after the one before, since no core was idle.
+A cut of the wall time has to come from these steps of the lane bench, or
+from letting them overlap, and not from the other benches.
+
 4. Where the time goes
 ======================
 
