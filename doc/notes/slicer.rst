@@ -1434,3 +1434,14 @@ errslicer_lane_disagree stays open at cold (signoff/pending). Only the
 cold strobes above, and the replays of this attempt, were looked at in
 choosing what to try; no model figure was fitted to them.
 
+The CI run at commit 938f7f8, whose replay input is a B source
+(doc/notes/lane.rst, section 8.1), gave the same verdicts at typ, slow and fast, and at
+cold one disagreeing strobe (the step of +183 mV, 2.23 mV above the
+threshold in service), the other moving to 1.83 mV, within one LSB. The
+lane_short bench's replay at threshold code 63 (typ) gave 133 agreeing, 11
+near and 2 disagreeing strobes, 62 judged on ones: a step of +232 mV that
+decided 0 at 2.05 mV above the threshold in service, the case above, and a
+small step (+5.7 mV) that decided 0 at 1.81 mV above it, 0.01 mV beyond its
+LSB of 1.796 mV. No row reads the short fibre's replay, and both are listed
+in signoff/pending (errslicer-short-replay).
+
