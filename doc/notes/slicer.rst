@@ -1445,3 +1445,20 @@ small step (+5.7 mV) that decided 0 at 1.81 mV above it, 0.01 mV beyond its
 LSB of 1.796 mV. No row reads the short fibre's replay, and both are listed
 in signoff/pending (errslicer-short-replay).
 
+Attempt 2 was a scratch analysis on the same records, with no deck or fit
+changed and nothing committed but this account. It put a fourth term in the
+plane, the sample less the input 20 ps before it (zero on the sharp
+ladders, +28 to +32 mV on ladder 2 of the lane-shaped ones), and solved it
+by least squares over the crossings of both ladder sets of attempt 1, ten
+ladders a corner, then judged the replay records of d12f1b3 with it. The
+weight came out at +0.125 (typ), +0.177 (cold) and +0.080 (fast), with
+residuals of 0.45, 0.59 and 0.23 mV rms. Cold and fast then had no
+disagreeing strobe, but typ had 3, each a large rising step (+159 to +173
+mV, with +42 to +46 mV in its last 20 ps) that decided 1 with its sample
+4.2 to 4.8 mV below the plane. The replay's large steps at the copies' pins
+end faster than the lane-shaped ladders' (a quarter of the step in the last
+20 ps against 0.18), and at typ the fitted slope term overshoots them.
+Neither the step over one UI nor the slope just before the sample, alone or
+together, holds the lane's large steps at every corner. The attempt was not
+taken.
+
