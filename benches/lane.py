@@ -595,6 +595,26 @@ def service_threshold(slicers, service, code, h, d):
         + service.step * np.asarray(d)
 
 
+def compare_strobes(t, signal, clock_edges, strobes, decisions, code, slicers, service):
+    """Strobed decisions against the model's threshold in service at code.
+
+    Sample, h and d are read from signal at the clock edges plus the error
+    sampling instant. Returns the history's instants and h, each strobe's
+    sample, h, d and threshold, and errslicer_compare's counts and rows.
+    """
+    rest = slicers.error_offset + code * slicers.threshold_lsb
+    instants, history = input_history(t, signal, clock_edges, slicers.error_instant, rest,
+                                      service.linear)
+    samples = strobed_samples(t, signal, clock_edges, strobes, slicers.error_instant)
+    before = strobed_samples(t, signal, clock_edges, strobes, slicers.error_instant - UI)
+    h = strobe_history(instants, history, strobes)
+    d = samples - before
+    threshold = service_threshold(slicers, service, code, h, d)
+    counts, rows = errslicer_compare(samples, threshold, slicers.threshold_lsb, decisions)
+    return {"instants": instants, "history": history, "samples": samples, "h": h, "d": d,
+            "threshold": threshold, "counts": counts, "rows": rows}
+
+
 def slicer_fit(rundir, corner, vdd):
     """The fit's slicer and ladder runs alone, for a lane run at given codes."""
     plan = fit.slicer_plan()
@@ -602,13 +622,17 @@ def slicer_fit(rundir, corner, vdd):
     slicers = fit.analyse_slicer(rundir / "fit" / "slicer", plan)
     ladders = fit.service_plan(slicers)
     fit.simulate(*fit.ladder_deck(vdd, ladders), rundir / "fit" / "ladder", "ladder", corner)
-    return fitted_slicers(rundir)
+    return fitted_slicers(rundir, slicers)
 
 
-def fitted_slicers(rundir):
-    """The slicer and service fits read again from a lane run's own fit runs."""
+def fitted_slicers(rundir, slicers=None):
+    """The slicer and service fits read again from a lane run's own fit runs.
+
+    slicers, where given, is the slicer run's fit already read.
+    """
     folder = pathlib.Path(rundir) / "fit"
-    slicers = fit.analyse_slicer(folder / "slicer", fit.slicer_plan())
+    if slicers is None:
+        slicers = fit.analyse_slicer(folder / "slicer", fit.slicer_plan())
     ladders = fit.service_plan(slicers)
     return slicers, fit.analyse_ladder(folder / "ladder", ladders, slicers.error_instant)
 
@@ -666,19 +690,13 @@ def replay_judge(record, plan, code, slicers, service, settle=SETTLE):
     decides 1 there.
     """
     edges, rows = replay_strobes(record, plan, settle)
-    t, vin = record["t"], record["vin"]
-    rest = slicers.error_offset + code * slicers.threshold_lsb
-    instants, history = input_history(t, vin, edges, slicers.error_instant, rest,
-                                      service.linear)
     copies = np.array([row[0] for row in rows])
     strobes = np.array([row[2] for row in rows])
     decisions = [row[3] for row in rows]
-    samples = strobed_samples(t, vin, edges, strobes, slicers.error_instant)
-    before = strobed_samples(t, vin, edges, strobes, slicers.error_instant - UI)
-    h = strobe_history(instants, history, strobes)
-    d = samples - before
-    threshold = service_threshold(slicers, service, code, h, d)
-    counts, verdicts = errslicer_compare(samples, threshold, slicers.threshold_lsb, decisions)
+    compared = compare_strobes(record["t"], record["vin"], edges, strobes, decisions, code,
+                               slicers, service)
+    samples, h, d = compared["samples"], compared["h"], compared["d"]
+    counts, verdicts = compared["counts"], compared["rows"]
     ones = np.array([verdict != "near" and sample > slicers.data_offset
                      for sample, (_, _, verdict) in zip(samples, verdicts)])
     per_copy = []
@@ -1038,21 +1056,14 @@ def main():
         try:
             rest = slicers.error_offset + controls.threshold * slicers.threshold_lsb
             clock_edges = rising_crossings(wave["t"], wave["clock"])
-            edges, history = input_history(wave["t"], wave["slicer"], clock_edges,
-                                           slicers.error_instant, rest, service.linear)
             strobes = strobe_instants(wave["t"], wave["strobe"])
             strobes, decisions = strobe_decisions(strobes[strobes > SETTLE], error_reads,
                                                   errors[:, 0])
-            strobed = strobed_samples(wave["t"], wave["slicer"], clock_edges, strobes,
-                                      slicers.error_instant)
-            before = strobed_samples(wave["t"], wave["slicer"], clock_edges, strobes,
-                                     slicers.error_instant - UI)
-            strobe_h = strobe_history(edges, history, strobes)
-            strobe_d = strobed - before
-            threshold = service_threshold(slicers, service, controls.threshold, strobe_h,
-                                          strobe_d)
-            verdicts, rows = errslicer_compare(strobed, threshold, slicers.threshold_lsb,
-                                               decisions)
+            compared = compare_strobes(wave["t"], wave["slicer"], clock_edges, strobes,
+                                       decisions, controls.threshold, slicers, service)
+            edges, history = compared["instants"], compared["history"]
+            strobe_h, strobe_d = compared["h"], compared["d"]
+            verdicts, rows = compared["counts"], compared["rows"]
         except (BenchError, ValueError) as error:
             print(f"lane: error slicer compare: {error}", file=sys.stderr)
             summary.update(errslicer_compare=str(error))

@@ -269,9 +269,9 @@ def main():
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print("\n".join(table + figures))
     print(f"replay_process_cpu_s = {cpu:.0f}")
-    if result["judged_ones"] < lane.JUDGED_ONES:
-        raise lane.BenchError(f"only {result['judged_ones']} strobes on ones were judged, "
-                              f"fewer than {lane.JUDGED_ONES}")
+    failure = lane.replay_failure(result)
+    if failure:
+        raise lane.BenchError(failure)
 
 
 if __name__ == "__main__":
