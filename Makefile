@@ -6,7 +6,7 @@ CORNER  ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all lane lane-short lane-behav model op powerup fit logic plots layout merged test signoff pending check clean
+.PHONY: verdicts all lane lane-short lane-behav model op powerup fit logic plots layout merged test signoff pending check clean
 
 all: check
 
@@ -93,9 +93,21 @@ pending:
 	@echo "== signoff/pending: open items =="
 	@cat signoff/pending
 
+# The verdicts close the run, so that its last lines say what failed: each
+# configuration's check lines, the lines under them other than notes (failed
+# items, cut to 240 characters) and its last line, or that its log is missing.
+verdicts:
+	@echo "== sign-off verdicts =="
+	@for config in $(CONFIGS); do log=build/signoff-$$(basename $$config .toml).log; \
+	    if [ -s $$log ]; then \
+	        grep -E '^(PASS|FAIL|OPEN|ERROR) |^ +[^ ]|^SIGNOFF ' $$log | grep -Ev '^ +note:' | cut -c1-240; \
+	    else echo "$$log: no log, so $$config has no verdict"; fi; \
+	done
+
 check: test
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory verdicts; exit $$status
 
 clean:
 	rm -rf build runs

@@ -148,7 +148,7 @@ was replaced.
 | Command | What it does |
 | --- | --- |
 | `make lane` | the typical-corner lane on transistors, long fibre: the model fitted to block runs, the logic trained on it, the PRBS7 transient at the trained codes, the CMOS demultiplexer run, figures, and the eye at the slicer input in `doc/plots/eye_long_typ.png` (about 20 CPU minutes) |
-| `make check` | the tests, then `signoff run` on each configuration in `signoff/` with its CPU tally, then the open items; this is what `.ci/run` calls |
+| `make check` | the tests, then `signoff run` on each configuration in `signoff/` with its CPU tally, then the open items, then each configuration's check lines and last line again (`make verdicts`), so that a run's last lines say what failed; this is what `.ci/run` calls |
 
 Other targets: `make model CORNER=slow` (the model's fit, training times on
 both fibres and the margin estimate), `make lane CORNER=slow`,
