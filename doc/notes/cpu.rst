@@ -904,6 +904,33 @@ The lane_short bench runs the replay as well, at its own trained code. In
 the CI run of section 3.4, with the cut, the replay took 631 to 707 CPU s
 in each of the five lane runs on the full machine.
 
+The ninth round, on 24 December, measured the replay's largest step again on
+the records of the CI run at commit 938f7f8 (section 3.4), whose replay
+took 655 CPU s at typ and 707 s at cold in the lane bench. Each variant ran
+alone from a copy of the run's lane folder (``benches/replay.py`` with
+``TRAN_STEP`` set in a scratch wrapper), two side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - CPU s, typ and cold
+     - Moved
+   * - 3 ps
+     - 343 and 386
+     - the same counts of agreeing, near and disagreeing strobes at both
+       corners; margins by up to 0.35 mV; one near strobe at typ decided 0
+       in place of 1; the cold disagreeing strobe 2.11 mV above the
+       threshold in service against 2.23 mV
+   * - 4 ps
+     - 260 and 307
+     - typ 137, 9 and 0 against 136, 10 and 0, two near strobes' decisions;
+       the cold disagreeing strobe at 1.91 mV
+
+Neither was taken: the margins move by more than the 0.18 mV that the
+B-source input moved them, and the cold verdict of errslicer_lane_disagree
+lies within 0.4 mV of its LSB (doc/notes/slicer.rst, section 8.4).
+
 6. Throughput of the machine
 ============================
 

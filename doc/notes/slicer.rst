@@ -1462,3 +1462,115 @@ Neither the step over one UI nor the slope just before the sample, alone or
 together, holds the lane's large steps at every corner. The attempt was not
 taken.
 
+
+Attempt 3 was a scratch analysis of the same kind, with no deck, fit or
+model changed. It asked whether any threshold plane of a few terms, solved
+by least squares over the crossings of both ladder sets of attempt 1 (the
+sharp ladders of the d12f1b3 lane runs and the lane-shaped ones, ten
+ladders a corner, nine at slow where lane-shaped ladder 2 does not bracket
+its crossing), holds the replays. Each form was judged on two records of
+each corner: the replays of d12f1b3 (PWL input) and those of the CI run at
+938f7f8 (B-source input), each with its own slicer run. Beside shift and
+history the terms tried were the step d; the step through the preamp's
+split, ``linear x (tanh(x / linear) - tanh(x_prev / linear))`` with x the
+sample less the rest threshold and x_prev the UI before's; the previous
+UI's step, raw and through the split; the UI before's level; the level two
+UIs back; the square of the split step; and the rise in the last 10, 20,
+30 or 40 ps, alone, in pairs and with d. The table gives the disagreeing
+strobes on the two records and, for the best forms, the largest distance
+on the wrong side of the plane (judged strobes and near ones), against an
+LSB of 1.65 mV (fast) to 2.00 mV (slow), 1.80 mV at typ and 1.85 mV at
+cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form (beside shift and h)
+     - typ
+     - slow
+     - fast
+     - cold
+   * - d (one step weight over both sets)
+     - 0, 0 (0.98, 1.13 mV)
+     - 0, 0 (1.16, 1.12 mV)
+     - 0, 0
+     - 1, 0 (1.88, 1.73 mV)
+   * - step through the split
+     - 0, 0 (1.04, 1.19 mV)
+     - 0, 0 (1.76, 1.72 mV)
+     - 0, 0
+     - 1, 0 (1.91, 1.75 mV)
+   * - step and previous step, both through the split
+     - 0, 0
+     - 0, 0 (1.81, 1.77 mV)
+     - 0, 0
+     - 1, 0 (1.96, 1.81 mV)
+   * - d and the level two UIs back
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 1, 1
+   * - d and the rise in the last 20 ps (attempt 2)
+     - 3, 3
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - step through the split and the rise in the last 20 ps
+     - 3, 4
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - d and the UI before's level, with or without the previous step
+     - 116 to 130
+     - 0 to 2
+     - 0 to 89
+     - 136 to 141
+
+With ten crossings a corner the planes with d fit their own ladders to
+0.61 (fast) to 1.52 mV rms (cold), 3.3 mV at worst, so no such form holds
+even the ladders within one LSB; the terms in the UI before's level are
+ill-conditioned on these ladders, whose lead UIs take only two levels. The
+best form, one step weight over both ladder sets, leaves the cold record of
+938f7f8 with no disagreeing strobe but its worst strobe 0.12 mV inside the
+LSB, and the cold record of d12f1b3 with one disagreeing at 1.88 mV. It
+was not taken: it doubles the ladder deck, and the cold verdict would hang
+on a tenth of a millivolt either way.
+
+That verdict also hangs on the replay's own numerics. The CI run's cold
+record replayed again at a largest step of 3 ps and 4 ps (section 5 of
+doc/notes/cpu.rst, ninth round) put the disagreeing strobe 2.11 and
+1.91 mV above the threshold in service, against 2.23 mV at the bench's
+2 ps, with an LSB of 1.85 mV.
+
+The same analysis then looked inside the error slicer. The CI run's cold
+replay deck, run again with the preamp's first-stage output (``ap - an``)
+and the latch input (``prep - pren``) of copies 1 and 7 saved, and the fit's
+ladder deck, run on each corner's CI slicer fit with the same nodes saved
+(outside signoff, corner header of scripts/ngrun.py), gave these figures:
+
+- In the replay, the sign of the latch input 5 to 10 ps before the error
+  sampling instant matched all 37 decisions of copies 1 and 7, the
+  disagreeing strobe among them (latch input +15 mV at the instant but
+  -5.5 mV 10 ps before it). Most of these strobes lie far from the
+  threshold, so this says little about the millivolt band.
+- On the ladders, whose 138 strobes a corner all lie within a few
+  millivolts of the threshold, no fixed instant and level of the latch
+  input do as well: the best leave 10 (cold) and 11 (typ) decisions wrong.
+- A chain of a saturating stage, a pole with a zero, a second saturating
+  stage and a pole, fitted to the ladder run's latch input at cold (10.3 mV
+  rms over a swing of about +-210 mV), with the shift and history weight
+  then solved over the ladder crossings in the chain's own margin, held
+  every held-back frame, but left 1 disagreeing strobe in both cold replay
+  records at a lead of 0 or 5 ps, and 7 at 10 ps.
+
+The decision near the threshold thus depends on the latch's own dynamics
+as well as on its input at one instant, and a model of the preamp alone
+does not hold it either.
+
+After three attempts the row errslicer_lane_disagree stays unmet at cold,
+with its best figure 1 (the CI run at 938f7f8), and open in
+signoff/pending. What is left to try is a threshold measured on the lane's
+own kind of step: ladders built from the model's predicted slicer input
+around a strobed rising step, at the codes that the training chooses, so
+that the fit measures the threshold after such a step directly rather than
+through a plane.
