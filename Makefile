@@ -6,6 +6,16 @@ CORNER  ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# One BLAS thread and, on a processor with AVX2, OpenBLAS's Haswell kernels,
+# the ones that it picks on this machine, so that the fits' least squares give
+# the same bits on a machine whose processor would pick other kernels; the
+# training that follows a fit turns a last-bit change into other codes.
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+ifneq ($(shell grep -qw avx2 /proc/cpuinfo 2>/dev/null && echo avx2),)
+export OPENBLAS_CORETYPE := Haswell
+endif
+
 .PHONY: verdicts all lane lane-short lane-behav model op powerup fit logic plots layout merged test signoff pending check clean
 
 all: check

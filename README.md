@@ -145,6 +145,14 @@ with its built-in slang reader, OpenROAD and OpenROAD-flow-scripts under
 does not ship. All packages named by the specification are served, so none
 was replaced.
 
+The Makefile runs NumPy's OpenBLAS on one thread and, on a processor with
+AVX2, with its Haswell kernels, which it picks on this machine anyway: the
+fits' least squares then give the same bits on a processor that would pick
+other kernels, and the logic trained on a fit gives the same codes. The
+bench ``model`` at typ (``signoff sim``, 24 December) printed the same
+figures and wrote the same parameters with these settings as in the CI run
+at commit 938f7f8 without them.
+
 | Command | What it does |
 | --- | --- |
 | `make lane` | the typical-corner lane on transistors, long fibre: the model fitted to block runs, the logic trained on it, the PRBS7 transient at the trained codes, the CMOS demultiplexer run, figures, and the eye at the slicer input in `doc/plots/eye_long_typ.png` (about 20 CPU minutes) |
