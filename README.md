@@ -149,7 +149,7 @@ The Makefile runs NumPy's OpenBLAS on one thread and, on a processor with
 AVX2, with its Haswell kernels, which it picks on this machine anyway: the
 fits' least squares then give the same bits on a processor that would pick
 other kernels, and the logic trained on a fit gives the same codes. The
-bench ``model`` at typ (``signoff sim``, 24 December) printed the same
+bench `model` at typ (`signoff sim`, 24 December) printed the same
 figures and wrote the same parameters with these settings as in the CI run
 at commit 938f7f8 without them.
 
