@@ -615,6 +615,43 @@ def compare_strobes(t, signal, clock_edges, strobes, decisions, code, slicers, s
             "threshold": threshold, "counts": counts, "rows": rows}
 
 
+def lane_strobes(t, slicer, clock, strobe, reads, values, code, slicers, service,
+                 settle=SETTLE):
+    """The lane's own error-slicer strobes after settle, judged as compare_strobes does.
+
+    strobe is the error slicer's gated clock, and reads and values the
+    instants and values of its decisions as output_bits reads them. Returns
+    the strobes, their decisions, errslicer_compare's counts, the summary
+    fields and the printed table.
+    """
+    rest = slicers.error_offset + code * slicers.threshold_lsb
+    clock_edges = rising_crossings(t, clock)
+    strobes = strobe_instants(t, strobe)
+    strobes, decisions = strobe_decisions(strobes[strobes > settle], reads, values)
+    judged = compare_strobes(t, slicer, clock_edges, strobes, decisions, code, slicers, service)
+    edges, history = judged["instants"], judged["history"]
+    rows = list(zip(strobes, judged["h"], judged["d"], judged["rows"]))
+    fields = {"errslicer_threshold_mv": rest * 1e3,
+              "errslicer_shift_mv": service.shift * 1e3,
+              "errslicer_history_mv": service.history * 1e3,
+              "errslicer_step": service.step,
+              "errslicer_lsb_mv": slicers.threshold_lsb * 1e3,
+              "errslicer_instant_ps": slicers.error_instant * 1e12,
+              "errslicer_mean_history": float(np.mean(history[edges > settle])),
+              "errslicer_strobes": [[float(at), margin * 1e3, float(h), float(d) * 1e3,
+                                     decision, verdict]
+                                    for at, h, d, (margin, decision, verdict) in rows]}
+    table = [f"* lane error slicer at threshold code {code}: {rest * 1e3:.2f} mV at rest, "
+             f"{service.shift * 1e3:+.2f} mV {service.history * 1e3:+.2f} mV x h "
+             f"{service.step:+.4f} x d in service, LSB {slicers.threshold_lsb * 1e3:.3f} mV",
+             f"* {'strobe_ns':>10} {'h':>6} {'d_mv':>8} {'sample_mv':>10} "
+             f"{'decision':>9}  verdict (sample less the threshold in service)"]
+    table += [f"* {at * 1e9:10.3f} {h:+6.3f} {d * 1e3:+8.1f} {margin * 1e3:+10.2f} "
+              f"{decision:9d}  {verdict}"
+              for at, h, d, (margin, decision, verdict) in rows]
+    return strobes, decisions, judged["counts"], fields, table
+
+
 def slicer_fit(rundir, corner, vdd):
     """The fit's slicer and ladder runs alone, for a lane run at given codes."""
     plan = fit.slicer_plan()
@@ -1054,42 +1091,14 @@ def main():
     tables, verdicts, strobes, decisions = [], None, [], []
     if slicers is not None:
         try:
-            rest = slicers.error_offset + controls.threshold * slicers.threshold_lsb
-            clock_edges = rising_crossings(wave["t"], wave["clock"])
-            strobes = strobe_instants(wave["t"], wave["strobe"])
-            strobes, decisions = strobe_decisions(strobes[strobes > SETTLE], error_reads,
-                                                  errors[:, 0])
-            compared = compare_strobes(wave["t"], wave["slicer"], clock_edges, strobes,
-                                       decisions, controls.threshold, slicers, service)
-            edges, history = compared["instants"], compared["history"]
-            strobe_h, strobe_d = compared["h"], compared["d"]
-            verdicts, rows = compared["counts"], compared["rows"]
+            strobes, decisions, verdicts, fields, tables = lane_strobes(
+                wave["t"], wave["slicer"], wave["clock"], wave["strobe"], error_reads,
+                errors[:, 0], controls.threshold, slicers, service)
         except (BenchError, ValueError) as error:
             print(f"lane: error slicer compare: {error}", file=sys.stderr)
             summary.update(errslicer_compare=str(error))
         else:
-            summary.update(errslicer_threshold_mv=rest * 1e3,
-                           errslicer_shift_mv=service.shift * 1e3,
-                           errslicer_history_mv=service.history * 1e3,
-                           errslicer_step=service.step,
-                           errslicer_lsb_mv=slicers.threshold_lsb * 1e3,
-                           errslicer_instant_ps=slicers.error_instant * 1e12,
-                           errslicer_mean_history=float(np.mean(history[edges > SETTLE])),
-                           errslicer_strobes=[[float(at), margin * 1e3, float(h),
-                                               float(d) * 1e3, decision, verdict]
-                                              for at, h, d, (margin, decision, verdict)
-                                              in zip(strobes, strobe_h, strobe_d, rows)])
-            tables.append(f"* lane error slicer at threshold code {controls.threshold}: "
-                          f"{rest * 1e3:.2f} mV at rest, {service.shift * 1e3:+.2f} mV "
-                          f"{service.history * 1e3:+.2f} mV x h {service.step:+.4f} x d "
-                          "in service, "
-                          f"LSB {slicers.threshold_lsb * 1e3:.3f} mV")
-            tables.append(f"* {'strobe_ns':>10} {'h':>6} {'d_mv':>8} {'sample_mv':>10} "
-                          f"{'decision':>9}  verdict (sample less the threshold in service)")
-            tables += [f"* {at * 1e9:10.3f} {h:+6.3f} {d * 1e3:+8.1f} {margin * 1e3:+10.2f} "
-                       f"{decision:9d}  {verdict}"
-                       for at, h, d, (margin, decision, verdict)
-                       in zip(strobes, strobe_h, strobe_d, rows)]
+            summary.update(fields)
 
     # replay beside the CMOS demultiplexer run
     cmos = block_fit is not None and args.fibre == "long"

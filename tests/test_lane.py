@@ -851,3 +851,27 @@ def test_too_few_judged_ones_fail_the_bench(ones, fails):
     assert bool(failure) == fails
     if fails:
         assert "29" in failure
+
+
+def test_lane_strobes_judge_the_lanes_own_strobes():
+    levels = replay_levels(200)
+    decide = lambda level, before: level > 0.085      # noqa: E731
+    record, plan = synthetic_replay(levels, decide)
+    uis = [j for j in plan.strobes[1] if FIRST_EDGE + j * lane.UI > 2e-9]
+    edges = FIRST_EDGE + np.array(uis) * lane.UI
+    reads = edges + 2 * lane.UI
+    values = [int(decide(levels[j], levels[j - 1])) for j in uis]
+    strobes, decisions, counts, fields, table = lane.lane_strobes(
+        record["t"], record["vin"], record["clock"], record["gate1"], reads, values, CODE,
+        SLICERS, SERVICE, settle=2e-9)
+    assert np.allclose(strobes, edges + 15e-12, atol=1e-12) and decisions == values
+    assert counts == {"agree": len(uis), "disagree": 0, "near": 0}
+    assert fields["errslicer_threshold_mv"] == pytest.approx(80.0)
+    margins = [row[1] for row in fields["errslicer_strobes"]]
+    assert margins == pytest.approx([(levels[j] - 0.085) * 1e3 for j in uis], abs=1e-6)
+    assert "threshold code 40" in table[0] and len(table) == 2 + len(uis)
+    # decisions of the other sign all disagree
+    _, _, swapped, _, _ = lane.lane_strobes(
+        record["t"], record["vin"], record["clock"], record["gate1"], reads,
+        [1 - value for value in values], CODE, SLICERS, SERVICE, settle=2e-9)
+    assert swapped == {"agree": 0, "disagree": len(uis), "near": 0}
