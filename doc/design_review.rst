@@ -516,8 +516,10 @@ each finding and the test or run that covers it.
      - tests/test_lane.py (the replay's plan and compare on records with a
        known answer, garbled records); the row errslicer_lane_disagree at
        every corner (doc/notes/slicer.rst, sections 8.3 and 8.4): met at
-       typ, slow and fast, missed at cold by 2 strobes after large rising
-       steps, and open (signoff/pending)
+       typ, slow and fast, missed at cold by 1 strobe after a large rising
+       step (CI runs at 938f7f8 and 24f7a6e), and open after three attempts
+       (signoff/pending); tests/test_lane.py also judges the lane's own
+       strobes on a synthetic record (``lane_strobes``)
    * - R8.4
      - The model drew the data and the error slicer's noise apart, though
        both sample the same node, and history took a noisy sample.
@@ -533,4 +535,5 @@ each finding and the test or run that covers it.
        and margin rows at every corner; the model bench runs at typ alone;
        measured cuts (doc/notes/cpu.rst, section 5, seventh round).
      - tests/test_training.py (the rated trainings and figures); the CI
-       run tallied in doc/notes/cpu.rst, section 3.4
+       runs tallied in doc/notes/cpu.rst, sections 3.4 and 3.5 (69.6 and
+       48.4 minutes of wall time on two days, the same figures)

@@ -492,6 +492,64 @@ noise run at the trained codes 0.2, the lane transient 26.5, the CMOS run
 A cut of the wall time has to come from these steps of the lane bench, or
 from letting them overlap, and not from the other benches.
 
+3.5 The run at 24f7a6e
+----------------------
+
+The ``.ci/run`` at commit 24f7a6e, on a clean clone with an empty HOME on 24
+December, took 48.4 minutes of wall time and 342.2 CPU minutes by the tally
+(341.6 for signoff/viotap.toml and 0.6 for signoff/tapsum.toml; 347.7 user
+and 1.9 system by ``times``) and exited 0, with signoff/tapsum.toml SIGNOFF
+PASS and signoff/viotap.toml SIGNOFF OPEN as at 938f7f8: 50 of its 51 row
+items met, errslicer_lane_disagree missed at cold by one strobe, all three
+faults caught. Every one of the 178 figures of ``values.csv`` was the same
+as at 938f7f8, as were the lane_long fits and trainings byte for byte, so
+the commits between them (the lane bench's repair of doc/notes/lane.rst
+section 8.5, the Makefile's OpenBLAS settings, ``make verdicts``) moved no
+figure. Its spec runs ended after 41.4 minutes and the fault reruns 5.6
+minutes later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 938f7f8
+     - 24f7a6e
+   * - lane_long (four corners)
+     - 208.1
+     - 146.0
+   * - lane_short
+     - 44.0
+     - 29.9
+   * - model (typ)
+     - 14.9
+     - 9.6
+   * - model, tap-sign fault
+     - 12.7
+     - 11.2
+   * - op
+     - 43.5
+     - 31.0
+   * - pi
+     - 31.8
+     - 22.7
+   * - demux_cmos
+     - 31.2
+     - 26.3
+   * - flow
+     - 22.5
+     - 15.2
+   * - total
+     - 479.2
+     - 341.6
+
+The same work took 0.64 to 0.88 times its minutes of the run at 938f7f8,
+so the machine ran faster on this day. The longest run, lane_long at fast,
+took 39.1 minutes of wall time (0.33 of its time-out), and lane_short 31.5.
+The 60 minutes that CI aims at were met on this day with 11.6 minutes to
+spare. On the machine of 23 December the same work took 69.6 minutes, and
+the budget's 45 minutes and 250 CPU minutes are missed on either day
+(signoff/pending, ci-cpu).
+
 4. Where the time goes
 ======================
 

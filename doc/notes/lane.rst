@@ -628,3 +628,29 @@ strobes otherwise at typ, slow, fast and cold
 (``errslicer_replay_lane_differ``). The whole bench took 2,849 to 3,476
 CPU s a corner (``cpu_s``), the four corners side by side with nothing else
 on the machine.
+
+8.5 A compare that stopped every lane run
+-----------------------------------------
+
+Commit 88c3ccd moved the lane's own strobe compare into
+``compare_strobes()``, shared with the replay, and in ``main()`` it bound
+that compare's result to ``compared``, the name that already held the bit
+compare of the eight outputs. Every lane run then ended in ``KeyError:
+'errors'`` after its replay, where the eye figures read the bit compare,
+so every lane row gave no value and signoff ended SIGNOFF ERROR. The change
+had been checked with the tests and by judging a recorded replay again,
+neither of which runs ``main()``, and the CI run on a clean clone that would
+have shown it was not made before it was submitted. The CI run of 24
+December at 470edd2 stopped the same way.
+
+The fix (24f7a6e) judges the lane's own strobes in ``lane_strobes()``,
+which returns the strobes, decisions, counts, summary fields and table that
+``main()`` takes, so that its names stay inside it; a test judges a
+synthetic record with it, and decisions of the other sign all disagree.
+``main()`` was then run on the finished cold lane_long and typ lane_short
+folders of that CI run, each ngspice run replaced by the output files of
+the same run (a scratch wrapper), and printed the same figures as the CI
+run at 938f7f8, but for the tap summer's view line, which reads the
+environment that signoff sets. The lane_long trainings and fitted
+parameters of the CI run at 470edd2 were byte for byte those of the run at
+938f7f8 at every corner.
